@@ -1,0 +1,9 @@
+# cp: preset bench aborts on the detector's edges
+
+The preset bench's count windows (twelve copies of bias, refbuf, detector, pump and filter, tt, 2026-12-21)
+abort with "timestep too small" a few tens of picoseconds after a reference or fb edge whenever the
+maximum step is 10 ps or more, with trapezoidal and with backward-Euler integration. The detector alone
+shows it too at 50 ps steps, and wire loads on its NAND stack nodes move the limit only to about 15 ps.
+At 5 ps steps the twelve cases need about an hour a corner. Open: the bias wait now runs without reference
+edges at 100 ps steps, and the count windows need either a detector that converges at 10-20 ps steps or a
+longer budget.
