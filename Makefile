@@ -3,12 +3,16 @@ CORNER ?= tt
 CONFIG := signoff/namskewring.toml
 BUILD := build
 
-.PHONY: all meas meas-test run test signoff pending loop preset bench clean
+.PHONY: all setup meas meas-test run test signoff pending loop preset bench clean
 
 all: meas
 
+# Build tools and a check of the machine's own
+setup:
+	bash scripts/setup.sh
+
 # Measurement tool and its tests
-meas:
+meas: setup
 	cmake -S meas -B $(BUILD)/meas -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/meas -j 2
 
@@ -16,7 +20,7 @@ meas-test: meas
 	ctest --test-dir $(BUILD)/meas --output-on-failure
 
 # Main job: the whole transistor loop at one corner
-run: loop
+run: setup loop
 
 loop: meas
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -12,7 +12,7 @@ phase_error_ps=500
 step_ps=100
 step_ns=${LOOP_STEP_NS:-280}
 stop_ns=${LOOP_STOP_NS:-420}
-max_step_ps=${LOOP_MAX_STEP_PS:-4}
+max_step_ps=${LOOP_MAX_STEP_PS:-2.5}
 
 say() { printf '%s\n' "# $*" >&2; }
 [ -x "$meas" ] || { echo "loop: $meas is missing; run make meas first" >&2; exit 2; }

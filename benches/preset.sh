@@ -3,16 +3,19 @@
 #
 # Twelve cases of bias, refbuf, detector, pump and filter: fb static low, static high, 8 % and 40 % fast
 # and slow of 250 MHz, each with vctrl and C1 starting at 0 V and at vdd. bias_en and preset rise at
-# t = 0 and pfd_en stays low. The bias wait (288 reference cycles, 1.152 us) runs first with the
-# reference and fb quiet, at 100 ps steps; cases that share a state there share that run. Each case then
-# continues alone from its node voltages (uic: the detector latches have no reliable operating point)
-# with the reference and fb running: 8 cycles to settle and two 32-cycle count windows, trapezoidal at
-# steps of at most 10 ps. preset_error_mv is the largest |vctrl - vmid| in those windows.
+# 1 ns and pfd_en stays low. The bias wait (288 reference cycles) runs first with the reference and fb
+# quiet, backward Euler at 100 ps steps; cases that share a state there share that run. Each case then
+# continues alone from its node voltages (uic) with the reference and fb running: 8 cycles to settle and
+# two 32-cycle count windows, trapezoidal at steps of at most 50 ps. chgtol is cut to 1e-17 C: the
+# detector's stack nodes hold about that much charge, and the default 1e-14 C hides them from the step
+# control, so the step grows across a switching stack and Newton fails. preset_error_mv is the largest
+# |vctrl - vmid| in the count windows.
 set -u
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 cd "$SIGNOFF_DIR" || exit 1
 jobs=${PRESET_JOBS:-2}
-step=${PRESET_STEP:-10p}
+step=${PRESET_STEP:-50p}
+chgtol=${PRESET_CHGTOL:-1e-17}
 wait_step=${PRESET_WAIT_STEP:-100p}
 
 # write the case
@@ -37,8 +40,8 @@ write_wait() {
 .include $SIGNOFF_NETLIST
 .include case.sp
 vsupply vdd 0 {vdd}
-vbias_en bias_en 0 pwl(0 0 20p {vdd})
-vpreset preset 0 pwl(0 0 20p {vdd})
+vbias_en bias_en 0 pwl(0 0 1n 0 1.02n {vdd})
+vpreset preset 0 pwl(0 0 1n 0 1.02n {vdd})
 vpfd_en pfd_en 0 0
 vtrim0 trim0 0 0
 vtrim1 trim1 0 {vdd}
@@ -46,10 +49,12 @@ vref ref_source 0 0
 vfb fb 0 $fb
 xcase ref_source fb vctrl vmid bias_en preset pfd_en trim0 trim1 vdd 0 preset_case
 .ic v(vctrl)=$start v(xcase.xlpf.zero)=$start
-.option method=gear maxord=1 rshunt=1e10
-.tran 1n 1.152u 0 $wait_step
+.option method=gear maxord=1 rshunt=1e10 chgtol=$chgtol
+.tran 1n 1.153u 0 $wait_step
 .control
 run
+let end_time = time[length(time)-1]
+echo "end_time = \$&end_time"
 wrnodev wait_$name.ic
 .endc
 .end
@@ -87,7 +92,7 @@ xcase ref_source fb vctrl vmid bias_en preset pfd_en trim0 trim1 vdd 0 preset_ca
 EOF
     grep '^\.ic v(\(xcase\.\|vctrl)\|vmid)\)' wait_${state}_$start.ic | grep -v '#'
     cat <<EOF
-.option method=trap rshunt=1e10
+.option method=trap rshunt=1e10 chgtol=$chgtol
 .tran 1p 320n 0 $step uic
 .meas tran window1_error_mv max par('1000*abs(v(vctrl)-v(vmid))') from=32n to=160n
 .meas tran window2_error_mv max par('1000*abs(v(vctrl)-v(vmid))') from=192n to=320n
@@ -120,7 +125,7 @@ run_all() {
 # check a run reached its end
 check() {
   log=$1 figure=$2
-  if grep -q 'Timestep too small\|rror\|aborted' $log || ! grep -q "^$figure " $log ||
+  if grep -qi 'timestep too small\|^error\|fatal error\|aborted' $log || ! grep -q "^$figure " $log ||
      ! awk '/^end_time = / { if ($3 >= 3.2e-7 * 0.999999) reached = 1 } END { exit !reached }' $log; then
     echo "preset: $log failed" >&2
     exit 1
@@ -135,7 +140,11 @@ for state in low high; do
 done
 run_all wait_low_0.sp wait_high_0.sp wait_low_vdd.sp wait_high_vdd.sp
 for state in low_0 high_0 low_vdd high_vdd; do
-  [ -s wait_$state.ic ] || { echo "preset: wait_$state.sp failed" >&2; exit 1; }
+  if [ ! -s wait_$state.ic ] || grep -qi '= *nan' wait_$state.ic || grep -qi 'timestep too small\|^error\|fatal error\|aborted' wait_$state.log ||
+     ! awk '/^end_time = / { if ($3 >= 1.153e-6 * 0.999999) reached = 1 } END { exit !reached }' wait_$state.log; then
+    echo "preset: wait_$state.sp failed" >&2
+    exit 1
+  fi
 done
 
 # count windows, one case a deck

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
-Each finding below was worked through as a concrete failing case, and the plan was changed to remove it. A
-second reading of the plan added the cases under S. The column "covered by" names the test or run that shows
-the fault gone; the current result of each is kept in the review status table (``doc/review.md``).
+The plan went through a design review before any circuit was drawn, against the requirements alone. Each
+finding below is a concrete failing case, and the plan was changed to remove it. A second reading of the plan
+added the cases under S; only the one that held is listed. The column "covered by" names the test or run that shows
+the fault gone; the current result of each is kept on the page *Review status*.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ the fault gone; the current result of each is kept in the review status table (`
      - high
      - Samplers become their measured clock-pin charge, vctrl starts at the predicted lock voltage, about
        0.6 µs in all, and each bench's time is logged.
-     - ``loop`` bench and the timed slice in ``notes/loop-runtime.md``
+     - ``loop`` bench, which logs its own time; the timed slice is in the note *Loop bench run time*
    * - R7
      - 1.5 ps systematic spacing error plus 0.8 ps sigma fails 4 ps on about a quarter of corners over 300
        spacings.
@@ -77,10 +77,13 @@ the fault gone; the current result of each is kept in the review status table (`
        which was never measured.
      - high
      - Measure the ring's speed at the four process and temperature extremes first and size the bank from it.
-     - ``notes/ring-speed-r11.md``; ``osc`` range rows (not built yet)
+     - the note *Ring speed across corners and the bank span*; ``osc`` range rows (not built yet)
    * - S1
      - At power-up vctrl is 0 V and every footer is off, so the ring can rest with all A nodes high and all B
        nodes low, held by its latches, and stay silent when vctrl rises.
      - high
-     - See ``notes/ring-startup.md``.
-     - ``ring_start`` bench (row ``ring_start``)
+     - The case held: the plan's ring stayed latched at every vctrl, and neither an always-on footer nor a
+       2:1 NMOS ratio broke it. Half of each stage's pull-up now takes the stage's own input and half stays
+       skewed, the latch is a quarter of the stage NMOS, and an always-on footer keeps the pull-down at
+       vctrl = 0 V. The latched state now breaks within about a nanosecond with vctrl still at 0 V.
+     - ``ring_start`` bench (row ``ring_start``, every corner)

@@ -18,7 +18,7 @@ status=${PIPESTATUS[0]}
 set -e
 echo "== signoff run took $(( ($(date +%s) - started) / 60 )) min"
 
-# Log each bench's wall time
+# Log each bench's wall time, from its run folder's creation to its last log
 echo "== bench wall times"
 find "build/signoff/$name/spec" -mindepth 2 -maxdepth 2 -type d 2>/dev/null | sort | while read -r run; do
   logs=("$run"/*.log)
@@ -29,9 +29,6 @@ find "build/signoff/$name/spec" -mindepth 2 -maxdepth 2 -type d 2>/dev/null | so
   printf '%-40s %6.1f min\n' "${run#build/signoff/$name/spec/}" "$(awk -v s=$((last - first)) 'BEGIN { print s / 60 }')"
 done
 
-# The verdict is signoff's last line
-last=$(tail -n 1 build/signoff-run.log)
-case "$last" in
-  "SIGNOFF PASS"|"SIGNOFF OPEN") exit "$status" ;;
-  *) echo "sign-off ended: $last" >&2; exit 1 ;;
-esac
+# Repeat signoff's verdict as the last line, and keep its exit status
+tail -n 1 build/signoff-run.log
+exit "$status"

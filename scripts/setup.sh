@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# Machine set-up
+set -euo pipefail
+
+# Install the build tools that are missing
+missing=()
+for pair in cmake:cmake g++:g++ gawk:gawk make:make; do
+  command -v "${pair%%:*}" > /dev/null || missing+=("${pair#*:}")
+done
+if [ "${#missing[@]}" -gt 0 ] || [ "${CI:-}" = true ]; then
+  echo "setup: installing cmake g++ gawk make"
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get update -qq
+  apt-get install -y -qq --no-install-recommends cmake g++ gawk make > /dev/null
+fi
+
+# Check the machine's own tools and kit
+for tool in ngspice signoff; do
+  command -v "$tool" > /dev/null || { echo "setup: $tool is not installed on this machine" >&2; exit 1; }
+done
+[ -f "${PDK_ROOT:?setup: PDK_ROOT is not set}/asap7/models/osdi/bsimcmg.osdi" ] ||
+  { echo "setup: the ASAP7 models are missing under \$PDK_ROOT" >&2; exit 1; }
+echo "setup: tools present"

@@ -21,7 +21,37 @@ predictive ASAP7 FinFET models, simulated in ngspice 45.
 Every figure below comes from a transistor-level (schematic) simulation with the specification's wire loads; no
 layout exists. Each names the run that made it.
 
-RESULTS_TABLE
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| locked (from a 500 ps phase error, then a 100 ps reference step) | 1 | 1 | 1 | 1 | loop |
+| lock time | 106 ns | 102 ns | 94 ns | (model row cold_lock covers lock from cold) | loop |
+| static phase error, rising edges | 4.3 ps | 6.9 ps | 1.2 ps | ≤ 20 ps | loop |
+| offset on falling edges (R9, for comparison) | −12.8 ps | −20.0 ps | −7.1 ps | not a limit | loop |
+| power, whole IP with phase buffers driving sampler pins | 0.49 mW | 0.40 mW | 0.66 mW | ≤ 12.5 mW at tt (stretch 9 mW) | loop |
+| band chosen, control voltage for 4.0 GHz | 7, 0.355 V | 2, 0.338 V | 11, 0.348 V | window 0.20 V to vdd − 0.20 V | loop |
+| local oscillator gain at the start point | 3.30 GHz/V | 3.09 GHz/V | 3.74 GHz/V | 1.0 to 4.5 GHz/V | loop |
+| sampler clock-pin capacitance (from its charge) | 0.470 fF | 0.448 fF | 0.506 fF | | loop |
+| vctrl against vmid under preset, worst of 12 cases | 0.093 mV | 1.02 mV | 0.032 mV | ≤ 5 mV | preset |
+| ring start from the latched state, vctrl rising from 0 V | runs in 0.70 ns | runs in 1.16 ns | runs in 0.52 ns | runs | ring_start |
+| loop bench wall time (8 cores shared with other runs) | 52 min | 52 min | 56 min | 45 min planned | loop |
+
+The loop, preset and ring_start figures are from `signoff sim` runs of those benches at each corner on
+2026-12-21 (the preset and ring_start figures from the same benches run through private configurations
+naming the same cells). The whole-loop runs start at the band and voltage the bench finds,
+reach lock, average 32 reference cycles, step the reference by 100 ps at 280 ns and stop at 420 ns. The static
+phase error is the mean over the 32 cycles before the step, while the loop's slow zero is still creeping in:
+it read −1.9 ps just before the step and +0.4 ps at the end of the tt run, so the figure is an upper bound.
+
+Ring range, from the ring's characterisation runs of 2026-12-21 (all 16 bands, five control voltages, stand-in
+node loads; not yet the osc bench that will judge it):
+
+| condition | band 0 at the window top | band 15 at the window bottom | least band overlap |
+|---|---|---|---|
+| tt, 25 °C | 7.15 GHz | 2.48 GHz | 11.3 % |
+| ss, 125 °C | 5.03 GHz | 1.92 GHz | 10.0 % |
+| ss, −40 °C | 6.25 GHz | 2.45 GHz | 12.8 % |
+| ff, −40 °C | 9.92 GHz | 3.01 GHz | 11.2 % |
+| ff, 125 °C | 7.82 GHz | 2.38 GHz | 8.1 % |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -32,11 +62,11 @@ You need the machine's `signoff` command (the project's sign-off tool), ngspice 
 `$PDK_ROOT`, CMake and a C++17 compiler. The last line that `signoff` prints is its verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
-Run the main job, the whole transistor loop at the typical corner (about 45 minutes):
+Run the main job, the whole transistor loop at the typical corner (about 55 minutes):
 
     make run
 
-Run the tests (measurement unit tests, then the whole sign-off over every corner; about 70 minutes on 8 cores):
+Run the tests (measurement unit tests, then the whole sign-off over every corner; about 80 minutes on 8 cores):
 
     make test
 

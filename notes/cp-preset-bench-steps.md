@@ -4,6 +4,6 @@ The preset bench's count windows (twelve copies of bias, refbuf, detector, pump 
 abort with "timestep too small" a few tens of picoseconds after a reference or fb edge whenever the
 maximum step is 10 ps or more, with trapezoidal and with backward-Euler integration. The detector alone
 shows it too at 50 ps steps, and wire loads on its NAND stack nodes move the limit only to about 15 ps.
-At 5 ps steps the twelve cases need about an hour a corner. Open: the bias wait now runs without reference
-edges at 100 ps steps, and the count windows need either a detector that converges at 10-20 ps steps or a
-longer budget.
+At 5 ps steps the twelve cases need about an hour a corner. Cause and fix, found later the same day:
+the detector's stack-node charges sit under ngspice's default chgtol
+(see "cp: preset bench stopped on tiny stack-node charges").

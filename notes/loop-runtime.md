@@ -1,0 +1,37 @@
+# Loop bench run time (design review R6)
+
+The whole transistor deck (eight blocks, about 500 FinFETs, sampler pins as capacitors) was timed before the
+first full run, as the review asks, with the loop bench cut short (`LOOP_STOP_NS=20`). Sign-off tool runs of
+2026-12-21 on 8 cores with four to seven other ngspice runs beside them:
+
+| corner | maximum step | 20 ns of the whole deck | extrapolated to 480 ns |
+|---|---|---|---|
+| tt | 2.5 ps | 2.2 min | 53 min |
+| ss | 2.5 ps | 2.8 min | 67 min |
+
+Both were over the bench's budget of 45 minutes a corner. The first 8 ns of the deck (the bench's own
+pre-run) was then timed by hand at tt against the maximum step and solver settings:
+
+| setting | time for 8 ns |
+|---|---|
+| 1 ps | 79 s |
+| 2.5 ps | 46 s |
+| 2.5 ps, KLU | 45 s |
+| 2.5 ps, reltol 2e-3, or looser vntol and abstol | 50 to 63 s (no gain, machine loaded) |
+| 4 ps | 35 to 41 s |
+| 5 ps | stopped at 0.34 ns with "timestep too small", yet ngspice exited 0 |
+
+Every step sits at the maximum (3219 time points in 8 ns at 2.5 ps), with about four Newton iterations a
+point, and 92 % of the time goes to loading the device matrix: the cost is the FinFET model's evaluation,
+spread over all blocks. No block dominates (the ring is about a third).
+
+Cause: a ring at 4 GHz has an edge somewhere every 25 ps, so the step never grows, and the FinFET model is
+slow to evaluate. A 4 ps maximum step was tried next and failed: the bench's ring characterisation at ff
+stopped at 0.19 to 0.32 ns with "timestep too small" at the ring's band line (xring.bandb0), where 2.5 ps and
+1 ps ran (hand runs of the same deck, ff, 2026-12-21). Fix: the maximum step stays at 2.5 ps (100 points a
+cycle) and the run is shorter. The behavioural loop locked in 87 ns and settled the 100 ps step within four reference
+cycles, so the bench now steps the reference at 280 ns and stops at 420 ns, which leaves at least 32 cycles
+after lock before the step and 35 after it. The bench checks that every run reached its end time, because
+the silent stop at 5 ps would otherwise pass unseen.
+
+The full runs' own times are printed by the bench as `loop_sim_minutes` and `bench_minutes`.
