@@ -33,10 +33,11 @@ layout exists. Each names the run that made it.
 | sampler clock-pin capacitance (from its charge) | 0.470 fF | 0.448 fF | 0.506 fF | | loop |
 | vctrl against vmid under preset, worst of 12 cases | 0.093 mV | 1.02 mV | 0.032 mV | ≤ 5 mV | preset |
 | ring start from the latched state, vctrl rising from 0 V | runs in 0.70 ns | runs in 1.16 ns | runs in 0.52 ns | runs | ring_start |
-| loop bench wall time (8 cores shared with other runs) | 52 min | 52 min | 56 min | 45 min planned | loop |
+| loop bench wall time, whole sign-off run on 8 cores | 31 min | 31 min | 34 min | 45 min planned | loop (CI run) |
 
 The loop, preset and ring_start figures are from `signoff sim` runs of those benches at each corner on
-2026-12-21 (the preset and ring_start figures from the same benches run through private configurations
+2026-12-21, and the clean-clone CI run of the same day (`make test`) printed the same values; the bench wall
+times are that CI run's (the preset and ring_start figures from the same benches run through private configurations
 naming the same cells). The whole-loop runs start at the band and voltage the bench finds,
 reach lock, average 32 reference cycles, step the reference by 100 ps at 280 ns and stop at 420 ns. The static
 phase error is the mean over the 32 cycles before the step, while the loop's slow zero is still creeping in:
@@ -62,11 +63,11 @@ You need the machine's `signoff` command (the project's sign-off tool), ngspice 
 `$PDK_ROOT`, CMake and a C++17 compiler. The last line that `signoff` prints is its verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
-Run the main job, the whole transistor loop at the typical corner (about 55 minutes):
+Run the main job, the whole transistor loop at the typical corner (about 35 minutes):
 
     make run
 
-Run the tests (measurement unit tests, then the whole sign-off over every corner; about 80 minutes on 8 cores):
+Run the tests (measurement unit tests, then the whole sign-off over every corner; about 45 minutes on 8 cores):
 
     make test
 

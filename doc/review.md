@@ -10,7 +10,7 @@ result. The findings themselves, with their failing cases and fixes, are on the 
 | R3 slipping loop read as locked | logic bench | not built yet |
 | R4 dead reference | logic bench around the model | not built yet |
 | R5 torn reference count | logic bench | not built yet |
-| R6 loop run time | `loop` bench logs `loop_sim_minutes` and `bench_minutes`; the timed slice is in the note *Loop bench run time* | whole loop over 420 ns: 48.0, 47.6 and 52.1 min of simulation, 52, 52 and 56 min a bench at tt, ss and ff, over the planned 45 min (loop bench, 2026-12-21, 8 shared cores); still open |
+| R6 loop run time | `loop` bench logs `loop_sim_minutes` and `bench_minutes`; the timed slice is in the note *Loop bench run time* | whole loop over 420 ns: 30.8, 30.8 and 34.4 min a bench at tt, ss and ff in the clean-clone CI run of 2026-12-21, inside the planned 45 min; the same benches took 52 to 56 min on a machine carrying other runs beside them |
 | R7 phase-spacing statistics | phases bench | not built yet; phase-buffer mismatch alone measured by hand (note on phase-buffer mismatch) |
 | R8 chord gain | model unit test | not built yet; the loop bench prints the local gain at its start point |
 | R9 active detector edge | `meas` unit tests with unequal duty cycles (both orders); `loop` prints `falling_edge_offset_ps` beside the rising-edge error | unit tests pass; loop: rising-edge error −4.3, −6.9, −1.2 ps against falling-edge −12.8, −20.0, −7.1 ps at tt, ss, ff |

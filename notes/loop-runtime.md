@@ -34,4 +34,8 @@ cycles, so the bench now steps the reference at 280 ns and stops at 420 ns, whic
 after lock before the step and 35 after it. The bench checks that every run reached its end time, because
 the silent stop at 5 ps would otherwise pass unseen.
 
-The full runs' own times are printed by the bench as `loop_sim_minutes` and `bench_minutes`.
+The full runs' own times are printed by the bench as `loop_sim_minutes` and `bench_minutes`. With the 2.5 ps
+step and the 420 ns run, the first full runs at tt, ss and ff took 52, 52 and 56 min a bench while six to nine
+other ngspice runs shared the machine; in the clean-clone CI run of 2026-12-21, where the loop's three corners
+ran beside the preset and ring_start benches only, they took 30.8, 30.8 and 34.4 min, and the whole sign-off
+43 min.
