@@ -3,7 +3,10 @@ CORNER ?= tt
 CONFIG := signoff/namskewring.toml
 BUILD := build
 
-.PHONY: all setup meas meas-test run test signoff pending loop preset bench clean
+# Unit tests that run ahead of the sign-off; each mk/ file adds its own
+UNIT_TESTS := meas-test
+
+.PHONY: all setup meas meas-test run test signoff pending bench clean
 
 all: meas
 
@@ -22,18 +25,15 @@ meas-test: meas
 # Main job: the whole transistor loop at one corner
 run: setup loop
 
-loop: meas
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-
-preset:
-	signoff sim $(CONFIG) preset --corner $(CORNER)
-
 # Any bench of the configuration: make bench B=ring_start CORNER=ss
 bench: meas
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-# Tests: measurement unit tests, then the whole sign-off
-test: meas-test signoff
+include $(sort $(wildcard mk/*.mk))
+
+# Tests: unit tests, then the whole sign-off
+test: $(UNIT_TESTS)
+	$(MAKE) signoff
 
 signoff: meas
 	bash scripts/signoff-run.sh $(CONFIG)
