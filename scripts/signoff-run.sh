@@ -16,18 +16,21 @@ set +e
 signoff run "$config" 2>&1 | tee build/signoff-run.log
 status=${PIPESTATUS[0]}
 set -e
-echo "== signoff run took $(( ($(date +%s) - started) / 60 )) min"
+elapsed=$(( $(date +%s) - started ))
+echo "== signoff run took $(awk -v s="$elapsed" 'BEGIN { printf "%.1f", s / 60 }') min on $(nproc) cores"
 
-# Log each bench's wall time, from its run folder's creation to its last log
-echo "== bench wall times"
-find "build/signoff/$name/spec" -mindepth 2 -maxdepth 2 -type d 2>/dev/null | sort | while read -r run; do
-  logs=("$run"/*.log)
-  [ -e "${logs[0]}" ] || continue
+# Log each run's wall time, from its run folder's creation to its last file, and the sum
+echo "== bench wall times (each run is one simulator at a time)"
+total=0
+while read -r run; do
   first=$(stat -c %W "$run" 2>/dev/null || echo 0)
-  [ "$first" -gt 0 ] || first=$(stat -c %Y "$run")
-  last=$(stat -c %Y "${logs[@]}" | sort -n | tail -n 1)
-  printf '%-40s %6.1f min\n' "${run#build/signoff/$name/spec/}" "$(awk -v s=$((last - first)) 'BEGIN { print s / 60 }')"
-done
+  [ "$first" -gt 0 ] || first=$(find "$run" -maxdepth 1 -type f -printf '%T@\n' | sort -n | head -n 1 | cut -d. -f1)
+  last=$(find "$run" -maxdepth 1 -type f -printf '%T@\n' | sort -n | tail -n 1 | cut -d. -f1)
+  seconds=$((last - first))
+  total=$((total + seconds))
+  printf '%-60s %6.1f min\n' "${run#build/signoff/$name/}" "$(awk -v s="$seconds" 'BEGIN { print s / 60 }')"
+done < <(find "build/signoff/$name" -name command.log -printf '%h\n' 2>/dev/null | sort)
+printf '%-60s %6.1f core-min\n' "sum" "$(awk -v s="$total" 'BEGIN { print s / 60 }')"
 
 # Repeat signoff's verdict as the last line, and keep its exit status
 tail -n 1 build/signoff-run.log

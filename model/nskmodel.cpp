@@ -1,0 +1,244 @@
+// nskmodel: the loop model's command line
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "pllmodel.hpp"
+
+namespace {
+
+constexpr double ref_low_mhz = 212.5;
+constexpr double ref_high_mhz = 287.5;
+constexpr double divide_ratio = 16.0;
+
+struct Arguments {
+  std::map<std::string, std::string> values;
+
+  bool has(const std::string& name) const { return values.count(name) != 0; }
+  std::string text(const std::string& name) const {
+    const auto found = values.find(name);
+    if (found == values.end()) throw std::invalid_argument("missing --" + name);
+    return found->second;
+  }
+  std::string text(const std::string& name, const std::string& fallback) const {
+    return has(name) ? text(name) : fallback;
+  }
+  double number(const std::string& name) const {
+    const std::string value = text(name);
+    char* end = nullptr;
+    const double result = std::strtod(value.c_str(), &end);
+    if (value.empty() || *end != '\0' || !std::isfinite(result)) {
+      throw std::invalid_argument("--" + name + ": not a number: " + value);
+    }
+    return result;
+  }
+  double number(const std::string& name, double fallback) const { return has(name) ? number(name) : fallback; }
+  unsigned code(const std::string& name, unsigned limit) const {
+    const double value = number(name);
+    if (value < 0 || value >= limit || value != std::floor(value)) {
+      throw std::invalid_argument("--" + name + " out of range");
+    }
+    return static_cast<unsigned>(value);
+  }
+};
+
+Arguments parse(int argc, char** argv) {
+  Arguments arguments;
+  for (int i = 2; i < argc; ++i) {
+    const std::string word = argv[i];
+    if (word.rfind("--", 0) != 0 || i + 1 >= argc) throw std::invalid_argument("unexpected argument " + word);
+    arguments.values[word.substr(2)] = argv[++i];
+  }
+  return arguments;
+}
+
+void figure(const std::string& name, double value, int digits = 3) {
+  std::printf("%s = %.*f\n", name.c_str(), digits, value);
+}
+
+// References at which 16 times the reference falls midway between two adjacent bands' vmid frequencies
+std::vector<double> midway_references(const nsk::Tables& tables) {
+  std::vector<double> refs;
+  for (unsigned band = 0; band + 1 < 16; ++band) {
+    const double mid_ghz = 0.5 * (tables.osc.freq_ghz_at(band, tables.blocks.vmid_v) +
+                                  tables.osc.freq_ghz_at(band + 1, tables.blocks.vmid_v));
+    const double ref_mhz = mid_ghz * 1e3 / divide_ratio;
+    if (ref_mhz >= ref_low_mhz && ref_mhz <= ref_high_mhz) refs.push_back(ref_mhz);
+  }
+  return refs;
+}
+
+int bench(const Arguments& arguments) {
+  const nsk::Tables tables = nsk::read_tables(arguments.text("tables"));
+  std::vector<double> refs = {ref_low_mhz, 250.0, ref_high_mhz};
+  for (double ref_mhz : midway_references(tables)) refs.push_back(ref_mhz);
+
+  nsk::ColdOptions options;
+  options.reg_mhz = arguments.number("reg-mhz", 200.0);
+
+  bool failed = false;
+  double worst_lock_us = 0;
+  double crossover_min_mhz = INFINITY;
+  double crossover_max_mhz = 0;
+  double margin_min_deg = INFINITY;
+  nsk::ColdResult nominal;
+  for (double ref_mhz : refs) {
+    options.ref_mhz = ref_mhz;
+    const nsk::ColdResult cold = nsk::cold_start(tables, options);
+    if (ref_mhz == 250.0) nominal = cold;
+    const bool agree = cold.rtl_locked && !cold.rtl_false_lock;
+    std::fprintf(stderr, "ref %.3f MHz: %s in %.3f us, band %u, trim %u, vctrl %.4f V, end error %.2f ps, rtl %s%s\n",
+                 ref_mhz, cold.locked ? "locked" : "NOT LOCKED", cold.cold_lock_us, cold.band, cold.trim,
+                 cold.vctrl_v, cold.end_error_ps, cold.rtl_locked ? "locked" : "NOT LOCKED",
+                 cold.rtl_false_lock ? ", RTL READ LOCKED WITH THE ERROR OUTSIDE" : "");
+    if (!cold.locked || !agree) {
+      failed = true;
+      continue;
+    }
+    worst_lock_us = std::max(worst_lock_us, cold.cold_lock_us);
+
+    // Linear loop at the lock point with the trim the logic picked
+    try {
+      const nsk::LoopGain gain = nsk::loop_gain(tables, ref_mhz, cold.band, cold.trim);
+      std::fprintf(stderr, "  linear loop: crossover %.3f MHz, margin %.2f deg, Kvco %.3f GHz/V, Icp %.2f uA, "
+                   "lock vctrl %.4f V\n", gain.crossover_mhz, gain.phase_margin_deg, gain.kvco_ghz_per_v,
+                   gain.icp_ua, gain.lock_vctrl_v);
+      crossover_min_mhz = std::min(crossover_min_mhz, gain.crossover_mhz);
+      crossover_max_mhz = std::max(crossover_max_mhz, gain.crossover_mhz);
+      margin_min_deg = std::min(margin_min_deg, gain.phase_margin_deg);
+    } catch (const std::exception& error) {
+      std::fprintf(stderr, "  linear loop: %s\n", error.what());
+      failed = true;
+    }
+  }
+
+  if (failed) {
+    std::fprintf(stderr, "nskmodel bench: a cold start failed to lock, or the RTL's lock flag disagreed\n");
+    return 1;
+  }
+  figure("cold_lock_us", worst_lock_us);
+  figure("crossover_min_mhz", crossover_min_mhz);
+  figure("crossover_max_mhz", crossover_max_mhz);
+  figure("phase_margin_deg", margin_min_deg, 2);
+  std::printf("lock_band = %u\n", nominal.band);
+  std::printf("lock_trim = %u\n", nominal.trim);
+  figure("lock_vctrl_v", nominal.vctrl_v, 4);
+  return 0;
+}
+
+int loopgain(const Arguments& arguments) {
+  const nsk::Tables tables = nsk::read_tables(arguments.text("tables"));
+  const double ref_mhz = arguments.number("ref-mhz");
+  const unsigned band = arguments.code("band", 16);
+  const std::string trim_text = arguments.text("trim");
+  const unsigned trim = trim_text == "auto" ? nsk::rtl_trim(tables, ref_mhz, band) : arguments.code("trim", 4);
+  const nsk::LoopGain gain = nsk::loop_gain(tables, ref_mhz, band, trim);
+  figure("crossover_mhz", gain.crossover_mhz);
+  figure("phase_margin_deg", gain.phase_margin_deg, 2);
+  figure("kvco_ghz_per_v", gain.kvco_ghz_per_v);
+  figure("icp_ua", gain.icp_ua, 2);
+  figure("lock_vctrl_v", gain.lock_vctrl_v, 4);
+  std::printf("trim = %u\n", trim);
+  return 0;
+}
+
+int step(const Arguments& arguments) {
+  const nsk::Tables tables = nsk::read_tables(arguments.text("tables"));
+  const double ref_mhz = arguments.number("ref-mhz", 250.0);
+  const double step_ps = arguments.number("step-ps", 100.0);
+  const long cycles = static_cast<long>(arguments.number("cycles"));
+  const long settle_cycles = static_cast<long>(arguments.number("settle-cycles", 1000));
+  const long before_cycles = 32;
+  if (cycles <= 0 || settle_cycles < before_cycles) throw std::invalid_argument("--cycles or --settle-cycles");
+
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.set_ref_mhz(ref_mhz);
+  nsk::Controls controls;
+  controls.bias_en = true;
+  controls.pfd_en = true;
+  controls.div_rst = false;
+  controls.band = arguments.code("band", 16);
+  controls.trim = arguments.code("trim", 4);
+  pll.force_controls(controls);
+  pll.start_in_lock(arguments.number("vctrl"));
+
+  // Settle in lock, step the reference, record from the cycles before the step
+  pll.run_ref_cycles(settle_cycles);
+  const long step_cycle = pll.ref_cycles();
+  pll.step_ref_phase_ps(step_ps);
+  pll.run_ref_cycles(cycles + 1);
+
+  std::ofstream out(arguments.text("out"));
+  if (!out) throw std::runtime_error("cannot write " + arguments.text("out"));
+  out << "# generated by nskmodel step: reference " << ref_mhz << " MHz, band " << controls.band << ", trim "
+      << controls.trim << ", step " << step_ps << " ps\n";
+  out << "cycle,error_ps\n";
+  int written = 0;
+  for (const nsk::ErrorSample& sample : pll.errors()) {
+    const long cycle = sample.cycle - step_cycle - 1;
+    if (cycle < -before_cycles || cycle >= cycles) continue;
+    if (std::isnan(sample.error_s)) throw std::runtime_error("a cycle with no fdiv edge");
+    char line[64];
+    std::snprintf(line, sizeof line, "%ld,%.4f\n", cycle, sample.error_s * 1e12);
+    out << line;
+    ++written;
+  }
+  if (written != cycles + before_cycles) throw std::runtime_error("short step run");
+  std::fprintf(stderr, "nskmodel step: %d cycles written to %s\n", written, arguments.text("out").c_str());
+  return 0;
+}
+
+int cold(const Arguments& arguments) {
+  const nsk::Tables tables = nsk::read_tables(arguments.text("tables"));
+  nsk::ColdOptions options;
+  options.ref_mhz = arguments.number("ref-mhz");
+  options.reg_mhz = arguments.number("reg-mhz", 200.0);
+  options.run_us = arguments.number("run-us", 20.0);
+  options.trace_csv = arguments.text("trace", "");
+  const nsk::ColdResult result = nsk::cold_start(tables, options);
+  if (result.locked) figure("cold_lock_us", result.cold_lock_us);
+  std::printf("band = %u\n", result.band);
+  std::printf("trim = %u\n", result.trim);
+  std::printf("rtl_locked = %d\n", result.rtl_locked ? 1 : 0);
+  std::fprintf(stderr, "vctrl %.4f V, end error %.2f ps%s\n", result.vctrl_v, result.end_error_ps,
+               result.rtl_false_lock ? ", RTL read locked with the error outside" : "");
+  if (!result.locked) std::fprintf(stderr, "nskmodel cold: no lock\n");
+  return (result.locked && result.rtl_locked && !result.rtl_false_lock) ? 0 : 1;
+}
+
+void usage() {
+  std::fprintf(stderr,
+               "usage: nskmodel bench --tables DIR [--reg-mhz F]\n"
+               "       nskmodel loopgain --tables DIR --ref-mhz F --band B --trim T|auto\n"
+               "       nskmodel step --tables DIR --ref-mhz F --band B --trim T --vctrl V --step-ps P --cycles N"
+               " --out CSV\n"
+               "       nskmodel cold --tables DIR --ref-mhz F [--reg-mhz F] [--run-us T] [--trace CSV]\n");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    usage();
+    return 2;
+  }
+  const std::string command = argv[1];
+  try {
+    const Arguments arguments = parse(argc, argv);
+    if (command == "bench") return bench(arguments);
+    if (command == "loopgain") return loopgain(arguments);
+    if (command == "step") return step(arguments);
+    if (command == "cold") return cold(arguments);
+    usage();
+    return 2;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "nskmodel %s: %s\n", command.c_str(), error.what());
+    return 1;
+  }
+}

@@ -1,0 +1,237 @@
+// Characterisation tables
+#include "tables.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+namespace nsk {
+
+namespace {
+
+constexpr unsigned band_count = 16;
+constexpr unsigned trim_count = 4;
+
+struct Csv {
+  std::string path;
+  std::vector<std::string> header;
+  std::vector<std::vector<std::string>> rows;
+  std::vector<int> line_numbers;
+};
+
+std::string trim_space(const std::string& text) {
+  const auto first = text.find_first_not_of(" \t\r");
+  if (first == std::string::npos) return "";
+  const auto last = text.find_last_not_of(" \t\r");
+  return text.substr(first, last - first + 1);
+}
+
+std::vector<std::string> split(const std::string& line) {
+  std::vector<std::string> fields;
+  std::stringstream stream(line);
+  std::string field;
+  while (std::getline(stream, field, ',')) fields.push_back(trim_space(field));
+  if (!line.empty() && line.back() == ',') fields.push_back("");
+  return fields;
+}
+
+// Read a CSV with '#' comments; the first other line is the header
+Csv read_csv(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw TableError(path + ": cannot open");
+  Csv csv;
+  csv.path = path;
+  std::string line;
+  int number = 0;
+  while (std::getline(file, line)) {
+    ++number;
+    const std::string text = trim_space(line);
+    if (text.empty() || text[0] == '#') continue;
+    if (csv.header.empty()) {
+      csv.header = split(text);
+      continue;
+    }
+    csv.rows.push_back(split(text));
+    csv.line_numbers.push_back(number);
+  }
+  if (csv.header.empty()) throw TableError(path + ": no header");
+  if (csv.rows.empty()) throw TableError(path + ": no rows");
+  return csv;
+}
+
+std::size_t column(const Csv& csv, const std::string& name) {
+  for (std::size_t i = 0; i < csv.header.size(); ++i) {
+    if (csv.header[i] == name) return i;
+  }
+  throw TableError(csv.path + ": no column " + name);
+}
+
+std::string where(const Csv& csv, std::size_t row) {
+  return csv.path + ":" + std::to_string(csv.line_numbers[row]);
+}
+
+double number(const Csv& csv, std::size_t row, std::size_t col) {
+  const auto& fields = csv.rows[row];
+  if (fields.size() != csv.header.size()) throw TableError(where(csv, row) + ": wrong field count");
+  const std::string& text = fields[col];
+  if (text.empty()) throw TableError(where(csv, row) + ": empty field");
+  char* end = nullptr;
+  errno = 0;
+  const double value = std::strtod(text.c_str(), &end);
+  if (errno != 0 || *end != '\0' || !std::isfinite(value)) {
+    throw TableError(where(csv, row) + ": not a number: " + text);
+  }
+  return value;
+}
+
+unsigned index(const Csv& csv, std::size_t row, std::size_t col, unsigned count) {
+  const double value = number(csv, row, col);
+  if (value < 0 || value >= count || value != std::floor(value)) {
+    throw TableError(where(csv, row) + ": index out of range");
+  }
+  return static_cast<unsigned>(value);
+}
+
+// Append a point, x strictly increasing as written
+void append(std::vector<double>& x, std::vector<double>& y, double xv, double yv, const std::string& at) {
+  if (!x.empty() && !(xv > x.back())) throw TableError(at + ": vctrl not strictly increasing");
+  x.push_back(xv);
+  y.push_back(yv);
+}
+
+}  // namespace
+
+OscTable read_osc(const std::string& path) {
+  const Csv csv = read_csv(path);
+  const std::size_t band_col = column(csv, "band");
+  const std::size_t vctrl_col = column(csv, "vctrl_v");
+  const std::size_t freq_col = column(csv, "freq_ghz");
+
+  std::vector<std::vector<double>> x(band_count), y(band_count);
+  for (std::size_t row = 0; row < csv.rows.size(); ++row) {
+    const unsigned band = index(csv, row, band_col, band_count);
+    const double freq = number(csv, row, freq_col);
+    if (freq < 0) throw TableError(where(csv, row) + ": negative frequency");
+    append(x[band], y[band], number(csv, row, vctrl_col), freq, where(csv, row));
+  }
+
+  OscTable table;
+  for (unsigned band = 0; band < band_count; ++band) {
+    if (x[band].size() < 3) {
+      throw TableError(path + ": band " + std::to_string(band) + " has fewer than 3 points");
+    }
+    table.freq_ghz.emplace_back(x[band], y[band]);
+  }
+  return table;
+}
+
+PumpTable read_pump(const std::string& path) {
+  const Csv csv = read_csv(path);
+  const std::size_t trim_col = column(csv, "trim");
+  const std::size_t vctrl_col = column(csv, "vctrl_v");
+  const std::size_t up_col = column(csv, "iup_ua");
+  const std::size_t dn_col = column(csv, "idn_ua");
+
+  std::vector<std::vector<double>> x(trim_count), up(trim_count), dn(trim_count);
+  for (std::size_t row = 0; row < csv.rows.size(); ++row) {
+    const unsigned trim = index(csv, row, trim_col, trim_count);
+    const double iup = number(csv, row, up_col);
+    const double idn = number(csv, row, dn_col);
+    if (iup < 0 || idn < 0) throw TableError(where(csv, row) + ": negative current magnitude");
+    const double vctrl = number(csv, row, vctrl_col);
+    append(x[trim], up[trim], vctrl, iup, where(csv, row));
+    dn[trim].push_back(idn);
+  }
+
+  PumpTable table;
+  for (unsigned trim = 0; trim < trim_count; ++trim) {
+    if (x[trim].size() < 5) {
+      throw TableError(path + ": trim " + std::to_string(trim) + " has fewer than 5 points");
+    }
+    table.iup_ua.emplace_back(x[trim], up[trim]);
+    table.idn_ua.emplace_back(x[trim], dn[trim]);
+  }
+  return table;
+}
+
+Blocks read_blocks(const std::string& path) {
+  const Csv csv = read_csv(path);
+  const std::size_t name_col = column(csv, "name");
+  const std::size_t value_col = column(csv, "value");
+
+  std::map<std::string, double> values;
+  for (std::size_t row = 0; row < csv.rows.size(); ++row) {
+    const double value = number(csv, row, value_col);
+    const std::string& name = csv.rows[row][name_col];
+    if (!values.emplace(name, value).second) throw TableError(where(csv, row) + ": repeated " + name);
+  }
+
+  // Every value present, and positive where zero would be nonsense
+  auto get = [&](const std::string& name, bool zero_allowed) {
+    const auto found = values.find(name);
+    if (found == values.end()) throw TableError(path + ": no value " + name);
+    if (found->second < 0 || (!zero_allowed && found->second == 0)) {
+      throw TableError(path + ": " + name + " out of range");
+    }
+    return found->second;
+  };
+
+  auto optional = [&](const std::string& name) {
+    return values.count(name) ? get(name, true) : 0.0;
+  };
+
+  Blocks blocks;
+  blocks.vdd_v = get("vdd_v", false);
+  blocks.vmid_v = get("vmid_v", false);
+  blocks.r1_ohm = get("r1_ohm", false);
+  blocks.c1_f = get("c1_f", false);
+  blocks.c2_f = get("c2_f", false);
+  blocks.preset_ohm = get("preset_ohm", false);
+  blocks.pfd_reset_s = get("pfd_reset_ps", true) * 1e-12;
+  blocks.pfd_up_delay_s = optional("pfd_up_delay_ps") * 1e-12;
+  blocks.pfd_dn_delay_s = optional("pfd_dn_delay_ps") * 1e-12;
+  blocks.refbuf_delay_s = get("refbuf_delay_ps", true) * 1e-12;
+  blocks.div_delay_s = get("div_delay_ps", true) * 1e-12;
+  blocks.bias_settle_s = get("bias_settle_ns", true) * 1e-9;
+  blocks.ref_mhz_nominal = get("ref_mhz_nominal", false);
+  if (blocks.vmid_v >= blocks.vdd_v) throw TableError(path + ": vmid_v not below vdd_v");
+  return blocks;
+}
+
+Tables read_tables(const std::string& folder) {
+  Tables tables;
+  tables.osc = read_osc(folder + "/osc.csv");
+  tables.pump = read_pump(folder + "/pump.csv");
+  tables.blocks = read_blocks(folder + "/blocks.csv");
+  return tables;
+}
+
+double OscTable::freq_ghz_at(unsigned band, double vctrl_v) const {
+  if (band >= freq_ghz.size()) throw std::out_of_range("band out of range");
+  const MonotoneCurve& curve = freq_ghz[band];
+  const double f = curve(std::fmin(std::fmax(vctrl_v, curve.x_front()), curve.x_back()));
+  return f > 0 ? f : 0.0;
+}
+
+double OscTable::slope_ghz_per_v(unsigned band, double vctrl_v) const {
+  if (band >= freq_ghz.size()) throw std::out_of_range("band out of range");
+  const MonotoneCurve& curve = freq_ghz[band];
+  if (vctrl_v < curve.x_front() || vctrl_v > curve.x_back()) return 0.0;
+  return curve.slope(vctrl_v);
+}
+
+double PumpTable::iup_a(unsigned trim, double vctrl_v) const {
+  if (trim >= iup_ua.size()) throw std::out_of_range("trim out of range");
+  const double i = iup_ua[trim](vctrl_v);
+  return i > 0 ? i * 1e-6 : 0.0;
+}
+
+double PumpTable::idn_a(unsigned trim, double vctrl_v) const {
+  if (trim >= idn_ua.size()) throw std::out_of_range("trim out of range");
+  const double i = idn_ua[trim](vctrl_v);
+  return i > 0 ? i * 1e-6 : 0.0;
+}
+
+}  // namespace nsk

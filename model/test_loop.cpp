@@ -1,0 +1,172 @@
+// Tests: the event-driven loop
+#include <cmath>
+
+#include "test.hpp"
+
+namespace {
+
+using test::check;
+using test::check_near;
+
+nsk::Controls running(unsigned band, unsigned trim, bool pfd_en) {
+  nsk::Controls controls;
+  controls.bias_en = true;
+  controls.pfd_en = pfd_en;
+  controls.div_rst = false;
+  controls.band = band;
+  controls.trim = trim;
+  return controls;
+}
+
+test::Register ramp("loop: free-running phase ramp of fdiv against the reference", [] {
+  const test::Synthetic synthetic;
+  const nsk::Tables tables = nsk::read_tables(synthetic.write("ramp"));
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.force_controls(running(0, 2, false));
+
+  // 4.1 GHz: fdiv every 16 / 4.1 ns, the reference every 4 ns
+  const double vctrl_v = synthetic.vmid_v + (4.1 / synthetic.centre_ghz - 1.0) / synthetic.gain_per_v;
+  pll.start_in_lock(vctrl_v);
+  pll.run_ref_cycles(6);
+  const auto& errors = pll.errors();
+  check(errors.size() >= 5, "five cycles paired");
+  const double drift_ps = (16.0 / 4.1 - 4.0) * 1e3;
+  check_near(errors[0].error_s * 1e12, 0.0, 1e-3, "first edge aligned");
+  for (std::size_t k = 1; k < 5; ++k) {
+    check_near(errors[k].error_s * 1e12, drift_ps * k, 1e-3, "error at cycle " + std::to_string(k));
+  }
+  check_near(pll.vctrl_v(), vctrl_v, 1e-12, "vctrl held with the detector off");
+  // Six references span 20 ns: fdiv rises at 0, 3.90, ... 19.51 ns
+  check(pll.fdiv_cycles() == 6, "fdiv rises in six reference cycles: " + std::to_string(pll.fdiv_cycles()));
+});
+
+test::Register charge("loop: charge per detector cycle with fdiv 100 ps late", [] {
+  test::Synthetic synthetic;
+  synthetic.iup_ua = 110.0;
+  synthetic.idn_ua = 90.0;
+  const nsk::Tables tables = nsk::read_tables(synthetic.write("charge"));
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.force_controls(running(0, 2, true));
+  pll.start_in_lock(0.35);
+  pll.force_fdiv_ratio(1.0, 0.0, 1);
+  pll.step_ref_phase_ps(-100.0);
+
+  // Up for 100 ps plus the reset pulse, dn for the reset pulse, each cycle
+  const long cycles = 100;
+  pll.run_ref_cycles(cycles);
+  pll.run_for_ns(2.0);
+  pll.force_controls(running(0, 2, false));
+  pll.run_for_ns(2000.0);
+
+  for (const nsk::ErrorSample& e : pll.errors()) check_near(e.error_s * 1e12, 100.0, 1e-6, "fdiv 100 ps late");
+  const double charge_c = 110e-6 * 150e-12 - 90e-6 * 50e-12;
+  const double expected_v = 0.35 + cycles * charge_c / (synthetic.c1_f + synthetic.c2_f);
+  check_near(pll.vctrl_v(), expected_v, 1e-7, "vctrl after 100 cycles");
+});
+
+test::Register step("loop: a 100 ps later reference reads -100 ps, then settles", [] {
+  const test::Synthetic synthetic;
+  const nsk::Tables tables = nsk::read_tables(synthetic.write("step"));
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.force_controls(running(2, 2, true));
+  const double vctrl_v = nsk::lock_vctrl_v(tables, 2, 250.0);
+  pll.start_in_lock(vctrl_v);
+  pll.run_ref_cycles(500);
+  const double before_ps = pll.phase_error_ps();
+  check(std::fabs(before_ps) < 1.0, "in lock before the step: " + std::to_string(before_ps));
+  pll.step_ref_phase_ps(100.0);
+  pll.run_ref_cycles(2);
+  check_near(pll.errors()[500].error_s * 1e12, before_ps - 100.0, 1.0, "first cycle after the step");
+  pll.run_ref_cycles(300);
+  check(std::fabs(pll.phase_error_ps()) < 2.0, "settled: " + std::to_string(pll.phase_error_ps()));
+  check_near(pll.vctrl_v(), vctrl_v, 2e-3, "back at the lock voltage");
+});
+
+test::Register detector_delays("loop: unequal detector delays set the static phase error", [] {
+  test::Synthetic synthetic;
+  synthetic.pfd_up_delay_ps = 30.0;
+  synthetic.pfd_dn_delay_ps = 10.0;
+  const nsk::Tables tables = nsk::read_tables(synthetic.write("delays"));
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.force_controls(running(2, 2, true));
+  pll.start_in_lock(nsk::lock_vctrl_v(tables, 2, 250.0));
+  pll.run_ref_cycles(1500);
+  // up and dn start together: ref_clk + 30 ps = fdiv + 10 ps
+  check_near(pll.phase_error_ps(), 20.0, 0.1, "fdiv 20 ps after ref_clk");
+});
+
+test::Register window("loop: no gain outside the measured window, vctrl held inside the rails", [] {
+  const test::Synthetic synthetic;
+  const nsk::Tables tables = nsk::read_tables(synthetic.write("window"));
+  check_near(tables.osc.freq_ghz_at(0, 0.65), synthetic.freq_ghz(0, 0.5), 1e-9, "f holds above the window");
+  check(tables.osc.slope_ghz_per_v(0, 0.65) == 0.0, "no slope above the window");
+
+  // Band 15 can't reach 4 GHz: the pump drives vctrl up to the rail and no further
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.force_controls(running(15, 3, true));
+  pll.start_in_lock(0.35);
+  pll.run_ref_cycles(3000);
+  check(pll.vctrl_v() > 0.6 && pll.vctrl_v() <= synthetic.vdd_v, "vctrl near vdd: " + std::to_string(pll.vctrl_v()));
+});
+
+test::Register dead_ring("loop: a dead ring makes no fdiv edge", [] {
+  const nsk::Tables tables = nsk::read_tables(test::Synthetic().write("dead"));
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.set_ring_dead_until_pulse(2);
+  pll.force_controls(running(0, 2, false));
+  pll.run_ref_cycles(20);
+  check(pll.osc_ghz() == 0.0, "no frequency");
+  for (const nsk::ErrorSample& e : pll.errors()) check(std::isnan(e.error_s), "no fdiv edge to pair");
+});
+
+test::Register cold("loop: cold start with the RTL locks at 250 MHz within 10 us", [] {
+  const nsk::Tables tables = nsk::read_tables(test::Synthetic().write("cold"));
+  nsk::ColdOptions options;
+  const nsk::ColdResult result = nsk::cold_start(tables, options);
+  check(result.locked, "phase error inside 25 ps at the end");
+  check(result.rtl_locked, "the RTL reads locked");
+  check(!result.rtl_false_lock, "never locked with the error outside");
+  check(result.cold_lock_us < 10.0, "lock in " + std::to_string(result.cold_lock_us) + " us");
+  const double vctrl_v = nsk::lock_vctrl_v(tables, result.band, 250.0);
+  check_near(result.vctrl_v, vctrl_v, 5e-3, "vctrl at the band's lock voltage");
+});
+
+test::Register stop_start("loop: the reference stops low and starts half a period later", [] {
+  const nsk::Tables tables = nsk::read_tables(test::Synthetic().write("stop"));
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.run_ref_cycles(10);
+  pll.stop_ref();
+  const long stopped_at = pll.ref_cycles();
+  pll.run_for_ns(100.0);
+  check(pll.ref_cycles() == stopped_at, "no edge while stopped");
+  pll.start_ref();
+  const double started_s = pll.time_s();
+  pll.run_ref_cycles(1);
+  check_near((pll.time_s() - started_s) * 1e12, 2000.0 + 10.0, 1e-3, "first rise half a period plus refbuf delay");
+  pll.run_ref_cycles(1);
+  check_near((pll.time_s() - started_s) * 1e12, 6000.0 + 10.0, 1e-3, "then every period");
+});
+
+test::Register jitter("loop: reference edge jitter shows in the phase error at its rms", [] {
+  const test::Synthetic synthetic;
+  const nsk::Tables tables = nsk::read_tables(synthetic.write("jitter"));
+  nsk::Pll pll(tables, nsk::LogicKind::fixed);
+  pll.force_controls(running(2, 2, false));
+  pll.start_in_lock(nsk::lock_vctrl_v(tables, 2, 250.0));
+  pll.set_ref_jitter_ps(2.0, 7);
+  pll.run_ref_cycles(4000);
+  double sum = 0, sum_squares = 0;
+  long count = 0;
+  for (const nsk::ErrorSample& e : pll.errors()) {
+    if (e.cycle < 3) continue;
+    sum += e.error_s * 1e12;
+    sum_squares += e.error_s * e.error_s * 1e24;
+    ++count;
+  }
+  const double mean = sum / count;
+  const double rms = std::sqrt(sum_squares / count - mean * mean);
+  check_near(mean, 0.0, 0.15, "no offset");
+  check_near(rms, 2.0, 0.1, "rms");
+});
+
+}  // namespace

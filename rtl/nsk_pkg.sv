@@ -1,0 +1,65 @@
+// Logic constants
+
+package nsk_pkg;
+
+  // Register addresses
+  localparam logic [3:0] AddrCtrl        = 4'h0;
+  localparam logic [3:0] AddrBand        = 4'h1;
+  localparam logic [3:0] AddrTrim        = 4'h2;
+  localparam logic [3:0] AddrStatus      = 4'h3;
+  localparam logic [3:0] AddrRefCountLow = 4'h4;
+  localparam logic [3:0] AddrRefCountHigh = 4'h5;
+  localparam logic [3:0] AddrSearchCount = 4'h6;
+  localparam logic [3:0] AddrRestarts    = 4'h7;
+  localparam logic [3:0] AddrId          = 4'hF;
+
+  localparam logic [7:0] IdValue   = 8'h4E;
+  localparam logic [7:0] CtrlReset = 8'h10;
+
+  // Sequencer timing in reference cycles
+  localparam int unsigned BiasWaitCycles    = 288;
+  localparam int unsigned RingSettleCycles  = 8;
+  localparam int unsigned RingStartCycles   = 16;
+  localparam int unsigned RearmCycles       = 4;
+  localparam int unsigned StepWaitCycles    = 8;
+  localparam int unsigned CountCycles       = 32;
+  localparam int unsigned FinalCountCycles  = 64;
+  localparam int unsigned LockTimeoutCycles = 1024;
+  localparam int unsigned LockWindowCycles  = 256;
+
+  // Search counts of fdiv edges
+  localparam int unsigned CountTarget      = 64;
+  localparam int unsigned FinalCountTarget = 128;
+  localparam int unsigned RingDeadEdges    = 8;
+
+  // Watchdogs and reference monitor in register-clock cycles
+  localparam int unsigned ToggleDivideLog2  = 7;
+  localparam int unsigned DeadClockCycles   = 512;
+  localparam int unsigned MonitorCycles     = 1024;
+
+  // Counter widths
+  localparam int unsigned EdgeCountWidth = 12;
+  localparam int unsigned RefCountWidth  = 17;
+
+  // Reset pump trim
+  localparam logic [1:0] TrimReset = 2'b10;
+
+  // Pump trim by reference range and band. Keep each entry a sized literal (2'b10): the reset test
+  // flattens this table for Icarus, which has no unpacked array parameter, and the logic bench reads it.
+  localparam logic [1:0] TRIM_TABLE [3][16] = '{
+    '{2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10,
+      2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10},
+    '{2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10,
+      2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10},
+    '{2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10,
+      2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10}
+  };
+
+  // Look up the pump trim
+  function automatic logic [1:0] trim_from_table(logic [1:0] ref_range, logic [3:0] band);
+    logic [1:0] row;
+    row = ref_range[1] ? 2'd2 : ref_range;
+    return TRIM_TABLE[row][band];
+  endfunction
+
+endpackage

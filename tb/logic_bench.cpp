@@ -1,0 +1,758 @@
+// Logic bench around the loop model
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "Vnsk_logic.h"
+#include "Vnsk_logic___024root.h"
+#include "pllmodel.hpp"
+
+namespace {
+
+// Register map
+constexpr unsigned addr_ctrl = 0x0;
+constexpr unsigned addr_band = 0x1;
+constexpr unsigned addr_trim = 0x2;
+constexpr unsigned addr_status = 0x3;
+constexpr unsigned addr_count_low = 0x4;
+constexpr unsigned addr_count_high = 0x5;
+constexpr unsigned addr_search_count = 0x6;
+constexpr unsigned addr_restarts = 0x7;
+constexpr unsigned addr_id = 0xF;
+
+constexpr unsigned ctrl_enable = 0x01;
+constexpr unsigned ctrl_auto_relock = 0x02;
+constexpr unsigned ctrl_manual_band = 0x04;
+constexpr unsigned ctrl_manual_trim = 0x08;
+
+constexpr unsigned status_locked = 0x01;
+constexpr unsigned status_lost_lock = 0x02;
+constexpr unsigned status_search_done = 0x04;
+constexpr unsigned status_search_failed = 0x08;
+constexpr unsigned status_ref_absent = 0x10;
+constexpr unsigned status_lock_timeout = 0x20;
+constexpr unsigned status_fdiv_absent = 0x40;
+constexpr unsigned status_busy = 0x80;
+
+// Limits the cases are held to
+constexpr double cold_lock_limit_us = 10.0;
+constexpr double lock_window_cycles = 256;
+constexpr double phase_tolerance_ps = 25.0;
+
+// Case bookkeeping: a case with a failed check is a miss and stays in the count
+struct Tally {
+  int cases = 0;
+  int failures = 0;
+  int listed_misses = 0;
+  int case_failures = 0;
+  std::string name;
+  std::vector<std::string> misses;
+  std::vector<std::string> listed;
+
+  void begin(const std::string& case_name) {
+    name = case_name;
+    case_failures = 0;
+    ++cases;
+    std::cerr << "logic: case " << name << "\n";
+  }
+  bool check(bool ok, const std::string& what) {
+    if (!ok) {
+      ++case_failures;
+      std::cerr << "logic:   FAIL " << what << "\n";
+    }
+    return ok;
+  }
+  void note(const std::string& what) { std::cerr << "logic:   " << what << "\n"; }
+
+  // Count a listed case's miss apart; a listed case that passes is a failure until its line is removed
+  void end() {
+    const bool is_listed = std::find(listed.begin(), listed.end(), name) != listed.end();
+    if (case_failures > 0) misses.push_back(name);
+    if (is_listed && case_failures > 0) {
+      ++listed_misses;
+      std::cerr << "logic:   listed miss\n";
+    } else if (is_listed) {
+      ++failures;
+      std::cerr << "logic:   FAIL a listed miss now passes; remove it from the list\n";
+    } else {
+      failures += case_failures;
+      std::cerr << "logic:   " << (case_failures ? "miss" : "pass") << "\n";
+    }
+  }
+};
+
+// Read the names of the listed misses, one a line, each followed by its reason
+std::vector<std::string> read_listed(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("no list of misses at " + path);
+  std::vector<std::string> names;
+  std::string line;
+  while (std::getline(file, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    std::istringstream words(line);
+    std::string name, reason;
+    words >> name;
+    std::getline(words, reason);
+    if (reason.find_first_not_of(" \t") == std::string::npos)
+      throw std::runtime_error("listed miss " + name + " has no reason in " + path);
+    names.push_back(name);
+  }
+  return names;
+}
+
+Tally tally;
+
+// Search count windows seen in every run (design review R1)
+struct WindowWatch {
+  long windows = 0;
+  long bad_edges = 0;
+  long compared = 0;
+  long wrong_counts = 0;
+  bool counting = false;
+} watch;
+
+std::string format(const char* pattern, double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, pattern, value);
+  return text;
+}
+
+std::string hex(unsigned value) {
+  char text[16];
+  std::snprintf(text, sizeof text, "0x%02X", value);
+  return text;
+}
+
+// The trim table as written in the package
+std::vector<unsigned> read_trim_table(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("cannot read " + path);
+  std::stringstream text;
+  text << file.rdbuf();
+  const std::string source = text.str();
+  const std::size_t start = source.find("TRIM_TABLE [3][16]");
+  if (start == std::string::npos) throw std::runtime_error("no TRIM_TABLE [3][16] in " + path);
+  const std::size_t stop = source.find(';', start);
+  const std::string body = source.substr(start, stop - start);
+  const std::regex entry("2'([bdh])([0-9a-fA-F]+)");
+  std::vector<unsigned> values;
+  for (auto it = std::sregex_iterator(body.begin(), body.end(), entry); it != std::sregex_iterator(); ++it) {
+    const int base = (*it)[1] == "b" ? 2 : (*it)[1] == "d" ? 10 : 16;
+    values.push_back(static_cast<unsigned>(std::stoul((*it)[2].str(), nullptr, base)) & 3u);
+  }
+  if (values.size() != 48) throw std::runtime_error("TRIM_TABLE has " + std::to_string(values.size()) + " entries");
+  return values;
+}
+
+std::vector<unsigned> trim_table;
+
+unsigned table_trim(unsigned ref_range, unsigned band) { return trim_table[16 * std::min(ref_range, 2u) + band]; }
+
+// A model with the window watch attached
+struct Run {
+  explicit Run(const nsk::Tables& tables) : pll(tables), tables_(tables) {
+    pll.on_logic_eval([this](double) {
+      const Vnsk_logic* top = pll.rtl();
+      const bool counting = top->rootp->nsk_logic__DOT__u_sequencer__DOT__counting;
+      if (counting) {
+        if (!watch.counting) {
+          ++watch.windows;
+          window_start_ = pll.ref_cycles();
+          window_band_ = top->band_o;
+        }
+        if (top->div_rst_o || top->pfd_en_o || !top->preset_o) ++watch.bad_edges;
+      } else if (watch.counting && compare_counts && ref_mhz > 0) {
+        // Compare the count with f(band, vmid) over the window's reference cycles
+        const long cycles = pll.ref_cycles() - window_start_;
+        const double expected =
+            2.0 * cycles * tables_.osc.freq_ghz_at(window_band_, tables_.blocks.vmid_v) * 1000 / 16 / ref_mhz;
+        const unsigned count = top->rootp->nsk_logic__DOT__u_sequencer__DOT__search_count_q;
+        ++watch.compared;
+        if (std::fabs(count - std::min(expected, 255.0)) > 1.0 + 1e-9 && count >= 8) {
+          ++watch.wrong_counts;
+          std::cerr << "logic:   band " << window_band_ << " counted " << count << " over " << cycles
+                    << " cycles, f(band, vmid) gives " << format("%.2f", expected) << "\n";
+        }
+      }
+      watch.counting = counting;
+    });
+  }
+
+  // Reset with the clocks running, then release
+  void start(double start_ref_mhz, double reg_mhz) {
+    ref_mhz = start_ref_mhz;
+    pll.set_ref_mhz(ref_mhz);
+    pll.set_reg_mhz(reg_mhz);
+    pll.set_reset(true);
+    pll.run_for_ns(50);
+    pll.set_reset(false);
+    release_s = pll.time_s();
+
+    // The register port's reset synchroniser lets go on the third edge
+    pll.reg_idle(4);
+  }
+
+  void enable(double ref_mhz, unsigned extra = 0) {
+    pll.reg_write(addr_ctrl, ctrl_enable | extra | (nsk::ref_range_code(ref_mhz) << 4));
+  }
+
+  // Run until the condition holds or the time is up; true when it held
+  bool run_until(const std::function<bool()>& condition, double limit_us, double step_ns = 4.0) {
+    const double end_s = pll.time_s() + limit_us * 1e-6;
+    while (pll.time_s() < end_s) {
+      if (condition()) return true;
+      pll.run_for_ns(step_ns);
+    }
+    return condition();
+  }
+
+  // Longest stretch of the condition over a run; the time it was true in all
+  double run_watching(const std::function<bool()>& condition, double duration_us, double step_ns = 4.0) {
+    const double end_s = pll.time_s() + duration_us * 1e-6;
+    double true_s = 0;
+    while (pll.time_s() < end_s) {
+      const double before = pll.time_s();
+      pll.run_for_ns(step_ns);
+      if (condition()) true_s += pll.time_s() - before;
+    }
+    return true_s * 1e6;
+  }
+
+  double since_release_us() const { return (pll.time_s() - release_s) * 1e6; }
+  unsigned status() { return pll.reg_read(addr_status); }
+  unsigned ref_count() {
+    const unsigned low = pll.reg_read(addr_count_low);
+    const unsigned high = pll.reg_read(addr_count_high);
+    return (high << 8) | low;
+  }
+  bool pfd_en() const { return pll.rtl()->pfd_en_o; }
+  bool lock() const { return pll.rtl()->lock_o; }
+
+  nsk::Pll pll;
+  double release_s = 0;
+  double ref_mhz = 0;
+  bool compare_counts = false;
+
+ private:
+  nsk::Tables tables_;
+  long window_start_ = 0;
+  unsigned window_band_ = 0;
+};
+
+// A band the loop can hold at a reference, from the tables
+bool band_reaches(const nsk::Tables& tables, unsigned band, double ref_mhz) {
+  try {
+    const double v = nsk::lock_vctrl_v(tables, band, ref_mhz);
+    return v >= 0.2 - 1e-9 && v <= tables.blocks.vdd_v - 0.2 + 1e-9;
+  } catch (const std::exception&) {
+    return false;
+  }
+}
+
+// Cold start: lock within the limit, held, on a band that reaches, with the table's trim
+void cold_start(const nsk::Tables& tables, const std::string& shape, double ref_mhz) {
+  tally.begin("cold_start_" + format("%.1f", ref_mhz) + "_" + shape);
+  Run run(tables);
+  run.compare_counts = true;
+  run.start(ref_mhz, 200.0);
+  run.enable(ref_mhz);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  const double lock_us = run.since_release_us();
+  tally.note(locked ? "lock_o at " + format("%.2f us", lock_us) : "no lock_o");
+  tally.check(locked, "lock_o within " + format("%.0f us", cold_lock_limit_us) + " of reset release");
+  const double low_us = run.run_watching([&] { return !run.lock(); }, 20.0 - lock_us);
+  tally.check(low_us == 0, "lock_o held to 20 us (low for " + format("%.3f us", low_us) + ")");
+  const unsigned band = run.pll.band();
+  const unsigned trim = run.pll.trim();
+  const unsigned status = run.status();
+  tally.note("band " + std::to_string(band) + ", trim " + std::to_string(trim) + ", status " + hex(status) +
+             ", phase error " + format("%.1f ps", run.pll.phase_error_ps()));
+  tally.check((status & (status_locked | status_search_done | status_search_failed | status_lost_lock |
+                         status_busy)) == (status_locked | status_search_done),
+              "status locked and search done, no failure, loss or busy");
+  tally.check(band_reaches(tables, band, ref_mhz), "the band reaches 16 times the reference");
+  tally.check(trim == table_trim(nsk::ref_range_code(ref_mhz), band), "trim from the table");
+  tally.check(run.pll.reg_read(addr_band) == band && run.pll.reg_read(addr_trim) == trim,
+              "BAND and TRIM read the band and trim in use");
+  tally.check(run.pll.has_phase_error() && std::fabs(run.pll.phase_error_ps()) < phase_tolerance_ps,
+              "phase error under 25 ps with lock_o high");
+  tally.end();
+}
+
+// A reference that no band reaches: the search fails, lock never rises
+void no_band(const nsk::Tables& tables, const std::string& side, double ref_mhz) {
+  tally.begin("no_band_reaches_" + side + "_" + format("%.1f", ref_mhz));
+  Run run(tables);
+  run.start(ref_mhz, 200.0);
+  run.enable(ref_mhz);
+  const double high_us = run.run_watching([&] { return run.lock(); }, 20.0);
+  const unsigned status = run.status();
+  tally.note("status " + hex(status) + ", band " + std::to_string(run.pll.band()) + ", vctrl " +
+             format("%.3f V", run.pll.vctrl_v()));
+  tally.check(high_us == 0, "lock_o never high (high for " + format("%.3f us", high_us) + ")");
+  tally.check(status & status_search_failed, "search_failed set");
+  tally.check(!(status & (status_locked | status_busy)), "not locked and not busy at the end");
+  tally.check(!run.pfd_en(), "detector held at the end");
+  tally.end();
+}
+
+// A first band that can't reach: the reference puts 16 times its frequency 45 % of the way from a band's vmid
+// frequency to the next slower band's, and the nearer band's tuning curve is flattened in a copy of the tables
+void timeout_step(const nsk::Tables& tables, const std::string& cases_dir, const std::string& scratch_dir) {
+  const double vmid = tables.blocks.vmid_v;
+  unsigned nearest = 0;
+  for (unsigned b = 1; b < 15; ++b) {
+    if (std::fabs(tables.osc.freq_ghz_at(b, vmid) - 4.0) < std::fabs(tables.osc.freq_ghz_at(nearest, vmid) - 4.0))
+      nearest = b;
+  }
+  const double fast_ghz = tables.osc.freq_ghz_at(nearest, vmid);
+  const double slow_ghz = tables.osc.freq_ghz_at(nearest + 1, vmid);
+  const double ref_mhz = (fast_ghz - 0.45 * (fast_ghz - slow_ghz)) * 1000 / 16;
+  tally.begin("lock_timeout_step_" + format("%.2f", ref_mhz));
+
+  // Copy the tables with that band's curve flattened to 0.4 % a volt
+  const std::string folder = cases_dir;
+  std::ifstream source(folder + "/osc.csv");
+  std::ostringstream changed;
+  std::string line;
+  bool header = false;
+  while (std::getline(source, line)) {
+    if (line.empty() || line[0] == '#' || !header) {
+      if (!line.empty() && line[0] != '#') header = true;
+      changed << line << "\n";
+      continue;
+    }
+    std::stringstream fields(line);
+    std::string band_text, vctrl_text;
+    std::getline(fields, band_text, ',');
+    std::getline(fields, vctrl_text, ',');
+    if (static_cast<unsigned>(std::stoul(band_text)) == nearest) {
+      const double v = std::stod(vctrl_text);
+      const double f = tables.osc.freq_ghz_at(nearest, vmid) * (1 + 0.004 * (v - vmid));
+      changed << band_text << "," << vctrl_text << "," << format("%.9f", f) << "\n";
+    } else {
+      changed << line << "\n";
+    }
+  }
+  const std::string scratch = scratch_dir + "/flat_band";
+  std::filesystem::create_directories(scratch);
+  for (const char* name : {"pump.csv", "blocks.csv"}) {
+    std::ifstream in(folder + "/" + name);
+    std::ofstream out(scratch + "/" + name);
+    out << in.rdbuf();
+  }
+  std::ofstream(scratch + "/osc.csv") << changed.str();
+  const nsk::Tables flat = nsk::read_tables(scratch);
+
+  Run run(flat);
+  run.start(ref_mhz, 200.0);
+  run.enable(ref_mhz);
+  bool first_band_seen = false;
+  const bool locked = run.run_until([&] {
+    if (run.pfd_en() && run.pll.band() == nearest) first_band_seen = true;
+    return run.lock();
+  }, 20.0);
+  const unsigned status = run.status();
+  const unsigned band = run.pll.band();
+  tally.note("flattened band " + std::to_string(nearest) + ", locked band " + std::to_string(band) + ", status " +
+             hex(status) + ", vctrl " + format("%.3f V", run.pll.vctrl_v()) +
+             (locked ? ", lock_o at " + format("%.2f us", run.since_release_us()) : ""));
+  tally.check(first_band_seen, "the search first chose the flattened band");
+  tally.check(locked, "lock_o after the time-out step");
+  tally.check(band == nearest + 1, "locked on the next slower band");
+  tally.check(status & status_lock_timeout, "lock_timeout set");
+  tally.check(!(status & status_search_failed), "search_failed clear");
+  tally.end();
+}
+
+// A slipping loop (design review R3): fdiv forced at a ratio of the reference, the band held by hand so that
+// the sequencer waits for lock for the whole run and the detector restarts at many phases
+void slip(const nsk::Tables& tables, double ratio, double jitter_ps) {
+  const bool slipping = ratio != 1.0;
+  tally.begin(std::string(slipping ? "slip_" : "no_slip_jitter_") + format("%.3f", ratio));
+  Run run(tables);
+  const double ref_mhz = 250.0;
+  run.pll.force_fdiv_ratio(ratio, jitter_ps, 7);
+  run.start(ref_mhz, 200.0);
+  run.pll.reg_write(addr_band, 8);
+  run.enable(ref_mhz, ctrl_manual_band);
+  const bool armed = run.run_until([&] { return run.pfd_en(); }, 10.0, 1.0);
+  tally.check(armed, "the detector enabled");
+  const double window_us = lock_window_cycles / ref_mhz;
+  if (slipping) {
+    // Lock needs |S| <= 1 at two window ends; S exceeds the drift less one cycle, so S reaches 2 by the first
+    // window end with 2 cycles of drift. Allow 16 reference cycles for the loss check and the crossing.
+    const double drift_per_window = std::fabs(ratio - 1) * lock_window_cycles;
+    const double bound_windows = std::max(0.0, std::ceil(2 / drift_per_window - 1e-9) - 2);
+    const double bound_us = bound_windows * lock_window_cycles / ref_mhz + 16 / ref_mhz;
+    const double early_us = run.run_watching([&] { return run.lock(); }, 32 * window_us);
+    const double late_us = run.run_watching([&] { return run.lock(); }, 32 * window_us);
+    const unsigned status = run.status();
+    tally.note("lock_o high " + format("%.2f us", early_us) + " in the first 32 windows, " +
+               format("%.2f us", late_us) + " in the next 32 (bound " + format("%.2f us", bound_us) +
+               "), status " + hex(status));
+    tally.check(early_us <= bound_us, "lock_o high no longer than the drift allows");
+    tally.check(late_us == 0, "lock_o low over the last 32 windows");
+    tally.end();
+
+    // Check the design review's own test for R3 as written: lock stays low throughout
+    tally.begin("slip_" + format("%.3f", ratio) + "_never_locked");
+    tally.note("lock_o high " + format("%.2f us", early_us + late_us) + " in 64 windows");
+    tally.check(early_us == 0 && late_us == 0, "lock_o never high while the loop slips");
+  } else {
+    const bool locked = run.run_until([&] { return run.lock(); }, 2 * window_us + 0.15, 1.0);
+    tally.check(locked, "lock_o within two windows of the detector's enable");
+    const double low_us = run.run_watching([&] { return !run.lock(); }, 32 * window_us);
+    tally.check(low_us == 0, "lock_o held over 32 windows with jitter");
+  }
+  tally.end();
+}
+
+// Reference stopped for 20 us while locked, then started again (design review R4)
+void ref_stop(const nsk::Tables& tables) {
+  tally.begin("ref_stopped_20us");
+  Run run(tables);
+  const double ref_mhz = 250.0, reg_mhz = 100.0;
+  run.start(ref_mhz, reg_mhz);
+  run.enable(ref_mhz);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.check(locked, "locked before the stop");
+  run.pll.run_for_ns(2000);
+  run.pll.stop_ref();
+  const double stop_s = run.pll.time_s();
+  const bool fell = run.run_until([&] { return !run.lock(); }, 10.0, 1.0);
+  const double fall_us = (run.pll.time_s() - stop_s) * 1e6;
+  tally.note("lock_o fell " + format("%.2f us", fall_us) + " after the stop");
+  tally.check(fell && fall_us <= 512 / reg_mhz + 0.2, "lock_o low within 512 register cycles");
+  run.pll.run_until_s(stop_s + 15e-6);
+  const unsigned status = run.status();
+  const unsigned count = run.ref_count();
+  tally.note("status " + hex(status) + ", count " + std::to_string(count));
+  tally.check(status & status_ref_absent, "ref_absent set");
+  tally.check(status & status_lost_lock, "lost_lock set");
+  tally.check(!(status & status_locked) && !run.lock(), "not locked");
+  tally.check(count == 0, "reference count reads 0");
+  tally.check(!run.pfd_en(), "detector held");
+  run.pll.run_until_s(stop_s + 20e-6);
+  run.pll.start_ref();
+  const double start_s = run.pll.time_s();
+  const bool relocked = run.run_until([&] { return run.lock(); }, 15.0);
+  tally.note(relocked ? "lock_o again " + format("%.2f us", (run.pll.time_s() - start_s) * 1e6) +
+                            " after the start"
+                      : "no lock after the start");
+  tally.check(relocked, "lock again within 15 us of the start");
+  const unsigned after = run.status();
+  tally.check(!(after & status_ref_absent), "ref_absent clear again");
+  tally.check(after & status_lost_lock, "lost_lock still set until cleared");
+  tally.end();
+}
+
+// A reference that never starts
+void ref_never(const nsk::Tables& tables) {
+  tally.begin("ref_never_started");
+  Run run(tables);
+  run.pll.stop_ref();
+  run.start(250.0, 100.0);
+  run.enable(250.0);
+  const double high_us = run.run_watching([&] { return run.lock() || run.pfd_en(); }, 20.0);
+  const unsigned status = run.status();
+  const unsigned count = run.ref_count();
+  tally.note("status " + hex(status) + ", count " + std::to_string(count));
+  tally.check(high_us == 0, "lock_o and pfd_en never high");
+  tally.check(status & status_ref_absent, "ref_absent set");
+  tally.check(!(status & status_locked), "not locked");
+  tally.check(count == 0, "reference count reads 0");
+  tally.end();
+}
+
+// fdiv stopped while locked: watchdog, ring restart, fresh search
+void fdiv_stop(const nsk::Tables& tables) {
+  tally.begin("fdiv_stopped");
+  Run run(tables);
+  const double ref_mhz = 250.0, reg_mhz = 100.0;
+  run.start(ref_mhz, reg_mhz);
+  run.enable(ref_mhz);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.check(locked, "locked before the stop");
+  const long pulses_before = run.pll.ring_start_pulses();
+  run.pll.stop_fdiv();
+  const double stop_s = run.pll.time_s();
+  const bool fell = run.run_until([&] { return !run.lock(); }, 10.0, 1.0);
+  tally.check(fell && (run.pll.time_s() - stop_s) * 1e6 <= 512 / reg_mhz + 0.2,
+              "lock_o low within 512 register cycles");
+  run.pll.run_until_s(stop_s + 8e-6);
+  const unsigned status = run.status();
+  const unsigned restarts = run.pll.reg_read(addr_restarts);
+  const long pulses = run.pll.ring_start_pulses() - pulses_before;
+  tally.note("status " + hex(status) + ", restarts " + std::to_string(restarts) + ", ring_start pulses " +
+             std::to_string(pulses));
+  tally.check(status & status_fdiv_absent, "fdiv_absent set");
+  tally.check(status & status_lost_lock, "lost_lock set");
+  tally.check(pulses >= 1 && restarts >= 1, "ring_start pulsed and counted");
+  run.pll.start_fdiv();
+  const double start_s = run.pll.time_s();
+  const bool relocked = run.run_until([&] { return run.lock(); }, 15.0);
+  tally.note(relocked ? "lock_o again " + format("%.2f us", (run.pll.time_s() - start_s) * 1e6) +
+                            " after the ring runs"
+                      : "no lock after the ring runs");
+  tally.check(relocked, "lock again within 15 us");
+  tally.end();
+}
+
+// Low-then-high reads racing the count's update (design review R5)
+void count_race(const nsk::Tables& tables, double ref_mhz, unsigned centre) {
+  tally.begin("count_race_" + hex(centre));
+  Run run(tables);
+  const double reg_mhz = 100.0;
+  run.start(ref_mhz, reg_mhz);
+  const double expected = ref_mhz / reg_mhz * 1024;
+  run.pll.reg_idle(2 * 1024 + 16);
+  const Vnsk_logic* top = run.pll.rtl();
+  int bad = 0, straddled = 0;
+  unsigned last = 0;
+
+  // Find an update edge of the monitor
+  while (!top->rootp->nsk_logic__DOT__u_ref_monitor__DOT__update) run.pll.reg_idle(1);
+  run.pll.reg_idle(1);
+  const long first_update = run.pll.reg_cycles();
+
+  // Read low then high across each later update, the low byte one cycle before, at or after it
+  for (int k = 0; k < 100; ++k) {
+    const long offset = k % 3 - 1;
+    const long target = first_update + 1024L * (k + 1) + offset;
+    run.pll.reg_idle(target - run.pll.reg_cycles() - 1);
+    const unsigned value = run.ref_count();
+    if (std::fabs(value - expected) > 1.5) {
+      ++bad;
+      tally.note("read " + std::to_string(value) + " against " + format("%.1f", expected));
+    }
+    if (k > 0 && (value >> 8) != (last >> 8)) ++straddled;
+    last = value;
+  }
+  tally.note("100 reads, " + std::to_string(straddled) + " with the high byte changed, expected " +
+             format("%.1f", expected));
+  tally.check(bad == 0, "every read within 1 of the count");
+  tally.check(straddled >= 10, "the reads straddled high-byte changes");
+  tally.end();
+}
+
+// Loss of lock and relock: the band is pushed out of reach while locked
+void loss_relock(const nsk::Tables& tables, bool auto_relock) {
+  tally.begin(std::string("loss_of_lock_") + (auto_relock ? "auto_relock" : "held"));
+  Run run(tables);
+  const double ref_mhz = 250.0;
+  run.start(ref_mhz, 200.0);
+  run.enable(ref_mhz, auto_relock ? ctrl_auto_relock : 0);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.check(locked, "locked first");
+  const unsigned first_band = run.pll.band();
+  run.pll.run_for_ns(1000);
+  run.pll.set_osc_factor(1.15);
+  const double push_s = run.pll.time_s();
+  const bool lost = run.run_until([&] { return !run.lock(); }, 10.0, 1.0);
+  tally.note(lost ? "lock_o fell " + format("%.2f us", (run.pll.time_s() - push_s) * 1e6) + " after the push"
+                  : "lock_o stayed high");
+  tally.check(lost, "lock_o falls");
+  const unsigned status = run.status();
+  tally.check(status & status_lost_lock, "lost_lock set");
+  if (auto_relock) {
+    const bool relocked = run.run_until([&] { return run.lock(); }, 15.0);
+    tally.note("band " + std::to_string(first_band) + " then " + std::to_string(run.pll.band()));
+    tally.check(relocked, "lock again after a new search");
+    tally.check(run.pll.band() != first_band, "a new band");
+    run.pll.reg_write(addr_status, status_lost_lock);
+    const unsigned cleared = run.status();
+    tally.check(!(cleared & status_lost_lock) && (cleared & status_locked), "lost_lock cleared by writing 1");
+  } else {
+    const double high_us = run.run_watching([&] { return run.lock(); }, 15.0);
+    tally.check(high_us == 0, "lock_o stays low without auto_relock");
+  }
+  tally.end();
+}
+
+// Trim table, by hand band and range, and the manual trim
+void trim_cases(const nsk::Tables& tables) {
+  tally.begin("trim_table");
+  Run run(tables);
+  run.start(250.0, 200.0);
+  int wrong = 0;
+  for (unsigned range = 0; range < 4; ++range) {
+    for (unsigned band = 0; band < 16; ++band) {
+      run.pll.reg_write(addr_band, band);
+      run.pll.reg_write(addr_ctrl, ctrl_manual_band | (range << 4));
+      run.pll.run_for_ns(60);
+      const unsigned read = run.pll.reg_read(addr_trim);
+      const unsigned expected = table_trim(range, band);
+      if (run.pll.trim() != expected || read != expected || run.pll.band() != band) {
+        ++wrong;
+        tally.note("range " + std::to_string(range) + " band " + std::to_string(band) + ": trim " +
+                   std::to_string(run.pll.trim()) + ", read " + std::to_string(read) + ", table " +
+                   std::to_string(expected));
+      }
+    }
+  }
+  tally.check(wrong == 0, "trim equals TRIM_TABLE[ref_range][band] for 4 ranges and 16 bands");
+  int manual_wrong = 0;
+  for (unsigned trim = 0; trim < 4; ++trim) {
+    run.pll.reg_write(addr_trim, trim);
+    run.pll.reg_write(addr_ctrl, ctrl_manual_trim | ctrl_manual_band | (1u << 4));
+    run.pll.run_for_ns(60);
+    if (run.pll.trim() != trim || run.pll.reg_read(addr_trim) != trim) ++manual_wrong;
+  }
+  tally.check(manual_wrong == 0, "manual trim in use for codes 0 to 3");
+  tally.end();
+}
+
+// Every register: reset values, write and read back, read-only and unused addresses
+void registers(const nsk::Tables& tables) {
+  tally.begin("registers");
+  Run run(tables);
+  run.start(250.0, 200.0);
+  run.pll.reg_idle(4);
+  const unsigned reset_values[16] = {0x10, 0x08, 0x02, 0x00, 0x00, 0x00, 0x00, 0x00,
+                                     0x00, 0x00, 0x00, 0x00, 0x00, 0x00, 0x00, 0x4E};
+  for (unsigned addr = 0; addr < 16; ++addr) {
+    const unsigned value = run.pll.reg_read(addr);
+    tally.check(value == reset_values[addr], "reset value of " + hex(addr) + ": " + hex(value) + ", expected " +
+                                                 hex(reset_values[addr]));
+  }
+
+  // Control register
+  run.pll.reg_write(addr_ctrl, 0xFE);
+  tally.check(run.pll.reg_read(addr_ctrl) == 0x3E, "CTRL keeps bits 5:0");
+  run.pll.reg_write(addr_ctrl, 0x10);
+  tally.check(run.pll.reg_read(addr_ctrl) == 0x10, "CTRL reads back");
+
+  // Band and trim by hand
+  run.pll.reg_write(addr_band, 0x05);
+  run.pll.reg_write(addr_trim, 0x01);
+  run.pll.reg_write(addr_ctrl, ctrl_manual_band | ctrl_manual_trim | 0x10);
+  run.pll.run_for_ns(60);
+  tally.check(run.pll.reg_read(addr_band) == 0x05 && run.pll.band() == 5, "BAND in use after a write");
+  tally.check(run.pll.reg_read(addr_trim) == 0x01 && run.pll.trim() == 1, "TRIM in use after a write");
+
+  // Read-only registers ignore writes
+  for (unsigned addr : {addr_search_count, addr_restarts, addr_id}) {
+    const unsigned before = run.pll.reg_read(addr);
+    run.pll.reg_write(addr, 0xA5);
+    tally.check(run.pll.reg_read(addr) == before, "read-only " + hex(addr) + " ignores a write");
+  }
+  tally.check(run.pll.reg_read(addr_id) == 0x4E, "ID reads 0x4E");
+  for (unsigned addr = 8; addr < 15; ++addr) {
+    run.pll.reg_write(addr, 0xFF);
+    tally.check(run.pll.reg_read(addr) == 0, "unused " + hex(addr) + " reads 0");
+  }
+
+  // Reference count at 250 MHz and a 200 MHz register clock
+  run.pll.reg_idle(2 * 1024 + 16);
+  const unsigned count = run.ref_count();
+  tally.check(std::abs(static_cast<int>(count) - 1280) <= 1, "REFCNT reads 1280 at 250 MHz: " +
+                                                                  std::to_string(count));
+  tally.end();
+}
+
+// A ring that starts only at the second ring_start pulse (design review R22)
+void dead_ring(const nsk::Tables& tables, double reg_mhz) {
+  tally.begin("ring_dead_until_second_pulse_reg_" + format("%.0f", reg_mhz) + "mhz");
+  Run run(tables);
+  run.compare_counts = true;
+  const double ref_mhz = 250.0;
+  run.pll.set_ring_dead_until_pulse(2);
+  run.start(ref_mhz, reg_mhz);
+  run.enable(ref_mhz);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.note(locked ? "lock_o at " + format("%.2f us", run.since_release_us()) : "no lock");
+  tally.check(locked, "lock_o within 10 us of reset release");
+  const unsigned restarts = run.pll.reg_read(addr_restarts);
+  tally.check(run.pll.ring_start_pulses() >= 2 && restarts >= 1, "restarted by a ring_start pulse, RESTARTS " +
+                                                                      std::to_string(restarts));
+  tally.end();
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  std::string cases_dir = "tests/cases", package = "rtl/nsk_pkg.sv", scratch_dir = "build/logic";
+  for (int i = 1; i + 1 < argc; i += 2) {
+    const std::string option = argv[i];
+    if (option == "--cases") cases_dir = argv[i + 1];
+    else if (option == "--package") package = argv[i + 1];
+    else if (option == "--scratch") scratch_dir = argv[i + 1];
+    else {
+      std::cerr << "logic_bench: unknown option " << option << "\n";
+      return 2;
+    }
+  }
+
+  try {
+    trim_table = read_trim_table(package);
+    tally.listed = read_listed(cases_dir + "/logic_listed_misses.txt");
+    const nsk::Tables slow = nsk::read_tables(cases_dir + "/logic_ss");
+    const nsk::Tables typical = nsk::read_tables(cases_dir + "/logic_tt");
+    const nsk::Tables fast = nsk::read_tables(cases_dir + "/logic_ff");
+
+    // Cold starts at both reference ends on every table shape
+    for (double ref_mhz : {212.5, 287.5}) {
+      cold_start(slow, "ss", ref_mhz);
+      cold_start(typical, "tt", ref_mhz);
+      cold_start(fast, "ff", ref_mhz);
+    }
+
+    // References beyond every band, above the fastest and below the slowest
+    double top_ghz = 0, bottom_ghz = 1e9;
+    for (unsigned b = 0; b < 16; ++b) {
+      top_ghz = std::max(top_ghz, typical.osc.freq_ghz_at(b, typical.blocks.vdd_v));
+      bottom_ghz = std::min(bottom_ghz, typical.osc.freq_ghz_at(b, 0.0));
+    }
+    no_band(typical, "above", std::ceil(top_ghz * 1000 / 16 * 1.1));
+    no_band(typical, "below", std::floor(bottom_ghz * 1000 / 16 * 0.9));
+
+    timeout_step(typical, cases_dir + "/logic_tt", scratch_dir);
+    for (double ratio : {1.001, 1.003, 1.004, 1.005}) slip(typical, ratio, 0.0);
+    slip(typical, 1.000, 30.0);
+    ref_stop(typical);
+    ref_never(typical);
+    fdiv_stop(typical);
+    count_race(typical, 224.95, 0x0900);
+    count_race(typical, 299.98, 0x0C00);
+    loss_relock(typical, true);
+    loss_relock(typical, false);
+    trim_cases(typical);
+    registers(typical);
+    dead_ring(typical, 10.0);
+    dead_ring(typical, 200.0);
+
+    // Search count windows of every run above
+    tally.begin("search_windows_gated");
+    tally.note(std::to_string(watch.windows) + " count windows, " + std::to_string(watch.bad_edges) +
+               " evaluations with div_rst high, the detector on or preset low");
+    tally.check(watch.windows >= 100, "count windows seen");
+    tally.check(watch.bad_edges == 0, "div_rst low, pfd_en low and preset high in every count window");
+    tally.end();
+
+    // Counts of the cold starts against the tables at vmid (design review R1)
+    tally.begin("search_counts_at_vmid");
+    tally.note(std::to_string(watch.compared) + " windows compared, " + std::to_string(watch.wrong_counts) +
+               " off by more than one edge");
+    tally.check(watch.compared >= 40, "windows compared");
+    tally.check(watch.wrong_counts == 0, "every count within one edge of f(band, vmid)");
+    tally.end();
+  } catch (const std::exception& error) {
+    std::cerr << "logic_bench: " << error.what() << "\n";
+    return 1;
+  }
+
+  for (const std::string& miss : tally.misses) std::cerr << "logic: miss " << miss << "\n";
+  std::cout << "listed_misses = " << tally.listed_misses << "\n";
+  std::cout << "cases = " << tally.cases << "\n";
+  std::cout << "failures = " << tally.failures << "\n";
+  return 0;
+}
