@@ -1,12 +1,6 @@
-* bias: beta-multiplier reference and vmid buffer
-* bias_en  in   0..vdd, 1 = on; 0 = off with the start-up held off
-* ibias    out  20 uA sourced into the pump's diode-connected NMOS
-* vmid     out  control window centre, vdd*vmid_fraction, buffered to a low output resistance
-* Budget at tt: 0.1 mW; ibias within 30 % over corners; settled 1 us after bias_en rises.
-* vmid follows vdd through vmid_fraction (0.5 gives 0.35 V at tt); set it to the ring's measured centre
-* divided by vdd to move the tap.
+* Beta-multiplier bias and vmid buffer
 .subckt bias bias_en ibias vmid vdd vss
-.param r_core=6.0k r_string=200k vmid_fraction=0.5 c_miller=0.3p c_core=0.2p
+.param r_core=6.0k r_string=200k vmid_fraction=0.48 c_miller=0.3p c_core=0.2p
 
 * enable
 Xinv_enable bias_en enable_n vdd vss bias_inv
@@ -14,9 +8,9 @@ Xinv_enable bias_en enable_n vdd vss bias_inv
 * beta multiplier, 10 uA a branch, lines decoupled to slow the start-up edge
 Ncore_diode core_n core_n vss vss nmos_lvt l=40n nfin=4 $ 4 fins: 2.5 uA a fin, moderate inversion
 Ncore_wide core_p core_n core_r vss nmos_lvt l=40n nfin=16 $ 16 fins: four times the diode sets the Vgs step
-Rcore core_r vss {r_core*rscale}
-Ccore_p core_p vdd {c_core*cscale}
-Ccore_n core_n vss {c_core*cscale}
+Rcore core_r vss {r_core*rscale} $ 6 kohm: 10 uA a branch at tt
+Ccore_p core_p vdd {c_core*cscale} $ 0.2 pF: slows the start-up kick to nanoseconds
+Ccore_n core_n vss {c_core*cscale} $ 0.2 pF: as Ccore_p, and filters the NMOS bias line
 Np_core_a core_n core_p vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: 1:1 mirror, long for output resistance
 Np_core_b core_p core_p vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: diode of the 1:1 mirror
 
@@ -36,8 +30,8 @@ Np_ibias ibias core_p vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: twice a branch, 20
 
 * vmid tap: a string switched at both ends, so the switch drops cancel
 Np_string_on string_top enable_n vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: under 1 kohm against 200 kohm
-Rstring_top string_top tap {r_string*(1-vmid_fraction)*rscale}
-Rstring_bottom tap string_foot {r_string*vmid_fraction*rscale}
+Rstring_top string_top tap {r_string*(1-vmid_fraction)*rscale} $ 200 kohm string: 3.5 uA, switch drops negligible
+Rstring_bottom tap string_foot {r_string*vmid_fraction*rscale} $ lower part of the string sets the tap
 Nstring_on string_foot bias_en vss vss nmos_lvt l=20n nfin=2 $ 2 fins: under 1 kohm against 200 kohm
 
 * vmid buffer, first stage
@@ -52,7 +46,7 @@ Np_buf_off buf_out bias_en vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: output device 
 Np_vmid vmid buf_out vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: sources the filter's charging current
 Nvmid vmid core_n vss vss nmos_lvt l=40n nfin=16 $ 16 fins: 40 uA standing, sets the output gm
 Nvmid_off vmid enable_n vss vss nmos_rvt l=20n nfin=1 $ 1 fin: vmid to 0 V while disabled
-Cmiller buf_out vmid {c_miller*cscale}
+Cmiller buf_out vmid {c_miller*cscale} $ 0.3 pF: compensates the two-stage buffer
 
 * wire loads
 Cw_enable_n enable_n vss {cwire*cscale}

@@ -1,22 +1,13 @@
-* cp: current-steering charge pump
-* up, upb, dn, dnb  in   0..vdd from the detector, complementary, narrowest pulse 30-50 ps
-* vctrl             out  pump output into the loop filter
-* ibias             in   20 uA sourced by bias into the diode-connected NMOS here
-* trim1, trim0      in   Icp = 50, 75, 100, 150 uA for 00, 01, 10, 11
-* preset            in   1 = both currents into the dummy node, vctrl tied to vmid
-* vmid              in   low-impedance control window centre from bias
-* Budget at tt: 0.3 mW; up/dn mismatch <= 5 % over vctrl 0.20 V to vdd - 0.20 V.
-* A replica branch and a servo amplifier set the UP gate so that the UP and DN unit currents are equal with
-* their drains at vctrl; a follower holds the dummy node at vctrl, so neither source sees a step on switching.
+* Current-steering charge pump
 .subckt cp up upb dn dnb vctrl ibias trim0 trim1 preset vmid vdd vss
 .param c_gate_up=1p c_dummy=0.5p
 
 * trim decode
-Xinv_trim0 trim0 trim0_n vdd vss cp_inv nfin=1
-Xinv_trim1 trim1 trim1_n vdd vss cp_inv nfin=1
-Xnor_a trim0_n trim1 enable_a vdd vss cp_nor2 nfin=1
-Xinv_a enable_a enable_a_n vdd vss cp_inv nfin=1
-Xnor_c trim0_n trim1_n enable_c vdd vss cp_nor2 nfin=1
+Xinv_trim0 trim0 trim0_n vdd vss cp_inv nfin=1 $ 1 fin: static decode, drives two gates
+Xinv_trim1 trim1 trim1_n vdd vss cp_inv nfin=1 $ 1 fin: static decode, drives two gates
+Xnor_a trim0_n trim1 enable_a vdd vss cp_nor2 nfin=1 $ 1 fin: static decode
+Xinv_a enable_a enable_a_n vdd vss cp_inv nfin=1 $ 1 fin: static decode
+Xnor_c trim0_n trim1_n enable_c vdd vss cp_nor2 nfin=1 $ 1 fin: static decode
 
 * DN unit mirror: 2.5 uA a fin in every sink
 Ndiode ibias ibias vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 20 uA at 2.5 uA a fin, moderate inversion
@@ -26,25 +17,25 @@ Xgate_a ibias gate_dn_a gate_up gate_up_a enable_a enable_a_n vdd vss cp_segment
 Xgate_b ibias gate_dn_b gate_up gate_up_b trim1 trim1_n vdd vss cp_segment_gate
 Xgate_c ibias gate_dn_c gate_up gate_up_c enable_c enable_c_n vdd vss cp_segment_gate
 
-* DN sinks: base 50 uA, segment a 25 uA (01), b 50 uA (1x), c 50 uA (11)
-Nsink_base dn_sink ibias vss vss nmos_lvt l=40n nfin=20 $ 20 fins: 50 uA, long for output resistance
-Nsink_a dn_sink gate_dn_a vss vss nmos_lvt l=40n nfin=10 $ 10 fins: 25 uA
-Nsink_b dn_sink gate_dn_b vss vss nmos_lvt l=40n nfin=20 $ 20 fins: 50 uA
-Nsink_c dn_sink gate_dn_c vss vss nmos_lvt l=40n nfin=20 $ 20 fins: 50 uA
+* DN sinks: base 60 uA (00), segment a 10 uA (01), b 25 uA (1x), c 15 uA (11)
+Nsink_base dn_sink ibias vss vss nmos_lvt l=40n nfin=24 $ 24 fins: 60 uA, trim 00 alone; long for output resistance
+Nsink_a dn_sink gate_dn_a vss vss nmos_lvt l=40n nfin=4 $ 4 fins: 10 uA, with the base trim 01
+Nsink_b dn_sink gate_dn_b vss vss nmos_lvt l=40n nfin=10 $ 10 fins: 25 uA, with the base trim 10
+Nsink_c dn_sink gate_dn_c vss vss nmos_lvt l=40n nfin=6 $ 6 fins: 15 uA, with base and b trim 11
 
 * UP sources, the same segments, gate from the servo
-Np_src_base up_source gate_up vdd vdd pmos_lvt l=40n nfin=30 $ 30 fins: low overdrive, saturated with 0.2 V headroom at ss
-Np_src_a up_source gate_up_a vdd vdd pmos_lvt l=40n nfin=15 $ 15 fins: 25 uA
-Np_src_b up_source gate_up_b vdd vdd pmos_lvt l=40n nfin=30 $ 30 fins: 50 uA
-Np_src_c up_source gate_up_c vdd vdd pmos_lvt l=40n nfin=30 $ 30 fins: 50 uA
-Xinv_c enable_c enable_c_n vdd vss cp_inv nfin=1
+Np_src_base up_source gate_up vdd vdd pmos_lvt l=40n nfin=36 $ 36 fins: 1.5 a sink fin, low overdrive, saturated with 0.2 V headroom at ss
+Np_src_a up_source gate_up_a vdd vdd pmos_lvt l=40n nfin=6 $ 6 fins: 10 uA
+Np_src_b up_source gate_up_b vdd vdd pmos_lvt l=40n nfin=15 $ 15 fins: 25 uA
+Np_src_c up_source gate_up_c vdd vdd pmos_lvt l=40n nfin=9 $ 9 fins: 15 uA
+Xinv_c enable_c enable_c_n vdd vss cp_inv nfin=1 $ 1 fin: static decode
 
 * steering drivers, gated by preset
-Xinv_preset preset preset_n vdd vss cp_inv nfin=2
-Xgate_up_v up preset_n gate_up_v vdd vss cp_nand2 nfin=4
-Xgate_up_d upb preset gate_up_d vdd vss cp_nor2 nfin=4
-Xgate_dn_v dnb preset gate_dn_v vdd vss cp_nor2 nfin=4
-Xgate_dn_d dn preset_n gate_dn_d vdd vss cp_nand2 nfin=4
+Xinv_preset preset preset_n vdd vss cp_inv nfin=2 $ 2 fins: drives the four steering gates
+Xgate_up_v up preset_n gate_up_v vdd vss cp_nand2 nfin=4 $ 4 fins: switches the 40-fin gate within the narrowest pulse
+Xgate_up_d upb preset gate_up_d vdd vss cp_nor2 nfin=4 $ 4 fins: equal to its pair
+Xgate_dn_v dnb preset gate_dn_v vdd vss cp_nor2 nfin=4 $ 4 fins: switches the 30-fin gate within the narrowest pulse
+Xgate_dn_d dn preset_n gate_dn_d vdd vss cp_nand2 nfin=4 $ 4 fins: equal to its pair
 
 * steering switches
 Np_sw_up_v vctrl gate_up_v up_source vdd pmos_slvt l=20n nfin=40 $ 40 fins: under 50 mV at 150 uA, ss, window bottom
@@ -53,22 +44,22 @@ Nsw_dn_v vctrl gate_dn_v dn_sink vss nmos_slvt l=20n nfin=30 $ 30 fins: under 50
 Nsw_dn_d dummy gate_dn_d dn_sink vss nmos_slvt l=20n nfin=30 $ 30 fins: equal to its pair
 
 * replica of one 20 uA unit, drains joined at replica
-Np_rep_src rep_up gate_up vdd vdd pmos_lvt l=40n nfin=12 $ 12 fins: 20 uA, one fifth of trim 10
+Np_rep_src rep_up gate_up vdd vdd pmos_lvt l=40n nfin=12 $ 12 fins: 20 uA, the fin density of every source segment
 Np_rep_steer replica vss rep_up vdd pmos_slvt l=20n nfin=8 $ 8 fins: a fifth of the steering switch
 Nrep_steer replica vdd rep_dn vss nmos_slvt l=20n nfin=6 $ 6 fins: a fifth of the steering switch
-Nrep_sink rep_dn ibias vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 20 uA, one fifth of trim 10
+Nrep_sink rep_dn ibias vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 20 uA, the fin density of every sink segment
 
 * amplifier bias
 Nbias_leg bias_p ibias vss vss nmos_lvt l=40n nfin=4 $ 4 fins: 10 uA leg for the PMOS tails
 Np_bias_diode bias_p bias_p vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: 2.5 uA a fin like the sources
 
 * servo: replica node to vctrl through the UP gate
-Xservo replica vctrl gate_up ibias bias_p vdd vss cp_ota size=1
-Cgate_up gate_up vdd {c_gate_up*cscale}
+Xservo replica vctrl gate_up ibias bias_p vdd vss cp_ota size=1 $ size 1: a slow servo, 10 uA tails
+Cgate_up gate_up vdd {c_gate_up*cscale} $ 1 pF: dominant pole of the servo, holds the UP gate through switching
 
 * dummy-node follower
-Xfollower vctrl dummy dummy ibias bias_p vdd vss cp_ota size=2
-Cdummy dummy vss {c_dummy*cscale}
+Xfollower vctrl dummy dummy ibias bias_p vdd vss cp_ota size=2 $ size 2: follows vctrl within a reference cycle
+Cdummy dummy vss {c_dummy*cscale} $ 0.5 pF: holds the dummy node while a pulse steers into it
 
 * preset switch to vmid
 Npreset vctrl preset vmid vss nmos_lvt l=20n nfin=24 $ 24 fins: with the PMOS, under 1 kohm at ss and at -40 C

@@ -1,54 +1,48 @@
-* pfd: nine-NAND tri-state phase-frequency detector
-* The NAND core acts on falling edges; one matched inverter on each input makes it act on the rising
-* edges of ref and fb (design review R9). A delayed reset sets the narrowest up/dn pulse.
-* ref     in   0..vdd, ref_clk from refbuf; rising edge active
-* fb      in   0..vdd, fdiv from div16; rising edge active
-* pfd_en  in   0..vdd, 1 = run, 0 = held in reset (up = dn = 0)
-* up, upb out  1 = pump sources current into vctrl; upb its complement, aligned crossing
-* dn, dnb out  1 = pump sinks current from vctrl; dnb its complement, aligned crossing
-* Budget at tt: 0.1 mW at 250 MHz; narrowest up/dn pulse >= 30 ps at every corner.
+* Nine-NAND tri-state phase-frequency detector
 .subckt pfd ref fb pfd_en up upb dn dnb vdd vss
 
-* input inverters, identical for both inputs
+* The NAND core acts on falling edges, so each input passes one matched inverter and the detector
+* compares rising edges of ref and fb.
 Xinv_ref ref ref_n vdd vss pfd_inv
 Xinv_fb fb fb_n vdd vss pfd_inv
 
-* up side: input gate, latch, output NAND
+* set up on ref
 Xnand_ua ref_n up_n ua vdd vss pfd_nand2
 Xnand_ub ua uc ub vdd vss pfd_nand2
 Xnand_uc ub rst_n uc vdd vss pfd_nand2
 Xnand_up ua ub rst_n up_n vdd vss pfd_nand3
 
-* down side: a mirror of the up side
+* set dn on fb, mirroring the up side
 Xnand_da fb_n dn_n da vdd vss pfd_nand2
 Xnand_db da dc db vdd vss pfd_nand2
 Xnand_dc db rst_n dc vdd vss pfd_nand2
 Xnand_dn da db rst_n dn_n vdd vss pfd_nand3
 
-* reset: both sides set, or disabled; ua and da, the last to arrive, sit nearest the output
+* reset when both are set or disabled
+* Put ua and da, the last inputs to arrive, nearest the output of the reset NAND.
 Xnand_rst ua da ub db both_n vdd vss pfd_nand4
 Xnand_en both_n pfd_en rst vdd vss pfd_nand2
 
-* reset delay: two slow and three fast inverters
+* delay the reset for the narrowest pulse
 Xdelay1 rst rst_d1 vdd vss pfd_inv_delay
 Xdelay2 rst_d1 rst_d2 vdd vss pfd_inv_delay
 Xdelay3 rst_d2 rst_d3 vdd vss pfd_inv
 Xdelay4 rst_d3 rst_d4 vdd vss pfd_inv
 Xdelay5 rst_d4 rst_n vdd vss pfd_inv
 
-* up outputs: pass gate against inverter, equal delay
+* drive up and upb, crossings aligned
 Xpass_up up_n up_p vdd vss pfd_pass
 Xmatch_up up_n up_m vdd vss pfd_inv
 Xout_up up_p up vdd vss pfd_inv_out
 Xout_upb up_m upb vdd vss pfd_inv_out
 
-* dn outputs: the same
+* drive dn and dnb, crossings aligned
 Xpass_dn dn_n dn_p vdd vss pfd_pass
 Xmatch_dn dn_n dn_m vdd vss pfd_inv
 Xout_dn dn_p dn vdd vss pfd_inv_out
 Xout_dnb dn_m dnb vdd vss pfd_inv_out
 
-* wire loads
+* add wire loads
 Cw_ref_n ref_n vss {cwire*cscale}
 Cw_fb_n fb_n vss {cwire*cscale}
 Cw_ua ua vss {cwire*cscale}
@@ -76,31 +70,31 @@ Cw_dn dn vss {cwire*cscale}
 Cw_dnb dnb vss {cwire*cscale}
 .ends pfd
 
-* inverter
+* Inverter
 .subckt pfd_inv a y vdd vss
 Np y a vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: FinFET PMOS about as strong as NMOS
 Nn y a vss vss nmos_rvt l=20n nfin=2 $ 2 fins: fan-out about 2 into the NAND inputs
 .ends pfd_inv
 
-* slow inverter for the reset delay
+* Slow inverter for the reset delay
 .subckt pfd_inv_delay a y vdd vss
 Np y a vdd vdd pmos_rvt l=40n nfin=1 $ 1 fin, long: most delay per stage at least power
 Nn y a vss vss nmos_rvt l=40n nfin=1 $ 1 fin, long: most delay per stage at least power
 .ends pfd_inv_delay
 
-* output inverter
+* Output inverter
 .subckt pfd_inv_out a y vdd vss
 Np y a vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: drives a pump switch gate of up to 4 fins with sharp edges
 Nn y a vss vss nmos_rvt l=20n nfin=4 $ 4 fins: equal rise and fall for the aligned crossing
 .ends pfd_inv_out
 
-* always-on pass gate, delay equal to one pfd_inv
+* Always-on pass gate, delay equal to one pfd_inv
 .subckt pfd_pass a y vdd vss
 Nn a vdd y vss nmos_rvt l=20n nfin=1 $ 1 fin: on resistance sets the delay to match pfd_inv
 Np a vss y vdd pmos_rvt l=20n nfin=1 $ 1 fin: passes the high level that the NMOS cannot
 .ends pfd_pass
 
-* 2-input NAND
+* Two-input NAND
 .subckt pfd_nand2 a b y vdd vss
 Npa y a vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: pull-up as strong as the stacked pull-down
 Npb y b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: same as the other input
@@ -109,7 +103,7 @@ Nnb mid b vss vss nmos_rvt l=20n nfin=2 $ 2 fins: same as the other input
 Cw_mid mid vss {cwire*cscale}
 .ends pfd_nand2
 
-* 3-input NAND
+* Three-input NAND
 .subckt pfd_nand3 a b c y vdd vss
 Npa y a vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: pull-up as strong as pfd_nand2
 Npb y b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: same
@@ -121,7 +115,7 @@ Cw_mid1 mid1 vss {cwire*cscale}
 Cw_mid2 mid2 vss {cwire*cscale}
 .ends pfd_nand3
 
-* 4-input NAND
+* Four-input NAND
 .subckt pfd_nand4 a b c d y vdd vss
 Npa y a vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: reset path is meant to be slow, least load on the latch
 Npb y b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: same

@@ -1,15 +1,9 @@
-* phbuf: ring phase buffers and divider tap
-* Buffers the ten ring nodes into the sampler clocks and taps n0 for the divider.
-* n0..n9   in   ring nodes, rail to rail, 3.3-4.8 GHz, rising edges 25 ps apart at 4.0 GHz
-* ph0..ph9 out  phase k follows n_k (non-inverting), each into a DFFHQNx1 clock pin, edges <= 15 ps 10-90 %
-* divclk   out  follows n0 (non-inverting), into the div16 input
-* Every ring node sees one buffer and one tap, so the ten nodes carry equal loads.
-* Budget at tt: 2.5 mW at 4.0 GHz with the sampler loads.
+* Ring phase buffers and divider tap
 
 * phase buffer, one per ring node
 .subckt phbuf_phase in out vdd vss
-Nin_p mid in vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: input load the ring is sized for
-Nin_n mid in vss vss nmos_rvt l=20n nfin=2 $ 2 fins: input load the ring is sized for
+Nin_p mid in vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: threshold mismatch on the ring's own edges within the spacing budget (design review R14)
+Nin_n mid in vss vss nmos_rvt l=20n nfin=4 $ 4 fins: as the PMOS
 Nout_p out mid vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: sharp rising edge into the sampler clock pin, twice minimum for matching
 Nout_n out mid vss vss nmos_rvt l=20n nfin=4 $ 4 fins: same as the PMOS for a symmetric clock
 Cw_mid mid vss {cwire*cscale}
@@ -18,8 +12,8 @@ Cw_out out vss {cwire*cscale}
 
 * divider tap, one per ring node
 .subckt phbuf_tap in out vdd vss
-Nin_p mid in vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: input load the ring is sized for
-Nin_n mid in vss vss nmos_rvt l=20n nfin=2 $ 2 fins: input load the ring is sized for
+Nin_p mid in vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: same input as a phase buffer, so n0 carries no extra mismatch
+Nin_n mid in vss vss nmos_rvt l=20n nfin=4 $ 4 fins: as the PMOS
 Nout_p out mid vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: fan-out 1 into the div16 input inverter
 Nout_n out mid vss vss nmos_rvt l=20n nfin=2 $ 2 fins: same as the PMOS
 Cw_mid mid vss {cwire*cscale}

@@ -1,6 +1,6 @@
 * namskewring loop
-* Wires the leaf blocks; the benches include this file and the sign-off tool supplies the leaves.
-.subckt pll ref_in bias_en preset pfd_en div_rst trim0 trim1 band0 band1 band2 band3
+
+.subckt pll ref_in bias_en preset pfd_en div_rst ring_start trim0 trim1 band0 band1 band2 band3
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 fdiv vctrl vdd vss
 
 * reference and detector
@@ -13,7 +13,7 @@ xlpf vctrl vss lpf
 xbias bias_en ibias vmid vdd vss bias
 
 * oscillator, phase buffers and divider
-xring vctrl band0 band1 band2 band3 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd vss ring
+xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd vss ring
 xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd vss phbuf
 xdiv16 divclk div_rst fdiv vdd vss div16
 .ends pll

@@ -1,7 +1,8 @@
-* bias: behavioural twin of the reference and vmid buffer
-* Fitted at tt to the bias characterisation run (bias with pump and filter, tt, 2026-12-21).
+* Behavioural bias and vmid buffer
 .subckt bias bias_en ibias vmid vdd vss
-.param ibias_nom=21.0u vmid_fraction=0.5 vmid_offset=-2.6m r_vmid=99 tau_settle=8n
+* fitted at tt to the bias characterisation run (bias with pump and filter, 2026-12-21); vmid_offset from the
+* osc bench's preset operating point (tt, 2026-12-22)
+.param ibias_nom=21.0u vmid_fraction=0.48 vmid_offset=-2.2m r_vmid=99 tau_settle=8n
 
 * enable, settling as one time constant
 Benable_level enable_raw vss v=v(bias_en) > v(vdd)/2 ? 1 : 0

@@ -1,8 +1,8 @@
-* cp: behavioural twin of the charge pump
-* Currents fitted at tt to the pump characterisation bench (cp_dc, tt, 2026-12-21); r_preset is the switch
-* alone, from the preset path run (bias and pump, ss, 2026-12-21), 724 ohm in all less 240 ohm of vmid.
+* Behavioural charge pump
 .subckt cp up upb dn dnb vctrl ibias trim0 trim1 preset vmid vdd vss
-.param icp00=52.8u icp01=79.0u icp10=105.0u icp11=156.7u
+* currents at vmid from the osc bench's pump sweep (tt, 2026-12-22); r_preset is the switch alone, from the
+* preset path run (bias and pump, ss, 2026-12-21), 724 ohm in all less 240 ohm of vmid
+.param icp00=62.9u icp01=73.3u icp10=88.9u icp11=104.4u
 .param mismatch=0.006 r_preset=0.48k r_ibias=15k tau_switch=5p headroom=0.08
 
 * ibias load, the pump's diode

@@ -1,23 +1,18 @@
-* pfd: behavioural twin
-* Same ports as analog/pfd.sp. Two rising-edge flip-flops with data high; both set, or pfd_en low, resets
-* them after a fitted delay. Fitted to the transistor pfd in the pfd_pulse bench at tt, 2026-12-21
-* (ref_to_up_ps 38.0, fb_to_dn_ps 38.0, reset_pulse_ps 56.6, all at vdd/2). pfd_en acts at once, where
-* the transistor pfd takes its reset delay. Output levels are referred to ground.
-* ref, fb, pfd_en in; up, upb, dn, dnb out; vdd, vss.
+* Phase-frequency detector, behavioural
 .subckt pfd ref fb pfd_en up upb dn dnb vdd vss
-.param td_up=38.0p $ ref to up
-.param td_dn=38.0p $ fb to dn
-.param reset_pulse=56.6p $ up and dn width at zero skew
-.param edge_full=12.5p
-.param step_min=0.1p
+.param td_up=38.0p $ ref to up at vdd/2, pfd_pulse bench at tt, 2026-12-21
+.param td_dn=38.0p $ fb to dn, the same run
+.param reset_pulse=56.6p $ up and dn width at zero skew, the same run
+.param edge_full=12.5p $ 10 ps 10-90 % output edge
+.param step_min=0.1p $ least XSPICE delay
 .param edge_lag=1.9p $ bridge latency seen in the twin's own run, 1 ps maximum step
 .param reset_lag=2.7p $ the same, around the reset loop
 
-* thresholds
+* detect vdd/2
 Ain [ref fb pfd_en vdd] [ref_d fb_d en_d one] pfd_twin_adc
 .model pfd_twin_adc adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay={step_min} fall_delay={step_min})
 
-* flip-flops: edge to output crossing is td_up (td_dn)
+* set up on ref and dn on fb
 Aup one ref_d NULL rst q_up q_upb pfd_twin_dff_up
 Adn one fb_d NULL rst q_dn q_dnb pfd_twin_dff_dn
 .model pfd_twin_dff_up d_dff(clk_delay={td_up-edge_lag-2*step_min-edge_full/2} set_delay={step_min} reset_delay={step_min}
@@ -25,7 +20,8 @@ Adn one fb_d NULL rst q_dn q_dnb pfd_twin_dff_dn
 .model pfd_twin_dff_dn d_dff(clk_delay={td_dn-edge_lag-2*step_min-edge_full/2} set_delay={step_min} reset_delay={step_min}
 + rise_delay={step_min} fall_delay={step_min} ic=0)
 
-* reset: both set, delayed to the fitted pulse width, or disabled
+* reset when both are set or disabled
+* pfd_en resets at once, where the transistor detector takes its reset delay.
 Aboth [q_up q_dn] both pfd_twin_and
 .model pfd_twin_and d_and(rise_delay={reset_pulse-reset_lag-3*step_min} fall_delay={step_min} input_load=1e-15)
 Aen_n en_d en_n pfd_twin_inv
@@ -33,7 +29,7 @@ Aen_n en_d en_n pfd_twin_inv
 Arst [both en_n] rst pfd_twin_or
 .model pfd_twin_or d_or(rise_delay={step_min} fall_delay={step_min} input_load=1e-15)
 
-* outputs: 10 ps 10-90 % edges
+* drive the outputs from ground
 Aout [q_up q_upb q_dn q_dnb] [up upb dn dnb] pfd_twin_dac
 .model pfd_twin_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise={edge_full} t_fall={edge_full})
 .ends pfd

@@ -13,7 +13,7 @@
 set -u
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 cd "$SIGNOFF_DIR" || exit 1
-jobs=${PRESET_JOBS:-2}
+jobs=${PRESET_JOBS:-1}
 step=${PRESET_STEP:-50p}
 chgtol=${PRESET_CHGTOL:-1e-17}
 wait_step=${PRESET_WAIT_STEP:-100p}

@@ -10,13 +10,20 @@
 #include <map>
 #include <optional>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
+#include "characterise.hpp"
+#include "correction.hpp"
 #include "edges.hpp"
 #include "lock.hpp"
+#include "osc.hpp"
 #include "phase.hpp"
 #include "power.hpp"
+#include "release.hpp"
+#include "ringorder.hpp"
+#include "step.hpp"
 #include "waveform.hpp"
 
 namespace {
@@ -30,10 +37,21 @@ constexpr double default_band_v = 0.02;
 const char* usage =
     "usage:\n"
     "  nskmeas loop --wave FILE --ref COL --fb COL --supply COL --vdd V --level V\n"
-    "               --step-at S [--tol-ps 25] [--hold 32] [--band V] [--edges-out CSV]\n"
+    "               --step-at S [--window-from S] [--tol-ps 25] [--hold 32] [--end-hold 4]\n"
+    "               [--fb-level V] [--band V] [--edges-out CSV]\n"
+    "  nskmeas step-compare --measured CSV --model CSV --step-ps PS [--least-edges 8]\n"
+    "  nskmeas correction --wave FILE --ref COL --fb COL --level V --from S\n"
+    "               [--cycles 10] [--clk COL --ratio N] [--fb-level V] [--band V]\n"
     "  nskmeas period --wave FILE --col COL --level V [--last N] [--band V]\n"
     "  nskmeas edges --wave FILE --col COL --level V --edge rise|fall [--band V]\n"
-    "  nskmeas power --wave FILE --supply COL --vdd V --from S --to S\n";
+    "  nskmeas power --wave FILE --supply COL --vdd V --from S --to S\n"
+    "  nskmeas osc --wave FILE --schedule CSV --level V --vmid V --refs-mhz F,F,.. --ratio N\n"
+    "              [--count-error 0.008] [--band V] [--table-out CSV] [--candidates-out CSV]\n"
+    "  nskmeas loop-range --table CSV\n"
+    "  nskmeas ringorder --wave FILE --cols COL,COL,.. --level V --from S [--tol 0.3] [--hold 8]\n"
+    "               [--band V]\n"
+    "  nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--band V]\n"
+    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n";
 
 class Options {
  public:
@@ -103,48 +121,62 @@ int run_loop(const Options& options) {
   const auto& supply = wave.column(options.text("supply"));
   const double vdd_v = options.number("vdd");
   const double level_v = options.number("level");
-  const double step_s = options.number("step-at");
-  const double tolerance_s = options.number("tol-ps", 25.0) / ps_per_s;
-  const std::size_t hold = options.count("hold", 32);
   const double band_v = options.number("band", default_band_v);
 
   // Find the edges
   using meas::Edge;
   const auto reference_rise = meas::crossing_times_s(time_s, reference, level_v, Edge::rise, band_v);
   const auto reference_fall = meas::crossing_times_s(time_s, reference, level_v, Edge::fall, band_v);
-  const auto feedback_rise = meas::crossing_times_s(time_s, feedback, level_v, Edge::rise, band_v);
-  const auto feedback_fall = meas::crossing_times_s(time_s, feedback, level_v, Edge::fall, band_v);
+  const double feedback_level_v = options.number("fb-level", level_v);
+  const auto feedback_rise =
+      meas::crossing_times_s(time_s, feedback, feedback_level_v, Edge::rise, band_v);
+  const auto feedback_fall =
+      meas::crossing_times_s(time_s, feedback, feedback_level_v, Edge::fall, band_v);
   if (reference_rise.size() < 2 || reference_fall.size() < 2)
     throw Error("reference '" + options.text("ref") + "' has fewer than 2 edges");
+  const double period_s = meas::median_period_s(reference_rise);
 
-  // Judge lock on the rising edges
+  // Place the window: given, or the hold count of edges before the step
+  meas::LockCriteria criteria;
+  criteria.step_time_s = options.number("step-at");
+  criteria.tolerance_s = options.number("tol-ps", 25.0) / ps_per_s;
+  criteria.hold = options.count("hold", 32);
+  criteria.end_hold = options.count("end-hold", 4);
+  criteria.window_from_s =
+      options.number("window-from", criteria.step_time_s -
+                                        static_cast<double>(criteria.hold) * period_s);
+
+  // Judge lock before the step and the hold after it
   const auto rise_errors = meas::per_cycle_error(reference_rise, feedback_rise);
   const auto fall_errors = meas::per_cycle_error(reference_fall, feedback_fall);
-  const meas::LockJudgement lock = meas::judge_lock(rise_errors, tolerance_s, hold, step_s);
+  const meas::LockJudgement lock = meas::judge_lock(rise_errors, criteria);
   print_figure("locked", lock.locked ? 1.0 : 0.0);
+  print_figure("locked_before_step", lock.locked_before_step ? 1.0 : 0.0);
+  print_figure("held", lock.held ? 1.0 : 0.0);
+  print_figure("slipped", lock.slipped ? 1.0 : 0.0);
+  print_figure("window_edges", static_cast<double>(lock.window_edges));
+  print_figure("edges_after_step", static_cast<double>(lock.edges_after_step));
   if (lock.lock_time_s)
     print_figure("lock_time_ns", *lock.lock_time_s * ns_per_s);
   else
-    print_missing("lock_time_ns", "no run of " + std::to_string(hold) +
-                                      " edges within tolerance before the step");
+    print_missing("lock_time_ns", "the window before the step is not locked");
 
-  // Measure the static window before the step
-  if (lock.edges_before_step >= hold) {
-    const double period_s = meas::median_period_s(reference_rise);
-    const double from_s = rise_errors[lock.edges_before_step - hold].reference_time_s;
-    const double to_s = from_s + static_cast<double>(hold) * period_s;
-    const auto rise_static = meas::static_phase_error_s(rise_errors, from_s, step_s);
-    const auto fall_static = meas::static_phase_error_s(fall_errors, from_s, std::min(to_s, step_s));
+  // Measure the window before the step
+  if (lock.window_edges > 0) {
+    const double from_s = rise_errors[lock.window_begin].reference_time_s;
+    const double to_s = criteria.step_time_s;
+    const auto rise_static = meas::static_phase_error_s(rise_errors, from_s, to_s);
+    const auto fall_static = meas::static_phase_error_s(fall_errors, from_s, to_s);
     if (rise_static) {
       print_figure("static_phase_error_ps", std::fabs(*rise_static) * ps_per_s);
       print_figure("static_phase_error_signed_ps", *rise_static * ps_per_s);
     } else {
-      print_missing("static_phase_error_ps", "unpaired rising edge before the step");
+      print_missing("static_phase_error_ps", "unpaired rising edge in the window");
     }
     if (fall_static)
       print_figure("falling_edge_offset_ps", *fall_static * ps_per_s);
     else
-      print_missing("falling_edge_offset_ps", "unpaired or no falling edge before the step");
+      print_missing("falling_edge_offset_ps", "unpaired or no falling edge in the window");
     if (to_s <= time_s.back())
       print_figure("power_mw",
                    meas::average_power_w(time_s, supply, vdd_v, from_s, to_s) * 1e3);
@@ -152,7 +184,7 @@ int run_loop(const Options& options) {
       print_missing("power_mw", "window runs past the end of the waveform");
 
     // Measure the step response around the static error
-    const auto peak = rise_static ? meas::peak_deviation_s(rise_errors, step_s, *rise_static)
+    const auto peak = rise_static ? meas::peak_deviation_s(rise_errors, to_s, *rise_static)
                                   : std::nullopt;
     if (peak)
       print_figure("step_peak_ps", *peak * ps_per_s);
@@ -160,9 +192,8 @@ int run_loop(const Options& options) {
       print_missing("step_peak_ps", "no static error, no edge or an unpaired edge after the step");
   } else {
     print_missing("static_phase_error_ps, falling_edge_offset_ps, power_mw, step_peak_ps",
-                  "fewer than " + std::to_string(hold) + " reference edges before the step");
+                  "no reference edge between the window start and the step");
   }
-  print_figure("edges_after_step", static_cast<double>(lock.edges_after_step));
 
   // Write the edge table
   if (options.has("edges-out")) {
@@ -172,7 +203,7 @@ int run_loop(const Options& options) {
     char line[128];
     for (std::size_t n = 0; n < rise_errors.size(); ++n) {
       const auto& entry = rise_errors[n];
-      const char* kind = entry.reference_time_s < step_s ? "lock" : "step";
+      const char* kind = n < lock.window_begin ? "acquire" : n < lock.step_index ? "window" : "step";
       if (entry.paired)
         std::snprintf(line, sizeof line, "%zu,%.6f,%.4f,%s\n", n,
                       entry.reference_time_s * ns_per_s, entry.error_s * ps_per_s, kind);
@@ -183,6 +214,65 @@ int run_loop(const Options& options) {
     }
     if (!table) throw Error(options.text("edges-out") + ": write failed");
   }
+  return 0;
+}
+
+int run_step_compare(const Options& options) {
+  const meas::StepResponse measured = meas::read_edge_table(options.text("measured"));
+  const meas::StepResponse model = meas::read_model_table(options.text("model"));
+  const double step_ps = options.number("step-ps");
+  if (!(std::fabs(step_ps) > 0.0)) throw Error("option '--step-ps' must not be zero");
+  const meas::StepComparison comparison = meas::compare_steps(
+      measured.response_s, model.response_s, options.count("least-edges", 8));
+
+  print_figure("step_error_pct", comparison.worst_s * ps_per_s / std::fabs(step_ps) * 100.0);
+  print_figure("worst_edge", static_cast<double>(comparison.worst_edge));
+  print_figure("edges_compared", static_cast<double>(comparison.edges));
+  print_figure("measured_baseline_ps", measured.baseline_s * ps_per_s);
+  print_figure("model_baseline_ps", model.baseline_s * ps_per_s);
+  return 0;
+}
+
+int run_correction(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const double level_v = options.number("level");
+  const double band_v = options.number("band", default_band_v);
+  const auto rises = [&](const std::string& column) {
+    const double column_level_v = column == "fb" ? options.number("fb-level", level_v) : level_v;
+    return meas::crossing_times_s(wave.time_s(), wave.column(options.text(column)),
+                                  column_level_v, meas::Edge::rise, band_v);
+  };
+  if (options.has("clk") != options.has("ratio"))
+    throw Error("options '--clk' and '--ratio' go together");
+  const std::size_t ratio = options.count("ratio", 0);
+  if (options.has("ratio") && ratio == 0) throw Error("option '--ratio' must be at least 1");
+  const std::vector<double> clock = options.has("clk") ? rises("clk") : std::vector<double>{};
+
+  const meas::CorrectionCheck check =
+      meas::check_correction(rises("ref"), rises("fb"), clock, ratio, options.number("from"),
+                             options.count("cycles", 10));
+  print_figure("reference_cycles", static_cast<double>(check.reference_cycles));
+  print_figure("all_paired", check.all_paired ? 1.0 : 0.0);
+  if (!check.all_paired) {
+    print_figure("count_ok", 0.0);
+    print_figure("correction_ok", 0.0);
+    print_missing("feedback_cycles, errors", "a reference edge has no feedback edge");
+    return 0;
+  }
+  print_figure("feedback_cycles", static_cast<double>(check.feedback_cycles));
+  if (check.clock_per_feedback_min) {
+    print_figure("clock_per_feedback_min", static_cast<double>(*check.clock_per_feedback_min));
+    print_figure("clock_per_feedback_max", static_cast<double>(*check.clock_per_feedback_max));
+  }
+  print_figure("count_ok", check.count_ok ? 1.0 : 0.0);
+  print_figure("first_error_ps", check.errors_s.front() * ps_per_s);
+  print_figure("first_correction_ps", check.first_correction_s * ps_per_s);
+  print_figure("last_error_ps", check.errors_s.back() * ps_per_s);
+  print_figure("sign_ok", check.sign_ok ? 1.0 : 0.0);
+  print_figure("shrinks", check.shrinks ? 1.0 : 0.0);
+  print_figure("correction_ok", check.sign_ok && check.shrinks ? 1.0 : 0.0);
+  for (std::size_t n = 0; n < check.errors_s.size(); ++n)
+    std::fprintf(stderr, "cycle %zu error %.3f ps\n", n, check.errors_s[n] * ps_per_s);
   return 0;
 }
 
@@ -218,6 +308,183 @@ int run_power(const Options& options) {
   return 0;
 }
 
+int run_release(const Options& options) {
+  const double level_v = options.number("level");
+  const double band_v = options.number("band", default_band_v);
+  const double period_s = options.number("ref-period");
+
+  // Split the list of wave files
+  std::vector<std::string> paths;
+  const std::string list = options.text("waves");
+  for (std::size_t start = 0; start <= list.size();) {
+    const std::size_t comma = std::min(list.find(',', start), list.size());
+    if (comma == start) throw Error("empty name in --waves '" + list + "'");
+    paths.push_back(list.substr(start, comma - start));
+    start = comma + 1;
+  }
+
+  // Measure each run's first error and first pulse
+  std::vector<double> errors_s;
+  for (std::size_t k = 0; k < paths.size(); ++k) {
+    const meas::Waveform wave = meas::read_wrdata(paths[k]);
+    const auto edges = [&](const std::string& option, meas::Edge edge) {
+      return meas::crossing_times_s(wave.time_s(), wave.column(options.text(option)), level_v,
+                                    edge, band_v);
+    };
+    const auto enable = edges("enable", meas::Edge::rise);
+    if (enable.empty()) throw Error(paths[k] + ": the detector is never enabled");
+    const std::string error_name = "first_error_k" + std::to_string(k) + "_ps";
+    const std::string pulse_name = "first_pulse_k" + std::to_string(k) + "_ps";
+    const auto first = meas::first_phase_error(edges("ref", meas::Edge::rise),
+                                               edges("fb", meas::Edge::rise), enable.front(),
+                                               period_s);
+    if (first) {
+      print_figure(error_name, first->error_s * ps_per_s);
+      errors_s.push_back(first->error_s);
+    } else {
+      print_missing(error_name, paths[k] + ": no feedback edge within half a period of a "
+                                           "reference edge after enable");
+    }
+    const auto pulse = meas::first_pulse_difference_s(
+        edges("up", meas::Edge::rise), edges("up", meas::Edge::fall),
+        edges("dn", meas::Edge::rise), edges("dn", meas::Edge::fall), enable.front());
+    if (pulse)
+      print_figure(pulse_name, *pulse * ps_per_s);
+    else
+      print_missing(pulse_name, paths[k] + ": no whole up and dn pulse after enable");
+  }
+
+  // Sum up over the runs
+  if (errors_s.size() < paths.size()) {
+    print_missing("first_error_worst_ps, first_error_mean_ps", "a run has no first error");
+    return 0;
+  }
+  const meas::ErrorSpread spread = meas::error_spread(errors_s);
+  print_figure("first_error_worst_ps", std::fabs(spread.worst_s) * ps_per_s);
+  print_figure("first_error_worst_signed_ps", spread.worst_s * ps_per_s);
+  print_figure("first_error_mean_ps", std::fabs(spread.mean_s) * ps_per_s);
+  print_figure("first_error_mean_signed_ps", spread.mean_s * ps_per_s);
+  return 0;
+}
+
+int run_osc(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  std::ifstream schedule_file(options.text("schedule"));
+  if (!schedule_file) throw Error(options.text("schedule") + ": cannot open");
+  const auto schedule = meas::parse_schedule(schedule_file, options.text("schedule"));
+
+  // Read the reference list
+  meas::OscSettings settings{options.number("level"), options.number("band", default_band_v),
+                             options.number("vmid"), {}, options.number("ratio"),
+                             options.number("count-error", 0.008)};
+  std::string field;
+  std::istringstream refs(options.text("refs-mhz"));
+  while (std::getline(refs, field, ',')) {
+    char* end = nullptr;
+    const double ref_mhz = std::strtod(field.c_str(), &end);
+    if (field.empty() || *end != '\0' || !(ref_mhz > 0))
+      throw Error("--refs-mhz: '" + field + "' is not a frequency");
+    settings.refs_hz.push_back(ref_mhz * 1e6);
+  }
+  if (settings.refs_hz.empty()) throw Error("--refs-mhz: no frequency");
+
+  const meas::OscReport report = meas::analyse_tuning(wave, schedule, settings);
+  for (const auto& [name, value] : report.figures) print_figure(name, value);
+
+  // Write the tuning table and the search's bands
+  if (options.has("table-out")) {
+    std::ofstream table(options.text("table-out"));
+    if (!table) throw Error(options.text("table-out") + ": cannot write");
+    table << "# written by nskmeas osc from the tuning run\nband,vctrl_v,freq_ghz\n";
+    char line[96];
+    for (std::size_t band = 0; band < report.curves.size(); ++band)
+      for (const auto& point : report.curves[band]) {
+        std::snprintf(line, sizeof line, "%zu,%.6f,%.6f\n", band, point.vctrl_v,
+                      point.freq_hz * 1e-9);
+        table << line;
+      }
+    if (!table) throw Error(options.text("table-out") + ": write failed");
+  }
+  if (options.has("candidates-out")) {
+    std::ofstream table(options.text("candidates-out"));
+    if (!table) throw Error(options.text("candidates-out") + ": cannot write");
+    table << "ref_mhz,band,lock_vctrl_v,kvco_ghz_per_v\n";
+    for (const auto& candidate : report.candidates) {
+      table << candidate.ref_hz * 1e-6 << "," << candidate.band << ",";
+      if (candidate.lock_vctrl_v) table << *candidate.lock_vctrl_v;
+      table << ",";
+      if (candidate.gain_hz_per_v) table << *candidate.gain_hz_per_v * 1e-9;
+      table << "\n";
+    }
+    if (!table) throw Error(options.text("candidates-out") + ": write failed");
+  }
+  return 0;
+}
+
+int run_loop_range(const Options& options) {
+  std::ifstream table(options.text("table"));
+  if (!table) throw Error(options.text("table") + ": cannot open");
+  const meas::LoopRange range = meas::loop_range(table, options.text("table"));
+  print_figure("crossover_min_mhz", range.crossover_min_mhz);
+  print_figure("crossover_max_mhz", range.crossover_max_mhz);
+  print_figure("phase_margin_deg", range.phase_margin_min_deg);
+  print_figure("loop_points", static_cast<double>(range.points));
+  return 0;
+}
+
+int run_ringorder(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const double level_v = options.number("level");
+  const double band_v = options.number("band", default_band_v);
+
+  // Find each phase's rising edges
+  std::vector<std::vector<double>> rises;
+  std::string cols = options.text("cols") + ",";
+  for (std::size_t comma; (comma = cols.find(',')) != std::string::npos; cols.erase(0, comma + 1))
+    rises.push_back(meas::crossing_times_s(wave.time_s(), wave.column(cols.substr(0, comma)),
+                                           level_v, meas::Edge::rise, band_v));
+
+  // Judge order and spacing from the given time on
+  meas::RingOrderCriteria criteria;
+  criteria.from_s = options.number("from");
+  criteria.tolerance = options.number("tol", criteria.tolerance);
+  criteria.hold = options.count("hold", criteria.hold);
+  const meas::RingOrderJudgement judgement = meas::judge_ring_order(rises, criteria);
+  print_figure("started", judgement.start_time_s ? 1.0 : 0.0);
+  print_figure("cycles", static_cast<double>(judgement.cycles));
+  print_figure("cycles_in_order", static_cast<double>(judgement.cycles_in_order));
+  if (!judgement.start_time_s) {
+    print_missing("start_ns, freq_ghz, spacing_error_pct",
+                  "the phases are not in order over the last cycles");
+    return 0;
+  }
+  print_figure("start_ns", (*judgement.start_time_s - criteria.from_s) * ns_per_s);
+  print_figure("freq_ghz", 1.0 / (*judgement.period_s * ns_per_s));
+  print_figure("spacing_error_pct", *judgement.worst_error * 100.0);
+  return 0;
+}
+
+int run_spans(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const auto rises = meas::crossing_times_s(wave.time_s(), wave.column(options.text("col")),
+                                            options.number("level"), meas::Edge::rise,
+                                            options.number("band", default_band_v));
+  const auto frequencies = meas::span_frequencies_hz(
+      rises, meas::read_spans(options.text("spans")), options.number("settle", 0.0));
+  std::printf("span,freq_ghz\n");
+  for (std::size_t k = 0; k < frequencies.size(); ++k)
+    std::printf("%zu,%.9g\n", k, frequencies[k] * 1e-9);
+  return 0;
+}
+
+int run_settle(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const double settle_s = meas::settle_time_s(wave.time_s(), wave.column(options.text("col")),
+                                              options.number("from"), options.number("tol"));
+  print_figure("settle_ns", settle_s * ns_per_s);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -232,13 +499,34 @@ int main(int argc, char** argv) {
     if (command == "loop")
       return run_loop(Options(arguments,
                               {"wave", "ref", "fb", "supply", "vdd", "level", "step-at"},
-                              {"tol-ps", "hold", "band", "edges-out"}));
+                              {"window-from", "tol-ps", "hold", "end-hold", "band",
+                               "edges-out", "fb-level"}));
+    if (command == "step-compare")
+      return run_step_compare(
+          Options(arguments, {"measured", "model", "step-ps"}, {"least-edges"}));
+    if (command == "correction")
+      return run_correction(Options(arguments, {"wave", "ref", "fb", "level", "from"},
+                                    {"cycles", "clk", "ratio", "band", "fb-level"}));
     if (command == "period")
       return run_period(Options(arguments, {"wave", "col", "level"}, {"last", "band"}));
     if (command == "edges")
       return run_edges(Options(arguments, {"wave", "col", "level", "edge"}, {"band"}));
     if (command == "power")
       return run_power(Options(arguments, {"wave", "supply", "vdd", "from", "to"}, {}));
+    if (command == "release")
+      return run_release(Options(
+          arguments, {"waves", "ref", "fb", "up", "dn", "enable", "level", "ref-period"}, {"band"}));
+    if (command == "osc")
+      return run_osc(Options(arguments, {"wave", "schedule", "level", "vmid", "refs-mhz", "ratio"},
+                             {"count-error", "band", "table-out", "candidates-out"}));
+    if (command == "loop-range") return run_loop_range(Options(arguments, {"table"}, {}));
+    if (command == "ringorder")
+      return run_ringorder(Options(arguments, {"wave", "cols", "level", "from"},
+                                   {"tol", "hold", "band"}));
+    if (command == "spans")
+      return run_spans(Options(arguments, {"wave", "col", "level", "spans"}, {"settle", "band"}));
+    if (command == "settle")
+      return run_settle(Options(arguments, {"wave", "col", "from", "tol"}, {}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& failure) {

@@ -32,15 +32,20 @@ std::vector<PhaseError> per_cycle_error(const std::vector<double>& reference_edg
     const auto later = std::lower_bound(feedback_edges_s.begin(), feedback_edges_s.end(),
                                         reference);
     std::optional<double> nearest;
+    std::size_t index = static_cast<std::size_t>(later - feedback_edges_s.begin());
     if (later != feedback_edges_s.end()) nearest = *later - reference;
     if (later != feedback_edges_s.begin()) {
       const double early = *(later - 1) - reference;
-      if (!nearest || std::fabs(early) < std::fabs(*nearest)) nearest = early;
+      if (!nearest || std::fabs(early) < std::fabs(*nearest)) {
+        nearest = early;
+        --index;
+      }
     }
 
     if (nearest && std::fabs(*nearest) < half_period_s) {
       entry.error_s = *nearest;
       entry.paired = true;
+      entry.feedback_index = index;
     }
     errors.push_back(entry);
   }

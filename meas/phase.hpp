@@ -1,6 +1,7 @@
 // Per-cycle phase error
 #pragma once
 
+#include <cstddef>
 #include <optional>
 #include <vector>
 
@@ -10,6 +11,7 @@ struct PhaseError {
   double reference_time_s = 0.0;
   double error_s = 0.0;
   bool paired = false;
+  std::size_t feedback_index = 0;  // which feedback edge was paired
 };
 
 double median_period_s(const std::vector<double>& edges_s);

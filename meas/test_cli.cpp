@@ -90,7 +90,8 @@ double loop_error_ps(int n) {
 
 double reference_rise(int n) { return 2 * ns + n * period + (n >= step_edge ? 100 * ps : 0); }
 
-std::string write_loop_wave(const std::string& name, bool dead_feedback) {
+std::string write_loop_wave(const std::string& name, bool dead_feedback,
+                            double feedback_shift_v = 0) {
   std::vector<double> reference_rises, feedback_rises;
   for (int n = 0; n < cycles; ++n) {
     reference_rises.push_back(reference_rise(n));
@@ -99,6 +100,7 @@ std::string write_loop_wave(const std::string& name, bool dead_feedback) {
   const auto reference = test::clock_wave(reference_rises, 0.5 * period, 20 * ps, 0.7);
   auto feedback = test::clock_wave(feedback_rises, 0.4 * period, 20 * ps, 0.7);
   if (dead_feedback) feedback = test::Pwl{{0.0}, {0.0}};
+  for (double& value : feedback.value) value += feedback_shift_v;
   const test::Pwl supply{{0, 100 * ns, 100.001 * ns}, {-2e-3, -2e-3, -1e-3}};
 
   const double end = cycles * period + 4 * ns;
@@ -137,6 +139,25 @@ const test::Register loop_run("cli: loop figures of a settling run", [] {
   check_near(figure(result, "power_mw"), 0.7, 1e-6, "power in the static window");
   check_near(figure(result, "step_peak_ps"), peak_ps, 1e-4, "step peak");
   check_near(figure(result, "edges_after_step"), 30, 0, "edges after the step");
+  check_near(figure(result, "window_edges"), 16, 0, "16 window edges by default");
+  check_near(figure(result, "held"), 1, 0, "held");
+  check_near(figure(result, "slipped"), 0, 0, "no slip");
+
+  // Compare the step with a model that lags it by 3 ps at edge 4
+  std::string model_text = "cycle,error_ps\n-1,0\n";
+  for (int n = step_edge; n < cycles; ++n)
+    model_text += std::to_string(n - step_edge) + "," +
+                  std::to_string(loop_error_ps(n) - static_ps + (n == step_edge + 4 ? 3.0 : 0.0)) +
+                  "\n";
+  const std::string model = test::scratch_file("model.csv");
+  std::ofstream(model) << model_text;
+  const Result compare = nskmeas({"step-compare", "--measured", table, "--model", model,
+                                  "--step-ps", "100"});
+  check(compare.status == 0, "step-compare exit status " + compare.err);
+  check_near(figure(compare, "step_error_pct"), 3, 1e-3, "3 ps of 100 ps");
+  check_near(figure(compare, "worst_edge"), 4, 0, "at edge 4");
+  check_near(figure(compare, "edges_compared"), 30, 0, "30 edges");
+  check_near(figure(compare, "measured_baseline_ps"), static_ps, 1e-3, "measured baseline");
 
   // Check the edge table
   std::istringstream rows(slurp(table));
@@ -145,8 +166,39 @@ const test::Register loop_run("cli: loop figures of a settling run", [] {
   while (std::getline(rows, row)) lines.push_back(row);
   check(lines.size() == cycles + 1, "header and 80 rows");
   check(lines[0] == "cycle,t_ref_ns,error_ps,edge_kind", "header: " + lines[0]);
-  check(lines[1] == "0,2.000000,305.0000,lock", "first row: " + lines[1]);
+  check(lines[1] == "0,2.000000,305.0000,acquire", "first row: " + lines[1]);
+  check(lines[35].substr(0, 3) == "34," && lines[35].substr(lines[35].size() - 7) == ",window",
+        "first window row: " + lines[35]);
+  check(lines[34].substr(lines[34].size() - 8) == ",acquire", "last acquire row: " + lines[34]);
   check(lines[step_edge + 1] == "50,202.100000,-95.0000,step", "step row: " + lines[step_edge + 1]);
+});
+
+const test::Register loop_window("cli: loop window from a given time", [] {
+  auto arguments = loop_arguments(write_loop_wave("loop.txt", false));
+  arguments.insert(arguments.end(), {"--window-from", "100e-9", "--end-hold", "30"});
+  const Result result = nskmeas(arguments);
+  check(result.status == 0, "exit status " + result.err);
+  check_near(figure(result, "window_edges"), 25, 0, "edges 25 to 49");
+  double static_ps = 0;
+  for (int n = 25; n < step_edge; ++n) static_ps += loop_error_ps(n) / 25;
+  check_near(figure(result, "static_phase_error_ps"), static_ps, 1e-4, "static error");
+  check_near(figure(result, "held"), 0, 0, "30 end edges include the step");
+  check_near(figure(result, "locked"), 0, 0, "not locked");
+  check_near(figure(result, "locked_before_step"), 1, 0, "locked before the step");
+
+  auto early = loop_arguments(write_loop_wave("loop.txt", false));
+  early.insert(early.end(), {"--window-from", "20e-9"});
+  check_near(figure(nskmeas(early), "locked"), 0, 0, "window from 20 ns holds edge 5");
+});
+
+const test::Register loop_feedback_level("cli: loop with the feedback at its own level", [] {
+  auto arguments = loop_arguments(write_loop_wave("shifted.txt", false, -0.4));
+  const Result at_reference_level = nskmeas(arguments);
+  check_near(figure(at_reference_level, "locked"), 0, 0, "no feedback edge at 0.35 V");
+  arguments.insert(arguments.end(), {"--fb-level", "-0.05"});
+  const Result result = nskmeas(arguments);
+  check_near(figure(result, "locked"), 1, 0, "locked");
+  check_near(figure(result, "lock_time_ns"), 46, 1e-6, "lock time at edge 11");
 });
 
 const test::Register loop_dead("cli: loop with a dead feedback is not locked", [] {
@@ -210,6 +262,94 @@ std::string write_text(const std::string& name, const std::string& text) {
   std::ofstream(path) << text;
   return path;
 }
+
+// Ten-cycle run: reference from 10 ns, feedback 150 ps late and closing, a 16-edge clock
+std::string write_correction_wave(const std::string& name, double growth_ps) {
+  std::vector<double> reference_rises, feedback_rises, clock_rises;
+  for (int n = 0; n < 14; ++n) {
+    reference_rises.push_back(10 * ns + n * period);
+    feedback_rises.push_back(reference_rises.back() +
+                             (150 * std::exp(-n / 5.0) + growth_ps * n) * ps);
+  }
+  for (double rise = 9 * ns; rise < 66 * ns; rise += 250 * ps) clock_rises.push_back(rise);
+  const auto reference = test::clock_wave(reference_rises, 0.5 * period, 20 * ps, 0.7);
+  const auto feedback = test::clock_wave(feedback_rises, 0.5 * period, 20 * ps, 0.7);
+  const auto clock = test::clock_wave(clock_rises, 125 * ps, 10 * ps, 0.7);
+  const auto time = test::merged_time({&reference, &feedback, &clock}, 70 * ns);
+  const std::string path = test::scratch_file(name);
+  test::write_wrdata(path, {"v(ref)", "v(fdiv)", "v(divclk)"}, time,
+                     {test::sample(reference, time), test::sample(feedback, time),
+                      test::sample(clock, time)});
+  return path;
+}
+
+std::vector<std::string> correction_arguments(const std::string& wave) {
+  return {"correction", "--wave", wave, "--ref", "v(ref)", "--fb", "v(fdiv)", "--level", "0.35",
+          "--from", "9e-9", "--cycles", "10"};
+}
+
+const test::Register correction_run("cli: correction of a ten-cycle run", [] {
+  auto arguments = correction_arguments(write_correction_wave("correction.txt", 0));
+  arguments.insert(arguments.end(), {"--clk", "v(divclk)", "--ratio", "16"});
+  const Result result = nskmeas(arguments);
+  check(result.status == 0, "exit status " + result.err);
+  check_near(figure(result, "count_ok"), 1, 0, "count");
+  check_near(figure(result, "feedback_cycles"), 10, 0, "10 cycles");
+  check_near(figure(result, "clock_per_feedback_min"), 16, 0, "16 clock edges");
+  check_near(figure(result, "first_error_ps"), 150, 1e-3, "first error");
+  check_near(figure(result, "last_error_ps"), 150 * std::exp(-2.0), 1e-3, "last error");
+  check_near(figure(result, "correction_ok"), 1, 0, "correction");
+
+  const Result growing = nskmeas(correction_arguments(write_correction_wave("growing.txt", 30)));
+  check(growing.status == 0, "exit status");
+  check_near(figure(growing, "count_ok"), 1, 0, "count");
+  check_near(figure(growing, "sign_ok"), 0, 0, "wrong sign");
+  check_near(figure(growing, "correction_ok"), 0, 0, "no correction");
+
+  auto wrong_ratio = correction_arguments(write_correction_wave("correction.txt", 0));
+  wrong_ratio.insert(wrong_ratio.end(), {"--clk", "v(divclk)", "--ratio", "8"});
+  check_near(figure(nskmeas(wrong_ratio), "count_ok"), 0, 0, "ratio 8");
+});
+
+const test::Register compare_bad("cli: step-compare with bad input exits 2", [] {
+  const std::string table = write_text(
+      "edges.csv", "cycle,t_ref_ns,error_ps,edge_kind\n0,2,5,window\n" +
+                       std::string("1,6,-95,step\n2,10,-60,step\n3,14,-30,step\n"));
+  const std::string model = write_text("model.csv", "cycle,error_ps\n0,-100\n1,-70\n2,-35\n");
+  const auto compare = [&](const std::string& measured, const std::string& modelled) {
+    return std::vector<std::string>{"step-compare", "--measured", measured, "--model", modelled,
+                                    "--step-ps", "100", "--least-edges", "3"};
+  };
+  const Result good = nskmeas(compare(table, model));
+  check(good.status == 0, "the good pair passes: " + good.err);
+  check_near(figure(good, "step_error_pct"), 5, 1e-9, "5 % at edge 1");
+
+  check_fails(compare(test::scratch_file("absent.csv"), model), "missing measured table");
+  check_fails(compare(table, test::scratch_file("absent.csv")), "missing model table");
+  check_fails(compare(table, write_text("bad.csv", "cycle,error_ps\n0,-100\n1,x\n2,-35\n")),
+              "garbled model");
+  check_fails(compare(write_text("bad.csv", "cycle,t_ref_ns,error_ps,edge_kind\n0,2,5\n"), model),
+              "garbled measured");
+  auto more = compare(table, model);
+  more.back() = "4";
+  check_fails(more, "fewer edges than asked");
+  check_fails({"step-compare", "--measured", table, "--model", model, "--step-ps", "0"},
+              "zero step");
+});
+
+const test::Register correction_bad("cli: correction with bad input exits 2", [] {
+  const std::string wave = write_correction_wave("correction.txt", 0);
+  auto missing = correction_arguments(wave);
+  missing[6] = "v(nothere)";
+  check_fails(missing, "missing column");
+  auto lonely = correction_arguments(wave);
+  lonely.insert(lonely.end(), {"--clk", "v(divclk)"});
+  check_fails(lonely, "clock without ratio");
+  auto long_run = correction_arguments(wave);
+  long_run.back() = "14";
+  check_fails(long_run, "more cycles than the run holds");
+  check_fails(correction_arguments(test::scratch_file("absent.txt")), "missing file");
+});
 
 std::vector<std::string> power_of(const std::string& wave) {
   return {"power", "--wave", wave, "--supply", "i(vdd)", "--vdd", "0.7", "--from", "0",

@@ -47,11 +47,11 @@ package nsk_pkg;
   // Pump trim by reference range and band. Keep each entry a sized literal (2'b10): the reset test
   // flattens this table for Icarus, which has no unpacked array parameter, and the logic bench reads it.
   localparam logic [1:0] TRIM_TABLE [3][16] = '{
-    '{2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10,
-      2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10},
-    '{2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10,
-      2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10},
-    '{2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10,
+    '{2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b01, 2'b11,
+      2'b11, 2'b11, 2'b11, 2'b11, 2'b11, 2'b11, 2'b11, 2'b11},
+    '{2'b10, 2'b10, 2'b01, 2'b01, 2'b01, 2'b11, 2'b11, 2'b10,
+      2'b10, 2'b11, 2'b11, 2'b11, 2'b11, 2'b10, 2'b10, 2'b10},
+    '{2'b01, 2'b01, 2'b10, 2'b10, 2'b10, 2'b01, 2'b10, 2'b10,
       2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b10}
   };
 

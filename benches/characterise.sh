@@ -1,0 +1,434 @@
+# Block characterisation for the loop model
+# benches/pll.sh sources this from the project's root; it writes $SIGNOFF_DIR/tables and char.env.
+
+char_root=$PWD
+char_dir=$SIGNOFF_DIR
+char_vdd=$SIGNOFF_VDD
+char_meas=$char_root/build/meas/nskmeas
+char_model=$char_root/build/model/nskmodel
+char_window_v=0.20
+char_target_low_ghz=3.4
+char_target_high_ghz=4.6
+char_max_step_ps=2.5
+char_settle_ns=0.1
+char_started=$(date +%s)
+
+char_say() { printf '%s\n' "# characterise: $*" >&2; }
+char_fail() { printf '%s\n' "characterise: $*" >&2; exit 1; }
+[ -x "$char_meas" ] || char_fail "$char_meas is missing; run make test first"
+mkdir -p "$char_dir/tables"
+cd "$char_dir"
+
+# Run one deck and check that it finished
+char_spice() {
+  local deck=$1 log=${1%.sp}.log
+  if ! ngspice -b "$deck" > "$log" 2>&1; then
+    echo "characterise: ngspice failed on $deck; see $char_dir/$log" >&2; tail -n 20 "$log" >&2; exit 1
+  fi
+  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|no such vector' "$log"; then
+    echo "characterise: $deck stopped early; see $char_dir/$log" >&2
+    grep -iE 'error|aborted|too small|no such' "$log" | head -n 5 >&2; exit 1
+  fi
+}
+
+# Check that a wave file reaches its end time in s
+char_ended() {
+  awk -v stop="$2" 'NR > 1 { last = $1 } END { exit !(last >= stop * 0.999) }' "$1" ||
+    char_fail "$1 ends before $2 s"
+}
+
+# Pick a printed value: name, log
+char_value() {
+  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2" ||
+    char_fail "no $1 in $2"
+}
+
+# Check a value's range: name, value, low, high
+char_range() {
+  awk -v v="$2" -v lo="$3" -v hi="$4" 'BEGIN { exit !(v == v + 0 && v > lo && v < hi) }' ||
+    char_fail "$1 = $2 lies outside $3 to $4"
+}
+
+char_half=$(awk -v v="$char_vdd" 'BEGIN { print v / 2 }')
+char_top=$(awk -v v="$char_vdd" -v w="$char_window_v" 'BEGIN { printf "%.6f", v - w }')
+
+# The shunt keeps nodes behind off devices from floating
+cat > common.inc <<EOF
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.option method=trap rshunt=1e10
+EOF
+
+# Measure vmid, the preset resistance and the filter with preset high
+cat > preset.sp <<EOF
+* characterise: vctrl under preset, preset resistance and filter values
+.include "$char_dir/common.inc"
+xbias vdd ibias vmid vdd 0 bias
+xcp 0 vdd 0 vdd vctrl ibias 0 vdd vdd vmid vdd 0 cp
+xlpf vctrl 0 lpf
+vsup vdd 0 {vdd}
+iprobe 0 vctrl dc 0
+.control
+op
+let vmid_v = v(vctrl)
+let vmid_source_v = v(vmid)
+let r1_ohm = @r.xlpf.r1[resistance]
+let c1_f = @c.xlpf.c1[capacitance]
+let c2_f = @c.xlpf.c2[capacitance]
+print vmid_v vmid_source_v r1_ohm c1_f c2_f
+set vmid_value = "\$&vmid_v"
+alter iprobe dc=2e-6
+op
+let preset_ohm = (v(vctrl) - \$vmid_value) / 2e-6
+print preset_ohm
+quit
+.endc
+.end
+EOF
+char_spice preset.sp
+vmid=$(char_value vmid_v preset.log)
+char_preset_ohm=$(char_value preset_ohm preset.log)
+char_r1=$(char_value r1_ohm preset.log)
+char_c1=$(char_value c1_f preset.log)
+char_c2=$(char_value c2_f preset.log)
+char_range vmid_v "$vmid" "$char_window_v" "$char_top"
+char_range preset_ohm "$char_preset_ohm" 0 1e5
+char_say "vctrl under preset $vmid V, preset path $char_preset_ohm ohm"
+echo "vmid_v = $vmid"
+echo "preset_ohm = $char_preset_ohm"
+
+# Measure bias settling from bias_en, with the filter charging through preset
+cat > settle.sp <<EOF
+* characterise: bias settling from bias_en
+.include "$char_dir/common.inc"
+* the enable edge stops a trapezoidal run at ff (timestep too small at the enable inverter), so this
+* slow run takes backward Euler with a charge tolerance that sees the stacked logic nodes
+.option method=gear maxord=1 chgtol=1e-17
+xbias en ibias vmid vdd 0 bias
+xcp 0 vdd 0 vdd vctrl ibias 0 vdd vdd vmid vdd 0 cp
+xlpf vctrl 0 lpf
+vsup vdd 0 {vdd}
+ven en 0 pwl(0 0 1n 0 1.02n {vdd})
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 600n 0 100p
+wrdata settle.txt v(vmid) v(vctrl)
+quit
+.endc
+.end
+EOF
+char_spice settle.sp
+char_ended settle.txt 600e-9
+char_settle_vmid=$("$char_meas" settle --wave settle.txt --col 'v(vmid)' --from 1e-9 --tol 0.01 | awk '$1 == "settle_ns" { print $3 }')
+char_settle_vctrl=$("$char_meas" settle --wave settle.txt --col 'v(vctrl)' --from 1e-9 --tol 0.01 | awk '$1 == "settle_ns" { print $3 }')
+[ -n "$char_settle_vmid" ] && [ -n "$char_settle_vctrl" ] || char_fail "no settling time from settle.txt"
+char_bias_settle=$(printf '%s\n%s\n' "$char_settle_vmid" "$char_settle_vctrl" | sort -g | tail -n 1)
+char_say "vmid settled in $char_settle_vmid ns, vctrl under preset in $char_settle_vctrl ns"
+echo "bias_settle_ns = $char_bias_settle"
+
+# Measure the sampler clock pin
+cat > dff.sp <<EOF
+* characterise: DFF clock pin input charge
+.include "$char_dir/common.inc"
+xdff 0 vdd clk 0 qn DFFHQNx1_ASAP7_75t_R
+vsup vdd 0 pwl(0 0 100p {vdd})
+vclk clk 0 pulse(0 {vdd} 300p 25p 25p 200p 450p)
+.control
+* the kit flip-flop has no DC operating point here, so start from 0 V
+tran 0.2p 1000p uic
+meas tran qrise integ i(vclk) from=740p to=900p
+let cin = -qrise / $char_vdd
+print cin
+quit
+.endc
+.end
+EOF
+char_spice dff.sp
+cdff=$(awk '/^cin *=/ { print $3 }' dff.log)
+[ -n "$cdff" ] || char_fail "no clock pin charge in dff.log"
+char_range cdff "$cdff" 0.05e-15 5e-15
+echo "cdff_ff = $(awk -v c="$cdff" 'BEGIN { printf "%.4f", c * 1e15 }')"
+
+# Measure the pump's currents against vctrl for each trim, up and dn driven alone
+char_step=$(awk -v lo="$char_window_v" -v hi="$char_top" 'BEGIN { printf "%.6f", (hi - lo) / 8 }')
+char_stop=$(awk -v hi="$char_top" -v s="$char_step" 'BEGIN { printf "%.6f", hi + s / 4 }')
+{
+  cat <<EOF
+* characterise: pump current against vctrl for each trim
+.include "$char_dir/common.inc"
+xbias vdd ibias vmid vdd 0 bias
+xcp up upb dn dnb vctrl ibias t0 t1 0 vmid vdd 0 cp
+vsup vdd 0 {vdd}
+vc vctrl 0 $vmid
+vup up 0 0
+vupb upb 0 $char_vdd
+vdn dn 0 0
+vdnb dnb 0 $char_vdd
+vt0 t0 0 0
+vt1 t1 0 0
+.control
+set wr_singlescale
+set wr_vecnames
+EOF
+  for trim in 0 1 2 3; do
+    echo "alter vt0 dc=$(awk -v t="$trim" -v v="$char_vdd" 'BEGIN { print t % 2 * v }')"
+    echo "alter vt1 dc=$(awk -v t="$trim" -v v="$char_vdd" 'BEGIN { print int(t / 2) * v }')"
+    echo "alter vup dc=$char_vdd"
+    echo "alter vupb dc=0"
+    echo "alter vdn dc=0"
+    echo "alter vdnb dc=$char_vdd"
+    echo "dc vc $char_window_v $char_stop $char_step"
+    echo "let iup_ua = i(vc) * 1e6"
+    echo "wrdata pump_up$trim.txt iup_ua"
+    echo "alter vup dc=0"
+    echo "alter vupb dc=$char_vdd"
+    echo "alter vdn dc=$char_vdd"
+    echo "alter vdnb dc=0"
+    echo "dc vc $char_window_v $char_stop $char_step"
+    echo "let idn_ua = -i(vc) * 1e6"
+    echo "wrdata pump_dn$trim.txt idn_ua"
+  done
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+} > pump.sp
+char_spice pump.sp
+{
+  echo "# pump currents at $SIGNOFF_CORNER, DC, preset low, up or dn driven alone (written by benches/characterise.sh)"
+  echo "trim,vctrl_v,iup_ua,idn_ua"
+  for trim in 0 1 2 3; do
+    paste "pump_up$trim.txt" "pump_dn$trim.txt" |
+      awk -v trim="$trim" 'NR > 1 { printf "%d,%.6f,%.6f,%.6f\n", trim, $1, $2, $4 }'
+  done
+} > tables/pump.csv
+awk -F, -v points=9 '
+  /^#/ || $1 == "trim" { next }
+  { count[$1]++; if (!($3 > 0 && $4 > 0)) bad = bad " " $1 "@" $2 }
+  END { for (t = 0; t < 4; t++) if (count[t] != points) bad = bad " trim" t ":" count[t] "points"; if (bad != "") { print bad; exit 1 } }' tables/pump.csv > pump.check ||
+  char_fail "pump table has missing points or a current of the wrong sign:$(cat pump.check)"
+char_say "pump currents at vmid: $(awk -F, -v v="$vmid" '$1 ~ /^[0-3]$/ && ($2 - v < 0.02 && v - $2 < 0.02) { printf "trim %s up %.1f dn %.1f uA; ", $1, $3, $4 }' tables/pump.csv)"
+
+# Measure the detector's reset pulse and delays, and the reference buffer and divider delays
+# The detector sees three cases: edges together (reset pulse), ref 1 ns early, fb 0.3 ns early. The
+# run starts from 0 V with the supply ramped in 0.1 ns, the detector and divider held in reset: the
+# latches have no reliable operating point.
+cat > timing.sp <<EOF
+* characterise: detector reset pulse and active-edge delays, reference buffer and divider delays
+.include "$char_dir/common.inc"
+.option chgtol=1e-17
+xrefbuf ref_in ref_clk vdd 0 refbuf
+xpfd ref_clk fb pfd_en up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vctrl ibias 0 vdd 0 vmid vdd 0 cp
+xlpf vctrl 0 lpf
+xbias vdd ibias vmid vdd 0 bias
+xdiv divclk div_rst fdiv vdd 0 div16
+xfb_load 0 fdiv 0 load_up load_upb load_dn load_dnb vdd 0 pfd
+vsup vdd 0 pwl(0 0 0.1n {vdd})
+ven pfd_en 0 pwl(0 0 0.3n 0 0.32n {vdd})
+rref ref_src ref_in 1k
+vref ref_src 0 pwl(0 0 0.5n 0 0.525n {vdd} 1.5n {vdd} 1.525n 0 2n 0 2.025n {vdd} 3n {vdd} 3.025n 0 4n 0 4.025n {vdd} 5n {vdd} 5.025n 0)
+rfb fb_src fb 1k
+vfb fb_src 0 pwl(0 0 0.5n 0 0.525n {vdd} 1.5n {vdd} 1.525n 0 3n 0 3.025n {vdd} 3.5n {vdd} 3.525n 0 3.7n 0 3.725n {vdd} 4.5n {vdd} 4.525n 0)
+vdivclk divclk 0 pulse(0 {vdd} 0.1n 15p 15p 110p 250p)
+vdiv_rst div_rst 0 pwl(0 0 0.1n {vdd} 0.3n {vdd} 0.32n 0)
+.control
+tran 1p 5.5n 0 ${char_max_step_ps}p uic
+meas tran refbuf_delay trig v(ref_src) val=$char_half rise=1 targ v(ref_clk) val=$char_half rise=1
+meas tran up_rise when v(up)=$char_half rise=1 td=0.4n
+meas tran dn_rise when v(dn)=$char_half rise=1 td=0.4n
+meas tran up_fall when v(up)=$char_half fall=1 td=0.4n
+meas tran dn_fall when v(dn)=$char_half fall=1 td=0.4n
+meas tran up_delay trig v(ref_clk) val=$char_half rise=1 td=1.8n targ v(up) val=$char_half rise=1 td=1.8n
+meas tran dn_delay trig v(fb) val=$char_half rise=1 td=3.6n targ v(dn) val=$char_half rise=1 td=3.6n
+* the first fdiv rise follows the eighth divclk rise after div_rst falls, the first fall the sixteenth
+meas tran div_rise trig v(divclk) val=$char_half rise=8 td=0.3n targ v(fdiv) val=$char_half rise=1 td=0.3n
+meas tran div_fall trig v(divclk) val=$char_half rise=16 td=0.3n targ v(fdiv) val=$char_half fall=1 td=0.3n
+let overlap = (up_fall + dn_fall - abs(up_fall - dn_fall)) / 2 - (up_rise + dn_rise + abs(up_rise - dn_rise)) / 2
+let pfd_reset_ps = overlap * 1e12
+let pfd_up_delay_ps = up_delay * 1e12
+let pfd_dn_delay_ps = dn_delay * 1e12
+let refbuf_delay_ps = refbuf_delay * 1e12
+let div_delay_ps = div_rise * 1e12
+let div_fall_delay_ps = div_fall * 1e12
+print pfd_reset_ps pfd_up_delay_ps pfd_dn_delay_ps refbuf_delay_ps div_delay_ps div_fall_delay_ps
+quit
+.endc
+.end
+EOF
+char_spice timing.sp
+pfd_reset_ps=$(char_value pfd_reset_ps timing.log)
+pfd_up_delay_ps=$(char_value pfd_up_delay_ps timing.log)
+pfd_dn_delay_ps=$(char_value pfd_dn_delay_ps timing.log)
+refbuf_delay_ps=$(char_value refbuf_delay_ps timing.log)
+div_delay_ps=$(char_value div_delay_ps timing.log)
+char_div_fall_ps=$(char_value div_fall_delay_ps timing.log)
+char_range pfd_reset_ps "$pfd_reset_ps" 5 500
+char_range pfd_up_delay_ps "$pfd_up_delay_ps" 0 500
+char_range pfd_dn_delay_ps "$pfd_dn_delay_ps" 0 500
+char_range refbuf_delay_ps "$refbuf_delay_ps" 0 200
+# An edge counted wrong moves the delay by a 250 ps divclk period
+char_range div_delay_ps "$div_delay_ps" 0 250
+char_range div_fall_delay_ps "$char_div_fall_ps" 0 250
+for char_name in pfd_reset_ps pfd_up_delay_ps pfd_dn_delay_ps refbuf_delay_ps div_delay_ps; do
+  echo "$char_name = ${!char_name}"
+done
+
+# Ring, phase buffers with sampler loads and the divider in one transient: band code and vctrl step
+# from span to span, and each span gives the first whole n0 period after settling.
+# Schedule lines are 'band vctrl_v length_ns'. The run starts from 0 V (uic) with the supply ramped
+# in 0.1 ns and ring_start high until 0.3 ns: the latched ring has no reliable operating point.
+char_ring_deck() {  # name, schedule
+  local name=$1 schedule=$2 stop
+  awk -v first=0.7 -v ramp=0.01 -v vdd="$char_vdd" -v name="$name" '
+    { band[NR] = $1; vc[NR] = $2; len[NR] = $3 }
+    END {
+      t = first
+      for (k = 1; k <= NR; k++) { start[k] = t; t += len[k] }
+      printf "%.6e\n", t * 1e-9 > (name ".stop")
+      for (k = 1; k <= NR; k++) printf "%.6e %.6e\n", start[k] * 1e-9, (start[k] + len[k]) * 1e-9 > (name ".spans")
+      line = "vctrl vctrl 0 pwl(0 " vc[1]
+      for (k = 2; k <= NR; k++) line = line sprintf(" %.4fn %s %.4fn %s", start[k], vc[k - 1], start[k] + ramp, vc[k])
+      print line ")" > (name ".pwl")
+      for (bit = 0; bit < 4; bit++) {
+        level = int(band[1] / 2 ^ bit) % 2
+        line = "vb" bit " b" bit " 0 pwl(0 0 0.1n " level * vdd
+        for (k = 2; k <= NR; k++) {
+          before = int(band[k - 1] / 2 ^ bit) % 2; after = int(band[k] / 2 ^ bit) % 2
+          if (before != after) line = line sprintf(" %.4fn %s %.4fn %s", start[k], before * vdd, start[k] + ramp, after * vdd)
+        }
+        print line ")" > (name ".pwl")
+      }
+    }' "$schedule"
+  stop=$(cat "$name.stop")
+  {
+    echo "* characterise: ring frequency against band and vctrl ($name)"
+    echo ".include \"$char_dir/common.inc\""
+    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
+    echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
+    echo "xdiv divclk 0 fdiv vdd 0 div16"
+    for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
+    echo "vsup vdd 0 pwl(0 0 0.1n {vdd})"
+    echo "vstart ring_start 0 pwl(0 0 0.1n {vdd} 0.3n {vdd} 0.32n 0)"
+    cat "$name.pwl"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "tran 0.5p $stop 0 ${char_max_step_ps}p uic"
+    echo "wrdata $name.txt v(n0)"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  char_say "ring run $name: $(wc -l < "$schedule") spans to $stop s"
+  char_spice "$name.sp"
+  char_ended "$name.txt" "$stop"
+  "$char_meas" spans --wave "$name.txt" --col 'v(n0)' --level "$char_half" --spans "$name.spans" \
+    --settle "${char_settle_ns}e-9" > "$name.freq" || char_fail "no frequency for a span of $name"
+  [ "$(awk 'NR > 1' "$name.freq" | wc -l)" -eq "$(wc -l < "$schedule")" ] || char_fail "$name.freq is short"
+  paste -d ' ' "$schedule" <(awk -F, 'NR > 1 { print $2 }' "$name.freq") > "$name.points"
+}
+
+# Span length from a period in ns and a margin: settling, then a wait of up to a period for an edge
+# and the period measured
+char_span() {
+  awk -v period="$1" -v margin="$2" -v settle="$char_settle_ns" \
+    'BEGIN { printf "%.4f", settle + 0.02 + 2 * (1 + margin) * period }'
+}
+
+# Find the period at the slowest point of the fastest and the slowest band
+printf '15 %s 2.0\n0 %s 1.2\n' "$char_window_v" "$char_window_v" > ring_probe.schedule
+char_ring_deck ring_probe ring_probe.schedule
+char_period15=$(awk 'NR == 1 { print 1 / $4 }' ring_probe.points)
+char_period0=$(awk 'NR == 2 { print 1 / $4 }' ring_probe.points)
+char_say "periods at $char_window_v V: band 0 $char_period0 ns, band 15 $char_period15 ns"
+
+# Measure every band at the window ends and vmid, going up and down vctrl in turn so that a band
+# changes at a constant vctrl. The period grows about linearly with the code (unit loads), within
+# 1 % at tt, and the spans keep 5 % in hand.
+: > ring_bands.schedule
+for band in $(seq 0 15); do
+  char_estimate=$(awk -v b="$band" -v p0="$char_period0" -v p15="$char_period15" 'BEGIN { print p0 + (p15 - p0) * b / 15 }')
+  if [ $((band % 2)) -eq 0 ]; then char_points="$char_window_v $vmid $char_top"; else char_points="$char_top $vmid $char_window_v"; fi
+  for vc in $char_points; do echo "$band $vc $(char_span "$char_estimate" 0.05)" >> ring_bands.schedule; done
+done
+char_ring_deck ring_bands ring_bands.schedule
+
+# Measure six more points on each band whose window reaches into 3.4 to 4.6 GHz, the targets of
+# 212.5 to 287.5 MHz, four steps on each side of vmid, again up and down vctrl in turn
+char_fine=$(sort -k1,1n -k2,2g ring_bands.points | awk -v lo="$char_target_low_ghz" -v hi="$char_target_high_ghz" '
+  { f[$1] = f[$1] " " $4 }
+  END { for (b = 0; b < 16; b++) { split(f[b], p, " "); if (p[3] >= lo && p[1] <= hi) printf "%d ", b } }')
+[ -n "$char_fine" ] || char_fail "no band reaches into $char_target_low_ghz to $char_target_high_ghz GHz"
+char_say "bands for the loop: $char_fine"
+: > ring_fine.schedule
+char_order=sort
+for band in $char_fine; do
+  char_period=$(awk -v b="$band" -v v="$char_window_v" '$1 == b && $2 == v { print 1 / $4 }' ring_bands.points)
+  awk -v lo="$char_window_v" -v mid="$vmid" -v hi="$char_top" 'BEGIN {
+    for (k = 1; k <= 3; k++) printf "%.6f\n", lo + (mid - lo) * k / 4
+    for (k = 1; k <= 3; k++) printf "%.6f\n", mid + (hi - mid) * k / 4 }' | $char_order -g |
+    while read -r vc; do echo "$band $vc $(char_span "$char_period" 0.02)"; done >> ring_fine.schedule
+  if [ "$char_order" = sort ]; then char_order="sort -r"; else char_order=sort; fi
+done
+char_ring_deck ring_fine ring_fine.schedule
+
+# Write the oscillator table
+{
+  echo "# ring frequency at $SIGNOFF_CORNER with phase buffers, sampler loads and divider (written by benches/characterise.sh)"
+  echo "band,vctrl_v,freq_ghz"
+  cat ring_bands.points ring_fine.points | sort -k1,1n -k2,2g | awk '{ printf "%d,%.6f,%.6f\n", $1, $2, $4 }'
+} > tables/osc.csv
+awk -F, '
+  /^#/ || $1 == "band" { next }
+  $1 == band && !($2 > last) { print "band " $1 " not increasing at " $2; exit 1 }
+  { band = $1; last = $2; count[$1]++ }
+  END { for (b = 0; b < 16; b++) if (count[b] < 3) { print "band " b " has " count[b] + 0 " points"; exit 1 } }' tables/osc.csv > osc.check ||
+  char_fail "$(cat osc.check)"
+echo "fine_bands = $(echo $char_fine | wc -w)"
+
+# Write the blocks table
+{
+  echo "# block values at $SIGNOFF_CORNER (written by benches/characterise.sh)"
+  echo "name,value"
+  echo "vdd_v,$char_vdd"
+  echo "vmid_v,$vmid"
+  echo "r1_ohm,$char_r1"
+  echo "c1_f,$char_c1"
+  echo "c2_f,$char_c2"
+  echo "preset_ohm,$char_preset_ohm"
+  echo "pfd_reset_ps,$pfd_reset_ps"
+  echo "pfd_up_delay_ps,$pfd_up_delay_ps"
+  echo "pfd_dn_delay_ps,$pfd_dn_delay_ps"
+  echo "refbuf_delay_ps,$refbuf_delay_ps"
+  echo "div_delay_ps,$div_delay_ps"
+  echo "bias_settle_ns,$char_bias_settle"
+  echo "cdff_f,$cdff"
+  echo "ref_mhz_nominal,250"
+} > tables/blocks.csv
+char_say "tables written in $char_dir/tables"
+
+# Ask the model for the band of the 250 MHz cold start and its lock voltage with the reset trim
+reset_trim=2
+[ -x "$char_model" ] || char_fail "$char_model is missing; run make test first"
+"$char_model" cold --tables tables --ref-mhz 250 > model_cold.out || char_fail "nskmodel cold failed at 250 MHz"
+lock_band=$(char_value band model_cold.out)
+"$char_model" loopgain --tables tables --ref-mhz 250 --band "$lock_band" --trim "$reset_trim" > model_loopgain.out ||
+  char_fail "nskmodel loopgain failed for band $lock_band"
+lock_vctrl=$(char_value lock_vctrl_v model_loopgain.out)
+char_range lock_vctrl "$lock_vctrl" 0 "$char_vdd"
+
+# Write the loop runs' values
+cat > char.env <<EOF
+# shell values at $SIGNOFF_CORNER (written by benches/characterise.sh)
+vdd=$char_vdd
+vmid=$vmid
+cdff=$cdff
+lock_band=$lock_band
+lock_vctrl=$lock_vctrl
+reset_trim=$reset_trim
+refbuf_delay_ps=$refbuf_delay_ps
+EOF
+char_say "band $lock_band locks at $lock_vctrl V with trim $reset_trim (model)"
+echo "characterise_minutes = $(awk -v s="$(( $(date +%s) - char_started ))" 'BEGIN { printf "%.1f", s / 60 }')"
+cd "$char_root"

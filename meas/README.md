@@ -23,7 +23,9 @@ fail.
 
 | command | prints |
 |---|---|
-| `nskmeas loop --wave FILE --ref COL --fb COL --supply COL --vdd V --level V --step-at S [--tol-ps 25] [--hold 32] [--band V] [--edges-out CSV]` | `locked`, `lock_time_ns`, `static_phase_error_ps`, `static_phase_error_signed_ps`, `falling_edge_offset_ps`, `power_mw`, `step_peak_ps`, `edges_after_step` |
+| `nskmeas loop --wave FILE --ref COL --fb COL --supply COL --vdd V --level V --step-at S [--window-from S] [--tol-ps 25] [--hold 32] [--end-hold 4] [--fb-level V] [--band V] [--edges-out CSV]` | `locked`, `locked_before_step`, `held`, `slipped`, `window_edges`, `edges_after_step`, `lock_time_ns`, `static_phase_error_ps`, `static_phase_error_signed_ps`, `falling_edge_offset_ps`, `power_mw`, `step_peak_ps` |
+| `nskmeas step-compare --measured CSV --model CSV --step-ps PS [--least-edges 8]` | `step_error_pct`, `worst_edge`, `edges_compared`, `measured_baseline_ps`, `model_baseline_ps` |
+| `nskmeas correction --wave FILE --ref COL --fb COL --level V --from S [--cycles 10] [--clk COL --ratio N] [--fb-level V] [--band V]` | `reference_cycles`, `all_paired`, `feedback_cycles`, `clock_per_feedback_min`, `clock_per_feedback_max`, `count_ok`, `first_error_ps`, `first_correction_ps`, `last_error_ps`, `sign_ok`, `shrinks`, `correction_ok` |
 | `nskmeas period --wave FILE --col COL --level V [--last N] [--band V]` | `period_ps`, `freq_ghz`, `edges` |
 | `nskmeas edges --wave FILE --col COL --level V --edge rise\|fall [--band V]` | crossing times in seconds, one a line |
 | `nskmeas power --wave FILE --supply COL --vdd V --from S --to S` | `power_mw` |
@@ -42,20 +44,44 @@ The per-cycle phase error of a reference edge is the time of the nearest feedbac
 minus the time of the reference edge, so a late feedback gives a positive error. A reference edge with no
 feedback edge within half the median reference period is unpaired.
 
-`loop` judges lock on the rising edges. The lock time is the first reference edge from which every edge up
-to `--step-at` is within `--tol-ps` of zero, for at least `--hold` edges. `locked` is 1 when that lock time
-exists and the last `--hold` edges of the run, after the step, are again within the tolerance. Edges at or
-after `--step-at` belong to the step response. A run with fewer than `--hold` edges after the step reads 0.
+`loop` judges lock on the rising edges, on the cycles before the reference step. The window runs from
+`--window-from` (by default `--hold` reference periods before the step) to `--step-at`; edges at or after
+`--step-at` belong to the step response. The loop is locked before the step when the window holds at least
+`--hold` edges and each is paired and within `--tol-ps` of zero. It has held when no cycle slipped from the
+window's start to the end of the run and the last `--end-hold` edges are again within the tolerance. A slip
+is a reference edge with no feedback edge within half a period, or two successive reference edges whose
+nearest feedback edges are not successive. `locked` is 1 only when both hold, so a step that is still
+settling at the end, or a slip anywhere after the window opens, reads 0. Set the window's start after the
+loop zero's tail has died, so that the static error is not biased by it. The lock time is the first edge
+of the run of edges within tolerance that reaches the step, and is printed only when the loop is locked
+before the step. `--fb-level` times the feedback on its own level, for a feedback column that is not a
+0 to vdd clock (the sine of a phase-domain twin, which crosses 0).
 
-The static window is the `--hold` reference cycles just before the step, starting at a rising reference
-edge. `static_phase_error_ps` is the magnitude of the mean rising-edge error in that window, and
-`falling_edge_offset_ps` is the signed mean falling-edge error over the falling edges in the same window
-that come before the step. The two differ by the duty-cycle difference of the two clocks, so you can see
-which edge the detector aligns. `power_mw` is the mean of −i·vdd over the window by trapezoidal
+`static_phase_error_ps` is the magnitude of the mean rising-edge error in the window, and
+`falling_edge_offset_ps` is the signed mean falling-edge error over the falling edges in the same window.
+The two differ by the duty-cycle difference of the two clocks, so you can see which edge the detector
+aligns. `power_mw` is the mean of −i·vdd from the window's first edge to the step by trapezoidal
 integration, because ngspice gives a delivering source a negative current. `step_peak_ps` is the largest
-deviation from the signed static error after the step.
+deviation from the signed static error after the step. `--edges-out` writes `cycle,t_ref_ns,error_ps,edge_kind`
+for every rising reference edge, with `acquire` before the window, `window` in it and `step` after the
+step, and an empty error for an unpaired edge.
+
+`step-compare` compares the step response of an edge table from `loop --edges-out` with the model's table
+(`cycle,error_ps`, cycle 0 the first reference edge after the step, negative cycles before it). Each
+response is taken relative to its own error before the step: the mean of the `window` edges, and the mean
+of the model's negative cycles (0 when it has none, since the model then starts in lock). Edge n of one is
+compared with edge n of the other over the edges both hold, which must number at least `--least-edges`.
+`step_error_pct` is the largest difference as a share of `--step-ps`, and `worst_edge` says where it was.
+An unpaired edge after the step, a window or step part that is missing, a cycle missing from the model or
+a field that is not a number fails.
+
+`correction` checks a short run started off lock. From the first reference edge at or after `--from` it
+takes `--cycles` + 1 rising reference edges and pairs each with its nearest feedback edge. The count is
+right (`count_ok`) when every edge is paired, the feedback advances exactly one edge a reference cycle,
+and, with `--clk` and `--ratio`, each feedback cycle holds exactly `--ratio` rising edges of the divider's
+input clock. The correction is right (`correction_ok`) when the first change of the error has the sign
+opposite to the starting error (`sign_ok`) and the last error is smaller in magnitude than the first
+(`shrinks`). Each cycle's error goes to stderr.
 
 A figure that cannot be measured, such as a static error when the window holds an unpaired edge, is not
 printed. Its reason goes to stderr and the exit status stays 0, so the missing figure fails in signoff.
-`--edges-out` writes `cycle,t_ref_ns,error_ps,edge_kind` for every rising reference edge, with `lock` before
-the step and `step` after it, and an empty error for an unpaired edge.

@@ -39,3 +39,31 @@ step and the 420 ns run, the first full runs at tt, ss and ff took 52, 52 and 56
 other ngspice runs shared the machine; in the clean-clone CI run of 2026-12-21, where the loop's three corners
 ran beside the preset and ring_start benches only, they took 30.8, 30.8 and 34.4 min, and the whole sign-off
 43 min.
+
+## The loop runs of 2026-12-22 (design review R17, R19)
+
+The loop bench became `benches/pll.sh loop`: the corner's characterisation and the model (about 5 min),
+then `benches/loop_runs.sh`. With the final ring (fully skewed stages, 4+4-fin phase buffer inputs) the
+whole deck no longer runs at its 2.5 ps maximum step: the ring's edges hold the trapezoidal step control to
+about 1.3 ps at tt and 0.9 ps at ff. A first whole-deck run at tt on the new ring with the old run plan
+(415 ns, a 32-cycle window, default `trtol`) had not finished after 65 min (loop runs on scratch tables,
+2026-12-22, about 6.4 ns of loop a minute) and was stopped. A 7.5 ns slice of the same deck ran in 84 s at
+the default `trtol` of 7 and in 50 s at 20, with the divided edges 0.44 and 0.62 ps apart after 3 and 7 ns.
+Fix: the whole deck runs at `trtol=20`, the window before the step is 16 cycles instead of 32, and the run
+after the step is the model's settling time plus five cycles. The run's length comes from the model at the
+corner: the window opens once the model's error from 500 ps stays within 2 ps of its end value.
+
+| run | corner | simulated | wall | note |
+|---|---|---|---|---|
+| split: settling run (twin) | ss | 440 ns | 3.4 min | `signoff sim`, 5 ps maximum step |
+| split: ten cycles, every block | ss | 43.9 ns | 3.5 min | `trtol=20`; bench 11.2 min with characterisation |
+| split: settling run (twin) | ff | 332 ns | 2.9 min | `signoff sim`, 5 ps maximum step |
+| split: ten cycles, every block | ff | 43.9 ns | 6.9 min | `trtol=20`; bench 15.5 min with characterisation |
+| whole deck (make loop-full) | ss | 439.6 ns | 34.9 min | scratch copy of the bench's tables, `LOOP_MODE=full` |
+| whole deck (make loop-full) | ff | 331.5 ns | 50.1 min | as at ss |
+
+The split runs above are the sign-off tool's runs of the final ring and filter (2026-12-22, 03:05 to
+04:00 UTC), and the whole-deck runs used copies of the same corners' tables, with two or three of these runs and up to four other ngspice runs on the 8 cores. The whole
+deck at ff takes about twice the time a nanosecond of ss, because its faster edges hold the step near
+0.9 ps. The ff bench's 15.5 min is half a minute over its share of 15 min; the ten-cycle run is its largest
+part.

@@ -1,6 +1,6 @@
 # Loop bench: how the whole deck starts
 
-Three failures met while bringing up the loop bench (sign-off tool runs of benches/loop.sh at tt, 2026-12-21):
+Three failures met while bringing up the loop bench (sign-off tool runs of the first loop bench, benches/loop.sh, at tt, 2026-12-21; benches/loop_runs.sh has since replaced it and keeps these fixes):
 
 - The bias characterisation deck stopped with "timestep too small" at node xbias.enable_n whenever bias_en
   rose at t = 0, and also with a 200 ps supply ramp. A 20 ps bias_en edge placed at 1 ns ran, and so did the

@@ -16,3 +16,7 @@ or with one flip-flop, runs in seconds and matches the transistor delay, edge, i
 The cause in the full deck (ten flip-flops, the div16 and the `uic` start together) was not found; a 100 ohm
 output resistance in the twin did not cure it. Until it is, check the twin with capacitor loads equal to the
 clock pin charge (0.45 fF at tt, 0.47 fF at ss).
+
+With the refitted twins of 2026-12-22 (ring and phbuf twins alone, capacitor-free phase outputs, tt) a
+4 ns run finished in under a second at a 1 ps maximum step, but at a 0.5 ps step it had not finished after
+5 minutes and was stopped. The cause was not looked into; decks with the phbuf twin should keep a 1 ps step.

@@ -8,5 +8,6 @@ so the 2+2 fin input stage sets it: its threshold offset moves the crossing by t
 node's slew, and no later stage can take that out. The output stage (4+4 fins) adds about 0.19 ps.
 With 4+4 fin input inverters in the phase buffers (taps unchanged) the same run gave 0.25 ps rms (largest
 0.29 ps), at about 1.5 times the ring node load.
-Fix: not applied. The input stage is the ring's load contract; doubling it is proposed to the ring design,
-and the spacing is to be judged in the phases bench with ring, latches and buffers together.
+Fix (2026-12-22, design review R14): the phase-buffer and tap inputs are 4+4 fins, and the ring is sized
+for that load (its frequency plan was measured with this phbuf on every node). The spacing is to be judged
+in the phases bench on the ring's own edges, with ring, latches and buffers together.

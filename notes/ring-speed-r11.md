@@ -1,37 +1,34 @@
 # Ring speed across corners and the bank span (design review R11)
 
-The ff/ss speed ratio was measured on a first-cut ring before the load bank was sized. That ring had 8-fin
-l=40n stages with a fully skewed PMOS, 4-fin latches, a 3-fin slvt footer on vctrl beside a 3-fin always-on
-footer, and a trial bank of l=100n units, with every node loaded by the stand-in phase-buffer and tap inputs
-(two 2-fin inverters). Scratch runs r11_* of 2026-12-21, ten-phase order checked in each.
+## First cut (2026-12-21)
 
-| condition | band 0 at vctrl = vdd − 0.20 V | band 15 at vctrl = 0.20 V |
-|---|---|---|
-| tt, 0.700 V, 25 °C | 6.154 GHz | 2.105 GHz |
-| ss, 0.665 V, 125 °C | 4.129 GHz | 1.544 GHz |
-| ss, 0.665 V, −40 °C | 5.425 GHz | 2.115 GHz |
-| ff, 0.735 V, −40 °C | 9.015 GHz | 2.699 GHz |
-| ff, 0.735 V, 125 °C | 6.850 GHz | 2.030 GHz |
+The ff/ss speed ratio was first measured on a ring before the load bank was sized: 8-fin l=40n stages with
+a fully skewed PMOS, 4-fin latches, a 3-fin slvt footer on vctrl beside a 3-fin always-on footer, and a
+trial bank of l=100n units, with every node loaded by stand-in phase-buffer and tap inputs (two 2-fin
+inverters). Scratch runs r11_* of 2026-12-21 (ten-phase order checked in each) showed the ring slower hot
+than cold on every process corner, so the extremes are ss at 125 °C and ff at −40 °C, and an ff/ss ratio at
+equal code and vctrl of 2.18 with the bank off and 1.75 with the whole bank on (the gate loads slow less at
+ss than the stages do). That ring was then sized with half of each pull-up skewed; the design review (R16)
+withdrew the half skew.
 
-At these supplies the ring is slower hot than cold on every process corner, so the extremes are ss at 125 °C
-and ff at −40 °C. The ff/ss ratio at equal code and vctrl is 2.18 with the bank off and 1.75 with the whole
-bank on (the gate loads slow less at ss than the stages do). The requirement (band 0 top ≥ 4.75 GHz at ss,
-band 15 bottom ≤ 3.3 GHz at ff) therefore asks, at ss 125 °C, for band 0 top over band 15 bottom of at
-least 4.75 × 1.75 / 3.3 = 2.52, or a ratio of 1.44 from ss band 0 top to ff band 15 bottom. The first cut
-gave 2.67 and 1.53 but sat 13 % too slow at ss, which left a window of only 6 % for the ring's speed.
+## The ring of 2026-12-22
 
-Sizing from it: the stages went to 12 fins with half the pull-up skewed (for start-up, see the start-up
-note), the always-on footer to 4 fins, and the bank unit to 2 fins at l=105n. Measured on the final ring:
+Fully skewed 12+12-fin l=40n stages, vctrl footers of 3 slvt and 2 lvt fins beside a 4-fin always-on rvt
+footer, 4+4-fin latches, 12-fin start switches and matching off switches, bank unit 2 fins at l=140n, and
+phbuf with 4+4-fin inputs on every node (0.47 fF on each phase output, 0.22 fF on the tap). Scratch sweeps
+f_sB_* of 2026-12-22: one transient per condition with the band code and vctrl stepped by PWL sources, all
+16 bands at vctrl = 0.20 V, vmid = 0.475 vdd and vdd − 0.20 V, 1 ps maximum step, period of n0 over two
+cycles in each segment:
 
-| condition | band 0 top | band 15 bottom | band 0 top / band 15 bottom |
-|---|---|---|---|
-| tt, 0.700 V, 25 °C | 7.152 GHz | 2.483 GHz | 2.88 |
-| ss, 0.665 V, 125 °C | 5.030 GHz | 1.922 GHz | 2.62 |
-| ss, 0.665 V, −40 °C | 6.251 GHz | 2.449 GHz | 2.55 |
-| ff, 0.735 V, −40 °C | 9.917 GHz | 3.011 GHz | 3.29 |
-| ff, 0.735 V, 125 °C | 7.815 GHz | 2.377 GHz | 3.29 |
+| condition | band 0 top | band 15 bottom | band 0 top / band 15 bottom | least overlap |
+|---|---|---|---|---|
+| tt, 0.700 V, 25 °C | 7.572 GHz | 2.472 GHz | 3.06 | 8.55 % |
+| ss, 0.665 V, 125 °C | 5.218 GHz | 1.886 GHz | 2.77 | 7.77 % |
+| ss, 0.665 V, −40 °C | 6.659 GHz | 2.486 GHz | 2.68 | 9.93 % |
+| ff, 0.735 V, −40 °C | 10.708 GHz | 3.023 GHz | 3.54 | 8.21 % |
+| ff, 0.735 V, 125 °C | 8.290 GHz | 2.333 GHz | 3.55 | 5.61 % |
 
-On the final ring the ff/ss ratio is 1.97 with the bank off and 1.57 with it on. Band 0 top at ss is 5.9 %
-above 4.75 GHz and band 15 bottom at ff is 8.8 % below 3.3 GHz. These come from the frequency table runs of
-2026-12-21 (16 bands, vctrl at five points across the window, stand-in node loads, ten-phase order checked
-in every run). With phbuf itself on the nodes the ring ran 0.5 % slower at tt (band 0, vmid).
+The extremes are still ss at 125 °C and ff at −40 °C. The ff/ss speed ratio (ff −40 °C over ss 125 °C,
+same code, vctrl = 0.20 V) is 1.98 at code 0, 1.69 at code 8 and 1.60 at code 15. Band 0 top at ss is 9.9 %
+above the 4.75 GHz the plan asks, and band 15 bottom at ff is 8.4 % below 3.3 GHz. Every band meets the
+per-side reach from vmid at every condition (least margin 0.7 %, the lower side of band 1 at ss −40 °C).

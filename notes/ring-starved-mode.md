@@ -6,3 +6,7 @@ apart (tt, scratch run of 2026-12-21). The footer was deep in subthreshold, so t
 slower than the rising ones and the rails lost their even spacing. Fix: light starving. An always-on rvt
 footer carries most of the pull-down and a small slvt footer on vctrl adds about 20 % over the window, so
 every band keeps the fundamental mode with the phases in order at both window ends at every corner.
+The ring of 2026-12-22 keeps that balance with its tuning share split into 3 slvt and 2 lvt fins beside a
+4-fin always-on footer (see the note on the Kvco peak). In the sweeps of that day (every band at both window
+ends and vmid, tt and ss and ff at both temperature ends) n1 rose 0.100 of a period after n0 in every
+segment, as the fundamental mode has it.
