@@ -4,6 +4,15 @@ set -euo pipefail
 
 build=build/logic
 scratch=${SIGNOFF_DIR:-$build}
+
+# Start the build afresh where its cache names another tree
+# The sign-off tool runs a planted fault in a copy of the project, whose build folder still holds the
+# original tree's CMake cache, which CMake refuses.
+cache=$build/CMakeCache.txt
+if [ -f "$cache" ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$PWD/tb" "$cache"; then
+  echo "logic: $build was configured for another tree; building afresh" >&2
+  rm -rf "$build"
+fi
 mkdir -p "$build" "$scratch"
 
 # Check the oscillator tables of the three shapes

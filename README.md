@@ -3,75 +3,114 @@
 namskewring is a multiphase clock generator for the oversampling receiver of a serial link on ASAP7. It is an
 integer-N charge-pump PLL that multiplies a 250 MHz reference by 16 to 4.0 GHz and hands the sampler bank ten
 phases 25 ps apart. Its oscillator is a pseudo-differential five-stage skewed-delay ring: two five-inverter
-rails held in antiphase by weak latches, each stage's pull-up taking part of its drive from the other rail one
-phase early. The supply is 0.7 V ±5 % over −40 to 125 °C. This release is a pre-layout design on the
-predictive ASAP7 FinFET models, simulated in ngspice 45.
+rails held in antiphase by weak latches, every stage's PMOS taking its gate from the node one phase earlier
+than its NMOS. Control logic brings it up by itself: it starts the ring, searches the band, picks the pump
+current, detects lock and watches both clocks. The supply is 0.7 V ±5 % over −40 to 125 °C. This release is a
+pre-layout design on the predictive ASAP7 FinFET models, simulated in ngspice 45, with the logic in
+SystemVerilog and an event-driven loop model in C++.
 
 ```
- ref_in ─1k─▶ refbuf ─ref_clk─▶ pfd ─up,dn─▶ cp ──vctrl──┬──▶ ring (footers on vctrl, 4-bit load bank)
-                                 ▲   pfd_en   ▲ ibias     lpf        │ n0..n9
-                                 │            │ preset, vmid          ▼
-                        fdiv ◀─ div16 ◀─ divclk ◀──────── phbuf ──▶ ph0..ph9 ─▶ samplers
-                                              bias ─ ibias, vmid
- logic (not built yet): sequencer, band search, lock detect, pump trim, registers
+ ref_in ─1k─▶ refbuf ─ref_clk─┬──▶ pfd ─up,dn─▶ cp ──vctrl──┬──▶ ring (footers on vctrl, 4-bit load bank)
+                              │     ▲   ▲ pfd_en  ▲ ibias    lpf        │ n0..n9        ▲ ring_start
+                              │     │   │         │ preset, vmid        ▼
+                              │   fdiv ◀─ div16 ◀─ divclk ◀──────── phbuf ──▶ ph0..ph9 ─▶ samplers
+                              │     │       ▲ div_rst      bias ─ ibias, vmid
+                              ▼     ▼       │
+ reg port, rst_n ──────▶ logic (sequencer, band search, lock detect, pump trim, registers, watchdogs)
+                          ─▶ bias_en preset pfd_en div_rst ring_start band[3:0] trim[1:0] lock
 ```
 
 ## Results
 
-Every figure below comes from a transistor-level (schematic) simulation with the specification's wire loads; no
-layout exists. Each names the run that made it.
+Each figure below names its source (the transistor schematic or the loop model fed by the same corner's
+transistor characterisation) and the run that made it. No layout exists: the specification's wire loads
+stand in for extraction. The sign-off runs are the clean-clone CI run of 2026-12-22 (`make test`, which ends
+in `signoff run`); the figures match the single-bench `signoff sim` runs of the same day where both exist.
 
-| figure | tt | ss | ff | limit | run |
+| row of the specification | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| locked (from a 500 ps phase error, then a 100 ps reference step) | 1 | 1 | 1 | 1 | loop |
-| lock time | 106 ns | 102 ns | 94 ns | (model row cold_lock covers lock from cold) | loop |
-| static phase error, rising edges | 4.3 ps | 6.9 ps | 1.2 ps | ≤ 20 ps | loop |
-| offset on falling edges (R9, for comparison) | −12.8 ps | −20.0 ps | −7.1 ps | not a limit | loop |
-| power, whole IP with phase buffers driving sampler pins | 0.49 mW | 0.40 mW | 0.66 mW | ≤ 12.5 mW at tt (stretch 9 mW) | loop |
-| band chosen, control voltage for 4.0 GHz | 7, 0.355 V | 2, 0.338 V | 11, 0.348 V | window 0.20 V to vdd − 0.20 V | loop |
-| local oscillator gain at the start point | 3.30 GHz/V | 3.09 GHz/V | 3.74 GHz/V | 1.0 to 4.5 GHz/V | loop |
-| sampler clock-pin capacitance (from its charge) | 0.470 fF | 0.448 fF | 0.506 fF | | loop |
-| vctrl against vmid under preset, worst of 12 cases | 0.093 mV | 1.02 mV | 0.032 mV | ≤ 5 mV | preset |
-| ring start from the latched state, vctrl rising from 0 V | runs in 0.70 ns | runs in 1.16 ns | runs in 0.52 ns | runs | ring_start |
-| loop bench wall time, whole sign-off run on 8 cores | 31 min | 31 min | 34 min | 45 min planned | loop (CI run) |
+| lock reached and held from a preset band and 500 ps | 1 | 1 | 1 | 1 | schematic; tt whole deck, ss and ff split run (settling run with the ring and divider twin, then ten cycles of every block), `loop` |
+| static phase error, rising edges | 2.05 ps | 3.72 ps | 1.92 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's) |
+| power, whole IP with phase buffers driving sampler pins | 0.55 mW | | | ≤ 12.5 mW at tt (stretch 9 mW) | schematic, `loop` whole deck |
+| model against transistors, 100 ps reference step | 0.70 % | 1.05 % | 0.93 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's) |
+| lock from cold start, band search included | 3.32 µs | 3.42 µs | 3.28 µs | ≤ 10 µs | model, `model` |
+| output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` |
+| output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` |
+| adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` |
+| phase spacing, worst of the mismatch run | not built | | | ≤ 4 ps | `phases` bench not built yet |
+| reference spur | not built | | | ≤ −32 dBc | `spur` bench not built yet |
+| integrated jitter, 10 kHz to 125 MHz | not built | | | ≤ 5 ps rms (stretch 4 ps) | the model's noise inputs are not built yet |
+| logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` |
+| logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` |
+| logic through the stock OpenROAD flow | not built | | | no violation, slack ≥ 0 | flow script not built yet |
 
-The loop, preset and ring_start figures are from `signoff sim` runs of those benches at each corner on
-2026-12-21, and the clean-clone CI run of the same day (`make test`) printed the same values; the bench wall
-times are that CI run's (the preset and ring_start figures from the same benches run through private configurations
-naming the same cells). The whole-loop runs start at the band and voltage the bench finds,
-reach lock, average 32 reference cycles, step the reference by 100 ps at 280 ns and stop at 420 ns. The static
-phase error is the mean over the 32 cycles before the step, while the loop's slow zero is still creeping in:
-it read −1.9 ps just before the step and +0.4 ps at the end of the tt run, so the figure is an upper bound.
+The osc figures are the worst of the two temperature ends at each process corner, from the CI run. The project adds rows of its
+own for the design review's findings:
 
-Ring range, from the ring's characterisation runs of 2026-12-21 (all 16 bands, five control voltages, stand-in
-node loads; not yet the osc bench that will judge it):
-
-| condition | band 0 at the window top | band 15 at the window bottom | least band overlap |
-|---|---|---|---|
-| tt, 25 °C | 7.15 GHz | 2.48 GHz | 11.3 % |
-| ss, 125 °C | 5.03 GHz | 1.92 GHz | 10.0 % |
-| ss, −40 °C | 6.25 GHz | 2.45 GHz | 12.8 % |
-| ff, −40 °C | 9.92 GHz | 3.01 GHz | 11.2 % |
-| ff, 125 °C | 7.82 GHz | 2.38 GHz | 8.1 % |
+| project row | tt | ss | ff | limit | source, run |
+|---|---|---|---|---|---|
+| crossover at the model's lock points, with the trim the logic picks | 8.29 to 10.81 MHz | 8.33 to 10.37 MHz | 9.44 to 10.74 MHz | 7 to 14 MHz | model, `model` |
+| phase margin at those points, half-period lag included | 54.3° | 54.5° | 52.9° | ≥ 50° | model, `model` |
+| crossover over every band the search can choose, both temperature ends | 8.21 to 13.00 MHz | 7.86 to 10.13 MHz | 9.02 to 11.83 MHz | 7 to 14 MHz | schematic tables and the linear loop, `osc` |
+| phase margin there | 52.7° | 54.5° | 52.4° | ≥ 50° | `osc` |
+| least per-side reach from vmid, both temperature ends | 1.32 % | 0.80 % | 0.94 % | ≥ 0 % over the rule | schematic, `osc` |
+| ring start after ring_start, latched state and supply ramp, codes 0 and 15 | 1 | 1 | 1 | 1 | schematic, `ring_start` |
+| first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` |
+| mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` |
+| vctrl against vmid under preset, worst of 12 cases | 0.10 mV | 1.66 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
+### The whole transistor loop at ss and ff
+
+In CI the ss and ff loop rows come from the specification's split run. The whole transistor deck was run
+once at each of those corners with `make loop-full` (its bench, on copies of that corner's tables, 2026-12-22):
+
+| corner | locked | static phase error | falling-edge offset | step against the model | lock time | power | simulated, wall |
+|---|---|---|---|---|---|---|---|
+| ss | 1 | 3.30 ps | −8.59 ps | 0.97 % | 124 ns | 0.43 mW | 439.6 ns, 34.9 min |
+| ff | 1 | 0.45 ps | −2.97 ps | 1.32 % | 116 ns | 0.77 mW | 331.5 ns, 50.1 min |
+
+### Ring range and speed
+
+From the osc bench (CI run of 2026-12-22, and at tt 25 °C its single-condition run of the same day), every
+band at the window ends and vmid, with sampler loads:
+
+| condition | band 0 at the window top | band 15 at the window bottom | least band overlap | local Kvco at the lock points |
+|---|---|---|---|---|
+| tt, 25 °C | 7.57 GHz | 2.47 GHz | 8.53 % | 2.4 to 4.3 GHz/V over every corner and temperature end |
+| ss, 125 °C | 5.22 GHz | 1.89 GHz | 7.77 % | |
+| ss, −40 °C | 6.66 GHz | 2.49 GHz | 9.91 % | |
+| ff, −40 °C | 10.69 GHz | 3.02 GHz | 8.19 % | |
+| ff, 125 °C | 8.28 GHz | 2.33 GHz | 5.59 % | |
+
+With every wire load doubled (cwire 0.3 fF) the least overlap is 8.64, 7.85 and 8.31 % at tt, ss 125 °C and
+ff −40 °C, and band 0's top at ss 125 °C falls from 5.22 to 5.05 GHz (osc bench, CI run). At ss, 125 °C and
+equal loads the fully skewed stage runs 47 to 48 % faster than a conventional inverter stage, and the
+half-skewed stage of the first release 16 to 18 % (note *Ring: speed of the skewed stage*).
+
 ## Getting started
 
 You need the machine's `signoff` command (the project's sign-off tool), ngspice 45, the ASAP7 kit under
-`$PDK_ROOT`, CMake and a C++17 compiler. The last line that `signoff` prints is its verdict, and only
+`$PDK_ROOT`, Verilator, Icarus Verilog, CMake and a C++17 compiler; `make setup` installs the build tools that
+are missing from Debian's packages. The last line that `signoff` prints is its verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
-Run the main job, the whole transistor loop at the typical corner (about 35 minutes):
+Run the main job, the characterisation, the loop model and the whole transistor loop at the typical corner
+(about 45 minutes on one core):
 
     make run
 
-Run the tests (measurement unit tests, then the whole sign-off over every corner; about 45 minutes on 8 cores):
+Run the tests (measurement, model and lint unit tests, then the whole sign-off over every corner; about
+50 minutes on 8 cores):
 
     make test
 
-Any bench can be run alone at one corner, for example `make bench B=ring_start CORNER=ss`.
+Any bench can be run alone at one corner, for example `make bench B=ring_start CORNER=ss`. Longer runs are
+make targets whose results are recorded below: `make loop-full CORNER=ss` (the whole transistor loop at ss or
+ff), `make logic-tables` (the logic bench's oscillator tables from the characterisation at ss, tt and ff) and
+`make model-bench` (CPU time of a 10 µs cold start of the model).
 
 ## Blocks
 
@@ -79,45 +118,77 @@ Any bench can be run alone at one corner, for example `make bench B=ring_start C
 |---|---|---|
 | refbuf | `analog/refbuf.sp` | two inverters that square the reference |
 | pfd | `analog/pfd.sp` | nine-NAND tri-state detector, one matched inverter on each input so rising edges are compared, delayed reset |
-| cp | `analog/cp.sp` | current-steering pump, dummy branch held at vctrl, 2-bit trim 50/75/100/150 µA, preset path to vmid |
-| lpf | `analog/lpf.sp` | 5.6 kΩ and 11 pF in series, 0.7 pF across |
-| bias | `analog/bias.sp` | beta multiplier with start-up, 20 µA to the pump, buffered vmid |
-| ring | `analog/ring.sp` | skewed ten-phase ring, NMOS footers on vctrl, 4-bit switched gate-load bank |
-| phbuf | `analog/phbuf.sp` | ten identical phase buffers, divider tap on n0 and dummy taps on n1..n9 |
-| div16 | `analog/div16.sp` | four TSPC divide-by-2 stages with reset |
+| cp | `analog/cp.sp` | current-steering pump, dummy branch held at vctrl, trim 60/70/85/100 µA, preset path to vmid |
+| lpf | `analog/lpf.sp` | 3.6 kΩ and 18 pF in series, 1.125 pF across |
+| bias | `analog/bias.sp` | beta multiplier with start-up, 20 µA to the pump, buffered vmid at 0.48·vdd |
+| ring | `analog/ring.sp` | fully skewed ten-phase ring, NMOS footers on vctrl, 4-bit switched gate-load bank, ring_start switches |
+| phbuf | `analog/phbuf.sp` | ten identical 4+4-fin phase buffers, divider tap on n0 and dummy taps on n1..n9 |
+| div16 | `analog/div16.sp` | TSPC divide-by-16 with reset and a retimed output |
+| logic | `rtl/*.sv` | sequencer, band search, lock detect, pump trim, registers, watchdogs and reference monitor |
 
-`analog/pll.sp` wires the leaves. `beh/` holds a behavioural twin of each block with the same ports, used to
-close the loop quickly while designing; no twin is part of the product netlist.
+`analog/pll.sp` wires the analog leaves. `beh/` holds a behavioural twin of each analog block with the same
+ports, used to close the loop quickly while designing, and the phase-domain twin of ring and divider that the
+split loop run uses at ss and ff; no twin is part of the product netlist.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | ref_in | in | reference, 212.5 to 287.5 MHz, rail to rail |
-| bias_en | in | enables bias and vmid |
-| preset | in | steers the pump into its dummy branch and ties vctrl to vmid |
-| pfd_en | in | low holds the detector in reset |
-| div_rst | in | high holds the divider in reset, fdiv low |
-| trim1, trim0 | in | pump current 50, 75, 100, 150 µA for 00, 01, 10, 11 |
-| band3..band0 | in | ring load code, 0 is the fastest band |
+| rst_n | in | asynchronous reset of the logic, active low |
+| reg_clk, reg_en, reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register port on its own clock, 10 to 200 MHz |
+| reg_rdata[7:0] | out | register read data, valid after the reg_clk edge that samples a read |
 | ph0..ph9 | out | ten phases in time order, each driving a sampler clock pin |
 | fdiv | out | reference-rate feedback clock |
+| lock | out | the lock detector's verdict while both clocks are alive |
 | vctrl | out | control voltage, for test |
 | vdd, vss | supply | 0.7 V ±5 % |
+
+Between the logic and the analog blocks run `bias_en`, `preset`, `pfd_en`, `div_rst`, `ring_start`,
+`band[3:0]` and `trim[1:0]`. Band code 0 is the fastest band. Trim codes 00 to 11 give 60, 70, 85 and 100 µA;
+10 is the reset code.
+
+## Registers
+
+A write takes place at a rising reg_clk edge with reg_en and reg_we high. A read is sampled at a rising edge
+with reg_en high and reg_we low. The register port takes accesses from the third reg_clk edge after rst_n
+rises, because each clock domain has its own reset synchroniser.
+
+| address | name | access | content |
+|---|---|---|---|
+| 0x0 | CTRL | read/write, reset 0x10 | bit 0 enable (bias, search and lock); 1 auto-relock; 2 manual band; 3 manual trim; 5:4 reference range (0: below 237.5 MHz, 1: 237.5 to 262.5 MHz, 2: above) |
+| 0x1 | BAND | read/write | write: manual band; read: band in use |
+| 0x2 | TRIM | read/write | write: manual trim; read: trim in use |
+| 0x3 | STATUS | read, write 1 to clear bit 1 | 0 locked, 1 lost lock (sticky), 2 search done, 3 search failed, 4 reference absent, 5 lock time-out, 6 fdiv absent, 7 busy |
+| 0x4 | REFCNT_LO | read | reference cycles in 1024 reg_clk cycles, low byte; reading it latches the high byte |
+| 0x5 | REFCNT_HI | read | the latched high byte |
+| 0x6 | SEARCH_COUNT | read | fdiv edges in the last search window, saturating at 255 |
+| 0x7 | RESTARTS | read | ring_start pulses after a stopped ring, saturating at 255 |
+| 0xF | ID | read | 0x4E |
+
+The trim in use is `TRIM_TABLE[reference range][band]` (`rtl/nsk_pkg.sv`) unless manual trim is set. Your
+bring-up code sets the reference range from the reference count and the reg_clk frequency it knows.
 
 ## Benches
 
 | bench | file | what it measures |
 |---|---|---|
-| loop | `benches/loop.sh` | finds the band and control voltage for 4.0 GHz at the corner, measures the sampler clock-pin charge, then runs the whole transistor loop from a 500 ps phase error through lock and a 100 ps reference step |
+| osc | `benches/osc.sh` | ring, phase buffers, divider tap and sampler loads from a supply ramp: every band at the window ends and vmid, per-side reach, local gain, pump currents, and the linear loop over every band the search can choose |
+| model | `benches/pll.sh model` | the corner's characterisation (`benches/characterise.sh`: vmid, preset path, bias settling, sampler pin charge, pump currents, detector and divider timing, f(band, vctrl)) and the model's cold starts and lock points |
+| loop | `benches/pll.sh loop` | the same, then `benches/loop_runs.sh`: at tt the whole transistor deck from 500 ps through lock and a 100 ps reference step; at ss and ff the settling run with the ring and divider twin and ten cycles of every block from +150 ps |
 | preset | `benches/preset.sh` | vctrl against vmid in the band search's count windows with preset high (design review R1) |
-| ring_start | `benches/ring_start.sp` | ring start-up from the latched state with vctrl rising from 0 V |
+| ring_start | `benches/ring_start.sh` | ring start after ring_start, from the latched state and from a supply ramp, band codes 0 and 15 |
+| release | `benches/release.sh` | first phase error after the falling-edge release, over eight ring phases |
+| logic | `tb/logic.sh` | self-checking Verilator bench of the RTL around the loop model, on slow, typical and fast tables |
+| reset | `tb/reset.sh` | unknown outputs of the RTL after reset, in Icarus |
 | pfd_pulse, cp_dc, phbuf_load, div16_range | `benches/` | block characterisation, run with `make bench` |
 
-The measurement tool `nskmeas` (`meas/`) reads ngspice waveforms and prints the loop's figures; it has its own
-unit tests.
+The measurement tool `nskmeas` (`meas/`) reads ngspice waveforms and prints the benches' figures, and the
+loop model `nskmodel` (`model/`) runs cold starts, lock points and step responses on a corner's tables. Each
+has its own unit tests, which `make test` runs before the sign-off.
 
 ## Documents
 
 Design notes, each a failure met on the way with its cause and fix, are in `notes/`. The design review and its
-status are in `doc/design_review.rst` and `doc/review.md`.
+status are in `doc/design_review.rst` and `doc/review.md`. The loop model is described in `model/README.md`
+and the measurements in `meas/README.md`.

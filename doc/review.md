@@ -1,19 +1,31 @@
 # Review status
 
 Each finding of the design review, the test or run in this project that covers it, and that test's latest
-result. The findings themselves, with their failing cases and fixes, are on the page *Design review*.
+result. The findings themselves, with their failing cases and fixes, are on the page *Design review*. Runs are
+of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test` that day.
 
 | finding | covered by | latest result |
 |---|---|---|
-| R1 search against preset | `preset` bench, row `preset_hold` (every corner), with the planted fault `tests/faults/preset_no_steer.patch`; logic bench not built yet | 0.093, 1.02 and 0.032 mV at tt, ss and ff against 5 mV (preset bench, sign-off tool, 2026-12-21); the planted fault gave 15.5 mV at tt in a hand-run copy |
-| R2 per-side reach | osc bench and model cold starts | not built yet; the ring's hand-run table is in the note on ring speed (R11) |
-| R3 slipping loop read as locked | logic bench | not built yet |
-| R4 dead reference | logic bench around the model | not built yet |
-| R5 torn reference count | logic bench | not built yet |
-| R6 loop run time | `loop` bench logs `loop_sim_minutes` and `bench_minutes`; the timed slice is in the note *Loop bench run time* | whole loop over 420 ns: 30.8, 30.8 and 34.4 min a bench at tt, ss and ff in the clean-clone CI run of 2026-12-21, inside the planned 45 min; the same benches took 52 to 56 min on a machine carrying other runs beside them |
-| R7 phase-spacing statistics | phases bench | not built yet; phase-buffer mismatch alone measured by hand (note on phase-buffer mismatch) |
-| R8 chord gain | model unit test | not built yet; the loop bench prints the local gain at its start point |
-| R9 active detector edge | `meas` unit tests with unequal duty cycles (both orders); `loop` prints `falling_edge_offset_ps` beside the rising-edge error | unit tests pass; loop: rising-edge error −4.3, −6.9, −1.2 ps against falling-edge −12.8, −20.0, −7.1 ps at tt, ss, ff |
-| R10 gain range | `loop` prints `kvco_ghz_per_v` at the band and voltage it starts from | 3.30, 3.09, 3.74 GHz/V at tt, ss, ff; the ring table shows local slopes up to 4.83 GHz/V at ss −40 °C in bands that reach the range (note on the Kvco peak), still open |
-| R11 bank span | note on ring speed (R11); osc range rows not built yet | measured ff/ss ratio 2.18 with the bank off and 1.75 with it on, first-cut ring; bank sized from it |
-| S1 ring latched at vctrl = 0 V | `ring_start` bench, row `ring_start` (every corner) | start_ok 1 at tt, ss, ff and ss −40 °C, start in 0.70, 1.16, 0.52, 0.85 ns (ring_start bench, 2026-12-21); the plan's ring gave 0 |
+| R1 search against preset | `preset` bench, row `preset_hold` (every corner), planted fault `tests/faults/preset_no_steer.patch`; logic bench cases `search_windows_gated` and `search_counts_at_vmid` | 0.10 mV at tt (`signoff sim`), 1.66 mV and 0.036 mV at ss and ff (CI), against 5 mV; the fault gave 15.8 mV at tt in a scratch copy; div_rst low, the detector held and preset high in all 120 count windows, and every count within one edge of f(band, vmid) |
+| R2 per-side reach | `osc` bench row `osc_reach` (both temperature ends); model cold starts at the references midway between bands; logic bench case `lock_timeout_step_243.68` | least margin over the rule 0.80 % (ss −40 °C), every band, every condition; every cold start locks; the time-out steps one band and locks. Still open: the 0.5 MHz reference sweep as a make target (listed) |
+| R3 slipping loop read as locked | logic bench cases `slip_1.001` to `slip_1.005`, `no_slip_jitter_1.000`, and the literal cases `slip_1.001_never_locked`, `slip_1.003_never_locked`; the fault `tests/faults/logic_lock_window_2.patch` | no slipping loop holds lock, and lock reads high at most as long as the drift allows; at 1.004 and 1.005 it never rises. At 1.001 and 1.003 it reads high for 3.07 and 1.02 µs before S reaches 2, so the review's test "lock stays low" fails there; both stay in as listed misses, because the rule of two 256-cycle windows can't see less than two cycles of drift. The fault makes three slip cases fail. The model case 0.3 % beyond the window is not built (listed) |
+| R4 dead reference | logic bench cases `ref_stopped_20us`, `ref_never_started`, `fdiv_stopped` | lock falls 4.98 µs after the stop at reg_clk 100 MHz, flags set, count 0, detector held, relock 3.98 µs after the restart. The bring-up code's error path is not built (listed) |
+| R5 torn reference count | logic bench cases `count_race_0x900`, `count_race_0xC00` | 100 low-then-high reads across updates, all within ±1 |
+| R6 loop run time | each bench prints its wall time; CI prints every run's time and the sum | see R17 |
+| R7 phase-spacing statistics | `phases` bench | not built yet (listed) |
+| R8 chord gain | model unit test against held-out transistor points of the committed tables | worst interpolation error 0.15 %, 0.38 % and 0.43 % on the ss, tt and ff tables against 0.5 % (tables of the model bench, `make logic-tables`) |
+| R9 active detector edge | `meas` unit tests with unequal duty cycles; `loop` prints `falling_edge_offset_ps` | tests pass; falling-edge offset −4.94 and −2.66 ps at ss and ff (settling runs), rising-edge error 3.72 and 1.92 ps |
+| R10 gain range | `osc` bench's local Kvco; model lock points | 2.4 to 4.3 GHz/V at every lock point the search can choose; the window's ends reach 0.55 to 9.3 GHz/V in bands and voltages no search keeps (band 0 above 9 GHz at ff −40 °C), so the plan's 1.0 to 4.5 GHz/V holds where the loop runs, not over every window end |
+| R11 bank span | `osc` range rows at both temperature ends; the note *Ring speed across corners and the bank span* | band 0 top 5.22 GHz at ss 125 °C, band 15 bottom 3.02 GHz at ff −40 °C; ff/ss speed ratio 1.98 at code 0 and 1.60 at code 15 |
+| R12 loop gain at the measured Kvco | `model` rows `crossover_low`, `crossover_high`, `phase_margin`; `osc` rows of the same names at both temperature ends; circuit fault `tests/faults/circuit_pump_diode_fins.patch` | fixed: model 8.29 to 10.81 MHz and at least 52.9°; osc bench 7.86 to 13.00 MHz and at least 52.4° at every corner and temperature end (filter 3.6 kΩ, 18 pF, 1.125 pF; trims 60 to 100 µA); the reset code keeps at least 52.2° everywhere; the fault gives 17 to 20 MHz and 44 to 48° |
+| R13 lock judged by the step's settling | measurement unit case with a 10 MHz, 55° step response; `loop` bench | fixed: the unit case reads locked; lock is judged before the step, and after it by no slip and the error back under 25 ps by the end |
+| R14 phase-buffer mismatch on real edges | 4+4-fin phase-buffer inputs; `osc` range rows carry that load | inputs sized; the range rows hold with the load; the spacing itself waits for the `phases` bench (listed) |
+| R15 start error from the release edge | `release` bench rows `release_worst`, `release_mean`; the RTL releases on a falling ref_clk edge | fixed: no first error near the 2 ns of a rising-edge release (worst 161.4 ps) |
+| R16 the specified stage | `ring_start` row (latched state and supply ramp, codes 0 and 15, every corner); note *Ring: speed of the skewed stage* | fixed: start_ok 1 at tt, ss, ff (`signoff sim`, and CI), and at ss −40 °C and ff 125 °C by hand; fully skewed stage 47 to 48 % faster than conventional at ss |
+| R17 CI's cost | split loop run at ss and ff; `make loop-full`; CI's time log | @CI_TIME@ |
+| R18 the split run's step | `loop` bench at ss and ff | fixed: the ten-cycle transistor runs from +150 ps count right and shrink 150 → −25 ps (ss) and 150 → −27 ps (ff); settling runs lock with step agreement 1.05 and 0.93 % |
+| R19 CI's shares | CI's time log | see R17 |
+| R20 the release row | `release` bench over eight ring phases | fixed: worst 114.4, 161.4, 145.8 ps and mean 5.0, 52.0, 36.4 ps at tt, ss, ff |
+| R21 trim from the band alone | `osc` bench crossover at both temperature ends with the trim table; logic bench case `trim_table` | fixed at 212.5, 250 and 287.5 MHz: 7.86 to 13.00 MHz at every corner and temperature end. Between those references the bias current's rise with temperature (ibias 14 µA at ss −40 °C to 34 µA at ff 125 °C) lets the crossover reach 6.8 and 14.2 MHz (note *bias: ibias outside 30 % at the temperature ends*); no row judges those points |
+| R22 restarting a dead ring | logic bench cases `ring_dead_until_second_pulse_reg_10mhz`, `_reg_200mhz`, `fdiv_stopped` | fixed: lock at 5.95 µs (10 MHz) and 5.32 µs (200 MHz) after the second pulse |
+| S1 ring latched at vctrl = 0 V | `ring_start` bench | superseded by R16: the ring is held by ring_start while vctrl rises, and starts on release |

@@ -67,3 +67,7 @@ The split runs above are the sign-off tool's runs of the final ring and filter (
 deck at ff takes about twice the time a nanosecond of ss, because its faster edges hold the step near
 0.9 ps. The ff bench's 15.5 min is half a minute over its share of 15 min; the ten-cycle run is its largest
 part.
+
+In the clean-clone CI run of 2026-12-22 the loop bench took 52.4 min at tt (the whole deck of 399.6 ns in
+47.7 min, the characterisation and model in 4.7 min), 12.9 min at ss and 15.9 min at ff, beside every other
+bench of the sign-off. The tt bench is the sign-off's longest run, over its planned 45 min.
