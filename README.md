@@ -44,8 +44,8 @@ in `signoff run`); the figures match the single-bench `signoff sim` runs of the 
 | logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` |
 | logic through the stock OpenROAD flow | not built | | | no violation, slack ≥ 0 | flow script not built yet |
 
-The osc figures are the worst of the two temperature ends at each process corner, from the CI run. The project adds rows of its
-own for the design review's findings:
+The osc figures are the worst of the two temperature ends at each process corner, from the CI run. The
+project adds rows of its own for the design review's findings:
 
 | project row | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
@@ -65,7 +65,8 @@ Rows of the specification that are not met yet, and parts not built yet, are lis
 ### The whole transistor loop at ss and ff
 
 In CI the ss and ff loop rows come from the specification's split run. The whole transistor deck was run
-once at each of those corners with `make loop-full` (its bench, on copies of that corner's tables, 2026-12-22):
+once at each of those corners in the loop bench's full mode (`LOOP_MODE=full`, which `make loop-full` sets),
+on copies of that corner's characterisation tables, 2026-12-22; `make loop-full` itself was not run:
 
 | corner | locked | static phase error | falling-edge offset | step against the model | lock time | power | simulated, wall |
 |---|---|---|---|---|---|---|---|
@@ -98,12 +99,12 @@ are missing from Debian's packages. The last line that `signoff` prints is its v
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the main job, the characterisation, the loop model and the whole transistor loop at the typical corner
-(about 45 minutes on one core):
+(about 55 minutes on one core):
 
     make run
 
-Run the tests (measurement, model and lint unit tests, then the whole sign-off over every corner; about
-50 minutes on 8 cores):
+Run the tests (measurement, model and lint unit tests, then the whole sign-off over every corner with its
+planted faults; about 90 minutes on 8 cores, longer than the 60 minutes planned, see `signoff/pending`):
 
     make test
 
