@@ -185,9 +185,11 @@ whole_deck() {  # name, start ic, stop ns, first reference edge ns (empty: none)
     # jumps by vdd at the first step.
     sed -n 's/^\.ic v(\(xbias\.\|xcp\.\|xlpf\.\|vmid)\|ibias)\)/.ic v(xpll.\1/p
       /^\.ic v(\(vdd\|en\|t0\|t1\|vctrl\))/p' "$ic"
-    # trtol 20: the step grows to about 2 ps on the ring's edges (1.3 ps at the default 7), 1.65 times
-    # faster; the divided edges move by under 0.7 ps in 7 ns
-    echo ".option trtol=20"
+    # trtol 30: the mean step over the tt deck's first 20 ns is 2.25 ps (1.98 ps at trtol 20, 1.3 ps on
+    # the ring's edges at the default 7); those 20 ns run 1.28 times faster than at trtol 20, and the
+    # edges move by under 0.5 ps, a drift the loop takes out. trtol 40 stops at the ring's release
+    # (timestep too small).
+    echo ".option trtol=30"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"

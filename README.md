@@ -30,9 +30,9 @@ in `signoff run`); the figures match the single-bench `signoff sim` runs of the 
 | row of the specification | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
 | lock reached and held from a preset band and 500 ps | 1 | 1 | 1 | 1 | schematic; tt whole deck, ss and ff split run (settling run with the ring and divider twin, then ten cycles of every block), `loop` |
-| static phase error, rising edges | 2.05 ps | 3.72 ps | 1.92 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's) |
+| static phase error, rising edges | 2.10 ps | 3.72 ps | 1.92 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's); tt from the `signoff sim` run of 2026-12-22 at `trtol=30`, after the CI run (2.05 ps there) |
 | power, whole IP with phase buffers driving sampler pins | 0.55 mW | | | ≤ 12.5 mW at tt (stretch 9 mW) | schematic, `loop` whole deck |
-| model against transistors, 100 ps reference step | 0.70 % | 1.05 % | 0.93 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's) |
+| model against transistors, 100 ps reference step | 0.99 % | 1.05 % | 0.93 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's); tt from the `signoff sim` run at `trtol=30` (0.70 % in the CI run) |
 | lock from cold start, band search included | 3.32 µs | 3.42 µs | 3.28 µs | ≤ 10 µs | model, `model` |
 | output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` |
 | output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` |
@@ -57,7 +57,7 @@ project adds rows of its own for the design review's findings:
 | ring start after ring_start, latched state and supply ramp, codes 0 and 15 | 1 | 1 | 1 | 1 | schematic, `ring_start` |
 | first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` |
 | mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` |
-| vctrl against vmid under preset, worst of 12 cases | 0.10 mV | 1.66 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` |
+| vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.51 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` (`signoff sim` runs of 2026-12-22, after the CI run) |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -99,12 +99,13 @@ are missing from Debian's packages. The last line that `signoff` prints is its v
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the main job, the characterisation, the loop model and the whole transistor loop at the typical corner
-(about 55 minutes on one core):
+(about 45 minutes on one core):
 
     make run
 
 Run the tests (measurement, model and lint unit tests, then the whole sign-off over every corner with its
-planted faults; about 90 minutes on 8 cores, longer than the 60 minutes planned, see `signoff/pending`):
+planted faults; the last whole run took 88 minutes on 8 cores, before the loop and preset benches were cut
+to about 39 and 5 minutes a run; see `signoff/pending`):
 
     make test
 

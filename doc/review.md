@@ -22,7 +22,7 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R14 phase-buffer mismatch on real edges | 4+4-fin phase-buffer inputs; `osc` range rows carry that load | inputs sized; the range rows hold with the load; the spacing itself waits for the `phases` bench (listed) |
 | R15 start error from the release edge | `release` bench rows `release_worst`, `release_mean`; the RTL releases on a falling ref_clk edge | fixed: no first error near the 2 ns of a rising-edge release (worst 161.4 ps) |
 | R16 the specified stage | `ring_start` row (latched state and supply ramp, codes 0 and 15, every corner); note *Ring: speed of the skewed stage* | fixed: start_ok 1 at tt, ss, ff (`signoff sim`, and CI), and at ss −40 °C and ff 125 °C by hand; fully skewed stage 47 to 48 % faster than conventional at ss |
-| R17 CI's cost | split loop run at ss and ff; `make loop-full`; CI's time log | still open (listed as ci-time): the clean-clone CI run took 87.6 min on 8 cores and 269 core-min. The split runs cut ss and ff to 12.9 and 15.9 min, but the tt whole deck takes 52.4 min, and the preset bench 17 to 19 min a corner, which its fault reruns after the other rows |
+| R17 CI's cost | split loop run at ss and ff; `make loop-full`; CI's time log | still open (listed as ci-time): the clean-clone CI run took 87.6 min on 8 cores and 269 core-min, with the tt whole deck at 52.4 min and the preset bench at 17 to 19 min a corner, rerun by its fault. Since then the tt deck runs at `trtol=30` (loop bench 38.8 min at tt, `signoff sim`) and the preset bench as two runs following the search (4.2 to 4.7 min a corner, `signoff sim`); no whole CI run has timed them yet |
 | R18 the split run's step | `loop` bench at ss and ff | fixed: the ten-cycle transistor runs from +150 ps count right and shrink 150 → −25 ps (ss) and 150 → −27 ps (ff); settling runs lock with step agreement 1.05 and 0.93 % |
 | R19 CI's shares | CI's time log | see R17 |
 | R20 the release row | `release` bench over eight ring phases | fixed: worst 114.4, 161.4, 145.8 ps and mean 5.0, 52.0, 36.4 ps at tt, ss, ff |

@@ -71,3 +71,16 @@ part.
 In the clean-clone CI run of 2026-12-22 the loop bench took 52.4 min at tt (the whole deck of 399.6 ns in
 47.7 min, the characterisation and model in 4.7 min), 12.9 min at ss and 15.9 min at ff, beside every other
 bench of the sign-off. The tt bench is the sign-off's longest run, over its planned 45 min.
+
+## trtol 30 (2026-12-22, later)
+
+The tt whole deck was still the sign-off's longest run. Hand runs of the CI run's tt deck cut to 20 ns
+(2026-12-22, four runs beside each other): `trtol=20` 132.6 s, `trtol=30` 103.5 s (fdiv and ph0 edges within
+0.41 ps of the `trtol=20` run after 20 ns), `trtol=40` and `reltol=2e-3` stopped at the ring's release
+(timestep too small), a 5 ps maximum step gained nothing (152.9 s against 153.9 s), `chgtol=1e-16` took
+82 s but moved the edges by 1.5 ps in 20 ns, and Gear integration took 190 s. Fix: `trtol=30`. The loop
+bench at tt through the sign-off tool (`signoff sim ... loop --corner tt`, 2026-12-22, beside the ss and ff
+loop benches and preset runs) then ran the whole deck of 399.6 ns in 34.2 min, the bench in 38.8 min,
+with locked 1, static phase error 2.10 ps, step against the model 0.99 % and power 0.546 mW (the CI run at
+`trtol=20`: 2.05 ps, 0.70 %, 0.546 mW). The same runs at ss and ff (their ten-cycle runs at `trtol=30`)
+took 11.4 and 13.3 min: locked 1, 3.72 and 1.92 ps, 1.05 and 0.93 %.
