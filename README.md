@@ -24,15 +24,15 @@ SystemVerilog and an event-driven loop model in C++.
 
 Each figure below names its source (the transistor schematic or the loop model fed by the same corner's
 transistor characterisation) and the run that made it. No layout exists: the specification's wire loads
-stand in for extraction. The sign-off runs are the clean-clone CI run of 2026-12-22 (`make test`, which ends
+stand in for extraction. The sign-off runs are the clean-clone CI run of commit 3a1ab25 on 2026-12-22 (`make test`, which ends
 in `signoff run`); the figures match the single-bench `signoff sim` runs of the same day where both exist.
 
 | row of the specification | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
 | lock reached and held from a preset band and 500 ps | 1 | 1 | 1 | 1 | schematic; tt whole deck, ss and ff split run (settling run with the ring and divider twin, then ten cycles of every block), `loop` |
-| static phase error, rising edges | 2.10 ps | 3.72 ps | 1.92 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's); tt from the `signoff sim` run of 2026-12-22 at `trtol=30`, after the CI run (2.05 ps there) |
+| static phase error, rising edges | 2.10 ps | 3.72 ps | 1.92 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's) |
 | power, whole IP with phase buffers driving sampler pins | 0.55 mW | | | ≤ 12.5 mW at tt (stretch 9 mW) | schematic, `loop` whole deck |
-| model against transistors, 100 ps reference step | 0.99 % | 1.05 % | 0.93 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's); tt from the `signoff sim` run at `trtol=30` (0.70 % in the CI run) |
+| model against transistors, 100 ps reference step | 0.99 % | 1.05 % | 0.93 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's) |
 | lock from cold start, band search included | 3.32 µs | 3.42 µs | 3.28 µs | ≤ 10 µs | model, `model` |
 | output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` |
 | output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` |
@@ -57,7 +57,7 @@ project adds rows of its own for the design review's findings:
 | ring start after ring_start, latched state and supply ramp, codes 0 and 15 | 1 | 1 | 1 | 1 | schematic, `ring_start` |
 | first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` |
 | mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` |
-| vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.51 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` (`signoff sim` runs of 2026-12-22, after the CI run) |
+| vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.51 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -104,8 +104,7 @@ Run the main job, the characterisation, the loop model and the whole transistor 
     make run
 
 Run the tests (measurement, model and lint unit tests, then the whole sign-off over every corner with its
-planted faults; the last whole run took 88 minutes on 8 cores, before the loop and preset benches were cut
-to about 39 and 5 minutes a run; see `signoff/pending`):
+planted faults; about 53 minutes on 8 cores and at most 231 core-minutes, see below):
 
     make test
 
@@ -184,6 +183,24 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | logic | `tb/logic.sh` | self-checking Verilator bench of the RTL around the loop model, on slow, typical and fast tables |
 | reset | `tb/reset.sh` | unknown outputs of the RTL after reset, in Icarus |
 | pfd_pulse, cp_dc, phbuf_load, div16_range | `benches/` | block characterisation, run with `make bench` |
+
+CI prints each bench's time and the sum (`scripts/signoff-run.sh`). For commit 3a1ab25 the stop's clean-clone
+CI run took 52.9 min on 8 cores. A second clean-clone run of the same commit shared the machine with other
+simulation jobs (load average 6 to 11), took 62 min and summed 230.6 core-minutes, so its bench times are upper
+bounds:
+
+| bench | tt | ss | ff | planned |
+|---|---|---|---|---|
+| loop | 50.3 min | 16.5 min | 18.7 min | 45, 15, 15 |
+| model | 6.3 min | 6.0 min | 6.7 min | 5 |
+| osc, three conditions a corner | 10.7 min | 10.9 min | 12.6 min | 4 a condition |
+| preset | 7.6 min | 6.8 min | 7.8 min | 3 |
+| ring_start | 8.5 min | 7.1 min | 6.4 min | 8 |
+| release | 4.3 min | 4.4 min | 4.1 min | 2 |
+| logic, reset | 0.8 min | | | 3, 1 |
+| fault: pump diode fins, `model` rerun | 5.4 min | 5.3 min | 4.9 min | 5 |
+| fault: preset steering, `preset` rerun | 6.1 min | 5.8 min | 5.9 min | 3 |
+| fault: lock window, `logic` rerun | 0.6 min | | | 3 |
 
 The measurement tool `nskmeas` (`meas/`) reads ngspice waveforms and prints the benches' figures, and the
 loop model `nskmodel` (`model/`) runs cold starts, lock points and step responses on a corner's tables. Each
