@@ -18,6 +18,7 @@
 #include "correction.hpp"
 #include "edges.hpp"
 #include "lock.hpp"
+#include "noise.hpp"
 #include "osc.hpp"
 #include "phase.hpp"
 #include "power.hpp"
@@ -51,7 +52,10 @@ const char* usage =
     "  nskmeas ringorder --wave FILE --cols COL,COL,.. --level V --from S [--tol 0.3] [--hold 8]\n"
     "               [--band V]\n"
     "  nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--band V]\n"
-    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n";
+    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n"
+    "  nskmeas slope --wave FILE --col COL --level V --span V --edge rise|fall --from S\n"
+    "  nskmeas noise-loop --pump-on FILE --pump-off FILE --filter FILE --r1 OHM --c-zero F\n"
+    "              --reset-ps PS --ref-hz HZ --stages FILE --out CSV --title TEXT\n";
 
 class Options {
  public:
@@ -485,6 +489,144 @@ int run_settle(const Options& options) {
   return 0;
 }
 
+int run_slope(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const std::string edge = options.text("edge");
+  if (edge != "rise" && edge != "fall") throw Error("--edge must be rise or fall");
+  const double slope = meas::edge_slope_v_per_s(wave.time_s(), wave.column(options.text("col")),
+                                                options.number("level"), options.number("span"),
+                                                edge == "rise", options.number("from"));
+  print_figure("slope_v_per_ps", slope / ps_per_s);
+  return 0;
+}
+
+// One detector stage: its .noise sweep, the devices that drive its node, its edge's slope
+struct NoiseStage {
+  std::string name;
+  std::string noise_path;
+  double slope_v_per_s = 0.0;
+  std::vector<std::string> selectors;
+};
+
+std::vector<std::string> split_list(const std::string& text) {
+  std::vector<std::string> items;
+  std::stringstream stream(text);
+  std::string item;
+  while (std::getline(stream, item, ','))
+    if (!item.empty()) items.push_back(item);
+  return items;
+}
+
+std::vector<NoiseStage> read_stages(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw Error(path + ": cannot open");
+  std::vector<NoiseStage> stages;
+  std::string line;
+  std::size_t number = 0;
+  while (std::getline(file, line)) {
+    ++number;
+    const auto first = line.find_first_not_of(" \t\r");
+    if (first == std::string::npos || line[first] == '#') continue;
+    std::istringstream fields(line);
+    NoiseStage stage;
+    std::string slope_text, selector_text, extra;
+    const std::string where = path + ":" + std::to_string(number);
+    if (!(fields >> stage.name >> stage.noise_path >> slope_text >> selector_text) || (fields >> extra))
+      throw Error(where + ": expected 'name noise_file slope_v_per_s selector,...'");
+    char* end = nullptr;
+    stage.slope_v_per_s = std::strtod(slope_text.c_str(), &end);
+    if (*end != '\0' || !(stage.slope_v_per_s > 0.0) || !std::isfinite(stage.slope_v_per_s))
+      throw Error(where + ": slope '" + slope_text + "' is not a positive number");
+    stage.selectors = split_list(selector_text);
+    stages.push_back(stage);
+  }
+  if (stages.empty()) throw Error(path + ": no stages");
+  return stages;
+}
+
+int run_noise_loop(const Options& options) {
+  const auto grid = meas::table_grid_hz();
+  const double ref_hz = options.number("ref-hz");
+  const double on_fraction = options.number("reset-ps") / ps_per_s * ref_hz;
+  if (!(on_fraction > 0.0 && on_fraction < 1.0))
+    throw Error("reset pulse over the reference period is " + std::to_string(on_fraction) +
+                ", outside 0 to 1");
+
+  // Average the pump's noise over the period: on for the reset pulse, off (leakage) otherwise
+  const auto pump_on = meas::read_noise(options.text("pump-on"));
+  const auto pump_off = meas::read_noise(options.text("pump-off"));
+  meas::check_table_grid(pump_on.freq_hz, options.text("pump-on"));
+  meas::check_table_grid(pump_off.freq_hz, options.text("pump-off"));
+  const auto pump_on_psd = meas::selected_psd(pump_on, {"xcp."});
+  const auto bias_on_psd = meas::selected_psd(pump_on, {"xbias."});
+  const auto pump_off_psd = meas::selected_psd(pump_off, {"xcp."});
+  const auto bias_off_psd = meas::selected_psd(pump_off, {"xbias."});
+
+  // Refer the filter resistor's current into the held vctrl to a voltage in series with it
+  const auto filter = meas::read_noise(options.text("filter"));
+  meas::check_table_grid(filter.freq_hz, options.text("filter"));
+  const auto filter_current = meas::selected_psd(filter, {"xlpf.r1"});
+  const double r1_ohm = options.number("r1");
+  const double c_zero_f = options.number("c-zero");
+  if (!(r1_ohm > 0.0 && c_zero_f > 0.0)) throw Error("--r1 and --c-zero must be positive");
+
+  // Sum the detector stages' timing noise, each sampled once a reference period
+  const auto stages = read_stages(options.text("stages"));
+  std::vector<double> detector(grid.size(), 0.0);
+  double jitter_s2 = 0.0;
+  for (const auto& stage : stages) {
+    const auto sweep = meas::read_noise(stage.noise_path);
+    const auto voltage = meas::selected_psd(sweep, stage.selectors);
+    const double slope2 = stage.slope_v_per_s * stage.slope_v_per_s;
+    const auto folded = meas::folded_psd(sweep.freq_hz, voltage, ref_hz, grid);
+    for (std::size_t k = 0; k < grid.size(); ++k) detector[k] += folded[k] / slope2;
+    const double stage_s2 = meas::integrated_psd(sweep.freq_hz, voltage) / slope2;
+    jitter_s2 += stage_s2;
+    std::fprintf(stderr, "nskmeas: stage %s: %.4g V rms at %.4g V/ps, %.4g fs rms\n",
+                 stage.name.c_str(), std::sqrt(stage_s2 * slope2), stage.slope_v_per_s / ps_per_s,
+                 std::sqrt(stage_s2) * 1e15);
+  }
+
+  // Write the table
+  std::vector<double> pump(grid.size()), bias(grid.size()), resistor(grid.size());
+  double off_share = 0.0;
+  for (std::size_t k = 0; k < grid.size(); ++k) {
+    pump[k] = on_fraction * pump_on_psd[k] + (1.0 - on_fraction) * pump_off_psd[k];
+    bias[k] = on_fraction * bias_on_psd[k] + (1.0 - on_fraction) * bias_off_psd[k];
+    const double reactance = 1.0 / (2.0 * M_PI * grid[k] * c_zero_f);
+    resistor[k] = filter_current[k] * (r1_ohm * r1_ohm + reactance * reactance);
+    off_share = std::max(off_share, (1.0 - on_fraction) * (pump_off_psd[k] + bias_off_psd[k]) /
+                                        (pump[k] + bias[k]));
+    for (double value : {pump[k], bias[k], resistor[k], detector[k]})
+      if (!(value >= 0.0) || !std::isfinite(value))
+        throw Error("a table value at " + std::to_string(grid[k]) + " Hz is negative or not finite");
+  }
+  std::ofstream table(options.text("out"));
+  if (!table) throw Error(options.text("out") + ": cannot write");
+  table << "# " << options.text("title") << "\n";
+  table << "freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz\n";
+  char row[160];
+  for (std::size_t k = 0; k < grid.size(); ++k) {
+    std::snprintf(row, sizeof row, "%.6e,%.6e,%.6e,%.6e,%.6e\n", grid[k], pump[k], bias[k],
+                  resistor[k], detector[k]);
+    table << row;
+  }
+  if (!table.flush()) throw Error(options.text("out") + ": write failed");
+
+  // Print the main figures, in band at 1 MHz
+  const std::size_t in_band = 30;
+  print_figure("on_fraction", on_fraction);
+  print_figure("pump_on_noise_pa_rthz", std::sqrt(pump_on_psd[in_band] + bias_on_psd[in_band]) * 1e12);
+  print_figure("pump_noise_pa_rthz", std::sqrt(pump[in_band]) * 1e12);
+  print_figure("bias_noise_pa_rthz", std::sqrt(bias[in_band]) * 1e12);
+  print_figure("loop_current_noise_pa_rthz", std::sqrt(pump[in_band] + bias[in_band]) * 1e12);
+  print_figure("off_time_share_pct", off_share * 100.0);
+  print_figure("r1_noise_nv_rthz", std::sqrt(resistor[in_band]) * 1e9);
+  print_figure("detector_noise_fs_rthz", std::sqrt(detector[in_band]) * 1e15);
+  print_figure("detector_jitter_ps", std::sqrt(jitter_s2) * ps_per_s);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -527,6 +669,13 @@ int main(int argc, char** argv) {
       return run_spans(Options(arguments, {"wave", "col", "level", "spans"}, {"settle", "band"}));
     if (command == "settle")
       return run_settle(Options(arguments, {"wave", "col", "from", "tol"}, {}));
+    if (command == "slope")
+      return run_slope(Options(arguments, {"wave", "col", "level", "span", "edge", "from"}, {}));
+    if (command == "noise-loop")
+      return run_noise_loop(Options(arguments,
+                                    {"pump-on", "pump-off", "filter", "r1", "c-zero", "reset-ps",
+                                     "ref-hz", "stages", "out", "title"},
+                                    {}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& failure) {

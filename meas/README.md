@@ -29,6 +29,8 @@ fail.
 | `nskmeas period --wave FILE --col COL --level V [--last N] [--band V]` | `period_ps`, `freq_ghz`, `edges` |
 | `nskmeas edges --wave FILE --col COL --level V --edge rise\|fall [--band V]` | crossing times in seconds, one a line |
 | `nskmeas power --wave FILE --supply COL --vdd V --from S --to S` | `power_mw` |
+| `nskmeas slope --wave FILE --col COL --level V --span V --edge rise\|fall --from S` | `slope_v_per_ps` |
+| `nskmeas noise-loop --pump-on FILE --pump-off FILE --filter FILE --r1 OHM --c-zero F --reset-ps PS --ref-hz HZ --stages FILE --out CSV --title TEXT` | writes `noise_loop.csv`; prints `on_fraction`, `pump_on_noise_pa_rthz`, `pump_noise_pa_rthz`, `bias_noise_pa_rthz`, `loop_current_noise_pa_rthz`, `off_time_share_pct`, `r1_noise_nv_rthz`, `detector_noise_fs_rthz`, `detector_jitter_ps` |
 
 Figures are printed as `name = number`. Times on the command line are in seconds and voltages in volts.
 A missing file, a missing column, a field that is not a number, fewer than two rows, time that does not
@@ -85,3 +87,45 @@ opposite to the starting error (`sign_ok`) and the last error is smaller in magn
 
 A figure that cannot be measured, such as a static error when the window holds an unpaired edge, is not
 printed. Its reason goes to stderr and the exit status stays 0, so the missing figure fails in signoff.
+
+## Loop noise sources
+
+`noise-loop` turns ngspice's `.noise` sweeps into the loop's noise table, `noise_loop.csv`, which
+`benches/noise_loop.sh` writes at each corner for the model. ngspice has no periodic noise analysis, so each
+source is taken at a fixed operating point and the switching is put back by arithmetic, as below. Each
+sweep is the `noise1` plot written by `wrdata ... all` after a `.noise` with a summary count, so that it
+holds every device's total and its generators as amplitude densities. A device's total is a column that has
+generator columns (`_id`, `_1overf`, `_thermal` and the other names that the kit's BSIM-CMG and ngspice's
+resistor use); the squares of the totals must add up to `onoise_spectrum` squared within 1e-6 at every
+frequency, or the command fails (an unknown generator name would count a device twice). A selector picks the
+devices whose instance path (the name without its one-letter type, `xcp.nsink_base`) begins with it, and
+each selector must pick at least one.
+
+- **Pump and bias.** The pump's sweeps read the current into vctrl, held at the lock voltage, through a
+  1 V/A sense. While up and dn are both on (the reset pulse in lock) the PSD is S_on; with both off it is
+  S_off (the off switches' and the preset switch's leakage). Averaged over the reference period,
+  `S = d·S_on + (1 − d)·S_off` with `d` the reset pulse over the period. This is exact for white noise
+  (the charge of a pulse of width τ has variance S_on·τ/2) and overstates flicker, whose low-frequency part
+  a duty cycle d scales by d², not d. `xcp.` devices go in `pump_a2_per_hz` and `xbias.` devices in
+  `bias_a2_per_hz`. `off_time_share_pct` is the off-time term's largest share of the sum.
+- **Filter.** R1's current into the held vctrl flows through R1 and C1 (with C1's wire) in series, so its
+  source voltage is `S_i·(R1² + 1/(2πf·C)²)`: 4kT·R1 for a plain resistor.
+- **Detector.** Each stage on the active edges' paths is a `.noise` sweep at its switching point (its
+  output at mid-rail) with the devices that drive its node selected, and the slope of that node's edge in
+  lock. An edge samples the node's noise once a reference period, so the timing noise of the sequence of
+  edges, one-sided in s²/Hz, is `Σ_k S_v(|f + k·f_ref|) / slope²`: the node's noise up to its roll-off
+  (tens to hundreds of GHz) folds into 0 to f_ref/2. The sum runs over 2000 images each side, then as an
+  integral; below the sweep S_v holds its first value, above it S_v falls as 1/f², and the command fails
+  where that tail is more than 1 % of the sum (a sweep that stops before the node rolls off). Above f_ref/2
+  the table carries the same sum, the images of the band: at exactly 4·f_ref (1 GHz) it is the flicker held
+  at 1 kHz. Stages are independent and added; the time delay of a chain is a constant, so each edge's
+  timing refers to the reference input unchanged. `detector_jitter_ps` is the square root of the sum over
+  stages of each node's integrated noise over its slope squared: the rms timing noise of one up-and-dn edge
+  pair, from 1 kHz up.
+
+The stage file has one line a stage, `name noise_file slope_v_per_s selector,selector`, and `#` comments.
+`slope` takes the edge's slope between `level − span` and `level + span` at the first crossing in the given
+direction at or after `--from`. The table's frequencies are 1 kHz to 1 GHz at 10 a decade; the pump and
+filter sweeps must be on exactly that grid. A missing or garbled file, a stage file with a slope that is not
+a positive number, a grid that is not the table's, or a value that is negative or not finite fails with
+exit status 2.
