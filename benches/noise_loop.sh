@@ -14,7 +14,8 @@ noise_fail() { printf '%s\n' "noise_loop: $*" >&2; exit 1; }
 [ -x "$noise_meas" ] || noise_fail "$noise_meas is missing; run make meas first"
 cd "$noise_dir"
 
-# Run one deck and check that every analysis finished (a failed noise analysis still exits 0)
+# Run one deck and check it
+# A noise analysis that stops still exits 0, so the log is read for every failure.
 noise_spice() {
   local deck=$1 log=${1%.sp}.log
   if ! ngspice -b "$deck" > "$log" 2>&1; then
@@ -51,8 +52,9 @@ noise_t0=$(awk -v t="$noise_trim" -v v="$noise_vdd" 'BEGIN { print t % 2 * v }')
 noise_t1=$(awk -v t="$noise_trim" -v v="$noise_vdd" 'BEGIN { print int(t / 2) * v }')
 noise_say "lock at $noise_lock_v V, trim $noise_trim, reset pulse $noise_reset_ps ps"
 
-# Measure the pump's noise current into vctrl, held at the lock voltage: up and dn both on (the
-# reset pulse in lock), then both off (leakage). The bias block feeds the pump as in the IP.
+# Measure the pump's noise current
+# vctrl is held at the lock voltage; up and dn both on (the reset pulse in lock), then both off
+# (leakage). The bias block feeds the pump as in the IP.
 cat > noise_pump.sp <<EOF
 * noise_loop: pump and bias noise current into vctrl at the lock voltage, up and dn on, then off
 .include "$noise_dir/common.inc"
@@ -94,7 +96,8 @@ EOF
 noise_spice noise_pump.sp
 noise_say "pump net current into vctrl: both on $(noise_printed pump_on_net_ua noise_pump.log) uA, both off $(noise_printed pump_off_net_ua noise_pump.log) uA"
 
-# Measure the filter resistor's noise as a current into vctrl held at the lock voltage
+# Measure the filter resistor's noise
+# Its current into vctrl, held at the lock voltage, is referred to R1 by nskmeas.
 cat > noise_filter.sp <<EOF
 * noise_loop: filter resistor's noise current into vctrl held at the lock voltage
 .include "$noise_dir/common.inc"
@@ -119,8 +122,9 @@ noise_spice noise_filter.sp
 noise_r1=$(noise_printed r1_ohm noise_filter.log)
 noise_c_zero=$(noise_printed c_zero_f noise_filter.log)
 
-# Measure the edges in lock: reference through its source resistance and fb together at the detector,
-# both rising, the pump, filter and bias as loads. The detector acts once pfd_en has risen.
+# Measure the edges in lock
+# The reference through its source resistance and fb rise together at the detector, which drives
+# the pump, filter and bias; it acts once pfd_en has risen.
 noise_fb_at=$(awk -v d="$noise_refbuf_ps" 'BEGIN { printf "%.4f", 600 + d }')
 cat > noise_edges.sp <<EOF
 * noise_loop: detector edges in lock, reference and fb rising together at the detector
@@ -151,8 +155,9 @@ EOF
 noise_spice noise_edges.sp
 awk 'NR > 1 { last = $1 } END { exit !(last >= 0.85e-9 * 0.999) }' noise_edges.txt || noise_fail "noise_edges.txt ends before 0.85 ns"
 
-# Detector stages on the active edges' paths: name, node in the edge run, its direction, the
-# stage's circuit (its switching input vsw, its output out), and the devices that drive out.
+# List the detector's stages
+# Each stage on the active edges' paths: name, node in the edge run, its direction, the stage's
+# circuit (its switching input vsw, its output out), and the devices that drive out.
 # refbuf is one block: both its stages run whole from the source resistance. Each of the
 # detector's stages is its own gate subcircuit with the other inputs at their levels during the
 # edge and the gates it drives in the detector, since the detector's latches have no DC point at
@@ -220,7 +225,8 @@ dn_n v(xpfd.dn_n) fall output_nand out xdrv.
 dn_p v(xpfd.dn_p) fall pass out xdrv.
 dn v(dn) rise output:dn out xdrv."
 
-# Run each stage: find the switching input that puts its output at mid-rail, then .noise there
+# Run each stage at its switching point
+# A DC search finds the input that puts the output at mid-rail; .noise runs there.
 : > noise_stages.txt
 while read -r name column direction circuit node selectors; do
   kind=${circuit%%:*}; side=${circuit#*:}
@@ -265,7 +271,7 @@ while read -r name column direction circuit node selectors; do
   echo "$name noise_stage_$name.txt $(awk -v s="$slope_v_per_ps" 'BEGIN { printf "%.6e", s * 1e12 }') $selectors" >> noise_stages.txt
 done <<< "$noise_stages"
 
-# Write the table and print the main figures
+# Write the table and print the figures
 "$noise_meas" noise-loop --pump-on noise_pump_on.txt --pump-off noise_pump_off.txt \
   --filter noise_filter.txt --r1 "$noise_r1" --c-zero "$noise_c_zero" --reset-ps "$noise_reset_ps" \
   --ref-hz "$noise_ref_hz" --stages noise_stages.txt --out tables/noise_loop.csv \

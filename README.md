@@ -57,6 +57,9 @@ project adds rows of its own for the design review's findings:
 | ring start after ring_start, latched state and supply ramp, codes 0 and 15 | 1 | 1 | 1 | 1 | schematic, `ring_start` |
 | first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` |
 | mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` |
+| loop current noise into vctrl at 1 MHz, pump and bias over the reference period (reset trim, lock voltage) | 1.84 pA/√Hz | 2.41 pA/√Hz | 1.50 pA/√Hz | input to the jitter row | schematic `.noise`, `model` (`signoff sim` runs of 2026-12-22, after the CI run) |
+| the same while up and dn are both on | 15.5 pA/√Hz | 16.6 pA/√Hz | 15.3 pA/√Hz | | as above |
+| rms timing noise of an up and dn edge pair, reference buffer and detector | 0.37 ps | 0.68 ps | 0.27 ps | input to the jitter row | schematic `.noise` at the switching points over the edges' slopes, an upper bound, `model` (as above) |
 | vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.51 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` (`signoff sim` runs of 2026-12-22, after the CI run) |
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in
@@ -176,7 +179,7 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | bench | file | what it measures |
 |---|---|---|
 | osc | `benches/osc.sh` | ring, phase buffers, divider tap and sampler loads from a supply ramp: every band at the window ends and vmid, per-side reach, local gain, pump currents, and the linear loop over every band the search can choose |
-| model | `benches/pll.sh model` | the corner's characterisation (`benches/characterise.sh`: vmid, preset path, bias settling, sampler pin charge, pump currents, detector and divider timing, f(band, vctrl)) and the model's cold starts and lock points |
+| model | `benches/pll.sh model` | the corner's characterisation (`benches/characterise.sh`: vmid, preset path, bias settling, sampler pin charge, pump currents, detector and divider timing, f(band, vctrl)), the loop's noise sources in lock (`benches/noise_loop.sh`: pump, bias, filter resistor and detector, into `noise_loop.csv`) and the model's cold starts and lock points |
 | loop | `benches/pll.sh loop` | the same, then `benches/loop_runs.sh`: at tt the whole transistor deck from 500 ps through lock and a 100 ps reference step; at ss and ff the settling run with the ring and divider twin and ten cycles of every block from +150 ps |
 | preset | `benches/preset.sh` | vctrl against vmid in the band search's count windows with preset high (design review R1) |
 | ring_start | `benches/ring_start.sh` | ring start after ring_start, from the latched state and from a supply ramp, band codes 0 and 15 |

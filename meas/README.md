@@ -121,7 +121,9 @@ each selector must pick at least one.
   at 1 kHz. Stages are independent and added; the time delay of a chain is a constant, so each edge's
   timing refers to the reference input unchanged. `detector_jitter_ps` is the square root of the sum over
   stages of each node's integrated noise over its slope squared: the rms timing noise of one up-and-dn edge
-  pair, from 1 kHz up.
+  pair, from 1 kHz up. The static switching point makes this an upper bound: there a node's noise builds up
+  over its small-signal time constant (50 to 100 ps at tt, from the sweeps' −3 dB corners at 1.6 to 3.2 GHz),
+  while a real edge crosses its middle fifth in 2 to 6 ps.
 
 The stage file has one line a stage, `name noise_file slope_v_per_s selector,selector`, and `#` comments.
 `slope` takes the edge's slope between `level − span` and `level + span` at the first crossing in the given
