@@ -1,6 +1,7 @@
 # Noise of pump, bias, filter and detector in lock, written to tables/noise_loop.csv
 # benches/pll.sh sources this in model mode after benches/characterise.sh, from the project's root; it reads
 # char.env and tables/blocks.csv in $SIGNOFF_DIR and leaves the working folder as it found it.
+set -euo pipefail
 
 noise_root=$PWD
 noise_dir=$SIGNOFF_DIR
@@ -228,47 +229,44 @@ dn v(dn) rise output:dn out xdrv."
 # Run each stage at its switching point
 # A DC search finds the input that puts the output at mid-rail; .noise runs there.
 : > noise_stages.txt
-while read -r name column direction circuit node selectors; do
-  kind=${circuit%%:*}; side=${circuit#*:}
+while read -r noise_name noise_column noise_edge noise_circuit noise_node noise_selectors; do
   {
-    echo "* noise_loop: detector stage $name at its switching point"
+    echo "* noise_loop: detector stage $noise_name at its switching point"
     echo ".include \"$noise_dir/common.inc\""
     echo "vsup vdd 0 {vdd}"
     echo "vsw sw 0 dc 0 ac 1"
-    "noise_stage_$kind" "$side"
+    "noise_stage_${noise_circuit%%:*}" "${noise_circuit#*:}"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "dc vsw 0 $noise_vdd 10m"
-    echo "meas dc coarse_v find v(sw) when v($node)=$noise_half"
+    echo "meas dc coarse_v find v(sw) when v($noise_node)=$noise_half"
     echo "let fine_from = coarse_v - 10m"
     echo "let fine_to = coarse_v + 10m"
     echo "dc vsw \$&fine_from \$&fine_to 100u"
-    echo "meas dc switch_v find v(sw) when v($node)=$noise_half"
+    echo "meas dc switch_v find v(sw) when v($noise_node)=$noise_half"
     echo "set switch_value = \"\$&switch_v\""
     echo "alter vsw dc=\$switch_value"
     echo "op"
-    echo "let node_v = v($node)"
+    echo "let node_v = v($noise_node)"
     echo "print node_v"
     echo "echo switch_v = \$switch_value"
-    echo "noise v($node) vsw dec 10 1k $noise_detector_top 1"
+    echo "noise v($noise_node) vsw dec 10 1k $noise_detector_top 1"
     echo "setplot previous"
-    echo "setplot"
-    echo "wrdata noise_stage_$name.txt all"
+    echo "wrdata noise_stage_$noise_name.txt all"
     echo "quit"
     echo ".endc"
     echo ".end"
-  } > "noise_stage_$name.sp"
-  noise_spice "noise_stage_$name.sp"
-  node_v=$(noise_printed node_v "noise_stage_$name.log")
-  awk -v v="$node_v" -v h="$noise_half" 'BEGIN { exit !(v > h - 0.02 && v < h + 0.02) }' ||
-    noise_fail "stage $name sits at $node_v V, not at mid-rail"
-  edge=$direction; [ "$edge" = fall ] || edge=rise
-  slope_v_per_ps=$("$noise_meas" slope --wave noise_edges.txt --col "$column" --level "$noise_half" \
-    --span "$(awk -v v="$noise_vdd" 'BEGIN { print v / 10 }')" --edge "$edge" --from 0.55e-9 |
+  } > "noise_stage_$noise_name.sp"
+  noise_spice "noise_stage_$noise_name.sp"
+  noise_node_v=$(noise_printed node_v "noise_stage_$noise_name.log")
+  awk -v v="$noise_node_v" -v h="$noise_half" 'BEGIN { exit !(v > h - 0.02 && v < h + 0.02) }' ||
+    noise_fail "stage $noise_name sits at $noise_node_v V, not at mid-rail"
+  noise_slope=$("$noise_meas" slope --wave noise_edges.txt --col "$noise_column" --level "$noise_half" \
+    --span "$(awk -v v="$noise_vdd" 'BEGIN { print v / 10 }')" --edge "$noise_edge" --from 0.55e-9 |
     awk '$1 == "slope_v_per_ps" { print $3 }')
-  [ -n "$slope_v_per_ps" ] || noise_fail "no slope for $column"
-  echo "$name noise_stage_$name.txt $(awk -v s="$slope_v_per_ps" 'BEGIN { printf "%.6e", s * 1e12 }') $selectors" >> noise_stages.txt
+  [ -n "$noise_slope" ] || noise_fail "no slope for $noise_column"
+  echo "$noise_name noise_stage_$noise_name.txt $(awk -v s="$noise_slope" 'BEGIN { printf "%.6e", s * 1e12 }') $noise_selectors" >> noise_stages.txt
 done <<< "$noise_stages"
 
 # Write the table and print the figures
