@@ -302,6 +302,20 @@ const test::Register cli_table("noise: noise-loop writes the table from known so
         "swapped runs");
   check_near(figures["pump_noise_pa_rthz"], std::sqrt(d * 1 + (1 - d) * 100), 1e-6, "swapped pump");
 
+  // The off-time share is the worst over frequency, whether it lies low or high
+  for (bool low : {true, false}) {
+    const auto shaped = write("shaped.noise",
+                              noise_text(grid, {{"n.xcp.nsink", [low](double f) {
+                                                   return ((f < 1e5) == low ? 3e-12 : 1e-12);
+                                                 }},
+                                                {"n.xbias.ncore", flat(0.0)}}));
+    const std::string rest = common.substr(common.find(" --filter"));
+    check(run_tool("noise-loop --pump-on '" + on + "' --pump-off '" + shaped + "'" + rest, figures) == 0,
+          "shaped off-state runs");
+    const double worst = (1 - d) * 9 / (d * 125 + (1 - d) * 9);
+    check_near(figures["off_time_share_pct"], 100 * worst, 1e-6, low ? "worst at low f" : "worst at high f");
+  }
+
   // Missing or garbled inputs fail
   check(run_tool("noise-loop --pump-on '" + test::scratch_file("none.noise") + "'" + common, figures) == 2,
         "missing pump file");
