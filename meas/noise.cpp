@@ -238,12 +238,6 @@ void check_table_grid(const std::vector<double>& freq_hz, const std::string& wha
                   std::to_string(grid[k]));
 }
 
-double psd_at(const std::vector<double>& freq_hz, const std::vector<double>& psd, double f_hz) {
-  if (!(f_hz >= freq_hz.front() && f_hz <= freq_hz.back()))
-    throw Error("frequency " + std::to_string(f_hz) + " Hz lies outside the sweep");
-  return Spectrum(freq_hz, psd).at(f_hz);
-}
-
 double integrated_psd(const std::vector<double>& freq_hz, const std::vector<double>& psd) {
   const Spectrum spectrum(freq_hz, psd);
   return spectrum.integral(freq_hz.front(), INFINITY);

@@ -34,9 +34,6 @@ std::vector<double> table_grid_hz();
 // Check that a sweep's frequencies are the table's
 void check_table_grid(const std::vector<double>& freq_hz, const std::string& what);
 
-// PSD between grid points, linear in log-log
-double psd_at(const std::vector<double>& freq_hz, const std::vector<double>& psd, double f_hz);
-
 // Integral of a PSD over its sweep, each segment a power law, plus the tail above the sweep
 // taken as falling with the square of frequency
 double integrated_psd(const std::vector<double>& freq_hz, const std::vector<double>& psd);

@@ -34,6 +34,7 @@ using meas::Error;
 constexpr double ps_per_s = 1e12;
 constexpr double ns_per_s = 1e9;
 constexpr double default_band_v = 0.02;
+const double pi = std::acos(-1.0);
 
 const char* usage =
     "usage:\n"
@@ -593,7 +594,7 @@ int run_noise_loop(const Options& options) {
   for (std::size_t k = 0; k < grid.size(); ++k) {
     pump[k] = on_fraction * pump_on_psd[k] + (1.0 - on_fraction) * pump_off_psd[k];
     bias[k] = on_fraction * bias_on_psd[k] + (1.0 - on_fraction) * bias_off_psd[k];
-    const double reactance = 1.0 / (2.0 * M_PI * grid[k] * c_zero_f);
+    const double reactance = 1.0 / (2.0 * pi * grid[k] * c_zero_f);
     resistor[k] = filter_current[k] * (r1_ohm * r1_ohm + reactance * reactance);
     off_share = std::max(off_share, (1.0 - on_fraction) * (pump_off_psd[k] + bias_off_psd[k]) /
                                         (pump[k] + bias[k]));

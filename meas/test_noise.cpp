@@ -20,6 +20,7 @@ using test::check_throws;
 
 constexpr double ps = 1e-12;
 constexpr double ref_hz = 250e6;
+const double pi = std::acos(-1.0);
 
 // A device's amplitude density against frequency
 using Density = std::function<double(double)>;
@@ -77,8 +78,8 @@ Density one_pole(double s0, double corner_hz) {
 // Sum over all integers k of s0 / (1 + ((f + k r)/fc)^2), in closed form
 double folded_one_pole(double s0, double corner_hz, double f) {
   const double a = corner_hz / ref_hz;
-  return s0 * M_PI * a * std::sinh(2 * M_PI * a) /
-         (std::cosh(2 * M_PI * a) - std::cos(2 * M_PI * f / ref_hz));
+  return s0 * pi * a * std::sinh(2 * pi * a) /
+         (std::cosh(2 * pi * a) - std::cos(2 * pi * f / ref_hz));
 }
 
 const test::Register parse_sweep("noise: a noise1 sweep is read, a bad one fails", [] {
@@ -138,7 +139,7 @@ const test::Register fold_white("noise: a sampled one-pole noise folds into the 
     }
 
     // The band 0 to half the rate holds the whole variance
-    check_near(meas::integrated_psd(sweep, psd) / (s0 * M_PI * corner / 2), 1.0, 0.01, "variance");
+    check_near(meas::integrated_psd(sweep, psd) / (s0 * pi * corner / 2), 1.0, 0.01, "variance");
   }
 
   // A sweep that stops while the noise is still flat fails
@@ -251,7 +252,7 @@ const test::Register cli_table("noise: noise-loop writes the table from known so
   // Filter: the resistor's short-circuit current through R1 and C1 in series
   const auto filter = write(
       "filter.noise", noise_text(grid, {{"r.xlpf.r1", [&](double f) {
-                                           const double x = 1 / (2 * M_PI * f * c_zero);
+                                           const double x = 1 / (2 * pi * f * c_zero);
                                            return std::sqrt(kt4 * r1 / (r1 * r1 + x * x));
                                          }}}));
 
@@ -277,7 +278,7 @@ const test::Register cli_table("noise: noise-loop writes the table from known so
   check_near(figures["r1_noise_nv_rthz"], std::sqrt(kt4 * r1) * 1e9, 1e-4, "4kTR1");
 
   // Each stage: variance s0 pi fc / 2 over its slope squared
-  const double jitter_s2 = 1e-17 * M_PI * 20e9 / 2 / (5e10 * 5e10) + 4e-17 * M_PI * 10e9 / 2 / 1e22;
+  const double jitter_s2 = 1e-17 * pi * 20e9 / 2 / (5e10 * 5e10) + 4e-17 * pi * 10e9 / 2 / 1e22;
   check_near(figures["detector_jitter_ps"], std::sqrt(jitter_s2) / ps, 5e-3 * std::sqrt(jitter_s2) / ps,
              "rms edge jitter");
   const double in_band = folded_one_pole(1e-17, 20e9, 1e6) / 25e20 + folded_one_pole(4e-17, 10e9, 1e6) / 1e22;
