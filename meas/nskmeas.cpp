@@ -23,6 +23,7 @@
 #include "power.hpp"
 #include "release.hpp"
 #include "ringorder.hpp"
+#include "ripple.hpp"
 #include "step.hpp"
 #include "waveform.hpp"
 
@@ -51,7 +52,9 @@ const char* usage =
     "  nskmeas ringorder --wave FILE --cols COL,COL,.. --level V --from S [--tol 0.3] [--hold 8]\n"
     "               [--band V]\n"
     "  nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--band V]\n"
-    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n";
+    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n"
+    "  nskmeas ripple --wave FILE --col COL --freq-hz F --from S --cycles N [--window hann|rect]\n"
+    "               [--kvco-ghz-per-v K]\n";
 
 class Options {
  public:
@@ -485,6 +488,30 @@ int run_settle(const Options& options) {
   return 0;
 }
 
+int run_ripple(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const std::size_t cycles = options.count("cycles", 0);
+  const double freq_hz = options.number("freq-hz");
+  const meas::RippleWindow window =
+      options.has("window") ? meas::parse_ripple_window(options.text("window")) : meas::RippleWindow::hann;
+  const meas::Ripple ripple =
+      meas::ripple_fundamental(wave.time_s(), wave.column(options.text("col")), freq_hz,
+                               options.number("from"), cycles, window);
+  print_figure("ripple_mv", ripple.amplitude_v * 1e3);
+  print_figure("ripple_phase_deg", ripple.phase_rad * 180.0 / 3.141592653589793);
+  print_figure("ripple_mean_v", ripple.mean_v);
+  print_figure("ripple_pp_mv", ripple.peak_to_peak_v * 1e3);
+  print_figure("ripple_cycles", static_cast<double>(cycles));
+  if (options.has("kvco-ghz-per-v")) {
+    if (ripple.amplitude_v > 0.0)
+      print_figure("ref_spur_dbc",
+                   meas::sideband_dbc(options.number("kvco-ghz-per-v") * 1e9, ripple.amplitude_v, freq_hz));
+    else
+      print_missing("ref_spur_dbc", "the ripple has no fundamental");
+  }
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -527,6 +554,9 @@ int main(int argc, char** argv) {
       return run_spans(Options(arguments, {"wave", "col", "level", "spans"}, {"settle", "band"}));
     if (command == "settle")
       return run_settle(Options(arguments, {"wave", "col", "from", "tol"}, {}));
+    if (command == "ripple")
+      return run_ripple(Options(arguments, {"wave", "col", "freq-hz", "from", "cycles"},
+                                {"window", "kvco-ghz-per-v"}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& failure) {

@@ -375,6 +375,44 @@ const test::Register bad_input("cli: bad input exits 2", [] {
   check_fails(loop, "loop with a missing column");
 });
 
+const test::Register ripple_run("cli: ripple figures and the spur", [] {
+  // 0.35 V with 2 mV at 250 MHz and 1 mV at 500 MHz, every 2 ps for 80 ns
+  std::vector<double> time, vctrl;
+  for (int k = 0; k <= 40000; ++k) {
+    const double t = k * 2 * ps;
+    time.push_back(t);
+    vctrl.push_back(0.35 + 2e-3 * std::sin(2 * M_PI * 250e6 * t) + 1e-3 * std::cos(4 * M_PI * 250e6 * t));
+  }
+  const std::string wave = test::scratch_file("ripple.txt");
+  test::write_wrdata(wave, {"v(vctrl)"}, time, {vctrl});
+  const std::vector<std::string> arguments{"ripple", "--wave", wave, "--col", "v(vctrl)",
+                                           "--freq-hz", "250e6", "--from", "8e-9", "--cycles", "16",
+                                           "--kvco-ghz-per-v", "3"};
+  const Result result = nskmeas(arguments);
+  check(result.status == 0, "exit status " + std::to_string(result.status) + ": " + result.err);
+  check_near(figure(result, "ripple_mv"), 2, 0.01, "fundamental in mV");
+  check_near(figure(result, "ripple_phase_deg"), 90, 0.5, "a sine lags the cosine by 90 degrees");
+  check_near(figure(result, "ripple_mean_v"), 0.35, 1e-5, "mean");
+  check_near(figure(result, "ref_spur_dbc"), -38.42, 0.02, "spur at 3 GHz/V");
+  check_near(figure(result, "ripple_cycles"), 16, 0, "cycles");
+
+  auto missing = arguments;
+  missing[4] = "v(nothere)";
+  check_fails(missing, "ripple with a missing column");
+  auto past = arguments;
+  past[10] = "40";
+  check_fails(past, "ripple past the end");
+  auto window = arguments;
+  window.insert(window.end(), {"--window", "flat"});
+  check_fails(window, "unknown window");
+  check_fails({"ripple", "--wave", test::scratch_file("nothere.txt"), "--col", "v(vctrl)",
+               "--freq-hz", "250e6", "--from", "0", "--cycles", "1"},
+              "missing file");
+  check_fails({"ripple", "--wave", write_text("garbled.txt", "time v(vctrl)\n0 0.35\n1e-9 0.3x5\n2e-9 0.35\n"),
+               "--col", "v(vctrl)", "--freq-hz", "250e6", "--from", "0", "--cycles", "1"},
+              "garbled wave");
+});
+
 const test::Register bad_usage("cli: bad usage exits 2", [] {
   const std::string good = write_text("good.txt", "time i(vdd)\n0 -1e-3\n1e-12 -1e-3\n");
   auto arguments = power_of(good);

@@ -29,6 +29,7 @@ fail.
 | `nskmeas period --wave FILE --col COL --level V [--last N] [--band V]` | `period_ps`, `freq_ghz`, `edges` |
 | `nskmeas edges --wave FILE --col COL --level V --edge rise\|fall [--band V]` | crossing times in seconds, one a line |
 | `nskmeas power --wave FILE --supply COL --vdd V --from S --to S` | `power_mw` |
+| `nskmeas ripple --wave FILE --col COL --freq-hz F --from S --cycles N [--window hann\|rect] [--kvco-ghz-per-v K]` | `ripple_mv`, `ripple_phase_deg`, `ripple_mean_v`, `ripple_pp_mv`, `ripple_cycles`, and with the gain `ref_spur_dbc` |
 
 Figures are printed as `name = number`. Times on the command line are in seconds and voltages in volts.
 A missing file, a missing column, a field that is not a number, fewer than two rows, time that does not
@@ -82,6 +83,16 @@ and, with `--clk` and `--ratio`, each feedback cycle holds exactly `--ratio` ris
 input clock. The correction is right (`correction_ok`) when the first change of the error has the sign
 opposite to the starting error (`sign_ok`) and the last error is smaller in magnitude than the first
 (`shrinks`). Each cycle's error goes to stderr.
+
+`ripple` takes the Fourier coefficient of a column at `--freq-hz` over `--cycles` whole cycles from
+`--from`, integrated over the simulator's uneven steps (trapezoidal on the product, the ends
+interpolated). `ripple_mv` is the fundamental's peak amplitude and `ripple_phase_deg` its phase φ in
+A·cos(ω(t − from) − φ), so a sine that starts at `--from` reads 90°. The default Hann window passes the
+fundamental of a periodic signal over whole cycles exactly and none of its offset or harmonics, and takes
+a slow drift (a loop still settling) down by about the square of the cycle count against a rectangular
+window (`--window rect`). `ripple_pp_mv` is the largest minus the smallest sample in the cycles. With
+`--kvco-ghz-per-v`, `ref_spur_dbc` is the narrowband FM sideband, 20·log10(Kvco·A / (2·f)). Fewer than
+eight samples a cycle or cycles outside the wave fail; a ripple of exactly zero prints no spur.
 
 A figure that cannot be measured, such as a static error when the window holds an unpaired edge, is not
 printed. Its reason goes to stderr and the exit status stays 0, so the missing figure fails in signoff.
