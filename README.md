@@ -38,7 +38,7 @@ in `signoff run`); the figures match the single-bench `signoff sim` runs of the 
 | output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` |
 | adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` |
 | phase spacing, worst of the mismatch run | not built | | | ≤ 4 ps | `phases` bench not built yet |
-| reference spur | not built | | | ≤ −32 dBc | `spur` bench not built yet |
+| reference spur | −88.2 dBc | −85.4 dBc | −95.5 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (`signoff sim` runs of 2026-12-22, not yet in a CI run) |
 | integrated jitter, 10 kHz to 125 MHz | not built | | | ≤ 5 ps rms (stretch 4 ps) | the model's noise inputs are not built yet |
 | logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` |
 | logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` |
@@ -72,6 +72,33 @@ on copies of that corner's characterisation tables, 2026-12-22; `make loop-full`
 |---|---|---|---|---|---|---|---|
 | ss | 1 | 3.30 ps | −8.59 ps | 0.97 % | 124 ns | 0.43 mW | 439.6 ns, 34.9 min |
 | ff | 1 | 0.45 ps | −2.97 ps | 1.32 % | 116 ns | 0.77 mW | 331.5 ns, 50.1 min |
+
+### Reference spur
+
+The spur bench (`benches/spur.sh`) finds the band that reaches 4.0 GHz nearest the middle of the control
+window, measures the ring's local gain there with phase buffers and sampler loads at two control voltages
+20 mV either side of lock, and closes transistor refbuf, pfd, cp, lpf and bias around a phase-domain twin
+of ring and divider with that gain, using the trim the logic picks for the band at 250 MHz. After 24
+reference cycles it takes vctrl's fundamental at 250 MHz over 8 whole cycles; the spur is the narrowband
+FM sideband, Kvco·A / (2·f_ref). From the `signoff sim` runs of 2026-12-22:
+
+| corner | band | trim | local Kvco | lock vctrl | ripple fundamental | ripple peak to peak | spur | bench time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 2 | 3.279 GHz/V | 0.3471 V | 5.95 µV | 0.34 mV | −88.2 dBc | 1.43 min |
+| ss | 2 | 1 | 3.079 GHz/V | 0.3055 V | 8.72 µV | 0.24 mV | −85.4 dBc | 1.30 min |
+| ff | 11 | 3 | 3.490 GHz/V | 0.3515 V | 2.42 µV | 0.27 mV | −95.5 dBc | 1.40 min |
+| tt, wire loads doubled | 7 | 2 | 3.155 GHz/V | 0.3652 V | 11.4 µV | 0.43 mV | −82.9 dBc | 1.22 min |
+
+The ripple is a dip of about 0.2 mV lasting some 80 ps at each active edge, as the pump's two currents
+overlap for the detector's reset pulse and cancel; its charge comes back within the same pulse, so the
+fundamental is microvolts against the architecture's design budget of 2 mV peak. The bench's chain reads
+a known disturbance: a 1 µA sink on vctrl added by hand to the tt deck gave 1.18 mV and −42.2 dBc, against
+about 1.1 mV from the pulse height Q/C2 and the filter's 3.8 ns decay (hand run, 2026-12-22). The twin draws no
+current from vctrl; the ring's footer gates draw 3 to 7 nA there at tt (gate tunnelling, the mean over
+single ring periods of a hand run of the gain pair), and 6 nA added by hand gave −85.5 dBc at tt.
+At the range crossings (`signoff sim` runs of 2026-12-22) the spur is −87.7 dBc at ss and −40 °C,
+−90.9 dBc at ff, 125 °C and 0.665 V, −83.6 dBc at ss with resistors and capacitors 15 % low, and
+−96.5 dBc at ff with them 15 % high.
 
 ### Ring range and speed
 
@@ -109,7 +136,8 @@ to about 39 and 5 minutes a run; see `signoff/pending`):
 
     make test
 
-Any bench can be run alone at one corner, for example `make bench B=ring_start CORNER=ss`. Longer runs are
+Any bench can be run alone at one corner, for example `make bench B=ring_start CORNER=ss` or
+`make spur CORNER=tt AT=cwire=0.3e-15`. Longer runs are
 make targets whose results are recorded below: `make loop-full CORNER=ss` (the whole transistor loop at ss or
 ff), `make logic-tables` (the logic bench's oscillator tables from the characterisation at ss, tt and ff) and
 `make model-bench` (CPU time of a 10 µs cold start of the model).
@@ -181,6 +209,7 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | preset | `benches/preset.sh` | vctrl against vmid in the band search's count windows with preset high (design review R1) |
 | ring_start | `benches/ring_start.sh` | ring start after ring_start, from the latched state and from a supply ramp, band codes 0 and 15 |
 | release | `benches/release.sh` | first phase error after the falling-edge release, over eight ring phases |
+| spur | `benches/spur.sh` | band nearest the window's middle at 4.0 GHz, the ring's local gain there, then transistor refbuf, pfd, cp, lpf and bias in lock around a twin of that gain: vctrl's ripple at 250 MHz and the reference spur |
 | logic | `tb/logic.sh` | self-checking Verilator bench of the RTL around the loop model, on slow, typical and fast tables |
 | reset | `tb/reset.sh` | unknown outputs of the RTL after reset, in Icarus |
 | pfd_pulse, cp_dc, phbuf_load, div16_range | `benches/` | block characterisation, run with `make bench` |
