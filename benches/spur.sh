@@ -164,23 +164,10 @@ for band in $((estimate - 1)) "$estimate" $((estimate + 1)); do
 done
 ring_run search search.schedule
 # Pick the band: each band's lock voltage by the chord through its two points, nearest the middle wins
-sort -k1,1n -k2,2g search.points | awk -v t="$target_ghz" -v mid="$middle" '
-  { b = $1; if (b in v1) { v2[b] = $2; f2[b] = $4 } else { v1[b] = $2; f1[b] = $4; order[++n] = b } }
-  END {
-    best = -1
-    for (k = 1; k <= n; k++) {
-      b = order[k]
-      if (!(f2[b] > f1[b])) { printf "band %d: frequency does not rise with vctrl\n", b > "/dev/stderr"; exit 1 }
-      v = v1[b] + (t - f1[b]) * (v2[b] - v1[b]) / (f2[b] - f1[b])
-      d = (v > mid) ? v - mid : mid - v
-      if (v < lowest || k == 1) lowest = v
-      if (v > highest || k == 1) highest = v
-      if (best < 0 || d < distance) { best = b; distance = d; at = v }
-    }
-    if (!(lowest <= mid && highest >= mid)) { printf "the three bands do not bracket the middle\n" > "/dev/stderr"; exit 1 }
-    printf "%d %.6f\n", best, at
-  }' > search.choice || fail "no band reaches $target_ghz GHz across the middle (search.points)"
-read -r band chord_vctrl < search.choice
+"$meas" lock-point --points search.points --target-ghz "$target_ghz" --middle "$middle" > search.out 2> search.err ||
+  { cat search.err >&2; fail "no band reaches $target_ghz GHz across the middle (search.points)"; }
+band=$(value band search.out)
+chord_vctrl=$(value lock_vctrl_v search.out)
 awk -v v="$chord_vctrl" -v lo="$window_v" -v hi="$top" 'BEGIN { exit !(v > lo && v < hi) }' ||
   fail "band $band reaches $target_ghz GHz at $chord_vctrl V, outside the window"
 say "band $band reaches $target_ghz GHz at $chord_vctrl V by the search's chord"
@@ -191,11 +178,12 @@ gain_high=$(calc "$chord_vctrl + $gain_step_v")
 length=$(span 0.25)
 printf '%s %s %s\n%s %s %s\n' "$band" "$gain_low" "$length" "$band" "$gain_high" "$length" > gain.schedule
 ring_run gain gain.schedule
-read -r f_low f_high < <(awk '{ f[NR] = $4 } END { print f[1], f[2] }' gain.points)
-kvco=$(calc "($f_high - $f_low) / ($gain_high - $gain_low)")
-lock_vctrl=$(calc "$gain_low + ($target_ghz - $f_low) / $kvco")
-awk -v v="$lock_vctrl" -v lo="$gain_low" -v hi="$gain_high" -v k="$kvco" 'BEGIN { exit !(k > 0 && v >= lo && v <= hi) }' ||
-  fail "the gain pair $gain_low, $gain_high V ($f_low, $f_high GHz) does not hold the lock voltage $lock_vctrl V"
+"$meas" lock-point --points gain.points --target-ghz "$target_ghz" > gain.out 2> gain.err ||
+  { cat gain.err >&2; fail "no lock point from the gain pair (gain.points)"; }
+kvco=$(value kvco_ghz_per_v gain.out)
+lock_vctrl=$(value lock_vctrl_v gain.out)
+[ "$(value lock_inside gain.out)" = 1 ] ||
+  fail "the gain pair $gain_low, $gain_high V does not hold the lock voltage $lock_vctrl V"
 echo "band = $band"
 echo "kvco_ghz_per_v = $kvco"
 echo "lock_vctrl_v = $lock_vctrl"
@@ -252,7 +240,7 @@ stop=$(calc "$first + ($cycles + 1) * $period_ns")
 fdiv_first=$(calc "$first + $refbuf_delay * 1e9")
 start_cycles=$(awk -v t="$fdiv_first" -v f="$target_ghz" -v r="$ratio" 'BEGIN { c = 1 - f * t / r; printf "%.9f", c - int(c) }')
 cat > twin.func <<EOF
-.func twin_freq_ghz(code, v) = $f_low + (v - $gain_low) * $kvco
+.func twin_freq_ghz(code, v) = $target_ghz + (v - $lock_vctrl) * $kvco
 EOF
 {
   echo "* spur: transistor refbuf, pfd, cp, lpf and bias in lock with the twin of ring and divider"
@@ -325,7 +313,8 @@ first_half=$(value ripple_mv ripple_first.out)
 second_half=$(value ripple_mv ripple_second.out)
 echo "ripple_first_half_mv = $first_half"
 echo "ripple_second_half_mv = $second_half"
-# settled: the halves agree within 5 % of the ripple or 0.05 mV, whichever is larger
+# Check the settling: the halves agree within 5 % or 0.05 mV, whichever is larger. 0.05 mV is a spur of
+# -63 dBc at 3.5 GHz/V, 31 dB under the row, so a change within it cannot move the verdict.
 awk -v a="$first_half" -v b="$second_half" 'BEGIN { d = a - b; if (d < 0) d = -d; m = (a > b ? a : b) * 0.05
   exit !(d <= (m > 0.05 ? m : 0.05)) }' ||
   fail "the ripple has not settled: $first_half mV in the first half of its cycles, $second_half mV in the second"

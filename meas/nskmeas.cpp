@@ -18,6 +18,7 @@
 #include "correction.hpp"
 #include "edges.hpp"
 #include "lock.hpp"
+#include "lockpoint.hpp"
 #include "osc.hpp"
 #include "phase.hpp"
 #include "power.hpp"
@@ -54,7 +55,8 @@ const char* usage =
     "  nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--band V]\n"
     "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n"
     "  nskmeas ripple --wave FILE --col COL --freq-hz F --from S --cycles N [--window hann|rect]\n"
-    "               [--kvco-ghz-per-v K]\n";
+    "               [--kvco-ghz-per-v K]\n"
+    "  nskmeas lock-point --points FILE --target-ghz F [--middle V]\n";
 
 class Options {
  public:
@@ -512,6 +514,25 @@ int run_ripple(const Options& options) {
   return 0;
 }
 
+int run_lock_point(const Options& options) {
+  std::ifstream file(options.text("points"));
+  if (!file) throw Error(options.text("points") + ": cannot open");
+  const auto locks = meas::chord_lock_points(meas::parse_ring_points(file, options.text("points")),
+                                             options.number("target-ghz"));
+  for (const auto& lock : locks)
+    std::fprintf(stderr, "band %d: lock at %.6f V, chord %.4f GHz/V\n", lock.band, lock.lock_vctrl_v,
+                 lock.kvco_ghz_per_v);
+  if (!options.has("middle") && locks.size() != 1)
+    throw Error("without --middle the points must hold one band, not " + std::to_string(locks.size()));
+  const meas::LockPoint lock =
+      options.has("middle") ? meas::nearest_lock_point(locks, options.number("middle")) : locks.front();
+  print_figure("band", lock.band);
+  print_figure("lock_vctrl_v", lock.lock_vctrl_v);
+  print_figure("kvco_ghz_per_v", lock.kvco_ghz_per_v);
+  print_figure("lock_inside", lock.inside ? 1.0 : 0.0);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -554,6 +575,8 @@ int main(int argc, char** argv) {
       return run_spans(Options(arguments, {"wave", "col", "level", "spans"}, {"settle", "band"}));
     if (command == "settle")
       return run_settle(Options(arguments, {"wave", "col", "from", "tol"}, {}));
+    if (command == "lock-point")
+      return run_lock_point(Options(arguments, {"points", "target-ghz"}, {"middle"}));
     if (command == "ripple")
       return run_ripple(Options(arguments, {"wave", "col", "freq-hz", "from", "cycles"},
                                 {"window", "kvco-ghz-per-v"}));

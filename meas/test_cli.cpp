@@ -413,6 +413,29 @@ const test::Register ripple_run("cli: ripple figures and the spur", [] {
               "garbled wave");
 });
 
+const test::Register lock_point_run("cli: lock point of the search and of the gain pair", [] {
+  const std::string search = write_text("search.points",
+      "6 0.30 0.7 4.09\n6 0.40 0.7 4.43\n7 0.40 0.7 4.17\n7 0.30 0.7 3.85\n8 0.30 0.7 3.66\n8 0.40 0.7 3.93\n");
+  const Result chosen = nskmeas({"lock-point", "--points", search, "--target-ghz", "4.0", "--middle", "0.35"});
+  check(chosen.status == 0, "exit status " + std::to_string(chosen.status) + ": " + chosen.err);
+  check_near(figure(chosen, "band"), 7, 0, "band 7");
+  check_near(figure(chosen, "lock_vctrl_v"), 0.346875, 1e-6, "chord lock voltage");
+  check_near(figure(chosen, "kvco_ghz_per_v"), 3.2, 1e-6, "chord slope");
+  check_near(figure(chosen, "lock_inside"), 1, 0, "inside");
+
+  const std::string pair = write_text("gain.points", "7 0.3275 0.72 3.9352\n7 0.3675 0.72 4.0664\n");
+  const Result gain = nskmeas({"lock-point", "--points", pair, "--target-ghz", "4.0"});
+  check_near(figure(gain, "kvco_ghz_per_v"), 3.28, 1e-6, "gain pair slope");
+  check_near(figure(gain, "lock_vctrl_v"), 0.3275 + 0.0648 / 3.28, 1e-6, "gain pair lock");
+
+  check_fails({"lock-point", "--points", search, "--target-ghz", "4.0"}, "three bands without --middle");
+  check_fails({"lock-point", "--points", test::scratch_file("nothere.points"), "--target-ghz", "4.0"},
+              "missing file");
+  check_fails({"lock-point", "--points", write_text("garbled.points", "7 0.30 0.7 3.8\n7 0.4O 0.7 4.2\n"),
+               "--target-ghz", "4.0"},
+              "garbled points");
+});
+
 const test::Register bad_usage("cli: bad usage exits 2", [] {
   const std::string good = write_text("good.txt", "time i(vdd)\n0 -1e-3\n1e-12 -1e-3\n");
   auto arguments = power_of(good);

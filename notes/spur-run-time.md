@@ -13,5 +13,6 @@ Fix: each phase buffer drives a capacitor of the sampler clock pin's charge, mea
 corner as in the characterisation (the local gain moved from 3.2795 to 3.2793 GHz/V); the settling run
 is 6 ns, enough to time the reference buffer; the loop runs at a 10 ps maximum step (see
 *Spur: the twin's edges and the time step*) for 24 cycles to settle and 8 for the ripple. The bench then
-took 1.43, 1.30 and 1.40 min at tt, ss and ff, and 1.22 min at tt with the wire loads doubled (`signoff
-sim` runs of 2026-12-22, machine load 7 to 9), so its `minutes` is 2 with a fifth in hand.
+took 1.40, 1.20 and 1.65 min at tt, ss and ff, and 1.62 min at tt with the wire loads doubled (`signoff
+sim` runs of 2026-12-22, machine load 4 to 9), so its `minutes` is 2 with a fifth in hand. Of the ff
+run's 99 s the loop took 56 s and the three ring runs 38 s.

@@ -12,4 +12,7 @@ twin's first falling edge, so every twin edge follows a corner of the reference 
 buffer's delay. With that the 25 ps run went through in 36 s, but the twin's rising edges moved by up to
 1 ps from cycle to cycle and the ripple's fundamental read 3.9 µV against 6.2 µV at 5 ps. At 10 ps it
 read 5.9 µV for the same cycles in 61 s, against 95 s at 5 ps, so the bench runs at 10 ps. The bench
-checks every run's end time, since the stopped run exited 0.
+checks every run's end time, since the stopped run exited 0. At ff the 10 ps step lets the twin's rising edges move by up to
+0.3 ps from cycle to cycle (under 0.05 ps at 5 ps), but over the bench's 8 Hann-windowed cycles the
+fundamental read 2.50 µV against 2.40 µV in a 5 ps hand run of the same deck (−95.2 against −95.5 dBc,
+2026-12-22).
