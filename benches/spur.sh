@@ -24,7 +24,7 @@ ring_step_ps=2.5
 # moved by up to 1 ps from cycle to cycle (hand runs, tt, 2026-12-22)
 loop_step_ps=${SPUR_LOOP_STEP_PS:-10}
 # the loop settles for settle_cycles, then the ripple is taken over ripple_cycles (whole reference cycles)
-settle_cycles=${SPUR_SETTLE_CYCLES:-24}
+settle_cycles=${SPUR_SETTLE_CYCLES:-16}
 ripple_cycles=${SPUR_RIPPLE_CYCLES:-8}
 
 say() { printf '# spur: %s\n' "$*" >&2; }
@@ -145,27 +145,36 @@ span() { calc "0.12 + 2.4 * $1"; }
 
 # Find the band that reaches the target nearest the window's middle
 # The period grows about linearly with the band code; bands 0 and 15 at the middle place the target.
-printf '0 %s 1.1\n15 %s 1.1\n' "$middle" "$middle" > probe.schedule
+printf '0 %s 0.8\n15 %s 1.1\n' "$middle" "$middle" > probe.schedule
 ring_run probe probe.schedule
 period0=$(awk 'NR == 1 { print 1 / $4 }' probe.points)
 period15=$(awk 'NR == 2 { print 1 / $4 }' probe.points)
-estimate=$(awk -v p0="$period0" -v p15="$period15" -v t="$target_ghz" \
-  'BEGIN { b = 15 * (1 / t - p0) / (p15 - p0); b = int(b + 0.5); print (b < 1) ? 1 : (b > 14) ? 14 : b }')
-say "middle $middle V: band 0 $(calc "1 / $period0") GHz, band 15 $(calc "1 / $period15") GHz; estimate band $estimate"
+estimate=$(awk -v p0="$period0" -v p15="$period15" -v t="$target_ghz" 'BEGIN { printf "%.3f", 15 * (1 / t - p0) / (p15 - p0) }')
+lower=$(awk -v b="$estimate" 'BEGIN { b = int(b); print (b < 0) ? 0 : (b > 14) ? 14 : b }')
+say "middle $middle V: band 0 $(calc "1 / $period0") GHz, band 15 $(calc "1 / $period15") GHz; target near band $estimate"
 
-# Measure three bands around the estimate on each side of the middle, up and down vctrl in turn
+# Measure the two bands around the estimate on each side of the middle, then a neighbour while they miss it
 low=$(calc "$middle - $search_step_v")
 high=$(calc "$middle + $search_step_v")
-: > search.schedule
-for band in $((estimate - 1)) "$estimate" $((estimate + 1)); do
-  length=$(span "$(calc "$period0 + ($period15 - $period0) * $band / 15")")
-  if [ $((band % 2)) -eq 0 ]; then points="$low $high"; else points="$high $low"; fi
-  for vc in $points; do echo "$band $vc $length" >> search.schedule; done
+bands="$lower $((lower + 1))"
+: > search.points
+for round in 1 2 3; do
+  : > "search$round.schedule"
+  for band in $bands; do
+    length=$(span "$(calc "$period0 + ($period15 - $period0) * $band / 15")")
+    if [ $((band % 2)) -eq 0 ]; then points="$low $high"; else points="$high $low"; fi
+    for vc in $points; do echo "$band $vc $length" >> "search$round.schedule"; done
+  done
+  ring_run "search$round" "search$round.schedule"
+  cat "search$round.points" >> search.points
+  # Pick the band: each band's lock voltage by the chord through its two points, nearest the middle wins
+  "$meas" lock-point --points search.points --target-ghz "$target_ghz" --middle "$middle" > search.out 2> search.err ||
+    { cat search.err >&2; fail "no band reaches $target_ghz GHz across the middle (search.points)"; }
+  [ "$(value bracketed search.out)" = 1 ] && break
+  bands=$(value next_band search.out)
+  say "bands $(awk '{ print $1 }' search.points | sort -un | tr '\n' ' ')miss the middle; band $bands next"
 done
-ring_run search search.schedule
-# Pick the band: each band's lock voltage by the chord through its two points, nearest the middle wins
-"$meas" lock-point --points search.points --target-ghz "$target_ghz" --middle "$middle" > search.out 2> search.err ||
-  { cat search.err >&2; fail "no band reaches $target_ghz GHz across the middle (search.points)"; }
+[ "$(value bracketed search.out)" = 1 ] || fail "three search runs found no bands around the middle"
 band=$(value band search.out)
 chord_vctrl=$(value lock_vctrl_v search.out)
 awk -v v="$chord_vctrl" -v lo="$window_v" -v hi="$top" 'BEGIN { exit !(v > lo && v < hi) }' ||

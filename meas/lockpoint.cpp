@@ -76,4 +76,17 @@ LockPoint nearest_lock_point(const std::vector<LockPoint>& candidates, double mi
                            });
 }
 
+std::optional<int> next_band(const std::vector<LockPoint>& candidates, double middle_v) {
+  if (candidates.empty()) throw Error("no band to choose from");
+  const auto by_band = [](const LockPoint& a, const LockPoint& b) { return a.band < b.band; };
+  const auto under = [middle_v](const LockPoint& lock) { return lock.lock_vctrl_v < middle_v; };
+  if (std::all_of(candidates.begin(), candidates.end(), under))
+    return std::max_element(candidates.begin(), candidates.end(), by_band)->band + 1;
+  if (std::none_of(candidates.begin(), candidates.end(), under) &&
+      std::all_of(candidates.begin(), candidates.end(),
+                  [middle_v](const LockPoint& lock) { return lock.lock_vctrl_v > middle_v; }))
+    return std::min_element(candidates.begin(), candidates.end(), by_band)->band - 1;
+  return std::nullopt;
+}
+
 }  // namespace meas

@@ -30,4 +30,9 @@ std::vector<LockPoint> chord_lock_points(const std::vector<RingPoint>& points, d
 // The band whose lock voltage lies nearest the middle; the bands' lock voltages must bracket it
 LockPoint nearest_lock_point(const std::vector<LockPoint>& candidates, double middle_v);
 
+// The band to measure next when the lock voltages miss the middle: the slower neighbour (one code up)
+// of the highest band when all lie under it, the faster neighbour of the lowest band when all lie over
+// it; nothing when they bracket it. The lock voltage rises with the code, since code 0 is the fastest.
+std::optional<int> next_band(const std::vector<LockPoint>& candidates, double middle_v);
+
 }  // namespace meas

@@ -524,6 +524,15 @@ int run_lock_point(const Options& options) {
                  lock.kvco_ghz_per_v);
   if (!options.has("middle") && locks.size() != 1)
     throw Error("without --middle the points must hold one band, not " + std::to_string(locks.size()));
+  if (options.has("middle")) {
+    const auto next = meas::next_band(locks, options.number("middle"));
+    if (next && (*next < 0 || *next > 15)) throw Error("the middle lies beyond band 0 or band 15");
+    print_figure("bracketed", next ? 0.0 : 1.0);
+    if (next) {
+      print_figure("next_band", *next);
+      return 0;
+    }
+  }
   const meas::LockPoint lock =
       options.has("middle") ? meas::nearest_lock_point(locks, options.number("middle")) : locks.front();
   print_figure("band", lock.band);

@@ -428,6 +428,15 @@ const test::Register lock_point_run("cli: lock point of the search and of the ga
   check_near(figure(gain, "kvco_ghz_per_v"), 3.28, 1e-6, "gain pair slope");
   check_near(figure(gain, "lock_vctrl_v"), 0.3275 + 0.0648 / 3.28, 1e-6, "gain pair lock");
 
+  check_near(figure(chosen, "bracketed"), 1, 0, "bracketed");
+  const Result under = nskmeas({"lock-point", "--points", search, "--target-ghz", "4.0", "--middle", "0.45"});
+  check(under.status == 0, "not bracketed still exits 0: " + under.err);
+  check_near(figure(under, "bracketed"), 0, 0, "not bracketed");
+  check_near(figure(under, "next_band"), 9, 0, "the next band is 9");
+  check(!under.figures.count("band"), "no band chosen");
+  check_fails({"lock-point", "--points", write_text("top.points", "15 0.3 0.7 4.3\n15 0.4 0.7 4.6\n"),
+               "--target-ghz", "4.0", "--middle", "0.35"},
+              "the middle beyond band 15");
   check_fails({"lock-point", "--points", search, "--target-ghz", "4.0"}, "three bands without --middle");
   check_fails({"lock-point", "--points", test::scratch_file("nothere.points"), "--target-ghz", "4.0"},
               "missing file");

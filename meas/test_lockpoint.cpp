@@ -56,6 +56,14 @@ const test::Register no_bracket("lock point: bands that miss the middle fail", [
   const auto locks = meas::chord_lock_points(
       parse("6 0.30 0.7 4.3\n6 0.40 0.7 4.6\n7 0.30 0.7 3.96\n7 0.40 0.7 4.16\n"), 4.0);
   check_throws([&] { meas::nearest_lock_point(locks, 0.35); }, "no bracket");
+  // both under the middle: measure band 8 next; both over 0.15 V: band 5; bracketed: none
+  check(meas::next_band(locks, 0.35) == 8, "all under: the slower neighbour of 7");
+  check(meas::next_band(locks, 0.15) == 5, "all over: the faster neighbour of 6");
+  check(!meas::next_band(locks, 0.30), "bracketed");
+  const auto swapped = meas::chord_lock_points(
+      parse("7 0.30 0.7 3.96\n7 0.40 0.7 4.16\n6 0.30 0.7 4.3\n6 0.40 0.7 4.6\n"), 4.0);
+  check(meas::next_band(swapped, 0.35) == 8 && meas::next_band(swapped, 0.15) == 5, "either order");
+  check_throws([] { meas::next_band({}, 0.35); }, "no band for the next");
   check_throws([] { meas::nearest_lock_point({}, 0.35); }, "no band");
 });
 

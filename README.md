@@ -38,7 +38,7 @@ in `signoff run`); the figures match the single-bench `signoff sim` runs of the 
 | output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` |
 | adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` |
 | phase spacing, worst of the mismatch run | not built | | | ≤ 4 ps | `phases` bench not built yet |
-| reference spur | −88.0 dBc | −85.4 dBc | −95.2 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (`signoff sim` runs of 2026-12-22, not yet in a CI run) |
+| reference spur | −88.0 dBc | −85.3 dBc | −94.7 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (`signoff sim` runs of 2026-12-22, not yet in a CI run) |
 | integrated jitter, 10 kHz to 125 MHz | not built | | | ≤ 5 ps rms (stretch 4 ps) | the model's noise inputs are not built yet |
 | logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` |
 | logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` |
@@ -78,30 +78,33 @@ on copies of that corner's characterisation tables, 2026-12-22; `make loop-full`
 The spur bench (`benches/spur.sh`) finds the band that reaches 4.0 GHz nearest the middle of the control
 window, measures the ring's local gain there with phase buffers and sampler loads at two control voltages
 20 mV either side of lock, and closes transistor refbuf, pfd, cp, lpf and bias around a phase-domain twin
-of ring and divider with that gain, using the trim the logic picks for the band at 250 MHz. After 24
+of ring and divider with that gain, using the trim the logic picks for the band at 250 MHz. After 16
 reference cycles it takes vctrl's fundamental at 250 MHz over 8 whole cycles; the spur is the narrowband
 FM sideband, Kvco·A / (2·f_ref). From the `signoff sim` runs of 2026-12-22:
 
 | corner | band | trim | local Kvco | lock vctrl | ripple fundamental | ripple peak to peak | spur | bench time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7 | 2 | 3.279 GHz/V | 0.3471 V | 6.04 µV | 0.34 mV | −88.0 dBc | 1.40 min |
-| ss | 2 | 1 | 3.079 GHz/V | 0.3055 V | 8.71 µV | 0.24 mV | −85.4 dBc | 1.20 min |
-| ff | 11 | 3 | 3.490 GHz/V | 0.3515 V | 2.50 µV | 0.32 mV | −95.2 dBc | 1.65 min |
-| tt, wire loads doubled | 7 | 2 | 3.155 GHz/V | 0.3652 V | 11.5 µV | 0.44 mV | −82.8 dBc | 1.62 min |
+| tt | 7 | 2 | 3.279 GHz/V | 0.3471 V | 6.07 µV | 0.34 mV | −88.0 dBc | 1.13 min |
+| ss | 2 | 1 | 3.079 GHz/V | 0.3055 V | 8.82 µV | 0.25 mV | −85.3 dBc | 1.20 min |
+| ff | 11 | 3 | 3.490 GHz/V | 0.3515 V | 2.62 µV | 0.33 mV | −94.7 dBc | 1.20 min |
+| tt, wire loads doubled | 7 | 2 | 3.155 GHz/V | 0.3652 V | 11.4 µV | 0.44 mV | −82.8 dBc | 1.15 min |
 
-The ripple is a dip of about 0.2 mV lasting some 80 ps at each active edge, as the pump's two currents
-overlap for the detector's reset pulse and cancel; its charge comes back within the same pulse, so the
-fundamental is microvolts against the architecture's design budget of 2 mV peak. At that size the
-figure is near the run's numerical floor: at the 10 ps step the twin's edges move by up to 0.3 ps from
-cycle to cycle at ff, yet a 5 ps hand run of the ff deck read 2.40 µV and −95.5 dBc against 2.50 µV and
-−95.2 dBc, so the figures hold to a fraction of a decibel and the margin to the row is over 50 dB. The bench's chain reads
-a known disturbance: a 1 µA sink on vctrl added by hand to the tt deck gave 1.18 mV and −42.2 dBc, against
-about 1.1 mV from the pulse height Q/C2 and the filter's 3.8 ns decay (hand run, 2026-12-22). The twin draws no
-current from vctrl; the ring's footer gates draw 3 to 7 nA there at tt (gate tunnelling, the mean over
-single ring periods of a hand run of the gain pair), and 6 nA added by hand gave −85.5 dBc at tt.
-At the range crossings (`signoff sim` runs of 2026-12-22) the spur is −87.7 dBc at ss and −40 °C,
-−90.9 dBc at ff, 125 °C and 0.665 V, −83.6 dBc at ss with resistors and capacitors 15 % low, and
-−96.5 dBc at ff with them 15 % high.
+The ripple is a dip of about 0.2 mV lasting some 80 ps at each active edge, while the pump's up and down
+pulses overlap for the detector's reset pulse; the charge they move comes back within the same pulse, so the
+fundamental is microvolts against the architecture's design budget of 2 mV peak. At that size the figure is
+near the run's numerical floor: at the 10 ps step the twin's edges move by up to 0.3 ps from cycle to cycle
+at ff. A 5 ps hand run of an ff deck read 2.40 µV and −95.5 dBc against 2.50 µV and −95.2 dBc at 10 ps, but
+runs of the bench's earlier versions at ff with the passives 15 % high read −96.5 and −89.2 dBc, so a figure
+under about −85 dBc says the spur is that small, not its last few decibels; the margin to the row is over 45
+dB everywhere. The bench's chain reads a known disturbance: a 1 µA sink on vctrl added by hand to the tt
+deck gave 1.18 mV and −42.2 dBc, against about 1.1 mV from the pulse height Q/C2 and the filter's 3.8 ns
+decay (hand run, 2026-12-22). The twin draws no current from vctrl; the ring's footer gates draw 3 to 7 nA
+there at tt (gate tunnelling, the mean over single ring periods of a hand run of the gain pair), and 6 nA
+added by hand gave −85.5 dBc at tt.
+
+At the range crossings (`signoff sim` runs of 2026-12-22) the spur is −87.3 dBc at ss and −40 °C, −90.3 dBc
+at ff, 125 °C and 0.665 V, −83.5 dBc at ss with resistors and capacitors 15 % low, and −92.8 dBc at ff with
+them 15 % high; those four runs took 1.22 to 1.75 min with two to four other ngspice runs on the machine.
 
 ### Ring range and speed
 

@@ -29,6 +29,7 @@ fail.
 | `nskmeas period --wave FILE --col COL --level V [--last N] [--band V]` | `period_ps`, `freq_ghz`, `edges` |
 | `nskmeas edges --wave FILE --col COL --level V --edge rise\|fall [--band V]` | crossing times in seconds, one a line |
 | `nskmeas power --wave FILE --supply COL --vdd V --from S --to S` | `power_mw` |
+| `nskmeas lock-point --points FILE --target-ghz F [--middle V]` | `band`, `lock_vctrl_v`, `kvco_ghz_per_v`, `lock_inside`; with `--middle` also `bracketed`, or `bracketed` = 0 and `next_band` |
 | `nskmeas ripple --wave FILE --col COL --freq-hz F --from S --cycles N [--window hann\|rect] [--kvco-ghz-per-v K]` | `ripple_mv`, `ripple_phase_deg`, `ripple_mean_v`, `ripple_pp_mv`, `ripple_cycles`, and with the gain `ref_spur_dbc` |
 
 Figures are printed as `name = number`. Times on the command line are in seconds and voltages in volts.
@@ -93,6 +94,16 @@ a slow drift (a loop still settling) down by about the square of the cycle count
 window (`--window rect`). `ripple_pp_mv` is the largest minus the smallest sample in the cycles. With
 `--kvco-ghz-per-v`, `ref_spur_dbc` is the narrowband FM sideband, 20·log10(Kvco·A / (2·f)). Fewer than
 eight samples a cycle or cycles outside the wave fail; a ripple of exactly zero prints no spur.
+
+`lock-point` reads a ring run's points, one a line as `band vctrl_v length_ns freq_ghz`, two for each
+band. A band's lock voltage is where the chord through its two points meets `--target-ghz`, and
+`kvco_ghz_per_v` is the chord's slope; `lock_inside` is 1 when the lock voltage lies between the two
+points. Without `--middle` the file must hold one band. With it, the band whose lock voltage lies
+nearest the middle is printed when the bands' lock voltages bracket the middle (`bracketed` = 1);
+otherwise no band is chosen, and `next_band` names the one to measure next: one code up (slower) from
+the highest band when all lock under the middle, one code down when all lock over it. A band with other
+than two points, a frequency that does not rise with vctrl, a garbled line, or a next band beyond 0 to
+15 fails.
 
 A figure that cannot be measured, such as a static error when the window holds an unpaired edge, is not
 printed. Its reason goes to stderr and the exit status stays 0, so the missing figure fails in signoff.

@@ -16,3 +16,10 @@ is 6 ns, enough to time the reference buffer; the loop runs at a 10 ps maximum s
 took 1.40, 1.20 and 1.65 min at tt, ss and ff, and 1.62 min at tt with the wire loads doubled (`signoff
 sim` runs of 2026-12-22, machine load 4 to 9), so its `minutes` is 2 with a fifth in hand. Of the ff
 run's 99 s the loop took 56 s and the three ring runs 38 s.
+
+Two later runs at the range crossings took 1.88 and 1.80 min (ss with the passives 15 % low, ff with them
+15 % high; the loop 72 s of the 113 s at ss), over the 2 min with a fifth in hand. Fix: the loop settles
+for 16 reference cycles instead of 24 (the rising-edge error is then within 0.15 ps of its end value at tt
+and ff), and the band search measures the two bands around the estimate, adding a neighbour only while
+their lock voltages miss the window's middle. The bench then took 1.13, 1.20 and 1.20 min at tt, ss and ff
+and 1.15 min with the wire loads doubled (`signoff sim` runs of 2026-12-22).
