@@ -47,12 +47,12 @@ spice() {  # deck, end time in ns
 }
 value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2" ||
   fail "no $1 in $2"; }
-calc() { awk "BEGIN { printf \"%.6f\", $1 }"; }
+evaluate() { awk "BEGIN { printf \"%.6f\", $1 }"; }
 minutes_since() { awk -v s="$(( $(date +%s) - $1 ))" 'BEGIN { printf "%.2f", s / 60 }'; }
 
-half=$(calc "$vdd / 2")
-middle=$(calc "$vdd / 2")
-top=$(calc "$vdd - $window_v")
+half=$(evaluate "$vdd / 2")
+middle=$(evaluate "$vdd / 2")
+top=$(evaluate "$vdd - $window_v")
 
 # Write the deck header; the shunt keeps nodes behind off devices from floating
 cat > common.inc <<EOF
@@ -83,7 +83,7 @@ EOF
 spice sampler.sp 1
 sampler_cin=$(value sampler_cin sampler.log)
 awk -v c="$sampler_cin" 'BEGIN { exit !(c > 0.05e-15 && c < 5e-15) }' || fail "sampler clock pin $sampler_cin F is out of range"
-echo "sampler_cin_ff = $(calc "$sampler_cin * 1e15")"
+echo "sampler_cin_ff = $(evaluate "$sampler_cin * 1e15")"
 
 # Run the ring: band code and vctrl step from span to span, each span's first whole n0 period after
 # 0.1 ns of settling gives its frequency. Schedule lines are 'band vctrl_v length_ns'. The run starts
@@ -141,7 +141,7 @@ ring_run() {  # name, schedule
   paste -d ' ' "$schedule" <(awk -F, 'NR > 1 { print $2 }' "$name.freq") > "$name.points"
 }
 # Size a span: 0.1 ns to settle, then two periods with 20 % in hand, for an edge and a whole period
-span() { calc "0.12 + 2.4 * $1"; }
+span() { evaluate "0.12 + 2.4 * $1"; }
 
 # Find the band that reaches the target nearest the window's middle
 # The period grows about linearly with the band code; bands 0 and 15 at the middle place the target.
@@ -151,17 +151,17 @@ period0=$(awk 'NR == 1 { print 1 / $4 }' probe.points)
 period15=$(awk 'NR == 2 { print 1 / $4 }' probe.points)
 estimate=$(awk -v p0="$period0" -v p15="$period15" -v t="$target_ghz" 'BEGIN { printf "%.3f", 15 * (1 / t - p0) / (p15 - p0) }')
 lower=$(awk -v b="$estimate" 'BEGIN { b = int(b); print (b < 0) ? 0 : (b > 14) ? 14 : b }')
-say "middle $middle V: band 0 $(calc "1 / $period0") GHz, band 15 $(calc "1 / $period15") GHz; target near band $estimate"
+say "middle $middle V: band 0 $(evaluate "1 / $period0") GHz, band 15 $(evaluate "1 / $period15") GHz; target near band $estimate"
 
 # Measure the two bands around the estimate on each side of the middle, then a neighbour while they miss it
-low=$(calc "$middle - $search_step_v")
-high=$(calc "$middle + $search_step_v")
+low=$(evaluate "$middle - $search_step_v")
+high=$(evaluate "$middle + $search_step_v")
 bands="$lower $((lower + 1))"
 : > search.points
 for round in 1 2 3; do
   : > "search$round.schedule"
   for band in $bands; do
-    length=$(span "$(calc "$period0 + ($period15 - $period0) * $band / 15")")
+    length=$(span "$(evaluate "$period0 + ($period15 - $period0) * $band / 15")")
     if [ $((band % 2)) -eq 0 ]; then points="$low $high"; else points="$high $low"; fi
     for vc in $points; do echo "$band $vc $length" >> "search$round.schedule"; done
   done
@@ -182,8 +182,8 @@ awk -v v="$chord_vctrl" -v lo="$window_v" -v hi="$top" 'BEGIN { exit !(v > lo &&
 say "band $band reaches $target_ghz GHz at $chord_vctrl V by the search's chord"
 
 # Measure the local gain at two voltages around lock in that band
-gain_low=$(calc "$chord_vctrl - $gain_step_v")
-gain_high=$(calc "$chord_vctrl + $gain_step_v")
+gain_low=$(evaluate "$chord_vctrl - $gain_step_v")
+gain_high=$(evaluate "$chord_vctrl + $gain_step_v")
 length=$(span 0.25)
 printf '%s %s %s\n%s %s %s\n' "$band" "$gain_low" "$length" "$band" "$gain_high" "$length" > gain.schedule
 ring_run gain gain.schedule
@@ -240,13 +240,13 @@ EOF
 spice settle.sp 6
 refbuf_delay=$(value refbuf_delay settle.log)
 grep -q '^\.ic' settle.ic || fail "settle.sp wrote no node voltages"
-say "vctrl after settling $(value vctrl_settled settle.log) V, reference buffer delay $(calc "$refbuf_delay * 1e12") ps"
+say "vctrl after settling $(value vctrl_settled settle.log) V, reference buffer delay $(evaluate "$refbuf_delay * 1e12") ps"
 
 # Close the loop: twin of ring and divider with the measured line, first edges aligned at the detector
 first=3
 cycles=$((settle_cycles + ripple_cycles))
-stop=$(calc "$first + ($cycles + 1) * $period_ns")
-fdiv_first=$(calc "$first + $refbuf_delay * 1e9")
+stop=$(evaluate "$first + ($cycles + 1) * $period_ns")
+fdiv_first=$(evaluate "$first + $refbuf_delay * 1e9")
 start_cycles=$(awk -v t="$fdiv_first" -v f="$target_ghz" -v r="$ratio" 'BEGIN { c = 1 - f * t / r; printf "%.9f", c - int(c) }')
 cat > twin.func <<EOF
 .func twin_freq_ghz(code, v) = $target_ghz + (v - $lock_vctrl) * $kvco
@@ -267,7 +267,7 @@ EOF
   echo "vt0 t0 0 {$((trim & 1))*vdd}"
   echo "vt1 t1 0 {$((trim >> 1))*vdd}"
   for k in 0 1 2 3; do echo "vb$k b$k 0 {$((band >> k & 1))*vdd}"; done
-  echo "ven_pfd pfd_en 0 pwl(0 0 $(calc "$first - 1")n 0 $(calc "$first - 0.98")n {vdd})"
+  echo "ven_pfd pfd_en 0 pwl(0 0 $(evaluate "$first - 1")n 0 $(evaluate "$first - 0.98")n {vdd})"
   # reference: 0 to vdd with 25 ps 10-90 % edges through the source resistance
   # The reference rises at 0.2 ns and falls half a period before its first active edge, with the twin's
   # falling edge: each twin edge then follows a corner of this source, whose breakpoint cuts the step
@@ -301,8 +301,8 @@ spice loop.sp "$stop"
 say "loop run took $(minutes_since "$run_started") min"
 
 # Check the lock over the ripple's cycles: every edge paired, the static error small
-from_s=$(calc "$first + ($settle_cycles + 0.5) * $period_ns")e-9
-to_s=$(calc "$first + ($cycles + 0.5) * $period_ns")e-9
+from_s=$(evaluate "$first + ($settle_cycles + 0.5) * $period_ns")e-9
+to_s=$(evaluate "$first + ($cycles + 0.5) * $period_ns")e-9
 "$meas" loop --wave loop.txt --ref 'v(ref_clk)' --fb 'v(xtwin.sine)' --fb-level 0 --supply 'i(vsup)' \
   --vdd "$vdd" --level "$half" --window-from "$from_s" --step-at "$to_s" --hold "$ripple_cycles" --tol-ps 25 \
   > lock.out 2> lock.err || { cat lock.err >&2; fail "nskmeas loop failed on loop.txt"; }
@@ -312,7 +312,7 @@ echo "window_phase_error_ps = $(value static_phase_error_signed_ps lock.out)"
 # Take the ripple's fundamental over the whole cycles, and over each half to see that it has settled
 ripple() {  # first cycle after the settling, cycles, output
   "$meas" ripple --wave loop.txt --col 'v(vctrl)' --freq-hz "${ref_mhz}e6" \
-    --from "$(calc "$first + ($1 + 0.5) * $period_ns")e-9" --cycles "$2" --kvco-ghz-per-v "$kvco" > "$3" 2> "${3%.out}.err" ||
+    --from "$(evaluate "$first + ($1 + 0.5) * $period_ns")e-9" --cycles "$2" --kvco-ghz-per-v "$kvco" > "$3" 2> "${3%.out}.err" ||
     { cat "${3%.out}.err" >&2; fail "nskmeas ripple failed on loop.txt"; }
 }
 ripple "$settle_cycles" "$ripple_cycles" ripple.out
