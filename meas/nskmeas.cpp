@@ -19,11 +19,13 @@
 #include "edges.hpp"
 #include "lock.hpp"
 #include "noise.hpp"
+#include "lockpoint.hpp"
 #include "osc.hpp"
 #include "phase.hpp"
 #include "power.hpp"
 #include "release.hpp"
 #include "ringorder.hpp"
+#include "ripple.hpp"
 #include "step.hpp"
 #include "waveform.hpp"
 
@@ -56,7 +58,10 @@ const char* usage =
     "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n"
     "  nskmeas slope --wave FILE --col COL --level V --span V --edge rise|fall --from S\n"
     "  nskmeas noise-loop --pump-on FILE --pump-off FILE --filter FILE --r1 OHM --c-zero F\n"
-    "              --reset-ps PS --ref-hz HZ --stages FILE --out CSV --title TEXT\n";
+    "              --reset-ps PS --ref-hz HZ --stages FILE --out CSV --title TEXT\n"
+    "  nskmeas ripple --wave FILE --col COL --freq-hz F --from S --cycles N [--window hann|rect]\n"
+    "               [--kvco-ghz-per-v K]\n"
+    "  nskmeas lock-point --points FILE --target-ghz F [--middle V]\n";
 
 class Options {
  public:
@@ -628,6 +633,58 @@ int run_noise_loop(const Options& options) {
   return 0;
 }
 
+int run_ripple(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const std::size_t cycles = options.count("cycles", 0);
+  const double freq_hz = options.number("freq-hz");
+  const meas::RippleWindow window =
+      options.has("window") ? meas::parse_ripple_window(options.text("window")) : meas::RippleWindow::hann;
+  const meas::Ripple ripple =
+      meas::ripple_fundamental(wave.time_s(), wave.column(options.text("col")), freq_hz,
+                               options.number("from"), cycles, window);
+  print_figure("ripple_mv", ripple.amplitude_v * 1e3);
+  print_figure("ripple_phase_deg", ripple.phase_rad * 180.0 / 3.141592653589793);
+  print_figure("ripple_mean_v", ripple.mean_v);
+  print_figure("ripple_pp_mv", ripple.peak_to_peak_v * 1e3);
+  print_figure("ripple_cycles", static_cast<double>(cycles));
+  if (options.has("kvco-ghz-per-v")) {
+    if (ripple.amplitude_v > 0.0)
+      print_figure("ref_spur_dbc",
+                   meas::sideband_dbc(options.number("kvco-ghz-per-v") * 1e9, ripple.amplitude_v, freq_hz));
+    else
+      print_missing("ref_spur_dbc", "the ripple has no fundamental");
+  }
+  return 0;
+}
+
+int run_lock_point(const Options& options) {
+  std::ifstream file(options.text("points"));
+  if (!file) throw Error(options.text("points") + ": cannot open");
+  const auto locks = meas::chord_lock_points(meas::parse_ring_points(file, options.text("points")),
+                                             options.number("target-ghz"));
+  for (const auto& lock : locks)
+    std::fprintf(stderr, "band %d: lock at %.6f V, chord %.4f GHz/V\n", lock.band, lock.lock_vctrl_v,
+                 lock.kvco_ghz_per_v);
+  if (!options.has("middle") && locks.size() != 1)
+    throw Error("without --middle the points must hold one band, not " + std::to_string(locks.size()));
+  if (options.has("middle")) {
+    const auto next = meas::next_band(locks, options.number("middle"));
+    if (next && (*next < 0 || *next > 15)) throw Error("the middle lies beyond band 0 or band 15");
+    print_figure("bracketed", next ? 0.0 : 1.0);
+    if (next) {
+      print_figure("next_band", *next);
+      return 0;
+    }
+  }
+  const meas::LockPoint lock =
+      options.has("middle") ? meas::nearest_lock_point(locks, options.number("middle")) : locks.front();
+  print_figure("band", lock.band);
+  print_figure("lock_vctrl_v", lock.lock_vctrl_v);
+  print_figure("kvco_ghz_per_v", lock.kvco_ghz_per_v);
+  print_figure("lock_inside", lock.inside ? 1.0 : 0.0);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -677,6 +734,11 @@ int main(int argc, char** argv) {
                                     {"pump-on", "pump-off", "filter", "r1", "c-zero", "reset-ps",
                                      "ref-hz", "stages", "out", "title"},
                                     {}));
+    if (command == "lock-point")
+      return run_lock_point(Options(arguments, {"points", "target-ghz"}, {"middle"}));
+    if (command == "ripple")
+      return run_ripple(Options(arguments, {"wave", "col", "freq-hz", "from", "cycles"},
+                                {"window", "kvco-ghz-per-v"}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& failure) {

@@ -375,6 +375,76 @@ const test::Register bad_input("cli: bad input exits 2", [] {
   check_fails(loop, "loop with a missing column");
 });
 
+const test::Register ripple_run("cli: ripple figures and the spur", [] {
+  // 0.35 V with 2 mV at 250 MHz and 1 mV at 500 MHz, every 2 ps for 80 ns
+  std::vector<double> time, vctrl;
+  for (int k = 0; k <= 40000; ++k) {
+    const double t = k * 2 * ps;
+    time.push_back(t);
+    vctrl.push_back(0.35 + 2e-3 * std::sin(2 * M_PI * 250e6 * t) + 1e-3 * std::cos(4 * M_PI * 250e6 * t));
+  }
+  const std::string wave = test::scratch_file("ripple.txt");
+  test::write_wrdata(wave, {"v(vctrl)"}, time, {vctrl});
+  const std::vector<std::string> arguments{"ripple", "--wave", wave, "--col", "v(vctrl)",
+                                           "--freq-hz", "250e6", "--from", "8e-9", "--cycles", "16",
+                                           "--kvco-ghz-per-v", "3"};
+  const Result result = nskmeas(arguments);
+  check(result.status == 0, "exit status " + std::to_string(result.status) + ": " + result.err);
+  check_near(figure(result, "ripple_mv"), 2, 0.01, "fundamental in mV");
+  check_near(figure(result, "ripple_phase_deg"), 90, 0.5, "a sine lags the cosine by 90 degrees");
+  check_near(figure(result, "ripple_mean_v"), 0.35, 1e-5, "mean");
+  check_near(figure(result, "ref_spur_dbc"), -38.42, 0.02, "spur at 3 GHz/V");
+  check_near(figure(result, "ripple_cycles"), 16, 0, "cycles");
+
+  auto missing = arguments;
+  missing[4] = "v(nothere)";
+  check_fails(missing, "ripple with a missing column");
+  auto past = arguments;
+  past[10] = "40";
+  check_fails(past, "ripple past the end");
+  auto window = arguments;
+  window.insert(window.end(), {"--window", "flat"});
+  check_fails(window, "unknown window");
+  check_fails({"ripple", "--wave", test::scratch_file("nothere.txt"), "--col", "v(vctrl)",
+               "--freq-hz", "250e6", "--from", "0", "--cycles", "1"},
+              "missing file");
+  check_fails({"ripple", "--wave", write_text("garbled.txt", "time v(vctrl)\n0 0.35\n1e-9 0.3x5\n2e-9 0.35\n"),
+               "--col", "v(vctrl)", "--freq-hz", "250e6", "--from", "0", "--cycles", "1"},
+              "garbled wave");
+});
+
+const test::Register lock_point_run("cli: lock point of the search and of the gain pair", [] {
+  const std::string search = write_text("search.points",
+      "6 0.30 0.7 4.09\n6 0.40 0.7 4.43\n7 0.40 0.7 4.17\n7 0.30 0.7 3.85\n8 0.30 0.7 3.66\n8 0.40 0.7 3.93\n");
+  const Result chosen = nskmeas({"lock-point", "--points", search, "--target-ghz", "4.0", "--middle", "0.35"});
+  check(chosen.status == 0, "exit status " + std::to_string(chosen.status) + ": " + chosen.err);
+  check_near(figure(chosen, "band"), 7, 0, "band 7");
+  check_near(figure(chosen, "lock_vctrl_v"), 0.346875, 1e-6, "chord lock voltage");
+  check_near(figure(chosen, "kvco_ghz_per_v"), 3.2, 1e-6, "chord slope");
+  check_near(figure(chosen, "lock_inside"), 1, 0, "inside");
+
+  const std::string pair = write_text("gain.points", "7 0.3275 0.72 3.9352\n7 0.3675 0.72 4.0664\n");
+  const Result gain = nskmeas({"lock-point", "--points", pair, "--target-ghz", "4.0"});
+  check_near(figure(gain, "kvco_ghz_per_v"), 3.28, 1e-6, "gain pair slope");
+  check_near(figure(gain, "lock_vctrl_v"), 0.3275 + 0.0648 / 3.28, 1e-6, "gain pair lock");
+
+  check_near(figure(chosen, "bracketed"), 1, 0, "bracketed");
+  const Result under = nskmeas({"lock-point", "--points", search, "--target-ghz", "4.0", "--middle", "0.45"});
+  check(under.status == 0, "not bracketed still exits 0: " + under.err);
+  check_near(figure(under, "bracketed"), 0, 0, "not bracketed");
+  check_near(figure(under, "next_band"), 9, 0, "the next band is 9");
+  check(!under.figures.count("band"), "no band chosen");
+  check_fails({"lock-point", "--points", write_text("top.points", "15 0.3 0.7 4.3\n15 0.4 0.7 4.6\n"),
+               "--target-ghz", "4.0", "--middle", "0.35"},
+              "the middle beyond band 15");
+  check_fails({"lock-point", "--points", search, "--target-ghz", "4.0"}, "three bands without --middle");
+  check_fails({"lock-point", "--points", test::scratch_file("nothere.points"), "--target-ghz", "4.0"},
+              "missing file");
+  check_fails({"lock-point", "--points", write_text("garbled.points", "7 0.30 0.7 3.8\n7 0.4O 0.7 4.2\n"),
+               "--target-ghz", "4.0"},
+              "garbled points");
+});
+
 const test::Register bad_usage("cli: bad usage exits 2", [] {
   const std::string good = write_text("good.txt", "time i(vdd)\n0 -1e-3\n1e-12 -1e-3\n");
   auto arguments = power_of(good);
