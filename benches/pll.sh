@@ -14,6 +14,11 @@ pll_model=$pll_root/build/model/nskmodel
 # Characterise the blocks at this corner
 source "$pll_root/benches/characterise.sh"
 
+# Measure the oscillator's phase noise at the lock point (the model's input, not the loop runs')
+if [ "$mode" = model ]; then
+  source "$pll_root/benches/noise_ring.sh"
+fi
+
 # Run the model's cold starts and lock points
 echo "# pll: model bench on the tables of $SIGNOFF_CORNER" >&2
 cd "$SIGNOFF_DIR"

@@ -17,8 +17,10 @@
 #include "characterise.hpp"
 #include "correction.hpp"
 #include "edges.hpp"
+#include "isf.hpp"
 #include "lock.hpp"
 #include "osc.hpp"
+#include "osc_noise.hpp"
 #include "phase.hpp"
 #include "power.hpp"
 #include "release.hpp"
@@ -51,7 +53,13 @@ const char* usage =
     "  nskmeas ringorder --wave FILE --cols COL,COL,.. --level V --from S [--tol 0.3] [--hold 8]\n"
     "               [--band V]\n"
     "  nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--band V]\n"
-    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n";
+    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n"
+    "  nskmeas isf --wave FILE --cols COL,COL,.. --level V --kicks FILE --from S\n"
+    "              [--settle S] [--band V] [--table-out CSV]\n"
+    "  nskmeas cycle-points --wave FILE --cols COL,COL,.. --level V --from S --points N\n"
+    "              --out CSV [--band V]\n"
+    "  nskmeas osc-noise --isf CSV --points FILE --nodes N --vdd V --f0-hz HZ --corner NAME\n"
+    "              --writer TEXT --table-out CSV\n";
 
 class Options {
  public:
@@ -485,6 +493,158 @@ int run_settle(const Options& options) {
   return 0;
 }
 
+
+std::vector<std::string> split_columns(const std::string& text) {
+  std::vector<std::string> names;
+  std::string field;
+  std::istringstream list(text);
+  while (std::getline(list, field, ',')) {
+    if (field.empty()) throw Error("--cols: empty column name in '" + text + "'");
+    names.push_back(field);
+  }
+  if (names.empty()) throw Error("--cols: no column");
+  return names;
+}
+
+int run_isf(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const double level_v = options.number("level");
+  const double band_v = options.number("band", default_band_v);
+
+  // Find every node's rising edges
+  std::vector<std::vector<double>> rises;
+  for (const auto& name : split_columns(options.text("cols")))
+    rises.push_back(meas::crossing_times_s(wave.time_s(), wave.column(name), level_v,
+                                           meas::Edge::rise, band_v));
+
+  // Fit the edges and take each kick's shift
+  const auto kicks = meas::read_kicks(options.text("kicks"));
+  if (kicks.back().end_s >= wave.time_s().back())
+    throw Error("the last kick ends after the waveform");
+  const meas::IsfMeasurement isf =
+      meas::isf_from_edges(rises, kicks, options.number("from"), options.number("settle", 0.0));
+  std::vector<meas::CycleFunction::Sample> samples;
+  for (const auto& point : isf.points) samples.push_back({point.phase, point.isf_rad_per_c});
+  const meas::CycleFunction function(samples);
+  print_figure("isf_period_ps", isf.period_s * ps_per_s);
+  print_figure("isf_kicks", static_cast<double>(isf.points.size()));
+  print_figure("isf_edges", static_cast<double>(isf.edges_used));
+  print_figure("isf_fit_rms_ps", isf.residual_rms_s * ps_per_s);
+  print_figure("isf_fit_worst_ps", isf.residual_worst_s * ps_per_s);
+  print_figure("isf_rms_rad_per_fc", function.rms() * 1e-15);
+  print_figure("isf_dc_rad_per_fc", function.mean() * 1e-15);
+
+  // Write the table in phase order
+  if (options.has("table-out")) {
+    auto points = isf.points;
+    std::sort(points.begin(), points.end(),
+              [](const meas::IsfPoint& a, const meas::IsfPoint& b) { return a.phase < b.phase; });
+    std::ofstream table(options.text("table-out"));
+    if (!table) throw Error(options.text("table-out") + ": cannot write");
+    table << "phase,shift_rad,isf_rad_per_c\n";
+    char line[128];
+    for (const auto& point : points) {
+      std::snprintf(line, sizeof line, "%.6f,%.9g,%.9g\n", point.phase, point.shift_rad,
+                    point.isf_rad_per_c);
+      table << line;
+    }
+    if (!table) throw Error(options.text("table-out") + ": write failed");
+  }
+  return 0;
+}
+
+int run_cycle_points(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const auto names = split_columns(options.text("cols"));
+  std::vector<std::vector<double>> columns;
+  for (const auto& name : names) columns.push_back(wave.column(name));
+  const auto rises = meas::crossing_times_s(wave.time_s(), columns.front(), options.number("level"),
+                                            meas::Edge::rise, options.number("band", default_band_v));
+  const std::size_t count = options.count("points", 0);
+  const meas::CycleSnapshot snapshot =
+      meas::cycle_snapshot(wave.time_s(), columns, rises, options.number("from"), count);
+  print_figure("cycle_period_ps", snapshot.period_s * ps_per_s);
+  print_figure("cycle_start_ns", snapshot.start_s * ns_per_s);
+
+  // Write one row a phase
+  std::ofstream table(options.text("out"));
+  if (!table) throw Error(options.text("out") + ": cannot write");
+  table << "phase,time_s";
+  for (const auto& name : names) table << "," << name;
+  table << "\n";
+  char field[64];
+  for (std::size_t k = 0; k < snapshot.phases.size(); ++k) {
+    std::snprintf(field, sizeof field, "%.6f,%.9e", snapshot.phases[k],
+                  snapshot.start_s + snapshot.phases[k] * snapshot.period_s);
+    table << field;
+    for (double volts : snapshot.volts[k]) {
+      std::snprintf(field, sizeof field, ",%.6f", volts);
+      table << field;
+    }
+    table << "\n";
+  }
+  if (!table) throw Error(options.text("out") + ": write failed");
+  return 0;
+}
+
+int run_osc_noise(const Options& options) {
+  const meas::CycleFunction isf = meas::read_isf_table(options.text("isf"));
+  const auto points = meas::read_noise_points(options.text("points"));
+  const std::size_t nodes = options.count("nodes", 0);
+  const double vdd_v = options.number("vdd");
+  const double f0_hz = options.number("f0-hz");
+  if (!(vdd_v > 0.0) || !(f0_hz > 0.0)) throw Error("--vdd and --f0-hz must be positive");
+  const meas::OscNoise noise = meas::combine_osc_noise(isf, points, nodes);
+  meas::check_table_grid(noise.freq_hz);
+
+  // Normalise the sensitivity by the node's charge swing, its cycle-mean capacitance times vdd
+  std::vector<meas::CycleFunction::Sample> capacitance;
+  for (const auto& point : points) capacitance.push_back({point.phase, point.capacitance_f});
+  const double charge_c = meas::CycleFunction(capacitance).mean() * vdd_v;
+  print_figure("node_capacitance_ff", charge_c / vdd_v * 1e15);
+  print_figure("isf_rms", isf.rms() * charge_c);
+  print_figure("isf_dc", isf.mean() * charge_c);
+
+  // Print the phase noise at 1 MHz as single-sideband power, half the phase PSD
+  const std::size_t at_1mhz = 30;
+  const double phase_psd = noise.thermal_rad2_per_hz[at_1mhz] + noise.flicker_rad2_per_hz[at_1mhz];
+  if (!(phase_psd > 0.0)) throw Error("the phase noise at 1 MHz is zero");
+  print_figure("phase_noise_1mhz_dbc", 10.0 * std::log10(0.5 * phase_psd));
+  for (const auto& [name, psd] : {std::pair{"phase_noise_1mhz_thermal_dbc",
+                                            noise.thermal_rad2_per_hz[at_1mhz]},
+                                  std::pair{"phase_noise_1mhz_flicker_dbc",
+                                            noise.flicker_rad2_per_hz[at_1mhz]}}) {
+    if (psd > 0.0)
+      print_figure(name, 10.0 * std::log10(0.5 * psd));
+    else
+      print_missing(name, "this part is zero at 1 MHz");
+  }
+  if (const auto corner = meas::flicker_corner_hz(noise))
+    print_figure("flicker_corner_khz", *corner * 1e-3);
+  else
+    print_missing("flicker_corner_khz", "flicker and white parts do not cross from 1 kHz to 1 GHz");
+
+  // Write the table
+  for (std::size_t k = 0; k < noise.freq_hz.size(); ++k)
+    if (!(std::isfinite(noise.thermal_rad2_per_hz[k]) && noise.thermal_rad2_per_hz[k] >= 0.0 &&
+          std::isfinite(noise.flicker_rad2_per_hz[k]) && noise.flicker_rad2_per_hz[k] >= 0.0))
+      throw Error("a phase noise value is negative or not finite");
+  std::ofstream table(options.text("table-out"));
+  if (!table) throw Error(options.text("table-out") + ": cannot write");
+  char line[160];
+  std::snprintf(line, sizeof line,
+                "# free-running oscillator phase noise at %s, f0_hz=%.6e (written by %s)\n",
+                options.text("corner").c_str(), f0_hz, options.text("writer").c_str());
+  table << line << "freq_hz,thermal_rad2_per_hz,flicker_rad2_per_hz\n";
+  for (std::size_t k = 0; k < noise.freq_hz.size(); ++k) {
+    std::snprintf(line, sizeof line, "%.6e,%.6e,%.6e\n", noise.freq_hz[k],
+                  noise.thermal_rad2_per_hz[k], noise.flicker_rad2_per_hz[k]);
+    table << line;
+  }
+  if (!table) throw Error(options.text("table-out") + ": write failed");
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -527,6 +687,15 @@ int main(int argc, char** argv) {
       return run_spans(Options(arguments, {"wave", "col", "level", "spans"}, {"settle", "band"}));
     if (command == "settle")
       return run_settle(Options(arguments, {"wave", "col", "from", "tol"}, {}));
+    if (command == "isf")
+      return run_isf(Options(arguments, {"wave", "cols", "level", "kicks", "from"},
+                             {"settle", "band", "table-out"}));
+    if (command == "cycle-points")
+      return run_cycle_points(
+          Options(arguments, {"wave", "cols", "level", "from", "points", "out"}, {"band"}));
+    if (command == "osc-noise")
+      return run_osc_noise(Options(
+          arguments, {"isf", "points", "nodes", "vdd", "f0-hz", "corner", "writer", "table-out"}, {}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& failure) {

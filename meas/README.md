@@ -29,6 +29,9 @@ fail.
 | `nskmeas period --wave FILE --col COL --level V [--last N] [--band V]` | `period_ps`, `freq_ghz`, `edges` |
 | `nskmeas edges --wave FILE --col COL --level V --edge rise\|fall [--band V]` | crossing times in seconds, one a line |
 | `nskmeas power --wave FILE --supply COL --vdd V --from S --to S` | `power_mw` |
+| `nskmeas isf --wave FILE --cols COL,COL,.. --level V --kicks FILE --from S [--settle S] [--band V] [--table-out CSV]` | `isf_period_ps`, `isf_kicks`, `isf_edges`, `isf_fit_rms_ps`, `isf_fit_worst_ps`, `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc` |
+| `nskmeas cycle-points --wave FILE --cols COL,COL,.. --level V --from S --points N --out CSV [--band V]` | `cycle_period_ps`, `cycle_start_ns` |
+| `nskmeas osc-noise --isf CSV --points FILE --nodes N --vdd V --f0-hz HZ --corner NAME --writer TEXT --table-out CSV` | `node_capacitance_ff`, `isf_rms`, `isf_dc`, `phase_noise_1mhz_dbc`, `phase_noise_1mhz_thermal_dbc`, `phase_noise_1mhz_flicker_dbc`, `flicker_corner_khz` |
 
 Figures are printed as `name = number`. Times on the command line are in seconds and voltages in volts.
 A missing file, a missing column, a field that is not a number, fewer than two rows, time that does not
@@ -85,3 +88,39 @@ opposite to the starting error (`sign_ok`) and the last error is smaller in magn
 
 A figure that cannot be measured, such as a static error when the window holds an unpaired edge, is not
 printed. Its reason goes to stderr and the exit status stays 0, so the missing figure fails in signoff.
+
+## Oscillator phase noise
+
+`isf` takes the impulse sensitivity function (ISF) of a ring node from one transient with charge kicks
+into that node. The kick list has one line a kick, `start_s end_s charge_c`, in time order and not
+overlapping. `--cols` names every ring node, the kicked one first. Every node's rising edges from `--from`
+on are fitted together by least squares as edge m of node j = offset_j + m·T + shift_w, with one period T,
+one offset a node and one shift a window, a window being the time between two kicks less `--settle` after
+the kick. Edges inside a kick or its settling time are left out. Kick k's phase shift is
+−2π (shift_(k+1) − shift_k)/T, so a kick that makes the edges come earlier is a positive shift, and its
+ISF is that shift over the kick's charge, in rad/C. Its phase is the kick's centre in cycles after the
+kicked node's rising edge. A window with fewer edges than there are nodes, or an edge more than 5 % of T
+off the fit (a lost edge, or a ring still settling), fails. The table `phase,shift_rad,isf_rad_per_c` is
+written in phase order; its rms and mean are those of the periodic piecewise-linear function through it.
+
+`cycle-points` samples every column at N evenly spaced phases of the first whole cycle of the first
+column's rising edges from `--from`, linearly interpolated: the bias points for `.noise`.
+
+`osc-noise` combines the ISF with the noise current into the node at the bias points. The list `--points`
+has one line a point, `phase noise_file capacitance_f`, files relative to the list. A noise file is
+ngspice's `wrdata` of a noise run (`set wr_vecnames`, `set wr_singlescale`): `frequency`, then
+`onoise_spectrum`, then any number of per-device flicker densities `onoise_NAME_1overf`; the output is the
+held node's current through a 1 Ω transresistance, so each density squared is a current PSD in A²/Hz. The
+white part at a point is the whole less the sum of its flicker parts. With h(t) the ISF in rad/C
+interpolated to the bias points and ⟨⟩ the mean over the cycle (trapezoids through the points), the
+one-sided PSD of the excess phase is, for `--nodes` alike nodes with uncorrelated sources,
+
+    white:   S(f) = nodes · ⟨h(t)² S_white(t, f)⟩ / (2πf)²
+    flicker: S(f) = nodes · Σ over devices ⟨h(t) √S_device(t, f)⟩² / (2πf)²
+
+The flicker part keeps each device's own modulation, so a device's effective sensitivity is the cycle
+mean of h times its noise amplitude; devices are summed in power. The table must hold 61 frequencies,
+1 kHz to 1 GHz at 10 a decade. `phase_noise_1mhz_dbc` is 10 log10 of half the PSD at 1 MHz (single
+sideband). `isf_rms` and `isf_dc` are the normalised ISF, h times the node's charge swing, the cycle mean
+of the capacitance in the list times `--vdd`. `flicker_corner_khz` is where the flicker part falls to the
+white part, interpolated on log scales; it is not printed when they do not cross.
