@@ -10,11 +10,11 @@ noise_kicks=20
 noise_points=12
 noise_nodes=10
 noise_period_ps=250
-noise_cycles_between=2
+noise_spacing_cycles=1.85
 noise_settle_ps=150
 noise_pulse_ps=4
-noise_fit_from_ns=0.8
-noise_first_kick_ns=1.2
+noise_fit_from_ns=0.7
+noise_first_kick_ns=1.25
 
 noise_fail() { printf '%s\n' "noise_ring: $*" >&2; exit 1; }
 [ -n "${lock_band:-}" ] && [ -n "${lock_vctrl:-}" ] && [ -n "${cdff:-}" ] ||
@@ -22,16 +22,16 @@ noise_fail() { printf '%s\n' "noise_ring: $*" >&2; exit 1; }
 case "$noise_node" in [0-9]) ;; *) noise_fail "NOISE_NODE must be a node number 0 to 9" ;; esac
 cd "$char_dir"
 
-# Write the kick list: one a 2-cycle gap plus a 20th of a period, so the kicks walk over the cycle
-# and each gap holds at least one settled cycle; the triangle's charge is its peak times half its width
+# Write the kick list: a kick every 1 + 17/20 periods, so the 20 kicks fall on phases a 20th apart and
+# each gap holds a settled cycle after the settling time; a triangle's charge is its peak times half its width
 awk -v k="$noise_kicks" -v t0="$noise_first_kick_ns" -v period="$noise_period_ps" \
-  -v gap="$noise_cycles_between" -v width="$noise_pulse_ps" -v q="$noise_charge_c" 'BEGIN {
+  -v spacing="$noise_spacing_cycles" -v width="$noise_pulse_ps" -v q="$noise_charge_c" 'BEGIN {
     for (i = 0; i < k; i++) {
-      start = t0 * 1e-9 + i * (gap + 1 / k) * period * 1e-12
+      start = t0 * 1e-9 + i * spacing * period * 1e-12
       printf "%.6e %.6e %s\n", start, start + width * 1e-12, q
     }
   }' > noise_kicks.txt
-noise_stop=$(awk -v period="$noise_period_ps" 'END { printf "%.6e", $2 + 2 * period * 1e-12 }' noise_kicks.txt)
+noise_stop=$(awk -v period="$noise_period_ps" 'END { printf "%.6e", $2 + 1.8 * period * 1e-12 }' noise_kicks.txt)
 noise_pwl=$(awk -v width="$noise_pulse_ps" '{
     peak = 2 * $3 / (width * 1e-12)
     printf " %.6e 0 %.6e %.6e %.6e 0", $1, ($1 + $2) / 2, peak, $2
@@ -85,10 +85,14 @@ if [ "$noise_node" != 0 ] || [ -n "${NOISE_CHARGE_C:-}" ]; then
   return 0 2> /dev/null || exit 0
 fi
 
-# Sample one unkicked cycle's node voltages, the bias points
+# Sample one cycle's node voltages before the first kick, the bias points
 "$char_meas" cycle-points --wave noise_isf.txt --cols "$noise_cols" --level "$char_half" \
   --from "${noise_fit_from_ns}e-9" --points "$noise_points" --out noise_cycle.csv > noise_cycle.out ||
   noise_fail "no bias points from noise_isf.txt"
+awk -v kick="$(awk 'NR == 1 { print $1 * 1e9 }' noise_kicks.txt)" '
+  $1 == "cycle_period_ps" { period = $3 } $1 == "cycle_start_ns" { start = $3 }
+  END { exit !(start > 0 && start + period * 1e-3 < kick) }' noise_cycle.out ||
+  noise_fail "the bias points' cycle runs into the first kick"
 
 # Hold every ring node at each bias point and find the noise current into n0 through a 1-ohm sense
 # (the held source's current), and the node's capacitance from a 1 GHz AC run. Only devices on n0 or
@@ -109,6 +113,8 @@ noise_devices=$(awk '/^\.subckt ring /, /^\.ends/' "$SIGNOFF_NETLIST" |
   echo "vhold0 n0 0 dc 0 ac 1"
   for k in 1 2 3 4 5 6 7 8 9; do echo "vhold$k n$k 0 0"; done
   echo "hsense sense 0 vhold0 1"
+  echo "* the held ring needs gmin stepping at each point: going straight to it halves the run"
+  echo ".option noopiter"
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"

@@ -176,7 +176,7 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | bench | file | what it measures |
 |---|---|---|
 | osc | `benches/osc.sh` | ring, phase buffers, divider tap and sampler loads from a supply ramp: every band at the window ends and vmid, per-side reach, local gain, pump currents, and the linear loop over every band the search can choose |
-| model | `benches/pll.sh model` | the corner's characterisation (`benches/characterise.sh`: vmid, preset path, bias settling, sampler pin charge, pump currents, detector and divider timing, f(band, vctrl)) and the model's cold starts and lock points |
+| model | `benches/pll.sh model` | the corner's characterisation (`benches/characterise.sh`: vmid, preset path, bias settling, sampler pin charge, pump currents, detector and divider timing, f(band, vctrl)), the oscillator's phase noise at the lock point (`benches/noise_ring.sh`: impulse sensitivity from charge kicks, `.noise` at the cycle's bias points, `noise_osc.csv`) and the model's cold starts and lock points |
 | loop | `benches/pll.sh loop` | the same, then `benches/loop_runs.sh`: at tt the whole transistor deck from 500 ps through lock and a 100 ps reference step; at ss and ff the settling run with the ring and divider twin and ten cycles of every block from +150 ps |
 | preset | `benches/preset.sh` | vctrl against vmid in the band search's count windows with preset high (design review R1) |
 | ring_start | `benches/ring_start.sh` | ring start after ring_start, from the latched state and from a supply ramp, band codes 0 and 15 |
