@@ -10,8 +10,8 @@ noise_kicks=20
 noise_points=12
 noise_nodes=10
 noise_period_ps=250
-noise_spacing_cycles=1.85
-noise_settle_ps=150
+noise_spacing_cycles=1.65
+noise_settle_ps=100
 noise_pulse_ps=4
 noise_fit_from_ns=0.7
 noise_first_kick_ns=1.25
@@ -22,7 +22,7 @@ noise_fail() { printf '%s\n' "noise_ring: $*" >&2; exit 1; }
 case "$noise_node" in [0-9]) ;; *) noise_fail "NOISE_NODE must be a node number 0 to 9" ;; esac
 cd "$char_dir"
 
-# Write the kick list: a kick every 1 + 17/20 periods, so the 20 kicks fall on phases a 20th apart and
+# Write the kick list: a kick every 1 + 13/20 periods, so the 20 kicks fall on phases a 20th apart and
 # each gap holds a settled cycle after the settling time; a triangle's charge is its peak times half its width
 awk -v k="$noise_kicks" -v t0="$noise_first_kick_ns" -v period="$noise_period_ps" \
   -v spacing="$noise_spacing_cycles" -v width="$noise_pulse_ps" -v q="$noise_charge_c" 'BEGIN {

@@ -1,0 +1,20 @@
+# Oscillator noise: the recorded ISF and phase noise tables and their plots
+.PHONY: noise-record noise-plot
+
+NOISE_RECORD := doc/plots/data
+
+# Copy the tables of finished model runs: make noise-record RUN_TT=DIR RUN_SS=DIR RUN_FF=DIR, each DIR the
+# bench's folder of a `signoff sim ... model` run (build/runs/NAME/spec/model/CORNER)
+noise-record:
+	@for corner in tt ss ff; do \
+	  dir=$$(case $$corner in tt) echo "$(RUN_TT)";; ss) echo "$(RUN_SS)";; ff) echo "$(RUN_FF)";; esac); \
+	  test -s "$$dir/noise_isf.csv" && test -s "$$dir/tables/noise_osc.csv" || \
+	    { echo "noise-record: no noise tables in '$$dir' for $$corner" >&2; exit 1; }; \
+	  { echo "# ISF at $$corner, copied from the model bench's noise_isf.csv (written by nskmeas isf)"; \
+	    cat "$$dir/noise_isf.csv"; } > $(NOISE_RECORD)/isf_$$corner.csv; \
+	  cp "$$dir/tables/noise_osc.csv" $(NOISE_RECORD)/noise_osc_$$corner.csv; \
+	done
+
+# Draw doc/plots/ring_isf.png and doc/plots/osc_phase_noise.png from the recorded tables
+noise-plot:
+	bash scripts/noise-plot.sh $(NOISE_RECORD) doc/plots

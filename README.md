@@ -91,6 +91,37 @@ ff −40 °C, and band 0's top at ss 125 °C falls from 5.22 to 5.05 GHz (osc be
 equal loads the fully skewed stage runs 47 to 48 % faster than a conventional inverter stage, and the
 half-skewed stage of the first release 16 to 18 % (note *Ring: speed of the skewed stage*).
 
+### Oscillator phase noise
+
+ngspice has no periodic noise analysis, so the free-running ring's phase noise is an estimate from
+simulated sensitivities and device noise (`benches/noise_ring.sh`, run by the model bench at each corner
+after the characterisation). At the band and control voltage of lock at 250 MHz, the ring with its phase
+buffers, divider and sampler loads runs once with 20 charge kicks of 75 aC into n0, each at a different
+phase of the cycle; each kick's phase shift comes from a least-squares fit of all ten nodes' edge times,
+which gives the impulse sensitivity function (ISF). At 12 points of one unkicked cycle every ring node is
+held at its voltage and `.noise` gives the noise current into n0 from 1 kHz to 1 GHz, its white part and
+each device's flicker part. The white part is the cycle mean of h(t)²·S(t, f); the flicker part is, device
+by device, the square of the cycle mean of h(t)·√S(t, f), so each device keeps its own modulation. Ten alike
+nodes are summed. The model reads the result, `tables/noise_osc.csv`; the method and the figures' names are
+in `meas/README.md` and the checks of kick size, a second node, settling and the number of bias points in
+the note *Ring noise: checks of the kicks and the bias points*.
+
+Free-running ring at the lock point, from the schematic (sign-off tool runs of the model bench,
+`signoff sim ... model`, 2026-12-22):
+
+| corner | lock band, vctrl | node capacitance | ISF rms, mean (normalised) | L(1 MHz) | thermal, flicker at 1 MHz | flicker corner |
+|---|---|---|---|---|---|---|
+| tt, 0.70 V, 25 °C | 7, 0.347 V | 9.30 fF | 0.267, −0.064 | −84.2 dBc/Hz | −85.0, −92.2 dBc/Hz | 190 kHz |
+| ss, 0.665 V, 125 °C | 2, 0.306 V | 5.36 fF | 0.257, −0.059 | −80.4 dBc/Hz | −80.9, −90.3 dBc/Hz | 116 kHz |
+| ff, 0.735 V, −40 °C | 11, 0.352 V | 14.90 fF | 0.266, −0.071 | −87.4 dBc/Hz | −88.5, −93.7 dBc/Hz | 303 kHz |
+
+L is single-sideband, half the phase PSD. The ISF is normalised by the node's charge swing, its cycle-mean
+capacitance times vdd. The flicker part is set by the stage PMOS (two thirds at tt), then the always-on
+footer and the latch NMOS. This is not the jitter: the loop suppresses the oscillator's noise inside its
+bandwidth, and the model's jitter integration, which reads this table, is not built yet.
+`make noise-plot` draws `doc/plots/ring_isf.png` and `doc/plots/osc_phase_noise.png` from the tables
+recorded in `doc/plots/data/` (`make noise-record`).
+
 ## Getting started
 
 You need the machine's `signoff` command (the project's sign-off tool), ngspice 45, the ASAP7 kit under
