@@ -1,13 +1,13 @@
 # Oscillator phase noise at the lock point, from charge kicks (impulse sensitivity) and .noise
 # benches/pll.sh sources this in model mode after benches/characterise.sh, whose values it uses; it writes
-# $SIGNOFF_DIR/tables/noise_osc.csv. NOISE_NODE and NOISE_CHARGE_C move the kicks for the symmetry and
-# linearity checks run by hand (the ISF is all they give: the .noise part is left out).
+# $SIGNOFF_DIR/tables/noise_osc.csv. NOISE_NODE, NOISE_CHARGE_C and NOISE_POINTS are for the checks that
+# scripts/noise-check.sh runs by hand; kicks into another node than n0 give the ISF alone.
 
 noise_started=$(date +%s)
 noise_node=${NOISE_NODE:-0}
 noise_charge_c=${NOISE_CHARGE_C:-75e-18}
 noise_kicks=20
-noise_points=12
+noise_points=${NOISE_POINTS:-12}
 noise_nodes=10
 noise_period_ps=250
 noise_spacing_cycles=1.65
@@ -20,6 +20,7 @@ noise_fail() { printf '%s\n' "noise_ring: $*" >&2; exit 1; }
 [ -n "${lock_band:-}" ] && [ -n "${lock_vctrl:-}" ] && [ -n "${cdff:-}" ] ||
   noise_fail "no lock point: source benches/characterise.sh first"
 case "$noise_node" in [0-9]) ;; *) noise_fail "NOISE_NODE must be a node number 0 to 9" ;; esac
+case "$noise_points" in [1-9][0-9]) ;; *) noise_fail "NOISE_POINTS must be 10 to 99" ;; esac
 cd "$char_dir"
 
 # Write the kick list: a kick every 1 + 13/20 periods, so the 20 kicks fall on phases a 20th apart and
@@ -80,7 +81,9 @@ for k in 0 1 2 3 4 5 6 7 8 9; do [ "$k" -eq "$noise_node" ] || noise_cols="$nois
 cat noise_isf.out
 noise_period_s=$(awk '$1 == "isf_period_ps" { print $3 * 1e-12 }' noise_isf.out)
 [ -n "$noise_period_s" ] || noise_fail "no period in noise_isf.out"
-if [ "$noise_node" != 0 ] || [ -n "${NOISE_CHARGE_C:-}" ]; then
+# Stop after the ISF when another node was kicked: the bias points and .noise are n0's
+if [ "$noise_node" != 0 ]; then
+  cd "$char_root"
   echo "noise_minutes = $(awk -v s="$(( $(date +%s) - noise_started ))" 'BEGIN { printf "%.2f", s / 60 }')"
   return 0 2> /dev/null || exit 0
 fi

@@ -2,10 +2,10 @@
 
 The noise bench (`benches/noise_ring.sh`) measures the impulse sensitivity function (ISF) at one node, n0,
 with charge kicks of one size, and takes `.noise` at 12 points of the cycle. These checks, run once by hand
-outside CI, test those choices. Each ran the bench's noise part by hand in the folder of a tt model run
-(`signoff sim ... model --corner tt`, 2026-12-22: band 7, vctrl 0.3471 V), with 20 kicks 2 + 1/20 periods
-apart from 1.2 ns and 150 ps of settling, the timing before the changes of the notes on the bias cycle
-and the run time.
+outside CI, test those choices. Each reran the bench's noise part in a copy of the folder of a tt model run
+(`signoff sim ... model --corner tt`, 2026-12-22: band 7, vctrl 0.3471 V), as `make noise-check` does
+(`scripts/noise-check.sh`), with 20 kicks 2 + 1/20 periods apart from 1.2 ns and 150 ps of settling: the
+timing before the changes of the notes on the bias cycle and the run time, except where said.
 ISF values are in rad/fC.
 
 ## Kick size (linearity)
@@ -28,7 +28,9 @@ leaves it uncertain by about ±6 % (0.3 dB).
 ## A second node (symmetry)
 
 Kicks of 150 aC into n3, the ISF timed from n3's own rising edge: rms 0.04142 and mean −0.01030, against
-0.04140 and −0.01055 at n0 (0.05 % and 2.4 %). The ten nodes are taken as alike, as the ring's symmetry
+0.04140 and −0.01055 at n0 (0.05 % and 2.4 %). Again with the final bench (75 aC, kicks 1 + 13/20 periods
+apart, 100 ps settling; `make noise-check ... NOISE_NODE=3` on the tt model run of 2026-12-22): rms
+0.041017 and mean −0.009817 at n3, against 0.041085 and −0.009833 at n0 in that run (0.17 % and 0.16 %). The ten nodes are taken as alike, as the ring's symmetry
 says (each lags the one before by a tenth of the period), and the bench measures n0 alone and multiplies
 by ten.
 
