@@ -51,17 +51,19 @@ which lets the kicks come 1 + 13/20 periods apart (note on the run time). The ot
 
 ## Bias points
 
-The phase noise at 1 MHz with 12 (the bench's), 16 and 20 points of the cycle, 75 aC kicks:
+The phase noise at 1 MHz with 12 (the bench's), 16 and 20 points of the cycle, with the final bench
+(`make noise-check ... NOISE_POINTS=16` and `=20` on the tt model run of 2026-12-22):
 
 | points | total | thermal | flicker | flicker corner |
 |---|---|---|---|---|
-| 12 | −84.30 dBc/Hz | −85.05 | −92.34 | 187 kHz |
-| 16 | −84.26 | −85.03 | −92.20 | 192 kHz |
-| 20 | −84.11 | −84.89 | −91.98 | 195 kHz |
+| 12 | −84.24 dBc/Hz | −85.00 | −92.20 | 190 kHz |
+| 16 | −84.21 | −84.99 | −92.09 | 195 kHz |
+| 20 | −84.06 | −84.84 | −91.88 | 198 kHz |
 
-12 points read 0.2 dB low against 20, because the white part's product h²·S is sharp at the node's two
-edges; the bench keeps 12 for its time budget (note on the run time) and the figure is a fifth of a dB
-optimistic.
+12 points read 0.2 dB low against 20, and flicker 0.3 dB, because h²·S is sharp at the node's two edges
+and the points fall on or beside its peaks; the steps from 12 to 16 and 16 to 20 are not in order, so the
+figure carries about ±0.3 dB from the sampling. The bench keeps 12 for its time budget (note on the run
+time). The earlier timing gave the same picture (−84.30, −84.26 and −84.11 dBc/Hz).
 
 ## Which devices set the flicker part
 
