@@ -1,5 +1,9 @@
 // Impulse sensitivity tests
+#include <sys/wait.h>
+
 #include <cmath>
+#include <cstdlib>
+#include <fstream>
 #include <sstream>
 
 #include "isf.hpp"
@@ -154,6 +158,43 @@ test::Register snapshot("isf: the cycle snapshot samples each node at its phase"
   check_near(snap.volts[3][1], 2.0, 1e-12, "second column");
   test::check_throws([&] { meas::cycle_snapshot(time_s, {ramp}, {100e-12, 300e-12}, 200e-12, 4); },
                      "no whole cycle");
+});
+
+}  // namespace
+
+namespace {
+
+int run_nskmeas(const std::string& arguments) {
+  const std::string command = test::cli_path() + " " + arguments + " >/dev/null 2>&1";
+  const int raw = std::system(command.c_str());
+  return WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+}
+
+test::Register isf_command_inputs("isf: the commands fail on a missing or garbled input", [] {
+  check(!test::cli_path().empty(), "path of nskmeas not given to the test runner");
+  const std::string wave = test::scratch_file("ring.txt");
+  {
+    std::ofstream file(wave);
+    file << "time v(n0) v(n1)\n";
+    for (int k = 0; k <= 400; ++k)
+      file << k * 1e-12 << " " << (k % 100 < 50 ? 0.7 : 0.0) << " " << (k % 100 < 50 ? 0.0 : 0.7) << "\n";
+  }
+  const std::string kicks = test::scratch_file("kicks.txt");
+  {
+    std::ofstream file(kicks);
+    file << "1e-10 1.04e-10 fifty\n";
+  }
+  check(run_nskmeas("isf --wave /nonexistent/ring.txt --cols 'v(n0),v(n1)' --level 0.35 --kicks " + kicks +
+                    " --from 0") == 2, "missing wave");
+  check(run_nskmeas("isf --wave " + wave + " --cols 'v(n0),v(n1)' --level 0.35 --kicks " + kicks +
+                    " --from 0") == 2, "garbled kicks");
+  check(run_nskmeas("isf --wave " + wave + " --cols 'v(n0),v(n9)' --level 0.35 --kicks " + kicks +
+                    " --from 0") == 2, "missing column");
+  const std::string out = test::scratch_file("cycle.csv");
+  check(run_nskmeas("cycle-points --wave " + wave + " --cols 'v(n0),v(n1)' --level 0.35 --from 0 --points ten --out " +
+                    out) == 2, "garbled point count");
+  check(run_nskmeas("cycle-points --wave " + wave + " --cols 'v(n0),v(n1)' --level 0.35 --from 0 --points 4 --out " +
+                    out) == 0, "a good call runs");
 });
 
 }  // namespace

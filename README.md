@@ -120,7 +120,8 @@ capacitance times vdd. The flicker part is set by the stage PMOS (two thirds at 
 footer and the latch NMOS. This is not the jitter: the loop suppresses the oscillator's noise inside its
 bandwidth, and the model's jitter integration, which reads this table, is not built yet.
 `make noise-plot` draws `doc/plots/ring_isf.png` and `doc/plots/osc_phase_noise.png` from the tables
-recorded in `doc/plots/data/` (`make noise-record`).
+recorded in `doc/plots/data/` (`make noise-record`), and `make noise-check` reruns the noise part in a copy
+of a model run's folder for the checks of that note.
 
 ## Getting started
 
