@@ -115,7 +115,8 @@ Free-running ring at the lock point, from the schematic (sign-off tool runs of t
 | ss, 0.665 V, 125 °C | 2, 0.306 V | 5.36 fF | 0.257, −0.059 | −80.4 dBc/Hz | −80.9, −90.3 dBc/Hz | 116 kHz |
 | ff, 0.735 V, −40 °C | 11, 0.352 V | 14.90 fF | 0.266, −0.071 | −87.4 dBc/Hz | −88.5, −93.7 dBc/Hz | 303 kHz |
 
-L is single-sideband, half the phase PSD. The ISF is normalised by the node's charge swing, its cycle-mean
+L is single-sideband, half the phase PSD; the 12 bias points and the kick size leave it uncertain by about
+0.3 dB (the note above). The ISF is normalised by the node's charge swing, its cycle-mean
 capacitance times vdd. The flicker part is set by the stage PMOS (two thirds at tt), then the always-on
 footer and the latch NMOS. This is not the jitter: the loop suppresses the oscillator's noise inside its
 bandwidth, and the model's jitter integration, which reads this table, is not built yet.
