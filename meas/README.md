@@ -33,6 +33,9 @@ fail.
 | `nskmeas noise-loop --pump-on FILE --pump-off FILE --filter FILE --r1 OHM --c-zero F --reset-ps PS --ref-hz HZ --stages FILE --out CSV --title TEXT` | writes `noise_loop.csv`; prints `on_fraction`, `pump_on_noise_pa_rthz`, `pump_noise_pa_rthz`, `bias_noise_pa_rthz`, `loop_current_noise_pa_rthz`, `off_time_share_pct`, `r1_noise_nv_rthz`, `detector_noise_fs_rthz`, `detector_jitter_ps` |
 | `nskmeas lock-point --points FILE --target-ghz F [--middle V]` | `band`, `lock_vctrl_v`, `kvco_ghz_per_v`, `lock_inside`; with `--middle` also `bracketed`, or `bracketed` = 0 and `next_band` |
 | `nskmeas ripple --wave FILE --col COL --freq-hz F --from S --cycles N [--window hann\|rect] [--kvco-ghz-per-v K]` | `ripple_mv`, `ripple_phase_deg`, `ripple_mean_v`, `ripple_pp_mv`, `ripple_cycles`, and with the gain `ref_spur_dbc` |
+| `nskmeas isf --wave FILE --cols COL,COL,.. --level V --kicks FILE --from S [--settle S] [--band V] [--table-out CSV]` | `isf_period_ps`, `isf_kicks`, `isf_edges`, `isf_fit_rms_ps`, `isf_fit_worst_ps`, `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc` |
+| `nskmeas cycle-points --wave FILE --cols COL,COL,.. --level V --from S --points N --out CSV [--band V]` | `cycle_period_ps`, `cycle_start_ns` |
+| `nskmeas osc-noise --isf CSV --points FILE --nodes N --vdd V --f0-hz HZ --corner NAME --writer TEXT --table-out CSV` | `node_capacitance_ff`, `isf_rms`, `isf_dc`, `phase_noise_1mhz_dbc`, `phase_noise_1mhz_thermal_dbc`, `phase_noise_1mhz_flicker_dbc`, `flicker_corner_khz` |
 
 Figures are printed as `name = number`. Times on the command line are in seconds and voltages in volts.
 A missing file, a missing column, a field that is not a number, fewer than two rows, time that does not
@@ -153,3 +156,39 @@ direction at or after `--from`. The table's frequencies are 1 kHz to 1 GHz at 10
 filter sweeps must be on exactly that grid. A missing or garbled file, a stage file with a slope that is not
 a positive number, a grid that is not the table's, or a value that is negative or not finite fails with
 exit status 2.
+
+## Oscillator phase noise
+
+`isf` takes the impulse sensitivity function (ISF) of a ring node from one transient with charge kicks
+into that node. The kick list has one line a kick, `start_s end_s charge_c`, in time order and not
+overlapping. `--cols` names every ring node, the kicked one first. Every node's rising edges from `--from`
+on are fitted together by least squares as edge m of node j = offset_j + m·T + shift_w, with one period T,
+one offset a node and one shift a window, a window being the time between two kicks less `--settle` after
+the kick. Edges inside a kick or its settling time are left out. Kick k's phase shift is
+−2π (shift_(k+1) − shift_k)/T, so a kick that makes the edges come earlier is a positive shift, and its
+ISF is that shift over the kick's charge, in rad/C. Its phase is the kick's centre in cycles after the
+kicked node's rising edge. A window with fewer edges than there are nodes, or an edge more than 5 % of T
+off the fit (a lost edge, or a ring still settling), fails. The table `phase,shift_rad,isf_rad_per_c` is
+written in phase order; its rms and mean are those of the periodic piecewise-linear function through it.
+
+`cycle-points` samples every column at N evenly spaced phases of the first whole cycle of the first
+column's rising edges from `--from`, linearly interpolated: the bias points for `.noise`.
+
+`osc-noise` combines the ISF with the noise current into the node at the bias points. The list `--points`
+has one line a point, `phase noise_file capacitance_f`, files relative to the list. A noise file is
+ngspice's `wrdata` of a noise run (`set wr_vecnames`, `set wr_singlescale`): `frequency`, then
+`onoise_spectrum`, then any number of per-device flicker densities `onoise_NAME_1overf`; the output is the
+held node's current through a 1 Ω transresistance, so each density squared is a current PSD in A²/Hz. The
+white part at a point is the whole less the sum of its flicker parts. With h(t) the ISF in rad/C
+interpolated to the bias points and ⟨⟩ the mean over the cycle (trapezoids through the points), the
+one-sided PSD of the excess phase is, for `--nodes` alike nodes with uncorrelated sources,
+
+    white:   S(f) = nodes · ⟨h(t)² S_white(t, f)⟩ / (2πf)²
+    flicker: S(f) = nodes · Σ over devices ⟨h(t) √S_device(t, f)⟩² / (2πf)²
+
+The flicker part keeps each device's own modulation, so a device's effective sensitivity is the cycle
+mean of h times its noise amplitude; devices are summed in power. The table must hold 61 frequencies,
+1 kHz to 1 GHz at 10 a decade. `phase_noise_1mhz_dbc` is 10 log10 of half the PSD at 1 MHz (single
+sideband). `isf_rms` and `isf_dc` are the normalised ISF, h times the node's charge swing, the cycle mean
+of the capacitance in the list times `--vdd`. `flicker_corner_khz` is where the flicker part falls to the
+white part, interpolated on log scales; it is not printed when they do not cross.
