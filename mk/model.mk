@@ -17,3 +17,8 @@ model-test: model
 model-bench: model
 	@test -f $(MODEL_TABLES)/osc.csv || { echo "model-bench: no tables in $(MODEL_TABLES)" >&2; exit 1; }
 	$(BUILD)/model/model_bench $(MODEL_TABLES) 10
+
+# The model tests' synthetic noise tables, committed with this generator
+.PHONY: model-noise-tables
+model-noise-tables:
+	bash model/tests/make_noise_tables.sh model/tests/noise_synthetic

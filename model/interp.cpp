@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace nsk {
 
@@ -84,6 +85,36 @@ double MonotoneCurve::slope(double x) const {
   const double d01 = -6 * t2 + 6 * t;
   const double d11 = 3 * t2 - 2 * t;
   return (d00 * y_[i] + d01 * y_[i + 1]) / h + d10 * m_[i] + d11 * m_[i + 1];
+}
+
+LogLogCurve::LogLogCurve(std::vector<double> freq_hz, std::vector<double> value)
+    : freq_(std::move(freq_hz)), value_(std::move(value)) {
+  const std::size_t n = freq_.size();
+  if (n < 2 || value_.size() != n) throw std::invalid_argument("a spectrum needs two or more points");
+  for (std::size_t i = 0; i < n; ++i) {
+    if (!(freq_[i] > 0) || (i > 0 && !(freq_[i] > freq_[i - 1]))) {
+      throw std::invalid_argument("spectrum frequencies not positive and strictly increasing");
+    }
+    if (!(value_[i] >= 0) || !std::isfinite(value_[i])) throw std::invalid_argument("spectrum value negative");
+  }
+}
+
+double LogLogCurve::operator()(double freq_hz) const {
+  // Allow rounding at the ends, nothing more
+  const double slack = 1e-9;
+  if (!(freq_hz >= freq_.front() * (1 - slack)) || !(freq_hz <= freq_.back() * (1 + slack))) {
+    throw std::out_of_range("frequency " + std::to_string(freq_hz) + " Hz outside the spectrum's table");
+  }
+  const double f = std::fmin(std::fmax(freq_hz, freq_.front()), freq_.back());
+  const auto upper = std::upper_bound(freq_.begin(), freq_.end(), f);
+  std::size_t i = static_cast<std::size_t>(upper - freq_.begin());
+  i = i == 0 ? 0 : std::min(i - 1, freq_.size() - 2);
+
+  const double y0 = value_[i];
+  const double y1 = value_[i + 1];
+  if (y0 == 0 || y1 == 0) return y0 + (y1 - y0) * (f - freq_[i]) / (freq_[i + 1] - freq_[i]);
+  const double t = std::log(f / freq_[i]) / std::log(freq_[i + 1] / freq_[i]);
+  return y0 * std::pow(y1 / y0, t);
 }
 
 }  // namespace nsk

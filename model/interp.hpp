@@ -29,4 +29,23 @@ class MonotoneCurve {
   std::vector<double> m_;  // slope at each point
 };
 
+// A spectrum against frequency through measured points, frequency strictly increasing and positive, values
+// not negative. Between points it is a straight line on log-log axes (a power law), or a straight line on
+// linear axes where either end is zero. Outside the points it throws: no noise is made up beyond the table.
+class LogLogCurve {
+ public:
+  LogLogCurve() = default;
+  LogLogCurve(std::vector<double> freq_hz, std::vector<double> value);
+
+  double operator()(double freq_hz) const;
+  double front() const { return freq_.front(); }
+  double back() const { return freq_.back(); }
+  std::size_t size() const { return freq_.size(); }
+  bool empty() const { return freq_.empty(); }
+
+ private:
+  std::vector<double> freq_;
+  std::vector<double> value_;
+};
+
 }  // namespace nsk

@@ -1,6 +1,7 @@
 // Loop model: public interface
 #pragma once
 
+#include <complex>
 #include <cstdint>
 #include <functional>
 #include <memory>
@@ -143,6 +144,10 @@ struct LoopGain {
 // Lock vctrl of a band at 16 times the reference; throws when the band can't reach it
 double lock_vctrl_v(const Tables& tables, unsigned band, double ref_mhz);
 LoopGain loop_gain(const Tables& tables, double ref_mhz, unsigned band, unsigned trim);
+
+// G(j omega) of the linear loop, the detector's T/2 lag included
+std::complex<double> open_loop_gain(const Blocks& blocks, double icp_a, double kvco_hz_per_v, double ref_hz,
+                                    double omega_rad_s);
 
 // The trim the RTL picks for a band and reference: a start with the band set by hand through the register port
 unsigned rtl_trim(const Tables& tables, double ref_mhz, unsigned band);

@@ -1,9 +1,11 @@
 // Characterisation tables
 #include "tables.hpp"
 
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 
@@ -19,6 +21,7 @@ struct Csv {
   std::vector<std::string> header;
   std::vector<std::vector<std::string>> rows;
   std::vector<int> line_numbers;
+  std::vector<std::string> comments;  // '#' lines, without the '#'
 };
 
 std::string trim_space(const std::string& text) {
@@ -48,6 +51,7 @@ Csv read_csv(const std::string& path) {
   while (std::getline(file, line)) {
     ++number;
     const std::string text = trim_space(line);
+    if (!text.empty() && text[0] == '#') csv.comments.push_back(text.substr(1));
     if (text.empty() || text[0] == '#') continue;
     if (csv.header.empty()) {
       csv.header = split(text);
@@ -101,7 +105,91 @@ void append(std::vector<double>& x, std::vector<double>& y, double xv, double yv
   y.push_back(yv);
 }
 
+// Frequency column of a noise table: positive, strictly increasing, enough rows, spanning 1 kHz to 1 GHz
+std::vector<double> noise_frequencies(const Csv& csv) {
+  const std::size_t freq_col = column(csv, "freq_hz");
+  if (csv.rows.size() < noise_table_rows) {
+    throw TableError(csv.path + ": " + std::to_string(csv.rows.size()) + " rows, fewer than " +
+                     std::to_string(noise_table_rows));
+  }
+  std::vector<double> freq;
+  for (std::size_t row = 0; row < csv.rows.size(); ++row) {
+    const double f = number(csv, row, freq_col);
+    if (!(f > 0) || (!freq.empty() && !(f > freq.back()))) {
+      throw TableError(where(csv, row) + ": frequency not positive and strictly increasing");
+    }
+    freq.push_back(f);
+  }
+  const double slack = 1e-6;
+  if (freq.front() > noise_table_low_hz * (1 + slack) || freq.back() < noise_table_high_hz * (1 - slack)) {
+    throw TableError(csv.path + ": frequencies do not span 1 kHz to 1 GHz");
+  }
+  return freq;
+}
+
+// A column of non-negative spectral densities
+LogLogCurve noise_column(const Csv& csv, const std::vector<double>& freq, const std::string& name) {
+  const std::size_t col = column(csv, name);
+  std::vector<double> value;
+  for (std::size_t row = 0; row < csv.rows.size(); ++row) {
+    const double v = number(csv, row, col);
+    if (v < 0) throw TableError(where(csv, row) + ": negative " + name);
+    value.push_back(v);
+  }
+  try {
+    return LogLogCurve(freq, value);
+  } catch (const std::invalid_argument& error) {
+    throw TableError(csv.path + ": " + name + ": " + error.what());
+  }
+}
+
+// The value of NAME=VALUE in the comment lines, given exactly once
+double comment_value(const Csv& csv, const std::string& name) {
+  const std::string key = name + "=";
+  double value = 0;
+  int found = 0;
+  for (const std::string& comment : csv.comments) {
+    for (auto at = comment.find(key); at != std::string::npos; at = comment.find(key, at + 1)) {
+      if (at > 0 && (std::isalnum(static_cast<unsigned char>(comment[at - 1])) || comment[at - 1] == '_')) continue;
+      const std::size_t start = at + key.size();
+      const std::size_t stop = comment.find_first_of(" \t,;)", start);
+      const std::string text = comment.substr(start, stop == std::string::npos ? std::string::npos : stop - start);
+      char* end = nullptr;
+      errno = 0;
+      value = std::strtod(text.c_str(), &end);
+      if (text.empty() || errno != 0 || *end != '\0' || !std::isfinite(value)) {
+        throw TableError(csv.path + ": " + name + " is not a number: " + text);
+      }
+      ++found;
+    }
+  }
+  if (found != 1) throw TableError(csv.path + ": " + name + " given " + std::to_string(found) + " times, not once");
+  return value;
+}
+
 }  // namespace
+
+OscNoiseTable read_osc_noise(const std::string& path) {
+  const Csv csv = read_csv(path);
+  const std::vector<double> freq = noise_frequencies(csv);
+  OscNoiseTable table;
+  table.f0_hz = comment_value(csv, "f0_hz");
+  if (!(table.f0_hz > 0)) throw TableError(path + ": f0_hz not positive");
+  table.thermal_rad2_per_hz = noise_column(csv, freq, "thermal_rad2_per_hz");
+  table.flicker_rad2_per_hz = noise_column(csv, freq, "flicker_rad2_per_hz");
+  return table;
+}
+
+LoopNoiseTable read_loop_noise(const std::string& path) {
+  const Csv csv = read_csv(path);
+  const std::vector<double> freq = noise_frequencies(csv);
+  LoopNoiseTable table;
+  table.pump_a2_per_hz = noise_column(csv, freq, "pump_a2_per_hz");
+  table.bias_a2_per_hz = noise_column(csv, freq, "bias_a2_per_hz");
+  table.filter_v2_per_hz = noise_column(csv, freq, "filter_v2_per_hz");
+  table.detector_s2_per_hz = noise_column(csv, freq, "detector_s2_per_hz");
+  return table;
+}
 
 OscTable read_osc(const std::string& path) {
   const Csv csv = read_csv(path);
@@ -205,6 +293,11 @@ Tables read_tables(const std::string& folder) {
   tables.osc = read_osc(folder + "/osc.csv");
   tables.pump = read_pump(folder + "/pump.csv");
   tables.blocks = read_blocks(folder + "/blocks.csv");
+  // The noise tables are optional here; the commands that need them say so
+  if (std::filesystem::exists(folder + "/noise_osc.csv")) tables.osc_noise = read_osc_noise(folder + "/noise_osc.csv");
+  if (std::filesystem::exists(folder + "/noise_loop.csv")) {
+    tables.loop_noise = read_loop_noise(folder + "/noise_loop.csv");
+  }
   return tables;
 }
 

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -47,16 +48,42 @@ struct Blocks {
   double ref_mhz_nominal = 0;
 };
 
+// noise_osc.csv: one-sided PSD of the free-running oscillator's excess phase at its output, at the lock band
+// and control voltage, split into the devices' thermal and flicker parts
+struct OscNoiseTable {
+  double f0_hz = 0;                 // the oscillator's frequency there, from the comment line
+  LogLogCurve thermal_rad2_per_hz;
+  LogLogCurve flicker_rad2_per_hz;
+};
+
+// noise_loop.csv: the loop's other sources in lock, one-sided PSDs
+struct LoopNoiseTable {
+  LogLogCurve pump_a2_per_hz;       // current into vctrl from the pump's devices, averaged over the period
+  LogLogCurve bias_a2_per_hz;       // current into vctrl from the bias block's devices, through the mirrors
+  LogLogCurve filter_v2_per_hz;     // voltage in series with R1
+  LogLogCurve detector_s2_per_hz;   // timing of the detector's active edges, referred to the reference input
+};
+
+// Span of a noise table: 1 kHz to 1 GHz at ten points a decade
+constexpr double noise_table_low_hz = 1e3;
+constexpr double noise_table_high_hz = 1e9;
+constexpr std::size_t noise_table_rows = 61;
+
 struct Tables {
   OscTable osc;
   PumpTable pump;
   Blocks blocks;
+  std::optional<OscNoiseTable> osc_noise;    // only when noise_osc.csv is in the folder
+  std::optional<LoopNoiseTable> loop_noise;  // only when noise_loop.csv is in the folder
 };
 
-// Read osc.csv, pump.csv and blocks.csv from a folder; throws TableError on anything missing or garbled
+// Read osc.csv, pump.csv and blocks.csv from a folder, and noise_osc.csv and noise_loop.csv where they are;
+// throws TableError on anything missing or garbled
 Tables read_tables(const std::string& folder);
 OscTable read_osc(const std::string& path);
 PumpTable read_pump(const std::string& path);
 Blocks read_blocks(const std::string& path);
+OscNoiseTable read_osc_noise(const std::string& path);
+LoopNoiseTable read_loop_noise(const std::string& path);
 
 }  // namespace nsk

@@ -50,19 +50,52 @@ with N = 16, T the reference period, Kvco the local slope of the interpolated ta
 the mean of Iup and Idn there. The crossover is where |G| = 1 (bisection), and the phase margin is
 `atan(ω·R1·C1) − atan(ω·R1·C1·C2/(C1 + C2)) − ω·T/2` there.
 
+**Noise and jitter** go through the same linear loop, at the same lock points. With s = j·2π·f, each source
+reaches the output's excess phase φ_out (rad) through its closed-loop transfer:
+
+    oscillator's own phase φ_osc               φ_out = φ_osc / (1 + G)
+    current i into vctrl (pump, bias)          φ_out = i · Z(s) · (2π·Kvco / s) / (1 + G)
+    voltage v in series with R1                φ_out = v · H1(s) · (2π·Kvco / s) / (1 + G),
+                                               H1(s) = (C1/(C1 + C2)) / (1 + s·R1·C1·C2/(C1 + C2))
+    detector timing t at the reference input   φ_out = 2π·fref·t · N·G / (1 + G)
+
+So the oscillator's phase is high-passed (1 far above the crossover), a current is cancelled by a phase error
+of 2π·i/Icp at the divider and appears N times larger at the output, R1's voltage moves vctrl only through
+C1's current, and the detector's timing reaches the output edge as itself at low frequency (N times its phase
+at the reference). The one-sided PSDs of the noise tables go through |transfer|²; the reference itself is
+taken as noiseless. Each part is integrated from 10 kHz to 125 MHz on a log grid of 200 points a decade
+(trapezoids of S·f over ln f), the tables read as power laws between their rows, and its rms phase becomes
+time at the output, σ_t = √(∫ S_φ df) / (2π·N·fref). The total is the integral of the sum of the parts.
+
+The noise tables come from one lock point a corner. At the other lock points the model holds the oscillator's
+excess-time spectrum (it scales the table's phase PSD by (N·fref / f0)²) and the other sources' spectra as
+they are, while Icp, Kvco and the reference period change with the point. The result is an estimate from the
+simulated impulse sensitivity and device noise, not from a transient: ngspice's devices are silent in a
+transient, and it has no periodic noise analysis.
+
 ## Tables
 
-A table folder holds three CSV files; lines starting with `#` are comments, and the first other line is the
-header. A missing file, column or value, a field that is not a number, or a band with vctrl not strictly
-increasing stops every command with an error.
+A table folder holds three CSV files, and two noise tables where the noise benches have written them; lines
+starting with `#` are comments, and the first other line is the header. A missing file, column or value, a field
+that is not a number, or a band with vctrl not strictly increasing stops every command with an error. The noise
+tables are required by `bench` and `noise` and optional for the other commands, but a noise table that is there
+and garbled stops every command.
 
 | file | columns | content |
 |---|---|---|
 | `osc.csv` | `band,vctrl_v,freq_ghz` | every band 0..15, three or more points (nine or more for the bands in use) |
 | `pump.csv` | `trim,vctrl_v,iup_ua,idn_ua` | every trim 0..3, five or more points, current magnitudes |
 | `blocks.csv` | `name,value` | `vdd_v`, `vmid_v`, `r1_ohm`, `c1_f`, `c2_f`, `preset_ohm`, `pfd_reset_ps`, `refbuf_delay_ps`, `div_delay_ps`, `bias_settle_ns`, `ref_mhz_nominal`; optional `pfd_up_delay_ps`, `pfd_dn_delay_ps` |
+| `noise_osc.csv` | `freq_hz,thermal_rad2_per_hz,flicker_rad2_per_hz` | one-sided PSD of the free-running oscillator's excess phase at its output, at the lock band and vctrl, from the devices' thermal and flicker noise; a comment line gives `f0_hz=` once |
+| `noise_loop.csv` | `freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz` | one-sided PSDs in lock: current into vctrl from the pump's devices and from the bias's (through the pump's mirrors), averaged over the reference period; R1's voltage as a source in series with it; the detector's active-edge timing referred to the reference input |
 
-The characterisation (`benches/characterise.sh`) writes them at each corner.
+A noise table runs from 1 kHz or below to 1 GHz or above with frequency strictly increasing, in 61 rows or more
+(ten a decade), every value finite and not negative.
+
+The characterisation (`benches/characterise.sh`) writes the first three at each corner, the noise benches
+the noise tables. `model/tests/noise_synthetic/` holds synthetic noise tables of plausible shape (1/f² and 1/f³
+for the oscillator), made up for the unit tests and not simulated; `make model-noise-tables` rewrites them with
+their generator, `model/tests/make_noise_tables.sh`.
 
 ## Commands
 
@@ -76,9 +109,12 @@ picked. Each cold start resets the RTL, writes CTRL (enable, and ref_range from 
 through the register port at 200 MHz, and runs 20 µs counted in reference cycles. `cold_lock_us` is the time
 from reset release to the start of the last stretch of cycles whose phase error stays under 25 ps. It prints
 `cold_lock_us` (worst), `crossover_min_mhz`, `crossover_max_mhz`, `phase_margin_deg` (least), and `lock_band`,
-`lock_trim` and `lock_vctrl_v` of the 250 MHz start; a line per point goes to stderr. It exits 1 when a
-cold start does not lock, when the RTL does not read locked at the end, or when it reads locked at a cycle
-whose error is outside 25 ps.
+`lock_trim` and `lock_vctrl_v` of the 250 MHz start; a line per point goes to stderr. It then prints the jitter
+from 10 kHz to 125 MHz at the worst of the same lock points: `jitter_ps` (rms, all sources) and `jitter_osc_ps`,
+`jitter_pump_ps`, `jitter_bias_ps`, `jitter_filter_ps`, `jitter_detector_ps` there, with a stderr line saying
+that it is an estimate. It exits 1 when a cold start does not lock, when the RTL does not read locked at the
+end, when it reads locked at a cycle whose error is outside 25 ps, or when a noise table is missing (after
+printing the other figures).
 
     nskmodel loopgain --tables DIR --ref-mhz F --band B --trim T|auto
 
@@ -96,6 +132,14 @@ is the first reference edge after the step.
 One cold start: `cold_lock_us`, `band`, `trim`, `rtl_locked`. With `--trace` it also writes the lock transient,
 one line a reference cycle: `time_us,vctrl_v,error_ps,band,trim,lock`, time from reset release.
 
+    nskmodel noise --tables DIR [--ref-mhz F --band B --trim T|auto] --csv FILE
+
+The output phase noise by source at one lock point, 1 kHz to 1 GHz at 20 points a decade:
+`freq_hz,osc_thermal_rad2_per_hz,osc_flicker_rad2_per_hz,pump_rad2_per_hz,bias_rad2_per_hz,filter_rad2_per_hz,detector_rad2_per_hz,total_rad2_per_hz,total_dbc_per_hz`
+(one-sided PSDs of the output's excess phase, and L(f) = S_φ/2 in dBc/Hz). The reference is `ref_mhz_nominal`
+unless given; without `--band` the band and trim are those of a cold start at that reference. It prints the
+jitter figures of that point as `bench` does, with its `band` and `trim`.
+
 `make model-bench MODEL_TABLES=DIR` prints the CPU time of one 10 µs cold start.
 
 ## Using the library
@@ -112,7 +156,7 @@ is lost in the RTL's reset synchroniser; leave a few idle cycles first.
 
 | file | block |
 |---|---|
-| `interp.hpp`, `interp.cpp` | monotone cubic interpolation |
+| `interp.hpp`, `interp.cpp` | monotone cubic interpolation, and power-law interpolation of spectra |
 | `tables.hpp`, `tables.cpp` | the table reader |
 | `reference.hpp`, `detector.hpp`, `pump.hpp`, `divider.hpp`, `bias.hpp` | reference, detector, pump, divider, bias |
 | `filter.hpp`, `filter.cpp` | the filter's exact step |
@@ -120,9 +164,11 @@ is lost in the RTL's reset synchroniser; leave a few idle cycles first.
 | `logic.hpp`, `logic_rtl.cpp` | the RTL under Verilator, or held controls |
 | `loop.cpp` | the event loop and the `Pll` interface |
 | `linear.cpp` | the linear loop |
+| `noise.hpp`, `noise.cpp` | the noise transfers, phase noise by source and the jitter integral |
 | `cold.cpp` | the cold start |
 | `nskmodel.cpp`, `bench_time.cpp` | the command line and the timing benchmark |
 | `test_*.cpp` | unit tests |
+| `tests/` | synthetic noise tables for the unit tests, and their generator |
 
-Not modelled yet: noise (the jitter row stays pending), the pump's switching transients beyond the reset
-pulse's overlap, and leakage on vctrl.
+Not modelled yet: the pump's switching transients beyond the reset pulse's overlap, leakage on vctrl, and
+noise tables taken at each lock point (they come from one point a corner, as said above).
