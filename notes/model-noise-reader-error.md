@@ -7,8 +7,10 @@ turned into time at the reference instead of the output, the detector's timing n
 R1's divider taken as 1, the trapezoid doubled, the oscillator low-passed instead of high-passed, and
 spectra interpolated linearly instead of as power laws: each failed one or more tests.
 
-One slip passed: the reader's own test for a negative value loosened to −1 still gave an error, because the
-spectrum's constructor refused the value too, with a `std::invalid_argument` that the generic "throws" test
-accepted. Cause: the reader's failure reached the caller as another kind of error than the table errors, and
-the test did not tell them apart. Fix: the reader turns the constructor's refusal into a `TableError` naming
-the file and column, and the garbled-table tests require a `TableError`.
+One slip passed: the reader's own test for a negative value loosened to −1. The value was still refused, by
+the spectrum's constructor, but as a `std::invalid_argument` with no file or line in it, which the generic
+"throws" test accepted. Cause: a refusal deeper down reached the caller as another kind of error than the
+table errors, and the test did not tell the kinds apart. Fix: the reader turns the constructor's refusal into
+a `TableError` naming the file and column, and the garbled-table tests now require a `TableError`. The loosened
+reader still fails those tests' negative case only through the constructor, which is the intended second
+check.
