@@ -155,6 +155,20 @@ test::Register tracking_jitter("noise: white detector timing inside a wide loop 
   check(jitter.osc_ps == 0, "silent oscillator");
 });
 
+test::Register grid("noise: 200 points a decade is fine enough: a grid ten times finer agrees within 0.1 %", [] {
+  const nsk::Tables tables = nsk::read_tables(folder_with_noise("noise_grid"));
+  const nsk::LockPoint point = nsk::lock_point(tables, 250.0, 2, 2);
+  const nsk::Jitter jitter = nsk::integrated_jitter(tables, point);
+  const double fine_rad2 = nsk::integrate_log([&](double f) { return nsk::phase_noise(tables, point, f).total(); },
+                                              nsk::jitter_low_hz, nsk::jitter_high_hz, 2000);
+  const double fine_ps = std::sqrt(fine_rad2) / (2 * pi * point.out_hz) * 1e12;
+  check_near(jitter.total_ps / fine_ps, 1.0, 1e-3, "total jitter on the two grids");
+  // The parts add in power
+  const double parts = std::pow(jitter.osc_ps, 2) + std::pow(jitter.pump_ps, 2) + std::pow(jitter.bias_ps, 2) +
+                       std::pow(jitter.filter_ps, 2) + std::pow(jitter.detector_ps, 2);
+  check_near(std::sqrt(parts) / jitter.total_ps, 1.0, 1e-9, "root sum of squares of the parts");
+});
+
 test::Register limits("noise: the transfers' limits far from the crossover", [] {
   const nsk::Tables tables = nsk::read_tables(test::Synthetic().write("noise_limits"));
   const nsk::LoopGain gain = nsk::loop_gain(tables, 250.0, 2, 2);
