@@ -20,7 +20,7 @@ nine digits (tt, by hand); the 12 points' deck took 10.4 s instead of 17 to 26 s
 with 100 ps of settling after each (note on the checks of the kicks).
 
 Not met on a loaded machine: the sign-off tool's model runs of the final bench, 2026-12-22, printed
-`noise_minutes` 0.85, 1.12 and 0.90 at tt, ss and ff, with two of them at once among other runs (load
+`noise_ring_minutes` (then `noise_minutes`) 0.85, 1.12 and 0.90 at tt, ss and ff, with two of them at once among other runs (load
 average 6 to 6.7 on the eight cores); a hand run at tt with a load average of 4.4 took 56 s of CPU, 42 s
 of it the kicked transient (9.5 ns of ring with its loads, about 4000 steps at the 2.5 ps maximum).
 The same transient took 25 to 30 s on the less loaded machine earlier that day. A cut that is left: the
