@@ -39,7 +39,7 @@ in `signoff run`); the figures match the single-bench `signoff sim` runs of the 
 | adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` |
 | phase spacing, worst of the mismatch run | not built | | | ≤ 4 ps | `phases` bench not built yet |
 | reference spur | −88.0 dBc | −85.3 dBc | −94.7 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (`signoff sim` runs of 2026-12-22, not yet in a CI run) |
-| integrated jitter, 10 kHz to 125 MHz | not built | | | ≤ 5 ps rms (stretch 4 ps) | the model's noise inputs are not built yet |
+| integrated jitter, 10 kHz to 125 MHz | 1.77 ps | 2.82 ps | 1.20 ps | ≤ 5 ps rms (stretch 4 ps) | model: an estimate from the ring's simulated impulse sensitivity and `.noise` of the schematic's devices through the linear loop, worst lock point; `model` (`signoff sim` runs of 2026-12-22) |
 | logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` |
 | logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` |
 | logic through the stock OpenROAD flow | not built | | | no violation, slack ≥ 0 | flow script not built yet |
@@ -152,10 +152,35 @@ L is single-sideband, half the phase PSD; the 12 bias points and the kick size l
 0.3 dB (the note above). The ISF is normalised by the node's charge swing, its cycle-mean
 capacitance times vdd. The flicker part is set by the stage PMOS (two thirds at tt), then the always-on
 footer and the latch NMOS. This is not the jitter: the loop suppresses the oscillator's noise inside its
-bandwidth, and the model's jitter integration, which reads this table, is not built yet.
+bandwidth (below).
 `make noise-plot` draws `doc/plots/ring_isf.png` and `doc/plots/osc_phase_noise.png` from the tables
 recorded in `doc/plots/data/` (`make noise-record`), and `make noise-check` reruns the noise part in a copy
 of a model run's folder for the checks of that note.
+
+### Jitter
+
+The jitter row is an estimate, never the jitter of a noiseless transient. The model bench measures the
+loop's other sources at the lock point with `.noise` (`benches/noise_loop.sh`): the pump's current noise
+into vctrl with up and dn both on, averaged over the reference period by the reset pulse's share of it, the
+bias block's share through the pump's mirrors, the filter resistor's noise voltage, and the timing noise of
+the reference buffer's and detector's active edges from `.noise` at their switching points over the edges'
+slopes (an upper bound). The model passes each source through its closed-loop transfer at every lock point
+of the bench (212.5, 250 and 287.5 MHz and the mid-band references, with the trim the logic picks) and
+integrates from 10 kHz to 125 MHz; the figures are the worst lock point's (`signoff sim ... model` runs,
+2026-12-22):
+
+| corner | jitter | oscillator | pump | filter R1 | detector | bias | worst lock point |
+|---|---|---|---|---|---|---|---|
+| tt | 1.77 ps | 1.67 ps | 0.40 ps | 0.43 ps | 0.15 ps | 0.02 ps | 271.9 MHz |
+| ss | 2.82 ps | 2.71 ps | 0.52 ps | 0.48 ps | 0.27 ps | 0.05 ps | 242.6 MHz |
+| ff | 1.20 ps | 1.08 ps | 0.32 ps | 0.39 ps | 0.12 ps | 0.00 ps | 212.5 MHz |
+
+The oscillator sets the jitter at every corner, most of it near the loop's crossover. At ss it is over the
+architecture's oscillator share of 1.5 ps, inside the row's 5 ps and the stretch row's 4 ps. The pump's
+flicker is averaged like its white noise, by the on-time fraction d (1.0 to 2.1 %), where d² would be exact,
+so its low-frequency part is overstated. The divider's own edge noise is in no table (`signoff/pending`).
+`doc/plots/loop_phase_noise.png` shows the locked output's phase noise by source at ss (the 250 MHz lock
+point), from the recorded tables in `doc/plots/data/tables_ss/` (`make noise-plot`).
 
 ## Getting started
 
