@@ -22,7 +22,9 @@
 #include "phase.hpp"
 #include "power.hpp"
 #include "release.hpp"
+#include "mismatch.hpp"
 #include "ringorder.hpp"
+#include "spacing.hpp"
 #include "step.hpp"
 #include "waveform.hpp"
 
@@ -51,7 +53,12 @@ const char* usage =
     "  nskmeas ringorder --wave FILE --cols COL,COL,.. --level V --from S [--tol 0.3] [--hold 8]\n"
     "               [--band V]\n"
     "  nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--band V]\n"
-    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n";
+    "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n"
+    "  nskmeas spacing --wave FILE --cols COL,COL,.. --level V --from S --cycles N [--band V]\n"
+    "  nskmeas spacing-stats --table CSV [--nodes CSV]\n"
+    "  nskmeas mismatch --netlist FILE --instances INST:SUBCKT,.. --seed N --sigma-mv MV\n"
+    "               [--count-only 1]\n"
+    "  nskmeas snapshot --wave FILE --at S\n";
 
 class Options {
  public:
@@ -485,6 +492,130 @@ int run_settle(const Options& options) {
   return 0;
 }
 
+
+std::vector<std::string> split_list(const std::string& text) {
+  std::vector<std::string> items;
+  std::string item;
+  std::istringstream stream(text);
+  while (std::getline(stream, item, ',')) {
+    if (item.empty()) throw Error("empty item in the list '" + text + "'");
+    items.push_back(item);
+  }
+  return items;
+}
+
+int run_spacing(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const double level_v = options.number("level");
+  const double band_v = options.number("band", default_band_v);
+  std::vector<std::vector<double>> rises;
+  for (const auto& name : split_list(options.text("cols")))
+    rises.push_back(meas::crossing_times_s(wave.time_s(), wave.column(name), level_v,
+                                           meas::Edge::rise, band_v));
+  const auto spacing = meas::measure_spacing(rises, options.number("from"), options.count("cycles", 0));
+  print_figure("period_ps", spacing.period_s * ps_per_s);
+  for (std::size_t k = 0; k < spacing.spacing_s.size(); ++k)
+    print_figure("spacing" + std::to_string(k) + "_ps", spacing.spacing_s[k] * ps_per_s);
+  print_figure("spacing_error_ps", std::fabs(spacing.worst_error_s) * ps_per_s);
+  print_figure("spacing_error_signed_ps", spacing.worst_error_s * ps_per_s);
+  print_figure("worst_pair", static_cast<double>(spacing.worst_pair));
+  print_figure("first_edge_s", spacing.first_edge_s);
+  print_figure("last_edge_s", spacing.last_edge_s);
+  return 0;
+}
+
+int run_spacing_stats(const Options& options) {
+  // Read and check both tables before printing anything
+  const auto rows = meas::read_spacing_table(options.text("table"));
+  const auto stats = meas::spacing_stats(rows);
+  std::vector<meas::SpacingRow> nodes;
+  meas::SpacingStats node_stats;
+  std::vector<double> buffer_sigma;
+  if (options.has("nodes")) {
+    nodes = meas::read_spacing_table(options.text("nodes"));
+    node_stats = meas::spacing_stats(nodes);
+    if (node_stats.sigma_ps.size() != stats.sigma_ps.size()) throw Error("tables of unequal width");
+    buffer_sigma = meas::difference_sigma_ps(rows, nodes);
+  }
+  print_figure("seeds", static_cast<double>(rows.size()));
+  print_figure("spacing_error_ps", stats.worst_error_ps);
+  print_figure("worst_seed", static_cast<double>(stats.worst_seed));
+  print_figure("worst_pair", static_cast<double>(stats.worst_pair));
+  for (std::size_t k = 0; k < stats.sigma_ps.size(); ++k)
+    print_figure("sigma" + std::to_string(k) + "_ps", stats.sigma_ps[k]);
+  print_figure("sigma_max_ps", stats.sigma_max_ps);
+  print_figure("sigma_rms_ps", stats.sigma_rms_ps);
+  if (options.has("nodes")) {
+    // The stage between the ring nodes and the phase outputs: the buffers with their loads
+    double share_square = 0.0, buffer_square = 0.0, buffer_max = 0.0;
+    for (std::size_t k = 0; k < stats.sigma_ps.size(); ++k) {
+      const double share = std::sqrt(std::max(0.0, stats.sigma_ps[k] * stats.sigma_ps[k] -
+                                                        node_stats.sigma_ps[k] * node_stats.sigma_ps[k]));
+      print_figure("node_sigma" + std::to_string(k) + "_ps", node_stats.sigma_ps[k]);
+      print_figure("buffer_sigma" + std::to_string(k) + "_ps", buffer_sigma[k]);
+      share_square += share * share;
+      buffer_square += buffer_sigma[k] * buffer_sigma[k];
+      buffer_max = std::max(buffer_max, buffer_sigma[k]);
+    }
+    const double phases = static_cast<double>(stats.sigma_ps.size());
+    print_figure("node_spacing_error_ps", node_stats.worst_error_ps);
+    print_figure("node_sigma_rms_ps", node_stats.sigma_rms_ps);
+    print_figure("buffer_share_rms_ps", std::sqrt(share_square / phases));
+    print_figure("buffer_sigma_rms_ps", std::sqrt(buffer_square / phases));
+    print_figure("buffer_sigma_max_ps", buffer_max);
+  }
+  return 0;
+}
+
+int run_mismatch(const Options& options) {
+  std::vector<std::pair<std::string, std::string>> instances;
+  for (const auto& item : split_list(options.text("instances"))) {
+    const auto colon = item.find(':');
+    if (colon == std::string::npos || colon == 0 || colon + 1 == item.size())
+      throw Error("instance '" + item + "' is not INSTANCE:SUBCIRCUIT");
+    instances.emplace_back(item.substr(0, colon), item.substr(colon + 1));
+  }
+  std::ifstream netlist(options.text("netlist"));
+  if (!netlist) throw Error("cannot open '" + options.text("netlist") + "'");
+  const auto devices = meas::expand_finfets(netlist, options.text("netlist"), instances);
+  const std::size_t seed = options.count("seed", 0);
+  const double sigma_v = options.number("sigma-mv") * 1e-3;
+  if (!(sigma_v > 0)) throw Error("--sigma-mv must be positive");
+  if (options.has("count-only")) {
+    print_figure("finfets", static_cast<double>(devices.size()));
+    return 0;
+  }
+  for (const auto& device : devices)
+    std::printf("alter @%s[delvtrand]=%.6e\n", device.path.c_str(),
+                meas::threshold_offset_v(seed, device, sigma_v));
+  return 0;
+}
+
+int run_snapshot(const Options& options) {
+  // Node voltages at one time, as .ic lines for a run that starts there
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const double at_s = options.number("at");
+  const auto& time_s = wave.time_s();
+  if (!(at_s >= time_s.front() && at_s <= time_s.back()))
+    throw Error("time " + std::to_string(at_s) + " s lies outside the waveform");
+  const auto upper = std::upper_bound(time_s.begin(), time_s.end(), at_s);
+  const std::size_t i = upper == time_s.end() ? time_s.size() - 1 : static_cast<std::size_t>(upper - time_s.begin());
+  const double fraction = (at_s - time_s[i - 1]) / (time_s[i] - time_s[i - 1]);
+  std::vector<std::string> lines;
+  for (std::size_t k = 1; k < wave.names.size(); ++k) {
+    const std::string& name = wave.names[k];
+    if (name.size() < 4 || name.compare(0, 2, "v(") != 0 || name.back() != ')')
+      throw Error("column '" + name + "' is not a node voltage v(...)");
+    const auto& column = wave.columns[k];
+    const double value = column[i - 1] + fraction * (column[i] - column[i - 1]);
+    char text[256];
+    std::snprintf(text, sizeof text, ".ic %s=%.6e", name.c_str(), value);
+    lines.push_back(text);
+  }
+  for (const auto& line : lines) std::printf("%s\n", line.c_str());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -527,6 +658,13 @@ int main(int argc, char** argv) {
       return run_spans(Options(arguments, {"wave", "col", "level", "spans"}, {"settle", "band"}));
     if (command == "settle")
       return run_settle(Options(arguments, {"wave", "col", "from", "tol"}, {}));
+    if (command == "spacing")
+      return run_spacing(Options(arguments, {"wave", "cols", "level", "from", "cycles"}, {"band"}));
+    if (command == "spacing-stats")
+      return run_spacing_stats(Options(arguments, {"table"}, {"nodes"}));
+    if (command == "mismatch")
+      return run_mismatch(Options(arguments, {"netlist", "instances", "seed", "sigma-mv"}, {"count-only"}));
+    if (command == "snapshot") return run_snapshot(Options(arguments, {"wave", "at"}, {}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& failure) {

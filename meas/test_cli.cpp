@@ -393,3 +393,105 @@ const test::Register bad_usage("cli: bad usage exits 2", [] {
 });
 
 }  // namespace
+
+namespace {
+
+const test::Register spacing_cli("cli: spacing and spacing-stats", [] {
+  // Four phases at 100 ps, phase 2 3 ps late, sampled every 0.5 ps
+  std::vector<std::string> names;
+  std::vector<std::vector<double>> columns;
+  const auto time = test::uniform_time(1.2 * ns, 0.5 * ps);
+  for (int k = 0; k < 4; ++k) {
+    const double offset = k * 25 * ps + (k == 2 ? 3 * ps : 0.0);
+    const auto wave = test::clock_wave(test::regular_edges(100 * ps + offset, 100 * ps, 10), 50 * ps, 8 * ps, 0.7);
+    names.push_back("v(p" + std::to_string(k) + ")");
+    columns.push_back(test::sample(wave, time));
+  }
+  const std::string path = test::scratch_file("spacing.txt");
+  test::write_wrdata(path, names, time, columns);
+  const Result result = nskmeas({"spacing", "--wave", path, "--cols", "v(p0),v(p1),v(p2),v(p3)", "--level", "0.35",
+                                 "--from", "0.2e-9", "--cycles", "6"});
+  check(result.status == 0, "status 0: " + result.err);
+  check_near(figure(result, "period_ps"), 100, 0.01, "period");
+  check_near(figure(result, "spacing1_ps"), 28, 0.01, "spacing 1");
+  check_near(figure(result, "spacing2_ps"), 22, 0.01, "spacing 2");
+  check_near(figure(result, "spacing_error_ps"), 3, 0.01, "worst");
+  // Columns in the wrong order fail; so do a missing column and a missing file
+  check_fails({"spacing", "--wave", path, "--cols", "v(p0),v(p2),v(p1),v(p3)", "--level", "0.35", "--from", "0.2e-9",
+               "--cycles", "6"}, "phases out of order");
+  check_fails({"spacing", "--wave", path, "--cols", "v(p0),v(p1),v(p9),v(p3)", "--level", "0.35", "--from", "0.2e-9",
+               "--cycles", "6"}, "missing column");
+  check_fails({"spacing", "--wave", test::scratch_file("none.txt"), "--cols", "v(p0),v(p1),v(p2)", "--level", "0.35",
+               "--from", "0", "--cycles", "2"}, "missing file");
+  check_fails({"spacing", "--wave", path, "--cols", "v(p0),v(p1),v(p2),v(p3)", "--level", "0.35", "--from", "0.2e-9",
+               "--cycles", "40"}, "more cycles than the run holds");
+
+  // Stats of two tables: worst and the stage between them
+  const std::string outer = test::scratch_file("outer.csv"), inner = test::scratch_file("inner.csv");
+  std::ofstream(outer) << "seed,period_ps,spacing0_ps,spacing1_ps,spacing2_ps\n1,75,25,25,25\n2,75,24,27,24\n3,75,26,23,26\n";
+  std::ofstream(inner) << "seed,period_ps,spacing0_ps,spacing1_ps,spacing2_ps\n1,75,25,25,25\n2,75,24,26,25\n3,75,26,24,25\n";
+  const Result stats = nskmeas({"spacing-stats", "--table", outer, "--nodes", inner});
+  check(stats.status == 0, "stats status 0: " + stats.err);
+  check_near(figure(stats, "spacing_error_ps"), 2, 1e-6, "worst of the outer table");
+  check_near(figure(stats, "worst_seed"), 2, 0, "worst seed");
+  check_near(figure(stats, "sigma1_ps"), 2, 1e-6, "sigma of 25, 27, 23");
+  check_near(figure(stats, "node_sigma1_ps"), 1, 1e-6, "inner sigma of 25, 26, 24");
+  check_near(figure(stats, "buffer_sigma1_ps"), 1, 1e-6, "stage sigma of 0, 1, -1");
+  std::ofstream(inner) << "seed,period_ps,spacing0_ps,spacing1_ps\n1,75,25,50\n2,75,24,51\n";
+  check_fails({"spacing-stats", "--table", outer, "--nodes", inner}, "inner table of another width");
+  check_fails({"spacing-stats", "--table", test::scratch_file("none.csv")}, "missing table");
+});
+
+const test::Register mismatch_cli("cli: mismatch prints one alter line a FinFET", [] {
+  const std::string path = test::scratch_file("mismatch.sp");
+  std::ofstream(path) << ".subckt inv a y vdd vss\nNn y a vss vss nmos_rvt l=20n nfin=4\n"
+                         "Np y a vdd vdd pmos_rvt l=20n nfin=4\n.ends inv\n";
+  const Result result = nskmeas({"mismatch", "--netlist", path, "--instances", "x1:inv,x2:inv", "--seed", "5",
+                                 "--sigma-mv", "12"});
+  check(result.status == 0, "status 0: " + result.err);
+  std::istringstream lines(result.out);
+  std::string line;
+  std::vector<std::string> all;
+  while (std::getline(lines, line)) all.push_back(line);
+  check(all.size() == 4, "4 lines, got " + std::to_string(all.size()));
+  check(all[0].rfind("alter @n.x1.nn[delvtrand]=", 0) == 0, "first line: " + all[0]);
+  check(all[3].rfind("alter @n.x2.np[delvtrand]=", 0) == 0, "last line: " + all[3]);
+  const Result again = nskmeas({"mismatch", "--netlist", path, "--instances", "x1:inv,x2:inv", "--seed", "5",
+                                "--sigma-mv", "12"});
+  check(again.out == result.out, "same seed, same draws");
+  check_fails({"mismatch", "--netlist", path, "--instances", "x1:nosuch", "--seed", "5", "--sigma-mv", "12"},
+              "unknown subcircuit");
+  check_fails({"mismatch", "--netlist", path, "--instances", "x1", "--seed", "5", "--sigma-mv", "12"},
+              "instance with no subcircuit");
+  check_fails({"mismatch", "--netlist", path, "--instances", "x1:inv", "--seed", "-1", "--sigma-mv", "12"},
+              "negative seed");
+});
+
+}  // namespace
+
+namespace {
+
+const test::Register snapshot_cli("cli: snapshot gives each node's voltage at a time", [] {
+  // Two ramps sampled every 10 ps: at 25 ps one reads 0.25 V, the other 0.5 V
+  const auto time = test::uniform_time(100 * ps, 10 * ps);
+  std::vector<double> slow, fast;
+  for (double t : time) {
+    slow.push_back(t / (100 * ps));
+    fast.push_back(2 * t / (100 * ps));
+  }
+  const std::string path = test::scratch_file("snapshot.txt");
+  test::write_wrdata(path, {"v(n0)", "v(xring.foot0)"}, time, {slow, fast});
+  const Result result = nskmeas({"snapshot", "--wave", path, "--at", "25e-12"});
+  check(result.status == 0, "status 0: " + result.err);
+  std::istringstream lines(result.out);
+  std::string first, second;
+  std::getline(lines, first);
+  std::getline(lines, second);
+  check(first.rfind(".ic v(n0)=2.5", 0) == 0, "first line: " + first);
+  check(second.rfind(".ic v(xring.foot0)=5.0", 0) == 0, "second line: " + second);
+  check_fails({"snapshot", "--wave", path, "--at", "2e-10"}, "time past the end");
+  test::write_wrdata(path, {"v(n0)", "i(vring)"}, time, {slow, fast});
+  check_fails({"snapshot", "--wave", path, "--at", "25e-12"}, "a current column");
+});
+
+}  // namespace

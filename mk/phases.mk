@@ -1,0 +1,41 @@
+# Phases bench and the 200-seed spacing run (design review R7)
+.PHONY: phases phases-200
+
+# The long run: seeds 1 to 200 at ss with the nominal wire load, in batches of 25 seeds, each a signoff sim
+# run of the phases bench within its time-out; make -j2 runs two batches at once. Each batch finds the same
+# band and vctrl again (the search is deterministic). Record the summary in doc/phases.md with its date,
+# failures too.
+PHASES_LONG_CORNER ?= ss
+PHASES_BATCH_SEEDS := 25
+PHASES_BATCHES := 1 26 51 76 101 126 151 176
+PHASES_LONG := $(BUILD)/phases-200
+
+phases: meas
+	signoff sim $(CONFIG) phases --corner $(CORNER)
+
+phases-200: $(PHASES_LONG)/summary.txt
+	@cat $<
+
+$(PHASES_LONG)/batch-%/done: | meas
+	rm -rf $(PHASES_LONG)/batch-$*
+	PHASES_SEEDS=$(PHASES_BATCH_SEEDS) PHASES_FIRST_SEED=$* signoff sim $(CONFIG) phases \
+	  --corner $(PHASES_LONG_CORNER) --at cwire=0.15e-15 -j 1 --out $(PHASES_LONG)/batch-$*
+	@for side in ph n; do \
+	  table=$$(find $(PHASES_LONG)/batch-$* -name seeds_$$side.csv | head -n 1); \
+	  test -n "$$table" || { echo "phases-200: batch $* left no seeds_$$side.csv" >&2; exit 1; }; \
+	  cp $$table $(PHASES_LONG)/batch-$*/seeds_$$side.csv; \
+	done
+	touch $@
+
+# Join the batches' tables and judge the 200 seeds together
+$(PHASES_LONG)/summary.txt: $(foreach first,$(PHASES_BATCHES),$(PHASES_LONG)/batch-$(first)/done)
+	for side in ph n; do \
+	  head -n 1 $(PHASES_LONG)/batch-1/seeds_$$side.csv > $(PHASES_LONG)/seeds_$$side.csv; \
+	  for first in $(PHASES_BATCHES); do tail -n +2 $(PHASES_LONG)/batch-$$first/seeds_$$side.csv; done \
+	    >> $(PHASES_LONG)/seeds_$$side.csv; \
+	done
+	{ echo "# phases-200 at $(PHASES_LONG_CORNER), seeds 1 to 200, $$(date -u +%Y-%m-%d)"; \
+	  grep -h -E '^(band|vctrl_v|freq_ghz|nominal_spacing_error_ps) =' $$(find $(PHASES_LONG)/batch-1 -name command.log); \
+	  $(BUILD)/meas/nskmeas spacing-stats --table $(PHASES_LONG)/seeds_ph.csv --nodes $(PHASES_LONG)/seeds_n.csv; \
+	} > $@.part
+	mv $@.part $@

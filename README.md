@@ -181,6 +181,7 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | preset | `benches/preset.sh` | vctrl against vmid in the band search's count windows with preset high (design review R1) |
 | ring_start | `benches/ring_start.sh` | ring start after ring_start, from the latched state and from a supply ramp, band codes 0 and 15 |
 | release | `benches/release.sh` | first phase error after the falling-edge release, over eight ring phases |
+| phases | `benches/phases.sh` | ring, phase buffers, div16 on the tap and kit sampler flip-flops at 4.0 GHz: band and vctrl found at the corner, the no-mismatch spacings and ring power, then 30 seeds of threshold mismatch on every FinFET, spacing at the buffer outputs and at the ring nodes (design review R7, R14; `doc/phases.md`) |
 | logic | `tb/logic.sh` | self-checking Verilator bench of the RTL around the loop model, on slow, typical and fast tables |
 | reset | `tb/reset.sh` | unknown outputs of the RTL after reset, in Icarus |
 | pfd_pulse, cp_dc, phbuf_load, div16_range | `benches/` | block characterisation, run with `make bench` |

@@ -29,6 +29,10 @@ fail.
 | `nskmeas period --wave FILE --col COL --level V [--last N] [--band V]` | `period_ps`, `freq_ghz`, `edges` |
 | `nskmeas edges --wave FILE --col COL --level V --edge rise\|fall [--band V]` | crossing times in seconds, one a line |
 | `nskmeas power --wave FILE --supply COL --vdd V --from S --to S` | `power_mw` |
+| `nskmeas spacing --wave FILE --cols COL,COL,.. --level V --from S --cycles N [--band V]` | `period_ps`, `spacing0_ps` .. `spacing{n-1}_ps`, `spacing_error_ps`, `spacing_error_signed_ps`, `worst_pair`, `first_edge_s`, `last_edge_s` |
+| `nskmeas spacing-stats --table CSV [--nodes CSV]` | `seeds`, `spacing_error_ps`, `worst_seed`, `worst_pair`, `sigma{k}_ps`, `sigma_max_ps`, `sigma_rms_ps`; with `--nodes` also `node_sigma{k}_ps`, `buffer_sigma{k}_ps`, `node_spacing_error_ps`, `node_sigma_rms_ps`, `buffer_share_rms_ps`, `buffer_sigma_rms_ps`, `buffer_sigma_max_ps` |
+| `nskmeas mismatch --netlist FILE --instances INST:SUBCKT,.. --seed N --sigma-mv MV [--count-only 1]` | one `alter @n.PATH[delvtrand]=V` line a FinFET, or `finfets` |
+| `nskmeas snapshot --wave FILE --at S` | one `.ic v(NODE)=V` line a column, each column's value at that time |
 
 Figures are printed as `name = number`. Times on the command line are in seconds and voltages in volts.
 A missing file, a missing column, a field that is not a number, fewer than two rows, time that does not
@@ -85,3 +89,28 @@ opposite to the starting error (`sign_ok`) and the last error is smaller in magn
 
 A figure that cannot be measured, such as a static error when the window holds an unpaired edge, is not
 printed. Its reason goes to stderr and the exit status stays 0, so the missing figure fails in signoff.
+
+`spacing` takes the columns as phases in time order (phase 0 first). From the first phase-0 rising edge at
+or after `--from` it takes `--cycles` phase-0 cycles; in each, every other phase must rise exactly once and
+after the phase before it, or the tool stops (a swapped, missing or doubled phase). Spacing k is the time
+from phase k's edge to phase k+1's, the last one to the next phase-0 edge, averaged over the cycles; the
+error of a spacing is its distance from a tenth (one n-th) of the run's own mean period, and
+`spacing_error_ps` is the largest magnitude. `first_edge_s` and `last_edge_s` bound the cycles measured.
+
+`spacing-stats` reads a table with the header `seed,period_ps,spacing0_ps,...` (one row a seed, in ps) and
+prints the worst error over every row and pair with where it was, and each pair's sample standard deviation
+over the rows. With `--nodes`, a second table of the same seeds taken at an inner set of nodes (the ring
+nodes where the first is at the buffer outputs), it also prints that table's sigmas, the sigma of each
+pair's outer minus inner spacing over the seeds (`buffer_sigma{k}_ps`, the stage between them on its own)
+and the quadrature share sqrt(sigma_outer^2 - sigma_inner^2). A table with a short or garbled row, fewer
+than two rows, columns out of order, or seeds that the two tables don't share stops the tool.
+
+`mismatch` reads the subcircuits of a netlist and lists every FinFET (an N line with `nfin=`) under the given
+top instances, through every level of X instances, by ngspice's name for it (`n.xphbuf.xphase0.nin_p`).
+Each gets a threshold offset of a standard normal draw times the sigma over the square root of nfin. The draw
+is a function of the seed and the device's name alone (FNV-1a of the name mixed with the seed by splitmix64,
+then Box-Muller), so it is the same on every machine, and a device keeps its draw when others are added. An
+unknown subcircuit, a device with no fin count, a continuation line or a netlist with no FinFET stops it.
+
+`snapshot` interpolates each column linearly at the given time; every column but time must be a node
+voltage `v(...)`, and the time must lie inside the waveform.
