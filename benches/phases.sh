@@ -12,15 +12,17 @@
 # linear estimate in the period; the estimate and its neighbour toward the target at vmid (the search keeps
 # the nearer, as the logic does) and the estimate 50 mV above vmid give the band and a local gain; the
 # no-mismatch run at the fitted vctrl checks it, with a secant step more when it lands more than 0.3 % off.
-# The search runs at a 2.5 ps step; the spacing runs at 1 ps, since a 2.5 ps step moved a spacing by up to
-# 0.15 ps as the edges slid across the time grid (note phases-time-step).
+# The search runs at a 2.5 ps step; the spacing runs at 1.25 ps (T/200), since a 2.5 ps step moved a
+# spacing by up to 0.15 ps as the edges slid across the time grid (note *Phases: a 2.5 ps step moved the
+# spacings as the edges slid across the time grid*).
 #
 # Mismatch: every seed draws delvtrand for every FinFET of ring, phbuf and div16, and of the ten sampler
 # flip-flops, whose clock pin charge moves the buffers' edges: sigma 12 mV on one fin over sqrt(nfin),
 # from nskmeas mismatch (the bench's own seeded generator). Each seed is a run that starts from the
-# no-mismatch run's node voltages 0.6 of a period before an n0 edge (the samplers' insides from 0 V), all
+# no-mismatch run's node voltages half a period before an n0 edge (the samplers' insides from 0 V), all
 # seeds one after another in one ngspice session; its spacings, at ph0..ph9 and at n0..n9, are those of the
-# first whole cycle, which holds to 0.02 ps over the cycles after it (note phases-seed-run-length).
+# first whole cycle, within 0.03 ps of the cycles after it (note *Phases: the first cycle of a seed run
+# started too close to the start*).
 set -euo pipefail
 
 root=$PWD
@@ -34,10 +36,10 @@ sigma_mv=12
 vmid_ratio=0.48
 window_v=0.20
 search_step_ps=2.5
-max_step_ps=1
+max_step_ps=1.25
 release_ns=0.3
 settle_ns=0.3
-snapshot_lead=0.6
+snapshot_lead=0.5
 seed_from_ns=0.03
 cycles=1
 tolerance=0.003
@@ -198,7 +200,7 @@ nominal_run() {  # band, vctrl
 # Mismatch runs of every seed in one session, each from the no-mismatch run's node voltages
 seeds_run() {
   local stop
-  stop=$(awk -v l="$snapshot_lead" -v c="$cycles" -v p="$period_ns" 'BEGIN { printf "%.4e", (l + c + 0.3) * p * 1e-9 }')
+  stop=$(awk -v l="$snapshot_lead" -v c="$cycles" -v p="$period_ns" 'BEGIN { printf "%.4e", (l + c + 0.2) * p * 1e-9 }')
   {
     echo "* phases: ring, buffers and sampler loads with the mismatch of seeds $first_seed to $last_seed, from the running state"
     echo ".include \"$dir/common.inc\""
@@ -232,7 +234,7 @@ seeds_run() {
 }
 
 # Find the band nearest 4.0 GHz at vmid: the ends of the bank, then a linear estimate in the period
-printf '0 %s %s\n15 %s %s\n' "$vmid" "$(span_ns 6)" "$vmid" "$(span_ns 2.5)" > search_ends.schedule
+printf '0 %s %s\n15 %s %s\n' "$vmid" "$(span_ns 6)" "$vmid" "$(span_ns 2.0)" > search_ends.schedule
 search_run search_ends search_ends.schedule
 estimate=$(awk -v f="$target_ghz" '
   NR == 1 { t0 = 1 / $4 } NR == 2 { t15 = 1 / $4 }

@@ -55,7 +55,7 @@ the fault gone; the current result of each is kept on the page *Review status*.
        spacings.
      - high
      - Systematic error at most 1.0 ps, sigma at most 0.55 ps, about twice the fins of a minimum design.
-     - ``phases`` bench (not built yet)
+     - ``phases`` bench; ``make phases-200`` at ss
    * - R8
      - Two table points a band give the chord gain, up to twice the local gain near a window end.
      - medium
@@ -125,7 +125,7 @@ before it was taken.
        input alone takes more than the spacing budget's random share.
      - high
      - Phase-buffer inputs of 4+4 fins, and the ring sized for that load.
-     - ``osc`` range rows with the new load; ``phases`` bench (not built yet)
+     - ``osc`` range rows with the new load; ``phases`` bench, ring nodes against phase outputs
    * - R15
      - Releasing the divider on a rising reference edge makes the first feedback edge arrive half a
        reference period late, so the detector first pumps down for 2 ns.

@@ -32,12 +32,13 @@ in `signoff run`); the figures match the single-bench `signoff sim` runs of the 
 | lock reached and held from a preset band and 500 ps | 1 | 1 | 1 | 1 | schematic; tt whole deck, ss and ff split run (settling run with the ring and divider twin, then ten cycles of every block), `loop` |
 | static phase error, rising edges | 2.10 ps | 3.72 ps | 1.92 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's); tt from the `signoff sim` run of 2026-12-22 at `trtol=30`, after the CI run (2.05 ps there) |
 | power, whole IP with phase buffers driving sampler pins | 0.55 mW | | | ≤ 12.5 mW at tt (stretch 9 mW) | schematic, `loop` whole deck |
+| ring and phase buffers' power at 4.0 GHz with sampler loads (printed, no limit) | 0.337 mW | 0.221 mW | 0.538 mW | none; architecture: ring ≤ 5 mW, phbuf ≤ 2.5 mW | schematic, `phases` (`signoff sim` runs of 2026-12-22) |
 | model against transistors, 100 ps reference step | 0.99 % | 1.05 % | 0.93 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's); tt from the `signoff sim` run at `trtol=30` (0.70 % in the CI run) |
 | lock from cold start, band search included | 3.32 µs | 3.42 µs | 3.28 µs | ≤ 10 µs | model, `model` |
 | output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` |
 | output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` |
 | adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` |
-| phase spacing, worst of the mismatch run | not built | | | ≤ 4 ps | `phases` bench not built yet |
+| phase spacing, worst of the mismatch run | 1.90 ps | 2.12 ps | 2.11 ps | ≤ 4 ps | schematic, 30 seeds of threshold mismatch at 4.0 GHz with sampler loads, `phases` (`signoff sim` runs of 2026-12-22, after the CI run; `doc/phases.md`) |
 | reference spur | not built | | | ≤ −32 dBc | `spur` bench not built yet |
 | integrated jitter, 10 kHz to 125 MHz | not built | | | ≤ 5 ps rms (stretch 4 ps) | the model's noise inputs are not built yet |
 | logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` |
@@ -87,7 +88,9 @@ band at the window ends and vmid, with sampler loads:
 | ff, 125 °C | 8.28 GHz | 2.33 GHz | 5.59 % | |
 
 With every wire load doubled (cwire 0.3 fF) the least overlap is 8.64, 7.85 and 8.31 % at tt, ss 125 °C and
-ff −40 °C, and band 0's top at ss 125 °C falls from 5.22 to 5.05 GHz (osc bench, CI run). At ss, 125 °C and
+ff −40 °C, and band 0's top at ss 125 °C falls from 5.22 to 5.05 GHz (osc bench, CI run); the worst phase
+spacing is 1.91, 2.16 and 2.08 ps and the ring and phase buffers take 0.357, 0.241 and 0.557 mW at tt, ss
+and ff (`phases`, `signoff sim` runs of 2026-12-22). At ss, 125 °C and
 equal loads the fully skewed stage runs 47 to 48 % faster than a conventional inverter stage, and the
 half-skewed stage of the first release 16 to 18 % (note *Ring: speed of the skewed stage*).
 

@@ -12,14 +12,14 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R4 dead reference | logic bench cases `ref_stopped_20us`, `ref_never_started`, `fdiv_stopped` | lock falls 4.98 µs after the stop at reg_clk 100 MHz, flags set, count 0, detector held, relock 3.98 µs after the restart. The bring-up code's error path is not built (listed) |
 | R5 torn reference count | logic bench cases `count_race_0x900`, `count_race_0xC00` | 100 low-then-high reads across updates, all within ±1 |
 | R6 loop run time | each bench prints its wall time; CI prints every run's time and the sum | see R17 |
-| R7 phase-spacing statistics | `phases` bench | not built yet (listed) |
+| R7 phase-spacing statistics | `phases` bench row `phase_spacing` (30 seeds, every corner and doubled wire loads); `make phases-200` (200 seeds at ss); page *Phase spacing and ring power* | the limit holds: worst 1.90, 2.12, 2.11 ps at tt, ss, ff (2.16 ps at ss with doubled wire loads) and 2.38 ps over 200 seeds at ss, against 4 ps; systematic 0.01 ps. The budget's split does not: sigma 0.81 ps rms a spacing at ss (200 seeds) against 0.55 ps; the spacing is met because the systematic part is 0.01 ps, not 1.0 ps |
 | R8 chord gain | model unit test against held-out transistor points of the committed tables | worst interpolation error 0.15 %, 0.38 % and 0.43 % on the ss, tt and ff tables against 0.5 % (tables of the model bench, `make logic-tables`) |
 | R9 active detector edge | `meas` unit tests with unequal duty cycles; `loop` prints `falling_edge_offset_ps` | tests pass; falling-edge offset −4.94 and −2.66 ps at ss and ff (settling runs), rising-edge error 3.72 and 1.92 ps |
 | R10 gain range | `osc` bench's local Kvco; model lock points | 2.4 to 4.3 GHz/V at every lock point the search can choose; the window's ends reach 0.55 to 9.3 GHz/V in bands and voltages no search keeps (band 0 above 9 GHz at ff −40 °C), so the plan's 1.0 to 4.5 GHz/V holds where the loop runs, not over every window end |
 | R11 bank span | `osc` range rows at both temperature ends; the note *Ring speed across corners and the bank span* | band 0 top 5.22 GHz at ss 125 °C, band 15 bottom 3.02 GHz at ff −40 °C; ff/ss speed ratio 1.98 at code 0 and 1.60 at code 15 |
 | R12 loop gain at the measured Kvco | `model` rows `crossover_low`, `crossover_high`, `phase_margin`; `osc` rows of the same names at both temperature ends; circuit fault `tests/faults/circuit_pump_diode_fins.patch` | fixed: model 8.29 to 10.81 MHz and at least 52.9°; osc bench 7.86 to 13.00 MHz and at least 52.4° at every corner and temperature end (filter 3.6 kΩ, 18 pF, 1.125 pF; trims 60 to 100 µA); the reset code keeps at least 52.2° everywhere; the fault gives 17 to 20 MHz and 44 to 48° |
 | R13 lock judged by the step's settling | measurement unit case with a 10 MHz, 55° step response; `loop` bench | fixed: the unit case reads locked; lock is judged before the step, and after it by no slip and the error back under 25 ps by the end |
-| R14 phase-buffer mismatch on real edges | 4+4-fin phase-buffer inputs; `osc` range rows carry that load | inputs sized; the range rows hold with the load; the spacing itself waits for the `phases` bench (listed) |
+| R14 phase-buffer mismatch on real edges | 4+4-fin phase-buffer inputs; `osc` range rows carry that load; the `phases` bench measures the same seeds at the ring nodes and the outputs | on the ring's own edges the 4+4-fin buffers add 0.50 to 0.61 ps rms a spacing over 30 seeds (0.57 ps over 200 at ss), a third above the review's 0.46 ps estimate and as much as the ring itself; the samplers' own mismatch adds nothing measurable |
 | R15 start error from the release edge | `release` bench rows `release_worst`, `release_mean`; the RTL releases on a falling ref_clk edge | fixed: no first error near the 2 ns of a rising-edge release (worst 161.4 ps) |
 | R16 the specified stage | `ring_start` row (latched state and supply ramp, codes 0 and 15, every corner); note *Ring: speed of the skewed stage* | fixed: start_ok 1 at tt, ss, ff (`signoff sim`, and CI), and at ss −40 °C and ff 125 °C by hand; fully skewed stage 47 to 48 % faster than conventional at ss |
 | R17 CI's cost | split loop run at ss and ff; `make loop-full`; CI's time log | still open (listed as ci-time): the clean-clone CI run took 87.6 min on 8 cores and 269 core-min, with the tt whole deck at 52.4 min and the preset bench at 17 to 19 min a corner, rerun by its fault. Since then the tt deck runs at `trtol=30` (loop bench 38.8 min at tt, `signoff sim`) and the preset bench as two runs following the search (4.2 to 4.7 min a corner, `signoff sim`); no whole CI run has timed them yet |

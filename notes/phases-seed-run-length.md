@@ -12,6 +12,7 @@ edge, and measures the first whole cycle.
 Taken 0.3 of a period before the n0 edge, the first cycle was off: seed 1 read 26.19 ps for ph0 to ph1
 against 25.92 ps in the cycles after, and a period 0.3 ps long (tt, cwire 0.15 fF, 2026-12-22). Cause:
 the samplers, started from 0 V, were still drawing their start-up charge from ph0 at its first edge,
-75 ps into the run. Fix: the state is taken 0.6 of a period before the edge; seed 1 then reads 25.95,
-25.92 and 25.91 ps in its first three cycles from 0.5 of a period, and seed 2 at 0.6 of a period held to
-0.02 ps over eight cycles.
+75 ps into the run. Fix: the state is taken half a period before the edge: seed 1 then reads 25.95,
+25.92 and 25.91 ps in its first three cycles (1 ps step), so the first cycle, the one measured, is within
+0.03 ps of the cycles after it; taken 0.6 of a period ahead, seed 2 held to 0.02 ps over eight cycles.
+Each seed run is then 1.7 periods long.

@@ -10,7 +10,9 @@ instead of linear interpolation of the crossings took out only a quarter of the 
 integration, not the crossing. The no-mismatch run hid it: its edges sit 25 ps apart, ten steps, all at the
 same fraction, and its spacings came out equal to 0.001 ps.
 
-Fix: the spacing runs (no-mismatch and seeds) take a 1 ps maximum step. The same seed at 1 ps read
-1.222 to 1.237 ps over eight single cycles, and every spacing held to 0.03 ps. The search runs, which only
-pick a band and vctrl, keep the 2.5 ps step. A 1 ps step costs about 2.3 times the run time of 2.5 ps;
-the KLU solver took 16 % off a seed run and gave the same spacings to 0.01 ps.
+Fix: the spacing runs (no-mismatch and seeds) take a smaller maximum step. The same seed at 1 ps read
+1.222 to 1.237 ps over eight single cycles, and every spacing held to 0.03 ps. A 1 ps step costs about 2.3
+times the run time of 2.5 ps, and thirty seeds at 1 ps overran the bench's 6-minute time-out at tt with
+cwire 0.3 fF (28 seeds in 5 minutes, 2026-12-22, with a CI run on the machine), so the bench takes T/200,
+1.25 ps, the step the architecture sets for jitter. The search runs, which only pick a band and vctrl,
+keep the 2.5 ps step. The KLU solver took 16 % off a seed run and gave the same spacings to 0.01 ps.
