@@ -234,6 +234,7 @@ seeds_run() {
 }
 
 # Find the band nearest 4.0 GHz at vmid: the ends of the bank, then a linear estimate in the period
+# Band 15's span is sized for 2.0 GHz: it reads 2.01 GHz at vmid at ss with doubled wire loads, the slowest here.
 printf '0 %s %s\n15 %s %s\n' "$vmid" "$(span_ns 6)" "$vmid" "$(span_ns 2.0)" > search_ends.schedule
 search_run search_ends search_ends.schedule
 estimate=$(awk -v f="$target_ghz" '
