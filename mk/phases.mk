@@ -1,5 +1,5 @@
 # Phases bench and the 200-seed spacing run (design review R7)
-.PHONY: phases phases-200
+.PHONY: phases phases-200 phases-plot
 
 # The long run: seeds 1 to 200 at ss with the nominal wire load, in batches of 25 seeds, each a signoff sim
 # run of the phases bench within its time-out; make -j2 runs two batches at once. Each batch finds the same
@@ -39,3 +39,9 @@ $(PHASES_LONG)/summary.txt: $(foreach first,$(PHASES_BATCHES),$(PHASES_LONG)/bat
 	  $(BUILD)/meas/nskmeas spacing-stats --table $(PHASES_LONG)/seeds_ph.csv --nodes $(PHASES_LONG)/seeds_n.csv; \
 	} > $@.part
 	mv $@.part $@
+
+# Histogram of the 200-seed run's spacing errors (doc/phases-spacing.png); run make phases-200 first
+phases-plot: $(PHASES_LONG)/summary.txt
+	command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox > /dev/null; }
+	gnuplot -e "outputs='$(PHASES_LONG)/seeds_ph.csv'; nodes='$(PHASES_LONG)/seeds_n.csv'; png='doc/phases-spacing.png'" \
+	  scripts/phases_plot.gp

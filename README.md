@@ -114,9 +114,9 @@ to about 39 and 5 minutes a run; see `signoff/pending`):
 
 Any bench can be run alone at one corner, for example `make bench B=ring_start CORNER=ss`. Longer runs are
 make targets whose results are recorded below: `make loop-full CORNER=ss` (the whole transistor loop at ss or
-ff), `make logic-tables` (the logic bench's oscillator tables from the characterisation at ss, tt and ff) and
+ff), `make logic-tables` (the logic bench's oscillator tables from the characterisation at ss, tt and ff),
 `make model-bench` (CPU time of a 10 µs cold start of the model) and `make phases-200` (200 seeds of the phase
-spacing at ss, in eight batches; `make -j2` runs two at once).
+spacing at ss in eight batches, recorded in `doc/phases.md`; `make -j2` runs two at once).
 
 ## Blocks
 

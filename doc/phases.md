@@ -85,6 +85,9 @@ it, and the same worst spacing to 0.02 ps.
 | ring nodes n0..n9: sigma rms, worst | 0.58 ps, 2.18 ps | 0.53 ps, 1.69 ps | |
 | phase buffers: sigma rms (range) | 0.57 ps (0.55 to 0.62) | 0.59 ps | |
 
+![Spacing error histogram, 200 seeds at ss](phases-spacing.png)
+
+The histogram is drawn by `make phases-plot` (scripts/phases_plot.gp) from the same run's seed tables.
 Band 2 at 0.3054 V, 3.999 GHz, as in the 30-seed run. Each batch took 3.5 to 4.4 minutes. Nothing failed:
 every seed ran to its end and every cycle had its ten phases in order.
 
