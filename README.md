@@ -123,8 +123,9 @@ band at the window ends and vmid, with sampler loads:
 With every wire load doubled (cwire 0.3 fF) the least overlap is 8.64, 7.85 and 8.31 % at tt, ss 125 °C and
 ff −40 °C, and band 0's top at ss 125 °C falls from 5.22 to 5.05 GHz (osc bench, CI run); the worst phase
 spacing is 1.91, 2.16 and 2.08 ps and the ring and phase buffers take 0.357, 0.241 and 0.557 mW at tt, ss
-and ff (`phases`, `signoff sim` runs of 2026-12-22). At ss, 125 °C and
-equal loads the fully skewed stage runs 47 to 48 % faster than a conventional inverter stage, and the
+and ff (`phases`, `signoff sim` runs of 2026-12-22). `doc/wire_loads.md` reports where these changes come
+from and what they leave for a drawn ring: it covers 4.6 GHz at ss, 125 °C only while it keeps 0.91 of its
+schematic speed. At ss, 125 °C and equal loads the fully skewed stage runs 47 to 48 % faster than a conventional inverter stage, and the
 half-skewed stage of the first release 16 to 18 % (note *Ring: speed of the skewed stage*).
 
 ### Oscillator phase noise
@@ -307,5 +308,6 @@ has its own unit tests, which `make test` runs before the sign-off.
 ## Documents
 
 Design notes, each a failure met on the way with its cause and fix, are in `notes/`. The design review and its
-status are in `doc/design_review.rst` and `doc/review.md`. The loop model is described in `model/README.md`
+status are in `doc/design_review.rst` and `doc/review.md`. Phase spacing and its 200-seed run are in `doc/phases.md`, and
+the study of doubled wire loads in `doc/wire_loads.md`. The loop model is described in `model/README.md`
 and the measurements in `meas/README.md`.
