@@ -1,7 +1,7 @@
 # Oscillator phase noise at the lock point, from charge kicks (impulse sensitivity) and .noise
 # benches/pll.sh sources this in model mode after benches/characterise.sh, whose values it uses; it writes
 # $SIGNOFF_DIR/tables/noise_osc.csv. NOISE_NODE, NOISE_CHARGE_C and NOISE_POINTS are for the checks that
-# scripts/noise-check.sh runs by hand; kicks into another node than n0 give the ISF alone.
+# scripts/noise-check.sh runs outside CI; kicks into another node than n0 give the ISF alone.
 
 noise_started=$(date +%s)
 noise_node=${NOISE_NODE:-0}

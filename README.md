@@ -97,11 +97,11 @@ near the run's numerical floor: at the 10 ps step the twin's edges move by up to
 at ff. A 5 ps hand run of an ff deck read 2.40 µV and −95.5 dBc against 2.50 µV and −95.2 dBc at 10 ps, but
 runs of the bench's earlier versions at ff with the passives 15 % high read −96.5 and −89.2 dBc, so a figure
 under about −85 dBc says the spur is that small, not its last few decibels; the margin to the row is over 45
-dB everywhere. The bench's chain reads a known disturbance: a 1 µA sink on vctrl added by hand to the tt
+dB everywhere. The bench's chain reads a known disturbance: a 1 µA sink on vctrl added to a copy of the tt
 deck gave 1.18 mV and −42.2 dBc, against about 1.1 mV from the pulse height Q/C2 and the filter's 3.8 ns
 decay (hand run, 2026-12-22). The twin draws no current from vctrl; the ring's footer gates draw 3 to 7 nA
 there at tt (gate tunnelling, the mean over single ring periods of a hand run of the gain pair), and 6 nA
-added by hand gave −85.5 dBc at tt.
+added to a copy of the deck gave −85.5 dBc at tt.
 
 At the range crossings (`signoff sim` runs of 2026-12-22) the spur is −87.3 dBc at ss and −40 °C, −90.3 dBc
 at ff, 125 °C and 0.665 V, −83.5 dBc at ss with resistors and capacitors 15 % low, and −92.8 dBc at ff with

@@ -40,7 +40,7 @@ bench runs, its figures at each corner, how the spread divides between the ring 
 
 ## Results
 
-`signoff sim signoff/namskewring.toml phases` at each corner, 2026-12-22, with a CI run and other helpers'
+`signoff sim signoff/namskewring.toml phases` at each corner, 2026-12-22, with a CI run and other
 runs on the machine. The phase buffers are 4+4-fin input and 4+4-fin output inverters (`analog/phbuf.sp`).
 
 | condition | band, vctrl | frequency | ring power | no-mismatch worst | `spacing_error_ps` (where) | largest sigma | sigma rms | ring nodes: worst | ring nodes: sigma rms | buffers: sigma rms (largest) | bench time |
@@ -53,7 +53,7 @@ runs on the machine. The phase buffers are 4+4-fin input and 4+4-fin output inve
 | ff, cwire 0.3 fF | 11, 0.3607 V | 4.002 GHz | 0.557 mW | 0.005 ps | 2.08 ps (seed 20, ph5 to ph6) | 0.85 ps | 0.74 ps | 1.71 ps | 0.51 ps | 0.51 ps (0.61) | 5.07 min |
 
 Every condition meets the 4 ps limit with about 1.9 ps to spare. The bench's time is 4.6 to 5.1 minutes a
-condition on a machine shared with a CI run and other helpers' runs, at or just over the plan's 5 minutes;
+condition on a machine shared with a CI run and other simulation runs, at or just over the plan's 5 minutes;
 its time-out (`minutes = 7`) keeps a fifth in hand over the longest. The ring and phase buffers take 0.22 to
 0.56 mW, far inside the architecture's 5 and 2.5 mW; doubling the wire loads adds 0.02 mW and moves the
 worst spacing by less than 0.05 ps.
@@ -67,7 +67,7 @@ evenly spaced, and n0's divider tap is matched by the dummy taps. The whole erro
 it. The buffers are 4+4-fin input and 4+4-fin output inverters. The design review's estimate for 4+4-fin
 inputs on the ring's own edges was 0.46 ps; the measured share is a third larger. The samplers' own
 mismatch has no part in it: the same ten seeds at ss with the flip-flops left without mismatch (a copy of
-the bench run by hand on the ss run's netlist, 2026-12-22; the ring and buffer devices draw the same values,
+the bench run outside CI on the ss run's netlist, 2026-12-22; the ring and buffer devices draw the same values,
 since a draw depends on the device's name alone) gave a buffer sigma of 0.623 ps rms against 0.622 ps with
 it, and the same worst spacing to 0.02 ps.
 

@@ -21,7 +21,7 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R13 lock judged by the step's settling | measurement unit case with a 10 MHz, 55° step response; `loop` bench | fixed: the unit case reads locked; lock is judged before the step, and after it by no slip and the error back under 25 ps by the end |
 | R14 phase-buffer mismatch on real edges | 4+4-fin phase-buffer inputs; `osc` range rows carry that load; the `phases` bench measures the same seeds at the ring nodes and the outputs | on the ring's own edges the 4+4-fin buffers add 0.50 to 0.61 ps rms a spacing over 30 seeds (0.57 ps over 200 at ss), a third above the review's 0.46 ps estimate and as much as the ring itself; the samplers' own mismatch adds nothing measurable |
 | R15 start error from the release edge | `release` bench rows `release_worst`, `release_mean`; the RTL releases on a falling ref_clk edge | fixed: no first error near the 2 ns of a rising-edge release (worst 161.4 ps) |
-| R16 the specified stage | `ring_start` row (latched state and supply ramp, codes 0 and 15, every corner); note *Ring: speed of the skewed stage* | fixed: start_ok 1 at tt, ss, ff (`signoff sim`, and CI), and at ss −40 °C and ff 125 °C by hand; fully skewed stage 47 to 48 % faster than conventional at ss |
+| R16 the specified stage | `ring_start` row (latched state and supply ramp, codes 0 and 15, every corner); note *Ring: speed of the skewed stage* | fixed: start_ok 1 at tt, ss, ff (`signoff sim`, and CI), and at ss −40 °C and ff 125 °C in single runs outside CI; fully skewed stage 47 to 48 % faster than conventional at ss |
 | R17 CI's cost | split loop run at ss and ff; `make loop-full`; CI's time log | fixed: the tt deck runs at `trtol=30` and the preset bench as two runs that follow the search; the stop's clean-clone CI run of commit 3a1ab25 (2026-12-22) took 52.9 min on 8 cores, and a second clean-clone run of that commit, on a machine shared with other simulation jobs, summed 230.6 core-min (tt loop 50.3 min under that load, 38.8 min alone) |
 | R18 the split run's step | `loop` bench at ss and ff | fixed: the ten-cycle transistor runs from +150 ps count right and shrink 150 → −25 ps (ss) and 150 → −27 ps (ff); settling runs lock with step agreement 1.05 and 0.93 % |
 | R19 CI's shares | CI's time log | fixed: CI prints each bench's time and the sum; the shares of the run of commit 3a1ab25 are in the README (Benches); preset (5.8 to 7.8 min under load, 4.2 to 4.7 alone) and release (4.1 to 4.4) are over the plan's 3 and 2 min, inside the 250 core-min |

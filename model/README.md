@@ -119,7 +119,7 @@ printing the other figures).
     nskmodel loopgain --tables DIR --ref-mhz F --band B --trim T|auto
 
 The linear loop at the band's lock point: `crossover_mhz`, `phase_margin_deg`, `kvco_ghz_per_v`, `icp_ua`,
-`lock_vctrl_v`. With `auto` the trim is the one the RTL puts out after a start with the band set by hand.
+`lock_vctrl_v`. With `auto` the trim is the one the RTL puts out after a start with the band set through the register port.
 
     nskmodel step --tables DIR --ref-mhz 250 --band B --trim T --vctrl V --step-ps 100 --cycles N --out CSV
 

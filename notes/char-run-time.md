@@ -6,7 +6,7 @@ first complete characterisation took 4.5 minutes before its third ring run, beca
 sixteen bands (37.8 ns of ring) took 3.5 minutes alone.
 
 Cause: the decks shared `chgtol=1e-17`, which the bias enable edge needs. In the ring deck the tighter
-charge tolerance halves the step and doubles the run: 10 ns of ring took 22 to 27 s by hand with the
+charge tolerance halves the step and doubles the run: 10 ns of ring took 22 to 27 s in runs outside CI with the
 default tolerance, and the bench's runs with 1e-17 went at about 57 s for 10 ns (tt). A 3.3 ps maximum
 step was no faster than 2.5 ps (22 s against 20 s for 10 ns) and moved the frequencies by 0.02 to 0.05 %,
 so the step stays at 2.5 ps.

@@ -10,7 +10,7 @@ first full run, as the review asks, with the loop bench cut short (`LOOP_STOP_NS
 | ss | 2.5 ps | 2.8 min | 67 min |
 
 Both were over the bench's budget of 45 minutes a corner. The first 8 ns of the deck (the bench's own
-pre-run) was then timed by hand at tt against the maximum step and solver settings:
+pre-run) was then timed outside CI at tt against the maximum step and solver settings:
 
 | setting | time for 8 ns |
 |---|---|

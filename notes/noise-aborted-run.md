@@ -1,6 +1,6 @@
 # Loop noise: a noise run that stopped read as finished
 
-Seen in the loop noise bench by hand at tt, 2026-12-22: the filter's `.noise` named its held vctrl source
+Seen in the loop noise bench run outside CI at tt, 2026-12-22: the filter's `.noise` named its held vctrl source
 as the input, which had no AC value. ngspice printed "Noise input source vc has no AC value", "noise
 simulation(s) aborted" and "no such plot named noise1", wrote no sweep, and exited with status 0.
 

@@ -1,6 +1,6 @@
 # Loop noise: bench over its time
 
-Seen in the loop noise bench by hand at tt, 2026-12-22: the bench took 23 s of its 30 s a corner, of which
+Seen in the loop noise bench run outside CI at tt, 2026-12-22: the bench took 23 s of its 30 s a corner, of which
 the edge run took 10 s (1.3 ns at a 0.25 ps step with chgtol 1e-17) and the two reference buffer stages 7 s
 (the whole detector as their load, whose operating point needed source stepping at each search).
 

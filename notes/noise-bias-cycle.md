@@ -12,4 +12,4 @@ periods, and nothing checked that the cycle ended before the kick.
 Fix: the fit and the bias cycle start at 0.7 ns, when the ring has settled from its start (the fit's
 worst residual stays at 1 fs), and the first kick comes at 1.25 ns; the bench fails when the bias cycle
 ends after the first kick. At tt the phase noise at 1 MHz moved from −84.30 to −84.26 dBc/Hz (the bench's
-noise part run by hand in the tt model run's folder, 2026-12-22).
+noise part run outside CI in the tt model run's folder, 2026-12-22).

@@ -1,7 +1,7 @@
 # Noise bench: a printed capacitance split by a solver note
 
 The noise bench's first run with its capacitance printed in the log (`print cap_point13`, read back with
-`char_value`), model bench's noise part run by hand in the tt model run's folder, 2026-12-22, failed in
+`char_value`), model bench's noise part run outside CI in the tt model run's folder, 2026-12-22, failed in
 `nskmeas osc-noise` with `not a number: '9.72951Note:'`.
 
 Cause: ngspice writes its value on stdout and its solver notes ("Starting dynamic gmin stepping", which the

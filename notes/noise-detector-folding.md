@@ -1,6 +1,6 @@
 # Loop noise: the detector's timing noise read without sampling
 
-Seen in the loop noise bench by hand at tt, 2026-12-22: the first reading of the detector's timing noise
+Seen in the loop noise bench run outside CI at tt, 2026-12-22: the first reading of the detector's timing noise
 took each stage's `.noise` output at its switching point over the square of its edge's slope, frequency by
 frequency. The white part of that sum was 1.8e-35 s²/Hz (1 GHz), while the stages' rms jitter, 0.365 ps,
 spread over 0 to 125 MHz is about 1.0e-33 s²/Hz: the first reading was 57 times too small.

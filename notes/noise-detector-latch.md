@@ -1,6 +1,6 @@
 # Loop noise: no switching point in the whole detector
 
-Seen in the loop noise bench by hand at tt, 2026-12-22: a DC sweep of the reference through its source
+Seen in the loop noise bench run outside CI at tt, 2026-12-22: a DC sweep of the reference through its source
 resistance, reference buffer and detector put ref_in, refbuf's middle node, ref_clk, ref_n and ua across
 mid-rail within one 5 mV step (the chain's gain is over a thousand), and the `.noise` at the found point
 stopped with "Too many iterations without convergence" after gmin and source stepping.

@@ -1,7 +1,7 @@
 # Ring noise: checks of the kicks and the bias points
 
 The noise bench (`benches/noise_ring.sh`) measures the impulse sensitivity function (ISF) at one node, n0,
-with charge kicks of one size, and takes `.noise` at 12 points of the cycle. These checks, run once by hand
+with charge kicks of one size, and takes `.noise` at 12 points of the cycle. These checks, run once outside CI
 outside CI, test those choices. Each reran the bench's noise part in a copy of the folder of a tt model run
 (`signoff sim ... model --corner tt`, 2026-12-22: band 7, vctrl 0.3471 V), as `make noise-check` does
 (`scripts/noise-check.sh`), with 20 kicks 2 + 1/20 periods apart from 1.2 ns and 150 ps of settling: the

@@ -3,7 +3,7 @@
 The noise part of the model bench has 1 minute a corner on one core (the model bench's share is 5 minutes
 and it took 4.3 minutes at tt without it: `signoff sim ... model --corner tt`, 2026-12-22).
 
-Seen by hand in the tt model run's folder, 2026-12-22: the first version, 24 kicks 2 periods and a 24th
+Seen in a run outside CI in the tt model run's folder, 2026-12-22: the first version, 24 kicks 2 periods and a 24th
 apart (14 ns of ring with its loads, 38 s) and 16 bias points (30 s), took 68 s. With 20 kicks and 12
 points the sign-off tool's model runs of the same day printed 0.87, 0.80 and 0.97 minutes at tt, ss and
 ff, which left no margin on a loaded machine.
@@ -15,7 +15,7 @@ operating point was the failed attempt. The kicked transient takes 30 to 40 s of
 
 Fix: the noise deck sets `.option noopiter`, which goes straight to gmin stepping. Its noise files matched
 the former ones to 2e-9 in the whole noise at every point, and `osc-noise` printed the same figures to
-nine digits (tt, by hand); the 12 points' deck took 10.4 s instead of 17 to 26 s. The kicks come every
+nine digits (tt, a run outside CI); the 12 points' deck took 10.4 s instead of 17 to 26 s. The kicks come every
 1 + 13/20 periods instead of 2 + 1/20 (the same 20 phases a 20th apart, 1.9 ns less ring) from 1.25 ns,
 with 100 ps of settling after each (note on the checks of the kicks).
 
