@@ -112,7 +112,10 @@ to about 39 and 5 minutes a run; see `signoff/pending`):
 Any bench can be run alone at one corner, for example `make bench B=ring_start CORNER=ss`. Longer runs are
 make targets whose results are recorded below: `make loop-full CORNER=ss` (the whole transistor loop at ss or
 ff), `make logic-tables` (the logic bench's oscillator tables from the characterisation at ss, tt and ff) and
-`make model-bench` (CPU time of a 10 µs cold start of the model).
+`make model-bench` (CPU time of a 10 µs cold start of the model). `make crossings` runs each block's shortest
+bench once at the crossings of the specification's ranges, two simulators at a time (about an hour), and writes
+`doc/crossings.md`; it keeps each run under `build/crossings` and reruns only those that are missing, so
+`make crossings-clean` starts it afresh.
 
 ## Blocks
 
@@ -192,5 +195,6 @@ has its own unit tests, which `make test` runs before the sign-off.
 ## Documents
 
 Design notes, each a failure met on the way with its cause and fix, are in `notes/`. The design review and its
-status are in `doc/design_review.rst` and `doc/review.md`. The loop model is described in `model/README.md`
+status are in `doc/design_review.rst` and `doc/review.md`. The runs at the crossings of the specification's
+ranges are summarised in `doc/crossings.md`, which `make crossings` writes. The loop model is described in `model/README.md`
 and the measurements in `meas/README.md`.
