@@ -124,11 +124,19 @@ for crossing in "${crossings[@]}"; do
     fi
     line="$line $summary |"
 
-    # List every printed figure with the row that holds it
+    # List the figures that rows hold, then every other printed figure
     if [ -n "$logs" ]; then
-      printf '\n| figure | value | row | limit | verdict |\n|---|---|---|---|---|\n' >> "$body"
       # shellcheck disable=SC2086
       ROWS=$rows VERDICTS=$verdicts awk -v bench="$bench" -v crashed="$([ "$state" = crashed ] && echo 1 || echo 0)" '
+        function judged(name, value,   m, k, each, part, word) {
+          m = split(held[name], each, "\n")
+          for (k = 1; k <= m; k++) {
+            split(each[k], part, "\t")
+            word = crashed ? "none (run crashed)" : (part[1] in verdict ? verdict[part[1]] : "not judged")
+            if (word ~ /^missed/) word = "**" word "**"
+            rows_text = rows_text sprintf("| %s | %s | %s%s | %s | %s |\n", name, value, part[1], (part[3] == 1 ? " (stretch)" : ""), part[2], word)
+          }
+        }
         BEGIN {
           n = split(ENVIRON["ROWS"], line, "\n")
           for (k = 1; k <= n; k++) {
@@ -145,27 +153,16 @@ for crossing in "${crossings[@]}"; do
         $2 == "=" && NF == 3 && $1 ~ /^[A-Za-z_][A-Za-z0-9_]*$/ && $3 ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ {
           if (($1 SUBSEP $3) in seen) next
           seen[$1, $3]
-          printed[$1]
-          if (!($1 in held)) { printf "| %s | %s | | | |\n", $1, $3; next }
-          m = split(held[$1], each, "\n")
-          for (k = 1; k <= m; k++) {
-            split(each[k], part, "\t")
-            word = crashed ? "none (run crashed)" : (part[1] in verdict ? verdict[part[1]] : "not judged")
-            if (word ~ /^missed/) word = "**" word "**"
-            printf "| %s | %s | %s%s | %s | %s |\n", $1, $3, part[1], (part[3] == 1 ? " (stretch)" : ""), part[2], word
-          }
+          if ($1 in held) { value[$1] = value[$1] (value[$1] == "" ? "" : ", ") $3; next }
+          other[++others] = $1 " = " $3
         }
         END {
-          for (j = 1; j <= count; j++) {
-            name = order[j]
-            if (name in printed) continue
-            m = split(held[name], each, "\n")
-            for (k = 1; k <= m; k++) {
-              split(each[k], part, "\t")
-              word = crashed ? "none (run crashed)" : (part[1] in verdict ? verdict[part[1]] : "not judged")
-              printf "| %s | not printed | %s%s | %s | %s |\n", name, part[1], (part[3] == 1 ? " (stretch)" : ""), part[2], word
-            }
-          }
+          for (j = 1; j <= count; j++) judged(order[j], order[j] in value ? value[order[j]] : "not printed")
+          printf "\n| figure | value | row | limit | verdict |\n|---|---|---|---|---|\n%s", rows_text
+          if (others == 0) exit
+          printf "\nFigures that no row holds:\n\n| figure | figure | figure |\n|---|---|---|\n"
+          for (j = 1; j <= others; j += 3)
+            printf "| %s | %s | %s |\n", other[j], (j + 1 <= others ? other[j + 1] : ""), (j + 2 <= others ? other[j + 2] : "")
         }' $logs | clean >> "$body"
     else
       printf '\nThe run left no bench log.\n' >> "$body"
