@@ -41,6 +41,7 @@ rows=$(awk '
   /^at *=.*cwire/ { wire = 1 }
   END { flush() }' "$limits" "$config")
 [ -n "$rows" ] || { echo "crossings-summary: no rows read from $config" >&2; exit 2; }
+wire_rows=$(awk -F'\t' '$5 == 1 { print $1 }' <<< "$rows" | paste -sd' ' -)
 
 # Read a corner's own values from the limits: corner name
 corner_values() {
@@ -106,7 +107,8 @@ for crossing in "${crossings[@]}"; do
       state="completed"
       cause=""
     fi
-    verdicts=$(grep -E '^row [A-Za-z0-9_.+-]+, ' "$file" | sed -E 's/^row ([^,]+), ([^:]+): (.*)$/\1\t\2\t\3/' || true)
+    verdicts=$(grep -E '^row [A-Za-z0-9_.+-]+, ' "$file" | sed -E 's/^row ([^,]+), ([^:]+): (.*)$/\1\t\2\t\3/' |
+      awk -F'\t' -v wire="$wire_rows" 'BEGIN { split(wire, name, " "); for (k in name) skip[name[k]] } !($1 in skip)' || true)
     missed=$(awk -F'\t' '$2 ~ /^missed/' <<< "$verdicts" | cut -f1 | paste -sd' ' -)
     unmeasured=$(awk -F'\t' '$2 == "not measured"' <<< "$verdicts" | cut -f1 | paste -sd' ' -)
     met=$(awk -F'\t' '$2 ~ /^met/' <<< "$verdicts" | wc -l)
@@ -186,7 +188,8 @@ done
   echo
   echo "Each verdict is the sign-off tool's, for the row that holds the figure at the normal corners. A figure"
   echo "that no row holds is printed without one. The rows of the doubled wire load are left out, because every"
-  echo "run here has the corner's own wire load. A run that crashed is marked so, with the cause the tool gave."
+  echo "run here has the corner's own wire load. A row marked not measured got no figure from its bench, and"
+  echo "signoff/pending gives the reason. A run that crashed is marked so, with the cause the tool gave."
   echo
   echo "## Overview"
   echo

@@ -91,6 +91,31 @@ ff −40 °C, and band 0's top at ss 125 °C falls from 5.22 to 5.05 GHz (osc be
 equal loads the fully skewed stage runs 47 to 48 % faster than a conventional inverter stage, and the
 half-skewed stage of the first release 16 to 18 % (note *Ring: speed of the skewed stage*).
 
+### Range crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges that the corner
+table leaves out (`make crossings`, `signoff sim` runs of 2026-12-22, listed in full in `doc/crossings.md`).
+Every row met its limit at every crossing, and only the jitter rows, whose model inputs are not built yet,
+printed nothing. The closest figures:
+
+| figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −15 % | ff, R and C +15 % | limit |
+|---|---|---|---|---|---|
+| least per-side reach over the rule | 0.80 % | 0.03 % (band 0, downward) | 0.85 % | 1.47 % | ≥ 0 % |
+| least band overlap | 9.91 % | 4.88 % | 7.74 % | 8.23 % | ≥ 2 % |
+| crossover at the model's lock points | 7.41 to 10.20 MHz | 8.92 to 13.43 MHz | 9.11 to 10.19 MHz | 11.07 to 12.52 MHz | 7 to 14 MHz |
+| phase margin there | 54.4° | 52.5° | 52.9° | 50.9° | ≥ 50° |
+| phase margin over every band the search can choose (osc) | 54.5° | 52.6° | 52.9° | 50.5° | ≥ 50° |
+| vctrl against vmid under preset | 0.11 mV | 0.15 mV | 0.92 mV | 0.02 mV | ≤ 5 mV |
+| first phase error after the release, worst and mean | 155.5, 46.1 ps | 111.8, 2.4 ps | 156.2, 46.9 ps | 143.3, 34.0 ps | ≤ 400, 125 ps |
+| lock from cold start (model) | 3.33 µs | 3.29 µs | 3.31 µs | 3.36 µs | ≤ 10 µs |
+| ring start (ring_start) | 1 | 1 | 1 | 1 | 1 |
+
+At ff, 125 °C and 0.665 V the tuning window (0.20 V from each rail) is 70 mV narrower than at the ff
+corner's own supply, so band 0 reaches 8.07 % below vmid where the rule asks 8.04 %. The search keeps no
+band that fast at that condition. With R and C 15 % high the filter's zero and its pole move down while the
+pump current falls only about 5 % (trim 11: 99.9 µA against 105 µA at the ff corner), so the crossover
+rises to 12.8 MHz and the margin falls to 50.5°.
+
 ## Getting started
 
 You need the machine's `signoff` command (the project's sign-off tool), ngspice 45, the ASAP7 kit under
