@@ -117,7 +117,9 @@ noise_devices=$(awk '/^\.subckt ring /, /^\.ends/' "$SIGNOFF_NETLIST" |
   for k in 1 2 3 4 5 6 7 8 9; do echo "vhold$k n$k 0 0"; done
   echo "hsense sense 0 vhold0 1"
   echo "* the held ring needs gmin stepping at each point: going straight to it halves the run"
-  echo ".option noopiter"
+  echo "* A 1 Gohm shunt lets the stepping settle the floating nodes of the off load units and dummy loads at ss,"
+  echo "* -40 C, where 10 Gohm failed; it moves the noise current by under 1e-6."
+  echo ".option noopiter rshunt=1e9"
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"

@@ -4,7 +4,7 @@
 CROSSINGS_DIR := $(BUILD)/crossings
 CROSSINGS_JOBS ?= 2
 CROSSING_NAMES := ss_cold ff_hot_low ss_rc_low ff_rc_high
-CROSSING_BENCHES := osc ring_start release preset model
+CROSSING_BENCHES := osc ring_start release preset model spur phases
 
 # Conditions of each crossing, over the corner's own values
 # Each names temp and cwire although its corner holds them: the osc bench's rows sweep both temperature

@@ -16,12 +16,12 @@ signoff/pending gives the reason. A run that crashed is marked so, with the caus
 
 ## Overview
 
-| crossing | process | vdd | temp | rscale, cscale | osc | ring_start | release | preset | model |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | 0.665 V | -40 °C | 1.15, 1.15 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 4 met, not measured: jitter, jitter_stretch |
-| ff_hot_low | ff | 0.665 V | 125 °C | 0.85, 0.85 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 4 met, not measured: jitter, jitter_stretch |
-| ss_rc_low | ss | 0.665 V | 125 °C | 0.85, 0.85 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 4 met, not measured: jitter, jitter_stretch |
-| ff_rc_high | ff | 0.735 V | -40 °C | 1.15, 1.15 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 4 met, not measured: jitter, jitter_stretch |
+| crossing | process | vdd | temp | rscale, cscale | osc | ring_start | release | preset | model | spur | phases |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | -40 °C | 1.15, 1.15 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | **crashed** | completed, 1 met | completed, 1 met |
+| ff_hot_low | ff | 0.665 V | 125 °C | 0.85, 0.85 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 6 met | completed, 1 met | completed, 1 met |
+| ss_rc_low | ss | 0.665 V | 125 °C | 0.85, 0.85 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 6 met | completed, 1 met | completed, 1 met |
+| ff_rc_high | ff | 0.735 V | -40 °C | 1.15, 1.15 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 6 met | completed, 1 met | completed, 1 met |
 
 ## ss_cold: slow process and cold
 
@@ -155,16 +155,16 @@ Figures that no row holds:
 
 ### model
 
-Run: `signoff sim signoff/namskewring.toml model --corner ss --at temp=-40 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_cold.model` (2026-12-22, 5.7 min wall on one core). The run completed.
+Run: `signoff sim signoff/namskewring.toml model --corner ss --at temp=-40 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_cold.model` (2026-12-22, 8.8 min wall on one core). The run crashed: the command of bench model exited with 1: vctrl 0.3287 V, end error -5.01 ps; see build/crossings/ss_cold.model/spec/model/ss_cwire_1.5e-16_temp_-40.0/command.log
 
 | figure | value | row | limit | verdict |
 |---|---|---|---|---|
-| jitter_ps | not printed | jitter | ≤ 5 ps | not measured |
-| jitter_ps | not printed | jitter_stretch (stretch) | ≤ 4 ps | not measured |
-| cold_lock_us | 3.332 | cold_lock | ≤ 10 us | met on the schematic |
-| crossover_min_mhz | 7.405 | crossover_low | ≥ 7 MHz | met on the schematic |
-| crossover_max_mhz | 10.198 | crossover_high | ≤ 14 MHz | met on the schematic |
-| phase_margin_deg | 54.43 | phase_margin | ≥ 50 deg | met on the schematic |
+| jitter_ps | not printed | jitter | ≤ 5 ps | none (run crashed) |
+| jitter_ps | not printed | jitter_stretch (stretch) | ≤ 4 ps | none (run crashed) |
+| cold_lock_us | not printed | cold_lock | ≤ 10 us | none (run crashed) |
+| crossover_min_mhz | not printed | crossover_low | ≥ 7 MHz | none (run crashed) |
+| crossover_max_mhz | not printed | crossover_high | ≤ 14 MHz | none (run crashed) |
+| phase_margin_deg | not printed | phase_margin | ≥ 50 deg | none (run crashed) |
 
 Figures that no row holds:
 
@@ -173,8 +173,61 @@ Figures that no row holds:
 | vmid_v = 3.1732573186e-01 | preset_ohm = 5.6811790070e+02 | bias_settle_ns = 265.885781 |
 | cdff_ff = 0.4404 | pfd_reset_ps = 7.0956900000e+01 | pfd_up_delay_ps = 4.8504960000e+01 |
 | pfd_dn_delay_ps = 5.3499200000e+01 | refbuf_delay_ps = 1.5755820000e+01 | div_delay_ps = 4.7898040000e+01 |
-| fine_bands = 9 | characterise_minutes = 5.7 | lock_band = 6 |
-| lock_trim = 3 | lock_vctrl_v = 0.3287 | bench_minutes = 5.7 |
+| fine_bands = 9 | characterise_minutes = 6.4 | isf_period_ps = 249.982598 |
+| isf_kicks = 20 | isf_edges = 273 | isf_fit_rms_ps = 0.000838459401 |
+| isf_fit_worst_ps = 0.0082774481 | isf_rms_rad_per_fc = 0.0574765966 | isf_dc_rad_per_fc = -0.0155205154 |
+
+### spur
+
+Run: `signoff sim signoff/namskewring.toml spur --corner ss --at temp=-40 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_cold.spur` (2026-12-22, 1.5 min wall on one core). The run completed.
+
+| figure | value | row | limit | verdict |
+|---|---|---|---|---|
+| ref_spur_dbc | -87.261606 | reference_spur | ≤ -32 dBc | met on the schematic |
+
+Figures that no row holds:
+
+| figure | figure | figure |
+|---|---|---|
+| sampler_cin_ff = 0.440386 | band = 6 | kvco_ghz_per_v = 3.75725675 |
+| lock_vctrl_v = 0.328062373 | trim = 3 | window_phase_error_ps = -3.17080075 |
+| ripple_first_half_mv = 0.00590943163 | ripple_second_half_mv = 0.00558529769 | ripple_mv = 0.00576791475 |
+| ripple_phase_deg = 28.9372539 | ripple_mean_v = 0.328060434 | ripple_pp_mv = 0.26662114 |
+| ripple_cycles = 8 | bench_minutes = 1.47 |  |
+
+### phases
+
+Run: `signoff sim signoff/namskewring.toml phases --corner ss --at temp=-40 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_cold.phases` (2026-12-22, 5.5 min wall on one core). The run completed.
+
+| figure | value | row | limit | verdict |
+|---|---|---|---|---|
+| spacing_error_ps | 2.2194473 | phase_spacing | ≤ 4 ps | met on the schematic |
+| ring_power_mw | 0.237643191 | ring_power (stretch) |  | measured on the schematic |
+
+Figures that no row holds:
+
+| figure | figure | figure |
+|---|---|---|
+| band = 6 | vctrl_v = 0.32840 | kvco_ghz_per_v = 3.8591 |
+| freq_ghz = 3.99988 | nominal_spacing0_ps = 25.0007519 | nominal_spacing1_ps = 25.0008844 |
+| nominal_spacing2_ps = 25.0006256 | nominal_spacing3_ps = 25.0007259 | nominal_spacing4_ps = 25.0007692 |
+| nominal_spacing5_ps = 25.0007397 | nominal_spacing6_ps = 24.9913678 | nominal_spacing7_ps = 25.0007645 |
+| nominal_spacing8_ps = 25.0008173 | nominal_spacing9_ps = 25.0008695 | nominal_spacing_error_ps = 0.00846379047 |
+| nominal_node_spacing_error_ps = 2.4025785e-05 | mismatch_finfets = 625 | seeds = 30 |
+| worst_seed = 3 | worst_pair = 8 | sigma0_ps = 0.677976018 |
+| sigma1_ps = 0.723487404 | sigma2_ps = 0.951553697 | sigma3_ps = 0.821550376 |
+| sigma4_ps = 0.908345935 | sigma5_ps = 0.868233758 | sigma6_ps = 0.988749243 |
+| sigma7_ps = 0.936942651 | sigma8_ps = 0.885609205 | sigma9_ps = 0.828093924 |
+| sigma_max_ps = 0.988749243 | sigma_rms_ps = 0.864172261 | node_sigma0_ps = 0.554261518 |
+| buffer_sigma0_ps = 0.54089456 | node_sigma1_ps = 0.594256802 | buffer_sigma1_ps = 0.528272204 |
+| node_sigma2_ps = 0.698353398 | buffer_sigma2_ps = 0.58092455 | node_sigma3_ps = 0.616343689 |
+| buffer_sigma3_ps = 0.654512462 | node_sigma4_ps = 0.639707874 | buffer_sigma4_ps = 0.558738308 |
+| node_sigma5_ps = 0.696171712 | buffer_sigma5_ps = 0.568762526 | node_sigma6_ps = 0.614563829 |
+| buffer_sigma6_ps = 0.675191715 | node_sigma7_ps = 0.566906865 | buffer_sigma7_ps = 0.703490748 |
+| node_sigma8_ps = 0.562222673 | buffer_sigma8_ps = 0.589728221 | node_sigma9_ps = 0.646507972 |
+| buffer_sigma9_ps = 0.532530608 | node_spacing_error_ps = 1.9250493 | node_sigma_rms_ps = 0.620881969 |
+| buffer_share_rms_ps = 0.601081756 | buffer_sigma_rms_ps = 0.596265793 | buffer_sigma_max_ps = 0.703490748 |
+| phases_minutes = 5.47 |  |  |
 
 ## ff_hot_low: fast process and hot at low supply
 
@@ -308,12 +361,12 @@ Figures that no row holds:
 
 ### model
 
-Run: `signoff sim signoff/namskewring.toml model --corner ff --at temp=125 --at vdd=0.665 --at cwire=0.15e-15 -j 1 --out build/crossings/ff_hot_low.model` (2026-12-22, 4.2 min wall on one core). The run completed.
+Run: `signoff sim signoff/namskewring.toml model --corner ff --at temp=125 --at vdd=0.665 --at cwire=0.15e-15 -j 1 --out build/crossings/ff_hot_low.model` (2026-12-22, 6.7 min wall on one core). The run completed.
 
 | figure | value | row | limit | verdict |
 |---|---|---|---|---|
-| jitter_ps | not printed | jitter | ≤ 5 ps | not measured |
-| jitter_ps | not printed | jitter_stretch (stretch) | ≤ 4 ps | not measured |
+| jitter_ps | 1.994 | jitter | ≤ 5 ps | met on the schematic |
+| jitter_ps | 1.994 | jitter_stretch (stretch) | ≤ 4 ps | met on the schematic |
 | cold_lock_us | 3.286 | cold_lock | ≤ 10 us | met on the schematic |
 | crossover_min_mhz | 8.923 | crossover_low | ≥ 7 MHz | met on the schematic |
 | crossover_max_mhz | 13.429 | crossover_high | ≤ 14 MHz | met on the schematic |
@@ -326,8 +379,70 @@ Figures that no row holds:
 | vmid_v = 3.1529671146e-01 | preset_ohm = 4.2589567131e+02 | bias_settle_ns = 139.5536 |
 | cdff_ff = 0.5009 | pfd_reset_ps = 5.2618400000e+01 | pfd_up_delay_ps = 3.6656950000e+01 |
 | pfd_dn_delay_ps = 4.0535870000e+01 | refbuf_delay_ps = 1.2348580000e+01 | div_delay_ps = 3.5329450000e+01 |
-| fine_bands = 7 | characterise_minutes = 4.1 | lock_band = 5 |
-| lock_trim = 3 | lock_vctrl_v = 0.2849 | bench_minutes = 4.2 |
+| fine_bands = 7 | characterise_minutes = 5.1 | isf_period_ps = 250.00256 |
+| isf_kicks = 20 | isf_edges = 273 | isf_fit_rms_ps = 0.000593040112 |
+| isf_fit_worst_ps = 0.00681610677 | isf_rms_rad_per_fc = 0.040792375 | isf_dc_rad_per_fc = -0.00983923576 |
+| node_capacitance_ff = 9.47926263 | isf_rms = 0.257143323 | isf_dc = -0.0620234392 |
+| phase_noise_1mhz_dbc = -83.353254 | phase_noise_1mhz_thermal_dbc = -83.6736579 | phase_noise_1mhz_flicker_dbc = -94.8333359 |
+| flicker_corner_khz = 76.5653377 | noise_ring_minutes = 1.22 | on_fraction = 0.0131546 |
+| pump_on_noise_pa_rthz = 19.4959071 | pump_noise_pa_rthz = 2.2360481 | bias_noise_pa_rthz = 0.0170098903 |
+| loop_current_noise_pa_rthz = 2.2361128 | off_time_share_pct = 0.0901591352 | r1_noise_nv_rthz = 8.20267515 |
+| detector_noise_fs_rthz = 0.0407034299 | detector_jitter_ps = 0.448480717 | noise_loop_seconds = 17 |
+| lock_band = 5 | lock_trim = 3 | lock_vctrl_v = 0.2849 |
+| jitter_osc_ps = 1.891 | jitter_pump_ps = 0.413 | jitter_bias_ps = 0.023 |
+| jitter_filter_ps = 0.439 | jitter_detector_ps = 0.193 | bench_minutes = 6.6 |
+
+### spur
+
+Run: `signoff sim signoff/namskewring.toml spur --corner ff --at temp=125 --at vdd=0.665 --at cwire=0.15e-15 -j 1 --out build/crossings/ff_hot_low.spur` (2026-12-22, 1.6 min wall on one core). The run completed.
+
+| figure | value | row | limit | verdict |
+|---|---|---|---|---|
+| ref_spur_dbc | -90.2695505 | reference_spur | ≤ -32 dBc | met on the schematic |
+
+Figures that no row holds:
+
+| figure | figure | figure |
+|---|---|---|
+| sampler_cin_ff = 0.500887 | band = 5 | kvco_ghz_per_v = 3.0043025 |
+| lock_vctrl_v = 0.284423824 | trim = 3 | window_phase_error_ps = -1.9906086 |
+| ripple_first_half_mv = 0.0065430003 | ripple_second_half_mv = 0.00561205248 | ripple_mv = 0.00510209826 |
+| ripple_phase_deg = 20.8742929 | ripple_mean_v = 0.284424723 | ripple_pp_mv = 0.3455243 |
+| ripple_cycles = 8 | bench_minutes = 1.55 |  |
+
+### phases
+
+Run: `signoff sim signoff/namskewring.toml phases --corner ff --at temp=125 --at vdd=0.665 --at cwire=0.15e-15 -j 1 --out build/crossings/ff_hot_low.phases` (2026-12-22, 5.6 min wall on one core). The run completed.
+
+| figure | value | row | limit | verdict |
+|---|---|---|---|---|
+| spacing_error_ps | 1.9716334 | phase_spacing | ≤ 4 ps | met on the schematic |
+| ring_power_mw | 0.336532347 | ring_power (stretch) |  | measured on the schematic |
+
+Figures that no row holds:
+
+| figure | figure | figure |
+|---|---|---|
+| band = 5 | vctrl_v = 0.28372 | kvco_ghz_per_v = 2.9917 |
+| freq_ghz = 3.99699 | nominal_spacing0_ps = 25.0292512 | nominal_spacing1_ps = 25.0191993 |
+| nominal_spacing2_ps = 25.0195913 | nominal_spacing3_ps = 25.0192815 | nominal_spacing4_ps = 25.0192289 |
+| nominal_spacing5_ps = 25.019169 | nominal_spacing6_ps = 25.0190774 | nominal_spacing7_ps = 25.0190477 |
+| nominal_spacing8_ps = 25.0189434 | nominal_spacing9_ps = 25.0189233 | nominal_spacing_error_ps = 0.00907992081 |
+| nominal_node_spacing_error_ps = 0.000105119215 | mismatch_finfets = 625 | seeds = 30 |
+| worst_seed = 1 | worst_pair = 8 | sigma0_ps = 0.608595391 |
+| sigma1_ps = 0.635468984 | sigma2_ps = 0.853433078 | sigma3_ps = 0.748123176 |
+| sigma4_ps = 0.753673381 | sigma5_ps = 0.750013939 | sigma6_ps = 0.909936564 |
+| sigma7_ps = 0.821338034 | sigma8_ps = 0.807905013 | sigma9_ps = 0.782029054 |
+| sigma_max_ps = 0.909936564 | sigma_rms_ps = 0.771987735 | node_sigma0_ps = 0.485639494 |
+| buffer_sigma0_ps = 0.484066005 | node_sigma1_ps = 0.518687731 | buffer_sigma1_ps = 0.478167335 |
+| node_sigma2_ps = 0.63860242 | buffer_sigma2_ps = 0.532264825 | node_sigma3_ps = 0.537367877 |
+| buffer_sigma3_ps = 0.640035749 | node_sigma4_ps = 0.55603742 | buffer_sigma4_ps = 0.48246717 |
+| node_sigma5_ps = 0.616978391 | buffer_sigma5_ps = 0.530863639 | node_sigma6_ps = 0.531324705 |
+| buffer_sigma6_ps = 0.654257034 | node_sigma7_ps = 0.467268996 | buffer_sigma7_ps = 0.671965027 |
+| node_sigma8_ps = 0.475750215 | buffer_sigma8_ps = 0.582035482 | node_sigma9_ps = 0.584699795 |
+| buffer_sigma9_ps = 0.511098428 | node_spacing_error_ps = 1.7699717 | node_sigma_rms_ps = 0.544073367 |
+| buffer_share_rms_ps = 0.547676213 | buffer_sigma_rms_ps = 0.561255953 | buffer_sigma_max_ps = 0.671965027 |
+| phases_minutes = 5.58 |  |  |
 
 ## ss_rc_low: slow transistors, R and C 15 % low
 
@@ -461,12 +576,12 @@ Figures that no row holds:
 
 ### model
 
-Run: `signoff sim signoff/namskewring.toml model --corner ss --at temp=125 --at rscale=0.85 --at cscale=0.85 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_rc_low.model` (2026-12-22, 3.8 min wall on one core). The run completed.
+Run: `signoff sim signoff/namskewring.toml model --corner ss --at temp=125 --at rscale=0.85 --at cscale=0.85 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_rc_low.model` (2026-12-22, 6.8 min wall on one core). The run completed.
 
 | figure | value | row | limit | verdict |
 |---|---|---|---|---|
-| jitter_ps | not printed | jitter | ≤ 5 ps | not measured |
-| jitter_ps | not printed | jitter_stretch (stretch) | ≤ 4 ps | not measured |
+| jitter_ps | 2.655 | jitter | ≤ 5 ps | met on the schematic |
+| jitter_ps | 2.655 | jitter_stretch (stretch) | ≤ 4 ps | met on the schematic |
 | cold_lock_us | 3.305 | cold_lock | ≤ 10 us | met on the schematic |
 | crossover_min_mhz | 9.114 | crossover_low | ≥ 7 MHz | met on the schematic |
 | crossover_max_mhz | 10.185 | crossover_high | ≤ 14 MHz | met on the schematic |
@@ -479,8 +594,70 @@ Figures that no row holds:
 | vmid_v = 3.0923398287e-01 | preset_ohm = 7.4353634368e+02 | bias_settle_ns = 196.313541 |
 | cdff_ff = 0.4478 | pfd_reset_ps = 7.5085700000e+01 | pfd_up_delay_ps = 4.9581740000e+01 |
 | pfd_dn_delay_ps = 5.3443100000e+01 | refbuf_delay_ps = 1.5138910000e+01 | div_delay_ps = 4.8565180000e+01 |
-| fine_bands = 7 | characterise_minutes = 3.7 | lock_band = 2 |
-| lock_trim = 1 | lock_vctrl_v = 0.2968 | bench_minutes = 3.7 |
+| fine_bands = 7 | characterise_minutes = 5.7 | isf_period_ps = 250.00542 |
+| isf_kicks = 20 | isf_edges = 264 | isf_fit_rms_ps = 0.000382638392 |
+| isf_fit_worst_ps = 0.00363615078 | isf_rms_rad_per_fc = 0.0729074574 | isf_dc_rad_per_fc = -0.0167047804 |
+| node_capacitance_ff = 5.30761845 | isf_rms = 0.257331633 | isf_dc = -0.0589607015 |
+| phase_noise_1mhz_dbc = -80.3593499 | phase_noise_1mhz_thermal_dbc = -80.8337083 | phase_noise_1mhz_flicker_dbc = -90.2111481 |
+| flicker_corner_khz = 115.413343 | noise_ring_minutes = 0.80 | on_fraction = 0.018771425 |
+| pump_on_noise_pa_rthz = 19.3858626 | pump_noise_pa_rthz = 2.65557293 | bias_noise_pa_rthz = 0.0511139763 |
+| loop_current_noise_pa_rthz = 2.6560648 | off_time_share_pct = 0.0415023337 | r1_noise_nv_rthz = 8.20267515 |
+| detector_noise_fs_rthz = 0.0596970183 | detector_jitter_ps = 0.644148752 | noise_loop_seconds = 14 |
+| lock_band = 2 | lock_trim = 1 | lock_vctrl_v = 0.2968 |
+| jitter_osc_ps = 2.569 | jitter_pump_ps = 0.435 | jitter_bias_ps = 0.048 |
+| jitter_filter_ps = 0.417 | jitter_detector_ps = 0.291 | bench_minutes = 6.7 |
+
+### spur
+
+Run: `signoff sim signoff/namskewring.toml spur --corner ss --at temp=125 --at rscale=0.85 --at cscale=0.85 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_rc_low.spur` (2026-12-22, 1.4 min wall on one core). The run completed.
+
+| figure | value | row | limit | verdict |
+|---|---|---|---|---|
+| ref_spur_dbc | -83.4721093 | reference_spur | ≤ -32 dBc | met on the schematic |
+
+Figures that no row holds:
+
+| figure | figure | figure |
+|---|---|---|
+| sampler_cin_ff = 0.447768 | band = 2 | kvco_ghz_per_v = 3.059022 |
+| lock_vctrl_v = 0.296394124 | trim = 1 | window_phase_error_ps = -2.24567052 |
+| ripple_first_half_mv = 0.0105908557 | ripple_second_half_mv = 0.0112725924 | ripple_mv = 0.0109592778 |
+| ripple_phase_deg = 9.14942739 | ripple_mean_v = 0.296393322 | ripple_pp_mv = 0.37070209 |
+| ripple_cycles = 8 | bench_minutes = 1.35 |  |
+
+### phases
+
+Run: `signoff sim signoff/namskewring.toml phases --corner ss --at temp=125 --at rscale=0.85 --at cscale=0.85 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_rc_low.phases` (2026-12-22, 5.0 min wall on one core). The run completed.
+
+| figure | value | row | limit | verdict |
+|---|---|---|---|---|
+| spacing_error_ps | 2.1368368 | phase_spacing | ≤ 4 ps | met on the schematic |
+| ring_power_mw | 0.215274637 | ring_power (stretch) |  | measured on the schematic |
+
+Figures that no row holds:
+
+| figure | figure | figure |
+|---|---|---|
+| band = 2 | vctrl_v = 0.29641 | kvco_ghz_per_v = 3.0677 |
+| freq_ghz = 3.99896 | nominal_spacing0_ps = 25.0165523 | nominal_spacing1_ps = 25.0063424 |
+| nominal_spacing2_ps = 25.0063623 | nominal_spacing3_ps = 25.0061759 | nominal_spacing4_ps = 25.0063617 |
+| nominal_spacing5_ps = 25.0060347 | nominal_spacing6_ps = 25.0067679 | nominal_spacing7_ps = 25.0063675 |
+| nominal_spacing8_ps = 25.0063584 | nominal_spacing9_ps = 25.0063853 | nominal_spacing_error_ps = 0.00918146916 |
+| nominal_node_spacing_error_ps = 4.630326e-05 | mismatch_finfets = 625 | seeds = 30 |
+| worst_seed = 4 | worst_pair = 7 | sigma0_ps = 0.598130187 |
+| sigma1_ps = 0.609604997 | sigma2_ps = 0.871690103 | sigma3_ps = 0.740673449 |
+| sigma4_ps = 0.788221676 | sigma5_ps = 0.79334051 | sigma6_ps = 0.928688978 |
+| sigma7_ps = 0.882347021 | sigma8_ps = 0.817940283 | sigma9_ps = 0.779381662 |
+| sigma_max_ps = 0.928688978 | sigma_rms_ps = 0.787779341 | node_sigma0_ps = 0.469641144 |
+| buffer_sigma0_ps = 0.502446 | node_sigma1_ps = 0.510478987 | buffer_sigma1_ps = 0.496884227 |
+| node_sigma2_ps = 0.621639672 | buffer_sigma2_ps = 0.554709154 | node_sigma3_ps = 0.5219444 |
+| buffer_sigma3_ps = 0.660127461 | node_sigma4_ps = 0.55210949 | buffer_sigma4_ps = 0.525783659 |
+| node_sigma5_ps = 0.602492818 | buffer_sigma5_ps = 0.564748873 | node_sigma6_ps = 0.515657335 |
+| buffer_sigma6_ps = 0.667880498 | node_sigma7_ps = 0.504932617 | buffer_sigma7_ps = 0.698476771 |
+| node_sigma8_ps = 0.477324806 | buffer_sigma8_ps = 0.594046602 | node_sigma9_ps = 0.5684013 |
+| buffer_sigma9_ps = 0.534058625 | node_spacing_error_ps = 1.6907564 | node_sigma_rms_ps = 0.536620384 |
+| buffer_share_rms_ps = 0.576745051 | buffer_sigma_rms_ps = 0.583973485 | buffer_sigma_max_ps = 0.698476771 |
+| phases_minutes = 5.00 |  |  |
 
 ## ff_rc_high: fast transistors, R and C 15 % high
 
@@ -614,12 +791,12 @@ Figures that no row holds:
 
 ### model
 
-Run: `signoff sim signoff/namskewring.toml model --corner ff --at temp=-40 --at rscale=1.15 --at cscale=1.15 --at cwire=0.15e-15 -j 1 --out build/crossings/ff_rc_high.model` (2026-12-22, 4.3 min wall on one core). The run completed.
+Run: `signoff sim signoff/namskewring.toml model --corner ff --at temp=-40 --at rscale=1.15 --at cscale=1.15 --at cwire=0.15e-15 -j 1 --out build/crossings/ff_rc_high.model` (2026-12-22, 6.0 min wall on one core). The run completed.
 
 | figure | value | row | limit | verdict |
 |---|---|---|---|---|
-| jitter_ps | not printed | jitter | ≤ 5 ps | not measured |
-| jitter_ps | not printed | jitter_stretch (stretch) | ≤ 4 ps | not measured |
+| jitter_ps | 1.183 | jitter | ≤ 5 ps | met on the schematic |
+| jitter_ps | 1.183 | jitter_stretch (stretch) | ≤ 4 ps | met on the schematic |
 | cold_lock_us | 3.356 | cold_lock | ≤ 10 us | met on the schematic |
 | crossover_min_mhz | 11.066 | crossover_low | ≥ 7 MHz | met on the schematic |
 | crossover_max_mhz | 12.518 | crossover_high | ≤ 14 MHz | met on the schematic |
@@ -632,5 +809,67 @@ Figures that no row holds:
 | vmid_v = 3.5186902586e-01 | preset_ohm = 2.7113146010e+02 | bias_settle_ns = 173.832786 |
 | cdff_ff = 0.5055 | pfd_reset_ps = 4.2160700000e+01 | pfd_up_delay_ps = 3.0204630000e+01 |
 | pfd_dn_delay_ps = 3.4443240000e+01 | refbuf_delay_ps = 1.1274920000e+01 | div_delay_ps = 3.0056730000e+01 |
-| fine_bands = 8 | characterise_minutes = 4.3 | lock_band = 11 |
-| lock_trim = 3 | lock_vctrl_v = 0.3547 | bench_minutes = 4.3 |
+| fine_bands = 8 | characterise_minutes = 4.9 | isf_period_ps = 249.995184 |
+| isf_kicks = 20 | isf_edges = 273 | isf_fit_rms_ps = 0.00091854991 |
+| isf_fit_worst_ps = 0.010168493 | isf_rms_rad_per_fc = 0.0240682494 | isf_dc_rad_per_fc = -0.00631969371 |
+| node_capacitance_ff = 14.9551893 | isf_rms = 0.264559744 | isf_dc = -0.0694665923 |
+| phase_noise_1mhz_dbc = -87.3908259 | phase_noise_1mhz_thermal_dbc = -88.5425058 | phase_noise_1mhz_flicker_dbc = -93.718473 |
+| flicker_corner_khz = 303.670972 | noise_ring_minutes = 0.73 | on_fraction = 0.010540175 |
+| pump_on_noise_pa_rthz = 14.9209425 | pump_noise_pa_rthz = 1.5318628 | bias_noise_pa_rthz = 0.00203335365 |
+| loop_current_noise_pa_rthz = 1.53186415 | off_time_share_pct = 0.30742531 | r1_noise_nv_rthz = 7.30111691 |
+| detector_noise_fs_rthz = 0.0256240635 | detector_jitter_ps = 0.281737507 | noise_loop_seconds = 17 |
+| lock_band = 11 | lock_trim = 3 | lock_vctrl_v = 0.3547 |
+| jitter_osc_ps = 1.038 | jitter_pump_ps = 0.366 | jitter_bias_ps = 0.006 |
+| jitter_filter_ps = 0.411 | jitter_detector_ps = 0.133 | bench_minutes = 5.9 |
+
+### spur
+
+Run: `signoff sim signoff/namskewring.toml spur --corner ff --at temp=-40 --at rscale=1.15 --at cscale=1.15 --at cwire=0.15e-15 -j 1 --out build/crossings/ff_rc_high.spur` (2026-12-22, 1.4 min wall on one core). The run completed.
+
+| figure | value | row | limit | verdict |
+|---|---|---|---|---|
+| ref_spur_dbc | -92.7762184 | reference_spur | ≤ -32 dBc | met on the schematic |
+
+Figures that no row holds:
+
+| figure | figure | figure |
+|---|---|---|
+| sampler_cin_ff = 0.505458 | band = 11 | kvco_ghz_per_v = 3.48185525 |
+| lock_vctrl_v = 0.354647753 | trim = 3 | window_phase_error_ps = -1.98044027 |
+| ripple_first_half_mv = 0.00893024697 | ripple_second_half_mv = 0.00210745126 | ripple_mv = 0.00329874217 |
+| ripple_phase_deg = 63.8188176 | ripple_mean_v = 0.354642675 | ripple_pp_mv = 0.25271348 |
+| ripple_cycles = 8 | bench_minutes = 1.42 |  |
+
+### phases
+
+Run: `signoff sim signoff/namskewring.toml phases --corner ff --at temp=-40 --at rscale=1.15 --at cscale=1.15 --at cwire=0.15e-15 -j 1 --out build/crossings/ff_rc_high.phases` (2026-12-22, 5.0 min wall on one core). The run completed.
+
+| figure | value | row | limit | verdict |
+|---|---|---|---|---|
+| spacing_error_ps | 2.1067299 | phase_spacing | ≤ 4 ps | met on the schematic |
+| ring_power_mw | 0.544448588 | ring_power (stretch) |  | measured on the schematic |
+
+Figures that no row holds:
+
+| figure | figure | figure |
+|---|---|---|
+| band = 11 | vctrl_v = 0.35474 | kvco_ghz_per_v = 3.4045 |
+| freq_ghz = 4.00120 | nominal_spacing0_ps = 24.9922061 | nominal_spacing1_ps = 24.992248 |
+| nominal_spacing2_ps = 24.9923359 | nominal_spacing3_ps = 24.9922415 | nominal_spacing4_ps = 24.9923478 |
+| nominal_spacing5_ps = 24.992367 | nominal_spacing6_ps = 24.9845257 | nominal_spacing7_ps = 24.9924249 |
+| nominal_spacing8_ps = 24.9925132 | nominal_spacing9_ps = 24.9925431 | nominal_spacing_error_ps = 0.00704960001 |
+| nominal_node_spacing_error_ps = 5.23172952e-05 | mismatch_finfets = 625 | seeds = 30 |
+| worst_seed = 20 | worst_pair = 5 | sigma0_ps = 0.599847045 |
+| sigma1_ps = 0.561210161 | sigma2_ps = 0.788023518 | sigma3_ps = 0.682553385 |
+| sigma4_ps = 0.744008306 | sigma5_ps = 0.77195056 | sigma6_ps = 0.850662734 |
+| sigma7_ps = 0.764642729 | sigma8_ps = 0.765487734 | sigma9_ps = 0.760536794 |
+| sigma_max_ps = 0.850662734 | sigma_rms_ps = 0.733742653 | node_sigma0_ps = 0.49740975 |
+| buffer_sigma0_ps = 0.434725276 | node_sigma1_ps = 0.446784 | buffer_sigma1_ps = 0.424999669 |
+| node_sigma2_ps = 0.555273707 | buffer_sigma2_ps = 0.476417931 | node_sigma3_ps = 0.526681416 |
+| buffer_sigma3_ps = 0.540694992 | node_sigma4_ps = 0.521337137 | buffer_sigma4_ps = 0.450207689 |
+| node_sigma5_ps = 0.602216401 | buffer_sigma5_ps = 0.467482509 | node_sigma6_ps = 0.504682978 |
+| buffer_sigma6_ps = 0.596903924 | node_sigma7_ps = 0.442714493 | buffer_sigma7_ps = 0.600415372 |
+| node_sigma8_ps = 0.477316839 | buffer_sigma8_ps = 0.525045683 | node_sigma9_ps = 0.55815474 |
+| buffer_sigma9_ps = 0.473305171 | node_spacing_error_ps = 1.7235103 | node_sigma_rms_ps = 0.515488188 |
+| buffer_share_rms_ps = 0.52215918 | buffer_sigma_rms_ps = 0.50265758 | buffer_sigma_max_ps = 0.600415372 |
+| phases_minutes = 4.93 |  |  |
