@@ -190,8 +190,9 @@ point), from the recorded tables in `doc/plots/data/tables_ss/` (`make noise-plo
 
 Each block's shortest bench was run once at the crossings of the specification's ranges that the corner
 table leaves out (`make crossings`, `signoff sim` runs of 2026-12-22, listed in full in `doc/crossings.md`).
-Every row met its limit at every crossing, and only the jitter rows, whose model inputs are not built yet,
-printed nothing. The closest figures:
+Every row met its limit at every crossing. The ring noise bench first found no operating point at ss, −40 °C
+(note *Ring noise: the held ring's operating point failed at ss and −40 °C*); the model run there is the
+one after that fix. The closest figures:
 
 | figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −15 % | ff, R and C +15 % | limit |
 |---|---|---|---|---|---|
@@ -204,6 +205,9 @@ printed nothing. The closest figures:
 | first phase error after the release, worst and mean | 155.5, 46.1 ps | 111.8, 2.4 ps | 156.2, 46.9 ps | 143.3, 34.0 ps | ≤ 400, 125 ps |
 | lock from cold start (model) | 3.33 µs | 3.29 µs | 3.31 µs | 3.36 µs | ≤ 10 µs |
 | ring start (ring_start) | 1 | 1 | 1 | 1 | 1 |
+| integrated jitter (model, estimate) | 2.08 ps | 1.99 ps | 2.66 ps | 1.18 ps | ≤ 5 ps |
+| phase spacing, worst of 30 seeds | 2.22 ps | 1.97 ps | 2.14 ps | 2.11 ps | ≤ 4 ps |
+| reference spur | −87.3 dBc | −90.3 dBc | −83.5 dBc | −92.8 dBc | ≤ −32 dBc |
 
 At ff, 125 °C and 0.665 V the tuning window (0.20 V from each rail) is 70 mV narrower than at the ff
 corner's own supply, so band 0 reaches 8.07 % below vmid where the rule asks 8.04 %. The search keeps no

@@ -18,7 +18,7 @@ signoff/pending gives the reason. A run that crashed is marked so, with the caus
 
 | crossing | process | vdd | temp | rscale, cscale | osc | ring_start | release | preset | model | spur | phases |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | 0.665 V | -40 °C | 1.15, 1.15 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | **crashed** | completed, 1 met | completed, 1 met |
+| ss_cold | ss | 0.665 V | -40 °C | 1.15, 1.15 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 6 met | completed, 1 met | completed, 1 met |
 | ff_hot_low | ff | 0.665 V | 125 °C | 0.85, 0.85 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 6 met | completed, 1 met | completed, 1 met |
 | ss_rc_low | ss | 0.665 V | 125 °C | 0.85, 0.85 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 6 met | completed, 1 met | completed, 1 met |
 | ff_rc_high | ff | 0.735 V | -40 °C | 1.15, 1.15 | completed, 7 met | completed, 1 met | completed, 2 met | completed, 1 met | completed, 6 met | completed, 1 met | completed, 1 met |
@@ -155,16 +155,16 @@ Figures that no row holds:
 
 ### model
 
-Run: `signoff sim signoff/namskewring.toml model --corner ss --at temp=-40 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_cold.model` (2026-12-22, 8.8 min wall on one core). The run crashed: the command of bench model exited with 1: vctrl 0.3287 V, end error -5.01 ps; see build/crossings/ss_cold.model/spec/model/ss_cwire_1.5e-16_temp_-40.0/command.log
+Run: `signoff sim signoff/namskewring.toml model --corner ss --at temp=-40 --at cwire=0.15e-15 -j 1 --out build/crossings/ss_cold.model` (2026-12-22, 5.7 min wall on one core). The run completed.
 
 | figure | value | row | limit | verdict |
 |---|---|---|---|---|
-| jitter_ps | not printed | jitter | ≤ 5 ps | none (run crashed) |
-| jitter_ps | not printed | jitter_stretch (stretch) | ≤ 4 ps | none (run crashed) |
-| cold_lock_us | not printed | cold_lock | ≤ 10 us | none (run crashed) |
-| crossover_min_mhz | not printed | crossover_low | ≥ 7 MHz | none (run crashed) |
-| crossover_max_mhz | not printed | crossover_high | ≤ 14 MHz | none (run crashed) |
-| phase_margin_deg | not printed | phase_margin | ≥ 50 deg | none (run crashed) |
+| jitter_ps | 2.077 | jitter | ≤ 5 ps | met on the schematic |
+| jitter_ps | 2.077 | jitter_stretch (stretch) | ≤ 4 ps | met on the schematic |
+| cold_lock_us | 3.332 | cold_lock | ≤ 10 us | met on the schematic |
+| crossover_min_mhz | 7.405 | crossover_low | ≥ 7 MHz | met on the schematic |
+| crossover_max_mhz | 10.198 | crossover_high | ≤ 14 MHz | met on the schematic |
+| phase_margin_deg | 54.43 | phase_margin | ≥ 50 deg | met on the schematic |
 
 Figures that no row holds:
 
@@ -173,9 +173,18 @@ Figures that no row holds:
 | vmid_v = 3.1732573186e-01 | preset_ohm = 5.6811790070e+02 | bias_settle_ns = 265.885781 |
 | cdff_ff = 0.4404 | pfd_reset_ps = 7.0956900000e+01 | pfd_up_delay_ps = 4.8504960000e+01 |
 | pfd_dn_delay_ps = 5.3499200000e+01 | refbuf_delay_ps = 1.5755820000e+01 | div_delay_ps = 4.7898040000e+01 |
-| fine_bands = 9 | characterise_minutes = 6.4 | isf_period_ps = 249.982598 |
+| fine_bands = 9 | characterise_minutes = 4.8 | isf_period_ps = 249.982598 |
 | isf_kicks = 20 | isf_edges = 273 | isf_fit_rms_ps = 0.000838459401 |
 | isf_fit_worst_ps = 0.0082774481 | isf_rms_rad_per_fc = 0.0574765966 | isf_dc_rad_per_fc = -0.0155205154 |
+| node_capacitance_ff = 7.07701061 | isf_rms = 0.270496899 | isf_dc = -0.0730428603 |
+| phase_noise_1mhz_dbc = -83.3090107 | phase_noise_1mhz_thermal_dbc = -84.1933333 | phase_noise_1mhz_flicker_dbc = -90.6554076 |
+| flicker_corner_khz = 225.835685 | noise_ring_minutes = 0.72 | on_fraction = 0.017739225 |
+| pump_on_noise_pa_rthz = 12.916802 | pump_noise_pa_rthz = 1.72036018 | bias_noise_pa_rthz = 0.00639228242 |
+| loop_current_noise_pa_rthz = 1.72037206 | off_time_share_pct = 0.191679138 | r1_noise_nv_rthz = 7.30111691 |
+| detector_noise_fs_rthz = 0.0425139426 | detector_jitter_ps = 0.366488902 | noise_loop_seconds = 10 |
+| lock_band = 6 | lock_trim = 3 | lock_vctrl_v = 0.3287 |
+| jitter_osc_ps = 1.971 | jitter_pump_ps = 0.452 | jitter_bias_ps = 0.014 |
+| jitter_filter_ps = 0.440 | jitter_detector_ps = 0.170 | bench_minutes = 5.7 |
 
 ### spur
 
