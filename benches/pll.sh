@@ -24,7 +24,10 @@ fi
 # Run the model's cold starts and lock points
 echo "# pll: model bench on the tables of $SIGNOFF_CORNER" >&2
 cd "$SIGNOFF_DIR"
-if ! "$pll_model" bench --tables tables > model_bench.out 2> model_bench.log; then
+# The loop bench has no jitter row and measures no noise, so it asks the model for no jitter
+pll_jitter=yes
+[ "$mode" = loop ] && pll_jitter=no
+if ! "$pll_model" bench --tables tables --jitter "$pll_jitter" > model_bench.out 2> model_bench.log; then
   cat model_bench.log >&2
   cat model_bench.out
   echo "pll: nskmodel bench failed; see $SIGNOFF_DIR/model_bench.log" >&2

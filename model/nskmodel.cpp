@@ -77,6 +77,8 @@ std::vector<double> midway_references(const nsk::Tables& tables) {
 
 int bench(const Arguments& arguments) {
   const nsk::Tables tables = nsk::read_tables(arguments.text("tables"));
+  const std::string jitter_mode = arguments.text("jitter", "yes");
+  if (jitter_mode != "yes" && jitter_mode != "no") throw std::invalid_argument("--jitter: yes or no, not " + jitter_mode);
   const bool has_noise = tables.osc_noise && tables.loop_noise;
   std::vector<double> refs = {ref_low_mhz, 250.0, ref_high_mhz};
   for (double ref_mhz : midway_references(tables)) refs.push_back(ref_mhz);
@@ -144,7 +146,12 @@ int bench(const Arguments& arguments) {
   std::printf("lock_trim = %u\n", nominal.trim);
   figure("lock_vctrl_v", nominal.vctrl_v, 4);
 
-  // The jitter row needs both noise tables: without them the bench fails after its other figures
+  // The jitter row needs both noise tables: without them the bench fails after its other figures, unless
+  // the caller asked for no jitter (the loop bench, which has no jitter row)
+  if (jitter_mode == "no") {
+    std::fprintf(stderr, "nskmodel bench: --jitter no, so no jitter figures\n");
+    return 0;
+  }
   if (!has_noise) {
     std::fprintf(stderr, "nskmodel bench: no noise_osc.csv or no noise_loop.csv in the table folder, so no jitter\n");
     return 1;
@@ -307,7 +314,7 @@ int cold(const Arguments& arguments) {
 
 void usage() {
   std::fprintf(stderr,
-               "usage: nskmodel bench --tables DIR [--reg-mhz F]\n"
+               "usage: nskmodel bench --tables DIR [--reg-mhz F] [--jitter yes|no]\n"
                "       nskmodel loopgain --tables DIR --ref-mhz F --band B --trim T|auto\n"
                "       nskmodel step --tables DIR --ref-mhz F --band B --trim T --vctrl V --step-ps P --cycles N"
                " --out CSV\n"

@@ -234,6 +234,12 @@ test::Register optional("noise: the tables are optional except for the bench", [
   check(std::system(gain.c_str()) == 0, "loopgain without noise tables");
   const std::string bench = test::cli_path() + " bench --tables " + folder + " > /dev/null 2>&1";
   check(std::system(bench.c_str()) != 0, "bench without noise tables");
+  const std::string bench_no = test::cli_path() + " bench --tables " + folder + " --jitter no > " + folder +
+                               "/bench_no.out 2> /dev/null";
+  check(std::system(bench_no.c_str()) == 0, "bench without noise tables and --jitter no");
+  check(read_text(folder + "/bench_no.out").find("jitter_ps") == std::string::npos, "no jitter figure with --jitter no");
+  const std::string bench_bad = test::cli_path() + " bench --tables " + folder + " --jitter maybe > /dev/null 2>&1";
+  check(std::system(bench_bad.c_str()) != 0, "bench with a garbled --jitter");
   const std::string noise = test::cli_path() + " noise --tables " + folder + " --csv " + folder +
                             "/noise_out.csv > /dev/null 2>&1";
   check(std::system(noise.c_str()) != 0, "noise without noise tables");

@@ -101,7 +101,7 @@ their generator, `model/tests/make_noise_tables.sh`.
 
 Build with `make model` (into `build/model`); `make model-test` runs the unit tests.
 
-    nskmodel bench --tables DIR
+    nskmodel bench --tables DIR [--jitter yes|no]
 
 Cold starts at 212.5, 250 and 287.5 MHz and at each reference that puts 16 times the reference midway between
 two adjacent bands' frequencies at vmid, then the linear loop at each lock point with the band and trim the logic
@@ -114,7 +114,8 @@ from 10 kHz to 125 MHz at the worst of the same lock points: `jitter_ps` (rms, a
 `jitter_pump_ps`, `jitter_bias_ps`, `jitter_filter_ps`, `jitter_detector_ps` there, with a stderr line saying
 that it is an estimate. It exits 1 when a cold start does not lock, when the RTL does not read locked at the
 end, when it reads locked at a cycle whose error is outside 25 ps, or when a noise table is missing (after
-printing the other figures).
+printing the other figures). With `--jitter no` (the loop bench, which has no jitter row and measures no
+noise) it prints no jitter and needs no noise table.
 
     nskmodel loopgain --tables DIR --ref-mhz F --band B --trim T|auto
 
