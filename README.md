@@ -24,8 +24,8 @@ SystemVerilog and an event-driven loop model in C++.
 
 Each figure below names its source (the transistor schematic or the loop model fed by the same corner's
 transistor characterisation) and the run that made it. No layout exists: the specification's wire loads
-stand in for extraction. The sign-off runs are the clean-clone CI run of commit 3a1ab25 on 2026-12-22 (`make test`, which ends
-in `signoff run`); the figures match the single-bench `signoff sim` runs of the same day where both exist.
+stand in for extraction. The sign-off runs are the clean-clone CI runs of commits 3a1ab25 and 49a3c0f on 2026-12-22
+(`make test`, which ends in `signoff run`), whose figures agree; the figures match the single-bench `signoff sim` runs of the same day where both exist.
 
 | row of the specification | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
@@ -228,7 +228,7 @@ Run the main job, the characterisation, the loop model and the whole transistor 
     make run
 
 Run the tests (measurement, model and lint unit tests, then the whole sign-off over every corner with its
-planted faults; about 53 minutes on 8 cores and at most 231 core-minutes, see below):
+planted faults; 63 minutes on 8 cores and 246 core-minutes in its last clean-clone run, see below):
 
     make test
 
@@ -315,22 +315,25 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | reset | `tb/reset.sh` | unknown outputs of the RTL after reset, in Icarus |
 | pfd_pulse, cp_dc, phbuf_load, div16_range | `benches/` | block characterisation, run with `make bench` |
 
-CI prints each bench's time and the sum (`scripts/signoff-run.sh`). For commit 3a1ab25 the stop's clean-clone
-CI run took 52.9 min on 8 cores. A second clean-clone run of the same commit shared the machine with other
-simulation jobs (load average 6 to 11), took 62 min and summed 230.6 core-minutes, so its bench times are upper
-bounds:
+CI prints each bench's time and the sum (`scripts/signoff-run.sh`). The clean-clone CI run of commit 49a3c0f
+(2026-12-22), the first with the phases, spur and noise benches, took 63.4 min on 8 cores and 246.1
+core-minutes, over the 60 minutes it must keep (`signoff/pending`, ci-time). The tt loop is the critical path:
+the sign-off starts it behind the osc and phases conditions of the rows before it, and the faults' reruns
+follow the last row. The shares of that run:
 
 | bench | tt | ss | ff | planned |
 |---|---|---|---|---|
-| loop | 50.3 min | 16.5 min | 18.7 min | 45, 15, 15 |
-| model | 6.3 min | 6.0 min | 6.7 min | 5 |
-| osc, three conditions a corner | 10.7 min | 10.9 min | 12.6 min | 4 a condition |
-| preset | 7.6 min | 6.8 min | 7.8 min | 3 |
-| ring_start | 8.5 min | 7.1 min | 6.4 min | 8 |
-| release | 4.3 min | 4.4 min | 4.1 min | 2 |
-| logic, reset | 0.8 min | | | 3, 1 |
-| fault: pump diode fins, `model` rerun | 5.4 min | 5.3 min | 4.9 min | 5 |
-| fault: preset steering, `preset` rerun | 6.1 min | 5.8 min | 5.9 min | 3 |
+| loop | 47.7 min | 13.9 min | 16.5 min | 45, 15, 15 |
+| model (with the noise benches) | 5.6 min | 5.3 min | 6.4 min | 5 |
+| osc, three conditions a corner | 11.8 min | 12.3 min | 13.3 min | 4 a condition |
+| phases, two conditions a corner | 10.8 min | 10.4 min | 10.3 min | 5 a condition |
+| spur | 1.3 min | 1.1 min | 1.2 min | 2 |
+| preset | 5.3 min | 5.0 min | 5.7 min | 3 |
+| ring_start | 5.9 min | 5.8 min | 6.4 min | 8 |
+| release | 4.2 min | 4.2 min | 4.2 min | 2 |
+| logic, reset | 0.6 min | | | 3, 1 |
+| fault: pump diode fins, `model` rerun | 5.3 min | 5.2 min | 4.8 min | 5 |
+| fault: preset steering, `preset` rerun | 5.0 min | 4.9 min | 4.8 min | 3 |
 | fault: lock window, `logic` rerun | 0.6 min | | | 3 |
 
 The measurement tool `nskmeas` (`meas/`) reads ngspice waveforms and prints the benches' figures, and the

@@ -22,9 +22,9 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R14 phase-buffer mismatch on real edges | 4+4-fin phase-buffer inputs; `osc` range rows carry that load; the `phases` bench measures the same seeds at the ring nodes and the outputs | on the ring's own edges the 4+4-fin buffers add 0.50 to 0.61 ps rms a spacing over 30 seeds (0.57 ps over 200 at ss), a third above the review's 0.46 ps estimate and as much as the ring itself; the samplers' own mismatch adds nothing measurable |
 | R15 start error from the release edge | `release` bench rows `release_worst`, `release_mean`; the RTL releases on a falling ref_clk edge | fixed: no first error near the 2 ns of a rising-edge release (worst 161.4 ps) |
 | R16 the specified stage | `ring_start` row (latched state and supply ramp, codes 0 and 15, every corner); note *Ring: speed of the skewed stage* | fixed: start_ok 1 at tt, ss, ff (`signoff sim`, and CI), and at ss −40 °C and ff 125 °C in single runs outside CI; fully skewed stage 47 to 48 % faster than conventional at ss |
-| R17 CI's cost | split loop run at ss and ff; `make loop-full`; CI's time log | fixed: the tt deck runs at `trtol=30` and the preset bench as two runs that follow the search; the stop's clean-clone CI run of commit 3a1ab25 (2026-12-22) took 52.9 min on 8 cores, and a second clean-clone run of that commit, on a machine shared with other simulation jobs, summed 230.6 core-min (tt loop 50.3 min under that load, 38.8 min alone) |
+| R17 CI's cost | split loop run at ss and ff; `make loop-full`; CI's time log | open again (listed as ci-time): the stop's clean-clone CI run of commit 3a1ab25 took 52.9 min on 8 cores and a second run of it, on a shared machine, 230.6 core-min; with the phases, spur and noise benches the clean-clone CI run of commit 49a3c0f (2026-12-22) took 63.4 min and 246.1 core-min, the tt loop starting 4.3 min late behind the rows before it and its whole deck taking 43 min among the other benches |
 | R18 the split run's step | `loop` bench at ss and ff | fixed: the ten-cycle transistor runs from +150 ps count right and shrink 150 → −25 ps (ss) and 150 → −27 ps (ff); settling runs lock with step agreement 1.05 and 0.93 % |
-| R19 CI's shares | CI's time log | fixed: CI prints each bench's time and the sum; the shares of the run of commit 3a1ab25 are in the README (Benches); preset (5.8 to 7.8 min under load, 4.2 to 4.7 alone) and release (4.1 to 4.4) are over the plan's 3 and 2 min, inside the 250 core-min |
+| R19 CI's shares | CI's time log | CI prints each bench's time and the sum; the shares of the run of commit 49a3c0f are in the README (Benches); preset (4.8 to 5.7 min), release (4.2), osc (3.1 to 4.7 a condition) and phases (4.8 to 5.7 a condition) are over the plan's shares, and the whole is over 60 min (see R17) |
 | R20 the release row | `release` bench over eight ring phases | fixed: worst 114.4, 161.4, 145.8 ps and mean 5.0, 52.0, 36.4 ps at tt, ss, ff |
 | R21 trim from the band alone | `osc` bench crossover at both temperature ends with the trim table; logic bench case `trim_table` | fixed at 212.5, 250 and 287.5 MHz: 7.86 to 13.00 MHz at every corner and temperature end. Between those references the bias current's rise with temperature (ibias 14 µA at ss −40 °C to 34 µA at ff 125 °C) lets the crossover reach 6.8 and 14.2 MHz (note *bias: ibias outside 30 % at the temperature ends*); no row judges those points |
 | R22 restarting a dead ring | logic bench cases `ring_dead_until_second_pulse_reg_10mhz`, `_reg_200mhz`, `fdiv_stopped` | fixed: lock at 5.95 µs (10 MHz) and 5.32 µs (200 MHz) after the second pulse |
