@@ -38,7 +38,7 @@ stand in for extraction. The sign-off runs are the clean-clone CI runs of commit
 | output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` |
 | output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` |
 | adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` |
-| phase spacing, worst of the mismatch run | 1.90 ps | 2.12 ps | 2.11 ps | ≤ 4 ps | schematic, 30 seeds of threshold mismatch at 4.0 GHz with sampler loads, `phases` (`signoff sim` runs of 2026-12-22, after the CI run; `doc/phases.md`) |
+| phase spacing, worst of the mismatch run | 1.90 ps | 2.12 ps | 2.11 ps | ≤ 4 ps | schematic, 30 seeds of threshold mismatch at 4.0 GHz with sampler loads, `phases` (`signoff sim` runs of 2026-12-22 and the CI run of 49a3c0f; `doc/phases.md`) |
 | reference spur | −88.0 dBc | −85.3 dBc | −94.7 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (`signoff sim` runs of 2026-12-22, not yet in a CI run) |
 | integrated jitter, 10 kHz to 125 MHz | 1.77 ps | 2.82 ps | 1.20 ps | ≤ 5 ps rms (stretch 4 ps) | model: an estimate from the ring's simulated impulse sensitivity and `.noise` of the schematic's devices through the linear loop, worst lock point; `model` (`signoff sim` runs of 2026-12-22) |
 | logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` |
