@@ -6,6 +6,7 @@ char_dir=$SIGNOFF_DIR
 char_vdd=$SIGNOFF_VDD
 char_meas=$char_root/build/meas/nskmeas
 char_model=$char_root/build/model/nskmodel
+source "$char_root/benches/ring_spans.sh"
 char_window_v=0.20
 char_target_low_ghz=3.4
 char_target_high_ghz=4.6
@@ -280,26 +281,7 @@ done
 # in 0.1 ns and ring_start high until 0.3 ns: the latched ring has no reliable operating point.
 char_ring_deck() {  # name, schedule
   local name=$1 schedule=$2 stop
-  awk -v first=0.7 -v ramp=0.01 -v vdd="$char_vdd" -v name="$name" '
-    { band[NR] = $1; vc[NR] = $2; len[NR] = $3 }
-    END {
-      t = first
-      for (k = 1; k <= NR; k++) { start[k] = t; t += len[k] }
-      printf "%.6e\n", t * 1e-9 > (name ".stop")
-      for (k = 1; k <= NR; k++) printf "%.6e %.6e\n", start[k] * 1e-9, (start[k] + len[k]) * 1e-9 > (name ".spans")
-      line = "vctrl vctrl 0 pwl(0 " vc[1]
-      for (k = 2; k <= NR; k++) line = line sprintf(" %.4fn %s %.4fn %s", start[k], vc[k - 1], start[k] + ramp, vc[k])
-      print line ")" > (name ".pwl")
-      for (bit = 0; bit < 4; bit++) {
-        level = int(band[1] / 2 ^ bit) % 2
-        line = "vb" bit " b" bit " 0 pwl(0 0 0.1n " level * vdd
-        for (k = 2; k <= NR; k++) {
-          before = int(band[k - 1] / 2 ^ bit) % 2; after = int(band[k] / 2 ^ bit) % 2
-          if (before != after) line = line sprintf(" %.4fn %s %.4fn %s", start[k], before * vdd, start[k] + ramp, after * vdd)
-        }
-        print line ")" > (name ".pwl")
-      }
-    }' "$schedule"
+  ring_spans "$name" "$schedule" 0.7 "$char_vdd"
   stop=$(cat "$name.stop")
   {
     echo "* characterise: ring frequency against band and vctrl ($name)"

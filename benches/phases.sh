@@ -29,6 +29,7 @@ root=$PWD
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 meas=$root/build/meas/nskmeas
+source "$root/benches/ring_spans.sh"
 target_ghz=4.0
 seeds=${PHASES_SEEDS:-30}
 first_seed=${PHASES_FIRST_SEED:-1}
@@ -118,26 +119,7 @@ band_sources() {  # band code
 # Search deck: spans of 'band vctrl_v length_ns' after the start, each giving one period after settling
 search_run() {  # name, schedule
   local name=$1 schedule=$2 stop
-  awk -v first=0.45 -v ramp=0.01 -v vdd="$vdd" -v name="$name" '
-    { band[NR] = $1; vc[NR] = $2; len[NR] = $3 }
-    END {
-      t = first
-      for (k = 1; k <= NR; k++) { start[k] = t; t += len[k] }
-      printf "%.6e\n", t * 1e-9 > (name ".stop")
-      for (k = 1; k <= NR; k++) printf "%.6e %.6e\n", start[k] * 1e-9, (start[k] + len[k]) * 1e-9 > (name ".spans")
-      line = "vctrl vctrl 0 pwl(0 " vc[1]
-      for (k = 2; k <= NR; k++) line = line sprintf(" %.4fn %s %.4fn %s", start[k], vc[k - 1], start[k] + ramp, vc[k])
-      print line ")" > (name ".pwl")
-      for (bit = 0; bit < 4; bit++) {
-        level = int(band[1] / 2 ^ bit) % 2
-        line = "vb" bit " b" bit " 0 pwl(0 0 0.1n " level * vdd
-        for (k = 2; k <= NR; k++) {
-          before = int(band[k - 1] / 2 ^ bit) % 2; after = int(band[k] / 2 ^ bit) % 2
-          if (before != after) line = line sprintf(" %.4fn %s %.4fn %s", start[k], before * vdd, start[k] + ramp, after * vdd)
-        }
-        print line ")" > (name ".pwl")
-      }
-    }' "$schedule"
+  ring_spans "$name" "$schedule" 0.45 "$vdd"
   stop=$(cat "$name.stop")
   {
     echo "* phases: ring frequency at the search's band codes and vctrl ($name)"

@@ -22,6 +22,7 @@
 #include "lockpoint.hpp"
 #include "mismatch.hpp"
 #include "noise.hpp"
+#include "offset.hpp"
 #include "osc.hpp"
 #include "osc_noise.hpp"
 #include "phase.hpp"
@@ -76,7 +77,10 @@ const char* usage =
     "  nskmeas spacing-stats --table CSV [--nodes CSV]\n"
     "  nskmeas mismatch --netlist FILE --instances INST:SUBCKT,.. --seed N --sigma-mv MV\n"
     "               [--count-only 1]\n"
-    "  nskmeas snapshot --wave FILE --at S\n";
+    "  nskmeas snapshot --wave FILE --at S\n"
+    "  nskmeas offset --wave FILE --ref COL --fb COL --current COL --level V --from S --cycles N\n"
+    "               --pattern K [--band V]\n"
+    "  nskmeas offset-stats --table CSV [--whole CSV]\n";
 
 class Options {
  public:
@@ -608,6 +612,43 @@ int run_mismatch(const Options& options) {
   return 0;
 }
 
+int run_offset(const Options& options) {
+  // Net charge a reference cycle against the fb offset at the detector's inputs; the offsets repeat
+  // in a pattern of K, and the offset where the charge crosses zero is the static phase error
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const auto cycles = meas::cycle_charges(
+      wave.time_s(), wave.column(options.text("ref")), wave.column(options.text("fb")),
+      wave.column(options.text("current")), options.number("level"), options.number("band", default_band_v),
+      options.number("from"), options.count("cycles", 0));
+  const auto points = meas::pattern_points(cycles, options.count("pattern", 0));
+  for (std::size_t p = 0; p < points.size(); ++p) {
+    print_figure("offset" + std::to_string(p) + "_ps", points[p].offset_s * ps_per_s);
+    print_figure("charge" + std::to_string(p) + "_fc", points[p].charge_c * 1e15);
+  }
+  const auto zero = meas::zero_charge(points);
+  if (!zero) throw Error("the net charge does not cross zero between the pattern's offsets");
+  print_figure("static_phase_error_ps", zero->offset_s * ps_per_s);
+  print_figure("charge_gain_c_per_s", zero->gain_c_per_s);
+  return 0;
+}
+
+int run_offset_stats(const Options& options) {
+  // Worst, mean and sigma of the seeds' static phase errors; with --whole, the variance's share of
+  // that of the whole run
+  const auto stats = meas::offset_stats(meas::read_seed_errors(options.text("table")));
+  print_figure("seeds", static_cast<double>(stats.seeds));
+  print_figure("offset_error_ps", stats.worst_ps);
+  print_figure("worst_seed", stats.worst_seed);
+  print_figure("offset_mean_ps", stats.mean_ps);
+  print_figure("offset_sigma_ps", stats.sigma_ps);
+  if (options.has("whole")) {
+    const auto whole = meas::offset_stats(meas::read_seed_errors(options.text("whole")));
+    if (!(whole.sigma_ps > 0)) throw Error("the whole run's sigma is zero");
+    print_figure("variance_share_pct", 100 * stats.sigma_ps * stats.sigma_ps / (whole.sigma_ps * whole.sigma_ps));
+  }
+  return 0;
+}
+
 int run_snapshot(const Options& options) {
   // Node voltages at one time, as .ic lines for a run that starts there
   const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
@@ -1044,6 +1085,10 @@ int main(int argc, char** argv) {
     if (command == "mismatch")
       return run_mismatch(Options(arguments, {"netlist", "instances", "seed", "sigma-mv"}, {"count-only"}));
     if (command == "snapshot") return run_snapshot(Options(arguments, {"wave", "at"}, {}));
+    if (command == "offset")
+      return run_offset(Options(arguments, {"wave", "ref", "fb", "current", "level", "from", "cycles", "pattern"},
+                                {"band"}));
+    if (command == "offset-stats") return run_offset_stats(Options(arguments, {"table"}, {"whole"}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& failure) {

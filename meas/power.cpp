@@ -20,6 +20,27 @@ double value_at(const std::vector<double>& time_s, const std::vector<double>& va
 
 }  // namespace
 
+double integral(const std::vector<double>& time_s, const std::vector<double>& value, double from_s,
+                double to_s) {
+  if (time_s.size() != value.size() || time_s.size() < 2)
+    throw Error("an integral needs matching time and values with at least 2 rows");
+  if (!(from_s < to_s)) throw Error("an integral's window must have from < to");
+  if (from_s < time_s.front() || to_s > time_s.back())
+    throw Error("an integral's window lies outside the waveform");
+
+  double previous_time = from_s;
+  double previous_value = value_at(time_s, value, from_s);
+  double sum = 0.0;
+  auto sample = std::upper_bound(time_s.begin(), time_s.end(), from_s);
+  for (; sample != time_s.end() && *sample < to_s; ++sample) {
+    const std::size_t i = static_cast<std::size_t>(sample - time_s.begin());
+    sum += 0.5 * (previous_value + value[i]) * (time_s[i] - previous_time);
+    previous_time = time_s[i];
+    previous_value = value[i];
+  }
+  return sum + 0.5 * (previous_value + value_at(time_s, value, to_s)) * (to_s - previous_time);
+}
+
 double average_power_w(const std::vector<double>& time_s,
                        const std::vector<double>& supply_current_a,
                        double vdd_v, double from_s, double to_s) {
@@ -29,22 +50,8 @@ double average_power_w(const std::vector<double>& time_s,
   if (from_s < time_s.front() || to_s > time_s.back())
     throw Error("power window lies outside the waveform");
 
-  // Integrate the delivered power, clipped to the window
-  double previous_time = from_s;
-  double previous_current = value_at(time_s, supply_current_a, from_s);
-  double charge = 0.0;
-  auto sample = std::upper_bound(time_s.begin(), time_s.end(), from_s);
-  for (; sample != time_s.end() && *sample < to_s; ++sample) {
-    const std::size_t i = static_cast<std::size_t>(sample - time_s.begin());
-    charge += 0.5 * (previous_current + supply_current_a[i]) * (time_s[i] - previous_time);
-    previous_time = time_s[i];
-    previous_current = supply_current_a[i];
-  }
-  const double last_current = value_at(time_s, supply_current_a, to_s);
-  charge += 0.5 * (previous_current + last_current) * (to_s - previous_time);
-
   // A source delivering power carries negative current
-  return -vdd_v * charge / (to_s - from_s);
+  return -vdd_v * integral(time_s, supply_current_a, from_s, to_s) / (to_s - from_s);
 }
 
 }  // namespace meas

@@ -62,6 +62,32 @@ const test::Register draws("mismatch: seeded, per device, sigma over sqrt(nfin)"
              "sigma / sqrt(4)");
 });
 
+const test::Register parameters("mismatch: nfin from subcircuit parameters, defaults and products", [] {
+  const char* text =
+      ".subckt inv a y vdd vss nfin=1\n"
+      "Nn y a vss vss nmos_rvt l=20n nfin={nfin} $ sized per instance\n"
+      "Np y a vdd vdd pmos_rvt l=20n nfin={2*nfin}\n"
+      ".ends inv\n"
+      ".subckt amp a y vdd vss size=1\n"
+      "Ntail t a vss vss nmos_lvt l=40n nfin={4*size}\n"
+      "Xdrive a y vdd vss inv nfin={size*3}\n"
+      "Xplain a y vdd vss inv\n"
+      ".ends amp\n";
+  const auto devices = expand(text, {{"x1", "amp"}});
+  check(devices.size() == 5, "5 FinFETs, got " + std::to_string(devices.size()));
+  check(devices[0].path == "n.x1.ntail" && devices[0].nfin == 4, "default size 1: " + std::to_string(devices[0].nfin));
+  check(devices[1].path == "n.x1.xdrive.nn" && devices[1].nfin == 3, "instance nfin={size*3}");
+  check(devices[2].nfin == 6, "{2*nfin} of the instance's 3");
+  check(devices[3].path == "n.x1.xplain.nn" && devices[3].nfin == 1, "the subcircuit's default nfin");
+  const std::string sized = std::string(text) + ".subckt top a y vdd vss\nXa a y vdd vss amp size=2\n.ends top\n";
+  const auto nested = expand(sized, {{"xt", "top"}});
+  check(nested[0].nfin == 8 && nested[1].nfin == 6, "size=2 from the level above");
+  check_throws([] { expand(".subckt a x\nNn x x 0 0 nmos_rvt nfin={2*w}\n.ends\n", {{"x1", "a"}}); },
+               "a parameter with no value");
+  check_throws([] { expand(".subckt a x\nNn x x 0 0 nmos_rvt nfin={2+1}\n.ends\n", {{"x1", "a"}}); },
+               "a sum is not read");
+});
+
 const test::Register bad("mismatch: garbled netlists and unknown subcircuits fail", [] {
   check_throws([] { expand(netlist, {{"xbuf", "nosuch"}}); }, "unknown subcircuit");
   check_throws([] { expand(".subckt a x\nNn x x 0 0 nmos_rvt l=20n\n.ends\n", {{"x1", "a"}}); }, "no nfin");

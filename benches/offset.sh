@@ -1,0 +1,174 @@
+#!/usr/bin/env bash
+# Detector offset bench: static phase error of reference buffer, detector and pump at the lock point over
+# a threshold mismatch run (design review R25)
+#
+# The ring on transistors gives the band that reaches 4.0 GHz nearest the window's middle and its lock
+# vctrl (benches/lock_band.sh, as in the spur bench); the logic's TRIM_TABLE gives the trim for that band
+# at 250 MHz. The deck is refbuf, pfd, cp and bias at that trim, preset low and pfd_en high, with vctrl
+# held at the lock voltage by a source: the current in that source is the pump's. ref_in comes through
+# 1 kohm with 25 ps 0-100 % edges, as in the loop runs; fb comes from a kit inverter driven by a source
+# with the same edges, loaded by the detector's input and a wire, as div16 loads it.
+#
+# fb's rising edge alternates from cycle to cycle between two offsets from ref_clk's, 2 x half_span_ps
+# apart. After the settling cycles, each measured cycle gives the offset at the detector's inputs
+# (ref_clk and fb crossing vdd/2) and the net charge into vctrl from half a period before the reference
+# edge to half a period after it; the offset where the charge of the two offsets' chord is zero is the
+# static phase error (nskmeas offset). The matched run comes first; its zero and the delay from the
+# sources to the detector's inputs centre the seeds' two offsets on the matched error.
+#
+# Mismatch: every seed draws delvtrand for every FinFET of refbuf, pfd, cp and bias (nskmeas mismatch,
+# sigma 12 mV on one fin over sqrt(nfin)); each seed's tran starts from its own operating point, all
+# seeds one after another in one ngspice session. OFFSET_GROUPS (a comma list of pump, amplifiers,
+# detector, bias; default all four) keeps the draws of those device groups alone: pump is the pump's
+# mirror, sources, sinks, switches, replica, decode and switch drivers; amplifiers is its servo and
+# follower with their bias leg; detector is pfd and refbuf; bias is the bias block.
+set -euo pipefail
+
+bench=offset
+seeds=${OFFSET_SEEDS:-30}
+first_seed=${OFFSET_FIRST_SEED:-1}
+groups=${OFFSET_GROUPS:-pump,amplifiers,detector,bias}
+sigma_mv=12
+# reference cycles: the first edge at 1 ns, settling cycles (an even count), then measured cycles
+first_ns=1
+settle_cycles=${OFFSET_SETTLE_CYCLES:-2}
+measure_cycles=${OFFSET_MEASURE_CYCLES:-2}
+half_span_ps=30
+max_step_ps=${OFFSET_STEP_PS:-10}
+
+# Sampler load, lock band, lock vctrl, local gain and trim at this corner
+source "$PWD/benches/lock_band.sh"
+
+pattern=2
+cycles=$((settle_cycles + measure_cycles))
+stop_ns=$(evaluate "$first_ns + $cycles * $period_ns + 0.2")
+from_s=$(evaluate "$first_ns + ($settle_cycles - 0.25) * $period_ns")e-9
+columns='v(ref_clk) v(fb) i(vhold)'
+
+# Blocks at the lock point; the sources of ref_src and fb_src follow in each deck
+{
+  echo ".include \"$dir/common.inc\""
+  echo ".option chgtol=1e-17"
+  echo "xrefbuf ref_in ref_clk vdd 0 refbuf"
+  echo "xpfd ref_clk fb pfd_en up upb dn dnb vdd 0 pfd"
+  echo "xcp up upb dn dnb vctrl ibias t0 t1 0 vmid vdd 0 cp"
+  echo "xbias vdd ibias vmid vdd 0 bias"
+  echo "vhold vctrl 0 $lock_vctrl"
+  echo "rsource ref_src ref_in {1k*rscale}"
+  echo "cw_ref_in ref_in 0 {cwire*cscale}"
+  echo "xfb 0 vdd fb_src fb INVx1_ASAP7_75t_R"
+  echo "cw_fb fb 0 {cwire*cscale}"
+  echo "vsup vdd 0 {vdd}"
+  echo "ven_pfd pfd_en 0 {vdd}"
+  echo "vt0 t0 0 {$((trim & 1))*vdd}"
+  echo "vt1 t1 0 {$((trim >> 1))*vdd}"
+} > blocks.inc
+
+# Reference and fb sources: ref_src rises at first_ns + k periods; fb_src falls (fb rises) shift_ps
+# later plus the offsets in turn
+sources() {  # shift in ps, offsets in ps (comma list)
+  awk -v first="$first_ns" -v period="$period_ns" -v n="$cycles" -v shift="$1" -v offsets="$2" 'BEGIN {
+    edge = 0.025
+    count = split(offsets, offset, ",")
+    ref = "vref ref_src 0 pwl(0 0"; fb = "vfb fb_src 0 pwl(0 {vdd}"
+    for (k = 0; k <= n; k++) {
+      t = first + k * period
+      ref = ref sprintf(" %.6fn 0 %.6fn {vdd} %.6fn {vdd} %.6fn 0", t - edge / 2, t + edge / 2, t + period / 2 - edge / 2, t + period / 2 + edge / 2)
+      f = t + (shift + offset[k % count + 1]) / 1000
+      fb = fb sprintf(" %.6fn {vdd} %.6fn 0 %.6fn 0 %.6fn {vdd}", f - edge / 2, f + edge / 2, f + period / 2 - edge / 2, f + period / 2 + edge / 2)
+    }
+    print ref ")"; print fb ")" }'
+}
+
+# Check a seed's waveform and measure its static phase error
+measure() {  # name
+  awk -v stop="$stop_ns" 'NR > 1 { last = $1 } END { exit !(last >= stop * 0.999e-9) }' "$1.txt" ||
+    fail "$1.txt ends before $stop_ns ns"
+  "$meas" offset --wave "$1.txt" --ref 'v(ref_clk)' --fb 'v(fb)' --current 'i(vhold)' --level "$half" \
+    --from "$from_s" --cycles "$measure_cycles" --pattern "$pattern" > "$1.out" 2> "$1.err" ||
+    { cat "$1.err" >&2; fail "no static phase error in $1 (see $dir/$1.out)"; }
+}
+
+# One deck: the matched run, or the seeds one after another; the alter lines of a seed come from
+# nskmeas mismatch, kept to the chosen groups
+instances='xrefbuf:refbuf,xpfd:pfd,xcp:cp,xbias:bias'
+alters() {  # seed
+  "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed "$1" --sigma-mv "$sigma_mv" --instances "$instances" \
+    > "alter$1.all" || fail "no mismatch draw for seed $1"
+  awk -v groups=",$groups," '
+    { device = $2
+      if (device ~ /^@n\.xcp\.(xservo|xfollower|nbias_leg|np_bias_diode)[.[]/) group = "amplifiers"
+      else if (device ~ /^@n\.xcp\./) group = "pump"
+      else if (device ~ /^@n\.x(pfd|refbuf)\./) group = "detector"
+      else if (device ~ /^@n\.xbias\./) group = "bias"
+      else { print "no group for " device > "/dev/stderr"; exit 1 }
+      if (index(groups, "," group ",")) print }' "alter$1.all" || fail "alter$1.all holds a device of no group"
+}
+deck() {  # name, shift in ps, offsets in ps, seeds (empty: matched)
+  local name=$1 seed
+  {
+    echo "* offset: refbuf, pfd, cp and bias at the lock point, band $band, trim $trim ($name)"
+    echo ".include \"$dir/blocks.inc\""
+    sources "$2" "$3"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    if [ -z "$4" ]; then
+      echo "tran 1p ${stop_ns}n 0 ${max_step_ps}p"
+      echo "let end_time = time[length(time)-1]"
+      echo "echo \"end_time = \$&end_time\""
+      echo "wrdata matched.txt $columns"
+    fi
+    for seed in $4; do
+      alters "$seed"
+      echo "tran 1p ${stop_ns}n 0 ${max_step_ps}p"
+      echo "let end_time = time[length(time)-1]"
+      echo "echo \"end_time = \$&end_time\""
+      echo "wrdata seed$seed.txt $columns"
+      echo "destroy all"
+    done
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+}
+
+# Check that the groups are known and that every device has a group
+for group in ${groups//,/ }; do
+  case $group in pump | amplifiers | detector | bias) ;; *) fail "OFFSET_GROUPS: unknown group '$group'" ;; esac
+done
+"$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed 0 --sigma-mv "$sigma_mv" --instances "$instances" \
+  --count-only 1 > finfets.out || fail "nskmeas mismatch can't read the netlist"
+echo "mismatch_finfets = $(value finfets finfets.out)"
+
+# Matched run: both offsets at the sources around zero
+deck matched 0 "-$half_span_ps,$half_span_ps" ""
+spice matched.sp "$stop_ns"
+measure matched
+matched=$(value static_phase_error_ps matched.out)
+gain=$(value charge_gain_c_per_s matched.out)
+# Delay from the sources to the detector's inputs, fb's less ref's: the measured offsets' mean
+source_shift=$(awk -v a="$(value offset0_ps matched.out)" -v b="$(value offset1_ps matched.out)" 'BEGIN { printf "%.3f", (a + b) / 2 }')
+say "matched: $matched ps at zero charge, $gain C/s; fb reaches the detector $source_shift ps behind its source against ref"
+
+# Seeds: the two offsets centred on the matched error at the detector's inputs
+centre=$(evaluate "$matched - $source_shift")
+last_seed=$((first_seed + seeds - 1))
+deck seeds "$centre" "-$half_span_ps,$half_span_ps" "$(seq "$first_seed" "$last_seed")"
+spice seeds.sp "$stop_ns"
+echo "seed,error_ps" > seeds.csv
+for seed in $(seq "$first_seed" "$last_seed"); do
+  measure "seed$seed"
+  echo "$seed,$(value static_phase_error_ps "seed$seed.out")" >> seeds.csv
+  rm -f "seed$seed.txt"
+done
+"$meas" offset-stats --table seeds.csv > stats.out || fail "nskmeas offset-stats failed on seeds.csv"
+say "mismatch on the groups $groups"
+echo "offset_seeds = $(value seeds stats.out)"
+echo "offset_error_ps = $(value offset_error_ps stats.out)"
+echo "offset_worst_seed = $(value worst_seed stats.out)"
+echo "offset_matched_ps = $matched"
+echo "offset_mean_ps = $(value offset_mean_ps stats.out)"
+echo "offset_sigma_ps = $(value offset_sigma_ps stats.out)"
+echo "charge_gain_c_per_s = $gain"
+echo "bench_minutes = $(minutes_since "$started")"
