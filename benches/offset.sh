@@ -4,17 +4,19 @@
 #
 # The ring on transistors gives the band that reaches 4.0 GHz nearest the window's middle and its lock
 # vctrl (benches/lock_band.sh, as in the spur bench); the logic's TRIM_TABLE gives the trim for that band
-# at 250 MHz. The deck is refbuf, pfd, cp and bias at that trim, preset low and pfd_en high, with vctrl
-# held at the lock voltage by a source: the current in that source is the pump's. ref_in comes through
+# at 250 MHz. The deck is refbuf, pfd, cp and bias at that trim, preset low and pfd_en high from 0.2 ns
+# (low before it, so the detector starts reset), with vctrl held at the lock voltage by a source: the
+# current in that source is the pump's. ref_in comes through
 # 1 kohm with 25 ps 0-100 % edges, as in the loop runs; fb comes from a kit inverter driven by a source
 # with the same edges, loaded by the detector's input and a wire, as div16 loads it.
 #
-# fb's rising edge alternates from cycle to cycle between two offsets from ref_clk's, 2 x half_span_ps
-# apart. After the settling cycles, each measured cycle gives the offset at the detector's inputs
-# (ref_clk and fb crossing vdd/2) and the net charge into vctrl from half a period before the reference
-# edge to half a period after it; the offset where the charge of the two offsets' chord is zero is the
-# static phase error (nskmeas offset). The matched run comes first; its zero and the delay from the
-# sources to the detector's inputs centre the seeds' two offsets on the matched error.
+# fb's rising edge comes at one offset from ref_clk's in the first reference cycle and at another,
+# 2 x half_span_ps later, in the second. Each cycle gives the offset at the detector's inputs (ref_clk and
+# fb crossing vdd/2) and the net charge into vctrl from half a period before the reference edge to half
+# a period after it; the offset where the chord through the two is zero is the static phase error
+# (nskmeas offset). The matched run comes first; its zero and the delay from the sources to the
+# detector's inputs centre the seeds' two offsets on the matched error. A seed whose charge does not
+# change sign between them (an error more than half_span_ps from the matched one) fails the bench.
 #
 # Mismatch: every seed draws delvtrand for every FinFET of refbuf, pfd, cp and bias (nskmeas mismatch,
 # sigma 12 mV on one fin over sqrt(nfin)); each seed's tran starts from its own operating point, all
@@ -25,30 +27,37 @@
 set -euo pipefail
 
 bench=offset
+# OFFSET_SEEDS and OFFSET_FIRST_SEED choose other seeds by hand; the sign-off runs seeds 1 to 30
 seeds=${OFFSET_SEEDS:-30}
 first_seed=${OFFSET_FIRST_SEED:-1}
 groups=${OFFSET_GROUPS:-pump,amplifiers,detector,bias}
 sigma_mv=12
-# reference cycles: the first edge at 1 ns, settling cycles (an even count), then measured cycles
-first_ns=1
-settle_cycles=${OFFSET_SETTLE_CYCLES:-2}
-measure_cycles=${OFFSET_MEASURE_CYCLES:-2}
-half_span_ps=30
-max_step_ps=${OFFSET_STEP_PS:-10}
+# Two reference cycles, one at each offset: the first rising edge at 2.5 ns, half a period after the
+# detector's enable, which starts it reset (hand runs at tt, 2026-12-22: the first pair of cycles gave
+# the static phase error of the second and of the pairs after it within 0.01 ps)
+first_ns=2.5
+enable_ns=0.2
+cycles=2
+# 40 ps: the matched figure within 0.02 ps of the one at 30 ps and 0.1 ps of the one at 15 ps, and the
+# seeds of the first tt run within 21 ps of it (hand runs and signoff sim at tt, 2026-12-22)
+half_span_ps=40
+# 50 ps: the matched figure within 0.02 ps of a 5 ps maximum step; 15 ps and more stopped the run
+# (timestep too small at xrefbuf.mid) while the detector started from an unset state (hand runs, tt,
+# 2026-12-22)
+max_step_ps=${OFFSET_STEP_PS:-50}
 
 # Sampler load, lock band, lock vctrl, local gain and trim at this corner
 source "$PWD/benches/lock_band.sh"
 
 pattern=2
-cycles=$((settle_cycles + measure_cycles))
-stop_ns=$(evaluate "$first_ns + $cycles * $period_ns + 0.2")
-from_s=$(evaluate "$first_ns + ($settle_cycles - 0.25) * $period_ns")e-9
+stop_ns=$(evaluate "$first_ns + ($cycles - 0.5) * $period_ns + 0.1")
+from_s=$(evaluate "$first_ns - 0.5")e-9
 columns='v(ref_clk) v(fb) i(vhold)'
 
 # Blocks at the lock point; the sources of ref_src and fb_src follow in each deck
 {
   echo ".include \"$dir/common.inc\""
-  echo ".option chgtol=1e-17"
+  echo ".option chgtol=1e-17 klu"
   echo "xrefbuf ref_in ref_clk vdd 0 refbuf"
   echo "xpfd ref_clk fb pfd_en up upb dn dnb vdd 0 pfd"
   echo "xcp up upb dn dnb vctrl ibias t0 t1 0 vmid vdd 0 cp"
@@ -59,7 +68,7 @@ columns='v(ref_clk) v(fb) i(vhold)'
   echo "xfb 0 vdd fb_src fb INVx1_ASAP7_75t_R"
   echo "cw_fb fb 0 {cwire*cscale}"
   echo "vsup vdd 0 {vdd}"
-  echo "ven_pfd pfd_en 0 {vdd}"
+  echo "ven_pfd pfd_en 0 pwl(0 0 ${enable_ns}n 0 $(evaluate "$enable_ns + 0.02")n {vdd})"
   echo "vt0 t0 0 {$((trim & 1))*vdd}"
   echo "vt1 t1 0 {$((trim >> 1))*vdd}"
 } > blocks.inc
@@ -85,16 +94,16 @@ measure() {  # name
   awk -v stop="$stop_ns" 'NR > 1 { last = $1 } END { exit !(last >= stop * 0.999e-9) }' "$1.txt" ||
     fail "$1.txt ends before $stop_ns ns"
   "$meas" offset --wave "$1.txt" --ref 'v(ref_clk)' --fb 'v(fb)' --current 'i(vhold)' --level "$half" \
-    --from "$from_s" --cycles "$measure_cycles" --pattern "$pattern" > "$1.out" 2> "$1.err" ||
+    --from "$from_s" --cycles "$cycles" --pattern "$pattern" > "$1.out" 2> "$1.err" ||
     { cat "$1.err" >&2; fail "no static phase error in $1 (see $dir/$1.out)"; }
 }
 
-# One deck: the matched run, or the seeds one after another; the alter lines of a seed come from
-# nskmeas mismatch, kept to the chosen groups
+# One deck: the matched run, or the seeds one after another. A seed's alter lines come from nskmeas
+# mismatch, kept to the chosen groups, and stay in seedN.alter (make offset-loop reads them)
 instances='xrefbuf:refbuf,xpfd:pfd,xcp:cp,xbias:bias'
 alters() {  # seed
   "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed "$1" --sigma-mv "$sigma_mv" --instances "$instances" \
-    > "alter$1.all" || fail "no mismatch draw for seed $1"
+    > "seed$1.draws" || fail "no mismatch draw for seed $1"
   awk -v groups=",$groups," '
     { device = $2
       if (device ~ /^@n\.xcp\.(xservo|xfollower|nbias_leg|np_bias_diode)[.[]/) group = "amplifiers"
@@ -102,29 +111,34 @@ alters() {  # seed
       else if (device ~ /^@n\.x(pfd|refbuf)\./) group = "detector"
       else if (device ~ /^@n\.xbias\./) group = "bias"
       else { print "no group for " device > "/dev/stderr"; exit 1 }
-      if (index(groups, "," group ",")) print }' "alter$1.all" || fail "alter$1.all holds a device of no group"
+      if (index(groups, "," group ",")) print }' "seed$1.draws" > "seed$1.alter" ||
+    fail "seed$1.draws holds a device of no group"
+  rm -f "seed$1.draws"
+  cat "seed$1.alter"
 }
-deck() {  # name, shift in ps, offsets in ps, seeds (empty: matched)
-  local name=$1 seed
+deck() {  # name, shift in ps, offsets in ps, runs: matched, or seed1 seed2 ..
+  local name=$1 shift_ps=$2 offsets=$3 run
+  shift 3
   {
     echo "* offset: refbuf, pfd, cp and bias at the lock point, band $band, trim $trim ($name)"
     echo ".include \"$dir/blocks.inc\""
-    sources "$2" "$3"
+    # the seeds' operating points start from the matched one's node voltages
+    [ "$name" = matched ] || echo ".include \"$dir/matched.nodeset\""
+    sources "$shift_ps" "$offsets"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    if [ -z "$4" ]; then
+    for run in "$@"; do
+      if [ "$run" = matched ]; then
+        echo "op"
+        echo "wrnodev matched.ic"
+      else
+        alters "${run#seed}"
+      fi
       echo "tran 1p ${stop_ns}n 0 ${max_step_ps}p"
       echo "let end_time = time[length(time)-1]"
       echo "echo \"end_time = \$&end_time\""
-      echo "wrdata matched.txt $columns"
-    fi
-    for seed in $4; do
-      alters "$seed"
-      echo "tran 1p ${stop_ns}n 0 ${max_step_ps}p"
-      echo "let end_time = time[length(time)-1]"
-      echo "echo \"end_time = \$&end_time\""
-      echo "wrdata seed$seed.txt $columns"
+      echo "wrdata $run.txt $columns"
       echo "destroy all"
     done
     echo "quit"
@@ -142,8 +156,10 @@ done
 echo "mismatch_finfets = $(value finfets finfets.out)"
 
 # Matched run: both offsets at the sources around zero
-deck matched 0 "-$half_span_ps,$half_span_ps" ""
+deck matched 0 "-$half_span_ps,$half_span_ps" matched
 spice matched.sp "$stop_ns"
+sed -n 's/^\.ic /.nodeset /p' matched.ic > matched.nodeset
+[ -s matched.nodeset ] || fail "the matched run wrote no node voltages"
 measure matched
 matched=$(value static_phase_error_ps matched.out)
 gain=$(value charge_gain_c_per_s matched.out)
@@ -154,7 +170,7 @@ say "matched: $matched ps at zero charge, $gain C/s; fb reaches the detector $so
 # Seeds: the two offsets centred on the matched error at the detector's inputs
 centre=$(evaluate "$matched - $source_shift")
 last_seed=$((first_seed + seeds - 1))
-deck seeds "$centre" "-$half_span_ps,$half_span_ps" "$(seq "$first_seed" "$last_seed")"
+deck seeds "$centre" "-$half_span_ps,$half_span_ps" $(seq -f 'seed%g' "$first_seed" "$last_seed")
 spice seeds.sp "$stop_ns"
 echo "seed,error_ps" > seeds.csv
 for seed in $(seq "$first_seed" "$last_seed"); do

@@ -10,9 +10,20 @@ loop_step_ps=${SPUR_LOOP_STEP_PS:-10}
 # the loop settles for settle_cycles, then the ripple is taken over ripple_cycles (whole reference cycles)
 settle_cycles=${SPUR_SETTLE_CYCLES:-16}
 ripple_cycles=${SPUR_RIPPLE_CYCLES:-8}
+# SPUR_ALTER: a file of ngspice alter lines (threshold mismatch from the offset bench) for the settling
+# run and the loop, used by make offset-loop; not by the sign-off
+alter_file=${SPUR_ALTER:-}
 
 # Sampler load, lock band, lock vctrl, local gain and trim at this corner
 source "$PWD/benches/lock_band.sh"
+
+alter_lines=
+if [ -n "$alter_file" ]; then
+  [ -s "$alter_file" ] || fail "SPUR_ALTER: $alter_file is missing or empty"
+  ! grep -qv '^alter @' "$alter_file" || fail "SPUR_ALTER: $alter_file holds a line that is not an alter"
+  alter_lines=$(cat "$alter_file")
+  say "mismatch from $alter_file: $(wc -l < "$alter_file") devices"
+fi
 
 # Settle bias, pump and filter at the lock voltage; time the reference buffer into the detector
 # The operating point holds vctrl and the filter at the lock voltage and settles the rest around it;
@@ -34,6 +45,7 @@ vt0 t0 0 {$((trim & 1))*vdd}
 vt1 t1 0 {$((trim >> 1))*vdd}
 .ic v(vctrl)=$lock_vctrl v(xlpf.zero)=$lock_vctrl
 .control
+$alter_lines
 tran 1p 6n 0 20p
 let end_time = time[length(time)-1]
 echo "end_time = \$&end_time"
@@ -94,6 +106,7 @@ EOF
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
+  [ -z "$alter_lines" ] || echo "$alter_lines"
   echo "tran 1p ${stop}n 0 ${loop_step_ps}p uic"
   echo "let end_time = time[length(time)-1]"
   echo "echo \"end_time = \$&end_time\""

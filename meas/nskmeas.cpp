@@ -639,6 +639,8 @@ int run_offset_stats(const Options& options) {
   print_figure("seeds", static_cast<double>(stats.seeds));
   print_figure("offset_error_ps", stats.worst_ps);
   print_figure("worst_seed", stats.worst_seed);
+  print_figure("median_seed", stats.median_seed);
+  print_figure("best_seed", stats.best_seed);
   print_figure("offset_mean_ps", stats.mean_ps);
   print_figure("offset_sigma_ps", stats.sigma_ps);
   if (options.has("whole")) {

@@ -21,13 +21,16 @@ std::vector<CycleCharge> cycle_charges(const std::vector<double>& time_s,
   if (cycles < 1) throw Error("the charge needs at least 1 cycle");
   const auto ref_edges = crossing_times_s(time_s, reference, level, Edge::rise, band);
   const auto fb_edges = crossing_times_s(time_s, feedback, level, Edge::rise, band);
+  if (ref_edges.size() < 2) throw Error("the reference needs at least 2 rising edges for its period");
+  const double period_s = median_period_s(ref_edges);
   const auto begin = std::lower_bound(ref_edges.begin(), ref_edges.end(), from_s);
   const auto first = static_cast<std::size_t>(begin - ref_edges.begin());
-  if (first < 1 || ref_edges.size() < first + cycles + 1)
-    throw Error("the reference has " + std::to_string(ref_edges.size()) + " rising edges, " +
-                std::to_string(cycles) + " after " + std::to_string(from_s * 1e9) +
-                " ns with one on each side needed");
-  const double period_s = median_period_s(ref_edges);
+  if (ref_edges.size() < first + cycles)
+    throw Error("the reference has " + std::to_string(ref_edges.size() - first) + " rising edges after " +
+                std::to_string(from_s * 1e9) + " ns, " + std::to_string(cycles) + " needed");
+  if (ref_edges[first] - 0.5 * period_s < time_s.front() ||
+      ref_edges[first + cycles - 1] + 0.5 * period_s > time_s.back())
+    throw Error("the waveform does not hold half a period on each side of the cycles' reference edges");
 
   std::vector<CycleCharge> result;
   for (std::size_t c = first; c < first + cycles; ++c) {
@@ -117,6 +120,13 @@ OffsetStats offset_stats(const std::vector<SeedError>& errors) {
     }
   }
   stats.sigma_ps = sample_sigma(values);
+  std::vector<SeedError> sorted(errors);
+  std::sort(sorted.begin(), sorted.end(),
+            [](const SeedError& a, const SeedError& b) { return a.error_ps < b.error_ps; });
+  stats.median_seed = sorted[(sorted.size() - 1) / 2].seed;
+  stats.best_seed = std::min_element(errors.begin(), errors.end(), [](const SeedError& a, const SeedError& b) {
+                      return std::fabs(a.error_ps) < std::fabs(b.error_ps);
+                    })->seed;
   return stats;
 }
 

@@ -17,7 +17,8 @@ struct CycleCharge {
 };
 
 // The cycles of the first `cycles` rising reference edges at or after from_s; each needs a rising fb
-// edge within a quarter period of it and a whole cycle of current around it
+// edge within a quarter period of it and half a period of waveform on each side. The period is the
+// median of the reference's rising edges, of which there must be two.
 std::vector<CycleCharge> cycle_charges(const std::vector<double>& time_s,
                                        const std::vector<double>& reference,
                                        const std::vector<double>& feedback,
@@ -54,6 +55,8 @@ struct OffsetStats {
   std::size_t seeds = 0;
   double worst_ps = 0.0;  // largest |error|
   int worst_seed = 0;
+  int median_seed = 0;    // the middle seed by error (the lower of the two middle ones for an even count)
+  int best_seed = 0;      // smallest |error|
   double mean_ps = 0.0;
   double sigma_ps = 0.0;  // sample standard deviation
 };

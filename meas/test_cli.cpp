@@ -565,3 +565,64 @@ const test::Register snapshot_cli("cli: snapshot gives each node's voltage at a 
 });
 
 }  // namespace
+
+namespace {
+
+const test::Register offset_cli("cli: offset and offset-stats", [] {
+  // Six reference cycles of 4 ns; fb at -20 and +20 ps in turn; the charge a cycle is 90 uA times the
+  // offset less 4 ps, so it crosses zero at +4 ps
+  const auto ref_edges = test::regular_edges(2 * ns, 4 * ns, 6);
+  std::vector<double> fb_edges;
+  test::Pwl current;
+  current.time_s = {0.0};
+  current.value = {0.0};
+  for (std::size_t k = 0; k < ref_edges.size(); ++k) {
+    const double offset = (k % 2 == 0 ? -20 : 20) * ps;
+    fb_edges.push_back(ref_edges[k] + offset);
+    // a 1 ns wide pulse after the edges, of the cycle's charge
+    const double amps = 90e-6 * (offset - 4 * ps) / (1 * ns);
+    const double start = ref_edges[k] + 0.5 * ns;
+    current.time_s.insert(current.time_s.end(), {start, start + 1 * ps, start + 1 * ns, start + 1 * ns + 1 * ps});
+    current.value.insert(current.value.end(), {0.0, amps, amps, 0.0});
+  }
+  const auto ref = test::clock_wave(ref_edges, 2 * ns, 20 * ps, 0.7);
+  const auto fb = test::clock_wave(fb_edges, 2 * ns, 20 * ps, 0.7);
+  const auto time = test::merged_time({&ref, &fb, &current}, 26 * ns);
+  const std::string path = test::scratch_file("offset.txt");
+  test::write_wrdata(path, {"v(ref_clk)", "v(fb)", "i(vhold)"}, time,
+                     {test::sample(ref, time), test::sample(fb, time), test::sample(current, time)});
+  const std::vector<std::string> base{"offset", "--wave", path, "--ref", "v(ref_clk)", "--fb", "v(fb)",
+                                      "--current", "i(vhold)", "--level", "0.35", "--from", "1e-9"};
+  auto with = [&](std::vector<std::string> extra) {
+    std::vector<std::string> arguments(base);
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    return arguments;
+  };
+  const Result result = nskmeas(with({"--cycles", "4", "--pattern", "2"}));
+  check(result.status == 0, "status 0: " + result.err);
+  check_near(figure(result, "offset0_ps"), -20, 1e-6, "first place's offset");
+  check_near(figure(result, "charge1_fc"), 90e-6 * 16e-12 * 1e15, 1e-6, "second place's charge");
+  check_near(figure(result, "static_phase_error_ps"), 4, 1e-6, "zero of the charge");
+  check_near(figure(result, "charge_gain_c_per_s"), 90e-6, 1e-12, "charge gain");
+  check_fails(with({"--cycles", "9", "--pattern", "2"}), "more cycles than the run holds");
+  check_fails(with({"--cycles", "4", "--pattern", "1"}), "a pattern of one");
+  check_fails(with({"--cycles", "4", "--pattern", "2", "--current", "i(none)"}), "missing column");
+
+  // Stats of the seeds, and a group's share of the whole run's variance
+  const std::string seeds = test::scratch_file("offset_seeds.csv"), whole = test::scratch_file("offset_whole.csv");
+  std::ofstream(seeds) << "seed,error_ps\n1,-1\n2,1\n3,3\n";
+  std::ofstream(whole) << "seed,error_ps\n1,-2\n2,2\n3,6\n";
+  const Result stats = nskmeas({"offset-stats", "--table", seeds, "--whole", whole});
+  check(stats.status == 0, "stats status 0: " + stats.err);
+  check_near(figure(stats, "offset_error_ps"), 3, 0, "worst");
+  check_near(figure(stats, "worst_seed"), 3, 0, "worst seed");
+  check_near(figure(stats, "median_seed"), 2, 0, "median seed");
+  check_near(figure(stats, "best_seed"), 1, 0, "best seed: the first of equal magnitudes");
+  check_near(figure(stats, "offset_mean_ps"), 1, 1e-12, "mean");
+  check_near(figure(stats, "offset_sigma_ps"), 2, 1e-12, "sigma");
+  check_near(figure(stats, "variance_share_pct"), 25, 1e-9, "a quarter of the variance");
+  std::ofstream(seeds) << "seed,error_ps\n1,x\n";
+  check_fails({"offset-stats", "--table", seeds}, "an unparsed line");
+});
+
+}  // namespace

@@ -68,11 +68,17 @@ const test::Register charges("offset: each cycle's offset and net charge", [] {
   check_near(cycles[0].charge_c, pump_a * 25 * ps, 1e-21, "charge at +30 ps");
   check_near(cycles[1].offset_s, -30 * ps, 1e-15, "third edge's offset");
   check_near(cycles[1].charge_c, -pump_a * 35 * ps, 1e-21, "charge at -30 ps");
-  // The first edge has no whole cycle before it, and the run holds nine after it
-  check_throws([&] { meas::cycle_charges(run.time, run.ref, run.fb, run.current, 0.35, 0.02, 0, 2); },
-               "no cycle before the first edge");
-  check_throws([&] { meas::cycle_charges(run.time, run.ref, run.fb, run.current, 0.35, 0.02, 5 * ns, 9); },
+  // The edges from 6 ns have half a period before them; the last at 38 ns has 6 ns after it
+  const auto all = meas::cycle_charges(run.time, run.ref, run.fb, run.current, 0.35, 0.02, 5 * ns, 9);
+  check(all.size() == 9 && all.back().reference_s > 37.9 * ns, "every edge's cycle to the last");
+  check_throws([&] { meas::cycle_charges(run.time, run.ref, run.fb, run.current, 0.35, 0.02, 5 * ns, 10); },
                "more cycles than the run holds");
+  std::vector<double> time(run.time), ref(run.ref), fb(run.fb), current(run.current);
+  while (time.back() > 39 * ns) {
+    time.pop_back(); ref.pop_back(); fb.pop_back(); current.pop_back();
+  }
+  check_throws([&] { meas::cycle_charges(time, ref, fb, current, 0.35, 0.02, 30 * ns, 3); },
+               "the last cycle's window ends after the run");
 });
 
 const test::Register far_fb("offset: an fb edge far from every reference edge fails", [] {
@@ -107,6 +113,10 @@ const test::Register stats("offset: seeds' worst, mean and sigma", [] {
   const auto result = meas::offset_stats(errors);
   check_near(result.worst_ps, 5, 0, "worst |error|");
   check(result.worst_seed == 2, "worst seed");
+  check(result.median_seed == 3, "median seed");
+  check(result.best_seed == 3, "best seed");
+  const auto even = meas::offset_stats({{4, 2.0}, {5, -1.0}, {6, 7.0}, {7, 0.5}});
+  check(even.median_seed == 7 && even.best_seed == 7 && even.worst_seed == 6, "four seeds: lower middle");
   check_near(result.mean_ps, 1, 1e-12, "mean");
   check_near(result.sigma_ps, 4, 1e-12, "sample sigma of -3, 5, 1");
   std::ofstream(path) << "seed,error\n1,3\n";
