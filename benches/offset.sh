@@ -10,13 +10,13 @@
 # 1 kohm with 25 ps 0-100 % edges, as in the loop runs; fb comes from a kit inverter driven by a source
 # with the same edges, loaded by the detector's input and a wire, as div16 loads it.
 #
-# fb's rising edge comes at one offset from ref_clk's in the first reference cycle and at another,
-# 2 x half_span_ps later, in the second. Each cycle gives the offset at the detector's inputs (ref_clk and
-# fb crossing vdd/2) and the net charge into vctrl from half a period before the reference edge to half
-# a period after it; the offset where the chord through the two is zero is the static phase error
+# fb's rising edge comes at three offsets from ref_clk's in three reference cycles, span_ps apart. Each
+# cycle gives the offset at the detector's inputs (ref_clk and fb crossing vdd/2) and the net charge
+# into vctrl from a quarter period before the reference edge to three quarters after it; the offset where the
+# chord through the two neighbouring points that bracket zero charge is zero is the static phase error
 # (nskmeas offset). The matched run comes first; its zero and the delay from the sources to the
-# detector's inputs centre the seeds' two offsets on the matched error. A seed whose charge does not
-# change sign between them (an error more than half_span_ps from the matched one) fails the bench.
+# detector's inputs centre the seeds' middle offset on the matched error. A seed whose charge does not
+# change sign within the three (an error more than span_ps from the matched one) fails the bench.
 #
 # Mismatch: every seed draws delvtrand for every FinFET of refbuf, pfd, cp and bias (nskmeas mismatch,
 # sigma 12 mV on one fin over sqrt(nfin)); each seed's tran starts from its own operating point, all
@@ -32,15 +32,17 @@ seeds=${OFFSET_SEEDS:-30}
 first_seed=${OFFSET_FIRST_SEED:-1}
 groups=${OFFSET_GROUPS:-pump,amplifiers,detector,bias}
 sigma_mv=12
-# Two reference cycles, one at each offset: the first rising edge at 2.5 ns, half a period after the
-# detector's enable, which starts it reset (hand runs at tt, 2026-12-22: the first pair of cycles gave
-# the static phase error of the second and of the pairs after it within 0.01 ps)
-first_ns=2.5
+# Three reference cycles, one at each offset: the first rising edge at 1.5 ns, its cycle starting 0.3 ns
+# after the detector's enable, which starts it reset (hand runs at tt, 2026-12-22: the first pair of
+# cycles gave the static phase error of the second and of the pairs after it within 0.01 ps)
+first_ns=1.5
 enable_ns=0.2
-cycles=2
-# 40 ps: the matched figure within 0.02 ps of the one at 30 ps and 0.1 ps of the one at 15 ps, and the
-# seeds of the first tt run within 21 ps of it (hand runs and signoff sim at tt, 2026-12-22)
-half_span_ps=40
+cycles=3
+# The charge bends where the up and down pulses swap (their currents differ under mismatch), so a chord
+# across the bend misses the zero: tt seed 14 read 19.1 and 20.2 ps from chords through the matched error
+# less and plus 30 and 40 ps, 17.8 ps from a sweep in 5 ps steps, and 18.2 ps from the two nearest zero
+# of three points 30 ps apart (hand runs and signoff sim at tt, 2026-12-22)
+span_ps=30
 # 50 ps: the matched figure within 0.02 ps of a 5 ps maximum step; 15 ps and more stopped the run
 # (timestep too small at xrefbuf.mid) while the detector started from an unset state (hand runs, tt,
 # 2026-12-22)
@@ -49,8 +51,9 @@ max_step_ps=${OFFSET_STEP_PS:-50}
 # Sampler load, lock band, lock vctrl, local gain and trim at this corner
 source "$PWD/benches/lock_band.sh"
 
-pattern=2
-stop_ns=$(evaluate "$first_ns + ($cycles - 0.5) * $period_ns + 0.1")
+pattern=3
+offsets="-$span_ps,0,$span_ps"
+stop_ns=$(evaluate "$first_ns + ($cycles - 0.25) * $period_ns + 0.1")
 from_s=$(evaluate "$first_ns - 0.5")e-9
 columns='v(ref_clk) v(fb) i(vhold)'
 
@@ -155,8 +158,8 @@ done
   --count-only 1 > finfets.out || fail "nskmeas mismatch can't read the netlist"
 echo "mismatch_finfets = $(value finfets finfets.out)"
 
-# Matched run: both offsets at the sources around zero
-deck matched 0 "-$half_span_ps,$half_span_ps" matched
+# Matched run: the offsets at the sources around zero
+deck matched 0 "$offsets" matched
 spice matched.sp "$stop_ns"
 sed -n 's/^\.ic /.nodeset /p' matched.ic > matched.nodeset
 [ -s matched.nodeset ] || fail "the matched run wrote no node voltages"
@@ -164,13 +167,14 @@ measure matched
 matched=$(value static_phase_error_ps matched.out)
 gain=$(value charge_gain_c_per_s matched.out)
 # Delay from the sources to the detector's inputs, fb's less ref's: the measured offsets' mean
-source_shift=$(awk -v a="$(value offset0_ps matched.out)" -v b="$(value offset1_ps matched.out)" 'BEGIN { printf "%.3f", (a + b) / 2 }')
+source_shift=$(awk -v a="$(value offset0_ps matched.out)" -v b="$(value offset1_ps matched.out)" \
+  -v c="$(value offset2_ps matched.out)" 'BEGIN { printf "%.3f", (a + b + c) / 3 }')
 say "matched: $matched ps at zero charge, $gain C/s; fb reaches the detector $source_shift ps behind its source against ref"
 
-# Seeds: the two offsets centred on the matched error at the detector's inputs
+# Seeds: the middle offset on the matched error at the detector's inputs
 centre=$(evaluate "$matched - $source_shift")
 last_seed=$((first_seed + seeds - 1))
-deck seeds "$centre" "-$half_span_ps,$half_span_ps" $(seq -f 'seed%g' "$first_seed" "$last_seed")
+deck seeds "$centre" "$offsets" $(seq -f 'seed%g' "$first_seed" "$last_seed")
 spice seeds.sp "$stop_ns"
 echo "seed,error_ps" > seeds.csv
 for seed in $(seq "$first_seed" "$last_seed"); do

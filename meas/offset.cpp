@@ -28,9 +28,10 @@ std::vector<CycleCharge> cycle_charges(const std::vector<double>& time_s,
   if (ref_edges.size() < first + cycles)
     throw Error("the reference has " + std::to_string(ref_edges.size() - first) + " rising edges after " +
                 std::to_string(from_s * 1e9) + " ns, " + std::to_string(cycles) + " needed");
-  if (ref_edges[first] - 0.5 * period_s < time_s.front() ||
-      ref_edges[first + cycles - 1] + 0.5 * period_s > time_s.back())
-    throw Error("the waveform does not hold half a period on each side of the cycles' reference edges");
+  if (ref_edges[first] - 0.25 * period_s < time_s.front() ||
+      ref_edges[first + cycles - 1] + 0.75 * period_s > time_s.back())
+    throw Error("the waveform does not hold a quarter period before the cycles' reference edges and three "
+                "quarters after them");
 
   std::vector<CycleCharge> result;
   for (std::size_t c = first; c < first + cycles; ++c) {
@@ -47,7 +48,7 @@ std::vector<CycleCharge> cycle_charges(const std::vector<double>& time_s,
     CycleCharge cycle;
     cycle.reference_s = edge;
     cycle.offset_s = offset;
-    cycle.charge_c = integral(time_s, current_a, edge - 0.5 * period_s, edge + 0.5 * period_s);
+    cycle.charge_c = integral(time_s, current_a, edge - 0.25 * period_s, edge + 0.75 * period_s);
     result.push_back(cycle);
   }
   return result;

@@ -9,7 +9,8 @@
 namespace meas {
 
 // One reference cycle: the rising-edge offset fb - ref at the detector's inputs, and the net charge into
-// vctrl from half a period before the reference edge to half a period after it
+// vctrl from a quarter period before the reference edge to three quarters after it, so that the cycle
+// starts and ends while both inputs are low and holds the falling edges half a period after the rising ones
 struct CycleCharge {
   double reference_s = 0.0;
   double offset_s = 0.0;
@@ -17,8 +18,8 @@ struct CycleCharge {
 };
 
 // The cycles of the first `cycles` rising reference edges at or after from_s; each needs a rising fb
-// edge within a quarter period of it and half a period of waveform on each side. The period is the
-// median of the reference's rising edges, of which there must be two.
+// edge within a quarter period of it and the whole cycle inside the waveform. The period is the median
+// of the reference's rising edges, of which there must be two.
 std::vector<CycleCharge> cycle_charges(const std::vector<double>& time_s,
                                        const std::vector<double>& reference,
                                        const std::vector<double>& feedback,

@@ -68,7 +68,7 @@ const test::Register charges("offset: each cycle's offset and net charge", [] {
   check_near(cycles[0].charge_c, pump_a * 25 * ps, 1e-21, "charge at +30 ps");
   check_near(cycles[1].offset_s, -30 * ps, 1e-15, "third edge's offset");
   check_near(cycles[1].charge_c, -pump_a * 35 * ps, 1e-21, "charge at -30 ps");
-  // The edges from 6 ns have half a period before them; the last at 38 ns has 6 ns after it
+  // The edges from 6 ns have a quarter period before them; the last at 38 ns has 6 ns after it
   const auto all = meas::cycle_charges(run.time, run.ref, run.fb, run.current, 0.35, 0.02, 5 * ns, 9);
   check(all.size() == 9 && all.back().reference_s > 37.9 * ns, "every edge's cycle to the last");
   check_throws([&] { meas::cycle_charges(run.time, run.ref, run.fb, run.current, 0.35, 0.02, 5 * ns, 10); },
