@@ -43,8 +43,9 @@ cycles=3
 # less and plus 30 and 40 ps, 17.8 ps from a sweep in 5 ps steps, and 18.2 ps from the two nearest zero
 # of three points 30 ps apart (hand runs and signoff sim at tt, 2026-12-22)
 span_ps=30
-# 50 ps: the matched figure within 0.02 ps of a 5 ps maximum step; 15 ps and more stopped the run
-# (timestep too small at xrefbuf.mid) while the detector started from an unset state (hand runs, tt,
+# 50 ps: the matched figure within 0.02 ps of a 5 ps maximum step at tt (two-cycle deck), at ff -1.04,
+# -0.93 and -1.04 ps at 50, 25 and 10 ps but -0.64 ps at 100 ps; 15 ps and more stopped the run (timestep
+# too small at xrefbuf.mid) while the detector started from an unset state (hand runs and signoff sim,
 # 2026-12-22)
 max_step_ps=${OFFSET_STEP_PS:-50}
 
