@@ -105,18 +105,21 @@ measure() {  # name
 # One deck: the matched run, or the seeds one after another. A seed's alter lines come from nskmeas
 # mismatch, kept to the chosen groups, and stay in seedN.alter (make offset-loop reads them)
 instances='xrefbuf:refbuf,xpfd:pfd,xcp:cp,xbias:bias'
-alters() {  # seed
-  "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed "$1" --sigma-mv "$sigma_mv" --instances "$instances" \
-    > "seed$1.draws" || fail "no mismatch draw for seed $1"
-  awk -v groups=",$groups," '
-    { device = $2
+# Each alter line with its device's group in front
+classify() {  # file of alter lines
+  awk '{ device = $2
       if (device ~ /^@n\.xcp\.(xservo|xfollower|nbias_leg|np_bias_diode)[.[]/) group = "amplifiers"
       else if (device ~ /^@n\.xcp\./) group = "pump"
       else if (device ~ /^@n\.x(pfd|refbuf)\./) group = "detector"
       else if (device ~ /^@n\.xbias\./) group = "bias"
       else { print "no group for " device > "/dev/stderr"; exit 1 }
-      if (index(groups, "," group ",")) print }' "seed$1.draws" > "seed$1.alter" ||
-    fail "seed$1.draws holds a device of no group"
+      print group, $0 }' "$1" || fail "$1 holds a device of no group"
+}
+alters() {  # seed
+  "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed "$1" --sigma-mv "$sigma_mv" --instances "$instances" \
+    > "seed$1.draws" || fail "no mismatch draw for seed $1"
+  classify "seed$1.draws" | awk -v groups=",$groups," 'index(groups, "," $1 ",") { $1 = ""; sub(/^ /, ""); print }' \
+    > "seed$1.alter"
   rm -f "seed$1.draws"
   cat "seed$1.alter"
 }
@@ -158,6 +161,14 @@ done
 "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed 0 --sigma-mv "$sigma_mv" --instances "$instances" \
   --count-only 1 > finfets.out || fail "nskmeas mismatch can't read the netlist"
 echo "mismatch_finfets = $(value finfets finfets.out)"
+# A group that matches no device (a renamed instance) would leave its devices to another group
+"$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed 0 --sigma-mv "$sigma_mv" --instances "$instances" \
+  > groups.draws || fail "nskmeas mismatch can't read the netlist"
+classify groups.draws | awk '{ print $1 }' | sort | uniq -c > groups.count
+for group in pump amplifiers detector bias; do
+  awk -v g="$group" '$2 == g { found = 1 } END { exit !found }' groups.count || fail "no device falls in group $group"
+done
+say "devices a group: $(awk '{ printf "%s %s, ", $2, $1 }' groups.count)"
 
 # Matched run: the offsets at the sources around zero
 deck matched 0 "$offsets" matched
