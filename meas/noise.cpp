@@ -278,6 +278,70 @@ std::vector<double> folded_psd(const std::vector<double>& freq_hz, const std::ve
   return folded;
 }
 
+std::vector<TimingStage> parse_timing_stages(std::istream& input, const std::string& source) {
+  auto positive = [](const std::string& text, double& value) {
+    return parse_number(text, value) && value > 0.0;
+  };
+  std::vector<TimingStage> stages;
+  std::string line;
+  std::size_t number = 0;
+  while (std::getline(input, line)) {
+    ++number;
+    const auto first = line.find_first_not_of(" \t\r");
+    if (first == std::string::npos || line[first] == '#') continue;
+    const auto fields = split(line);
+    const std::string where = source + ":" + std::to_string(number);
+    if (fields.size() != 4 && fields.size() != 6)
+      throw Error(where + ": expected 'name noise_file slope_v_per_s selector,... [current_a half_swing_v]'");
+    TimingStage stage;
+    stage.name = fields[0];
+    stage.noise_path = fields[1];
+    if (!positive(fields[2], stage.slope_v_per_s))
+      throw Error(where + ": slope '" + fields[2] + "' is not a positive number");
+    std::stringstream list(fields[3]);
+    std::string item;
+    while (std::getline(list, item, ','))
+      if (!item.empty()) stage.selectors.push_back(item);
+    if (stage.selectors.empty()) throw Error(where + ": no selector");
+    if (fields.size() == 6) {
+      if (!positive(fields[4], stage.held_current_a))
+        throw Error(where + ": held current '" + fields[4] + "' is not a positive number");
+      if (!positive(fields[5], stage.half_swing_v))
+        throw Error(where + ": half swing '" + fields[5] + "' is not a positive number");
+    }
+    stages.push_back(stage);
+  }
+  if (stages.empty()) throw Error(source + ": no stages");
+  return stages;
+}
+
+std::vector<TimingStage> read_timing_stages(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw Error(path + ": cannot open");
+  return parse_timing_stages(file, path);
+}
+
+std::vector<double> edge_timing_psd(const TimingStage& stage, const std::vector<double>& freq_hz,
+                                    const std::vector<double>& selected) {
+  if (freq_hz.size() != selected.size()) throw Error("frequency and PSD differ in length");
+  if (!(stage.slope_v_per_s > 0.0)) throw Error("stage " + stage.name + ": slope must be positive");
+  std::vector<double> timing;
+  if (!stage.held()) {
+    const double slope2 = stage.slope_v_per_s * stage.slope_v_per_s;
+    for (double value : selected) timing.push_back(value / slope2);
+    return timing;
+  }
+  if (!(stage.half_swing_v > 0.0)) throw Error("stage " + stage.name + ": half swing must be positive");
+  const double pi = std::acos(-1.0);
+  const double window_s = stage.half_swing_v / stage.slope_v_per_s;
+  const double scale = window_s * window_s / (stage.held_current_a * stage.held_current_a);
+  for (std::size_t k = 0; k < freq_hz.size(); ++k) {
+    const double x = pi * freq_hz[k] * window_s;
+    timing.push_back(selected[k] * scale / (1.0 + x * x));
+  }
+  return timing;
+}
+
 double edge_slope_v_per_s(const std::vector<double>& time_s, const std::vector<double>& value,
                           double level_v, double span_v, bool rising, double from_s) {
   if (time_s.size() != value.size()) throw Error("time and value differ in length");

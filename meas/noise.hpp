@@ -45,6 +45,35 @@ double integrated_psd(const std::vector<double>& freq_hz, const std::vector<doub
 std::vector<double> folded_psd(const std::vector<double>& freq_hz, const std::vector<double>& psd,
                                double rate_hz, const std::vector<double>& out_hz);
 
+// One stage on an edge's path: its .noise sweep, the devices that drive its node and its edge's slope.
+// At a switching point (the node at mid-rail, the stage's input set to hold it there) the sweep is the
+// node's noise voltage. A held node is a dynamic node that nothing opposes while it switches, so it has no
+// switching point: its sweep is the noise current into it, held at mid-rail with the inputs at their levels
+// of that moment, held_current_a the current that discharges it there and half_swing_v its swing from the
+// rail to mid-rail.
+struct TimingStage {
+  std::string name;
+  std::string noise_path;
+  double slope_v_per_s = 0.0;
+  std::vector<std::string> selectors;
+  double held_current_a = 0.0;  // 0 at a switching point
+  double half_swing_v = 0.0;
+  bool held() const { return held_current_a > 0.0; }
+};
+
+// Stage file: one stage a line, 'name noise_file slope_v_per_s selector,...' at a switching point or
+// 'name noise_file slope_v_per_s selector,... current_a half_swing_v' at a held node; '#' comments
+std::vector<TimingStage> parse_timing_stages(std::istream& input, const std::string& source);
+std::vector<TimingStage> read_timing_stages(const std::string& path);
+
+// PSD of one edge's timing in s^2/Hz at the sweep's frequencies, before the edge samples it. At a
+// switching point S_v / slope^2. At a held node the edge's error is the noise charge over the discharge,
+// divided by the current: S_i tau^2 / I^2 through the window's 1 / (1 + (pi f tau)^2), with tau the
+// discharge's span, half_swing / slope (the window has the low-frequency value and the noise bandwidth,
+// 1 / (2 tau), of the window's sinc^2).
+std::vector<double> edge_timing_psd(const TimingStage& stage, const std::vector<double>& freq_hz,
+                                    const std::vector<double>& selected);
+
 // Magnitude of a waveform's slope through level, between level - span and level + span,
 // at its first crossing in the given direction at or after from_s
 double edge_slope_v_per_s(const std::vector<double>& time_s, const std::vector<double>& value,

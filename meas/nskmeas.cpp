@@ -62,7 +62,8 @@ const char* usage =
     "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n"
     "  nskmeas slope --wave FILE --col COL --level V --span V --edge rise|fall --from S\n"
     "  nskmeas noise-loop --pump-on FILE --pump-off FILE --filter FILE --r1 OHM --c-zero F\n"
-    "              --reset-ps PS --ref-hz HZ --stages FILE --out CSV --title TEXT\n"
+    "              --reset-ps PS --ref-hz HZ --stages FILE --divider-stages FILE --trim T --icp-ua UA\n"
+    "              --out CSV --title TEXT\n"
     "  nskmeas ripple --wave FILE --col COL --freq-hz F --from S --cycles N [--window hann|rect]\n"
     "               [--kvco-ghz-per-v K]\n"
     "  nskmeas lock-point --points FILE --target-ghz F [--middle V]\n"
@@ -644,48 +645,34 @@ int run_slope(const Options& options) {
   return 0;
 }
 
-// One detector stage: its .noise sweep, the devices that drive its node, its edge's slope
-struct NoiseStage {
-  std::string name;
-  std::string noise_path;
-  double slope_v_per_s = 0.0;
-  std::vector<std::string> selectors;
+// Sum the timing noise of the stages on one edge's path, each sampled once a reference period: the
+// folded PSD on the table's grid, and the rms timing of one edge from the whole sweeps
+struct EdgeNoise {
+  std::vector<double> folded_s2_per_hz;
+  double jitter_s2 = 0.0;
 };
 
-std::vector<std::string> split_list(const std::string& text) {
-  std::vector<std::string> items;
-  std::stringstream stream(text);
-  std::string item;
-  while (std::getline(stream, item, ','))
-    if (!item.empty()) items.push_back(item);
-  return items;
-}
-
-std::vector<NoiseStage> read_stages(const std::string& path) {
-  std::ifstream file(path);
-  if (!file) throw Error(path + ": cannot open");
-  std::vector<NoiseStage> stages;
-  std::string line;
-  std::size_t number = 0;
-  while (std::getline(file, line)) {
-    ++number;
-    const auto first = line.find_first_not_of(" \t\r");
-    if (first == std::string::npos || line[first] == '#') continue;
-    std::istringstream fields(line);
-    NoiseStage stage;
-    std::string slope_text, selector_text, extra;
-    const std::string where = path + ":" + std::to_string(number);
-    if (!(fields >> stage.name >> stage.noise_path >> slope_text >> selector_text) || (fields >> extra))
-      throw Error(where + ": expected 'name noise_file slope_v_per_s selector,...'");
-    char* end = nullptr;
-    stage.slope_v_per_s = std::strtod(slope_text.c_str(), &end);
-    if (*end != '\0' || !(stage.slope_v_per_s > 0.0) || !std::isfinite(stage.slope_v_per_s))
-      throw Error(where + ": slope '" + slope_text + "' is not a positive number");
-    stage.selectors = split_list(selector_text);
-    stages.push_back(stage);
+EdgeNoise edge_noise(const std::vector<meas::TimingStage>& stages, double ref_hz,
+                     const std::vector<double>& grid) {
+  EdgeNoise edge;
+  edge.folded_s2_per_hz.assign(grid.size(), 0.0);
+  for (const auto& stage : stages) {
+    const auto sweep = meas::read_noise(stage.noise_path);
+    const auto selected = meas::selected_psd(sweep, stage.selectors);
+    const auto timing = meas::edge_timing_psd(stage, sweep.freq_hz, selected);
+    const auto folded = meas::folded_psd(sweep.freq_hz, timing, ref_hz, grid);
+    for (std::size_t k = 0; k < grid.size(); ++k) edge.folded_s2_per_hz[k] += folded[k];
+    const double stage_s2 = meas::integrated_psd(sweep.freq_hz, timing);
+    edge.jitter_s2 += stage_s2;
+    if (stage.held())
+      std::fprintf(stderr, "nskmeas: stage %s: held at %.4g uA, %.4g V/ps, %.4g fs rms\n", stage.name.c_str(),
+                   stage.held_current_a * 1e6, stage.slope_v_per_s / ps_per_s, std::sqrt(stage_s2) * 1e15);
+    else
+      std::fprintf(stderr, "nskmeas: stage %s: %.4g V rms at %.4g V/ps, %.4g fs rms\n", stage.name.c_str(),
+                   std::sqrt(stage_s2) * stage.slope_v_per_s, stage.slope_v_per_s / ps_per_s,
+                   std::sqrt(stage_s2) * 1e15);
   }
-  if (stages.empty()) throw Error(path + ": no stages");
-  return stages;
+  return edge;
 }
 
 int run_noise_loop(const Options& options) {
@@ -714,22 +701,18 @@ int run_noise_loop(const Options& options) {
   const double c_zero_f = options.number("c-zero");
   if (!(r1_ohm > 0.0 && c_zero_f > 0.0)) throw Error("--r1 and --c-zero must be positive");
 
-  // Sum the detector stages' timing noise, each sampled once a reference period
-  const auto stages = read_stages(options.text("stages"));
-  std::vector<double> detector(grid.size(), 0.0);
-  double jitter_s2 = 0.0;
-  for (const auto& stage : stages) {
-    const auto sweep = meas::read_noise(stage.noise_path);
-    const auto voltage = meas::selected_psd(sweep, stage.selectors);
-    const double slope2 = stage.slope_v_per_s * stage.slope_v_per_s;
-    const auto folded = meas::folded_psd(sweep.freq_hz, voltage, ref_hz, grid);
-    for (std::size_t k = 0; k < grid.size(); ++k) detector[k] += folded[k] / slope2;
-    const double stage_s2 = meas::integrated_psd(sweep.freq_hz, voltage) / slope2;
-    jitter_s2 += stage_s2;
-    std::fprintf(stderr, "nskmeas: stage %s: %.4g V rms at %.4g V/ps, %.4g fs rms\n",
-                 stage.name.c_str(), std::sqrt(stage_s2 * slope2), stage.slope_v_per_s / ps_per_s,
-                 std::sqrt(stage_s2) * 1e15);
-  }
+  // The pump's noise is taken at one trim, whose current the model scales from
+  const double trim = options.number("trim");
+  const double icp_ua = options.number("icp-ua");
+  if (!(trim >= 0.0 && trim <= 3.0 && trim == std::floor(trim))) throw Error("--trim must be 0, 1, 2 or 3");
+  if (!(icp_ua > 0.0)) throw Error("--icp-ua must be positive");
+
+  // Sum the timing noise of the detector's stages and of the divider's, each sampled once a reference period
+  const EdgeNoise detector_edges = edge_noise(meas::read_timing_stages(options.text("stages")), ref_hz, grid);
+  const EdgeNoise divider_edges =
+      edge_noise(meas::read_timing_stages(options.text("divider-stages")), ref_hz, grid);
+  const auto& detector = detector_edges.folded_s2_per_hz;
+  const auto& divider = divider_edges.folded_s2_per_hz;
 
   // Write the table
   std::vector<double> pump(grid.size()), bias(grid.size()), resistor(grid.size());
@@ -741,18 +724,20 @@ int run_noise_loop(const Options& options) {
     resistor[k] = filter_current[k] * (r1_ohm * r1_ohm + reactance * reactance);
     off_share = std::max(off_share, (1.0 - on_fraction) * (pump_off_psd[k] + bias_off_psd[k]) /
                                         (pump[k] + bias[k]));
-    for (double value : {pump[k], bias[k], resistor[k], detector[k]})
+    for (double value : {pump[k], bias[k], resistor[k], detector[k], divider[k]})
       if (!(value >= 0.0) || !std::isfinite(value))
         throw Error("a table value at " + std::to_string(grid[k]) + " Hz is negative or not finite");
   }
   std::ofstream table(options.text("out"));
   if (!table) throw Error(options.text("out") + ": cannot write");
-  table << "# " << options.text("title") << "\n";
-  table << "freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz\n";
-  char row[160];
+  char pump_point[96];
+  std::snprintf(pump_point, sizeof pump_point, "pump_trim=%d pump_icp_ua=%.6g", static_cast<int>(trim), icp_ua);
+  table << "# " << options.text("title") << "; pump and bias at " << pump_point << "\n";
+  table << "freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz,divider_s2_per_hz\n";
+  char row[192];
   for (std::size_t k = 0; k < grid.size(); ++k) {
-    std::snprintf(row, sizeof row, "%.6e,%.6e,%.6e,%.6e,%.6e\n", grid[k], pump[k], bias[k],
-                  resistor[k], detector[k]);
+    std::snprintf(row, sizeof row, "%.6e,%.6e,%.6e,%.6e,%.6e,%.6e\n", grid[k], pump[k], bias[k],
+                  resistor[k], detector[k], divider[k]);
     table << row;
   }
   if (!table.flush()) throw Error(options.text("out") + ": write failed");
@@ -767,7 +752,9 @@ int run_noise_loop(const Options& options) {
   print_figure("off_time_share_pct", off_share * 100.0);
   print_figure("r1_noise_nv_rthz", std::sqrt(resistor[in_band]) * 1e9);
   print_figure("detector_noise_fs_rthz", std::sqrt(detector[in_band]) * 1e15);
-  print_figure("detector_jitter_ps", std::sqrt(jitter_s2) * ps_per_s);
+  print_figure("detector_jitter_ps", std::sqrt(detector_edges.jitter_s2) * ps_per_s);
+  print_figure("divider_noise_fs_rthz", std::sqrt(divider[in_band]) * 1e15);
+  print_figure("divider_jitter_ps", std::sqrt(divider_edges.jitter_s2) * ps_per_s);
   return 0;
 }
 
@@ -1021,7 +1008,7 @@ int main(int argc, char** argv) {
     if (command == "noise-loop")
       return run_noise_loop(Options(arguments,
                                     {"pump-on", "pump-off", "filter", "r1", "c-zero", "reset-ps",
-                                     "ref-hz", "stages", "out", "title"},
+                                     "ref-hz", "stages", "divider-stages", "trim", "icp-ua", "out", "title"},
                                     {}));
     if (command == "lock-point")
       return run_lock_point(Options(arguments, {"points", "target-ghz"}, {"middle"}));

@@ -190,6 +190,53 @@ const test::Register slope_edges("noise: edge slope of the chosen edge", [] {
                "span past the rails");
 });
 
+const test::Register stage_reader("noise: stage file of switching points and held nodes", [] {
+  std::istringstream good(
+      "# name file slope selectors [current half_swing]\n"
+      "\n"
+      "a a.noise 5e10 xdrv.\n"
+      "q q.noise 8e10 xq.nq_,xq.nrst_q 3e-05 0.35\n");
+  const auto stages = meas::parse_timing_stages(good, "stages");
+  check(stages.size() == 2, "two stages");
+  check(!stages[0].held() && stages[0].selectors == std::vector<std::string>{"xdrv."}, "a switching point");
+  check(stages[1].held() && stages[1].selectors.size() == 2, "a held node with two selectors");
+  check_near(stages[1].held_current_a, 3e-5, 1e-18, "held current");
+  check_near(stages[1].half_swing_v, 0.35, 1e-12, "half swing");
+  for (const char* text : {"a a.noise 5e10\n", "a a.noise fast xdrv.\n", "a a.noise -5e10 xdrv.\n",
+                           "a a.noise 5e10 xdrv. 3e-5\n", "a a.noise 5e10 xdrv. 0 0.35\n",
+                           "a a.noise 5e10 xdrv. 3e-5 half\n", "a a.noise 5e10 , \n",
+                           "a a.noise 5e10 xdrv. 3e-5 0.35 extra\n", "# only a comment\n"}) {
+    std::istringstream bad(text);
+    check_throws([&] { meas::parse_timing_stages(bad, "stages"); }, std::string("refused: ") + text);
+  }
+  check_throws([] { meas::read_timing_stages(test::scratch_file("no_such_stages.txt")); }, "missing file");
+});
+
+const test::Register held_timing("noise: a held node's timing is its noise charge over the discharge", [] {
+  // White current noise S into a node discharged at I from the rail to mid-rail: the edge's variance is
+  // S tau / (2 I^2) with tau = half_swing / slope, and the sampled sequence is white at S tau / (I^2 f_ref)
+  const double s = 4e-24, current = 30e-6, slope = 8e10, half = 0.35, tau = half / slope;
+  meas::TimingStage stage;
+  stage.name = "q";
+  stage.slope_v_per_s = slope;
+  stage.held_current_a = current;
+  stage.half_swing_v = half;
+  const auto sweep = log_grid(1e3, 1e15, 10);
+  const auto timing = meas::edge_timing_psd(stage, sweep, std::vector<double>(sweep.size(), s));
+  check_near(timing.front() / (s * tau * tau / (current * current)), 1.0, 1e-9, "low-frequency value");
+  const double variance = meas::integrated_psd(sweep, timing);
+  check_near(variance / (s * tau / (2 * current * current)), 1.0, 0.01, "variance of one edge");
+  const auto folded = meas::folded_psd(sweep, timing, ref_hz, {1e5, 1e7});
+  for (double value : folded)
+    check_near(value / (s * tau / (current * current * ref_hz)), 1.0, 0.01, "sampled white level");
+
+  // At a switching point the same sweep reads as a voltage over the slope squared
+  stage.held_current_a = 0.0;
+  const auto voltage = meas::edge_timing_psd(stage, sweep, std::vector<double>(sweep.size(), s));
+  check_near(voltage[5] / (s / (slope * slope)), 1.0, 1e-12, "switching point");
+  check_throws([&] { meas::edge_timing_psd(stage, sweep, {s}); }, "lengths differ");
+});
+
 // Run nskmeas; returns its exit status, figures and standard output
 int run_tool(const std::string& arguments, std::map<std::string, double>& figures) {
   check(!test::cli_path().empty(), "path of nskmeas not given to the test runner");
@@ -263,10 +310,17 @@ const test::Register cli_table("noise: noise-loop writes the table from known so
   const auto stage_b = write("b.noise", noise_text(wide, {{"n.xdrv.nn", one_pole(4e-17, 10e9)}}));
   const auto stages = write("stages.txt", "# name file slope\nstage_a " + stage_a +
                                               " 5e10 xdrv.\nstage_b " + stage_b + " 1e11 xdrv.\n");
+  // Divider: one stage at a switching point, one held node with white current noise
+  const auto stage_c = write("c.noise", noise_text(wide, {{"n.xdrv.np", one_pole(2e-17, 20e9)}}));
+  const auto held = write("held.noise", noise_text(wide, {{"n.xq.nq_n1", flat(2e-12)},
+                                                          {"n.xout.nout_n", flat(1e-12)}}));
+  const auto divider = write("divider.txt", "stage_c " + stage_c + " 1e11 xdrv.\nheld_q " + held +
+                                                " 8e10 xq. 3e-05 0.35\n");
   const std::string table = test::scratch_file("noise_loop.csv");
   const std::string common = " --pump-off '" + off + "' --filter '" + filter +
                              "' --r1 3600 --c-zero 18e-12 --reset-ps 40 --ref-hz 250e6 --stages '" +
-                             stages + "' --out '" + table + "' --title 'test table'";
+                             stages + "' --divider-stages '" + divider + "' --trim 1 --icp-ua 72.5 --out '" +
+                             table + "' --title 'test table'";
 
   std::map<std::string, double> figures;
   check(run_tool("noise-loop --pump-on '" + on + "'" + common, figures) == 0, "noise-loop runs");
@@ -284,6 +338,14 @@ const test::Register cli_table("noise: noise-loop writes the table from known so
   const double in_band = folded_one_pole(1e-17, 20e9, 1e6) / 25e20 + folded_one_pole(4e-17, 10e9, 1e6) / 1e22;
   check_near(figures["detector_noise_fs_rthz"] / (std::sqrt(in_band) * 1e15), 1.0, 0.01, "folded in band");
 
+  // The divider's stages add like the detector's, the held node's charge over its current
+  const double tau = 0.35 / 8e10, current = 30e-6;
+  const double divider_s2 = 2e-17 * pi * 20e9 / 2 / 1e22 + 4e-24 * tau / (2 * current * current);
+  check_near(figures["divider_jitter_ps"] / (std::sqrt(divider_s2) / ps), 1.0, 0.01, "divider's rms edge jitter");
+  const double divider_band = folded_one_pole(2e-17, 20e9, 1e6) / 1e22 + 4e-24 * tau / (current * current * ref_hz);
+  check_near(figures["divider_noise_fs_rthz"] / (std::sqrt(divider_band) * 1e15), 1.0, 0.01,
+             "divider folded in band");
+
   // The table has its comment, header and 61 rows
   std::ifstream file(table);
   std::string line, comment, header;
@@ -291,8 +353,8 @@ const test::Register cli_table("noise: noise-loop writes the table from known so
   std::getline(file, header);
   int rows = 0;
   while (std::getline(file, line)) ++rows;
-  check(comment == "# test table", "comment line, got: " + comment);
-  check(header == "freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz",
+  check(comment == "# test table; pump and bias at pump_trim=1 pump_icp_ua=72.5", "comment line, got: " + comment);
+  check(header == "freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz,divider_s2_per_hz",
         "header, got: " + header);
   check(rows == 61, "61 rows, got " + std::to_string(rows));
 
@@ -330,6 +392,26 @@ const test::Register cli_table("noise: noise-loop writes the table from known so
   check(run_tool("noise-loop --pump-on '" + short_grid + "'" + common, figures) == 2, "short grid");
   check(run_tool("noise-loop --pump-on '" + on + "'" + common + " --reset-ps", figures) == 2,
         "option without value");
+  const std::string before_divider = common.substr(0, common.find(" --divider-stages"));
+  const std::string after_divider = common.substr(common.find(" --trim"));
+  check(run_tool("noise-loop --pump-on '" + on + "'" + before_divider + after_divider, figures) == 2,
+        "no divider stages");
+  const auto garbled_held = write("garbled_held.txt", "held_q " + held + " 8e10 xq. 3e-05\n");
+  check(run_tool("noise-loop --pump-on '" + on + "'" + before_divider + " --divider-stages '" + garbled_held +
+                     "'" + after_divider,
+                 figures) == 2,
+        "held node without its half swing");
+  const auto unmatched = write("unmatched.txt", "held_q " + held + " 8e10 xnone. 3e-05 0.35\n");
+  check(run_tool("noise-loop --pump-on '" + on + "'" + before_divider + " --divider-stages '" + unmatched +
+                     "'" + after_divider,
+                 figures) == 2,
+        "divider selector that matches no device");
+  const std::string before_trim = common.substr(0, common.find(" --trim"));
+  const std::string after_icp = common.substr(common.find(" --out"));
+  for (const char* point : {" --trim 4 --icp-ua 72.5", " --trim 1.5 --icp-ua 72.5", " --trim 1 --icp-ua 0",
+                            " --trim 1 --icp-ua x", " --icp-ua 72.5"})
+    check(run_tool("noise-loop --pump-on '" + on + "'" + before_trim + point + after_icp, figures) == 2,
+          std::string("pump point refused:") + point);
 });
 
 }  // namespace
