@@ -14,7 +14,7 @@ pll_model=$pll_root/build/model/nskmodel
 # Characterise the blocks at this corner
 source "$pll_root/benches/characterise.sh"
 
-# Measure the oscillator's phase noise at the lock point, and the pump, bias, filter and detector
+# Measure the oscillator's phase noise at the lock point, and the pump, bias, filter, detector and divider
 # noise in lock, for the model's jitter (not the loop runs')
 if [ "$mode" = model ]; then
   source "$pll_root/benches/noise_ring.sh"

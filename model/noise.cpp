@@ -79,6 +79,11 @@ Transfers transfers(const LockPoint& point, double freq_hz) {
   return transfer;
 }
 
+double pump_noise_scale(const LoopNoiseTable& loop, const LockPoint& point) {
+  if (!(loop.pump_icp_a > 0) || !(point.icp_a > 0)) throw std::invalid_argument("pump current not positive");
+  return std::pow(point.icp_a / loop.pump_icp_a, 2);
+}
+
 PhaseNoise phase_noise(const Tables& tables, const LockPoint& point, double freq_hz) {
   if (!tables.osc_noise || !tables.loop_noise) {
     throw TableError("no noise tables (noise_osc.csv and noise_loop.csv) in the table folder");
@@ -89,17 +94,21 @@ PhaseNoise phase_noise(const Tables& tables, const LockPoint& point, double freq
 
   // The oscillator's table is taken at one lock point; its excess time is held at the others
   const double osc_scale = std::pow(point.out_hz / osc.f0_hz, 2);
-  // The detector's timing, as the reference's phase
+  // The pump's and bias's table at its trim's current, scaled to this point's
+  const double pump_scale = pump_noise_scale(loop, point);
+  // The detector's and divider's timing, as the reference's phase
   const double ref_rad_per_s = 2 * pi * point.ref_hz;
 
   PhaseNoise noise;
   noise.freq_hz = freq_hz;
   noise.osc_thermal = std::norm(transfer.osc) * osc.thermal_rad2_per_hz(freq_hz) * osc_scale;
   noise.osc_flicker = std::norm(transfer.osc) * osc.flicker_rad2_per_hz(freq_hz) * osc_scale;
-  noise.pump = std::norm(transfer.current) * loop.pump_a2_per_hz(freq_hz);
-  noise.bias = std::norm(transfer.current) * loop.bias_a2_per_hz(freq_hz);
+  noise.pump = std::norm(transfer.current) * loop.pump_a2_per_hz(freq_hz) * pump_scale;
+  noise.bias = std::norm(transfer.current) * loop.bias_a2_per_hz(freq_hz) * pump_scale;
   noise.filter = std::norm(transfer.filter) * loop.filter_v2_per_hz(freq_hz);
   noise.detector = std::norm(transfer.detector) * ref_rad_per_s * ref_rad_per_s * loop.detector_s2_per_hz(freq_hz);
+  // fdiv's edge meets the reference's at the detector: the same transfer
+  noise.divider = std::norm(transfer.detector) * ref_rad_per_s * ref_rad_per_s * loop.divider_s2_per_hz(freq_hz);
   return noise;
 }
 
@@ -113,7 +122,7 @@ double integrate_log(const std::function<double(double)>& density, double low_hz
 
 Jitter integrated_jitter(const Tables& tables, const LockPoint& point, double low_hz, double high_hz) {
   const std::vector<double> grid = log_grid(low_hz, high_hz, 200);
-  std::vector<double> osc, pump, bias, filter, detector, total;
+  std::vector<double> osc, pump, bias, filter, detector, divider, total;
   for (double f : grid) {
     const PhaseNoise noise = phase_noise(tables, point, f);
     osc.push_back(noise.osc());
@@ -121,6 +130,7 @@ Jitter integrated_jitter(const Tables& tables, const LockPoint& point, double lo
     bias.push_back(noise.bias);
     filter.push_back(noise.filter);
     detector.push_back(noise.detector);
+    divider.push_back(noise.divider);
     total.push_back(noise.total());
   }
 
@@ -136,6 +146,7 @@ Jitter integrated_jitter(const Tables& tables, const LockPoint& point, double lo
   jitter.bias_ps = rms_ps(bias);
   jitter.filter_ps = rms_ps(filter);
   jitter.detector_ps = rms_ps(detector);
+  jitter.divider_ps = rms_ps(divider);
   return jitter;
 }
 

@@ -42,9 +42,14 @@ struct PhaseNoise {
   double bias = 0;
   double filter = 0;
   double detector = 0;
+  double divider = 0;
   double osc() const { return osc_thermal + osc_flicker; }
-  double total() const { return osc() + pump + bias + filter + detector; }
+  double total() const { return osc() + pump + bias + filter + detector + divider; }
 };
+
+// The pump's and bias's table is taken at one trim; at a lock point whose mean pump current differs, both
+// scale by the square of the currents' ratio (their noise reaches vctrl through the pump's mirrors)
+double pump_noise_scale(const LoopNoiseTable& loop, const LockPoint& point);
 
 // Throws TableError when the folder had no noise tables
 PhaseNoise phase_noise(const Tables& tables, const LockPoint& point, double freq_hz);
@@ -57,6 +62,7 @@ struct Jitter {
   double bias_ps = 0;
   double filter_ps = 0;
   double detector_ps = 0;
+  double divider_ps = 0;
 };
 
 // The specification's band

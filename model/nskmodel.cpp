@@ -128,8 +128,8 @@ int bench(const Arguments& arguments) {
     if (!has_noise) continue;
     const nsk::Jitter jitter = nsk::integrated_jitter(tables, nsk::lock_point(tables, ref_mhz, cold.band, cold.trim));
     std::fprintf(stderr, "  jitter 10 kHz to 125 MHz: %.3f ps rms (oscillator %.3f, pump %.3f, bias %.3f, "
-                 "filter %.3f, detector %.3f)\n", jitter.total_ps, jitter.osc_ps, jitter.pump_ps, jitter.bias_ps,
-                 jitter.filter_ps, jitter.detector_ps);
+                 "filter %.3f, detector %.3f, divider %.3f)\n", jitter.total_ps, jitter.osc_ps, jitter.pump_ps,
+                 jitter.bias_ps, jitter.filter_ps, jitter.detector_ps, jitter.divider_ps);
     jitters.push_back(jitter);
     jitter_refs.push_back(ref_mhz);
   }
@@ -167,6 +167,10 @@ int bench(const Arguments& arguments) {
   figure("jitter_bias_ps", jitter.bias_ps);
   figure("jitter_filter_ps", jitter.filter_ps);
   figure("jitter_detector_ps", jitter.detector_ps);
+  figure("jitter_divider_ps", jitter.divider_ps);
+  std::fprintf(stderr, "the pump's and bias's noise table is at trim %u, %.2f uA; the model scales it by the square "
+               "of each lock point's current over that\n", tables.loop_noise->pump_trim,
+               tables.loop_noise->pump_icp_a * 1e6);
   return 0;
 }
 
@@ -205,7 +209,7 @@ int noise(const Arguments& arguments) {
                 "125 MHz %.3f ps rms\n", ref_mhz, band, trim, jitter.total_ps);
   out << line;
   out << "freq_hz,osc_thermal_rad2_per_hz,osc_flicker_rad2_per_hz,pump_rad2_per_hz,bias_rad2_per_hz,"
-         "filter_rad2_per_hz,detector_rad2_per_hz,total_rad2_per_hz,total_dbc_per_hz\n";
+         "filter_rad2_per_hz,detector_rad2_per_hz,divider_rad2_per_hz,total_rad2_per_hz,total_dbc_per_hz\n";
 
   // The tables' span, 1 kHz to 1 GHz, at 20 points a decade
   const int points = 6 * 20;
@@ -213,8 +217,9 @@ int noise(const Arguments& arguments) {
     const double f = nsk::noise_table_low_hz * std::pow(10.0, 6.0 * k / points);
     const nsk::PhaseNoise n = nsk::phase_noise(tables, point, f);
     // L(f) in dBc/Hz is half the one-sided phase PSD
-    std::snprintf(line, sizeof line, "%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.3f\n", f, n.osc_thermal,
-                  n.osc_flicker, n.pump, n.bias, n.filter, n.detector, n.total(), 10 * std::log10(0.5 * n.total()));
+    std::snprintf(line, sizeof line, "%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.3f\n", f, n.osc_thermal,
+                  n.osc_flicker, n.pump, n.bias, n.filter, n.detector, n.divider, n.total(),
+                  10 * std::log10(0.5 * n.total()));
     out << line;
   }
   if (!out) throw std::runtime_error("cannot write " + arguments.text("csv"));
@@ -225,6 +230,7 @@ int noise(const Arguments& arguments) {
   figure("jitter_bias_ps", jitter.bias_ps);
   figure("jitter_filter_ps", jitter.filter_ps);
   figure("jitter_detector_ps", jitter.detector_ps);
+  figure("jitter_divider_ps", jitter.divider_ps);
   std::printf("band = %u\n", band);
   std::printf("trim = %u\n", trim);
   std::fprintf(stderr, "nskmodel noise: an estimate from simulated impulse sensitivity and device noise, not from a "

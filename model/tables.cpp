@@ -188,6 +188,12 @@ LoopNoiseTable read_loop_noise(const std::string& path) {
   table.bias_a2_per_hz = noise_column(csv, freq, "bias_a2_per_hz");
   table.filter_v2_per_hz = noise_column(csv, freq, "filter_v2_per_hz");
   table.detector_s2_per_hz = noise_column(csv, freq, "detector_s2_per_hz");
+  table.divider_s2_per_hz = noise_column(csv, freq, "divider_s2_per_hz");
+  const double trim = comment_value(csv, "pump_trim");
+  if (!(trim >= 0 && trim <= 3 && trim == std::floor(trim))) throw TableError(path + ": pump_trim is not 0 to 3");
+  table.pump_trim = static_cast<unsigned>(trim);
+  table.pump_icp_a = comment_value(csv, "pump_icp_ua") * 1e-6;
+  if (!(table.pump_icp_a > 0)) throw TableError(path + ": pump_icp_ua not positive");
   return table;
 }
 

@@ -56,12 +56,16 @@ struct OscNoiseTable {
   LogLogCurve flicker_rad2_per_hz;
 };
 
-// noise_loop.csv: the loop's other sources in lock, one-sided PSDs
+// noise_loop.csv: the loop's other sources in lock, one-sided PSDs; a comment line gives the trim and the
+// pump's current (mean of Iup and Idn) at which the pump and bias were taken, pump_trim= and pump_icp_ua=
 struct LoopNoiseTable {
   LogLogCurve pump_a2_per_hz;       // current into vctrl from the pump's devices, averaged over the period
   LogLogCurve bias_a2_per_hz;       // current into vctrl from the bias block's devices, through the mirrors
   LogLogCurve filter_v2_per_hz;     // voltage in series with R1
   LogLogCurve detector_s2_per_hz;   // timing of the detector's active edges, referred to the reference input
+  LogLogCurve divider_s2_per_hz;    // timing of fdiv's rising edge from n0 (divclk tap and div16), at the detector
+  unsigned pump_trim = 0;
+  double pump_icp_a = 0;
 };
 
 // Span of a noise table: 1 kHz to 1 GHz at ten points a decade

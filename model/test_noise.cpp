@@ -82,6 +82,9 @@ void silence(nsk::Tables& tables, double f0_hz) {
   loop.bias_a2_per_hz = tabulate(zero);
   loop.filter_v2_per_hz = tabulate(zero);
   loop.detector_s2_per_hz = tabulate(zero);
+  loop.divider_s2_per_hz = tabulate(zero);
+  loop.pump_trim = 2;
+  loop.pump_icp_a = 100e-6;
   tables.osc_noise = osc;
   tables.loop_noise = loop;
 }
@@ -132,7 +135,8 @@ test::Register open_loop_jitter("noise: oscillator jitter with the loop open is 
       std::sqrt(4 * lorentzian_integral(nsk::jitter_low_hz, nsk::jitter_high_hz)) / (2 * pi * 4e9) * 1e12;
   check_near(jitter.osc_ps / expected_ps, 1.0, 0.01, "oscillator jitter");
   check_near(jitter.total_ps / expected_ps, 1.0, 0.01, "total with the other sources silent");
-  check(jitter.pump_ps == 0 && jitter.bias_ps == 0 && jitter.filter_ps == 0 && jitter.detector_ps == 0,
+  check(jitter.pump_ps == 0 && jitter.bias_ps == 0 && jitter.filter_ps == 0 && jitter.detector_ps == 0 &&
+            jitter.divider_ps == 0,
         "silent sources give nothing");
 });
 
@@ -153,6 +157,59 @@ test::Register tracking_jitter("noise: white detector timing inside a wide loop 
   const double expected_ps = std::sqrt(white_s2_per_hz * (nsk::jitter_high_hz - nsk::jitter_low_hz)) * 1e12;
   check_near(jitter.detector_ps / expected_ps, 1.0, 0.01, "the reference's timing at the output edge");
   check(jitter.osc_ps == 0, "silent oscillator");
+
+  // fdiv's timing meets the reference's at the detector: the same white level gives the same figure
+  tables.loop_noise->detector_s2_per_hz = tabulate([](double) { return 0.0; });
+  tables.loop_noise->divider_s2_per_hz = tabulate([&](double) { return white_s2_per_hz; });
+  const nsk::Jitter divider = nsk::integrated_jitter(tables, point);
+  check_near(divider.divider_ps / expected_ps, 1.0, 0.01, "the divider's timing at the output edge");
+  check(divider.detector_ps == 0, "silent detector");
+  check_near(divider.total_ps / divider.divider_ps, 1.0, 1e-9, "the divider alone makes the total");
+});
+
+test::Register divider_transfer("noise: the divider's timing goes through the detector's transfer", [] {
+  nsk::Tables tables = nsk::read_tables(folder_with_noise("noise_divider"));
+  const nsk::LockPoint point = nsk::lock_point(tables, 250.0, 2, 2);
+  const double ref_rad_per_s = 2 * pi * point.ref_hz;
+  for (double f : {1e4, 1e6, 1e8}) {
+    const nsk::PhaseNoise noise = nsk::phase_noise(tables, point, f);
+    const double expected = std::norm(nsk::transfers(point, f).detector) * ref_rad_per_s * ref_rad_per_s *
+                            tables.loop_noise->divider_s2_per_hz(f);
+    check_near(noise.divider / expected, 1.0, 1e-12, "divider's phase noise at " + std::to_string(f) + " Hz");
+  }
+  // In band the divider's timing is N times its phase at the reference: at 10 kHz within 0.1 %
+  const double low_rad2 = nsk::phase_noise(tables, point, 1e4).divider;
+  const double expected_low = std::pow(16.0 * ref_rad_per_s, 2) * 1.5e-34 * (1 + 2e6 / 1e4);
+  check_near(low_rad2 / expected_low, 1.0, 0.002, "N fold at 10 kHz");
+});
+
+test::Register pump_scaling("noise: the pump's and bias's table scales with the square of the current", [] {
+  nsk::Tables tables = nsk::read_tables(folder_with_noise("noise_pump_scale"));
+  check(tables.loop_noise->pump_trim == 2, "the table's trim");
+  check_near(tables.loop_noise->pump_icp_a, 100e-6, 1e-12, "the table's current");
+  const nsk::LockPoint point = nsk::lock_point(tables, 250.0, 2, 2);
+  check_near(point.icp_a, 100e-6, 1e-12, "the synthetic pump runs 100 uA at every trim");
+  check_near(nsk::pump_noise_scale(*tables.loop_noise, point), 1.0, 1e-12, "the table's own current");
+  const nsk::PhaseNoise at_table = nsk::phase_noise(tables, point, 1e6);
+
+  // A table taken at 80 uA, read at a 100 uA point: the pump and bias 1.5625 times, the rest unchanged
+  tables.loop_noise->pump_icp_a = 80e-6;
+  check_near(nsk::pump_noise_scale(*tables.loop_noise, point), 1.5625, 1e-12, "(100 / 80)^2");
+  const nsk::PhaseNoise scaled = nsk::phase_noise(tables, point, 1e6);
+  check_near(scaled.pump / at_table.pump, 1.5625, 1e-12, "pump");
+  check_near(scaled.bias / at_table.bias, 1.5625, 1e-12, "bias");
+  check(scaled.filter == at_table.filter && scaled.detector == at_table.detector &&
+            scaled.divider == at_table.divider && scaled.osc() == at_table.osc(),
+        "the other sources unchanged");
+  // The pump's jitter falls as 1/Icp at low frequency, so a square law leaves it where it was
+  nsk::LockPoint doubled = point;
+  doubled.icp_a = 2 * point.icp_a;
+  tables.loop_noise->pump_icp_a = 100e-6;
+  const double ratio = nsk::phase_noise(tables, doubled, 1e4).pump / nsk::phase_noise(tables, point, 1e4).pump;
+  check_near(ratio, 1.0, 0.01, "pump's phase noise in band at twice the current");
+  nsk::LockPoint dead = point;
+  dead.icp_a = 0;
+  check_throws([&] { nsk::pump_noise_scale(*tables.loop_noise, dead); }, "no current");
 });
 
 test::Register grid("noise: 200 points a decade is fine enough: a grid ten times finer agrees within 0.1 %", [] {
@@ -165,7 +222,8 @@ test::Register grid("noise: 200 points a decade is fine enough: a grid ten times
   check_near(jitter.total_ps / fine_ps, 1.0, 1e-3, "total jitter on the two grids");
   // The parts add in power
   const double parts = std::pow(jitter.osc_ps, 2) + std::pow(jitter.pump_ps, 2) + std::pow(jitter.bias_ps, 2) +
-                       std::pow(jitter.filter_ps, 2) + std::pow(jitter.detector_ps, 2);
+                       std::pow(jitter.filter_ps, 2) + std::pow(jitter.detector_ps, 2) +
+                       std::pow(jitter.divider_ps, 2);
   check_near(std::sqrt(parts) / jitter.total_ps, 1.0, 1e-9, "root sum of squares of the parts");
 });
 
@@ -221,6 +279,9 @@ test::Register committed("noise: the committed synthetic tables read back", [] {
   check_near(tables.osc_noise->flicker_rad2_per_hz(1e6) / (1.28e-8 / 8), 1.0, 1e-6, "flicker at 1 MHz");
   check_near(tables.loop_noise->pump_a2_per_hz(1e7) / 2.6e-24, 1.0, 1e-6, "pump at its corner");
   check_near(tables.loop_noise->detector_s2_per_hz(1e9) / (2e-34 * 1.001), 1.0, 1e-6, "detector at 1 GHz");
+  check_near(tables.loop_noise->divider_s2_per_hz(1e6) / (1.5e-34 * 3), 1.0, 1e-6, "divider at its corner");
+  check(tables.loop_noise->pump_trim == 2, "pump's trim from the comment line");
+  check_near(tables.loop_noise->pump_icp_a, 100e-6, 1e-12, "pump's current from the comment line");
 });
 
 test::Register optional("noise: the tables are optional except for the bench", [] {
@@ -253,7 +314,7 @@ test::Register cli("noise: the bench prints every jitter figure, the noise comma
   check(std::system(bench.c_str()) == 0, "bench with noise tables");
   const std::string text = read_text(out);
   for (const char* name : {"jitter_ps = ", "jitter_osc_ps = ", "jitter_pump_ps = ", "jitter_bias_ps = ",
-                           "jitter_filter_ps = ", "jitter_detector_ps = "}) {
+                           "jitter_filter_ps = ", "jitter_detector_ps = ", "jitter_divider_ps = "}) {
     const auto at = text.find(std::string("\n") + name);
     check(at != std::string::npos, std::string("bench prints ") + name);
     const double value = std::atof(text.c_str() + at + 1 + std::string(name).size());
@@ -272,6 +333,8 @@ test::Register cli("noise: the bench prints every jitter figure, the noise comma
     ++rows;
   }
   check(rows == 121, "1 kHz to 1 GHz at 20 points a decade");
+  check(read_text(csv).find("detector_rad2_per_hz,divider_rad2_per_hz,total_rad2_per_hz") != std::string::npos,
+        "the divider's column in the noise command's header");
 });
 
 test::Register garbled("noise: a missing or garbled noise table fails", [] {
@@ -292,6 +355,15 @@ test::Register garbled("noise: a missing or garbled noise table fails", [] {
       {"noise_osc.csv", "\n1.000000e+06,", "\n1.000000e+08,", "frequencies out of order"},
       {"noise_loop.csv", "\n1.000000e+09,", "\n9.000000e+08,", "a table that stops short of 1 GHz"},
       {"noise_osc.csv", "\n1.000000e+03,", "\n1.000000e+03,1,", "an extra field"},
+      {"noise_loop.csv", "divider_s2_per_hz", "divider", "a missing divider column"},
+      {"noise_loop.csv", "2.002000e-31,3.001500e-31", "2.002000e-31,-3.001500e-31", "a negative divider value"},
+      {"noise_loop.csv", "pump_trim=2", "trim=2", "no pump_trim"},
+      {"noise_loop.csv", "pump_trim=2", "pump_trim=4", "a pump_trim out of range"},
+      {"noise_loop.csv", "pump_trim=2", "pump_trim=1.5", "a pump_trim that is not whole"},
+      {"noise_loop.csv", "pump_icp_ua=100", "pump_icp=100", "no pump_icp_ua"},
+      {"noise_loop.csv", "pump_icp_ua=100", "pump_icp_ua=100uA", "a garbled pump_icp_ua"},
+      {"noise_loop.csv", "pump_icp_ua=100", "pump_icp_ua=0", "a pump_icp_ua of zero"},
+      {"noise_loop.csv", "pump_icp_ua=100", "pump_icp_ua=100 pump_icp_ua=90", "pump_icp_ua given twice"},
   };
   int index = 0;
   for (const Damage& damage : damages) {
