@@ -59,7 +59,7 @@ noise_half=$(awk -v v="$noise_vdd" 'BEGIN { print v / 2 }')
 
 # Take the trim that the logic picks for the lock band at the reference (design review R26), and the pump's
 # current there; the transistor loop runs keep the reset trim. The model scales the pump's noise from this
-# current to the other lock points' (model/README.md).
+# current to each lock point's.
 "$noise_model" loopgain --tables tables --ref-mhz "$noise_ref_mhz" --band "$noise_band" --trim auto \
   > noise_trim.out 2> noise_trim.err || { cat noise_trim.err >&2; noise_fail "nskmodel loopgain --trim auto failed"; }
 noise_trim=$(noise_printed trim noise_trim.out)

@@ -8,6 +8,8 @@ record=${1:?usage: noise-plot.sh RECORD_DIR OUT_DIR}
 out=${2:?usage: noise-plot.sh RECORD_DIR OUT_DIR LOOP_CSV}
 loop=${3:?usage: noise-plot.sh RECORD_DIR OUT_DIR LOOP_CSV}
 [ -s "$loop" ] || { echo "noise-plot: $loop is missing" >&2; exit 1; }
+loop_header=freq_hz,osc_thermal_rad2_per_hz,osc_flicker_rad2_per_hz,pump_rad2_per_hz,bias_rad2_per_hz,filter_rad2_per_hz,detector_rad2_per_hz,divider_rad2_per_hz,total_rad2_per_hz,total_dbc_per_hz
+[ "$(sed -n 2p "$loop")" = "$loop_header" ] || { echo "noise-plot: $loop's header is not $loop_header" >&2; exit 1; }
 
 # Install gnuplot where it is missing
 if ! command -v gnuplot > /dev/null; then
@@ -68,11 +70,12 @@ set xrange [1e4:1.25e8]
 set format x "10^{%L}"
 set grid
 set key bottom left
-plot "$loop" skip 2 using 1:(10*log10(\$8/2)) with lines lw 2 lc rgb "black" title "total", \\
+plot "$loop" skip 2 using 1:(10*log10(\$9/2)) with lines lw 2 lc rgb "black" title "total", \\
      "$loop" skip 2 using 1:(10*log10((\$2+\$3)/2)) with lines lw 2 title "oscillator", \\
      "$loop" skip 2 using 1:(10*log10(\$4/2)) with lines lw 2 title "pump", \\
      "$loop" skip 2 using 1:(10*log10(\$6/2)) with lines lw 2 title "filter R1", \\
      "$loop" skip 2 using 1:(10*log10(\$7/2)) with lines lw 2 title "detector", \\
+     "$loop" skip 2 using 1:(10*log10(\$8/2)) with lines lw 2 title "divider", \\
      "$loop" skip 2 using 1:(10*log10(\$5/2)) with lines lw 2 title "bias"
 EOF2
 echo "noise-plot: wrote $out/ring_isf.png, $out/osc_phase_noise.png and $out/loop_phase_noise.png"

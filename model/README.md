@@ -58,18 +58,28 @@ reaches the output's excess phase φ_out (rad) through its closed-loop transfer:
     voltage v in series with R1                φ_out = v · H1(s) · (2π·Kvco / s) / (1 + G),
                                                H1(s) = (C1/(C1 + C2)) / (1 + s·R1·C1·C2/(C1 + C2))
     detector timing t at the reference input   φ_out = 2π·fref·t · N·G / (1 + G)
+    divider timing t of fdiv's rising edge     the same as the detector's
 
 So the oscillator's phase is high-passed (1 far above the crossover), a current is cancelled by a phase error
 of 2π·i/Icp at the divider and appears N times larger at the output, R1's voltage moves vctrl only through
 C1's current, and the detector's timing reaches the output edge as itself at low frequency (N times its phase
-at the reference). The one-sided PSDs of the noise tables go through |transfer|²; the reference itself is
+at the reference); fdiv's edge meets the reference's at the detector, so the divider's timing goes the same
+way. The one-sided PSDs of the noise tables go through |transfer|²; the reference itself is
 taken as noiseless. Each part is integrated from 10 kHz to 125 MHz on a log grid of 200 points a decade
 (trapezoids of S·f over ln f), the tables read as power laws between their rows, and its rms phase becomes
 time at the output, σ_t = √(∫ S_φ df) / (2π·N·fref). The total is the integral of the sum of the parts.
 
-The noise tables come from one lock point a corner. At the other lock points the model holds the oscillator's
-excess-time spectrum (it scales the table's phase PSD by (N·fref / f0)²) and the other sources' spectra as
-they are, while Icp, Kvco and the reference period change with the point. The result is an estimate from the
+The noise tables come from one lock point a corner: the 250 MHz lock band, with the trim that the logic picks
+for it. At the other lock points the model holds the oscillator's excess-time spectrum (it scales the table's
+phase PSD by (N·fref / f0)²) and the filter's, detector's and divider's spectra as they are, while Icp, Kvco
+and the reference period change with the point. The pump's and bias's spectra scale by (Icp / Icp_table)²,
+Icp_table the current of the table's trim at its lock voltage (`pump_trim=`, `pump_icp_ua=` in its comment
+line): the pump's noise at vctrl is mostly its replica's and servo's, which reach vctrl through the trim's
+mirror ratio (power as Icp²), with the segments' own devices (power as Icp) and the enabled segments' gate
+switches besides. In a hand run of the pump's `.noise` at all four trims at tt (the model bench's pump deck
+with the trim changed, 2026-12-22), each trim's own spectrum lay within −18 to +18 % of the square law's
+estimate from any other trim, at 10 kHz, 1 MHz, 100 MHz and 1 GHz (note *Loop noise: the pump's noise taken
+at the reset trim*); the pump's jitter moves by half that. The result is an estimate from the
 simulated impulse sensitivity and device noise, not from a transient: ngspice's devices are silent in a
 transient, and it has no periodic noise analysis.
 
@@ -87,7 +97,7 @@ and garbled stops every command.
 | `pump.csv` | `trim,vctrl_v,iup_ua,idn_ua` | every trim 0..3, five or more points, current magnitudes |
 | `blocks.csv` | `name,value` | `vdd_v`, `vmid_v`, `r1_ohm`, `c1_f`, `c2_f`, `preset_ohm`, `pfd_reset_ps`, `refbuf_delay_ps`, `div_delay_ps`, `bias_settle_ns`, `ref_mhz_nominal`; optional `pfd_up_delay_ps`, `pfd_dn_delay_ps` |
 | `noise_osc.csv` | `freq_hz,thermal_rad2_per_hz,flicker_rad2_per_hz` | one-sided PSD of the free-running oscillator's excess phase at its output, at the lock band and vctrl, from the devices' thermal and flicker noise; a comment line gives `f0_hz=` once |
-| `noise_loop.csv` | `freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz` | one-sided PSDs in lock: current into vctrl from the pump's devices and from the bias's (through the pump's mirrors), averaged over the reference period; R1's voltage as a source in series with it; the detector's active-edge timing referred to the reference input |
+| `noise_loop.csv` | `freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz,divider_s2_per_hz` | one-sided PSDs in lock: current into vctrl from the pump's devices and from the bias's (through the pump's mirrors), averaged over the reference period; R1's voltage as a source in series with it; the detector's active-edge timing referred to the reference input; the timing of fdiv's rising edge from ring node n0 (the divclk tap and div16); a comment line gives `pump_trim=` (0 to 3) and `pump_icp_ua=` (positive) once each |
 
 A noise table runs from 1 kHz or below to 1 GHz or above with frequency strictly increasing, in 61 rows or more
 (ten a decade), every value finite and not negative.
@@ -111,7 +121,7 @@ from reset release to the start of the last stretch of cycles whose phase error 
 `cold_lock_us` (worst), `crossover_min_mhz`, `crossover_max_mhz`, `phase_margin_deg` (least), and `lock_band`,
 `lock_trim` and `lock_vctrl_v` of the 250 MHz start; a line per point goes to stderr. It then prints the jitter
 from 10 kHz to 125 MHz at the worst of the same lock points: `jitter_ps` (rms, all sources) and `jitter_osc_ps`,
-`jitter_pump_ps`, `jitter_bias_ps`, `jitter_filter_ps`, `jitter_detector_ps` there, with a stderr line saying
+`jitter_pump_ps`, `jitter_bias_ps`, `jitter_filter_ps`, `jitter_detector_ps`, `jitter_divider_ps` there, with a stderr line saying
 that it is an estimate. It exits 1 when a cold start does not lock, when the RTL does not read locked at the
 end, when it reads locked at a cycle whose error is outside 25 ps, or when a noise table is missing (after
 printing the other figures). With `--jitter no` (the loop bench, which has no jitter row and measures no
@@ -136,7 +146,7 @@ one line a reference cycle: `time_us,vctrl_v,error_ps,band,trim,lock`, time from
     nskmodel noise --tables DIR [--ref-mhz F --band B --trim T|auto] --csv FILE
 
 The output phase noise by source at one lock point, 1 kHz to 1 GHz at 20 points a decade:
-`freq_hz,osc_thermal_rad2_per_hz,osc_flicker_rad2_per_hz,pump_rad2_per_hz,bias_rad2_per_hz,filter_rad2_per_hz,detector_rad2_per_hz,total_rad2_per_hz,total_dbc_per_hz`
+`freq_hz,osc_thermal_rad2_per_hz,osc_flicker_rad2_per_hz,pump_rad2_per_hz,bias_rad2_per_hz,filter_rad2_per_hz,detector_rad2_per_hz,divider_rad2_per_hz,total_rad2_per_hz,total_dbc_per_hz`
 (one-sided PSDs of the output's excess phase, and L(f) = S_φ/2 in dBc/Hz). The reference is `ref_mhz_nominal`
 unless given; without `--band` the band and trim are those of a cold start at that reference. It prints the
 jitter figures of that point as `bench` does, with its `band` and `trim`.
