@@ -2,61 +2,28 @@
 #include "characterise.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
-#include <fstream>
-#include <sstream>
 
+#include "records.hpp"
 #include "waveform.hpp"
 
 namespace meas {
 
-namespace {
-
-double parse_number(const std::string& field, const std::string& where) {
-  char* end = nullptr;
-  errno = 0;
-  const double value = std::strtod(field.c_str(), &end);
-  if (field.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw Error(where + ": not a number: '" + field + "'");
-  return value;
-}
-
-}  // namespace
-
 std::vector<Span> parse_spans(std::istream& input, const std::string& source) {
   std::vector<Span> windows;
-  std::string line;
-  std::size_t number = 0;
-  while (std::getline(input, line)) {
-    ++number;
-    const std::string where = source + ":" + std::to_string(number);
-
-    // Skip comments and blank lines
-    const auto first = line.find_first_not_of(" \t\r");
-    if (first == std::string::npos || line[first] == '#') continue;
-
-    // Read start and end
-    std::istringstream fields(line);
-    std::string start_text, end_text, extra;
-    if (!(fields >> start_text >> end_text) || (fields >> extra))
-      throw Error(where + ": expected 'start_s end_s'");
-    const Span window{parse_number(start_text, where), parse_number(end_text, where)};
-    if (!(window.end_s > window.start_s)) throw Error(where + ": window ends before it starts");
+  for (const Record& record : parse_records(input, source)) {
+    record.expect({2}, "start_s end_s");
+    const Span window{record.number(0), record.number(1)};
+    if (!(window.end_s > window.start_s)) throw Error(record.where + ": window ends before it starts");
     if (!windows.empty() && window.start_s < windows.back().end_s)
-      throw Error(where + ": window overlaps the one before");
+      throw Error(record.where + ": window overlaps the one before");
     windows.push_back(window);
   }
   if (windows.empty()) throw Error(source + ": no windows");
   return windows;
 }
 
-std::vector<Span> read_spans(const std::string& path) {
-  std::ifstream input(path);
-  if (!input) throw Error(path + ": cannot open");
-  return parse_spans(input, path);
-}
+std::vector<Span> read_spans(const std::string& path) { return read_with(path, parse_spans); }
 
 std::vector<double> span_frequencies_hz(const std::vector<double>& rises_s,
                                           const std::vector<Span>& windows, double settle_s) {

@@ -2,12 +2,9 @@
 #include "isf.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
-#include <fstream>
-#include <sstream>
 
+#include "records.hpp"
 #include "waveform.hpp"
 
 namespace meas {
@@ -15,15 +12,6 @@ namespace meas {
 namespace {
 
 constexpr double two_pi = 6.283185307179586;
-
-double parse_number(const std::string& field, const std::string& where) {
-  char* end = nullptr;
-  errno = 0;
-  const double value = std::strtod(field.c_str(), &end);
-  if (field.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw Error(where + ": not a number: '" + field + "'");
-  return value;
-}
 
 // Solve a dense symmetric system by elimination with partial pivoting
 std::vector<double> solve(std::vector<std::vector<double>> matrix, std::vector<double> right) {
@@ -61,38 +49,20 @@ double wrap_phase(double phase) {
 
 std::vector<Kick> parse_kicks(std::istream& input, const std::string& source) {
   std::vector<Kick> kicks;
-  std::string line;
-  std::size_t number = 0;
-  while (std::getline(input, line)) {
-    ++number;
-    const std::string where = source + ":" + std::to_string(number);
-
-    // Skip comments and blank lines
-    const auto first = line.find_first_not_of(" \t\r");
-    if (first == std::string::npos || line[first] == '#') continue;
-
-    // Read start, end and charge
-    std::istringstream fields(line);
-    std::string start_text, end_text, charge_text, extra;
-    if (!(fields >> start_text >> end_text >> charge_text) || (fields >> extra))
-      throw Error(where + ": expected 'start_s end_s charge_c'");
-    const Kick kick{parse_number(start_text, where), parse_number(end_text, where),
-                    parse_number(charge_text, where)};
-    if (!(kick.end_s > kick.start_s)) throw Error(where + ": kick ends before it starts");
-    if (kick.charge_c == 0.0) throw Error(where + ": kick carries no charge");
+  for (const Record& record : parse_records(input, source)) {
+    record.expect({3}, "start_s end_s charge_c");
+    const Kick kick{record.number(0), record.number(1), record.number(2)};
+    if (!(kick.end_s > kick.start_s)) throw Error(record.where + ": kick ends before it starts");
+    if (kick.charge_c == 0.0) throw Error(record.where + ": kick carries no charge");
     if (!kicks.empty() && kick.start_s <= kicks.back().end_s)
-      throw Error(where + ": kick overlaps the one before");
+      throw Error(record.where + ": kick overlaps the one before");
     kicks.push_back(kick);
   }
   if (kicks.empty()) throw Error(source + ": no kicks");
   return kicks;
 }
 
-std::vector<Kick> read_kicks(const std::string& path) {
-  std::ifstream input(path);
-  if (!input) throw Error(path + ": cannot open");
-  return parse_kicks(input, path);
-}
+std::vector<Kick> read_kicks(const std::string& path) { return read_with(path, parse_kicks); }
 
 CycleFunction::CycleFunction(std::vector<Sample> samples) : samples_(std::move(samples)) {
   if (samples_.size() < 2) throw Error("a cycle function needs at least 2 samples");
@@ -234,21 +204,16 @@ IsfMeasurement isf_from_edges(const std::vector<std::vector<double>>& rises_s,
 }
 
 CycleFunction read_isf_table(const std::string& path) {
-  std::ifstream input(path);
-  if (!input) throw Error(path + ": cannot open");
-  std::string line;
-  if (!std::getline(input, line) || line != "phase,shift_rad,isf_rad_per_c")
-    throw Error(path + ": header must be 'phase,shift_rad,isf_rad_per_c'");
+  const auto records = read_with(path, [](std::istream& input, const std::string& source) {
+    return parse_records(input, source, RecordFormat{',', false});
+  });
+  const std::string header = "phase,shift_rad,isf_rad_per_c";
+  if (records.empty() || records.front().fields != std::vector<std::string>{"phase", "shift_rad", "isf_rad_per_c"})
+    throw Error(path + ": header must be '" + header + "'");
   std::vector<CycleFunction::Sample> samples;
-  std::size_t number = 1;
-  while (std::getline(input, line)) {
-    ++number;
-    const std::string where = path + ":" + std::to_string(number);
-    std::vector<std::string> fields;
-    std::istringstream row(line);
-    for (std::string field; std::getline(row, field, ',');) fields.push_back(field);
-    if (fields.size() != 3) throw Error(where + ": expected 3 fields");
-    samples.push_back({parse_number(fields[0], where), parse_number(fields[2], where)});
+  for (std::size_t k = 1; k < records.size(); ++k) {
+    records[k].expect({3}, "phase,shift_rad,isf_rad_per_c: 3 fields");
+    samples.push_back({records[k].number(0), records[k].number(2)});
   }
   return CycleFunction(samples);
 }

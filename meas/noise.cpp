@@ -9,6 +9,7 @@
 #include <set>
 #include <sstream>
 
+#include "records.hpp"
 #include "waveform.hpp"
 
 namespace meas {
@@ -279,35 +280,25 @@ std::vector<double> folded_psd(const std::vector<double>& freq_hz, const std::ve
 }
 
 std::vector<TimingStage> parse_timing_stages(std::istream& input, const std::string& source) {
-  auto positive = [](const std::string& text, double& value) {
-    return parse_number(text, value) && value > 0.0;
-  };
   std::vector<TimingStage> stages;
-  std::string line;
-  std::size_t number = 0;
-  while (std::getline(input, line)) {
-    ++number;
-    const auto first = line.find_first_not_of(" \t\r");
-    if (first == std::string::npos || line[first] == '#') continue;
-    const auto fields = split(line);
-    const std::string where = source + ":" + std::to_string(number);
-    if (fields.size() != 4 && fields.size() != 6)
-      throw Error(where + ": expected 'name noise_file slope_v_per_s selector,... [current_a half_swing_v]'");
+  for (const Record& record : parse_records(input, source)) {
+    record.expect({4, 6}, "name noise_file slope_v_per_s selector,... [current_a half_swing_v]");
+    auto positive = [&](std::size_t k, const std::string& what) {
+      const double value = record.number(k);
+      if (!(value > 0.0)) throw Error(record.where + ": " + what + " '" + record.fields[k] + "' is not positive");
+      return value;
+    };
     TimingStage stage;
-    stage.name = fields[0];
-    stage.noise_path = fields[1];
-    if (!positive(fields[2], stage.slope_v_per_s))
-      throw Error(where + ": slope '" + fields[2] + "' is not a positive number");
-    std::stringstream list(fields[3]);
-    std::string item;
-    while (std::getline(list, item, ','))
+    stage.name = record.fields[0];
+    stage.noise_path = record.fields[1];
+    stage.slope_v_per_s = positive(2, "slope");
+    std::stringstream list(record.fields[3]);
+    for (std::string item; std::getline(list, item, ',');)
       if (!item.empty()) stage.selectors.push_back(item);
-    if (stage.selectors.empty()) throw Error(where + ": no selector");
-    if (fields.size() == 6) {
-      if (!positive(fields[4], stage.held_current_a))
-        throw Error(where + ": held current '" + fields[4] + "' is not a positive number");
-      if (!positive(fields[5], stage.half_swing_v))
-        throw Error(where + ": half swing '" + fields[5] + "' is not a positive number");
+    if (stage.selectors.empty()) throw Error(record.where + ": no selector");
+    if (record.fields.size() == 6) {
+      stage.held_current_a = positive(4, "held current");
+      stage.half_swing_v = positive(5, "half swing");
     }
     stages.push_back(stage);
   }
@@ -316,9 +307,7 @@ std::vector<TimingStage> parse_timing_stages(std::istream& input, const std::str
 }
 
 std::vector<TimingStage> read_timing_stages(const std::string& path) {
-  std::ifstream file(path);
-  if (!file) throw Error(path + ": cannot open");
-  return parse_timing_stages(file, path);
+  return read_with(path, parse_timing_stages);
 }
 
 std::vector<double> edge_timing_psd(const TimingStage& stage, const std::vector<double>& freq_hz,

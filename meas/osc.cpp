@@ -2,12 +2,11 @@
 #include "osc.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <sstream>
 
 #include "edges.hpp"
+#include "records.hpp"
 #include "waveform.hpp"
 
 namespace meas {
@@ -24,15 +23,6 @@ std::vector<std::string> split_fields(const std::string& line) {
     fields.push_back(first == std::string::npos ? "" : field.substr(first, last - first + 1));
   }
   return fields;
-}
-
-double parse_number(const std::string& field, const std::string& where) {
-  char* end = nullptr;
-  errno = 0;
-  const double value = std::strtod(field.c_str(), &end);
-  if (field.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw Error(where + "field '" + field + "' is not a number");
-  return value;
 }
 
 // Data lines of a CSV file after its header, comments and blank lines skipped
@@ -80,12 +70,12 @@ std::vector<Segment> parse_schedule(std::istream& input, const std::string& sour
     else if (kind == "top") segment.kind = Window::top;
     else if (kind == "ramp") segment.kind = Window::ramp;
     else throw Error(source + ": unknown window kind '" + kind + "'");
-    const double band = parse_number(fields[1], source + ": ");
+    const double band = parse_field(fields[1], source);
     if (band < 0 || band > 63 || band != std::floor(band))
       throw Error(source + ": band '" + fields[1] + "' is not a band code");
     segment.band = static_cast<int>(band);
-    segment.from_s = parse_number(fields[2], source + ": ");
-    segment.to_s = parse_number(fields[3], source + ": ");
+    segment.from_s = parse_field(fields[2], source);
+    segment.to_s = parse_field(fields[3], source);
     if (!(segment.to_s > segment.from_s)) throw Error(source + ": a window ends before it starts");
     segments.push_back(segment);
   }
@@ -283,9 +273,9 @@ LoopRange loop_range(std::istream& input, const std::string& source) {
       read_table(input, source, {"ref_mhz", "band", "trim", "crossover_mhz", "phase_margin_deg"});
   for (const auto& fields : rows) {
     const std::string where = source + ": ";
-    for (std::size_t k = 0; k < 3; ++k) parse_number(fields[k], where);
-    const double crossover = parse_number(fields[3], where);
-    const double margin = parse_number(fields[4], where);
+    for (std::size_t k = 0; k < 3; ++k) parse_field(fields[k], source);
+    const double crossover = parse_field(fields[3], source);
+    const double margin = parse_field(fields[4], source);
     if (!(crossover > 0)) throw Error(where + "crossover '" + fields[3] + "' is not positive");
     range.crossover_min_mhz = std::min(range.crossover_min_mhz, crossover);
     range.crossover_max_mhz = std::max(range.crossover_max_mhz, crossover);

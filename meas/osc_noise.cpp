@@ -1,13 +1,10 @@
 // Free-running oscillator phase noise from the impulse sensitivity and the cycle's noise currents
 #include "osc_noise.hpp"
 
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
-#include <fstream>
-#include <sstream>
 
+#include "records.hpp"
 #include "waveform.hpp"
 
 namespace meas {
@@ -17,15 +14,6 @@ namespace {
 constexpr double two_pi = 6.283185307179586;
 const std::string flicker_suffix = "_1overf";
 
-double parse_number(const std::string& field, const std::string& where) {
-  char* end = nullptr;
-  errno = 0;
-  const double value = std::strtod(field.c_str(), &end);
-  if (field.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw Error(where + ": not a number: '" + field + "'");
-  return value;
-}
-
 bool ends_with(const std::string& text, const std::string& tail) {
   return text.size() >= tail.size() && text.compare(text.size() - tail.size(), tail.size(), tail) == 0;
 }
@@ -33,13 +21,9 @@ bool ends_with(const std::string& text, const std::string& tail) {
 }  // namespace
 
 NoiseSpectrum parse_noise_spectrum(std::istream& input, const std::string& source) {
-  std::string line;
-  std::vector<std::string> names;
-  if (!std::getline(input, line)) throw Error(source + ": empty file");
-  {
-    std::istringstream header(line);
-    for (std::string name; header >> name;) names.push_back(name);
-  }
+  const auto records = parse_records(input, source, RecordFormat{'\0', false});
+  if (records.empty()) throw Error(source + ": empty file");
+  const std::vector<std::string>& names = records.front().fields;
   if (names.size() < 2 || names[0] != "frequency" || names[1] != "onoise_spectrum")
     throw Error(source + ": header must begin 'frequency onoise_spectrum'");
 
@@ -53,22 +37,18 @@ NoiseSpectrum parse_noise_spectrum(std::istream& input, const std::string& sourc
   spectrum.flicker_a2_per_hz.resize(spectrum.flicker_names.size());
 
   // Read densities and square them
-  std::size_t number = 1;
-  while (std::getline(input, line)) {
-    ++number;
-    const std::string where = source + ":" + std::to_string(number);
-    if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
-    std::istringstream fields(line);
-    std::vector<double> values;
-    for (std::string field; fields >> field;) values.push_back(parse_number(field, where));
-    if (values.size() != names.size())
-      throw Error(where + ": " + std::to_string(values.size()) + " fields, header has " +
+  for (std::size_t row = 1; row < records.size(); ++row) {
+    const Record& record = records[row];
+    if (record.fields.size() != names.size())
+      throw Error(record.where + ": " + std::to_string(record.fields.size()) + " fields, header has " +
                   std::to_string(names.size()));
-    if (!(values[0] > 0.0)) throw Error(where + ": frequency is not positive");
+    std::vector<double> values;
+    for (std::size_t k = 0; k < record.fields.size(); ++k) values.push_back(record.number(k));
+    if (!(values[0] > 0.0)) throw Error(record.where + ": frequency is not positive");
     if (!spectrum.freq_hz.empty() && !(values[0] > spectrum.freq_hz.back()))
-      throw Error(where + ": frequency does not increase");
+      throw Error(record.where + ": frequency does not increase");
     for (std::size_t k = 1; k < values.size(); ++k)
-      if (values[k] < 0.0) throw Error(where + ": negative noise density");
+      if (values[k] < 0.0) throw Error(record.where + ": negative noise density");
     spectrum.freq_hz.push_back(values[0]);
     spectrum.total_a2_per_hz.push_back(values[1] * values[1]);
     for (std::size_t k = 2; k < values.size(); ++k)
@@ -78,33 +58,20 @@ NoiseSpectrum parse_noise_spectrum(std::istream& input, const std::string& sourc
   return spectrum;
 }
 
-NoiseSpectrum read_noise_spectrum(const std::string& path) {
-  std::ifstream input(path);
-  if (!input) throw Error(path + ": cannot open");
-  return parse_noise_spectrum(input, path);
-}
+NoiseSpectrum read_noise_spectrum(const std::string& path) { return read_with(path, parse_noise_spectrum); }
 
 std::vector<NoisePoint> read_noise_points(const std::string& path) {
-  std::ifstream input(path);
-  if (!input) throw Error(path + ": cannot open");
   const std::filesystem::path folder = std::filesystem::path(path).parent_path();
   std::vector<NoisePoint> points;
-  std::string line;
-  std::size_t number = 0;
-  while (std::getline(input, line)) {
-    ++number;
-    const std::string where = path + ":" + std::to_string(number);
-    const auto first = line.find_first_not_of(" \t\r");
-    if (first == std::string::npos || line[first] == '#') continue;
-    std::istringstream fields(line);
-    std::string phase_text, file, capacitance_text, extra;
-    if (!(fields >> phase_text >> file >> capacitance_text) || (fields >> extra))
-      throw Error(where + ": expected 'phase noise_file capacitance_f'");
+  for (const Record& record : read_with(path, [](std::istream& input, const std::string& source) {
+         return parse_records(input, source);
+       })) {
+    record.expect({3}, "phase noise_file capacitance_f");
     NoisePoint point;
-    point.phase = parse_number(phase_text, where);
-    point.capacitance_f = parse_number(capacitance_text, where);
-    if (!(point.capacitance_f > 0.0)) throw Error(where + ": capacitance is not positive");
-    point.spectrum = read_noise_spectrum((folder / file).string());
+    point.phase = record.number(0);
+    point.capacitance_f = record.number(2);
+    if (!(point.capacitance_f > 0.0)) throw Error(record.where + ": capacitance is not positive");
+    point.spectrum = read_noise_spectrum((folder / record.fields[1]).string());
     points.push_back(std::move(point));
   }
   if (points.empty()) throw Error(path + ": no bias points");

@@ -2,13 +2,12 @@
 #include "spacing.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <sstream>
 
+#include "records.hpp"
 #include "waveform.hpp"
 
 namespace meas {
@@ -22,15 +21,6 @@ std::vector<std::string> split_fields(const std::string& line) {
   while (std::getline(stream, field, ',')) fields.push_back(field);
   if (!line.empty() && line.back() == ',') fields.push_back("");
   return fields;
-}
-
-double parse_number(const std::string& field, const std::string& where) {
-  char* end = nullptr;
-  errno = 0;
-  const double value = std::strtod(field.c_str(), &end);
-  if (field.empty() || end == field.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw Error(where + ": '" + field + "' is not a number");
-  return value;
 }
 
 double sample_sigma(const std::vector<double>& values) {
@@ -119,12 +109,12 @@ std::vector<SpacingRow> parse_spacing_table(std::istream& input, const std::stri
       throw Error(where + ": " + std::to_string(fields.size()) + " fields, header has " +
                   std::to_string(header.size()));
     SpacingRow row;
-    const double seed = parse_number(fields[0], where);
+    const double seed = parse_field(fields[0], where);
     if (seed != std::floor(seed)) throw Error(where + ": seed '" + fields[0] + "' is not whole");
     row.seed = static_cast<long>(seed);
-    row.period_ps = parse_number(fields[1], where);
+    row.period_ps = parse_field(fields[1], where);
     if (!(row.period_ps > 0)) throw Error(where + ": period is not positive");
-    for (std::size_t k = 2; k < fields.size(); ++k) row.spacing_ps.push_back(parse_number(fields[k], where));
+    for (std::size_t k = 2; k < fields.size(); ++k) row.spacing_ps.push_back(parse_field(fields[k], where));
     rows.push_back(row);
   }
   if (rows.size() < 2) throw Error(source + ": fewer than 2 rows");

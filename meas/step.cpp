@@ -1,13 +1,12 @@
 // Step response comparison
 #include "step.hpp"
 
-#include <cerrno>
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
+#include "records.hpp"
 #include "waveform.hpp"
 
 namespace meas {
@@ -28,16 +27,6 @@ std::vector<std::string> split_csv(const std::string& line) {
     text = first == std::string::npos ? std::string() : text.substr(first, last - first + 1);
   }
   return fields;
-}
-
-double parse_number(const std::string& field, const std::string& where) {
-  char* end = nullptr;
-  errno = 0;
-  const double value = std::strtod(field.c_str(), &end);
-  if (field.empty() || end == field.c_str() || *end != '\0' || errno == ERANGE ||
-      !std::isfinite(value))
-    throw Error(where + "field '" + field + "' is not a number");
-  return value;
 }
 
 // Rows of a CSV file with '#' comments, after a header that must match
@@ -75,15 +64,16 @@ StepResponse parse_edge_table(std::istream& input, const std::string& source) {
   double sum = 0.0;
   for (std::size_t k = 0; k < rows.size(); ++k) {
     const auto& row = rows[k];
-    const std::string where = source + ": row " + std::to_string(k + 1) + ": ";
-    parse_number(row[0], where);
-    parse_number(row[1], where);
+    const std::string row_name = source + ": row " + std::to_string(k + 1);
+    const std::string where = row_name + ": ";
+    parse_field(row[0], row_name);
+    parse_field(row[1], row_name);
     const std::string& kind = row[3];
     if (kind != "acquire" && kind != "window" && kind != "step")
       throw Error(where + "unknown edge kind '" + kind + "'");
     if (kind == "acquire") continue;
     if (row[2].empty()) throw Error(where + "unpaired " + kind + " edge");
-    const double error_s = parse_number(row[2], where) * s_per_ps;
+    const double error_s = parse_field(row[2], row_name) * s_per_ps;
     if (kind == "window") {
       if (!after.empty()) throw Error(where + "window edge after the step");
       sum += error_s;
@@ -106,9 +96,10 @@ StepResponse parse_model_table(std::istream& input, const std::string& source) {
   double sum = 0.0;
   long expected = 0;
   for (std::size_t k = 0; k < rows.size(); ++k) {
-    const std::string where = source + ": row " + std::to_string(k + 1) + ": ";
-    const double cycle = parse_number(rows[k][0], where);
-    const double error_s = parse_number(rows[k][1], where) * s_per_ps;
+    const std::string row_name = source + ": row " + std::to_string(k + 1);
+    const std::string where = row_name + ": ";
+    const double cycle = parse_field(rows[k][0], row_name);
+    const double error_s = parse_field(rows[k][1], row_name) * s_per_ps;
     if (cycle != std::floor(cycle)) throw Error(where + "cycle is not a whole number");
     if (cycle < 0) {
       if (!after.empty()) throw Error(where + "cycle before the step after cycle 0");

@@ -6,6 +6,11 @@ line of vector names (the first is `time`) and then one row of numbers a time po
 the header (`v(fdiv)`, `i(vdd)`). A supply current can be given as `i(vdd)` or `vdd#branch`, whichever the
 file uses.
 
+The line-oriented inputs (kick lists, span lists, bias-point lists, stage files, the ISF table and the
+flicker sweeps) go through one reader, `parse_records` in `records.cpp`: a record is a non-blank line split
+at whitespace or at a separator, `#` lines skipped where the format has comments, each named `file:line` for
+its messages, and every number field through one parser that refuses anything but a whole finite number.
+
 ## Building and testing
 
 ```
@@ -30,7 +35,7 @@ fail.
 | `nskmeas edges --wave FILE --col COL --level V --edge rise\|fall [--band V]` | crossing times in seconds, one a line |
 | `nskmeas power --wave FILE --supply COL --vdd V --from S --to S` | `power_mw` |
 | `nskmeas slope --wave FILE --col COL --level V --span V --edge rise\|fall --from S` | `slope_v_per_ps` |
-| `nskmeas noise-loop --pump-on FILE --pump-off FILE --filter FILE --r1 OHM --c-zero F --reset-ps PS --ref-hz HZ --stages FILE --out CSV --title TEXT` | writes `noise_loop.csv`; prints `on_fraction`, `pump_on_noise_pa_rthz`, `pump_noise_pa_rthz`, `bias_noise_pa_rthz`, `loop_current_noise_pa_rthz`, `off_time_share_pct`, `r1_noise_nv_rthz`, `detector_noise_fs_rthz`, `detector_jitter_ps` |
+| `nskmeas noise-loop --pump-on FILE --pump-off FILE --filter FILE --r1 OHM --c-zero F --reset-ps PS --ref-hz HZ --stages FILE --divider-stages FILE --trim T --icp-ua UA --out CSV --title TEXT` | writes `noise_loop.csv`; prints `on_fraction`, `pump_on_noise_pa_rthz`, `pump_noise_pa_rthz`, `bias_noise_pa_rthz`, `loop_current_noise_pa_rthz`, `off_time_share_pct`, `r1_noise_nv_rthz`, `detector_noise_fs_rthz`, `detector_jitter_ps`, `divider_noise_fs_rthz`, `divider_jitter_ps` |
 | `nskmeas lock-point --points FILE --target-ghz F [--middle V]` | `band`, `lock_vctrl_v`, `kvco_ghz_per_v`, `lock_inside`; with `--middle` also `bracketed`, or `bracketed` = 0 and `next_band` |
 | `nskmeas ripple --wave FILE --col COL --freq-hz F --from S --cycles N [--window hann\|rect] [--kvco-ghz-per-v K]` | `ripple_mv`, `ripple_phase_deg`, `ripple_mean_v`, `ripple_pp_mv`, `ripple_cycles`, and with the gain `ref_spur_dbc` |
 | `nskmeas isf --wave FILE --cols COL,COL,.. --level V --kicks FILE --from S [--settle S] [--band V] [--table-out CSV]` | `isf_period_ps`, `isf_kicks`, `isf_edges`, `isf_fit_rms_ps`, `isf_fit_worst_ps`, `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc` |
@@ -154,12 +159,28 @@ each selector must pick at least one.
   over its small-signal time constant (50 to 100 ps at tt, from the sweeps' −3 dB corners at 1.6 to 3.2 GHz),
   while a real edge crosses its middle fifth in 2 to 6 ps.
 
-The stage file has one line a stage, `name noise_file slope_v_per_s selector,selector`, and `#` comments.
+- **Divider.** The fdiv rising edge that the detector uses is summed the same way over its own stages
+  (`--divider-stages`): the divclk tap from ring node n0 and div16's stages to fdiv, into
+  `divider_s2_per_hz`. One of them, the retiming stage's output, is a held node: a dynamic node that nothing
+  opposes while it falls (its pull-up is off), so it has no switching point. Its sweep is the noise current
+  S_i into it, held at mid-rail with its inputs at their levels of that moment, and I is the current that
+  discharges it there. The edge's error is the noise charge over the discharge divided by I. With S_i taken
+  in proportion to the current as it builds up, the charge's variance to mid-rail is S_i·τ/2 with
+  τ = (vdd/2)/slope, the time that I takes to move the node's charge; so the edge's timing PSD before
+  sampling is S_i·τ²/I² through the window 1/(1 + (π·f·τ)²), which has the low-frequency value and the noise
+  bandwidth, 1/(2τ), of the window's own sinc². It is then folded like the other stages.
+- **Pump's trim.** `--trim` and `--icp-ua` name the trim at which the pump and bias were taken and the
+  pump's current there (mean of Iup and Idn at the lock voltage); the table's comment line carries them as
+  `pump_trim=` and `pump_icp_ua=`, and the model scales from that current.
+
+The stage file has one line a stage, `name noise_file slope_v_per_s selector,selector` at a switching point
+or `name noise_file slope_v_per_s selector,selector held_current_a half_swing_v` at a held node, and `#`
+comments.
 `slope` takes the edge's slope between `level − span` and `level + span` at the first crossing in the given
 direction at or after `--from`. The table's frequencies are 1 kHz to 1 GHz at 10 a decade; the pump and
-filter sweeps must be on exactly that grid. A missing or garbled file, a stage file with a slope that is not
-a positive number, a grid that is not the table's, or a value that is negative or not finite fails with
-exit status 2.
+filter sweeps must be on exactly that grid. A missing or garbled file, a stage file with a slope, current or
+swing that is not a positive number, a trim that is not 0 to 3, a grid that is not the table's, or a value
+that is negative or not finite fails with exit status 2.
 
 ## Oscillator phase noise
 
