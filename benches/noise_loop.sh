@@ -11,8 +11,8 @@ noise_model=$noise_root/build/model/nskmodel
 noise_started=$(date +%s)
 # The detector's nodes roll off at tens to hundreds of GHz; the sweep must pass that to fold their noise
 noise_detector_top=100t
-# A held node's noise current is flat to the top; its window falls as 1/f^2 from some 50 GHz and leaves
-# under 0.1 % of the sum above 1e15 Hz
+# A held node's noise current is flat to the top; its window falls as 1/f^2 from 47 to 106 GHz (ss to ff,
+# model runs of 2026-12-22) and leaves under 0.01 % of the sum above 1e15 Hz
 noise_held_top=1e15
 
 noise_say() { printf '%s\n' "# noise_loop: $*" >&2; }
