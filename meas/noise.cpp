@@ -9,6 +9,7 @@
 #include <set>
 #include <sstream>
 
+#include "records.hpp"
 #include "waveform.hpp"
 
 namespace meas {
@@ -276,6 +277,58 @@ std::vector<double> folded_psd(const std::vector<double>& freq_hz, const std::ve
     folded.push_back(sum);
   }
   return folded;
+}
+
+std::vector<TimingStage> parse_timing_stages(std::istream& input, const std::string& source) {
+  std::vector<TimingStage> stages;
+  for (const Record& record : parse_records(input, source)) {
+    record.expect({4, 6}, "name noise_file slope_v_per_s selector,... [current_a half_swing_v]");
+    auto positive = [&](std::size_t k, const std::string& what) {
+      const double value = record.number(k);
+      if (!(value > 0.0)) throw Error(record.where + ": " + what + " '" + record.fields[k] + "' is not positive");
+      return value;
+    };
+    TimingStage stage;
+    stage.name = record.fields[0];
+    stage.noise_path = record.fields[1];
+    stage.slope_v_per_s = positive(2, "slope");
+    std::stringstream list(record.fields[3]);
+    for (std::string item; std::getline(list, item, ',');)
+      if (!item.empty()) stage.selectors.push_back(item);
+    if (stage.selectors.empty()) throw Error(record.where + ": no selector");
+    if (record.fields.size() == 6) {
+      stage.held_current_a = positive(4, "held current");
+      stage.half_swing_v = positive(5, "half swing");
+    }
+    stages.push_back(stage);
+  }
+  if (stages.empty()) throw Error(source + ": no stages");
+  return stages;
+}
+
+std::vector<TimingStage> read_timing_stages(const std::string& path) {
+  return read_with(path, parse_timing_stages);
+}
+
+std::vector<double> edge_timing_psd(const TimingStage& stage, const std::vector<double>& freq_hz,
+                                    const std::vector<double>& selected) {
+  if (freq_hz.size() != selected.size()) throw Error("frequency and PSD differ in length");
+  if (!(stage.slope_v_per_s > 0.0)) throw Error("stage " + stage.name + ": slope must be positive");
+  std::vector<double> timing;
+  if (!stage.held()) {
+    const double slope2 = stage.slope_v_per_s * stage.slope_v_per_s;
+    for (double value : selected) timing.push_back(value / slope2);
+    return timing;
+  }
+  if (!(stage.half_swing_v > 0.0)) throw Error("stage " + stage.name + ": half swing must be positive");
+  const double pi = std::acos(-1.0);
+  const double window_s = stage.half_swing_v / stage.slope_v_per_s;
+  const double scale = window_s * window_s / (stage.held_current_a * stage.held_current_a);
+  for (std::size_t k = 0; k < freq_hz.size(); ++k) {
+    const double x = pi * freq_hz[k] * window_s;
+    timing.push_back(selected[k] * scale / (1.0 + x * x));
+  }
+  return timing;
 }
 
 double edge_slope_v_per_s(const std::vector<double>& time_s, const std::vector<double>& value,
