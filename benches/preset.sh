@@ -16,7 +16,8 @@
 # nodes hold about that much charge, and a larger chgtol hides them from the step control (see notes).
 # At ff, 100 ps steps, and 50 ps with chgtol at 1e-16 C, stopped at a reference edge (timestep too small
 # at refbuf's input). The bias wait's backward Euler ran at 1e-16 C at every corner. preset_error_mv is the
-# largest |vctrl - vmid| in the eight count windows.
+# largest |vctrl - vmid| in the eight count windows. Each .control ends in quit: in batch mode ngspice
+# runs a deck's .tran once more after its .control, which doubled every run.
 set -u
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 cd "$SIGNOFF_DIR" || exit 1
@@ -61,6 +62,7 @@ run
 let end_time = time[length(time)-1]
 echo "end_time = \$&end_time"
 wrnodev wait_$1.ic
+quit
 .endc
 .end
 EOF
@@ -126,6 +128,7 @@ EOF
 run
 let end_time = time[length(time)-1]
 echo "end_time = \$&end_time"
+quit
 .endc
 .end
 EOF

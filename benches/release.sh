@@ -15,6 +15,7 @@ cd "$SIGNOFF_DIR"
 started=$(date +%s)
 
 # Write the deck of one phase step
+# The .control ends in quit: in batch mode ngspice runs the deck's .tran once more after it.
 write_deck() {
   local k=$1
   cat > release_$k.sp <<EOF
@@ -64,6 +65,7 @@ run
 let end_time = time[length(time)-1]
 echo "end_time = \$&end_time"
 wrdata release_$k.txt v(ref_clk) v(fdiv) v(up) v(dn) v(pfd_en)
+quit
 .endc
 .end
 EOF

@@ -26,6 +26,7 @@ t_release=18
 t_stop=24
 
 # write the deck of one case: name, start (latched | ramp), band code
+# The .control ends in quit: in batch mode ngspice runs the deck's .tran once more after it.
 write_case() {
   name=$1 start=$2 code=$3
   bit0=$((code & 1)) bit1=$((code >> 1 & 1)) bit2=$((code >> 2 & 1)) bit3=$((code >> 3 & 1))
@@ -86,6 +87,7 @@ echo "end_time = \$&end_time"
 set wr_singlescale
 set wr_vecnames
 wrdata $name.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9)
+quit
 .endc
 .end
 EOF
