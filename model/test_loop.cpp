@@ -1,5 +1,9 @@
 // Tests: the event-driven loop
 #include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
 
 #include "test.hpp"
 
@@ -167,6 +171,58 @@ test::Register jitter("loop: reference edge jitter shows in the phase error at i
   const double rms = std::sqrt(sum_squares / count - mean * mean);
   check_near(mean, 0.0, 0.15, "no offset");
   check_near(rms, 2.0, 0.1, "rms");
+});
+
+// Read cycle,error_ps rows of an nskmodel step table
+std::map<long, double> read_step_table(const std::string& path) {
+  std::ifstream file(path);
+  check(static_cast<bool>(file), "step table written: " + path);
+  std::map<long, double> rows;
+  std::string line;
+  while (std::getline(file, line)) {
+    if (line.empty() || line[0] == '#' || line.rfind("cycle", 0) == 0) continue;
+    std::istringstream fields(line);
+    long cycle = 0;
+    char comma = 0;
+    double error_ps = 0.0;
+    fields >> cycle >> comma >> error_ps;
+    rows[cycle] = error_ps;
+  }
+  return rows;
+}
+
+test::Register step_start("loop: the step command starts from an error and writes the window before the step", [] {
+  check(!test::cli_path().empty(), "nskmodel path given to the runner");
+  const test::Synthetic synthetic;
+  const std::string folder = synthetic.write("step_start");
+  const nsk::Tables tables = nsk::read_tables(folder);
+  char vctrl[32];
+  std::snprintf(vctrl, sizeof vctrl, "%.6f", nsk::lock_vctrl_v(tables, 2, 250.0));
+  const std::string common = test::cli_path() + " step --tables " + folder + " --ref-mhz 250 --band 2 --trim 2 --vctrl " +
+                             vctrl;
+
+  // Run the start alone, then the same start with a step after 100 cycles
+  const std::string start = common + " --step-ps -500 --cycles 120 --out " + folder + "/start.csv > /dev/null 2>&1";
+  check(std::system(start.c_str()) == 0, "start run");
+  const std::string both = common + " --start-ps -500 --start-cycles 100 --before-cycles 16 --step-ps 100 --cycles 20" +
+                           " --out " + folder + "/both.csv > /dev/null 2>&1";
+  check(std::system(both.c_str()) == 0, "start and step run");
+  const auto alone = read_step_table(folder + "/start.csv");
+  const auto stepped = read_step_table(folder + "/both.csv");
+
+  // Check the window, and the step on the first edge after it
+  check(stepped.size() == 36 && stepped.begin()->first == -16, "16 cycles before the step and 20 after");
+  for (long cycle = -16; cycle < 0; ++cycle)
+    check_near(stepped.at(cycle), alone.at(100 + cycle), 1e-3, "window edge " + std::to_string(cycle));
+  check_near(stepped.at(0), alone.at(100) - 100.0, 1.0, "first edge after the step");
+
+  // Refuse a start with no length, or one shorter than the window
+  const std::string no_length = common + " --start-ps -500 --step-ps 100 --cycles 20 --out " + folder +
+                                "/bad.csv > /dev/null 2>&1";
+  check(std::system(no_length.c_str()) != 0, "--start-ps without --start-cycles");
+  const std::string short_start = common + " --start-ps -500 --start-cycles 8 --before-cycles 16 --step-ps 100" +
+                                  " --cycles 20 --out " + folder + "/bad.csv > /dev/null 2>&1";
+  check(std::system(short_start.c_str()) != 0, "a start shorter than the window");
 });
 
 }  // namespace
