@@ -79,10 +79,18 @@ ns() { awk "BEGIN { printf \"%.6f\", $1 }"; }
 "$model" step --tables "$tables" --ref-mhz "$ref_mhz" --band "$lock_band" --trim "$reset_trim" \
   --vctrl "$lock_vctrl" --step-ps "$step_ps" --cycles 200 --out model_step_long.csv > model_step_long.log 2>&1 ||
   { cat model_step_long.log >&2; fail "nskmodel step failed (step)"; }
-# tail: first cycle after which the error stays within tail_ps of its end value
-tail_cycles=$(awk -F, -v tail="$tail_ps" '/^#/ || $1 == "cycle" { next }
+# tail: first cycle from which every window of hold cycles has its mean within tail_ps of the end value
+# The static phase error is that mean, so the criterion bounds what the zero's tail adds to the figure; the
+# window's first edge sits further out (at tt 3.3 ps for a 1.8 ps mean).
+tail_cycles=$(awk -F, -v tail="$tail_ps" -v hold="$hold" '/^#/ || $1 == "cycle" { next }
   $1 >= 0 { n = $1 + 0; e[n] = $2 + 0; if (n > last) last = n }
-  END { for (n = last; n >= 0 && e[n] - e[last] <= tail && e[last] - e[n] <= tail; n--) ; print n + 1 }' model_start.csv)
+  END {
+    for (n = last - hold + 1; n >= 0; n--) {
+      mean = 0; for (k = n; k < n + hold; k++) mean += e[k] - e[last]; mean /= hold
+      if (mean > tail || -mean > tail) break
+    }
+    print n + 1
+  }' model_start.csv)
 # settling of the step: first cycle after which the error stays within half the tolerance
 settle_cycles=$(awk -F, -v band="$tolerance_ps" '/^#/ || $1 == "cycle" { next }
   $1 < 0 { base += $2; count++; next }
@@ -92,9 +100,15 @@ awk -v t="$tail_cycles" -v s="$settle_cycles" 'BEGIN { exit !(t > 0 && t < 390 &
   fail "the model does not settle: tail $tail_cycles, step $settle_cycles cycles"
 window_cycle=$tail_cycles
 step_cycle=$((window_cycle + hold))
-after_cycles=$((settle_cycles + end_hold + 1))
-say "model: tail under $tail_ps ps from cycle $tail_cycles, step settled in $settle_cycles cycles"
+# The run ends at the first settled edge: the end hold's edges lie inside the settled response
+after_cycles=$((settle_cycles + 1))
+[ "$after_cycles" -gt "$end_hold" ] || fail "the step settles in $settle_cycles cycles, under the end hold"
+residual=$(awk -F, -v from="$window_cycle" -v to="$step_cycle" '/^#/ || $1 == "cycle" { next }
+  $1 >= 0 { n = $1 + 0; e[n] = $2 + 0; if (n > last) last = n }
+  END { for (n = from; n < to; n++) s += e[n] - e[last]; printf "%.3f", s / (to - from) }' model_start.csv)
+say "model: window mean within $tail_ps ps of its end value from cycle $tail_cycles, step settled in $settle_cycles cycles"
 echo "model_tail_cycles = $tail_cycles"
+echo "model_window_residual_ps = $residual"
 echo "model_step_settle_cycles = $settle_cycles"
 
 # Write the deck header: corner, leaves, loop
@@ -226,8 +240,11 @@ judge() {  # wave, run name, reference column, fb column, fb level, first refere
     --supply 'i(vsup)' --vdd "$vdd" --level "$half" --tol-ps "$tolerance_ps" --hold "$hold" \
     --end-hold "$end_hold" --window-from "$(ns "$first + ($window_cycle - 0.5) * $period_ns")e-9" \
     --step-at "$(ns "$first + ($step_cycle - 0.5) * $period_ns")e-9" --edges-out "${run}_edges.csv" > "$run.out"
+  # The model runs the same start, window and step, so the zero's tail in the window and after the step
+  # is in both responses
   "$model" step --tables "$tables" --ref-mhz "$ref_mhz" --band "$lock_band" --trim "$reset_trim" \
-    --vctrl "$lock_vctrl" --step-ps "$step_ps" --cycles "$after_cycles" --out model_step.csv > model_step.log 2>&1 ||
+    --vctrl "$lock_vctrl" --start-ps "-$initial_error_ps" --start-cycles "$step_cycle" --before-cycles "$hold" \
+    --step-ps "$step_ps" --cycles "$after_cycles" --out model_step.csv > model_step.log 2>&1 ||
     { cat model_step.log >&2; fail "nskmodel step failed"; }
   : > "${run}_step.out"
   "$meas" step-compare --measured "${run}_edges.csv" --model model_step.csv --step-ps "$step_ps" \
