@@ -125,8 +125,10 @@ The linear loop at the band's lock point: `crossover_mhz`, `phase_margin_deg`, `
     nskmodel step --tables DIR --ref-mhz 250 --band B --trim T --vctrl V --step-ps 100 --cycles N --out CSV
 
 Starts in lock at vctrl V with the logic's outputs held, settles for 1000 cycles (`--settle-cycles`), moves the
-reference 100 ps later and writes `cycle,error_ps` from 32 cycles before the step to N cycles after it; cycle 0
-is the first reference edge after the step.
+reference 100 ps later and writes `cycle,error_ps` from 32 cycles before the step (`--before-cycles`) to N
+cycles after it; cycle 0 is the first reference edge after the step. With `--start-ps E --start-cycles S` the
+reference first moves by E ps after the settling and the step comes S cycles later, so the model runs the
+transistor loop bench's own start (E = −500, fdiv 500 ps late) and the zero's tail is in its window too.
 
     nskmodel cold --tables DIR --ref-mhz F [--reg-mhz 200] [--run-us 20] [--trace CSV]
 
