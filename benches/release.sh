@@ -74,8 +74,7 @@ EOF
 }
 
 # Write the held run: supply ramp, held state stored, request raised, to just before the ring drive
-# Nothing switches from 3.1 to 3.2 ns, so a 5 ps step leaves the saved state as a 1 ps step does (the
-# first error moved by under 0.001 ps at tt).
+# Its 5 ps step moved the first error by under 0.001 ps against one 7.2 ns run at 1 ps (tt, hand runs).
 # Each .control ends in quit: in batch mode ngspice runs a deck's .tran once more after its .control
 # when the deck measures a waveform.
 write_held() {
