@@ -23,7 +23,7 @@ whole deck's own figure (0.99 %). A looser tail criterion moves both:
 Cause: the comparison took the model from lock while the transistors carry the tail, and the tail
 criterion bounded the window's first edge, not the mean that the static phase error reads. The end hold's
 four edges were added after the settled edge, though the held judgement only needs them within the 25 ps
-tolerance, which the model's response meets from the fifth edge after the step on.
+tolerance, which the model's response meets from the sixth edge after the step on.
 
 Fix: `nskmodel step --start-ps -500 --start-cycles S --before-cycles 16` runs the bench's own start, window
 and step, so the step figure compares like with like and the tail is in both; the window starts where
