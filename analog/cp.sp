@@ -9,8 +9,12 @@ Xnor_a trim0_n trim1 enable_a vdd vss cp_nor2 nfin=1 $ 1 fin: static decode
 Xinv_a enable_a enable_a_n vdd vss cp_inv nfin=1 $ 1 fin: static decode
 Xnor_c trim0_n trim1_n enable_c vdd vss cp_nor2 nfin=1 $ 1 fin: static decode
 
-* DN unit mirror: 2.5 uA a fin in every sink
-Ndiode ibias ibias vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 20 uA at 2.5 uA a fin, moderate inversion
+* DN unit mirror: 0.625 uA a fin in every sink
+* Sources, sinks, replica and diode are 320 nm long: at a given overdrive a longer channel carries less
+* current a fin, so the same current takes more fins, and the threshold mismatch (12 mV over the root of the
+* fins) moves the current less. Four times the fins of a 40 nm design at eight times its length cost some
+* 25 mV of the control window's headroom at ss.
+Ndiode ibias ibias vss vss nmos_lvt l=320n nfin=32 $ 32 fins: 20 uA at 0.625 uA a fin, the density of every sink
 
 * segment gates: on joins the mirror line, off ties the gate to its rail
 Xgate_a ibias gate_dn_a gate_up gate_up_a enable_a enable_a_n vdd vss cp_segment_gate
@@ -18,16 +22,16 @@ Xgate_b ibias gate_dn_b gate_up gate_up_b trim1 trim1_n vdd vss cp_segment_gate
 Xgate_c ibias gate_dn_c gate_up gate_up_c enable_c enable_c_n vdd vss cp_segment_gate
 
 * DN sinks: base 60 uA (00), segment a 10 uA (01), b 25 uA (1x), c 15 uA (11)
-Nsink_base dn_sink ibias vss vss nmos_lvt l=40n nfin=24 $ 24 fins: 60 uA, trim 00 alone; long for output resistance
-Nsink_a dn_sink gate_dn_a vss vss nmos_lvt l=40n nfin=4 $ 4 fins: 10 uA, with the base trim 01
-Nsink_b dn_sink gate_dn_b vss vss nmos_lvt l=40n nfin=10 $ 10 fins: 25 uA, with the base trim 10
-Nsink_c dn_sink gate_dn_c vss vss nmos_lvt l=40n nfin=6 $ 6 fins: 15 uA, with base and b trim 11
+Nsink_base dn_sink ibias vss vss nmos_lvt l=320n nfin=96 $ 96 fins: 60 uA, trim 00 alone
+Nsink_a dn_sink gate_dn_a vss vss nmos_lvt l=320n nfin=16 $ 16 fins: 10 uA, with the base trim 01
+Nsink_b dn_sink gate_dn_b vss vss nmos_lvt l=320n nfin=40 $ 40 fins: 25 uA, with the base trim 10
+Nsink_c dn_sink gate_dn_c vss vss nmos_lvt l=320n nfin=24 $ 24 fins: 15 uA, with base and b trim 11
 
 * UP sources, the same segments, gate from the servo
-Np_src_base up_source gate_up vdd vdd pmos_lvt l=40n nfin=36 $ 36 fins: 1.5 a sink fin, low overdrive, saturated with 0.2 V headroom at ss
-Np_src_a up_source gate_up_a vdd vdd pmos_lvt l=40n nfin=6 $ 6 fins: 10 uA
-Np_src_b up_source gate_up_b vdd vdd pmos_lvt l=40n nfin=15 $ 15 fins: 25 uA
-Np_src_c up_source gate_up_c vdd vdd pmos_lvt l=40n nfin=9 $ 9 fins: 15 uA
+Np_src_base up_source gate_up vdd vdd pmos_lvt l=320n nfin=144 $ 144 fins: 1.5 a sink fin, low overdrive, saturated with 0.2 V headroom at ss
+Np_src_a up_source gate_up_a vdd vdd pmos_lvt l=320n nfin=24 $ 24 fins: 10 uA
+Np_src_b up_source gate_up_b vdd vdd pmos_lvt l=320n nfin=60 $ 60 fins: 25 uA
+Np_src_c up_source gate_up_c vdd vdd pmos_lvt l=320n nfin=36 $ 36 fins: 15 uA
 Xinv_c enable_c enable_c_n vdd vss cp_inv nfin=1 $ 1 fin: static decode
 
 * steering drivers, gated by preset
@@ -43,15 +47,17 @@ Np_sw_up_d dummy gate_up_d up_source vdd pmos_slvt l=20n nfin=40 $ 40 fins: equa
 Nsw_dn_v vctrl gate_dn_v dn_sink vss nmos_slvt l=20n nfin=30 $ 30 fins: under 50 mV at 150 uA, ss, window top
 Nsw_dn_d dummy gate_dn_d dn_sink vss nmos_slvt l=20n nfin=30 $ 30 fins: equal to its pair
 
-* replica of one 20 uA unit, drains joined at replica
-Np_rep_src rep_up gate_up vdd vdd pmos_lvt l=40n nfin=12 $ 12 fins: 20 uA, the fin density of every source segment
-Np_rep_steer replica vss rep_up vdd pmos_slvt l=20n nfin=8 $ 8 fins: a fifth of the steering switch
-Nrep_steer replica vdd rep_dn vss nmos_slvt l=20n nfin=6 $ 6 fins: a fifth of the steering switch
-Nrep_sink rep_dn ibias vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 20 uA, the fin density of every sink segment
+* replica of two 20 uA units, drains joined at replica
+* Its own sink and source set the UP current of every trim against the DN current, so its mismatch counts in
+* full: 40 uA gives it half the fins of the base segments.
+Np_rep_src rep_up gate_up vdd vdd pmos_lvt l=320n nfin=96 $ 96 fins: 40 uA, the fin density and length of every source segment
+Np_rep_steer replica vss rep_up vdd pmos_slvt l=20n nfin=16 $ 16 fins: 2.5 uA a fin, about the steering switch's density
+Nrep_steer replica vdd rep_dn vss nmos_slvt l=20n nfin=12 $ 12 fins: 3.3 uA a fin, about the steering switch's density
+Nrep_sink rep_dn ibias vss vss nmos_lvt l=320n nfin=64 $ 64 fins: 40 uA, the fin density and length of every sink segment
 
 * amplifier bias
 Nbias_leg bias_p ibias vss vss nmos_lvt l=40n nfin=4 $ 4 fins: 10 uA leg for the PMOS tails
-Np_bias_diode bias_p bias_p vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: 2.5 uA a fin like the sources
+Np_bias_diode bias_p bias_p vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: 2.5 uA a fin like the amplifier tails
 
 * servo: replica node to vctrl through the UP gate
 Xservo replica vctrl gate_up ibias bias_p vdd vss cp_ota size=1 $ size 1: a slow servo, 10 uA tails

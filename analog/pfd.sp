@@ -1,5 +1,6 @@
 * Nine-NAND tri-state phase-frequency detector
 .subckt pfd ref fb pfd_en up upb dn dnb vdd vss
+.param r_delay=12k
 
 * The NAND core acts on falling edges, so each input passes one matched inverter and the detector
 * compares rising edges of ref and fb.
@@ -24,11 +25,15 @@ Xnand_rst ua da ub db both_n vdd vss pfd_nand4
 Xnand_en both_n pfd_en rst vdd vss pfd_nand2
 
 * delay the reset for the narrowest pulse
-Xdelay1 rst rst_d1 vdd vss pfd_inv_delay
-Xdelay2 rst_d1 rst_d2 vdd vss pfd_inv_delay
-Xdelay3 rst_d2 rst_d3 vdd vss pfd_inv
-Xdelay4 rst_d3 rst_d4 vdd vss pfd_inv
-Xdelay5 rst_d4 rst_n vdd vss pfd_inv
+* An RC stage sets much of the delay: the resistor follows rscale (1.15 at ss, 0.85 at ff) but the gate of
+* an slvt NMOS, whose threshold is lowest at ff and -40 C, holds more charge there, so the stage is slowest
+* where the gates are fast and the pulse spreads over the corners far less than a chain of inverters, which
+* are about 2.2 times slower at ss than at ff.
+Xdelay1 rst rst_d1 vdd vss pfd_inv_fast
+Rdelay rst_d1 rst_rc {r_delay*rscale} $ 12 kohm: with the 4-fin gate, 41 ps at ff as before, over the 30 ps that turns the pump fully on
+Ncap_delay vss rst_rc vss vss nmos_slvt l=100n nfin=4 $ 4 fins, long: 0.48, 0.62 and 0.86 fF at ss, tt, ff (charge over 0 to vdd)
+Xdelay2 rst_rc rst_d2 vdd vss pfd_inv_fast
+Xdelay3 rst_d2 rst_n vdd vss pfd_inv_fast
 
 * drive up and upb, crossings aligned
 Xpass_up up_n up_p vdd vss pfd_pass
@@ -57,8 +62,7 @@ Cw_both_n both_n vss {cwire*cscale}
 Cw_rst rst vss {cwire*cscale}
 Cw_rst_d1 rst_d1 vss {cwire*cscale}
 Cw_rst_d2 rst_d2 vss {cwire*cscale}
-Cw_rst_d3 rst_d3 vss {cwire*cscale}
-Cw_rst_d4 rst_d4 vss {cwire*cscale}
+Cw_rst_rc rst_rc vss {cwire*cscale}
 Cw_rst_n rst_n vss {cwire*cscale}
 Cw_up_p up_p vss {cwire*cscale}
 Cw_up_m up_m vss {cwire*cscale}
@@ -76,11 +80,11 @@ Np y a vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: FinFET PMOS about as strong as NM
 Nn y a vss vss nmos_rvt l=20n nfin=2 $ 2 fins: fan-out about 2 into the NAND inputs
 .ends pfd_inv
 
-* Slow inverter for the reset delay
-.subckt pfd_inv_delay a y vdd vss
-Np y a vdd vdd pmos_rvt l=40n nfin=1 $ 1 fin, long: most delay per stage at least power
-Nn y a vss vss nmos_rvt l=40n nfin=1 $ 1 fin, long: most delay per stage at least power
-.ends pfd_inv_delay
+* Fast inverter for the reset delay
+.subckt pfd_inv_fast a y vdd vss
+Np y a vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins, slvt: the lowest threshold spreads least over the corners
+Nn y a vss vss nmos_slvt l=20n nfin=2 $ 2 fins, slvt: equal to the PMOS
+.ends pfd_inv_fast
 
 * Output inverter
 .subckt pfd_inv_out a y vdd vss
