@@ -1,9 +1,10 @@
 * Behavioural charge pump
 .subckt cp up upb dn dnb vctrl ibias trim0 trim1 preset vmid vdd vss
-* currents at vmid from the osc bench's pump sweep (tt, 2026-12-22); r_preset is the switch alone, from the
-* preset path run (bias and pump, ss, 2026-12-21), 724 ohm in all less 240 ohm of vmid
-.param icp00=62.9u icp01=73.3u icp10=88.9u icp11=104.4u
-.param mismatch=0.006 r_preset=0.48k r_ibias=15k tau_switch=5p headroom=0.08
+* currents at vmid from the osc bench's pump sweep (tt, 25 C, wire loads doubled, 2026-12-22); r_preset is the
+* switch alone, from the preset path run (bias and pump, ss, 2026-12-21), 724 ohm in all less 240 ohm of vmid;
+* r_ibias is the pump's diode, 0.352 V at 20.9 uA (bias and pump, tt, hand run, 2026-12-22)
+.param icp00=61.9u icp01=72.2u icp10=87.6u icp11=102.9u
+.param mismatch=0.006 r_preset=0.48k r_ibias=16.9k tau_switch=5p headroom=0.08
 
 * ibias load, the pump's diode
 Ribias ibias vss {r_ibias}
