@@ -1,8 +1,8 @@
 * Phase-frequency detector, behavioural
 .subckt pfd ref fb pfd_en up upb dn dnb vdd vss
-.param td_up=38.0p $ ref to up at vdd/2, pfd_pulse bench at tt, 2026-12-21
-.param td_dn=38.0p $ fb to dn, the same run
-.param reset_pulse=56.6p $ up and dn width at zero skew, the same run
+.param td_up=38.1p $ ref to up at vdd/2, pfd_pulse bench at tt, 2026-12-22, the RC reset delay
+.param td_dn=38.1p $ fb to dn, the same run
+.param reset_pulse=49.9p $ up and dn width at zero skew, the same run
 .param edge_full=12.5p $ 10 ps 10-90 % output edge
 .param step_min=0.1p $ least XSPICE delay
 .param edge_lag=1.9p $ bridge latency seen in the twin's own run, 1 ps maximum step
