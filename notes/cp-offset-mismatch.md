@@ -101,7 +101,8 @@ to −2.7 % (ss) at trim 10 (tt: 87.7 against 89.1 uA); cp_dc deck, 2026-12-22.
 ## After, on the offset bench
 
 `signoff sim signoff/namskewring.toml offset --corner X`, 2026-12-22, after merging the bench (30 seeds,
-each from its operating point; before: the bench's own runs on commit 40b8ea2, its page *Detector offset*):
+each from its operating point; before: the bench's runs on the pump and detector of commit 40b8ea2, from
+the page *Detector offset: static phase error with mismatch*):
 
 | corner | trim | matched | mean | sigma | worst (seed) | before: sigma, worst | bench time |
 |---|---|---|---|---|---|---|---|
@@ -121,5 +122,6 @@ Its group run at ss (`make offset-groups CORNER=ss`, 2026-12-22):
 
 The shares are each group's variance over the whole run's and need not add to 100 %. Every corner
 meets the 20 ps row by some 13 ps; the pump's own devices still set three quarters of the spread, the
-detector and reference buffers most of the rest. The architecture's budget of 6 ps for pump mismatch
-times the reset pulse is met as a spread (2.02 ps sigma at ss), its worst seed at 6.18 ps.
+detector and reference buffers most of the rest. Against the architecture's budget of 6 ps for pump
+mismatch times the reset pulse, the pump group's sigma is 2.02 ps at ss and its worst seed 6.18 ps, just
+over it.
