@@ -49,14 +49,14 @@ Nsw_dn_d dummy gate_dn_d dn_sink vss nmos_slvt l=20n nfin=30 $ 30 fins: equal to
 
 * replica of two 20 uA units, drains joined at replica
 * Its own sink and source set the UP current of every trim against the DN current, so its mismatch counts in
-* full: 40 uA gives it half the fins of the base segments.
+* full: 40 uA gives it two thirds of the base segments' fins.
 Np_rep_src rep_up gate_up vdd vdd pmos_lvt l=320n nfin=96 $ 96 fins: 40 uA, the fin density and length of every source segment
 Np_rep_steer replica vss rep_up vdd pmos_slvt l=20n nfin=16 $ 16 fins: 2.5 uA a fin, about the steering switch's density
 Nrep_steer replica vdd rep_dn vss nmos_slvt l=20n nfin=12 $ 12 fins: 3.3 uA a fin, about the steering switch's density
 Nrep_sink rep_dn ibias vss vss nmos_lvt l=320n nfin=64 $ 64 fins: 40 uA, the fin density and length of every sink segment
 
 * amplifier bias
-Nbias_leg bias_p ibias vss vss nmos_lvt l=40n nfin=4 $ 4 fins: 10 uA leg for the PMOS tails
+Nbias_leg bias_p ibias vss vss nmos_lvt l=320n nfin=16 $ 16 fins, 320 nm like the diode: 10 uA leg for the PMOS tails
 Np_bias_diode bias_p bias_p vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: 2.5 uA a fin like the amplifier tails
 
 * servo: replica node to vctrl through the UP gate
@@ -102,7 +102,7 @@ Cw_vctrl vctrl vss {cwire*cscale}
 
 * complementary-input transconductance amplifier, input range rail to rail
 .subckt cp_ota inp inn out bias_n bias_p vdd vss size=1
-Ntail tail_n bias_n vss vss nmos_lvt l=40n nfin={4*size} $ 4 fins a size: 10 uA from the 20 uA diode
+Ntail tail_n bias_n vss vss nmos_lvt l=320n nfin={16*size} $ 16 fins a size, 320 nm like the diode: 10 uA from its 20 uA
 Nin_p load_p inp tail_n vss nmos_slvt l=20n nfin={2*size} $ 2 fins a size: slvt keeps the pair on down to 0.3 V
 Nin_n out inn tail_n vss nmos_slvt l=20n nfin={2*size} $ 2 fins a size: equal to its pair
 Np_load_d load_p load_p vdd vdd pmos_lvt l=40n nfin={2*size} $ 2 fins a size: long mirror for gain and matching
