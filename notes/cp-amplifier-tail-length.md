@@ -6,8 +6,8 @@ from 40 to 320 nm (`notes/cp-offset-mismatch.md`, attempt 3): the pump drew 214 
 
 Cause: the servo's and follower's NMOS tails and the bias leg of their PMOS tails take their gate from the
 mirror diode's line, and stayed 40 nm long. At the 320 nm diode's gate voltage (0.352 V against 0.326 V at
-tt) a 40 nm fin carries more than the 2.5 uA its size assumed, so the amplifiers ran at about twice their
-10 uA tails, and by a ratio that moves with the corner.
+tt) a 40 nm fin carries more than the 2.5 uA its size assumed: the extra 21 uA puts the amplifiers' 70 uA
+of tails and bias leg about 30 % high, by a ratio that moves with the corner.
 
 Fix: the tails and the bias leg are 320 nm at four times their fins, the diode's length and current a fin:
 the pump then draws 192 uA, the old 173 uA and the replica's 20 uA.
