@@ -100,28 +100,29 @@ to −2.7 % (ss) at trim 10 (tt: 87.7 against 89.1 uA); cp_dc deck, 2026-12-22.
 
 ## After, on the offset bench
 
-`signoff sim signoff/namskewring.toml offset --corner X`, 2026-12-22, after merging the bench (30 seeds,
-each from its operating point; before: the bench's runs on the pump and detector of commit 40b8ea2, from
-the page *Detector offset: static phase error with mismatch*):
+`signoff sim signoff/namskewring.toml offset --corner X`, 2026-12-23, after merging the bench, on commit
+22506ba (30 seeds, each from its operating point; before: the bench's runs on the pump and detector of
+commit 40b8ea2, from the page *Detector offset: static phase error with mismatch*):
 
 | corner | trim | matched | mean | sigma | worst (seed) | before: sigma, worst | bench time |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | −1.15 ps | −1.72 ps | 2.49 ps | 6.74 ps (11) | 7.43 ps, 18.22 ps | 1.83 min |
-| ss | 1 | −1.21 ps | −1.92 ps | 2.34 ps | 7.04 ps (10) | 7.05 ps, 16.95 ps | 1.58 min |
-| ff | 3 | −0.72 ps | −1.59 ps | 2.47 ps | 6.24 ps (11) | 6.62 ps, 14.30 ps | 2.05 min |
+| tt | 2 | −1.15 ps | −1.70 ps | 2.56 ps | 6.79 ps (11) | 7.43 ps, 18.22 ps | 2.00 min |
+| ss | 1 | −1.12 ps | −1.86 ps | 2.37 ps | 7.03 ps (10) | 7.05 ps, 16.95 ps | 1.62 min |
+| ff | 3 | −0.93 ps | −1.58 ps | 2.55 ps | 6.32 ps (11) | 6.62 ps, 14.30 ps | 2.27 min |
 
-Its group run at ss (`make offset-groups CORNER=ss`, 2026-12-22):
+The bench times are with one to three other ngspice runs on the machine. Its group run at ss
+(`make offset-groups CORNER=ss`, 2026-12-23, the same commit):
 
 | devices drawn | worst | mean | sigma | share of the variance | before: sigma, share |
 |---|---|---|---|---|---|
-| all | 7.04 ps | −1.92 ps | 2.34 ps | 100 % | 7.05 ps, 100 % |
-| pump: mirror, sources, sinks, switches, replica, decode, switch drivers | 6.18 ps | −1.86 ps | 2.02 ps | 74.3 % | 6.94 ps, 96.9 % |
-| pump's servo and follower with their bias leg | 2.95 ps | −1.76 ps | 0.54 ps | 5.2 % | 0.85 ps, 1.5 % |
-| detector and reference buffer | 3.93 ps | −1.36 ps | 1.27 ps | 29.2 % | 1.25 ps, 3.1 % |
-| bias | 1.73 ps | −1.58 ps | 0.08 ps | 0.1 % | 0.04 ps, 0.0 % |
+| all | 7.03 ps | −1.86 ps | 2.37 ps | 100 % | 7.05 ps, 100 % |
+| pump: mirror, sources, sinks, switches, replica, decode, switch drivers | 6.23 ps | −1.81 ps | 2.05 ps | 74.9 % | 6.94 ps, 96.9 % |
+| pump's servo and follower with their bias leg | 2.92 ps | −1.70 ps | 0.54 ps | 5.2 % | 0.85 ps, 1.5 % |
+| detector and reference buffer | 3.87 ps | −1.30 ps | 1.26 ps | 28.4 % | 1.25 ps, 3.1 % |
+| bias | 1.66 ps | −1.52 ps | 0.07 ps | 0.1 % | 0.04 ps, 0.0 % |
 
 The shares are each group's variance over the whole run's and need not add to 100 %. Every corner
 meets the 20 ps row by some 13 ps; the pump's own devices still set three quarters of the spread, the
 detector and reference buffers most of the rest. Against the architecture's budget of 6 ps for pump
-mismatch times the reset pulse, the pump group's sigma is 2.02 ps at ss and its worst seed 6.18 ps, just
+mismatch times the reset pulse, the pump group's sigma is 2.05 ps at ss and its worst seed 6.23 ps, just
 over it.
