@@ -82,6 +82,9 @@ the inverters are fast; ff keeps its 41 ps, over the 30 ps the pump needs to tur
 
 ## After (DC, ps; t_rst 49.9, 65.5 and 41.4 ps)
 
+Quick deck on commit 22506ba, 2026-12-23 (the same figures within 0.01 ps as on 529bb14, before the
+amplifier tails went back to 10 uA, `notes/cp-amplifier-tail-length.md`):
+
 | group | tt σ | tt worst | ss σ | ss worst | ff σ | ff worst |
 |---|---|---|---|---|---|---|
 | replica | 1.28 | 2.88 | 1.16 | 2.59 | 1.41 | 3.25 |
@@ -91,9 +94,14 @@ the inverters are fast; ff keeps its 41 ps, over the 30 ps the pump needs to tur
 | switches, diode, gates, preset, bias | ≤ 0.02 | ≤ 0.09 | ≤ 0.02 | ≤ 0.09 | ≤ 0.01 | ≤ 0.03 |
 | every group | 1.28 | 3.21 | 1.45 | 3.95 | 1.52 | 4.00 |
 
-The transient at ss with every group of pump, bias, detector and reference buffer: σ 2.49 ps, −4.02 to
-+6.13 ps (matched +0.41 ps), against σ 5.75 ps and a worst of 17.88 ps before. With the pump matched and
+The transient at ss with every group of pump, bias, detector and reference buffer, on commit 529bb14: σ
+2.49 ps, −4.02 to +6.13 ps (matched +0.41 ps), against σ 5.75 ps and a worst of 17.88 ps before. With the pump matched and
 the old detector, the detector and reference buffers alone gave σ 1.28 ps, worst 2.83 ps.
+
+The cp_dc deck's span of under 5 % UP/DN mismatch at trim 10 still holds the control window at every
+corner and both temperature ends (hand runs of the deck, 2026-12-23): the least margin is at ss and
+125 C, 0.497 V at the top against the window's 0.465 V (0.544 V before); at the bottom it is ff and 125 C,
+0.163 V against 0.20 V.
 
 The replica at 40 uA adds 20 uA to the pump's supply current. The pump currents at vmid moved by −1.2 % (ff)
 to −2.7 % (ss) at trim 10 (tt: 87.7 against 89.1 uA); cp_dc deck, 2026-12-22.
