@@ -129,6 +129,10 @@ The bench times are with one to three other ngspice runs on the machine. Its gro
 | detector and reference buffer | 3.87 ps | −1.30 ps | 1.26 ps | 28.4 % | 1.25 ps, 3.1 % |
 | bias | 1.66 ps | −1.52 ps | 0.07 ps | 0.1 % | 0.04 ps, 0.0 % |
 
+Against the closed loop (`make offset-loop CORNER=ss`, 2026-12-23, the same commit: the spur bench's loop
+with each seed's alter lines, the error averaged from 149 to 197 ns): seed 10 (worst) −7.03 ps on the bench
+and −7.10 ps in the loop, seed 22 (median) −1.84 and −2.34 ps, seed 24 (best) +0.03 and −0.59 ps.
+
 The shares are each group's variance over the whole run's and need not add to 100 %. Every corner
 meets the 20 ps row by some 13 ps; the pump's own devices still set three quarters of the spread, the
 detector and reference buffers most of the rest. Against the architecture's budget of 6 ps for pump
