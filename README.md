@@ -67,7 +67,8 @@ Rows of the specification that are not met yet, and parts not built yet, are lis
 
 In CI the ss and ff loop rows come from the specification's split run. The whole transistor deck was run
 once at each of those corners in the loop bench's full mode (`LOOP_MODE=full`, which `make loop-full` sets),
-on copies of that corner's characterisation tables, 2026-12-22; `make loop-full` itself was not run:
+on copies of that corner's characterisation tables, 2026-12-22, on the pump and detector before the static
+phase error fix of design review R25; `make loop-full` itself was not run, and has not been run since:
 
 | corner | locked | static phase error | falling-edge offset | step against the model | lock time | power | simulated, wall |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +82,9 @@ window, measures the ring's local gain there with phase buffers and sampler load
 20 mV either side of lock, and closes transistor refbuf, pfd, cp, lpf and bias around a phase-domain twin
 of ring and divider with that gain, using the trim the logic picks for the band at 250 MHz. After 16
 reference cycles it takes vctrl's fundamental at 250 MHz over 8 whole cycles; the spur is the narrowband
-FM sideband, Kvco·A / (2·f_ref). From the `signoff sim` runs of 2026-12-22:
+FM sideband, Kvco·A / (2·f_ref). From the `signoff sim` runs of 2026-12-22, on the pump and detector
+before the static phase error fix of design review R25 (after it: −88.55, −88.56 and −96.64 dBc at tt, ss
+and ff, `signoff sim` runs of 2026-12-23; the results table gives the CI run's):
 
 | corner | band | trim | local Kvco | lock vctrl | ripple fundamental | ripple peak to peak | spur | bench time |
 |---|---|---|---|---|---|---|---|---|
@@ -165,31 +168,43 @@ of a model run's folder for the checks of that note.
 
 The jitter row is an estimate, never the jitter of a noiseless transient. The model bench measures the
 loop's other sources at the lock point with `.noise` (`benches/noise_loop.sh`): the pump's current noise
-into vctrl with up and dn both on, averaged over the reference period by the reset pulse's share of it, the
-bias block's share through the pump's mirrors, the filter resistor's noise voltage, and the timing noise of
-the reference buffer's and detector's active edges from `.noise` at their switching points over the edges'
-slopes (an upper bound). The model passes each source through its closed-loop transfer at every lock point
+into vctrl with up and dn both on, averaged over the reference period by the reset pulse's share of it, at
+the trim the logic picks for the 250 MHz lock band (design review R26; the transistor loop runs keep the
+reset trim, which the static phase error row names) and scaled to each lock point's pump current by the
+square of the ratio; the bias block's share through the pump's mirrors; the filter resistor's noise
+voltage; the timing noise of the reference buffer's and detector's active edges from `.noise` at their
+switching points over the edges' slopes (an upper bound); and the timing noise of fdiv's rising edge from
+ring node n0 through the divclk tap and div16, from `.noise` at each stage's switching point over its slope
+and, at the retiming stage's output, which nothing opposes as it falls, the noise charge of its discharge,
+folded by the reference's sampling like the detector's (an estimate). The model passes each source through its closed-loop transfer at every lock point
 of the bench (212.5, 250 and 287.5 MHz and the mid-band references, with the trim the logic picks) and
-integrates from 10 kHz to 125 MHz; the figures are the worst lock point's (`signoff sim ... model` runs,
-2026-12-22):
+integrates from 10 kHz to 125 MHz; the figures are the worst lock point's (`signoff sim ... model` runs of
+2026-12-22 at commit 1f4edde, on the pump before the static phase error fix of design review R25; the
+results table gives the CI run's jitter on the pump as it is now):
 
-| corner | jitter | oscillator | pump | filter R1 | detector | bias | worst lock point |
-|---|---|---|---|---|---|---|---|
-| tt | 1.77 ps | 1.67 ps | 0.40 ps | 0.43 ps | 0.15 ps | 0.02 ps | 271.9 MHz |
-| ss | 2.82 ps | 2.71 ps | 0.52 ps | 0.48 ps | 0.27 ps | 0.05 ps | 242.6 MHz |
-| ff | 1.20 ps | 1.08 ps | 0.32 ps | 0.39 ps | 0.12 ps | 0.00 ps | 212.5 MHz |
+| corner | trim in the table | jitter | oscillator | pump | filter R1 | detector | divider | bias | worst lock point |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 (89.3 µA) | 1.76 ps | 1.67 ps | 0.32 ps | 0.43 ps | 0.15 ps | 0.14 ps | 0.01 ps | 271.9 MHz |
+| ss | 01 (81.0 µA) | 2.81 ps | 2.71 ps | 0.39 ps | 0.48 ps | 0.27 ps | 0.25 ps | 0.04 ps | 242.6 MHz |
+| ff | 11 (105.5 µA) | 1.22 ps | 1.08 ps | 0.37 ps | 0.39 ps | 0.12 ps | 0.10 ps | 0.00 ps | 212.5 MHz |
+
+With the table at the reset trim, as before R26, the pump's part at ss was 0.52 ps and the jitter 2.82 ps.
+The square law holds within ±18 % of each trim's own spectrum (hand run of the pump's `.noise` at all four
+trims at tt, note *Loop noise: the pump's noise taken at the reset trim*).
 
 The oscillator sets the jitter at every corner, most of it near the loop's crossover. At ss it is over the
 architecture's oscillator share of 1.5 ps, inside the row's 5 ps and the stretch row's 4 ps. The pump's
 flicker is averaged like its white noise, by the on-time fraction d (1.0 to 2.1 %), where d² would be exact,
-so its low-frequency part is overstated. The divider's own edge noise is in no table (`signoff/pending`).
+so its low-frequency part is overstated.
 `doc/plots/loop_phase_noise.png` shows the locked output's phase noise by source at ss (the 250 MHz lock
-point), from the recorded tables in `doc/plots/data/tables_ss/` (`make noise-plot`).
+point, 2.685 ps, with the divider), from the recorded tables in `doc/plots/data/tables_ss/` (`make noise-plot`).
 
 ### Range crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges that the corner
-table leaves out (`make crossings`, `signoff sim` runs of 2026-12-22, listed in full in `doc/crossings.md`).
+table leaves out (`make crossings`, `signoff sim` runs of 2026-12-22, listed in full in `doc/crossings.md`),
+on the pump and detector before the static phase error fix of design review R25; the crossings have not
+been run again since that fix.
 Every row met its limit at every crossing. The ring noise bench first found no operating point at ss, −40 °C
 (note *Ring noise: the held ring's operating point failed at ss and −40 °C*); the model run there is the
 one after that fix. The closest figures:
@@ -241,14 +256,17 @@ spacing at ss in eight batches, recorded in `doc/phases.md`; `make -j2` runs two
 bench once at the crossings of the specification's ranges, two simulators at a time (about an hour), and writes
 `doc/crossings.md`; it keeps each run under `build/crossings` and reruns only those that are missing, so
 `make crossings-clean` starts it afresh.
+`make offset-groups CORNER=ss` runs the offset bench once for each device group's mismatch alone, and `make
+offset-loop CORNER=ss` runs the offset bench's worst, median and best seeds in the spur bench's closed loop;
+both are recorded in `doc/offset.md`.
 
 ## Blocks
 
 | block | file | job |
 |---|---|---|
 | refbuf | `analog/refbuf.sp` | two inverters that square the reference |
-| pfd | `analog/pfd.sp` | nine-NAND tri-state detector, one matched inverter on each input so rising edges are compared, delayed reset |
-| cp | `analog/cp.sp` | current-steering pump, dummy branch held at vctrl, trim 60/70/85/100 µA, preset path to vmid |
+| pfd | `analog/pfd.sp` | nine-NAND tri-state detector, one matched inverter on each input so rising edges are compared, reset delayed through an RC stage whose spread over the corners is 1.58:1 (41 to 66 ps) |
+| cp | `analog/cp.sp` | current-steering pump, dummy branch held at vctrl, trim 60/70/85/100 µA, preset path to vmid; sources, sinks, mirror and a 40 µA replica 320 nm long for matching (design review R25) |
 | lpf | `analog/lpf.sp` | 3.6 kΩ and 18 pF in series, 1.125 pF across |
 | bias | `analog/bias.sp` | beta multiplier with start-up, 20 µA to the pump, buffered vmid at 0.48·vdd |
 | ring | `analog/ring.sp` | fully skewed ten-phase ring, NMOS footers on vctrl, 4-bit switched gate-load bank, ring_start switches |
@@ -309,11 +327,13 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | preset | `benches/preset.sh` | vctrl against vmid in the band search's count windows with preset high (design review R1) |
 | ring_start | `benches/ring_start.sh` | ring start after ring_start, from the latched state and from a supply ramp, band codes 0 and 15 |
 | release | `benches/release.sh` | first phase error after the falling-edge release, over eight ring phases |
+| offset | `benches/offset.sh` | lock band, vctrl and trim as in spur (`benches/lock_band.sh`); refbuf, pfd, cp and bias with vctrl held at the lock voltage; net charge over three reference cycles at three fb offsets, 30 seeds of threshold mismatch on every FinFET, each from its operating point: the static phase error each seed's charge sets (design review R25; `doc/offset.md`) |
 | spur | `benches/spur.sh` | band nearest the window's middle at 4.0 GHz, the ring's local gain there, then transistor refbuf, pfd, cp, lpf and bias in lock around a twin of that gain: vctrl's ripple at 250 MHz and the reference spur |
 | phases | `benches/phases.sh` | ring, phase buffers, div16 on the tap and kit sampler flip-flops at 4.0 GHz: band and vctrl found at the corner, the no-mismatch spacings and ring power, then 30 seeds of threshold mismatch on every FinFET, spacing at the buffer outputs and at the ring nodes (design review R7, R14; `doc/phases.md`) |
 | logic | `tb/logic.sh` | self-checking Verilator bench of the RTL around the loop model, on slow, typical and fast tables |
 | reset | `tb/reset.sh` | unknown outputs of the RTL after reset, in Icarus |
 | pfd_pulse, cp_dc, phbuf_load, div16_range | `benches/` | block characterisation, run with `make bench` |
+| offset_loop | `benches/spur.sh` | the spur bench's closed loop with one seed's threshold mismatch, run by `make offset-loop` |
 
 CI prints each bench's time and the sum (`scripts/signoff-run.sh`). The clean-clone CI run of commit 49a3c0f
 (2026-12-22), the first with the phases, spur and noise benches, took 63.4 min on 8 cores and 246.1

@@ -4,7 +4,8 @@ The static phase error at the detector's inputs must stay within 20 ps (specific
 `static_phase_error`). The loop bench judges it with matched devices; design review R25 asks for the
 worst of a 30-seed threshold mismatch run at every corner, at the trim the logic picks, from a short
 bench whose agreement with the closed loop for three seeds is recorded. This page gives what the
-`offset` bench runs, its figures, each device group's share and that agreement. The project row is
+`offset` bench runs, its figures before and after the pump's fix, each device group's share and that
+agreement. The project row is
 `offset_error` (max 20 ps, every corner).
 
 ## What the bench runs
@@ -38,7 +39,7 @@ Why three cycles, why 50 ps and why the detector starts reset: notes *Offset: a 
 swap missed the zero by 2.4 ps*, *Offset: a longer step stopped the run at the reference buffer* and
 *Offset: the first bench took 26 s a seed*.
 
-## Figures
+## Figures before the pump's fix
 
 From `signoff sim signoff/namskewring.toml offset --corner X`, 2026-12-22, on the pump and detector of
 commit 40b8ea2, two runs a corner with the same figures (the machine shared, load 5 to 6 on 8 cores; the
@@ -84,3 +85,40 @@ settling run and loop, the error averaged over the reference edges from 149 to 1
 | 17 (best) | 0.32 ps | −0.12 ps | −0.43 ps |
 
 The bench reads the closed loop's static phase error within half a picosecond for these seeds.
+
+## After the pump's fix
+
+The pump's sources, sinks, replica and mirror diode went to 320 nm at four times the fins, its replica to
+40 µA, and the detector's reset delay to an RC stage that narrows the pulse's spread over the corners from
+2.21:1 to 1.58:1 (note *cp: static phase error under threshold mismatch, by device group*, with its three
+recorded attempts). The same bench on commit 22506ba (branch of the pump's fix), `signoff sim
+signoff/namskewring.toml offset --corner X`, 2026-12-23, with one to three other ngspice runs on the
+machine:
+
+| corner | trim | matched | mean | sigma | worst (seed) | bench time |
+|---|---|---|---|---|---|---|
+| tt | 2 | −1.15 ps | −1.70 ps | 2.56 ps | 6.79 ps (11) | 2.00 min |
+| ss | 1 | −1.12 ps | −1.86 ps | 2.37 ps | 7.03 ps (10) | 1.62 min |
+| ff | 3 | −0.93 ps | −1.58 ps | 2.55 ps | 6.32 ps (11) | 2.27 min |
+
+Each group's share at ss (`make offset-groups CORNER=ss`, 2026-12-23, the same commit):
+
+| devices drawn | worst | mean | sigma | share of the variance |
+|---|---|---|---|---|
+| all | 7.03 ps | −1.86 ps | 2.37 ps | 100 % |
+| pump: mirror, sources, sinks, switches, replica, decode, switch drivers | 6.23 ps | −1.81 ps | 2.05 ps | 74.9 % |
+| pump's servo and follower with their bias leg | 2.92 ps | −1.70 ps | 0.54 ps | 5.2 % |
+| detector and reference buffer | 3.87 ps | −1.30 ps | 1.26 ps | 28.4 % |
+| bias | 1.66 ps | −1.52 ps | 0.07 ps | 0.1 % |
+
+Against the closed loop (`make offset-loop CORNER=ss`, 2026-12-23, the same commit):
+
+| seed | bench | loop | loop less bench |
+|---|---|---|---|
+| 10 (worst) | −7.03 ps | −7.10 ps | −0.07 ps |
+| 22 (median) | −1.84 ps | −2.34 ps | −0.50 ps |
+| 24 (best) | +0.03 ps | −0.59 ps | −0.62 ps |
+
+Every corner meets the 20 ps row by some 13 ps. The pump's own devices still set three quarters of the
+spread and the detector with the reference buffer most of the rest; the pump group's worst seed, 6.23 ps,
+is just over the architecture's 6 ps share for pump mismatch times the reset pulse.

@@ -29,3 +29,7 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R21 trim from the band alone | `osc` bench crossover at both temperature ends with the trim table; logic bench case `trim_table` | fixed at 212.5, 250 and 287.5 MHz: 7.86 to 13.00 MHz at every corner and temperature end. Between those references the bias current's rise with temperature (ibias 14 µA at ss −40 °C to 34 µA at ff 125 °C) lets the crossover reach 6.8 and 14.2 MHz (note *bias: ibias outside 30 % at the temperature ends*); no row judges those points |
 | R22 restarting a dead ring | logic bench cases `ring_dead_until_second_pulse_reg_10mhz`, `_reg_200mhz`, `fdiv_stopped` | fixed: lock at 5.95 µs (10 MHz) and 5.32 µs (200 MHz) after the second pulse |
 | S1 ring latched at vctrl = 0 V | `ring_start` bench | superseded by R16: the ring is held by ring_start while vctrl rises, and starts on release |
+| R23 a reference gap shorter than the watchdog | not built yet (listed as `holdover`) | open: the pump's cut on a wide DN pulse in lock, the fdiv-domain gap detector, the re-arm and the hold bench belong to the next piece of work |
+| R24 a slow slip read as lock | not built yet (listed as `lock-window`); the literal cases `slip_1.001_never_locked` and `slip_1.003_never_locked` stay listed misses | open: the pulse-width sampler, its window bench and the lock rule's run of narrow pulses belong to the next piece of work |
+| R25 static phase error with mismatch | `offset` bench, row `offset_error` (worst of 30 seeds at the lock point and the trim the logic picks, every corner); `make offset-groups` (each device group's share) and `make offset-loop` (three seeds in the spur bench's closed loop); page *Detector offset: static phase error with mismatch*; note *cp: static phase error under threshold mismatch, by device group* | fixed at the cause: the replica (74 % of the variance at ss), sources and sinks went to 320 nm at four times the fins and the replica to 40 µA; the reset pulse's spread fell from 2.21:1 to 1.58:1 (ss 65.5 ps, ff 41.4 ps). Worst seed 18.22, 16.95, 14.30 ps before and 6.79, 7.03, 6.32 ps after at tt, ss, ff (`signoff sim`, 2026-12-23); three ss seeds agree with the closed loop within 0.62 ps |
+| R26 the noise table at the reset trim | `model` bench: `benches/noise_loop.sh` takes pump, bias and detector at the trim that the logic picks for the lock band at 250 MHz (`nskmodel loopgain --trim auto`), and the model scales the pump's and bias's spectra by the square of the current ratio at other lock points; the divider's edge noise is a source of its own | fixed: the tables hold trim 10 (tt), 01 (ss, 81.0 µA) and 11 (ff, 105.5 µA); ss jitter 2.819 → 2.809 ps with its pump part 0.519 → 0.393 ps, and the divider's part 0.136, 0.246, 0.100 ps at tt, ss, ff (`signoff sim ... model`, 2026-12-22); the square law is within ±18 % of each trim's own spectrum (hand run at tt) |
