@@ -24,25 +24,26 @@ SystemVerilog and an event-driven loop model in C++.
 
 Each figure below names its source (the transistor schematic or the loop model fed by the same corner's
 transistor characterisation) and the run that made it. No layout exists: the specification's wire loads
-stand in for extraction. The sign-off runs are the clean-clone CI runs of commits 3a1ab25 and 49a3c0f on 2026-12-22
-(`make test`, which ends in `signoff run`), whose figures agree; the figures match the single-bench `signoff sim` runs of the same day where both exist.
+stand in for extraction. The sign-off run is the clean-clone CI run of commit e49071a on 2026-12-23 (`make
+test`, which ends in `signoff run`; 52.0 min on 8 cores, SIGNOFF OPEN with every open item listed, faults 3
+of 3 caught), after the pump's fix for its static phase error under mismatch (design review R25).
 
 | row of the specification | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| lock reached and held from a preset band and 500 ps | 1 | 1 | 1 | 1 | schematic; tt whole deck, ss and ff split run (settling run with the ring and divider twin, then ten cycles of every block), `loop` |
-| static phase error, rising edges | 2.10 ps | 3.72 ps | 1.92 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's) |
-| power, whole IP with phase buffers driving sampler pins | 0.55 mW | | | ≤ 12.5 mW at tt (stretch 9 mW) | schematic, `loop` whole deck |
-| ring and phase buffers' power at 4.0 GHz with sampler loads (printed, no limit) | 0.337 mW | 0.221 mW | 0.538 mW | none; architecture: ring ≤ 5 mW, phbuf ≤ 2.5 mW | schematic, `phases` (`signoff sim` runs of 2026-12-22) |
-| model against transistors, 100 ps reference step | 0.99 % | 1.05 % | 0.93 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's) |
-| lock from cold start, band search included | 3.32 µs | 3.42 µs | 3.28 µs | ≤ 10 µs | model, `model` |
-| output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` |
-| output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` |
-| adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` |
-| phase spacing, worst of the mismatch run | 1.90 ps | 2.12 ps | 2.11 ps | ≤ 4 ps | schematic, 30 seeds of threshold mismatch at 4.0 GHz with sampler loads, `phases` (`signoff sim` runs of 2026-12-22 and the CI run of 49a3c0f; `doc/phases.md`) |
-| reference spur | −88.0 dBc | −85.3 dBc | −94.7 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (`signoff sim` runs of 2026-12-22, not yet in a CI run) |
-| integrated jitter, 10 kHz to 125 MHz | 1.77 ps | 2.82 ps | 1.20 ps | ≤ 5 ps rms (stretch 4 ps) | model: an estimate from the ring's simulated impulse sensitivity and `.noise` of the schematic's devices through the linear loop, worst lock point; `model` (`signoff sim` runs of 2026-12-22) |
-| logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` |
-| logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` |
+| lock reached and held from a preset band and 500 ps | 1 | 1 | 1 | 1 | schematic; tt whole deck, ss and ff split run (settling run with the ring and divider twin, then ten cycles of every block), `loop` (CI run of e49071a) |
+| static phase error, rising edges, matched devices, reset trim | 2.74 ps | 3.72 ps | 3.57 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's; CI run of e49071a) |
+| power, whole IP with phase buffers driving sampler pins | 0.56 mW | | | ≤ 12.5 mW at tt (stretch 9 mW) | schematic, `loop` whole deck (CI run of e49071a) |
+| ring and phase buffers' power at 4.0 GHz with sampler loads (printed, no limit) | 0.337 mW | 0.221 mW | 0.538 mW | none; architecture: ring ≤ 5 mW, phbuf ≤ 2.5 mW | schematic, `phases` (CI run of e49071a) |
+| model against transistors, 100 ps reference step | 1.12 % | 1.64 % | 0.62 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's; CI run of e49071a) |
+| lock from cold start, band search included | 3.32 µs | 3.42 µs | 3.28 µs | ≤ 10 µs | model, `model` (CI run of e49071a) |
+| output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` (CI run of e49071a) |
+| output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` (CI run of e49071a) |
+| adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` (CI run of e49071a) |
+| phase spacing, worst of the mismatch run | 1.90 ps | 2.12 ps | 2.11 ps | ≤ 4 ps | schematic, 30 seeds of threshold mismatch at 4.0 GHz with sampler loads, `phases` (CI run of e49071a; `doc/phases.md`) |
+| reference spur | −88.5 dBc | −88.6 dBc | −96.6 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (CI run of e49071a) |
+| integrated jitter, 10 kHz to 125 MHz | 1.76 ps | 2.81 ps | 1.20 ps | ≤ 5 ps rms (stretch 4 ps) | model: an estimate from the ring's simulated impulse sensitivity and `.noise` of the schematic's devices through the linear loop, worst lock point, the divider included; `model` (CI run of e49071a) |
+| logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` (CI run of e49071a) |
+| logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` (CI run of e49071a) |
 | logic through the stock OpenROAD flow | not built | | | no violation, slack ≥ 0 | flow script not built yet |
 
 The osc figures are the worst of the two temperature ends at each process corner, from the CI run. The
@@ -50,15 +51,23 @@ project adds rows of its own for the design review's findings:
 
 | project row | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| crossover at the model's lock points, with the trim the logic picks | 8.29 to 10.81 MHz | 8.33 to 10.37 MHz | 9.44 to 10.74 MHz | 7 to 14 MHz | model, `model` |
-| phase margin at those points, half-period lag included | 54.3° | 54.5° | 52.9° | ≥ 50° | model, `model` |
-| crossover over every band the search can choose, both temperature ends | 8.21 to 13.00 MHz | 7.86 to 10.13 MHz | 9.02 to 11.83 MHz | 7 to 14 MHz | schematic tables and the linear loop, `osc` |
-| phase margin there | 52.7° | 54.5° | 52.4° | ≥ 50° | `osc` |
-| least per-side reach from vmid, both temperature ends | 1.32 % | 0.80 % | 0.94 % | ≥ 0 % over the rule | schematic, `osc` |
-| ring start after ring_start, latched state and supply ramp, codes 0 and 15 | 1 | 1 | 1 | 1 | schematic, `ring_start` |
-| first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` |
-| mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` |
-| vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.51 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` |
+| static phase error, worst of 30 seeds of threshold mismatch at the lock point and the trim the logic picks | 6.79 ps | 7.03 ps | 6.32 ps | ≤ 20 ps | schematic refbuf, pfd, cp and bias, `offset` (CI run of e49071a; `doc/offset.md`) |
+| crossover at the model's lock points, with the trim the logic picks | 8.18 to 10.67 MHz | 8.16 to 10.17 MHz | 9.35 to 10.64 MHz | 7 to 14 MHz | model, `model` (CI run of e49071a) |
+| phase margin at those points, half-period lag included | 54.4° | 54.8° | 52.9° | ≥ 50° | model, `model` (CI run of e49071a) |
+| crossover over every band the search can choose, both temperature ends | 8.13 to 12.73 MHz | 7.78 to 10.02 MHz | 8.93 to 11.62 MHz | 7 to 14 MHz | schematic tables and the linear loop, `osc` (CI run of e49071a) |
+| phase margin there | 52.96° | 54.68° | 52.48° | ≥ 50° | `osc` (CI run of e49071a) |
+| least per-side reach from vmid, both temperature ends | 1.32 % | 0.80 % | 0.94 % | ≥ 0 % over the rule | schematic, `osc` (CI run of e49071a) |
+| ring start after ring_start, latched state and supply ramp, codes 0 and 15 | 1 | 1 | 1 | 1 | schematic, `ring_start` (CI run of e49071a) |
+| first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` (CI run of e49071a) |
+| mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` (CI run of e49071a) |
+| vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.50 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` (CI run of e49071a) |
+
+The static phase error row is judged with matched devices at the reset trim (10), which the transistor loop
+runs keep; the project's offset row takes 30 seeds of threshold mismatch at the trim the logic picks for the
+lock band at 250 MHz (tt 10, ss 01, ff 11), and so does the noise table behind the jitter row (design review
+R26). In the loop runs (the tt whole deck and the ss and ff settling runs) the window now starts where the model's 16-cycle window mean is within 2 ps of its
+end value, so the figure carries up to about 2 ps of the loop filter zero's tail, of the same sign as the
+loop's own error (note *Loop: the zero's tail in the window and in the step comparison*).
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -238,12 +247,12 @@ are missing from Debian's packages. The last line that `signoff` prints is its v
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the main job, the characterisation, the loop model and the whole transistor loop at the typical corner
-(about 45 minutes on one core):
+(about 40 minutes on one core; the loop bench took 39.9 min at tt in the CI run of e49071a):
 
     make run
 
 Run the tests (measurement, model and lint unit tests, then the whole sign-off over every corner with its
-planted faults; 63 minutes on 8 cores and 246 core-minutes in its last clean-clone run, see below):
+planted faults; 52 minutes on 8 cores and 194 core-minutes in its last clean-clone run, see below):
 
     make test
 
@@ -335,26 +344,33 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | pfd_pulse, cp_dc, phbuf_load, div16_range | `benches/` | block characterisation, run with `make bench` |
 | offset_loop | `benches/spur.sh` | the spur bench's closed loop with one seed's threshold mismatch, run by `make offset-loop` |
 
-CI prints each bench's time and the sum (`scripts/signoff-run.sh`). The clean-clone CI run of commit 49a3c0f
-(2026-12-22), the first with the phases, spur and noise benches, took 63.4 min on 8 cores and 246.1
-core-minutes, over the 60 minutes it must keep (`signoff/pending`, ci-time). The tt loop is the critical path:
-the sign-off starts it behind the osc and phases conditions of the rows before it, and the faults' reruns
-follow the last row. The shares of that run:
+CI prints each bench's time and the sum (`scripts/signoff-run.sh`). The clean-clone CI run of commit e49071a
+(2026-12-23, nothing else running on the machine) took 52.0 min on 8 cores from start to end, of which
+`signoff run` 50.7 min (rows 40.0 min, then the three faults one after another 10.7 min), and 193.5
+core-minutes, within the 60 minutes and 250 core-minutes it must keep; the plan's aim of 45 minutes is not
+reached. The lock now lists the loop's rows first, so the tt loop starts at once and sets the rows' time; the
+faults' reruns follow the last row. The shares of that run, against those of the run of commit 49a3c0f
+(2026-12-22, 63.4 min and 246.1 core-minutes on a machine shared with other runs) and the plan:
 
-| bench | tt | ss | ff | planned |
-|---|---|---|---|---|
-| loop | 47.7 min | 13.9 min | 16.5 min | 45, 15, 15 |
-| model (with the noise benches) | 5.6 min | 5.3 min | 6.4 min | 5 |
-| osc, three conditions a corner | 11.8 min | 12.3 min | 13.3 min | 4 a condition |
-| phases, two conditions a corner | 10.8 min | 10.4 min | 10.3 min | 5 a condition |
-| spur | 1.3 min | 1.1 min | 1.2 min | 2 |
-| preset | 5.3 min | 5.0 min | 5.7 min | 3 |
-| ring_start | 5.9 min | 5.8 min | 6.4 min | 8 |
-| release | 4.2 min | 4.2 min | 4.2 min | 2 |
-| logic, reset | 0.6 min | | | 3, 1 |
-| fault: pump diode fins, `model` rerun | 5.3 min | 5.2 min | 4.8 min | 5 |
-| fault: preset steering, `preset` rerun | 5.0 min | 4.9 min | 4.8 min | 3 |
-| fault: lock window, `logic` rerun | 0.6 min | | | 3 |
+| bench | tt | ss | ff | run of 49a3c0f | planned |
+|---|---|---|---|---|---|
+| loop | 39.9 min (whole deck 35.5) | 11.4 min | 14.2 min | 47.7, 13.9, 16.5 | 45, 15, 15 |
+| model (with the noise benches) | 4.8 min | 4.6 min | 5.0 min | 5.6, 5.3, 6.4 | 5 |
+| osc, three conditions a corner | 9.0 min | 9.0 min | 10.3 min | 11.8, 12.3, 13.3 | 4 a condition |
+| phases, two conditions a corner | 8.3 min | 7.7 min | 8.8 min | 10.8, 10.4, 10.3 | 5 a condition |
+| offset | 2.0 min | 1.9 min | 2.1 min | | 2 |
+| spur | 0.9 min | 0.9 min | 1.0 min | 1.3, 1.1, 1.2 | 2 |
+| preset | 2.8 min | 2.5 min | 2.7 min | 5.3, 5.0, 5.7 | 3 |
+| ring_start | 3.2 min | 3.3 min | 3.6 min | 5.9, 5.8, 6.4 | 8 |
+| release | 2.6 min | 2.8 min | 2.8 min | 4.2, 4.2, 4.2 | 2 |
+| logic, reset | 0.6 min | | | 0.6 | 3, 1 |
+| fault: pump diode fins, `model` rerun | 5.8 min | 5.5 min | 5.2 min | 5.3, 5.2, 4.8 | 5 |
+| fault: preset steering, `preset` rerun | 2.8 min | 2.8 min | 2.6 min | 5.0, 4.9, 4.8 | 3 |
+| fault: lock window, `logic` rerun | 0.5 min | | | 0.6 | 3 |
+
+Preset, ring_start and release ran each transient twice before: in batch mode ngspice runs a deck's `.tran`
+again after a `.control` block that does not end in `quit` (note *Benches: batch ngspice ran each transient twice*).
+Release still runs over its planned 2 minutes a corner.
 
 The measurement tool `nskmeas` (`meas/`) reads ngspice waveforms and prints the benches' figures, and the
 loop model `nskmodel` (`model/`) runs cold starts, lock points and step responses on a corner's tables. Each
