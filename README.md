@@ -65,7 +65,9 @@ project adds rows of its own for the design review's findings:
 The static phase error row is judged with matched devices at the reset trim (10), which the transistor loop
 runs keep; the project's offset row takes 30 seeds of threshold mismatch at the trim the logic picks for the
 lock band at 250 MHz (tt 10, ss 01, ff 11), and so does the noise table behind the jitter row (design review
-R26). In the loop runs (the tt whole deck and the ss and ff settling runs) the window now starts where the model's 16-cycle window mean is within 2 ps of its
+R26). The offset bench agrees with the closed loop: its worst, median and best seeds at ss, each run in the
+spur bench's loop with the same mismatch, read −7.03, −1.84 and +0.03 ps on the bench and −7.10, −2.34 and
+−0.59 ps in the loop (`make offset-loop CORNER=ss`, 2026-12-23, on the pump as it is now; `doc/offset.md`). In the loop runs (the tt whole deck and the ss and ff settling runs) the window now starts where the model's 16-cycle window mean is within 2 ps of its
 end value, so the figure carries up to about 2 ps of the loop filter zero's tail, of the same sign as the
 loop's own error (note *Loop: the zero's tail in the window and in the step comparison*).
 
