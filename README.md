@@ -349,8 +349,10 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 CI prints each bench's time and the sum (`scripts/signoff-run.sh`). The clean-clone CI run of commit e49071a
 (2026-12-23, nothing else running on the machine) took 52.0 min on 8 cores from start to end, of which
 `signoff run` 50.7 min (rows 40.0 min, then the three faults one after another 10.7 min), and 193.5
-core-minutes, within the 60 minutes and 250 core-minutes it must keep; the plan's aim of 45 minutes is not
-reached. The lock now lists the loop's rows first, so the tt loop starts at once and sets the rows' time; the
+core-minutes, within the 60 minutes and 250 core-minutes it must keep, over the plan's aim of 45 minutes. A
+second clean-clone run, of commit 6ae2925 (2026-12-23, which differs from e49071a in documents and the
+pending list alone), gave the same figures in 44.6 min (`signoff run` 43.4 min: rows 34.4, faults 9.0) and
+170.0 core-minutes, its tt loop bench 34.4 min against 39.9; the table below is the first run's. The lock now lists the loop's rows first, so the tt loop starts at once and sets the rows' time; the
 faults' reruns follow the last row. The shares of that run, against those of the run of commit 49a3c0f
 (2026-12-22, 63.4 min and 246.1 core-minutes on a machine shared with other runs) and the plan:
 
