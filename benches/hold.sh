@@ -24,8 +24,7 @@ set -euo pipefail
 bench=hold
 dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
-root=$PWD
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 hold_us=5
 window_v=0.20
 # Highest Kvco of the architecture's plan and the output frequency in lock

@@ -80,8 +80,9 @@ vmid 0.3496 V. Worst: 0.80564 mV from 0.535000 V at trim 11, a drift of 0.090635
 
 The hot runs set the figure: the worst droop is at ss and at ff 125 °C, from the window's top at trim 11,
 and there vctrl rises, away from vmid, so leakage towards vmid through the preset switch is not what sets it
-(it would pull vctrl down from the top). From the window's top the droop grows with the trim, whose current
-flows through the dummy branch while the pump is held off. From vmid, where the preset switch has no
+(it would pull vctrl down from the top). In the hot runs the droop from the window's top grows with the
+trim, whose currents flow through the dummy branch while the pump is held off; cold (tt, ff) it hardly
+depends on the trim. From vmid, where the preset switch has no
 voltage across it, the droop is under 0.02 mV at every corner. The worst figure is about a tenth of either
 row's limit. As an equivalent current into the filter's 18 pF and 1.125 pF (times cscale, 0.85 at ff),
 0.81 mV over 5 µs is about 2.6 nA.
