@@ -31,8 +31,8 @@ needed a shunt that moved vctrl* and *Hold: nine cases in one deck found no oper
 
 ## Figures at the corners
 
-From `signoff sim signoff/namskewring.toml hold --corner X -j 1`, 2026-12-23, one run a corner, one other
-helper's runs on the machine (load about 2 on 8 cores). Signed droop over 5 µs in mV:
+From `signoff sim signoff/namskewring.toml hold --corner X -j 1`, 2026-12-23, one run a corner, with other
+runs on the machine (load about 2 on 8 cores). Signed droop over 5 µs in mV:
 
 | corner | trim | from 0.20 V | from vmid | from vdd − 0.20 V | vmid | bench time |
 |---|---|---|---|---|---|---|
@@ -86,3 +86,10 @@ depends on the trim. From vmid, where the preset switch has no
 voltage across it, the droop is under 0.02 mV at every corner. The worst figure is about a tenth of either
 row's limit. As an equivalent current into the filter's 18 pF and 1.125 pF (times cscale, 0.85 at ff),
 0.81 mV over 5 µs is about 2.6 nA.
+
+Where that current comes from, in the worst case (ff, 125 °C, trim 11, from 0.535 V): a hand run of the
+bench's deck on a scratch copy of the netlist with zero-volt sources in series with the pump's off UP
+switch, its off DN switch and the preset switch pair (2026-12-23) gave 3.28 nA into vctrl through the UP
+switch, 0.60 nA out through the preset switch towards vmid and 0.10 nA out through the DN switch, at the
+start and within 2 % at 5 µs; their sum, 2.58 nA, leaves about 0.04 nA to the rest (the servo's and
+follower's inputs). The UP switch's leakage sets the droop; the preset switch takes a fifth of it back.
