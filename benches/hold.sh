@@ -145,6 +145,8 @@ for trim in $trims; do
     v0=$(value start_v "$name.log")
     v1=$(value end_v "$name.log")
     vm=$(value vmid_end_v "$name.log")
+    awk -v a="$v0" -v v="$v" 'BEGIN { d = a - v; exit !(d < 1e-4 && d > -1e-4) }' ||
+      fail "case $name: vctrl starts at $v0 V, not at $v V"
     awk -v v="$vm" -v m="$vmid" 'BEGIN { d = v - m; exit !(d < 0.005 && d > -0.005) }' ||
       fail "case $name: vmid $vm V at the end, against $vmid V at the operating point: the bias is not settled"
     droop=$(value droop_mv "$name.log")
