@@ -13,7 +13,9 @@ hold-hot:
 	mkdir -p $(HOLD_HOT_DIR)
 	@command='signoff sim $(CONFIG) hold --corner ff --at temp=125 -j 1 --out $(HOLD_HOT_DIR)/run'; \
 	started=$$(date +%s); \
-	{ echo "# command: $$command"; echo "# started: $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; } > $(HOLD_HOT_DIR)/sim.log; \
+	commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- benches/hold.sh analog signoff || commit="$$commit with uncommitted changes to the bench, netlists or sign-off files"; \
+	{ echo "# command: $$command"; echo "# started: $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "# commit: $$commit"; } > $(HOLD_HOT_DIR)/sim.log; \
 	$$command >> $(HOLD_HOT_DIR)/sim.log 2>&1; \
 	status=$$?; \
 	{ echo "# exit status: $$status"; \

@@ -31,7 +31,7 @@ trap 'rm -f "$part"' EXIT
 {
   echo "$begin"
   echo
-  echo "Run: \`$(line command | sed "s#$PWD/##g")\`, started $(line started), $(line 'wall minutes') min."
+  echo "Run: \`$(line command | sed "s#$PWD/##g")\`, started $(line started) on commit $(line commit), $(line 'wall minutes') min."
   echo
   echo "| trim | from 0.20 V | from vmid | from vdd - 0.20 V |"
   echo "|---|---|---|---|"
