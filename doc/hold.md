@@ -53,7 +53,7 @@ e85988d, whose bench differs only in its checks, gave the same figures. Signed d
 | ss | 0.68238 | 0.076768 | 0.465 V, 11 | met | met |
 | ff | 0.04929 | 0.005545 | 0.535 V, 10 | met | met |
 
-The bench time is the sign-off tool's wall time for the bench at that corner (9.4, 10.6 and 8.6 s in the
+The bench time is the wall time of the `signoff sim` command at that corner (9.4, 10.6 and 8.6 s in the
 earlier run).
 
 ## The fast, hot crossing (ff, 125 °C)
