@@ -23,6 +23,7 @@ class Logic {
   virtual void fdiv(bool level) = 0;
   virtual void reg_clk(bool level) = 0;
   virtual void reg_inputs(const RegInputs& inputs) = 0;
+  virtual void pfd_wide(bool level) = 0;  // the pulse-width window's reading
   virtual Controls outputs() const = 0;
   virtual unsigned rdata() const = 0;
   virtual bool clocked() const = 0;  // needs the clock edges at all
@@ -37,6 +38,7 @@ class FixedLogic : public Logic {
   void fdiv(bool) override {}
   void reg_clk(bool) override {}
   void reg_inputs(const RegInputs&) override {}
+  void pfd_wide(bool) override {}
   Controls outputs() const override { return controls; }
   unsigned rdata() const override { return 0; }
   bool clocked() const override { return false; }

@@ -19,6 +19,7 @@ class RtlLogic : public Logic {
     top_->reg_we_i = 0;
     top_->reg_addr_i = 0;
     top_->reg_wdata_i = 0;
+    top_->pfd_wide_i = 0;
     top_->eval();
   }
   ~RtlLogic() override { top_->final(); }
@@ -27,6 +28,7 @@ class RtlLogic : public Logic {
   void ref_clk(bool level) override { step(top_->ref_clk_i, level); }
   void fdiv(bool level) override { step(top_->fdiv_i, level); }
   void reg_clk(bool level) override { step(top_->reg_clk_i, level); }
+  void pfd_wide(bool level) override { step(top_->pfd_wide_i, level); }
   void reg_inputs(const RegInputs& inputs) override {
     top_->reg_en_i = inputs.en;
     top_->reg_we_i = inputs.we;
@@ -45,6 +47,7 @@ class RtlLogic : public Logic {
     c.band = top_->band_o;
     c.trim = top_->trim_o;
     c.lock = top_->lock_o;
+    c.hold_en = top_->hold_en_o;
     return c;
   }
   unsigned rdata() const override { return top_->reg_rdata_o; }

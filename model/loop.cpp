@@ -24,7 +24,7 @@ constexpr double not_a_number = std::numeric_limits<double>::quiet_NaN();
 // Longest step with the pump on: the pump current is taken at the step's start vctrl
 constexpr double pump_step_s = 50e-12;
 
-enum class Kind { ref_clk, fdiv, forced_fdiv, reg_clk, pfd_up, pfd_dn, pfd_reset, bias_settle, count };
+enum class Kind { ref_clk, fdiv, forced_fdiv, reg_clk, pfd_up, pfd_dn, pfd_reset, pfd_window, bias_settle, count };
 
 struct Event {
   double time_s;
@@ -45,7 +45,7 @@ struct LoopState {
       : tables(t),
         filter(t.blocks.r1_ohm, t.blocks.c1_f, t.blocks.c2_f),
         osc(tables.osc),
-        pfd(t.blocks.pfd_reset_s),
+        pfd(t.blocks.pfd_reset_s, t.blocks.pfd_window_s),
         pump(tables.pump, t.blocks.vdd_v),
         ref(t.blocks.ref_mhz_nominal),
         bias(t.blocks.vmid_v, t.blocks.bias_settle_s) {
@@ -84,6 +84,7 @@ struct LoopState {
   long ring_pulses = 0;
   int dead_until_pulse = 0;
   bool fdiv_stopped = false;
+  bool wide = false;  // the pulse-width window's last reading
 
   // Forced fdiv: edges at ratio times the reference, ideal times in forced_ideal_s
   bool forced = false;
@@ -190,6 +191,7 @@ struct LoopState {
         if (next.bias_en) push(Kind::bias_settle, t_s + bias.settle_s);
       }
       pump.preset = next.preset;
+      pfd.hold(next.hold_en);
       pump.trim = next.trim;
       osc.band = next.band;
       if (next.pfd_en != last.pfd_en) {
@@ -278,10 +280,19 @@ struct LoopState {
       }
       case Kind::pfd_up:
         if (pfd.ref_rise(t_s)) push(Kind::pfd_reset, pfd.reset_end_s);
+        if (pfd.take_pulse_start()) push(Kind::pfd_window, pfd.window_end_s);
         break;
       case Kind::pfd_dn:
         if (pfd.fdiv_rise(t_s)) push(Kind::pfd_reset, pfd.reset_end_s);
+        if (pfd.take_pulse_start()) push(Kind::pfd_window, pfd.window_end_s);
         break;
+      case Kind::pfd_window: {
+        // A cut ends the pulse at once: its reset pulse no longer comes
+        wide = pfd.window();
+        logic->pfd_wide(wide);
+        apply_controls();
+        break;
+      }
       case Kind::pfd_reset:
         pfd.reset_end();
         break;
@@ -498,6 +509,8 @@ double Pll::phase_error_ps() const {
 long Pll::ref_cycles() const { return state_->ref_rises; }
 long Pll::fdiv_cycles() const { return state_->fdiv_rises; }
 long Pll::ring_start_pulses() const { return state_->ring_pulses; }
+bool Pll::pfd_wide() const { return state_->wide; }
+bool Pll::pfd_cut() const { return state_->pfd.cut; }
 const std::vector<ErrorSample>& Pll::errors() const { return state_->errors; }
 void Pll::on_ref_cycle(std::function<void(const ErrorSample&)> callback) { state_->callback = std::move(callback); }
 void Pll::on_logic_eval(std::function<void(double)> callback) { state_->eval_callback = std::move(callback); }

@@ -25,6 +25,7 @@ struct Controls {
   unsigned band = 0;
   unsigned trim = 2;
   bool lock = false;
+  bool hold_en = false;  // the pulse-width window's cut acts only while high
 };
 
 // One reference cycle's phase error at the detector (fdiv rise minus ref_clk rise)
@@ -99,6 +100,8 @@ class Pll {
   long ref_cycles() const;                   // ref_clk rising edges so far
   long fdiv_cycles() const;                  // fdiv rising edges so far
   long ring_start_pulses() const;            // releases (falling edges) of ring_start so far
+  bool pfd_wide() const;                     // the pulse-width window's reading of the last pulse
+  bool pfd_cut() const;                      // the window's cut holds the detector reset
   const std::vector<ErrorSample>& errors() const;   // every reference cycle since the start
   void on_ref_cycle(std::function<void(const ErrorSample&)> callback);
   void on_logic_eval(std::function<void(double time_s)> callback);  // after every evaluation of the RTL

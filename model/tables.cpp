@@ -286,6 +286,7 @@ Blocks read_blocks(const std::string& path) {
   blocks.pfd_reset_s = get("pfd_reset_ps", true) * 1e-12;
   blocks.pfd_up_delay_s = optional("pfd_up_delay_ps") * 1e-12;
   blocks.pfd_dn_delay_s = optional("pfd_dn_delay_ps") * 1e-12;
+  blocks.pfd_window_s = get("pfd_window_ps", false) * 1e-12;
   blocks.refbuf_delay_s = get("refbuf_delay_ps", true) * 1e-12;
   blocks.div_delay_s = get("div_delay_ps", true) * 1e-12;
   blocks.bias_settle_s = get("bias_settle_ns", true) * 1e-9;

@@ -42,6 +42,7 @@ struct Blocks {
   double pfd_reset_s = 0;
   double pfd_up_delay_s = 0;  // ref_clk edge to up, optional
   double pfd_dn_delay_s = 0;  // fdiv edge to dn, optional
+  double pfd_window_s = 0;    // pulse width at which the pulse-width window reads wide
   double refbuf_delay_s = 0;
   double div_delay_s = 0;
   double bias_settle_s = 0;

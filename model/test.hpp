@@ -58,6 +58,7 @@ struct Synthetic {
   double c2_f = 0.7e-12;
   double preset_ohm = 2e3;
   double pfd_reset_ps = 50;
+  double pfd_window_ps = 200;
   double pfd_up_delay_ps = 0;  // written only when not zero
   double pfd_dn_delay_ps = 0;
   double refbuf_delay_ps = 10;

@@ -226,3 +226,57 @@ test::Register step_start("loop: the step command starts from an error and write
 });
 
 }  // namespace
+
+namespace {
+
+// The pulse-width window reads a pulse of W - 5 ps narrow and W + 5 ps wide, either input leading
+test::Register window_sampler("loop: the pulse-width window reads W - 5 ps narrow and W + 5 ps wide", [] {
+  const test::Synthetic synthetic;
+  const nsk::Tables tables = nsk::read_tables(synthetic.write("window"));
+  for (double side : {-1.0, 1.0}) {
+    for (double excess_ps : {-5.0, 5.0}) {
+      nsk::Pll pll(tables, nsk::LogicKind::fixed);
+      pll.force_controls(running(0, 2, true));
+      pll.start_in_lock(0.35);
+      pll.force_fdiv_ratio(1.0, 0.0, 1);
+      // The pulse lasts the error plus the reset pulse; side -1: the reference leads (up), +1: fdiv leads (dn)
+      const double error_ps = synthetic.pfd_window_ps + excess_ps - synthetic.pfd_reset_ps;
+      pll.step_ref_phase_ps(side * error_ps);
+      pll.run_ref_cycles(4);
+      const std::string what = std::string(side < 0 ? "up" : "dn") + " leading, W " +
+                               (excess_ps < 0 ? "- 5 ps" : "+ 5 ps");
+      check(pll.pfd_wide() == (excess_ps > 0), what + " reads " + (pll.pfd_wide() ? "wide" : "narrow"));
+    }
+  }
+});
+
+// A DN pulse with no reference edge stops charging at W with hold_en high, and runs on with hold_en low
+test::Register window_cut("loop: the window's cut stops a lone DN pulse at W only with hold_en high", [] {
+  const test::Synthetic synthetic;
+  const nsk::Tables tables = nsk::read_tables(synthetic.write("cut"));
+  const double dn_a = synthetic.idn_ua * 1e-6;  // trim 2 carries the table's current
+  const double expected_v = -dn_a * synthetic.pfd_window_ps * 1e-12 / (synthetic.c1_f + synthetic.c2_f);
+  for (bool hold : {true, false}) {
+    nsk::Pll pll(tables, nsk::LogicKind::fixed);
+    nsk::Controls controls = running(0, 2, true);
+    controls.hold_en = hold;
+    pll.force_controls(controls);
+    pll.start_in_lock(0.35);
+    pll.force_fdiv_ratio(1.0, 0.0, 1);
+    pll.run_ref_cycles(8);
+    pll.run_for_ns(1.0);
+    const double before_v = pll.vctrl_v();
+    pll.stop_ref();
+    pll.run_for_ns(60.0);
+    const double change_v = pll.vctrl_v() - before_v;
+    if (hold) {
+      check_near(change_v, expected_v, 0.02 * std::fabs(expected_v), "hold_en high: one DN pulse of W");
+      check(pll.pfd_cut(), "the detector is held by the cut");
+    } else {
+      check(change_v < 20 * expected_v, "hold_en low: DN runs on, vctrl moved " + std::to_string(change_v));
+      check(!pll.pfd_cut(), "no cut with hold_en low");
+    }
+  }
+});
+
+}  // namespace

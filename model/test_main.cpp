@@ -74,6 +74,7 @@ std::string Synthetic::write(const std::string& name) const {
   blocks.precision(12);
   blocks << "name,value\nvdd_v," << vdd_v << "\nvmid_v," << vmid_v << "\nr1_ohm," << r1_ohm << "\nc1_f," << c1_f
          << "\nc2_f," << c2_f << "\npreset_ohm," << preset_ohm << "\npfd_reset_ps," << pfd_reset_ps
+         << "\npfd_window_ps," << pfd_window_ps
          << "\nrefbuf_delay_ps," << refbuf_delay_ps << "\ndiv_delay_ps," << div_delay_ps << "\nbias_settle_ns,"
          << bias_settle_ns << "\nref_mhz_nominal,250\n";
   if (pfd_up_delay_ps != 0 || pfd_dn_delay_ps != 0) {

@@ -34,6 +34,7 @@ test::Register good("tables: a synthetic folder reads back", [] {
   check_near(tables.osc.slope_ghz_per_v(0, 0.3), 4.6 * 0.8, 1e-6, "slope of band 0");
   check_near(tables.pump.iup_a(2, 0.4), 100e-6, 1e-12, "Iup at trim 2");
   check_near(tables.blocks.pfd_reset_s, 50e-12, 1e-20, "reset pulse in seconds");
+  check_near(tables.blocks.pfd_window_s, 200e-12, 1e-20, "pulse-width window in seconds");
   check_near(tables.blocks.c1_f, 11e-12, 1e-20, "C1");
 });
 
@@ -65,6 +66,11 @@ test::Register garbled("tables: garbled content fails", [] {
     const std::string folder = synthetic.write("garbled_value");
     replace(folder + "/blocks.csv", "r1_ohm", "r2_ohm");
     check_throws([&] { nsk::read_tables(folder); }, "a missing value");
+  }
+  {
+    const std::string folder = synthetic.write("no_window");
+    replace(folder + "/blocks.csv", "pfd_window_ps", "pfd_width_ps");
+    check_throws([&] { nsk::read_tables(folder); }, "no pfd_window_ps");
   }
   {
     const std::string folder = synthetic.write("garbled_fields");

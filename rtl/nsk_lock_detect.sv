@@ -1,4 +1,4 @@
-// Cycle-slip lock detector
+// Lock detector: cycle slips over two windows and the run of narrow detector pulses
 
 module nsk_lock_detect
   import nsk_pkg::*;
@@ -7,6 +7,7 @@ module nsk_lock_detect
   input  logic                      rst_ni,
   input  logic                      clear_i,
   input  logic [EdgeCountWidth-1:0] fdiv_count_i,
+  input  logic                      pfd_wide_i,
   output logic                      locked_o,
   output logic                      loss_o
 );
@@ -26,6 +27,34 @@ module nsk_lock_detect
   logic signed [EdgeCountWidth+1:0] sum;
   logic signed [SlipWidth-1:0] slip_sum;
   logic                      slip_small;
+  logic                      wide;
+  logic [6:0]                narrow_run_q, narrow_run_d;
+  logic [4:0]                wide_run_q, wide_run_d;
+  logic                      narrow_enough, wide_loss;
+
+  // The window flip-flop's reading, asynchronous to the reference
+  nsk_sync u_wide_sync (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .d_i    (pfd_wide_i),
+    .q_o    (wide)
+  );
+
+  // Count the runs of narrow and wide cycles, saturating
+  always_comb begin
+    narrow_run_d = narrow_run_q;
+    wide_run_d   = wide_run_q;
+    if (wide) begin
+      narrow_run_d = '0;
+      if (wide_run_q != 5'(WideLossCycles)) wide_run_d = wide_run_q + 5'd1;
+    end else begin
+      wide_run_d = '0;
+      if (narrow_run_q != 7'(NarrowRunCycles)) narrow_run_d = narrow_run_q + 7'd1;
+    end
+  end
+
+  assign narrow_enough = (narrow_run_d == 7'(NarrowRunCycles));
+  assign wide_loss     = (wide_run_d == 5'(WideLossCycles));
 
   assign window_end = (window_q == 8'(LockWindowCycles - 1));
 
@@ -57,7 +86,7 @@ module nsk_lock_detect
       slip_d = slip_sum;
       if (slip_small) begin
         good_d = (good_q == 2'd2) ? 2'd2 : good_q + 2'd1;
-        if (good_q >= 2'd1) begin
+        if (good_q >= 2'd1 && narrow_enough) begin
           locked_d = 1'b1;
         end
       end else if (locked_q) begin
@@ -70,6 +99,12 @@ module nsk_lock_detect
         good_d = 2'd0;
       end
     end
+    // A run of wide pulses is loss at once
+    if (locked_q && wide_loss) begin
+      good_d   = 2'd0;
+      locked_d = 1'b0;
+      loss_d   = 1'b1;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -80,6 +115,8 @@ module nsk_lock_detect
       good_q     <= '0;
       locked_q   <= 1'b0;
       loss_q     <= 1'b0;
+      narrow_run_q <= '0;
+      wide_run_q   <= '0;
     end else if (clear_i) begin
       window_q   <= '0;
       previous_q <= fdiv_count_i;
@@ -87,7 +124,11 @@ module nsk_lock_detect
       good_q     <= '0;
       locked_q   <= 1'b0;
       loss_q     <= 1'b0;
+      narrow_run_q <= '0;
+      wide_run_q   <= '0;
     end else begin
+      narrow_run_q <= narrow_run_d;
+      wide_run_q   <= wide_run_d;
       window_q <= window_q + 8'd1;
       if (window_end) begin
         previous_q <= fdiv_count_i;

@@ -6,6 +6,7 @@ module nsk_logic
   input  logic       rst_ni,
   input  logic       ref_clk_i,
   input  logic       fdiv_i,
+  input  logic       pfd_wide_i,   // the pulse-width window's reading of the last pulse, asynchronous
   input  logic       reg_clk_i,
   input  logic       reg_en_i,
   input  logic       reg_we_i,
@@ -15,6 +16,7 @@ module nsk_logic
   output logic       bias_en_o,
   output logic       preset_o,
   output logic       pfd_en_o,
+  output logic       hold_en_o,    // to the pulse-width window: its cut acts only while locked
   output logic       div_rst_o,
   output logic       ring_start_o,
   output logic [3:0] band_o,
@@ -109,8 +111,22 @@ module nsk_logic
     .q_o    ({fdiv_absent_ref, ref_absent_ref})
   );
 
+  // Reference gaps, found in the fdiv domain
+  logic gap_fdiv, gap_ref;
+
+  nsk_gap_detect u_gap_detect (
+    .rst_ni     (rst_ni),
+    .ref_clk_i  (ref_clk_i),
+    .rst_ref_ni (rst_ref_n),
+    .fdiv_i     (fdiv_i),
+    .div_rst_i  (div_rst_o),
+    .gap_o      (gap_fdiv),
+    .gap_ref_o  (gap_ref)
+  );
+
   // Sequencer, band search and lock detector
   logic       detect_clear, detect_locked, detect_loss;
+  logic       gap_event_ref;
   logic       sequencer_bias_en, sequencer_pfd_en;
   logic       locked_ref, busy_ref, search_done_ref, search_failed_ref, lock_timeout_ref;
   logic [7:0] search_count_ref, restarts_ref;
@@ -129,6 +145,7 @@ module nsk_logic
     .fall_count_i    (fall_count),
     .ref_absent_i    (ref_absent_ref),
     .fdiv_absent_i   (fdiv_absent_ref),
+    .gap_i           (gap_ref),
     .detect_locked_i (detect_locked),
     .detect_loss_i   (detect_loss),
     .detect_clear_o  (detect_clear),
@@ -137,9 +154,11 @@ module nsk_logic
     .div_rst_o       (div_rst_o),
     .preset_o        (preset_o),
     .pfd_en_o        (sequencer_pfd_en),
+    .hold_en_o       (hold_en_o),
     .band_o          (band_o),
     .trim_o          (trim_o),
     .locked_o        (locked_ref),
+    .gap_event_o     (gap_event_ref),
     .busy_o          (busy_ref),
     .search_done_o   (search_done_ref),
     .search_failed_o (search_failed_ref),
@@ -153,6 +172,7 @@ module nsk_logic
     .rst_ni       (rst_ref_n),
     .clear_i      (detect_clear),
     .fdiv_count_i (fall_count),
+    .pfd_wide_i   (pfd_wide_i),
     .locked_o     (detect_locked),
     .loss_o       (detect_loss)
   );
@@ -161,6 +181,7 @@ module nsk_logic
   logic [RefCountWidth-1:0] ref_count;
   logic                     ref_toggle_reg, fdiv_toggle_reg;
   logic                     locked_reg, busy_reg, search_done_reg, search_failed_reg, lock_timeout_reg;
+  logic                     gap_reg, gap_event_reg;
   logic [3:0]               band_reg;
   logic [1:0]               trim_reg;
   logic [7:0]               search_count_reg, restarts_reg;
@@ -184,12 +205,14 @@ module nsk_logic
   );
 
   nsk_sync #(
-    .Width (5)
+    .Width (7)
   ) u_status_sync (
     .clk_i  (reg_clk_i),
     .rst_ni (rst_reg_n),
-    .d_i    ({locked_ref, busy_ref, search_done_ref, search_failed_ref, lock_timeout_ref}),
-    .q_o    ({locked_reg, busy_reg, search_done_reg, search_failed_reg, lock_timeout_reg})
+    .d_i    ({gap_fdiv, gap_event_ref, locked_ref, busy_ref, search_done_ref, search_failed_ref,
+              lock_timeout_ref}),
+    .q_o    ({gap_reg, gap_event_reg, locked_reg, busy_reg, search_done_reg, search_failed_reg,
+              lock_timeout_reg})
   );
 
   nsk_bus_sync #(
@@ -241,6 +264,8 @@ module nsk_logic
   );
 
   // Registers
+  logic lock_reg;
+
   nsk_regs u_regs (
     .clk_i              (reg_clk_i),
     .rst_ni             (rst_reg_n),
@@ -266,9 +291,11 @@ module nsk_logic
     .search_count_i     (search_count_reg),
     .restarts_i         (restarts_reg),
     .ref_absent_i       (ref_absent_reg),
+    .gap_i              (gap_reg),
+    .gap_event_i        (gap_event_reg),
     .fdiv_absent_i      (fdiv_absent_reg),
     .ref_count_i        (ref_cycles),
-    .lock_o             (lock_o)
+    .lock_o             (lock_reg)
   );
 
   assign cfg_reg[0] = enable_reg;
@@ -276,5 +303,8 @@ module nsk_logic
   // Bias off at once when disabled; detector held while a clock is dead, whatever the reference does
   assign bias_en_o = sequencer_bias_en && enable_reg;
   assign pfd_en_o  = sequencer_pfd_en && !ref_absent_reg && !fdiv_absent_reg;
+
+  // Lock drops at once on a gap, whatever the register clock, and stays low until the sequencer judges afresh
+  assign lock_o = lock_reg && !gap_fdiv && locked_ref;
 
 endmodule

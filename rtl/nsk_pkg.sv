@@ -11,6 +11,7 @@ package nsk_pkg;
   localparam logic [3:0] AddrRefCountHigh = 4'h5;
   localparam logic [3:0] AddrSearchCount = 4'h6;
   localparam logic [3:0] AddrRestarts    = 4'h7;
+  localparam logic [3:0] AddrEvents      = 4'h8;
   localparam logic [3:0] AddrId          = 4'hF;
 
   localparam logic [7:0] IdValue   = 8'h4E;
@@ -26,6 +27,18 @@ package nsk_pkg;
   localparam int unsigned FinalCountCycles  = 64;
   localparam int unsigned LockTimeoutCycles = 1024;
   localparam int unsigned LockWindowCycles  = 256;
+
+  // Pulse-width rule of the lock detector (design review R24), in reference cycles. At a slip of 0.1 % the
+  // error grows 4 ps a cycle, so a pulse that starts in lock leaves the window within some 60 cycles: lock
+  // needs a longer run of narrow pulses than that.
+  localparam int unsigned NarrowRunCycles   = 64;
+  // While locked, the window's cut stops every fdiv-leading pulse wider than the window, so the loop can't
+  // pull such an error back until lock is dropped: a run of 16 wide pulses (64 ns at 250 MHz) is loss. The
+  // reference step allowed in lock (100 ps) keeps its pulses inside the window and makes none.
+  localparam int unsigned WideLossCycles    = 16;
+
+  // Gap detector: fdiv rising edges, the one that sees the last reference toggle the first, that set gap
+  localparam int unsigned GapEdges          = 3;
 
   // Search counts of fdiv edges
   localparam int unsigned CountTarget      = 64;

@@ -33,6 +33,8 @@ module nsk_regs
   input  logic [7:0]  search_count_i,
   input  logic [7:0]  restarts_i,
   input  logic        ref_absent_i,
+  input  logic        gap_i,            // a reference gap, synchronised
+  input  logic        gap_event_i,      // toggles at each gap taken while locked, synchronised
   input  logic        fdiv_absent_i,
   input  logic [15:0] ref_count_i,
   output logic        lock_o
@@ -43,6 +45,8 @@ module nsk_regs
   logic [1:0] trim_manual_q;
   logic       lock_q, lock_d;
   logic       lost_lock_q;
+  logic       gap_event_q;
+  logic       ref_gap_q;
   logic [7:0] count_high_q;
   logic [7:0] rdata_q;
   logic       write, read;
@@ -56,7 +60,7 @@ module nsk_regs
   assign read  = reg_en_i && !reg_we_i;
 
   // Lock needs the detector and both clocks
-  assign lock_d = sequencer_locked_i && ctrl_q[0] && !ref_absent_i && !fdiv_absent_i;
+  assign lock_d = sequencer_locked_i && ctrl_q[0] && !ref_absent_i && !fdiv_absent_i && !gap_i;
 
   assign status = {busy_i, fdiv_absent_i, lock_timeout_i, ref_absent_i,
                    search_failed_i, search_done_i, lost_lock_q, lock_q};
@@ -68,6 +72,8 @@ module nsk_regs
       trim_manual_q <= TrimReset;
       lock_q        <= 1'b0;
       lost_lock_q   <= 1'b0;
+      gap_event_q   <= 1'b0;
+      ref_gap_q     <= 1'b0;
       count_high_q  <= '0;
       rdata_q       <= '0;
     end else begin
@@ -90,6 +96,14 @@ module nsk_regs
         lost_lock_q <= 1'b0;
       end
 
+      // Keep a gap taken while locked until written with 1; a new gap wins over the clear
+      gap_event_q <= gap_event_i;
+      if (gap_event_i != gap_event_q) begin
+        ref_gap_q <= 1'b1;
+      end else if (write && reg_addr_i == AddrEvents && reg_wdata_i[0]) begin
+        ref_gap_q <= 1'b0;
+      end
+
       // Read, latching the count's high byte with the low
       if (read) begin
         unique case (reg_addr_i)
@@ -101,6 +115,7 @@ module nsk_regs
           AddrRefCountHigh: rdata_q <= count_high_q;
           AddrSearchCount:  rdata_q <= search_count_i;
           AddrRestarts:     rdata_q <= restarts_i;
+          AddrEvents:       rdata_q <= {7'h00, ref_gap_q};
           AddrId:           rdata_q <= IdValue;
           default:          rdata_q <= 8'h00;
         endcase

@@ -20,6 +20,7 @@ module nsk_sequencer
   input  logic [EdgeCountWidth-1:0] fall_count_i,
   input  logic                      ref_absent_i,
   input  logic                      fdiv_absent_i,
+  input  logic                      gap_i,          // reference gap from the fdiv domain, synchronised
 
   // Lock detector
   input  logic                      detect_locked_i,
@@ -32,11 +33,13 @@ module nsk_sequencer
   output logic                      div_rst_o,
   output logic                      preset_o,
   output logic                      pfd_en_o,
+  output logic                      hold_en_o,
   output logic [3:0]                band_o,
   output logic [1:0]                trim_o,
 
   // Status
   output logic                      locked_o,
+  output logic                      gap_event_o,    // toggles at each gap taken while locked
   output logic                      busy_o,
   output logic                      search_done_o,
   output logic                      search_failed_o,
@@ -59,7 +62,8 @@ module nsk_sequencer
     StLossCheck,
     StLost,
     StRefHold,
-    StFailed
+    StFailed,
+    StGapRearm
   } state_e;
 
   typedef enum logic [2:0] {
@@ -91,10 +95,18 @@ module nsk_sequencer
   logic        search_failed_q, search_failed_d;
   logic        lock_timeout_q, lock_timeout_d;
   logic [1:0]  trim_q, trim_d;
+  logic        gap_rearmed_q, gap_rearmed_d;
+  logic        gap_seen_q;
+  logic        gap_event_q, gap_event_d;
+  logic        locked_q;
+  logic        gap_take;
+
+  // Take each gap once, on its rising edge
+  assign gap_take = gap_i && !gap_seen_q;
 
   // Output stage, clocked on the falling edge
-  logic bias_en_q, ring_start_q, div_rst_q, preset_q, pfd_en_q;
-  logic bias_en, ring_start, div_rst, preset, pfd_en;
+  logic bias_en_q, ring_start_q, div_rst_q, preset_q, pfd_en_q, hold_en_q;
+  logic bias_en, ring_start, div_rst, preset, pfd_en, hold_en;
 
   // Count both edges over the window
   logic [EdgeCountWidth-1:0] rise_edges, fall_edges;
@@ -117,7 +129,7 @@ module nsk_sequencer
                      ? edges_capped - 9'(FinalCountTarget) : 9'(FinalCountTarget) - edges_capped;
 
   // Decode the state
-  logic holds_on_absence, detect_clear, busy;
+  logic holds_on_absence, detect_clear, busy, holdover;
 
   always_comb begin
     ring_start       = 1'b0;
@@ -126,6 +138,8 @@ module nsk_sequencer
     detect_clear     = 1'b1;
     busy             = 1'b1;
     holds_on_absence = 1'b1;
+    holdover         = 1'b0;
+    hold_en          = 1'b0;
     unique case (state_q)
       StIdle: begin
         ring_start       = 1'b1;
@@ -153,6 +167,12 @@ module nsk_sequencer
         pfd_en       = 1'b1;
         detect_clear = 1'b0;
         busy         = 1'b0;
+        hold_en      = 1'b1;
+      end
+      StGapRearm: begin
+        // Holdover: vctrl holds on the filter, the divider restarts with band and trim kept
+        div_rst  = 1'b1;
+        holdover = 1'b1;
       end
       StLost: begin
         pfd_en = 1'b1;
@@ -168,7 +188,7 @@ module nsk_sequencer
       default: ;
     endcase
     bias_en = (state_q != StIdle);
-    preset  = !pfd_en;
+    preset  = !pfd_en && !holdover;
   end
 
   // Compute the next state
@@ -189,6 +209,8 @@ module nsk_sequencer
     search_done_d   = search_done_q;
     search_failed_d = search_failed_q;
     lock_timeout_d  = lock_timeout_q;
+    gap_rearmed_d   = gap_rearmed_q;
+    gap_event_d     = gap_event_q;
 
     unique case (state_q)
       StIdle: begin
@@ -313,11 +335,20 @@ module nsk_sequencer
 
       StLockWait: begin
         if (detect_locked_i) begin
-          state_d = StLocked;
+          state_d       = StLocked;
+          gap_rearmed_d = 1'b0;
         end else if (timer_q == 11'(LockTimeoutCycles - 1)) begin
           lock_timeout_d = 1'b1;
           timer_d        = '0;
-          if (manual_band_i) begin
+          if (gap_rearmed_q) begin
+            // No lock after a gap's re-arm: search afresh, or wait for the host
+            gap_rearmed_d = 1'b0;
+            if (auto_relock_i) begin
+              state_d = StPresetSettle;
+            end else begin
+              state_d = StLost;
+            end
+          end else if (manual_band_i) begin
             state_d = StLockWait;
           end else if (stepped_q
                     || (too_fast_q && band_q == 4'd15)
@@ -339,6 +370,10 @@ module nsk_sequencer
         if (fdiv_absent_i) begin
           state_d    = StRingHold;
           restarts_d = (restarts_q == 8'hFF) ? 8'hFF : restarts_q + 8'd1;
+        end else if (gap_take) begin
+          state_d       = StGapRearm;
+          gap_rearmed_d = 1'b1;
+          gap_event_d   = !gap_event_q;
         end else if (detect_loss_i) begin
           state_d = StLossCheck;
         end
@@ -349,6 +384,11 @@ module nsk_sequencer
           state_d    = StRingHold;
           timer_d    = '0;
           restarts_d = (restarts_q == 8'hFF) ? 8'hFF : restarts_q + 8'd1;
+        end else if (gap_take) begin
+          state_d       = StGapRearm;
+          timer_d       = '0;
+          gap_rearmed_d = 1'b1;
+          gap_event_d   = !gap_event_q;
         end else if (timer_q == 11'(LossCheckCycles - 1)) begin
           timer_d = '0;
           if (auto_relock_i) begin
@@ -366,6 +406,13 @@ module nsk_sequencer
           restarts_d = (restarts_q == 8'hFF) ? 8'hFF : restarts_q + 8'd1;
         end else if (auto_relock_i) begin
           state_d = StPresetSettle;
+        end
+      end
+
+      StGapRearm: begin
+        if (timer_q == 11'(RearmCycles - 1)) begin
+          state_d = StLockWait;
+          timer_d = '0;
         end
       end
 
@@ -393,7 +440,8 @@ module nsk_sequencer
     end
 
     // Start a fresh search on every way into the preset settle but a band step
-    if (state_d == StPresetSettle && state_q != StPresetSettle && state_q != StLockWait) begin
+    if (state_d == StPresetSettle && state_q != StPresetSettle && (state_q != StLockWait || gap_rearmed_q)) begin
+      gap_rearmed_d  = 1'b0;
       search_done_d  = 1'b0;
       lock_timeout_d = 1'b0;
       stepped_d      = 1'b0;
@@ -412,10 +460,16 @@ module nsk_sequencer
       band_d = band_manual_i;
     end
 
+    // A search or a restart forgets the gap's re-arm
+    if (state_d == StRefHold || state_d == StRingHold) begin
+      gap_rearmed_d = 1'b0;
+    end
+
     // Hold the sequencer in reset while disabled
     if (!enable_i) begin
-      state_d = StIdle;
-      timer_d = '0;
+      state_d       = StIdle;
+      timer_d       = '0;
+      gap_rearmed_d = 1'b0;
     end
   end
 
@@ -447,6 +501,10 @@ module nsk_sequencer
       search_failed_q <= 1'b0;
       lock_timeout_q  <= 1'b0;
       trim_q          <= TrimReset;
+      gap_rearmed_q   <= 1'b0;
+      gap_seen_q      <= 1'b0;
+      gap_event_q     <= 1'b0;
+      locked_q        <= 1'b0;
     end else begin
       state_q         <= state_d;
       phase_q         <= phase_d;
@@ -465,6 +523,10 @@ module nsk_sequencer
       search_failed_q <= search_failed_d;
       lock_timeout_q  <= lock_timeout_d;
       trim_q          <= trim_d;
+      gap_rearmed_q   <= gap_rearmed_d;
+      gap_seen_q      <= gap_i;
+      gap_event_q     <= gap_event_d;
+      locked_q        <= (state_d == StLocked);
     end
   end
 
@@ -477,12 +539,14 @@ module nsk_sequencer
       div_rst_q    <= 1'b1;
       preset_q     <= 1'b1;
       pfd_en_q     <= 1'b0;
+      hold_en_q    <= 1'b0;
     end else begin
       bias_en_q    <= bias_en;
       ring_start_q <= ring_start;
       div_rst_q    <= div_rst;
       preset_q     <= preset;
       pfd_en_q     <= pfd_en;
+      hold_en_q    <= hold_en;
     end
   end
 
@@ -491,12 +555,14 @@ module nsk_sequencer
   assign div_rst_o    = div_rst_q;
   assign preset_o     = preset_q;
   assign pfd_en_o     = pfd_en_q;
+  assign hold_en_o    = hold_en_q;
   assign band_o       = band_q;
   assign trim_o       = trim_q;
 
   // Start the slip count once the restarted divider's edges are through the synchroniser
   assign detect_clear_o  = detect_clear || (state_q == StLockWait && timer_q < 11'(LockSettleCycles));
-  assign locked_o        = (state_q == StLocked);
+  assign locked_o        = locked_q;
+  assign gap_event_o     = gap_event_q;
   assign busy_o          = busy;
   assign search_done_o   = search_done_q;
   assign search_failed_o = search_failed_q;

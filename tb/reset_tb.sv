@@ -6,13 +6,14 @@ module reset_tb;
   logic       rst_n = 1'b0;
   logic       ref_clk = 1'b0;
   logic       fdiv = 1'b0;
+  logic       pfd_wide = 1'b0;
   logic       reg_clk = 1'b0;
   logic       reg_en = 1'b0;
   logic       reg_we = 1'b0;
   logic [3:0] reg_addr = 4'h0;
   logic [7:0] reg_wdata = 8'h00;
   logic [7:0] reg_rdata;
-  logic       bias_en, preset, pfd_en, div_rst, ring_start, lock;
+  logic       bias_en, preset, pfd_en, hold_en, div_rst, ring_start, lock;
   logic [3:0] band;
   logic [1:0] trim;
 
@@ -20,6 +21,7 @@ module reset_tb;
     .rst_ni       (rst_n),
     .ref_clk_i    (ref_clk),
     .fdiv_i       (fdiv),
+    .pfd_wide_i   (pfd_wide),
     .reg_clk_i    (reg_clk),
     .reg_en_i     (reg_en),
     .reg_we_i     (reg_we),
@@ -29,6 +31,7 @@ module reset_tb;
     .bias_en_o    (bias_en),
     .preset_o     (preset),
     .pfd_en_o     (pfd_en),
+    .hold_en_o    (hold_en),
     .div_rst_o    (div_rst),
     .ring_start_o (ring_start),
     .band_o       (band),
@@ -41,15 +44,20 @@ module reset_tb;
   always #2003 fdiv = ~fdiv;
   always #5000 reg_clk = ~reg_clk;
 
-  logic [19:0] outputs;
-  logic [19:0] unknown = '0;
+  // The window's reading: wide for one reference cycle in four, changing 200 ps after the reference edge
+  always @(posedge ref_clk) begin
+    #200 pfd_wide <= ($time / 4000) % 4 == 0;
+  end
+
+  logic [20:0] outputs;
+  logic [20:0] unknown = '0;
   int          checks = 0;
 
-  assign outputs = {reg_rdata, bias_en, preset, pfd_en, div_rst, ring_start, band, trim, lock};
+  assign outputs = {reg_rdata, bias_en, preset, pfd_en, hold_en, div_rst, ring_start, band, trim, lock};
 
   // Mark every output bit that is x or z
   task automatic check(input string when);
-    for (int i = 0; i < 20; i++) begin
+    for (int i = 0; i < 21; i++) begin
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
         if (!unknown[i]) $display("unknown output bit %0d %s", i, when);
         unknown[i] = 1'b1;
