@@ -91,6 +91,8 @@ struct LoopState {
   double forced_half_period_s = 0;
   double forced_ideal_s = 0;
   double forced_jitter_rms_s = 0;
+  long forced_skip_every = 0;  // drop every n-th forced cycle (0: none)
+  long forced_rises = 0;
   std::mt19937_64 forced_random{1};
   std::normal_distribution<double> gauss{0.0, 1.0};
   std::function<void(double)> eval_callback;
@@ -264,7 +266,9 @@ struct LoopState {
         break;
       case Kind::forced_fdiv: {
         // div_rst still holds fdiv low; a stopped fdiv makes no edge
-        const bool level = event.level && !divider.div_rst;
+        bool level = event.level && !divider.div_rst;
+        // A dropped cycle: this rise and its fall make no edge
+        if (event.level && forced_skip_every > 0 && ++forced_rises % forced_skip_every == 0) level = false;
         if (!fdiv_stopped && level != fdiv) fdiv_edge(level);
         forced_ideal_s += forced_half_period_s;
         schedule_forced_edge(!event.level);
@@ -414,6 +418,11 @@ void Pll::force_fdiv_ratio(double ratio, double jitter_rms_ps, std::uint64_t see
   }
 }
 
+void Pll::drop_forced_fdiv_cycles(long every) {
+  state_->forced_skip_every = every;
+  state_->forced_rises = 0;
+}
+
 void Pll::release_fdiv() {
   LoopState& s = *state_;
   if (!s.forced) return;
@@ -501,6 +510,7 @@ double Pll::time_s() const { return state_->t_s; }
 double Pll::vctrl_v() const { return state_->x.v2_v; }
 double Pll::vmid_v() const { return state_->bias.vmid_v(); }
 double Pll::osc_ghz() const { return state_->osc.freq_hz(state_->x.v2_v) * 1e-9; }
+double Pll::osc_cycles() const { return state_->osc.phase_cycles; }
 Controls Pll::controls() const { return state_->applied; }
 bool Pll::has_phase_error() const { return !state_->errors.empty(); }
 double Pll::phase_error_ps() const {

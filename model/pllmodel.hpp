@@ -67,6 +67,7 @@ class Pll {
   // fdiv at ratio times the reference, first rise on the next ref_clk rise, each edge moved by a seeded
   // Gaussian offset; vctrl and band are ignored until release_fdiv
   void force_fdiv_ratio(double ratio, double jitter_rms_ps, std::uint64_t seed);
+  void drop_forced_fdiv_cycles(long every);  // the forced fdiv leaves out every n-th cycle (0: none)
   void release_fdiv();
 
   // Reset and register port (rtl logic only)
@@ -91,6 +92,7 @@ class Pll {
   double vctrl_v() const;
   double vmid_v() const;
   double osc_ghz() const;                    // f(band, vctrl) times the factor, 0 when held or dead
+  double osc_cycles() const;                 // the ring's cycles so far: its mean frequency over a stretch
   Controls controls() const;
   unsigned band() const { return controls().band; }
   unsigned trim() const { return controls().trim; }

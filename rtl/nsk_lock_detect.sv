@@ -28,7 +28,7 @@ module nsk_lock_detect
   logic signed [SlipWidth-1:0] slip_sum;
   logic                      slip_small;
   logic                      wide;
-  logic [6:0]                narrow_run_q, narrow_run_d;
+  logic [7:0]                narrow_run_q, narrow_run_d;
   logic [4:0]                wide_run_q, wide_run_d;
   logic                      narrow_enough, wide_loss;
 
@@ -49,11 +49,11 @@ module nsk_lock_detect
       if (wide_run_q != 5'(WideLossCycles)) wide_run_d = wide_run_q + 5'd1;
     end else begin
       wide_run_d = '0;
-      if (narrow_run_q != 7'(NarrowRunCycles)) narrow_run_d = narrow_run_q + 7'd1;
+      if (narrow_run_q != 8'(NarrowRunCycles)) narrow_run_d = narrow_run_q + 8'd1;
     end
   end
 
-  assign narrow_enough = (narrow_run_d == 7'(NarrowRunCycles));
+  assign narrow_enough = (narrow_run_d == 8'(NarrowRunCycles));
   assign wide_loss     = (wide_run_d == 5'(WideLossCycles));
 
   assign window_end = (window_q == 8'(LockWindowCycles - 1));

@@ -29,9 +29,11 @@ package nsk_pkg;
   localparam int unsigned LockWindowCycles  = 256;
 
   // Pulse-width rule of the lock detector (design review R24), in reference cycles. At a slip of 0.1 % the
-  // error grows 4 ps a cycle, so a pulse that starts in lock leaves the window within some 60 cycles: lock
-  // needs a longer run of narrow pulses than that.
-  localparam int unsigned NarrowRunCycles   = 64;
+  // error moves 4 ps a cycle and crosses the whole window, from one side to the other: its pulses read narrow
+  // for 2 (W - reset pulse) / 4 ps cycles, 131 at a window of 300 ps over a 38 ps reset pulse. Lock needs a
+  // longer run than that; in lock every pulse is narrow, and lock is declared at the second 256-cycle window
+  // end at the earliest, so a run of 160 delays no lock.
+  localparam int unsigned NarrowRunCycles   = 160;
   // While locked, the window's cut stops every fdiv-leading pulse wider than the window, so the loop can't
   // pull such an error back until lock is dropped: a run of 16 wide pulses (64 ns at 250 MHz) is loss. The
   // reference step allowed in lock (100 ps) keeps its pulses inside the window and makes none.

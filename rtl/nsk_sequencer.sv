@@ -570,8 +570,10 @@ module nsk_sequencer
   assign search_count_o  = search_count_q;
   assign restarts_o      = restarts_q;
 
-  // Count window, visible to the testbench
+  // Count window and the locked state, visible to the testbench
   logic counting /*verilator public_flat_rd*/;
-  assign counting = (state_q == StStepCount);
+  logic locked_state /*verilator public_flat_rd*/;
+  assign counting     = (state_q == StStepCount);
+  assign locked_state = locked_q;
 
 endmodule

@@ -26,6 +26,7 @@ constexpr unsigned addr_count_low = 0x4;
 constexpr unsigned addr_count_high = 0x5;
 constexpr unsigned addr_search_count = 0x6;
 constexpr unsigned addr_restarts = 0x7;
+constexpr unsigned addr_events = 0x8;
 constexpr unsigned addr_id = 0xF;
 
 constexpr unsigned ctrl_enable = 0x01;
@@ -41,6 +42,8 @@ constexpr unsigned status_ref_absent = 0x10;
 constexpr unsigned status_lock_timeout = 0x20;
 constexpr unsigned status_fdiv_absent = 0x40;
 constexpr unsigned status_busy = 0x80;
+
+constexpr unsigned events_ref_gap = 0x01;
 
 // Limits the cases are held to
 constexpr double cold_lock_limit_us = 10.0;
@@ -183,6 +186,7 @@ struct Run {
         }
       }
       watch.counting = counting;
+      if (on_eval) on_eval();
     });
   }
 
@@ -235,11 +239,13 @@ struct Run {
   }
   bool pfd_en() const { return pll.rtl()->pfd_en_o; }
   bool lock() const { return pll.rtl()->lock_o; }
+  bool sequencer_locked() const { return pll.rtl()->rootp->nsk_logic__DOT__u_sequencer__DOT__locked_state; }
 
   nsk::Pll pll;
   double release_s = 0;
   double ref_mhz = 0;
   bool compare_counts = false;
+  std::function<void()> on_eval;  // after every evaluation of the RTL
 
  private:
   nsk::Tables tables_;
@@ -375,9 +381,9 @@ void timeout_step(const nsk::Tables& tables, const std::string& cases_dir, const
 
 // A slipping loop (design review R3): fdiv forced at a ratio of the reference, the band held by hand so that
 // the sequencer waits for lock for the whole run and the detector restarts at many phases
-void slip(const nsk::Tables& tables, double ratio, double jitter_ps) {
+void slip(const nsk::Tables& tables, double ratio, double jitter_ps, const std::string& suffix = "") {
   const bool slipping = ratio != 1.0;
-  tally.begin(std::string(slipping ? "slip_" : "no_slip_jitter_") + format("%.3f", ratio));
+  tally.begin(std::string(slipping ? "slip_" : "no_slip_jitter_") + format("%.3f", ratio) + suffix);
   Run run(tables);
   const double ref_mhz = 250.0;
   run.pll.force_fdiv_ratio(ratio, jitter_ps, 7);
@@ -404,7 +410,7 @@ void slip(const nsk::Tables& tables, double ratio, double jitter_ps) {
     tally.end();
 
     // Check the design review's own test for R3 as written: lock stays low throughout
-    tally.begin("slip_" + format("%.3f", ratio) + "_never_locked");
+    tally.begin("slip_" + format("%.3f", ratio) + suffix + "_never_locked");
     tally.note("lock_o high " + format("%.2f us", early_us + late_us) + " in 64 windows");
     tally.check(early_us == 0 && late_us == 0, "lock_o never high while the loop slips");
   } else {
@@ -413,6 +419,26 @@ void slip(const nsk::Tables& tables, double ratio, double jitter_ps) {
     const double low_us = run.run_watching([&] { return !run.lock(); }, 32 * window_us);
     tally.check(low_us == 0, "lock_o held over 32 windows with jitter");
   }
+  tally.end();
+}
+
+// A divider that leaves out one cycle in 200: every pulse but the one at the dropped cycle is narrow, so the
+// narrow run reaches its length between drops, and only the cycle-slip count (S drifts 1.28 cycles a window)
+// keeps lock low
+void dropped_cycles(const nsk::Tables& tables) {
+  tally.begin("fdiv_drops_one_cycle_in_200");
+  Run run(tables);
+  const double ref_mhz = 250.0;
+  run.pll.force_fdiv_ratio(1.0, 0.0, 7);
+  run.pll.drop_forced_fdiv_cycles(200);
+  run.start(ref_mhz, 200.0);
+  run.pll.reg_write(addr_band, 8);
+  run.enable(ref_mhz, ctrl_manual_band);
+  const bool armed = run.run_until([&] { return run.pfd_en(); }, 10.0, 1.0);
+  tally.check(armed, "the detector enabled");
+  const double high_us = run.run_watching([&] { return run.lock(); }, 64 * lock_window_cycles / ref_mhz);
+  tally.note("lock_o high " + format("%.2f us", high_us) + " in 64 windows");
+  tally.check(high_us == 0, "lock_o never high");
   tally.end();
 }
 
@@ -561,6 +587,8 @@ void loss_relock(const nsk::Tables& tables, bool auto_relock) {
   tally.note(lost ? "lock_o fell " + format("%.2f us", (run.pll.time_s() - push_s) * 1e6) + " after the push"
                   : "lock_o stayed high");
   tally.check(lost, "lock_o falls");
+  // lock_o falls with the sequencer's state; the register domain sees it through its synchroniser
+  run.pll.reg_idle(4);
   const unsigned status = run.status();
   tally.check(status & status_lost_lock, "lost_lock set");
   if (auto_relock) {
@@ -646,7 +674,9 @@ void registers(const nsk::Tables& tables) {
     tally.check(run.pll.reg_read(addr) == before, "read-only " + hex(addr) + " ignores a write");
   }
   tally.check(run.pll.reg_read(addr_id) == 0x4E, "ID reads 0x4E");
-  for (unsigned addr = 8; addr < 15; ++addr) {
+  run.pll.reg_write(addr_events, 0xFF);
+  tally.check(run.pll.reg_read(addr_events) == 0, "EVENTS reads 0 after writing ones with no event");
+  for (unsigned addr = 9; addr < 15; ++addr) {
     run.pll.reg_write(addr, 0xFF);
     tally.check(run.pll.reg_read(addr) == 0, "unused " + hex(addr) + " reads 0");
   }
@@ -677,6 +707,160 @@ void dead_ring(const nsk::Tables& tables, double reg_mhz) {
   tally.end();
 }
 
+// The ring's mean frequency over each stretch of a run, in GHz
+struct MeanFrequency {
+  double start_s = 0;
+  double start_cycles = 0;
+  double low_ghz = 1e9;
+  double high_ghz = 0;
+  void begin(const nsk::Pll& pll) {
+    start_s = pll.time_s();
+    start_cycles = pll.osc_cycles();
+    low_ghz = 1e9;
+    high_ghz = 0;
+  }
+  // Close a stretch once it spans the length, and start the next
+  void sample(const nsk::Pll& pll, double length_s) {
+    if (pll.time_s() - start_s < length_s) return;
+    const double ghz = (pll.osc_cycles() - start_cycles) / (pll.time_s() - start_s) * 1e-9;
+    low_ghz = std::min(low_ghz, ghz);
+    high_ghz = std::max(high_ghz, ghz);
+    start_s = pll.time_s();
+    start_cycles = pll.osc_cycles();
+  }
+  double worst_percent(double ref_ghz) const {
+    return 100 * std::max(std::fabs(low_ghz / ref_ghz - 1), std::fabs(high_ghz / ref_ghz - 1));
+  }
+};
+
+// A reference gap while locked (design review R23): the detector is cut within the first missing period, lock_o
+// drops from the fdiv domain, vctrl holds on the filter, and the loop re-arms with band and trim kept. A gap
+// past the watchdog (512 register cycles) searches again, as a stopped reference always has.
+void ref_gap(const nsk::Tables& tables, double gap_us, double reg_mhz, bool auto_relock) {
+  const double watchdog_us = 512 / reg_mhz;
+  const bool past = gap_us > watchdog_us;
+  tally.begin("ref_gap_" + format("%.2f", gap_us) + "us_reg_" + format("%.0f", reg_mhz) + "mhz_" +
+              (auto_relock ? "auto_relock" : "held"));
+  Run run(tables);
+  const double ref_mhz = 250.0;
+  const double period_ns = 1e3 / ref_mhz;
+  const double stretch_s = 2 * period_ns * 1e-9;  // mean frequency over two reference periods
+  run.start(ref_mhz, reg_mhz);
+  run.enable(ref_mhz, auto_relock ? ctrl_auto_relock : 0);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.check(locked, "locked first");
+  run.pll.run_for_ns(2000);
+  tally.check(run.lock(), "lock_o still high 2 us on");
+
+  // The locked frequency: the mean over the last 400 ns
+  const double c0 = run.pll.osc_cycles(), t0 = run.pll.time_s();
+  run.pll.run_for_ns(400);
+  const double locked_ghz = (run.pll.osc_cycles() - c0) / (run.pll.time_s() - t0) * 1e-9;
+  const unsigned band = run.pll.band(), trim = run.pll.trim();
+  const long windows = watch.windows;
+  run.pll.reg_write(addr_status, status_lost_lock);
+
+  // The gap: lock_o's fall, and the ring's mean frequency through it
+  run.pll.stop_ref();
+  const double stop_s = run.pll.time_s();
+  MeanFrequency gap_frequency;
+  gap_frequency.begin(run.pll);
+  double fall_s = -1;
+  long high_again = 0;
+  while (run.pll.time_s() < stop_s + gap_us * 1e-6) {
+    run.pll.run_for_ns(run.pll.time_s() < stop_s + 40e-9 ? 0.25 : 1.0);
+    gap_frequency.sample(run.pll, stretch_s);
+    if (fall_s < 0 && !run.lock()) fall_s = run.pll.time_s();
+    if (fall_s >= 0 && run.lock()) ++high_again;
+  }
+  double last_ref_s = 0;
+  for (const nsk::ErrorSample& e : run.pll.errors()) last_ref_s = std::max(last_ref_s, e.ref_time_s);
+  const double fall_periods = fall_s < 0 ? 1e9 : (fall_s - last_ref_s) * 1e9 / period_ns;
+  tally.note("locked at " + format("%.4f GHz", locked_ghz) + ", band " + std::to_string(band) + ", trim " +
+             std::to_string(trim) + "; lock_o fell " + format("%.2f", fall_periods) +
+             " reference periods after the last edge; through the gap the mean frequency over 8 ns stayed within " +
+             format("%.3f %%", gap_frequency.worst_percent(locked_ghz)));
+  tally.check(fall_s >= 0 && fall_periods <= 4, "lock_o low within four reference periods of the last edge");
+  tally.check(high_again == 0, "lock_o low through the gap");
+  tally.check(gap_frequency.worst_percent(locked_ghz) <= 1.0, "the output within 1 % through the gap");
+
+  // The return: lock_o stays low until the sequencer judges lock afresh
+  bool judged = false;
+  long early = 0;
+  run.on_eval = [&] {
+    if (!judged && run.sequencer_locked() && run.pll.time_s() > stop_s + gap_us * 1e-6 + 5e-9) judged = true;
+    if (!judged && run.lock()) ++early;
+  };
+  run.pll.start_ref();
+  const double return_s = run.pll.time_s();
+  MeanFrequency return_frequency;
+  return_frequency.begin(run.pll);
+  bool relocked = false;
+  while (run.pll.time_s() < return_s + 20e-6) {
+    run.pll.run_for_ns(1.0);
+    return_frequency.sample(run.pll, stretch_s);
+    if (run.lock()) {
+      relocked = true;
+      break;
+    }
+  }
+  run.on_eval = nullptr;
+  const double relock_us = (run.pll.time_s() - return_s) * 1e6;
+  const long new_windows = watch.windows - windows;
+  tally.note((relocked ? "lock_o again " + format("%.2f us", relock_us) + " after the return" : "no lock_o again") +
+             ", " + std::to_string(new_windows) + " count windows, band " + std::to_string(run.pll.band()) +
+             ", trim " + std::to_string(run.pll.trim()) + "; return to relock: mean frequency within " +
+             format("%.3f %%", return_frequency.worst_percent(locked_ghz)));
+  tally.check(early == 0, "lock_o never high between the return and the sequencer's new lock");
+  tally.check(relocked, "lock_o again within 20 us of the return");
+  const unsigned events = run.pll.reg_read(addr_events);
+  const unsigned status = run.status();
+  tally.note("EVENTS " + hex(events) + ", STATUS " + hex(status));
+  tally.check(status & status_lost_lock, "lost_lock set by the gap");
+  if (past) {
+    tally.check(new_windows > 0, "past the watchdog: the search runs again");
+  } else {
+    tally.check(new_windows == 0, "no new search (no count window)");
+    tally.check(run.pll.band() == band && run.pll.trim() == trim, "band and trim kept");
+    tally.check(events & events_ref_gap, "EVENTS.ref_gap set");
+    run.pll.reg_write(addr_events, events_ref_gap);
+    tally.check(!(run.pll.reg_read(addr_events) & events_ref_gap), "EVENTS.ref_gap cleared by writing 1");
+  }
+  tally.end();
+}
+
+// The reference's phase steps by 100 ps in lock (the step allowed in lock): the window never cuts, lock holds
+void ref_step_in_lock(const nsk::Tables& tables, double step_ps) {
+  tally.begin("ref_step_" + format("%+.0f", step_ps) + "ps_in_lock");
+  Run run(tables);
+  const double ref_mhz = 250.0;
+  run.start(ref_mhz, 200.0);
+  run.enable(ref_mhz);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.check(locked, "locked first");
+  run.pll.run_for_ns(2000);
+  long cuts = 0;
+  bool was_cut = false;
+  run.on_eval = [&] {
+    const bool cut = run.pll.pfd_cut();
+    if (cut && !was_cut) ++cuts;
+    was_cut = cut;
+  };
+  const std::size_t first = run.pll.errors().size();
+  run.pll.step_ref_phase_ps(step_ps);
+  const double low_us = run.run_watching([&] { return !run.lock(); }, 8.0, 1.0);
+  run.on_eval = nullptr;
+  double widest_ps = 0;
+  for (std::size_t k = first; k < run.pll.errors().size(); ++k)
+    widest_ps = std::max(widest_ps, std::fabs(run.pll.errors()[k].error_s) * 1e12);
+  tally.note("largest error after the step " + format("%.1f ps", widest_ps) + ", window " +
+             format("%.0f ps", tables.blocks.pfd_window_s * 1e12) + ", reset pulse " +
+             format("%.1f ps", tables.blocks.pfd_reset_s * 1e12) + ", cuts " + std::to_string(cuts));
+  tally.check(low_us == 0, "lock_o high for 8 us after the step (low for " + format("%.3f us", low_us) + ")");
+  tally.check(cuts == 0, "the window's cut never fires");
+  tally.end();
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -700,7 +884,7 @@ int main(int argc, char** argv) {
     const nsk::Tables fast = nsk::read_tables(cases_dir + "/logic_ff");
 
     // Cold starts at both reference ends on every table shape
-    for (double ref_mhz : {212.5, 287.5}) {
+    for (double ref_mhz : {212.5, 250.0, 287.5}) {
       cold_start(slow, "ss", ref_mhz);
       cold_start(typical, "tt", ref_mhz);
       cold_start(fast, "ff", ref_mhz);
@@ -716,8 +900,14 @@ int main(int argc, char** argv) {
     no_band(typical, "below", std::floor(bottom_ghz * 1000 / 16 * 0.9));
 
     timeout_step(typical, cases_dir + "/logic_tt", scratch_dir);
-    for (double ratio : {1.001, 1.003, 1.004, 1.005}) slip(typical, ratio, 0.0);
+    for (double ratio : {0.997, 0.999, 1.001, 1.003, 1.004, 1.005}) slip(typical, ratio, 0.0);
+    // The slow slips on the other shapes: the window's span over the reset pulse sets the narrow run (R24)
+    for (double ratio : {0.997, 0.999, 1.001, 1.003}) {
+      slip(slow, ratio, 0.0, "_ss");
+      slip(fast, ratio, 0.0, "_ff");
+    }
     slip(typical, 1.000, 30.0);
+    dropped_cycles(typical);
     ref_stop(typical);
     ref_never(typical);
     fdiv_stop(typical);
@@ -729,6 +919,16 @@ int main(int argc, char** argv) {
     registers(typical);
     dead_ring(typical, 10.0);
     dead_ring(typical, 200.0);
+
+    // Reference gaps while locked (design review R23), and the step allowed in lock (R24)
+    for (double reg_mhz : {10.0, 200.0}) {
+      for (bool auto_relock : {true, false}) {
+        for (double gap_us : {0.5, 1.0, 3.0}) ref_gap(typical, gap_us, reg_mhz, auto_relock);
+        if (512 / reg_mhz > 3.0) ref_gap(typical, 512 / reg_mhz + 1.0, reg_mhz, auto_relock);
+      }
+    }
+    ref_step_in_lock(typical, 100.0);
+    ref_step_in_lock(typical, -100.0);
 
     // Search count windows of every run above
     tally.begin("search_windows_gated");
