@@ -829,6 +829,46 @@ void ref_gap(const nsk::Tables& tables, double gap_us, double reg_mhz, bool auto
   tally.end();
 }
 
+// A gap after which the band can't reach: the ring is pushed 15 % faster within the gap, so the re-armed loop
+// times out; with auto_relock it searches afresh, without it waits in the lost state
+void ref_gap_lost_band(const nsk::Tables& tables, bool auto_relock) {
+  tally.begin(std::string("ref_gap_1us_band_lost_") + (auto_relock ? "auto_relock" : "held"));
+  Run run(tables);
+  const double ref_mhz = 250.0;
+  run.start(ref_mhz, 200.0);
+  run.enable(ref_mhz, auto_relock ? ctrl_auto_relock : 0);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.check(locked, "locked first");
+  run.pll.run_for_ns(2000);
+  const unsigned band = run.pll.band();
+  const long windows = watch.windows;
+  run.pll.stop_ref();
+  run.pll.run_for_ns(100);
+  run.pll.set_osc_factor(1.15);
+  run.pll.run_for_ns(900);
+  run.pll.start_ref();
+  const double return_s = run.pll.time_s();
+  if (auto_relock) {
+    const bool relocked = run.run_until([&] { return run.lock(); }, 20.0);
+    tally.note((relocked ? "lock_o again " + format("%.2f us", (run.pll.time_s() - return_s) * 1e6) +
+                               " after the return"
+                         : "no lock_o again") +
+               ", band " + std::to_string(band) + " then " + std::to_string(run.pll.band()) + ", " +
+               std::to_string(watch.windows - windows) + " count windows");
+    tally.check(relocked, "lock_o again after a fresh search");
+    tally.check(watch.windows > windows, "the search ran again");
+  } else {
+    const double high_us = run.run_watching([&] { return run.lock(); }, 15.0);
+    const unsigned status = run.status();
+    tally.note("status " + hex(status) + ", " + std::to_string(watch.windows - windows) + " count windows");
+    tally.check(high_us == 0, "lock_o low for 15 us after the return");
+    tally.check(watch.windows == windows, "no search without auto_relock");
+    tally.check((status & status_lock_timeout) && !(status & (status_locked | status_busy)),
+                "lock_timeout set, neither locked nor busy (the lost state)");
+  }
+  tally.end();
+}
+
 // The reference's phase steps by 100 ps in lock (the step allowed in lock): the window never cuts, lock holds
 void ref_step_in_lock(const nsk::Tables& tables, double step_ps) {
   tally.begin("ref_step_" + format("%+.0f", step_ps) + "ps_in_lock");
@@ -927,6 +967,8 @@ int main(int argc, char** argv) {
         if (512 / reg_mhz > 3.0) ref_gap(typical, 512 / reg_mhz + 1.0, reg_mhz, auto_relock);
       }
     }
+    ref_gap_lost_band(typical, true);
+    ref_gap_lost_band(typical, false);
     ref_step_in_lock(typical, 100.0);
     ref_step_in_lock(typical, -100.0);
 
