@@ -18,6 +18,11 @@ Between two events nothing switches, and each block moves by its own equation.
 - **Detector.** Tri-state, on rising edges of `ref_clk` and `fdiv`: a `ref_clk` rise sets up `pfd_up_delay_ps`
   later, an `fdiv` rise sets dn `pfd_dn_delay_ps` later (both optional, 0 when absent); once both are set they
   stay on together for `pfd_reset_ps`, then both clear. `pfd_en` low holds both clear.
+- **Pulse-width window.** A pulse starts when the first of up and dn sets; `pfd_window_ps` (W) later the
+  window's flip-flop reads `wide = up or dn` and hands it to the logic's `pfd_wide_i`. If at that instant dn is
+  set, up is not, `hold_en` is high and the detector is enabled, the cut holds the detector reset, the pump off,
+  until the next rising `ref_clk` edge, whose own detector edge is lost; `hold_en` low clears the cut. Fixed
+  logic keeps `hold_en` low, as the transistor loop deck ties it low.
 - **Pump.** `i_cp = up·Iup(trim, vctrl) − dn·Idn(trim, vctrl)`, from `pump.csv` at the present vctrl and trim;
   zero while `preset` steers both currents into the dummy branch, and zero until the bias has settled. Outside
   the measured vctrl each current holds its end value, except that Iup falls linearly to zero at vdd and Idn
@@ -37,8 +42,8 @@ Between two events nothing switches, and each block moves by its own equation.
   root finding on the phase integral, and appears `div_delay_ps` later. `div_rst` high holds fdiv low; on its
   release the count starts again from the next divclk edge.
 - **Bias.** vmid and the pump's bias are valid `bias_settle_ns` after `bias_en` rises.
-- **Logic.** `bias_en`, `preset`, `pfd_en`, `div_rst`, `ring_start`, `band`, `trim` and `lock` drive the blocks
-  above; the RTL sees both edges of `ref_clk`, `fdiv` and `reg_clk`.
+- **Logic.** `bias_en`, `preset`, `pfd_en`, `hold_en`, `div_rst`, `ring_start`, `band`, `trim` and `lock` drive
+  the blocks above; the RTL sees both edges of `ref_clk`, `fdiv` and `reg_clk`, and the window's reading.
 
 The phase error at a reference cycle is the nearest fdiv rising edge minus the `ref_clk` rising edge.
 
@@ -95,7 +100,7 @@ and garbled stops every command.
 |---|---|---|
 | `osc.csv` | `band,vctrl_v,freq_ghz` | every band 0..15, three or more points (nine or more for the bands in use) |
 | `pump.csv` | `trim,vctrl_v,iup_ua,idn_ua` | every trim 0..3, five or more points, current magnitudes |
-| `blocks.csv` | `name,value` | `vdd_v`, `vmid_v`, `r1_ohm`, `c1_f`, `c2_f`, `preset_ohm`, `pfd_reset_ps`, `refbuf_delay_ps`, `div_delay_ps`, `bias_settle_ns`, `ref_mhz_nominal`; optional `pfd_up_delay_ps`, `pfd_dn_delay_ps` |
+| `blocks.csv` | `name,value` | `vdd_v`, `vmid_v`, `r1_ohm`, `c1_f`, `c2_f`, `preset_ohm`, `pfd_reset_ps`, `pfd_window_ps`, `refbuf_delay_ps`, `div_delay_ps`, `bias_settle_ns`, `ref_mhz_nominal`; optional `pfd_up_delay_ps`, `pfd_dn_delay_ps` |
 | `noise_osc.csv` | `freq_hz,thermal_rad2_per_hz,flicker_rad2_per_hz` | one-sided PSD of the free-running oscillator's excess phase at its output, at the lock band and vctrl, from the devices' thermal and flicker noise; a comment line gives `f0_hz=` once |
 | `noise_loop.csv` | `freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz,divider_s2_per_hz` | one-sided PSDs in lock: current into vctrl from the pump's devices and from the bias's (through the pump's mirrors), averaged over the reference period; R1's voltage as a source in series with it; the detector's active-edge timing referred to the reference input; the timing of fdiv's rising edge from ring node n0 (the divclk tap and div16); a comment line gives `pump_trim=` (0 to 3) and `pump_icp_ua=` (positive) once each |
 
