@@ -736,11 +736,12 @@ struct MeanFrequency {
 // A reference gap while locked (design review R23): the detector is cut within the first missing period, lock_o
 // drops from the fdiv domain, vctrl holds on the filter, and the loop re-arms with band and trim kept. A gap
 // past the watchdog (512 register cycles) searches again, as a stopped reference always has.
-void ref_gap(const nsk::Tables& tables, double gap_us, double reg_mhz, bool auto_relock) {
+void ref_gap(const nsk::Tables& tables, double gap_us, double reg_mhz, bool auto_relock,
+             const std::string& suffix = "") {
   const double watchdog_us = 512 / reg_mhz;
   const bool past = gap_us > watchdog_us;
   tally.begin("ref_gap_" + format("%.2f", gap_us) + "us_reg_" + format("%.0f", reg_mhz) + "mhz_" +
-              (auto_relock ? "auto_relock" : "held"));
+              (auto_relock ? "auto_relock" : "held") + suffix);
   Run run(tables);
   const double ref_mhz = 250.0;
   const double period_ns = 1e3 / ref_mhz;
@@ -966,6 +967,10 @@ int main(int argc, char** argv) {
         for (double gap_us : {0.5, 1.0, 3.0}) ref_gap(typical, gap_us, reg_mhz, auto_relock);
         if (512 / reg_mhz > 3.0) ref_gap(typical, 512 / reg_mhz + 1.0, reg_mhz, auto_relock);
       }
+    }
+    for (double reg_mhz : {10.0, 200.0}) {
+      ref_gap(slow, 1.0, reg_mhz, true, "_ss");
+      ref_gap(fast, 1.0, reg_mhz, true, "_ff");
     }
     ref_gap_lost_band(typical, true);
     ref_gap_lost_band(typical, false);
