@@ -300,9 +300,25 @@ module nsk_logic
 
   assign cfg_reg[0] = enable_reg;
 
+  // Hold the detector from a gap's detection to the first falling reference edge after the gap is taken and
+  // acknowledged: the reference's first edges after the gap meet a divider anywhere in its period, and the
+  // sequencer takes the gap only three edges later. The release comes on a falling edge, with the divider
+  // already restarted by the re-arm, so its next rise meets the next rising reference edge (R15).
+  logic gap_hold_q;
+
+  always_ff @(negedge ref_clk_i or negedge rst_ref_n or posedge gap_fdiv) begin
+    if (!rst_ref_n) begin
+      gap_hold_q <= 1'b0;
+    end else if (gap_fdiv) begin
+      gap_hold_q <= 1'b1;
+    end else begin
+      gap_hold_q <= 1'b0;
+    end
+  end
+
   // Bias off at once when disabled; detector held while a clock is dead, whatever the reference does
   assign bias_en_o = sequencer_bias_en && enable_reg;
-  assign pfd_en_o  = sequencer_pfd_en && !ref_absent_reg && !fdiv_absent_reg;
+  assign pfd_en_o  = sequencer_pfd_en && !ref_absent_reg && !fdiv_absent_reg && !gap_hold_q;
 
   // Lock drops at once on a gap, whatever the register clock, and stays low until the sequencer judges afresh
   assign lock_o = lock_reg && !gap_fdiv && locked_ref;
