@@ -109,34 +109,34 @@ module nsk_lock_detect
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      window_q   <= '0;
-      previous_q <= '0;
-      slip_q     <= '0;
-      good_q     <= '0;
-      locked_q   <= 1'b0;
-      loss_q     <= 1'b0;
+      window_q     <= '0;
+      previous_q   <= '0;
+      slip_q       <= '0;
+      good_q       <= '0;
+      locked_q     <= 1'b0;
+      loss_q       <= 1'b0;
       narrow_run_q <= '0;
       wide_run_q   <= '0;
     end else if (clear_i) begin
-      window_q   <= '0;
-      previous_q <= fdiv_count_i;
-      slip_q     <= '0;
-      good_q     <= '0;
-      locked_q   <= 1'b0;
-      loss_q     <= 1'b0;
+      window_q     <= '0;
+      previous_q   <= fdiv_count_i;
+      slip_q       <= '0;
+      good_q       <= '0;
+      locked_q     <= 1'b0;
+      loss_q       <= 1'b0;
       narrow_run_q <= '0;
       wide_run_q   <= '0;
     end else begin
-      narrow_run_q <= narrow_run_d;
-      wide_run_q   <= wide_run_d;
       window_q <= window_q + 8'd1;
       if (window_end) begin
         previous_q <= fdiv_count_i;
       end
-      slip_q   <= slip_d;
-      good_q   <= good_d;
-      locked_q <= locked_d;
-      loss_q   <= loss_d;
+      slip_q       <= slip_d;
+      good_q       <= good_d;
+      locked_q     <= locked_d;
+      loss_q       <= loss_d;
+      narrow_run_q <= narrow_run_d;
+      wide_run_q   <= wide_run_d;
     end
   end
 
