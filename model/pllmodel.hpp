@@ -25,6 +25,7 @@ struct Controls {
   unsigned band = 0;
   unsigned trim = 2;
   bool lock = false;
+  bool hold_en = false;  // the pulse-width window's cut acts only while high
 };
 
 // One reference cycle's phase error at the detector (fdiv rise minus ref_clk rise)
@@ -66,6 +67,7 @@ class Pll {
   // fdiv at ratio times the reference, first rise on the next ref_clk rise, each edge moved by a seeded
   // Gaussian offset; vctrl and band are ignored until release_fdiv
   void force_fdiv_ratio(double ratio, double jitter_rms_ps, std::uint64_t seed);
+  void drop_forced_fdiv_cycles(long every);  // the forced fdiv leaves out every n-th cycle (0: none)
   void release_fdiv();
 
   // Reset and register port (rtl logic only)
@@ -90,6 +92,7 @@ class Pll {
   double vctrl_v() const;
   double vmid_v() const;
   double osc_ghz() const;                    // f(band, vctrl) times the factor, 0 when held or dead
+  double osc_cycles() const;                 // the ring's cycles so far: its mean frequency over a stretch
   Controls controls() const;
   unsigned band() const { return controls().band; }
   unsigned trim() const { return controls().trim; }
@@ -99,6 +102,8 @@ class Pll {
   long ref_cycles() const;                   // ref_clk rising edges so far
   long fdiv_cycles() const;                  // fdiv rising edges so far
   long ring_start_pulses() const;            // releases (falling edges) of ring_start so far
+  bool pfd_wide() const;                     // the pulse-width window's reading of the last pulse
+  bool pfd_cut() const;                      // the window's cut holds the detector reset
   const std::vector<ErrorSample>& errors() const;   // every reference cycle since the start
   void on_ref_cycle(std::function<void(const ErrorSample&)> callback);
   void on_logic_eval(std::function<void(double time_s)> callback);  // after every evaluation of the RTL
