@@ -68,12 +68,15 @@ module nsk_gap_detect
   end
 
   // Hold gap until the reference domain has taken it: gap goes over, its acknowledge comes back, and a gap
-  // found while the last acknowledge is still up waits for it to fall
+  // found while the last acknowledge is still up waits for it to fall. The re-arm that the taken gap starts
+  // holds the divider reset, which stops fdiv before the acknowledge can come back; div_rst clears gap too,
+  // so the detector's hold ends within the re-arm and pfd_en is released with div_rst (R15, R20). Lock stays
+  // low meanwhile: the sequencer has left the locked state when it raises div_rst.
   logic ack_fdiv;
   logic gap_q, pending_q;
 
-  always_ff @(posedge fdiv_i or negedge rst_fdiv_n) begin
-    if (!rst_fdiv_n) begin
+  always_ff @(posedge fdiv_i or negedge rst_count_n) begin
+    if (!rst_count_n) begin
       gap_q     <= 1'b0;
       pending_q <= 1'b0;
     end else if (ack_fdiv) begin

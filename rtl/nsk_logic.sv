@@ -300,10 +300,10 @@ module nsk_logic
 
   assign cfg_reg[0] = enable_reg;
 
-  // Hold the detector from a gap's detection to the first falling reference edge after the gap is taken and
-  // acknowledged: the reference's first edges after the gap meet a divider anywhere in its period, and the
-  // sequencer takes the gap only three edges later. The release comes on a falling edge, with the divider
-  // already restarted by the re-arm, so its next rise meets the next rising reference edge (R15).
+  // Hold the detector from a gap's detection to the first falling reference edge after the gap is cleared:
+  // the reference's first edges after the gap meet a divider anywhere in its period, and the sequencer takes
+  // the gap only three edges later. The re-arm's div_rst clears the gap, so the hold ends on a falling edge
+  // within the re-arm, and the sequencer's own pfd_en, released with div_rst, is what lets the detector go.
   logic gap_hold_q;
 
   always_ff @(negedge ref_clk_i or negedge rst_ref_n or posedge gap_fdiv) begin

@@ -12,3 +12,9 @@ been taken and acknowledged. The divider has by then restarted from the re-arm's
 the detector comes on between edges, as at start (R15). The same cases then moved 0.09 to 0.65 %, with a
 worst of 1.01 % (ff shape, 1 µs at reg_clk 10 MHz) at the nominal windows and 1.20 % (ff shape) at 300 ps.
 What is left is the loop pulling back the holdover's own offset.
+
+Second step: as first built, the hold ended only once the acknowledge had come back through the fdiv domain,
+which the re-arm's div_rst had stopped, so pfd_en came a few cycles after div_rst, not with it as R15 and
+R20 ask. The re-arm's div_rst now clears the fdiv domain's gap flag as well (the sequencer raises it only
+once it has taken the gap and left the locked state), so the hold ends on a falling edge inside the re-arm
+and the sequencer's pfd_en is released with div_rst.
