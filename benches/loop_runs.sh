@@ -173,7 +173,11 @@ whole_deck() {  # name, start ic, stop ns, first reference edge ns (empty: none)
   {
     echo "* loop: whole transistor deck ($name)"
     echo ".include \"$dir/common.inc\""
-    echo "xpll ref_in en preset pfd_en div_rst ring_start t0 t1 b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 fdiv vctrl vdd 0 pll"
+    # hold_en low: the logic's step comparison runs with the window's cut off (the model's fixed-logic
+    # runs keep hold_en low too); wide is loaded by a wire to the logic
+    echo "xpll ref_in en preset pfd_en hold_en div_rst ring_start t0 t1 b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 fdiv wide vctrl vdd 0 pll"
+    echo "vhold_en hold_en 0 0"
+    echo "cw_wide wide 0 {cwire*cscale}"
     for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
     echo "vsup vdd 0 {vdd}"
     echo "ven en 0 {vdd}"
@@ -331,7 +335,10 @@ else
 .include "$dir/twin.func"
 .include "$root/beh/ring_div_twin.sp"
 xrefbuf ref_in ref_clk vdd 0 refbuf
-xpfd ref_clk fdiv pfd_en up upb dn dnb vdd 0 pfd
+xpfd ref_clk fdiv pfd_en_pfd up upb dn dnb vdd 0 pfd
+* the window as in analog/pll.sp, hold_en low as in the whole deck (the step comparison's fixed logic)
+xpwin up dn ref_clk pfd_en 0 pfd_en_pfd wide vdd 0 pwin
+cw_wide wide 0 {cwire*cscale}
 xcp up upb dn dnb vctrl ibias t0 t1 0 vmid vdd 0 cp
 xlpf vctrl 0 lpf
 xbias en ibias vmid vdd 0 bias
