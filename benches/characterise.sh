@@ -275,6 +275,26 @@ for char_name in pfd_reset_ps pfd_up_delay_ps pfd_dn_delay_ps refbuf_delay_ps di
   echo "$char_name = ${!char_name}"
 done
 
+# Measure the pulse-width window: the pulse width at which the window's flip-flop reads wide, fdiv lagging
+# and leading, the model's pfd_window_ps their mean. The decks and sweeps are the window bench's
+# (benches/window_deck.sh): refbuf, pfd and pwin, hold high, the pump's switch gates as loads.
+char_window_started=$(date +%s)
+win_include=$char_dir/common.inc
+win_prefix=window_
+source "$char_root/benches/window_deck.sh"
+# Run a window deck; check that it reached its end
+char_window_spice() {  # deck, end time in ns
+  char_spice "$1"
+  awk -v stop="$2" '$1 == "end_time" && $2 == "=" { found = 1; ok = $3 >= stop * 0.999e-9 }
+    END { exit !(found && ok) }' "${1%.sp}.log" || char_fail "$1 did not reach $2 ns; see $char_dir/${1%.sp}.log"
+}
+win_measure char_window_spice "$char_half"
+[ "$win_found" = 1 ] || char_fail "no pulse-width window threshold (see $char_dir/window_lag.cycles)"
+pfd_window_ps=$(awk -v a="$win_lead_ps" -v b="$win_lag_ps" 'BEGIN { printf "%.2f", (a + b) / 2 }')
+char_range pfd_window_ps "$pfd_window_ps" 20 1000
+echo "pfd_window_ps = $pfd_window_ps"
+char_say "window $win_lead_ps ps leading, $win_lag_ps ps lagging, in $(( $(date +%s) - char_window_started )) s"
+
 # Ring, phase buffers with sampler loads and the divider in one transient: band code and vctrl step
 # from span to span, and each span gives the first whole n0 period after settling.
 # Schedule lines are 'band vctrl_v length_ns'. The run starts from 0 V (uic) with the supply ramped
@@ -382,6 +402,7 @@ echo "fine_bands = $(echo $char_fine | wc -w)"
   echo "pfd_reset_ps,$pfd_reset_ps"
   echo "pfd_up_delay_ps,$pfd_up_delay_ps"
   echo "pfd_dn_delay_ps,$pfd_dn_delay_ps"
+  echo "pfd_window_ps,$pfd_window_ps"
   echo "refbuf_delay_ps,$refbuf_delay_ps"
   echo "div_delay_ps,$div_delay_ps"
   echo "bias_settle_ns,$char_bias_settle"

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Reference spur bench: transistor refbuf, pfd, cp, lpf and bias in lock around the ring's local gain
+# Reference spur bench: transistor refbuf, pfd, pwin, cp, lpf and bias in lock around the ring's local gain
 set -euo pipefail
 
 bench=spur
@@ -77,7 +77,11 @@ EOF
   echo ".include \"$root/beh/ring_div_twin.sp\""
   echo ".option chgtol=1e-17"
   echo "xrefbuf ref_in ref_clk vdd 0 refbuf"
-  echo "xpfd ref_clk fdiv pfd_en up upb dn dnb vdd 0 pfd"
+  echo "xpfd ref_clk fdiv pfd_en_pfd up upb dn dnb vdd 0 pfd"
+  # the window as in analog/pll.sp, hold_en high as the logic sets it in lock (low until the detector's
+  # enable, which clears the cut), so the pump sees what the product's pump sees
+  echo "xpwin up dn ref_clk pfd_en hold_en pfd_en_pfd wide vdd 0 pwin"
+  echo "cw_wide wide 0 {cwire*cscale}"
   echo "xcp up upb dn dnb vctrl ibias t0 t1 0 vmid vdd 0 cp"
   echo "xlpf vctrl 0 lpf"
   echo "xbias vdd ibias vmid vdd 0 bias"
@@ -87,6 +91,7 @@ EOF
   echo "vt1 t1 0 {$((trim >> 1))*vdd}"
   for k in 0 1 2 3; do echo "vb$k b$k 0 {$((band >> k & 1))*vdd}"; done
   echo "ven_pfd pfd_en 0 pwl(0 0 $(evaluate "$first - 1")n 0 $(evaluate "$first - 0.98")n {vdd})"
+  echo "vhold_en hold_en 0 pwl(0 0 $(evaluate "$first - 1")n 0 $(evaluate "$first - 0.98")n {vdd})"
   # reference: 0 to vdd with 25 ps 10-90 % edges through the source resistance
   # The reference rises at 0.2 ns and falls half a period before its first active edge, with the twin's
   # falling edge: each twin edge then follows a corner of this source, whose breakpoint cuts the step

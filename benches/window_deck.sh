@@ -149,37 +149,40 @@ win_coarse=110,150,190,230,270
 # 3.5 ps apart at tt, ss and ff, window bench, 2026-12-23), so a lead deck runs the same pair and the fine
 # steps between; should the lead threshold lie outside the pair, a lead coarse sweep and its fine sweep
 # follow. Sets win_reset_ps, win_lead_ps and win_lag_ps (nan where not found), win_found (1 when both are).
+# Its decks and readings are named lag, lag_fine, lead_fine (and lead), after win_prefix if set.
 win_measure() {
-  local runner=$1 half=$2 lo hi narrow wide count
+  local runner=$1 half=$2 p=${win_prefix:-} lo hi narrow wide count
   win_found=0 win_lead_ps=nan win_lag_ps=nan
   count=$(awk -v s="$win_coarse" 'BEGIN { print split(s, a, ",") }')
-  win_deck lag lag "0,$win_coarse" "1,1,1,1,1,1,1,1,1"
-  "$runner" lag.sp "$win_stop_ns"
-  win_read lag "0,$win_coarse" "$half"
-  win_reset_ps=$(awk 'NR == 1 && $4 > 0 && $5 > 0 { printf "%.2f", ($4 < $5 ? $4 : $5) }' lag.cycles)
+  win_deck "${p}lag" lag "0,$win_coarse" "1,1,1,1,1,1,1,1,1"
+  "$runner" "${p}lag.sp" "$win_stop_ns"
+  win_read "${p}lag" "0,$win_coarse" "$half"
+  win_reset_ps=$(awk 'NR == 1 && $4 > 0 && $5 > 0 { printf "%.2f", ($4 < $5 ? $4 : $5) }' "${p}lag.cycles")
   [ -n "$win_reset_ps" ] || win_reset_ps=nan
-  sed -n "2,$((count + 1))p" lag.cycles > lag.sweep
-  win_threshold lag.sweep > lag.coarse || { echo "lag: no threshold in the coarse sweep, offsets $win_coarse ps" >&2; return 0; }
-  read -r lo hi narrow wide < lag.coarse
-  win_bracket=$(awk -v lo="$lo" -v hi="$hi" '$2 == lo || $2 == hi' lag.sweep)
-  win_fine lag_fine lag "$lo" "$hi" "$runner" "$half" 0 > lag.fine ||
+  sed -n "2,$((count + 1))p" "${p}lag.cycles" > "${p}lag.sweep"
+  win_threshold "${p}lag.sweep" > "${p}lag.coarse" ||
+    { echo "lag: no threshold in the coarse sweep, offsets $win_coarse ps" >&2; return 0; }
+  read -r lo hi narrow wide < "${p}lag.coarse"
+  win_bracket=$(awk -v lo="$lo" -v hi="$hi" '$2 == lo || $2 == hi' "${p}lag.sweep")
+  win_fine "${p}lag_fine" lag "$lo" "$hi" "$runner" "$half" 0 > "${p}lag.fine" ||
     { echo "lag: no single threshold in the fine sweep between offsets $lo and $hi ps" >&2; return 0; }
-  read -r lo hi narrow wide < lag.fine
+  read -r lo hi narrow wide < "${p}lag.fine"
   win_lag_ps=$(awk -v a="$narrow" -v b="$wide" 'BEGIN { printf "%.2f", (a + b) / 2 }')
   echo "lag: narrow at $lo ps offset ($narrow ps pulse), wide at $hi ps ($wide ps pulse)" >&2
-  read -r lo hi narrow wide < lag.coarse
-  if ! win_fine lead_fine lead "$lo" "$hi" "$runner" "$half" 1 > lead.fine; then
+  read -r lo hi narrow wide < "${p}lag.coarse"
+  if ! win_fine "${p}lead_fine" lead "$lo" "$hi" "$runner" "$half" 1 > "${p}lead.fine"; then
     echo "lead: threshold outside the lag pair $lo to $hi ps; coarse lead sweep" >&2
-    win_deck lead lead "$win_coarse" "1,1,1,1,1,1,1,1"
-    "$runner" lead.sp "$win_stop_ns"
-    win_read lead "$win_coarse" "$half"
-    win_threshold lead.cycles > lead.coarse || { echo "lead: no threshold in the coarse sweep" >&2; return 0; }
-    read -r lo hi narrow wide < lead.coarse
-    win_bracket=$(awk -v lo="$lo" -v hi="$hi" '$2 == lo || $2 == hi' lead.cycles)
-    win_fine lead_fine lead "$lo" "$hi" "$runner" "$half" 0 > lead.fine ||
+    win_deck "${p}lead" lead "$win_coarse" "1,1,1,1,1,1,1,1"
+    "$runner" "${p}lead.sp" "$win_stop_ns"
+    win_read "${p}lead" "$win_coarse" "$half"
+    win_threshold "${p}lead.cycles" > "${p}lead.coarse" ||
+      { echo "lead: no threshold in the coarse sweep" >&2; return 0; }
+    read -r lo hi narrow wide < "${p}lead.coarse"
+    win_bracket=$(awk -v lo="$lo" -v hi="$hi" '$2 == lo || $2 == hi' "${p}lead.cycles")
+    win_fine "${p}lead_fine" lead "$lo" "$hi" "$runner" "$half" 0 > "${p}lead.fine" ||
       { echo "lead: no single threshold in the fine sweep between offsets $lo and $hi ps" >&2; return 0; }
   fi
-  read -r lo hi narrow wide < lead.fine
+  read -r lo hi narrow wide < "${p}lead.fine"
   win_lead_ps=$(awk -v a="$narrow" -v b="$wide" 'BEGIN { printf "%.2f", (a + b) / 2 }')
   echo "lead: narrow at $lo ps offset ($narrow ps pulse), wide at $hi ps ($wide ps pulse)" >&2
   win_found=1
