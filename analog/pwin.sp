@@ -8,7 +8,6 @@
 * The delay line is the detector's RC reset delay stage repeated, so the window follows the reset pulse
 * over the corners (the RC is slowest where the gates are fast).
 .subckt pwin up dn ref_clk en hold pfd_en wide vdd vss
-.param r_window=12k
 
 * tap: up and dn each drive one inverter of the same size, so the detector sees the same load on both
 Xtap_up up up_n vdd vss pwin_inv
@@ -29,17 +28,17 @@ Xclear anyd_n any clear vdd vss pwin_nor2
 
 * window delay: eleven inverting RC stages, each an inverter into the detector's reset delay RC (12 kohm
 * into a 4-fin long slvt gate), and an output inverter
-Xd1 q a1 vdd vss pwin_stage r_stage={r_window}
-Xd2 a1 a2 vdd vss pwin_stage r_stage={r_window}
-Xd3 a2 a3 vdd vss pwin_stage r_stage={r_window}
-Xd4 a3 a4 vdd vss pwin_stage r_stage={r_window}
-Xd5 a4 a5 vdd vss pwin_stage r_stage={r_window}
-Xd6 a5 a6 vdd vss pwin_stage r_stage={r_window}
-Xd7 a6 a7 vdd vss pwin_stage r_stage={r_window}
-Xd8 a7 a8 vdd vss pwin_stage r_stage={r_window}
-Xd9 a8 a9 vdd vss pwin_stage r_stage={r_window}
-Xd10 a9 a10 vdd vss pwin_stage r_stage={r_window}
-Xd11 a10 a11 vdd vss pwin_stage r_stage={r_window}
+Xd1 q a1 vdd vss pwin_stage
+Xd2 a1 a2 vdd vss pwin_stage
+Xd3 a2 a3 vdd vss pwin_stage
+Xd4 a3 a4 vdd vss pwin_stage
+Xd5 a4 a5 vdd vss pwin_stage
+Xd6 a5 a6 vdd vss pwin_stage
+Xd7 a6 a7 vdd vss pwin_stage
+Xd8 a7 a8 vdd vss pwin_stage
+Xd9 a8 a9 vdd vss pwin_stage
+Xd10 a9 a10 vdd vss pwin_stage
+Xd11 a10 a11 vdd vss pwin_stage
 Xd_out a11 anyd vdd vss pwin_inv_fast
 
 * window flip-flop: any sampled one window after the pulse started
@@ -52,8 +51,8 @@ Xcut vss vdd anyd dn_only rst_n vdd cut_n DFFASRHQNx1_ASAP7_75t_R
 
 * reset of the cut: a pulse of about two RC stages after each rising ref_clk edge, or hold low
 Xref_n ref_clk r1 vdd vss pwin_inv_min
-Xref_d1 r1 r2 vdd vss pwin_stage r_stage={r_window}
-Xref_d2 r2 r3 vdd vss pwin_stage r_stage={r_window}
+Xref_d1 r1 r2 vdd vss pwin_stage
+Xref_d2 r2 r3 vdd vss pwin_stage
 Xref_d3 r3 r4 vdd vss pwin_inv
 Xref_edge r1 r4 ref_edge vdd vss pwin_nor2
 Xhold_n hold hold_n vdd vss pwin_inv
@@ -100,9 +99,9 @@ Cw_pfd_en pfd_en vss {cwire*cscale}
 .ends pwin
 
 * One window delay stage, inverting: an inverter into the detector's reset delay RC
-.subckt pwin_stage a y vdd vss r_stage=12k
+.subckt pwin_stage a y vdd vss
 Xin a a_n vdd vss pwin_inv_fast
-Rdelay a_n y {r_stage*rscale} $ 12 kohm as in the detector's reset delay, so the stage tracks it
+Rdelay a_n y {12k*rscale} $ 12 kohm as in the detector's reset delay, so the stage tracks it
 Ncap vss y vss vss nmos_slvt l=100n nfin=4 $ 4 fins, long: the detector's delay gate, more charge where gates are fast
 Cw_a_n a_n vss {cwire*cscale}
 .ends pwin_stage

@@ -64,7 +64,7 @@ slip_ps_per_cycle=4
 
 # Cut deck: 600 ps lead at hold high (cut) and at hold low (uncut, wide), then an offset-0 cycle that must
 # read narrow after the wide one (the lock's pulse clocks the window flip-flop). The cut acts one window
-# and its latency after the DN pulse starts, up to 470 ps at ss (the 450 ps lead of a first try was cut
+# and its latency after the DN pulse starts, about 500 ps at ss (the 450 ps lead of a first try was cut
 # after its reference edge there), hence 600 ps, 1.25 ns cycles and a first edge at 1.5 ns.
 cut_offsets="600,600,0"
 (
