@@ -4,8 +4,8 @@
 #
 # The ring on transistors gives the band that reaches 4.0 GHz nearest the window's middle and its lock
 # vctrl (benches/lock_band.sh, as in the spur bench); the logic's TRIM_TABLE gives the trim for that band
-# at 250 MHz. The deck is refbuf, pfd, pwin (hold_en high, as in lock), cp and bias at that trim, preset low
-# and pfd_en high from 0.2 ns
+# at 250 MHz. The deck is refbuf, pfd, the window's input gates (pwin in lock: see the deck), cp and bias
+# at that trim, preset low and pfd_en high from 0.2 ns
 # (low before it, so the detector starts reset), with vctrl held at the lock voltage by a source: the
 # current in that source is the pump's. ref_in comes through
 # 1 kohm with 25 ps 0-100 % edges, as in the loop runs; fb comes from a kit inverter driven by a source
@@ -19,13 +19,13 @@
 # detector's inputs centre the seeds' middle offset on the matched error. A seed whose charge does not
 # change sign within the three (an error more than span_ps from the matched one) fails the bench.
 #
-# Mismatch: every seed draws delvtrand for every FinFET of refbuf, pfd, pwin, cp and bias (nskmeas mismatch,
+# Mismatch: every seed draws delvtrand for every FinFET of refbuf, pfd, the window's input gates, cp and bias (nskmeas mismatch,
 # sigma 12 mV on one fin over sqrt(nfin)); each seed's tran starts from its own operating point, all
 # seeds one after another in one ngspice session. OFFSET_GROUPS (a comma list of pump, amplifiers,
 # detector, bias; default all four) keeps the draws of those device groups alone: pump is the pump's
 # mirror, sources, sinks, switches, replica, decode and switch drivers; amplifiers is its servo and
-# follower with their bias leg; detector is pfd, refbuf and pwin (the window, which loads up and dn and
-# gates the detector's enable); bias is the bias block.
+# follower with their bias leg; detector is pfd, refbuf and the window's input gates on up, dn and
+# ref_clk; bias is the bias block.
 set -euo pipefail
 
 bench=offset
@@ -65,11 +65,16 @@ columns='v(ref_clk) v(fb) i(vhold)'
   echo ".include \"$dir/common.inc\""
   echo ".option chgtol=1e-17 klu"
   echo "xrefbuf ref_in ref_clk vdd 0 refbuf"
-  echo "xpfd ref_clk fb pfd_en_pfd up upb dn dnb vdd 0 pfd"
-  # the window as in analog/pll.sp, hold_en high as in lock (with the detector's enable, low before it
-  # clears the cut): the pump sees what the product's pump sees
-  echo "xpwin up dn ref_clk pfd_en hold_en pfd_en_pfd wide vdd 0 pwin"
-  echo "cw_wide wide 0 {cwire*cscale}"
+  echo "xpfd ref_clk fb pfd_en up upb dn dnb vdd 0 pfd"
+  # The window's input gates, pwin's own subcircuits: in lock (hold_en high, pulses far within the
+  # window) pwin loads up, dn and ref_clk with these and keeps the detector enabled. The whole pwin has
+  # no operating point here (its kit flip-flops), and each seed starts from one.
+  echo "xwin_up up win_up_n vdd 0 pwin_inv"
+  echo "xwin_dn dn win_dn_n vdd 0 pwin_inv"
+  echo "xwin_ref ref_clk win_ref_n vdd 0 pwin_inv_min"
+  echo "cw_win_up_n win_up_n 0 {cwire*cscale}"
+  echo "cw_win_dn_n win_dn_n 0 {cwire*cscale}"
+  echo "cw_win_ref_n win_ref_n 0 {cwire*cscale}"
   echo "xcp up upb dn dnb vctrl ibias t0 t1 0 vmid vdd 0 cp"
   echo "xbias vdd ibias vmid vdd 0 bias"
   echo "vhold vctrl 0 $lock_vctrl"
@@ -79,7 +84,6 @@ columns='v(ref_clk) v(fb) i(vhold)'
   echo "cw_fb fb 0 {cwire*cscale}"
   echo "vsup vdd 0 {vdd}"
   echo "ven_pfd pfd_en 0 pwl(0 0 ${enable_ns}n 0 $(evaluate "$enable_ns + 0.02")n {vdd})"
-  echo "vhold_en hold_en 0 pwl(0 0 ${enable_ns}n 0 $(evaluate "$enable_ns + 0.02")n {vdd})"
   echo "vt0 t0 0 {$((trim & 1))*vdd}"
   echo "vt1 t1 0 {$((trim >> 1))*vdd}"
 } > blocks.inc
@@ -111,13 +115,13 @@ measure() {  # name
 
 # One deck: the matched run, or the seeds one after another. A seed's alter lines come from nskmeas
 # mismatch, kept to the chosen groups, and stay in seedN.alter (make offset-loop reads them)
-instances='xrefbuf:refbuf,xpfd:pfd,xpwin:pwin,xcp:cp,xbias:bias'
+instances='xrefbuf:refbuf,xpfd:pfd,xwin_up:pwin_inv,xwin_dn:pwin_inv,xwin_ref:pwin_inv_min,xcp:cp,xbias:bias'
 # Each alter line with its device's group in front
 classify() {  # file of alter lines
   awk '{ device = $2
       if (device ~ /^@n\.xcp\.(xservo|xfollower|nbias_leg|np_bias_diode)[.[]/) group = "amplifiers"
       else if (device ~ /^@n\.xcp\./) group = "pump"
-      else if (device ~ /^@n\.x(pfd|refbuf|pwin)\./) group = "detector"
+      else if (device ~ /^@n\.x(pfd|refbuf|win_up|win_dn|win_ref)\./) group = "detector"
       else if (device ~ /^@n\.xbias\./) group = "bias"
       else { print "no group for " device > "/dev/stderr"; exit 1 }
       print group, $0 }' "$1" || fail "$1 holds a device of no group"
