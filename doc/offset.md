@@ -16,7 +16,9 @@ agreement. The project row is
   buffers loaded by the sampler clock pin's charge, gives the band that reaches 4.0 GHz nearest the
   window's middle and, from two points 20 mV either side, its lock vctrl; `TRIM_TABLE` in
   `rtl/nsk_pkg.sv` gives the trim the logic picks for that band at 250 MHz.
-- **Deck.** refbuf, pfd, cp and bias at that trim, preset low, pfd_en high from 0.2 ns (low at the
+- **Deck.** refbuf, pfd, the pulse-width window's input gates (pwin's own inverters on up, dn and ref_clk:
+  in lock pwin loads the detector with these and keeps it enabled; the whole pwin has no operating point,
+  note *Offset: no operating point with the whole window in*), cp and bias at that trim, preset low, pfd_en high from 0.2 ns (low at the
   operating point, so the detector starts reset), vctrl held at the lock voltage by a voltage source whose
   current is the pump's. ref_in comes through 1 kΩ with 25 ps 0–100 % edges, as in the loop runs; fb comes
   from a kit `INVx1_ASAP7_75t_R` driven with the same edges and carries the detector's input and a wire, as
@@ -28,7 +30,7 @@ agreement. The project row is
   zero charge meets zero (`nskmeas offset`); its slope is the pump's charge gain. The matched run comes
   first and centres the seeds' offsets. A seed whose charge keeps one sign over the three offsets fails the
   bench, as does any failed simulation or unread line.
-- **Mismatch.** Seeds 1 to 30: every FinFET of refbuf, pfd, cp and bias (200 devices) gets `delvtrand`
+- **Mismatch.** Seeds 1 to 30: every FinFET of refbuf, pfd, the window's input gates, cp and bias (203 devices; 197 before the window) gets `delvtrand`
   with sigma 12 mV on one fin over the square root of its nfin, by `nskmeas mismatch`, whose draw is a
   function of the seed and the device's name alone. Each seed's run starts from its own operating point
   (the matched one's node voltages as a `.nodeset`), all seeds in one ngspice session.
@@ -122,3 +124,15 @@ Against the closed loop (`make offset-loop CORNER=ss`, 2026-12-23, the same comm
 Every corner meets the 20 ps row by some 13 ps. The pump's own devices still set three quarters of the
 spread and the detector with the reference buffer most of the rest; the pump group's worst seed, 6.23 ps,
 is just over the architecture's 6 ps share for pump mismatch times the reset pulse.
+
+## With the pulse-width window's input gates
+
+At tt (`signoff sim signoff/namskewring.toml offset --corner tt`, 2026-12-23, before and after the gates,
+the same seeds):
+
+| | worst of 30 | worst seed | matched | mean | sigma | FinFETs |
+|---|---|---|---|---|---|---|
+| without the window | 6.79 ps | 11 | −1.15 ps | −1.70 ps | 2.56 ps | 197 |
+| with its input gates | 6.96 ps | 11 | −1.22 ps | −1.74 ps | 2.57 ps | 203 |
+
+ss and ff have not been rerun with the gates.
