@@ -18,10 +18,14 @@ alter_file=${SPUR_ALTER:-}
 source "$PWD/benches/lock_band.sh"
 
 alter_lines=
+settle_alter_lines=
 if [ -n "$alter_file" ]; then
   [ -s "$alter_file" ] || fail "SPUR_ALTER: $alter_file is missing or empty"
   ! grep -qv '^alter @' "$alter_file" || fail "SPUR_ALTER: $alter_file holds a line that is not an alter"
-  alter_lines=$(cat "$alter_file")
+  # the offset bench carries pwin's input gates alone (xwin_up, xwin_dn, xwin_ref); here they sit in pwin
+  alter_lines=$(sed 's/@n\.xwin_up\./@n.xpwin.xtap_up./; s/@n\.xwin_dn\./@n.xpwin.xtap_dn./; s/@n\.xwin_ref\./@n.xpwin.xref_n./' "$alter_file")
+  # the settling deck has no pwin
+  settle_alter_lines=$(grep -v '@n\.xpwin\.' <<< "$alter_lines" || true)
   say "mismatch from $alter_file: $(wc -l < "$alter_file") devices"
 fi
 
@@ -45,7 +49,7 @@ vt0 t0 0 {$((trim & 1))*vdd}
 vt1 t1 0 {$((trim >> 1))*vdd}
 .ic v(vctrl)=$lock_vctrl v(xlpf.zero)=$lock_vctrl
 .control
-$alter_lines
+$settle_alter_lines
 tran 1p 6n 0 20p
 let end_time = time[length(time)-1]
 echo "end_time = \$&end_time"
