@@ -135,4 +135,6 @@ the same seeds):
 | without the window | 6.79 ps | 11 | −1.15 ps | −1.70 ps | 2.56 ps | 197 |
 | with its input gates | 6.96 ps | 11 | −1.22 ps | −1.74 ps | 2.57 ps | 203 |
 
-ss and ff have not been rerun with the gates.
+With the gates at ss and ff (`signoff sim ... offset --corner ss|ff`, 2026-12-23): 7.22 ps (seed 10,
+matched −1.33 ps, sigma 2.38 ps) and 6.39 ps (seed 11, matched −0.70 ps, sigma 2.54 ps), against 7.03 and
+6.32 ps without them (CI run of e49071a). Each run took 2.1 to 2.2 min.
