@@ -288,7 +288,8 @@ char_window_spice() {  # deck, end time in ns
   awk -v stop="$2" '$1 == "end_time" && $2 == "=" { found = 1; ok = $3 >= stop * 0.999e-9 }
     END { exit !(found && ok) }' "${1%.sp}.log" || char_fail "$1 did not reach $2 ns; see $char_dir/${1%.sp}.log"
 }
-win_measure char_window_spice "$char_half"
+# the reset pulse comes from the timing deck above, so the lag deck leaves out its offset-0 cycle
+win_measure char_window_spice "$char_half" 0
 [ "$win_found" = 1 ] || char_fail "no pulse-width window threshold (see $char_dir/window_lag.cycles)"
 pfd_window_ps=$(awk -v a="$win_lead_ps" -v b="$win_lag_ps" 'BEGIN { printf "%.2f", (a + b) / 2 }')
 char_range pfd_window_ps "$pfd_window_ps" 20 1000

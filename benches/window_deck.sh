@@ -143,23 +143,28 @@ win_fine() {
 # Coarse sweep offsets; the fine sweeps step a quarter of 40 ps across the pair where wide flips
 win_coarse=110,150,190,230,270
 
-# Both thresholds: the command that runs a deck, half supply. The lag deck runs an offset-0 cycle (the
-# reset pulse: the shorter of up and dn) and the coarse sweep, then a fine lag sweep across the pair where
-# wide flips. The lead threshold lies within a few ps of the lag one (the tap loads up and dn alike: 3.3 to
-# 3.5 ps apart at tt, ss and ff, window bench, 2026-12-23), so a lead deck runs the same pair and the fine
-# steps between; should the lead threshold lie outside the pair, a lead coarse sweep and its fine sweep
-# follow. Sets win_reset_ps, win_lead_ps and win_lag_ps (nan where not found), win_found (1 when both are).
-# Its decks and readings are named lag, lag_fine, lead_fine (and lead), after win_prefix if set.
+# Both thresholds: the command that runs a deck, half supply, and 0 to leave out the reset pulse. The lag
+# deck runs an offset-0 cycle (the reset pulse: the shorter of up and dn; unless left out) and the coarse
+# sweep, then a fine lag sweep across the pair where wide flips. The lead threshold lies within a few ps of
+# the lag one (the tap loads up and dn alike: 3.3 to 3.6 ps apart at tt, ss and ff, window bench,
+# 2026-12-23), so a lead deck runs the same pair and the fine steps between; should the lead threshold lie
+# outside the pair, a lead coarse sweep and its fine sweep follow. Sets win_reset_ps, win_lead_ps and
+# win_lag_ps (nan where not found or left out), win_found (1 when both windows are found). Its decks and
+# readings are named lag, lag_fine, lead_fine (and lead), after win_prefix if set.
 win_measure() {
-  local runner=$1 half=$2 p=${win_prefix:-} lo hi narrow wide count
-  win_found=0 win_lead_ps=nan win_lag_ps=nan
+  local runner=$1 half=$2 reset=${3:-1} p=${win_prefix:-} lo hi narrow wide count offsets first
+  win_found=0 win_lead_ps=nan win_lag_ps=nan win_reset_ps=nan
   count=$(awk -v s="$win_coarse" 'BEGIN { print split(s, a, ",") }')
-  win_deck "${p}lag" lag "0,$win_coarse" "1,1,1,1,1,1,1,1,1"
+  offsets=$win_coarse first=1
+  [ "$reset" = 1 ] && offsets="0,$win_coarse" first=2
+  win_deck "${p}lag" lag "$offsets" "1,1,1,1,1,1,1,1,1"
   "$runner" "${p}lag.sp" "$win_stop_ns"
-  win_read "${p}lag" "0,$win_coarse" "$half"
-  win_reset_ps=$(awk 'NR == 1 && $4 > 0 && $5 > 0 { printf "%.2f", ($4 < $5 ? $4 : $5) }' "${p}lag.cycles")
-  [ -n "$win_reset_ps" ] || win_reset_ps=nan
-  sed -n "2,$((count + 1))p" "${p}lag.cycles" > "${p}lag.sweep"
+  win_read "${p}lag" "$offsets" "$half"
+  if [ "$reset" = 1 ]; then
+    win_reset_ps=$(awk 'NR == 1 && $4 > 0 && $5 > 0 { printf "%.2f", ($4 < $5 ? $4 : $5) }' "${p}lag.cycles")
+    [ -n "$win_reset_ps" ] || win_reset_ps=nan
+  fi
+  sed -n "$first,$((first + count - 1))p" "${p}lag.cycles" > "${p}lag.sweep"
   win_threshold "${p}lag.sweep" > "${p}lag.coarse" ||
     { echo "lag: no threshold in the coarse sweep, offsets $win_coarse ps" >&2; return 0; }
   read -r lo hi narrow wide < "${p}lag.coarse"
