@@ -67,6 +67,12 @@ characterisation, which writes the mean of the two windows as `pfd_window_ps` to
 The reset pulse here is the overlap of up and dn with this bench's sources and loads; the pfd_pulse bench's
 49.9 ps (tt) is the up width between two matched reference buffers.
 
+The model bench's characterisation (the same decks, the reset pulse from its own timing deck) wrote
+`pfd_window_ps` = 232.52 ps at tt (window part 32 s) and 214.78 ps at ff (41 s, with the lag deck's offset-0
+cycle, since left out), beside one to three other runs (`signoff sim signoff/namskewring.toml model --corner
+tt|ff`, 2026-12-23). The model on this branch does not read the key yet; its reader keeps every name of
+`blocks.csv` and asks only for those it knows, so the rows at tt and ff were met as before.
+
 The planted fault `tests/faults/window_undelayed_clock.patch` (the window flip-flop clocked by any) found no
 threshold at tt: slip_cycles = 1000, lock_margin_ps = −1000, cut_ok = 0 (`signoff sim ... window --corner
 tt` on a patched copy, 2026-12-23).
