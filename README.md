@@ -10,14 +10,16 @@ pre-layout design on the predictive ASAP7 FinFET models, simulated in ngspice 45
 SystemVerilog and an event-driven loop model in C++.
 
 ```
- ref_in ─1k─▶ refbuf ─ref_clk─┬──▶ pfd ─up,dn─▶ cp ──vctrl──┬──▶ ring (footers on vctrl, 4-bit load bank)
-                              │     ▲   ▲ pfd_en  ▲ ibias    lpf        │ n0..n9        ▲ ring_start
-                              │     │   │         │ preset, vmid        ▼
-                              │   fdiv ◀─ div16 ◀─ divclk ◀──────── phbuf ──▶ ph0..ph9 ─▶ samplers
-                              │     │       ▲ div_rst      bias ─ ibias, vmid
-                              ▼     ▼       │
- reg port, rst_n ──────▶ logic (sequencer, band search, lock detect, pump trim, registers, watchdogs)
-                          ─▶ bias_en preset pfd_en div_rst ring_start band[3:0] trim[1:0] lock
+ ref_in ─1k─▶ refbuf ─ref_clk─┬──▶ pfd ─up,dn─┬──▶ cp ──vctrl──┬──▶ ring (footers on vctrl, 4-bit load bank)
+                              │     ▲   ▲      │     ▲ ibias    lpf       │ n0..n9        ▲ ring_start
+                              │     │   │      ▼     │ preset, vmid       ▼
+                              │     │   └─── pwin (window, cut)         phbuf ──▶ ph0..ph9 ─▶ samplers
+                              │     │ pfd_en  ▲    │ wide                 │ divclk
+                              │   fdiv ◀──────┼────┼────── div16 ◀───────┘
+                              │     │         │    │         ▲ div_rst      bias ─ ibias, vmid
+                              ▼     ▼         │    ▼         │
+ reg port, rst_n ──────▶ logic (sequencer, band search, lock detect, gap detect, pump trim, registers, watchdogs)
+                          ─▶ bias_en preset pfd_en hold_en div_rst ring_start band[3:0] trim[1:0] lock
 ```
 
 ## Results
@@ -277,13 +279,14 @@ both are recorded in `doc/offset.md`.
 |---|---|---|
 | refbuf | `analog/refbuf.sp` | two inverters that square the reference |
 | pfd | `analog/pfd.sp` | nine-NAND tri-state detector, one matched inverter on each input so rising edges are compared, reset delayed through an RC stage whose spread over the corners is 1.58:1 (41 to 66 ps) |
+| pwin | `analog/pwin.sp` | pulse-width window: a kit flip-flop reads each detector pulse one window (213 to 279 ps over the corners) after it starts and sends `wide` to the logic; with `hold_en` high a DN pulse past the window with no reference edge holds the detector reset until the next reference edge (design review R23, R24) |
 | cp | `analog/cp.sp` | current-steering pump, dummy branch held at vctrl, trim 60/70/85/100 µA, preset path to vmid; sources, sinks, mirror and a 40 µA replica 320 nm long for matching (design review R25) |
 | lpf | `analog/lpf.sp` | 3.6 kΩ and 18 pF in series, 1.125 pF across |
 | bias | `analog/bias.sp` | beta multiplier with start-up, 20 µA to the pump, buffered vmid at 0.48·vdd |
 | ring | `analog/ring.sp` | fully skewed ten-phase ring, NMOS footers on vctrl, 4-bit switched gate-load bank, ring_start switches |
 | phbuf | `analog/phbuf.sp` | ten identical 4+4-fin phase buffers, divider tap on n0 and dummy taps on n1..n9 |
 | div16 | `analog/div16.sp` | TSPC divide-by-16 with reset and a retimed output |
-| logic | `rtl/*.sv` | sequencer, band search, lock detect, pump trim, registers, watchdogs and reference monitor |
+| logic | `rtl/*.sv` | sequencer, band search, lock detect (slip count and a run of narrow pulses), pump trim, registers, watchdogs, reference monitor, and the fdiv-domain gap detector with the re-arm in holdover |
 
 `analog/pll.sp` wires the analog leaves. `beh/` holds a behavioural twin of each analog block with the same
 ports, used to close the loop quickly while designing, and the phase-domain twin of ring and divider that the
@@ -299,12 +302,12 @@ split loop run uses at ss and ff; no twin is part of the product netlist.
 | reg_rdata[7:0] | out | register read data, valid after the reg_clk edge that samples a read |
 | ph0..ph9 | out | ten phases in time order, each driving a sampler clock pin |
 | fdiv | out | reference-rate feedback clock |
-| lock | out | the lock detector's verdict while both clocks are alive |
+| lock | out | the lock detector's verdict while both clocks are alive; falls within four reference periods of a reference gap |
 | vctrl | out | control voltage, for test |
 | vdd, vss | supply | 0.7 V ±5 % |
 
-Between the logic and the analog blocks run `bias_en`, `preset`, `pfd_en`, `div_rst`, `ring_start`,
-`band[3:0]` and `trim[1:0]`. Band code 0 is the fastest band. Trim codes 00 to 11 give 60, 70, 85 and 100 µA;
+Between the logic and the analog blocks run `bias_en`, `preset`, `pfd_en`, `hold_en`, `div_rst`,
+`ring_start`, `band[3:0]` and `trim[1:0]`, and back from the window `wide`. Band code 0 is the fastest band. Trim codes 00 to 11 give 60, 70, 85 and 100 µA;
 10 is the reset code.
 
 ## Registers
@@ -323,6 +326,7 @@ rises, because each clock domain has its own reset synchroniser.
 | 0x5 | REFCNT_HI | read | the latched high byte |
 | 0x6 | SEARCH_COUNT | read | fdiv edges in the last search window, saturating at 255 |
 | 0x7 | RESTARTS | read | ring_start pulses after a stopped ring, saturating at 255 |
+| 0x8 | EVENTS | read, write 1 to clear bit 0 | 0 ref_gap: a reference gap was taken while locked (sticky; a new gap wins over the clear) |
 | 0xF | ID | read | 0x4E |
 
 The trim in use is `TRIM_TABLE[reference range][band]` (`rtl/nsk_pkg.sv`) unless manual trim is set. Your
@@ -339,6 +343,8 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | ring_start | `benches/ring_start.sh` | ring start after ring_start, from the latched state and from a supply ramp, band codes 0 and 15 |
 | release | `benches/release.sh` | first phase error after the falling-edge release, over eight ring phases |
 | offset | `benches/offset.sh` | lock band, vctrl and trim as in spur (`benches/lock_band.sh`); refbuf, pfd, cp and bias with vctrl held at the lock voltage; net charge over three reference cycles at three fb offsets, 30 seeds of threshold mismatch on every FinFET, each from its operating point: the static phase error each seed's charge sets (design review R25; `doc/offset.md`) |
+| window | `benches/window.sh` (deck in `benches/window_deck.sh`) | refbuf, pfd and pwin with the pump's switch gates as loads: the window's threshold with fdiv lagging and leading, the reset pulse, the margin over the widest pulse in lock and the cycles a 0.1 % slip takes to cross it, and the cut at hold_en high and low (design review R23, R24; `doc/window.md`) |
+| hold | `benches/hold.sh` | cp, lpf and bias with the pump held off as the window's cut leaves it, preset low: vctrl's droop over 5 µs from 0.20 V, vmid and vdd − 0.20 V at trims 01, 10 and 11, each from its own operating point (design review R23; `doc/hold.md`, where `make hold-hot` records ff at 125 °C) |
 | spur | `benches/spur.sh` | band nearest the window's middle at 4.0 GHz, the ring's local gain there, then transistor refbuf, pfd, cp, lpf and bias in lock around a twin of that gain: vctrl's ripple at 250 MHz and the reference spur |
 | phases | `benches/phases.sh` | ring, phase buffers, div16 on the tap and kit sampler flip-flops at 4.0 GHz: band and vctrl found at the corner, the no-mismatch spacings and ring power, then 30 seeds of threshold mismatch on every FinFET, spacing at the buffer outputs and at the ring nodes (design review R7, R14; `doc/phases.md`) |
 | logic | `tb/logic.sh` | self-checking Verilator bench of the RTL around the loop model, on slow, typical and fast tables |

@@ -7,7 +7,7 @@ both; the `window` bench (`benches/window.sh`) judges it at every corner. The pr
 `window_margin` (min 0 ps), `window_slip` (max 64 cycles) and `window_cut` (min 1). The slip row's 64 cycles is the
 design review's bound on one side of lock; a slip sweeps the error through the whole window, fdiv lagging
 then leading, so its pulses read narrow for up to twice that, and the logic's lock needs a run of 160 narrow
-pulses (note *logic: a slip's narrow run is two-sided*).
+pulses (note *logic: a run of 64 narrow pulses let a 0.1 % slip read lock*).
 
 ## The circuit
 
