@@ -3,10 +3,14 @@
 *
 * any = up OR dn; anyd rises one window after any rises (any stretched to at least a window, then
 * delayed by it). The window flip-flop samples any on anyd's rising edge: wide is high when the last
-* pulse was still on one window after it started. The cut flip-flop samples dn AND NOT up on the same edge; its set state holds the detector reset (pfd_en low) until the
-* next rising ref_clk edge, which that edge's short pulse on RESETN clears. hold low holds the cut clear.
-* The delay line is the detector's RC reset delay stage repeated, so the window follows the reset pulse
-* over the corners (the RC is slowest where the gates are fast).
+* pulse was still on one window after it started. The cut latch is set when anyd is high while dn is on
+* alone (dn AND NOT up); set, it holds the detector reset (pfd_en low) until the next rising ref_clk
+* edge, whose short pulse clears it. hold low holds the cut clear. The delay line is the detector's RC
+* reset delay stage, with three times its resistance, repeated, so the window follows the reset pulse over
+* the corners (the RC is slowest where the gates are fast). The window flip-flop is the kit's; the cut is
+* a latch of hand gates, because the kit's flip-flop with asynchronous reset, first used there, with
+* eleven short stages in the line, made the whole transistor loop deck a third slower (note *pwin: the
+* window's cost in the loop decks*).
 .subckt pwin up dn ref_clk en hold pfd_en wide vdd vss
 
 * tap: up and dn each drive one inverter of the same size, so the detector sees the same load on both
@@ -18,36 +22,32 @@ Xup_b up_n up_b vdd vss pwin_inv
 Xdn_only dn_n up_b dn_only vdd vss pwin_nor2
 
 * stretch: the line carries any held high for at least a window. A latch (two NORs) is set by any and
-* cleared once anyd is high and any low, so its pulse is max(any, W) wide: eleven RC stages shrank a
-* 43 ps pulse by 3 to 5 ps a stage and lost it at the eighth (ff), where the line needs only the rising
-* edge W after the pulse starts.
+* cleared once anyd is high and any low, so its pulse is max(any, W) wide: a line of eleven short RC
+* stages shrank a 43 ps pulse by 3 to 5 ps a stage and lost it at the eighth (ff), where the line needs
+* only the rising edge W after the pulse starts.
 Xlatch_qb any q qb vdd vss pwin_nor2
 Xlatch_q clear qb q vdd vss pwin_nor2
 Xanyd_n anyd anyd_n vdd vss pwin_inv
 Xclear anyd_n any clear vdd vss pwin_nor2
 
-* window delay: eleven inverting RC stages, each an inverter into the detector's reset delay RC (12 kohm
-* into a 4-fin long slvt gate), and an output inverter
-Xd1 q a1 vdd vss pwin_stage
-Xd2 a1 a2 vdd vss pwin_stage
-Xd3 a2 a3 vdd vss pwin_stage
-Xd4 a3 a4 vdd vss pwin_stage
-Xd5 a4 a5 vdd vss pwin_stage
-Xd6 a5 a6 vdd vss pwin_stage
-Xd7 a6 a7 vdd vss pwin_stage
-Xd8 a7 a8 vdd vss pwin_stage
-Xd9 a8 a9 vdd vss pwin_stage
-Xd10 a9 a10 vdd vss pwin_stage
-Xd11 a10 a11 vdd vss pwin_stage
-Xd_out a11 anyd vdd vss pwin_inv_fast
+* window delay: five inverting RC stages, each an inverter into three times the detector's reset delay
+* resistance on the same gate, and an output inverter
+Xd1 q a1 vdd vss pwin_stage_long
+Xd2 a1 a2 vdd vss pwin_stage_long
+Xd3 a2 a3 vdd vss pwin_stage_long
+Xd4 a3 a4 vdd vss pwin_stage_long
+Xd5 a4 a5 vdd vss pwin_stage_long
+Xd_out a5 anyd vdd vss pwin_inv_fast
 
 * window flip-flop: any sampled one window after the pulse started
 Xwin vss vdd anyd any wide_qn DFFHQNx1_ASAP7_75t_R
 Xwide wide_qn wide vdd vss pwin_inv_out
 
-* cut flip-flop: dn alone one window after the pulse started; cleared at ref_clk's rising edge and while
-* hold is low
-Xcut vss vdd anyd dn_only rst_n vdd cut_n DFFASRHQNx1_ASAP7_75t_R
+* cut latch: set when anyd is high while dn is alone (a DN pulse one window old with no reference edge);
+* cleared, reset winning, by the pulse after each rising ref_clk edge and while hold is low
+Xset anyd dn_only set_n vdd vss pwin_nand2
+Xcut_q set_n cut_n cut vdd vss pwin_nand2
+Xcut_qn rst_n cut cut_n vdd vss pwin_nand2
 
 * reset of the cut: a pulse of about two RC stages after each rising ref_clk edge, or hold low
 Xref_n ref_clk r1 vdd vss pwin_inv_min
@@ -77,16 +77,12 @@ Cw_a2 a2 vss {cwire*cscale}
 Cw_a3 a3 vss {cwire*cscale}
 Cw_a4 a4 vss {cwire*cscale}
 Cw_a5 a5 vss {cwire*cscale}
-Cw_a6 a6 vss {cwire*cscale}
-Cw_a7 a7 vss {cwire*cscale}
-Cw_a8 a8 vss {cwire*cscale}
-Cw_a9 a9 vss {cwire*cscale}
-Cw_a10 a10 vss {cwire*cscale}
-Cw_a11 a11 vss {cwire*cscale}
 Cw_anyd anyd vss {cwire*cscale}
 Cw_wide_qn wide_qn vss {cwire*cscale}
 Cw_wide wide vss {cwire*cscale}
 Cw_cut_n cut_n vss {cwire*cscale}
+Cw_cut cut vss {cwire*cscale}
+Cw_set_n set_n vss {cwire*cscale}
 Cw_r1 r1 vss {cwire*cscale}
 Cw_r2 r2 vss {cwire*cscale}
 Cw_r3 r3 vss {cwire*cscale}
@@ -105,6 +101,15 @@ Rdelay a_n y {12k*rscale} $ 12 kohm as in the detector's reset delay, so the sta
 Ncap vss y vss vss nmos_slvt l=100n nfin=4 $ 4 fins, long: the detector's delay gate, more charge where gates are fast
 Cw_a_n a_n vss {cwire*cscale}
 .ends pwin_stage
+
+* One window delay stage, inverting: an inverter into three times that resistance, five of them in place
+* of eleven short stages (fewer devices for the loop decks, the same RC on the same gate)
+.subckt pwin_stage_long a y vdd vss
+Xin a a_n vdd vss pwin_inv_fast
+Rdelay a_n y {37k*rscale} $ 37 kohm: five stages give the window of eleven 12 kohm stages (tt 230.5 and 234.2 ps lagging and leading)
+Ncap vss y vss vss nmos_slvt l=100n nfin=4 $ 4 fins, long: the detector's delay gate, more charge where gates are fast
+Cw_a_n a_n vss {cwire*cscale}
+.ends pwin_stage_long
 
 * Inverter
 .subckt pwin_inv a y vdd vss

@@ -63,6 +63,10 @@ project adds rows of its own for the design review's findings:
 | first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` (CI run of e49071a) |
 | mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` (CI run of e49071a) |
 | vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.50 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` (CI run of e49071a) |
+| pulse-width window less the widest pulse in lock (reset pulse + 20 ps + 100 ps), fdiv leading or lagging | 64.9 ps | 87.8 ps | 63.9 ps | ≥ 0 ps | schematic refbuf, pfd and pwin, `window` (signoff sim, 2026-12-23; `doc/window.md`) |
+| cycles of a 0.1 % slip from the reset pulse to the wider window | 47.2 | 52.8 | 46.8 | ≤ 64 | schematic, `window` (signoff sim, 2026-12-23) |
+| a lone DN pulse past the window cut at hold_en high, not at hold_en low | 1 | 1 | 1 | 1 | schematic, `window` (signoff sim, 2026-12-23) |
+| vctrl's droop over 5 µs of holdover, pump held off, as a frequency at 4.5 GHz/V | 0.0025 % (0.023 mV) | 0.077 % (0.68 mV) | 0.0055 % (0.049 mV); 0.091 % (0.81 mV) at 125 °C | ≤ 1 % (≤ 8.9 mV) | schematic cp, lpf and bias, `hold` (signoff sim, 2026-12-23; ff 125 °C by `make hold-hot`; `doc/hold.md`) |
 
 The static phase error row is judged with matched devices at the reset trim (10), which the transistor loop
 runs keep; the project's offset row takes 30 seeds of threshold mismatch at the trim the logic picks for the
@@ -279,7 +283,7 @@ both are recorded in `doc/offset.md`.
 |---|---|---|
 | refbuf | `analog/refbuf.sp` | two inverters that square the reference |
 | pfd | `analog/pfd.sp` | nine-NAND tri-state detector, one matched inverter on each input so rising edges are compared, reset delayed through an RC stage whose spread over the corners is 1.58:1 (41 to 66 ps) |
-| pwin | `analog/pwin.sp` | pulse-width window: a kit flip-flop reads each detector pulse one window (213 to 279 ps over the corners) after it starts and sends `wide` to the logic; with `hold_en` high a DN pulse past the window with no reference edge holds the detector reset until the next reference edge (design review R23, R24) |
+| pwin | `analog/pwin.sp` | pulse-width window: a kit flip-flop reads each detector pulse one window (223 to 269 ps over the corners) after it starts and sends `wide` to the logic; with `hold_en` high a DN pulse past the window with no reference edge holds the detector reset until the next reference edge (design review R23, R24) |
 | cp | `analog/cp.sp` | current-steering pump, dummy branch held at vctrl, trim 60/70/85/100 µA, preset path to vmid; sources, sinks, mirror and a 40 µA replica 320 nm long for matching (design review R25) |
 | lpf | `analog/lpf.sp` | 3.6 kΩ and 18 pF in series, 1.125 pF across |
 | bias | `analog/bias.sp` | beta multiplier with start-up, 20 µA to the pump, buffered vmid at 0.48·vdd |

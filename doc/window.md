@@ -17,15 +17,17 @@ outputs and its enable (`pfd_en = en AND NOT cut`).
 - **Tap.** up and dn each drive one 1-fin inverter, so the detector sees the same load on both; a NAND gives
   any = up OR dn, and a NOR gives dn alone (dn AND NOT up).
 - **Window.** A latch of two NORs, set by any and cleared once anyd is high and any low, holds any high for at
-  least a window; eleven inverting stages, each a 2-fin slvt inverter into the detector's reset delay RC
-  (12 kΩ into a 4-fin, 100 nm slvt gate), and an output inverter delay it to anyd. The RC is slowest where
+  least a window; five inverting stages, each a 2-fin slvt inverter into three times the detector's reset
+  delay resistance (37 kΩ into the same 4-fin, 100 nm slvt gate), and an output inverter delay it to anyd. The RC is slowest where
   the gates are fast, so the window follows the reset pulse over the corners as the detector's reset
   delay does. The latch is there because the line loses a 40 ps pulse (note *pwin: the window line still
   lost the reset pulse at ff*).
 - **Window flip-flop** (`DFFHQNx1_ASAP7_75t_R`): CLK = anyd, D = any; wide = NOT QN through a 2-fin inverter.
-- **Cut flip-flop** (`DFFASRHQNx1_ASAP7_75t_R`): CLK = anyd, D = dn alone, SETN high; RESETN is low for about
-  40 ps after each rising ref_clk edge (ref_clk against a copy delayed by two RC stages) and while hold is
-  low. Its QN gates the detector's enable.
+- **Cut latch** (three hand NAND gates): set when anyd is high while dn is on alone; cleared, reset winning,
+  for about 40 ps after each rising ref_clk edge (ref_clk against a copy delayed by two short RC stages) and
+  while hold is low. Its complement gates the detector's enable. The first design used the kit's
+  `DFFASRHQNx1_ASAP7_75t_R` here and eleven 12 kΩ stages in the line; with them the whole transistor loop
+  deck ran a third slower (note *pwin: the window's cost in the loop decks*).
 
 A DN pulse that is still on one window after it started, with no reference edge, sets the cut: the
 detector is held reset (up and dn low, pump off) until the next rising ref_clk edge clears it, and that
@@ -59,23 +61,28 @@ characterisation, which writes the mean of the two windows as `pfd_window_ps` to
 
 ## Figures
 
-`signoff sim signoff/namskewring.toml window --corner tt|ss|ff`, 2026-12-23:
+`signoff sim signoff/namskewring.toml window --corner tt|ss|ff`, 2026-12-23, on the circuit as it is (five
+37 kΩ stages, the cut latch):
 
 | corner | reset pulse | window lead | window lag | widest in lock | margin | slip cycles | cut_ok | run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 45.6 ps | 234.1 ps | 230.8 ps | 165.6 ps | 65.2 ps | 47.1 | 1 | 0.83 min |
-| ss | 58.5 ps | 278.7 ps | 275.0 ps | 178.5 ps | 96.6 ps | 55.0 | 1 | 0.67 min |
-| ff | 38.8 ps | 216.5 ps | 213.1 ps | 158.8 ps | 54.3 ps | 44.4 | 1 | 1.00 min |
+| tt | 45.6 ps | 234.2 ps | 230.5 ps | 165.6 ps | 64.9 ps | 47.2 | 1 | 0.47 min |
+| ss | 57.3 ps | 268.6 ps | 265.1 ps | 177.3 ps | 87.8 ps | 52.8 | 1 | 0.40 min |
+| ff | 39.3 ps | 226.3 ps | 223.2 ps | 159.3 ps | 63.9 ps | 46.8 | 1 | 0.67 min |
+
+The first design (eleven 12 kΩ stages, the kit's flip-flop for the cut) read 234.1 / 230.8, 278.7 / 275.0
+and 216.5 / 213.1 ps at tt, ss and ff (same bench, 2026-12-23).
 
 The reset pulse here is the overlap of up and dn with this bench's sources and loads; the pfd_pulse bench's
 49.9 ps (tt) is the up width between two matched reference buffers.
 
-The model bench's characterisation (the same decks, the reset pulse from its own timing deck) wrote
-`pfd_window_ps` = 232.52 ps at tt (window part 32 s) and 214.78 ps at ff (41 s, with the lag deck's offset-0
-cycle, since left out), beside one to three other runs (`signoff sim signoff/namskewring.toml model --corner
-tt|ff`, 2026-12-23). The model on this branch does not read the key yet; its reader keeps every name of
-`blocks.csv` and asks only for those it knows, so the rows at tt and ff were met as before.
+The model bench's characterisation (the same decks, the reset pulse from its own timing deck) writes the
+mean of the two windows as `pfd_window_ps`: 232.37, 266.86 and 224.76 ps at tt, ss and ff, its
+characterisation taking 4.1, 3.8 and 4.3 min in all (`signoff sim signoff/namskewring.toml model --corner
+tt|ss|ff`, 2026-12-23, three at once). The model's detector samples each pulse at that window and cuts a lone
+DN pulse there while hold_en is high, and the logic bench's tables (`make logic-tables`) carry the same
+values.
 
 The planted fault `tests/faults/window_undelayed_clock.patch` (the window flip-flop clocked by any) found no
 threshold at tt: slip_cycles = 1000, lock_margin_ps = −1000, cut_ok = 0 (`signoff sim ... window --corner
-tt` on a patched copy, 2026-12-23).
+tt` on a patched copy of the circuit as it is, 2026-12-23).
