@@ -20,7 +20,10 @@ step_ps=100
 tolerance_ps=25
 hold=16
 end_hold=4
-tail_ps=2
+# The window starts where every 16-cycle mean of the model's error is within tail_ps of its end value: 4 ps
+# since the pulse-width window made the whole deck slower (cycle 45 at tt against 53 at 2 ps; note
+# loop-window-tail). What the tail adds has the sign of the loop's own error, so the figure reads high.
+tail_ps=4
 short_cycles=10
 deck_step_ps=2.5
 twin_step_ps=5

@@ -5,8 +5,10 @@ set -euo pipefail
 bench=spur
 gain_step_v=${SPUR_GAIN_STEP_V:-0.02}
 # 10 ps ran the loop in 61 s against 95 s at 5 ps, its fundamental 5 % apart; at 25 ps the twin's edges
-# moved by up to 1 ps from cycle to cycle (hand runs, tt, 2026-12-22)
-loop_step_ps=${SPUR_LOOP_STEP_PS:-10}
+# moved by up to 1 ps from cycle to cycle (hand runs, tt, 2026-12-22). With the pulse-width window in the
+# deck, 10 ps stopped at ff (timestep too small at xrefbuf.mid, 19.3 ns) and 5 ps runs (-92.4 dBc, 2.35
+# min; signoff sim at ff, 2026-12-23; note spur-window-time-step)
+loop_step_ps=${SPUR_LOOP_STEP_PS:-5}
 # the loop settles for settle_cycles, then the ripple is taken over ripple_cycles (whole reference cycles)
 settle_cycles=${SPUR_SETTLE_CYCLES:-16}
 ripple_cycles=${SPUR_RIPPLE_CYCLES:-8}

@@ -25,6 +25,9 @@ unsigned ref_range_code(double ref_mhz) {
 }
 
 ColdResult cold_start(const Tables& tables, const ColdOptions& options) {
+  if (tables.blocks.pfd_window_s <= 0) {
+    throw TableError("no pfd_window_ps in the tables: a cold start needs the pulse-width window");
+  }
   Pll pll(tables, LogicKind::rtl);
   pll.set_ref_mhz(options.ref_mhz);
   pll.set_reg_mhz(options.reg_mhz);

@@ -59,6 +59,8 @@ struct LoopState {
   }
 
   Tables tables;
+  // Tables with no window (the osc bench's) run without the sampler and the cut; cold_start refuses them
+  bool has_window = tables.blocks.pfd_window_s > 0;
   std::unique_ptr<Logic> logic;
   FixedLogic* fixed = nullptr;
 
@@ -284,11 +286,11 @@ struct LoopState {
       }
       case Kind::pfd_up:
         if (pfd.ref_rise(t_s)) push(Kind::pfd_reset, pfd.reset_end_s);
-        if (pfd.take_pulse_start()) push(Kind::pfd_window, pfd.window_end_s);
+        if (pfd.take_pulse_start() && has_window) push(Kind::pfd_window, pfd.window_end_s);
         break;
       case Kind::pfd_dn:
         if (pfd.fdiv_rise(t_s)) push(Kind::pfd_reset, pfd.reset_end_s);
-        if (pfd.take_pulse_start()) push(Kind::pfd_window, pfd.window_end_s);
+        if (pfd.take_pulse_start() && has_window) push(Kind::pfd_window, pfd.window_end_s);
         break;
       case Kind::pfd_window: {
         // A cut ends the pulse at once: its reset pulse no longer comes

@@ -286,7 +286,9 @@ Blocks read_blocks(const std::string& path) {
   blocks.pfd_reset_s = get("pfd_reset_ps", true) * 1e-12;
   blocks.pfd_up_delay_s = optional("pfd_up_delay_ps") * 1e-12;
   blocks.pfd_dn_delay_s = optional("pfd_dn_delay_ps") * 1e-12;
-  blocks.pfd_window_s = get("pfd_window_ps", false) * 1e-12;
+  // The pulse-width window: the event model's cold starts and the logic bench need it and fail without it
+  // (cold_start, logic_bench); the linear loop and the trim lookup of the osc bench's tables do not use it
+  blocks.pfd_window_s = values.count("pfd_window_ps") ? get("pfd_window_ps", false) * 1e-12 : 0.0;
   blocks.refbuf_delay_s = get("refbuf_delay_ps", true) * 1e-12;
   blocks.div_delay_s = get("div_delay_ps", true) * 1e-12;
   blocks.bias_settle_s = get("bias_settle_ns", true) * 1e-9;

@@ -70,7 +70,9 @@ test::Register garbled("tables: garbled content fails", [] {
   {
     const std::string folder = synthetic.write("no_window");
     replace(folder + "/blocks.csv", "pfd_window_ps", "pfd_width_ps");
-    check_throws([&] { nsk::read_tables(folder); }, "no pfd_window_ps");
+    const nsk::Tables no_window = nsk::read_tables(folder);
+    check_near(no_window.blocks.pfd_window_s, 0.0, 1e-30, "no window read as none");
+    check_throws([&] { nsk::cold_start(no_window, nsk::ColdOptions{}); }, "a cold start with no pfd_window_ps");
   }
   {
     const std::string folder = synthetic.write("garbled_fields");

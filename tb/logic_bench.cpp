@@ -923,6 +923,9 @@ int main(int argc, char** argv) {
     const nsk::Tables slow = nsk::read_tables(cases_dir + "/logic_ss");
     const nsk::Tables typical = nsk::read_tables(cases_dir + "/logic_tt");
     const nsk::Tables fast = nsk::read_tables(cases_dir + "/logic_ff");
+    for (const nsk::Tables* shape : {&slow, &typical, &fast}) {
+      if (shape->blocks.pfd_window_s <= 0) throw std::runtime_error("a case table has no pfd_window_ps");
+    }
 
     // Cold starts at both reference ends on every table shape
     for (double ref_mhz : {212.5, 250.0, 287.5}) {

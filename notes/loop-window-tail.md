@@ -50,3 +50,10 @@ the old window sat on the tail's overshoot). Both runs of each corner put the lo
 high, by at most 2 ps. The tt deck ran 10.4 ns of loop a minute against 11.7 in the previous run; a 20 ns slice of the
 same deck took 116 s with and without `.save` of its four columns (118 and 19 MB), so the machine's load,
 not the deck, set the difference, and at one speed the cut is 10 % of the deck's time.
+
+Second step, 2026-12-23: with the pulse-width window in the deck (note *pwin: the window's cost in the
+loop decks*) the tt whole deck took 43.2 min for 359.6 ns in the clean-clone CI run of 64301c1, and CI 61.0
+min in all. The criterion is now a window mean within 4 ps of the end value: on that run's model start it
+moves the window from cycle 53 to cycle 45 (48 at 3 ps), 32 ns shorter. The static phase error then
+carries up to 4 ps of the zero's tail, of the loop error's own sign; the step comparison still runs the
+model from the same start, so it compares like with like.
