@@ -26,26 +26,27 @@ SystemVerilog and an event-driven loop model in C++.
 
 Each figure below names its source (the transistor schematic or the loop model fed by the same corner's
 transistor characterisation) and the run that made it. No layout exists: the specification's wire loads
-stand in for extraction. The sign-off run is the clean-clone CI run of commit e49071a on 2026-12-23 (`make
-test`, which ends in `signoff run`; 52.0 min on 8 cores, SIGNOFF OPEN with every open item listed, faults 3
-of 3 caught), after the pump's fix for its static phase error under mismatch (design review R25).
+stand in for extraction. The sign-off run is the clean-clone CI run of commit 1cb2a24 on 2026-12-23 (`make
+test`, which ends in `signoff run`; 61.4 min on 8 cores, over CI's 60 minutes and listed as `ci-time`;
+SIGNOFF OPEN with every open item listed, faults 4 of 4 caught), with the pulse-width window and the
+holdover of design review R23 and R24 in the circuit, the logic and the model.
 
 | row of the specification | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| lock reached and held from a preset band and 500 ps | 1 | 1 | 1 | 1 | schematic; tt whole deck, ss and ff split run (settling run with the ring and divider twin, then ten cycles of every block), `loop` (CI run of e49071a) |
-| static phase error, rising edges, matched devices, reset trim | 2.74 ps | 3.72 ps | 3.57 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's; CI run of e49071a) |
-| power, whole IP with phase buffers driving sampler pins | 0.56 mW | | | ≤ 12.5 mW at tt (stretch 9 mW) | schematic, `loop` whole deck (CI run of e49071a) |
-| ring and phase buffers' power at 4.0 GHz with sampler loads (printed, no limit) | 0.337 mW | 0.221 mW | 0.538 mW | none; architecture: ring ≤ 5 mW, phbuf ≤ 2.5 mW | schematic, `phases` (CI run of e49071a) |
-| model against transistors, 100 ps reference step | 1.12 % | 1.64 % | 0.62 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's; CI run of e49071a) |
-| lock from cold start, band search included | 3.32 µs | 3.42 µs | 3.28 µs | ≤ 10 µs | model, `model` (CI run of e49071a) |
-| output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` (CI run of e49071a) |
-| output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` (CI run of e49071a) |
-| adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` (CI run of e49071a) |
-| phase spacing, worst of the mismatch run | 1.90 ps | 2.12 ps | 2.11 ps | ≤ 4 ps | schematic, 30 seeds of threshold mismatch at 4.0 GHz with sampler loads, `phases` (CI run of e49071a; `doc/phases.md`) |
-| reference spur | −88.5 dBc | −88.6 dBc | −96.6 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (CI run of e49071a) |
-| integrated jitter, 10 kHz to 125 MHz | 1.76 ps | 2.81 ps | 1.20 ps | ≤ 5 ps rms (stretch 4 ps) | model: an estimate from the ring's simulated impulse sensitivity and `.noise` of the schematic's devices through the linear loop, worst lock point, the divider included; `model` (CI run of e49071a) |
-| logic bench around the model | 0 failures in 31 cases (2 listed misses) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` (CI run of e49071a) |
-| logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` (CI run of e49071a) |
+| lock reached and held from a preset band and 500 ps | 1 | 1 | 1 | 1 | schematic; tt whole deck, ss and ff split run (settling run with the ring and divider twin, then ten cycles of every block), `loop` (CI run of 1cb2a24) |
+| static phase error, rising edges, matched devices, reset trim | 4.59 ps | 5.51 ps | 4.95 ps | ≤ 20 ps | schematic, `loop` (ss and ff: the settling run's; CI run of e49071a) |
+| power, whole IP with phase buffers driving sampler pins | 0.56 mW | | | ≤ 12.5 mW at tt (stretch 9 mW) | schematic, `loop` whole deck (CI run of 1cb2a24) |
+| ring and phase buffers' power at 4.0 GHz with sampler loads (printed, no limit) | 0.337 mW | 0.221 mW | 0.538 mW | none; architecture: ring ≤ 5 mW, phbuf ≤ 2.5 mW | schematic, `phases` (CI run of 1cb2a24) |
+| model against transistors, 100 ps reference step | 1.49 % | 2.08 % | 0.72 % | ≤ 20 % | model against schematic, `loop` (ss and ff: the settling run's; CI run of e49071a) |
+| lock from cold start, band search included | 3.32 µs | 3.42 µs | 3.28 µs | ≤ 10 µs | model, `model` (CI run of 1cb2a24) |
+| output range, low end (both temperature ends) | 2.82 GHz | 2.49 GHz | 3.02 GHz | ≤ 3.4 GHz | schematic, `osc` (CI run of 1cb2a24) |
+| output range, high end (both temperature ends) | 6.66 GHz | 5.22 GHz | 8.28 GHz | ≥ 4.6 GHz | schematic, `osc` (CI run of 1cb2a24) |
+| adjacent bands overlap (both temperature ends) | 6.95 % | 7.77 % | 5.59 % | ≥ 2 % | schematic, `osc` (CI run of 1cb2a24) |
+| phase spacing, worst of the mismatch run | 1.90 ps | 2.12 ps | 2.11 ps | ≤ 4 ps | schematic, 30 seeds of threshold mismatch at 4.0 GHz with sampler loads, `phases` (CI run of 1cb2a24; `doc/phases.md`) |
+| reference spur | −87.9 dBc | −87.4 dBc | −92.4 dBc | ≤ −32 dBc | schematic: transistor refbuf, pfd, cp, lpf and bias in lock, with the ring's local gain measured in the same bench, `spur` (CI run of 1cb2a24) |
+| integrated jitter, 10 kHz to 125 MHz | 1.76 ps | 2.81 ps | 1.20 ps | ≤ 5 ps rms (stretch 4 ps) | model: an estimate from the ring's simulated impulse sensitivity and `.noise` of the schematic's devices through the linear loop, worst lock point, the divider included; `model` (CI run of 1cb2a24) |
+| logic bench around the model | 0 failures in 77 cases (no listed miss) | | | 0 failures, ≥ 8 cases | model with the RTL, `logic` (CI run of 1cb2a24) |
+| logic reset test in Icarus | 0 unknown outputs | | | 0 | RTL, `reset` (CI run of 1cb2a24) |
 | logic through the stock OpenROAD flow | not built | | | no violation, slack ≥ 0 | flow script not built yet |
 
 The osc figures are the worst of the two temperature ends at each process corner, from the CI run. The
@@ -53,29 +54,33 @@ project adds rows of its own for the design review's findings:
 
 | project row | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| static phase error, worst of 30 seeds of threshold mismatch at the lock point and the trim the logic picks | 6.79 ps | 7.03 ps | 6.32 ps | ≤ 20 ps | schematic refbuf, pfd, cp and bias, `offset` (CI run of e49071a; `doc/offset.md`) |
-| crossover at the model's lock points, with the trim the logic picks | 8.18 to 10.67 MHz | 8.16 to 10.17 MHz | 9.35 to 10.64 MHz | 7 to 14 MHz | model, `model` (CI run of e49071a) |
-| phase margin at those points, half-period lag included | 54.4° | 54.8° | 52.9° | ≥ 50° | model, `model` (CI run of e49071a) |
-| crossover over every band the search can choose, both temperature ends | 8.13 to 12.73 MHz | 7.78 to 10.02 MHz | 8.93 to 11.62 MHz | 7 to 14 MHz | schematic tables and the linear loop, `osc` (CI run of e49071a) |
-| phase margin there | 52.96° | 54.68° | 52.48° | ≥ 50° | `osc` (CI run of e49071a) |
-| least per-side reach from vmid, both temperature ends | 1.32 % | 0.80 % | 0.94 % | ≥ 0 % over the rule | schematic, `osc` (CI run of e49071a) |
-| ring start after ring_start, latched state and supply ramp, codes 0 and 15 | 1 | 1 | 1 | 1 | schematic, `ring_start` (CI run of e49071a) |
-| first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` (CI run of e49071a) |
-| mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` (CI run of e49071a) |
-| vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.50 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` (CI run of e49071a) |
-| pulse-width window less the widest pulse in lock (reset pulse + 20 ps + 100 ps), fdiv leading or lagging | 64.9 ps | 87.8 ps | 63.9 ps | ≥ 0 ps | schematic refbuf, pfd and pwin, `window` (signoff sim, 2026-12-23; `doc/window.md`) |
-| cycles of a 0.1 % slip from the reset pulse to the wider window | 47.2 | 52.8 | 46.8 | ≤ 64 | schematic, `window` (signoff sim, 2026-12-23) |
-| a lone DN pulse past the window cut at hold_en high, not at hold_en low | 1 | 1 | 1 | 1 | schematic, `window` (signoff sim, 2026-12-23) |
-| vctrl's droop over 5 µs of holdover, pump held off, as a frequency at 4.5 GHz/V | 0.0025 % (0.023 mV) | 0.077 % (0.68 mV) | 0.0055 % (0.049 mV); 0.091 % (0.81 mV) at 125 °C | ≤ 1 % (≤ 8.9 mV) | schematic cp, lpf and bias, `hold` (signoff sim, 2026-12-23; ff 125 °C by `make hold-hot`; `doc/hold.md`) |
+| static phase error, worst of 30 seeds of threshold mismatch at the lock point and the trim the logic picks | 6.96 ps | 7.22 ps | 6.39 ps | ≤ 20 ps | schematic refbuf, pfd (with pwin's input gates), cp and bias, `offset` (CI run of 1cb2a24; `doc/offset.md`) |
+| crossover at the model's lock points, with the trim the logic picks | 8.18 to 10.67 MHz | 8.16 to 10.17 MHz | 9.35 to 10.64 MHz | 7 to 14 MHz | model, `model` (CI run of 1cb2a24) |
+| phase margin at those points, half-period lag included | 54.4° | 54.8° | 52.9° | ≥ 50° | model, `model` (CI run of 1cb2a24) |
+| crossover over every band the search can choose, both temperature ends | 8.13 to 12.73 MHz | 7.78 to 10.02 MHz | 8.93 to 11.62 MHz | 7 to 14 MHz | schematic tables and the linear loop, `osc` (CI run of 1cb2a24) |
+| phase margin there | 52.96° | 54.68° | 52.48° | ≥ 50° | `osc` (CI run of 1cb2a24) |
+| least per-side reach from vmid, both temperature ends | 1.32 % | 0.80 % | 0.94 % | ≥ 0 % over the rule | schematic, `osc` (CI run of 1cb2a24) |
+| ring start after ring_start, latched state and supply ramp, codes 0 and 15 | 1 | 1 | 1 | 1 | schematic, `ring_start` (CI run of 1cb2a24) |
+| first phase error after the falling-edge release, worst of eight ring phases | 114.4 ps | 161.4 ps | 145.8 ps | ≤ 400 ps | schematic, `release` (CI run of 1cb2a24) |
+| mean of those eight errors | 5.0 ps | 52.0 ps | 36.4 ps | ≤ 125 ps | schematic, `release` (CI run of 1cb2a24) |
+| vctrl against vmid under preset, worst of 8 count windows | 0.10 mV | 1.50 mV | 0.036 mV | ≤ 5 mV | schematic, `preset` (CI run of 1cb2a24) |
+| pulse-width window less the widest pulse in lock (reset pulse + 20 ps + 100 ps), fdiv leading or lagging | 64.9 ps | 87.8 ps | 63.9 ps | ≥ 0 ps | schematic refbuf, pfd and pwin, `window` (CI run of 1cb2a24; `doc/window.md`) |
+| cycles of a 0.1 % slip from the reset pulse to the wider window | 47.2 | 52.8 | 46.8 | ≤ 64 | schematic, `window` (CI run of 1cb2a24) |
+| a lone DN pulse past the window cut at hold_en high, not at hold_en low | 1 | 1 | 1 | 1 | schematic, `window` (CI run of 1cb2a24) |
+| vctrl's droop over 5 µs of holdover, pump held off, as a frequency at 4.5 GHz/V | 0.0025 % (0.023 mV) | 0.077 % (0.68 mV) | 0.0055 % (0.049 mV); 0.091 % (0.81 mV) at 125 °C | ≤ 1 % (≤ 8.9 mV) | schematic cp, lpf and bias, `hold` (CI run of 1cb2a24; ff 125 °C by `make hold-hot`, 2026-12-23; `doc/hold.md`) |
 
 The static phase error row is judged with matched devices at the reset trim (10), which the transistor loop
 runs keep; the project's offset row takes 30 seeds of threshold mismatch at the trim the logic picks for the
 lock band at 250 MHz (tt 10, ss 01, ff 11), and so does the noise table behind the jitter row (design review
 R26). The offset bench agrees with the closed loop: its worst, median and best seeds at ss, each run in the
 spur bench's loop with the same mismatch, read −7.03, −1.84 and +0.03 ps on the bench and −7.10, −2.34 and
-−0.59 ps in the loop (`make offset-loop CORNER=ss`, 2026-12-23, on the pump as it is now; `doc/offset.md`). In the loop runs (the tt whole deck and the ss and ff settling runs) the window now starts where the model's 16-cycle window mean is within 2 ps of its
-end value, so the figure carries up to about 2 ps of the loop filter zero's tail, of the same sign as the
-loop's own error (note *Loop: the zero's tail in the window and in the step comparison*).
+−0.59 ps in the loop (`make offset-loop CORNER=ss`, 2026-12-23, on the pump as it is now; `doc/offset.md`). In the loop runs (the tt whole deck and the ss and ff settling runs) the window starts where the model's
+16-cycle window mean is within 4 ps of its end value (2 ps before the pulse-width window slowed the whole
+deck), so the figure carries up to about 4 ps of the loop filter zero's tail, of the same sign as the loop's
+own error: it read 2.75 ps at tt with the 2 ps bound in the CI run of 64301c1 and 4.59 ps with 4 ps (note
+*Loop: the zero's tail in the window and in the step comparison*). The transistor loop decks hold hold_en
+low, as the model's step comparison does, so the window's cut is judged by the `window` bench and, with the
+logic, by the logic bench's ±100 ps steps in lock.
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -255,7 +260,7 @@ are missing from Debian's packages. The last line that `signoff` prints is its v
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the main job, the characterisation, the loop model and the whole transistor loop at the typical corner
-(about 40 minutes on one core; the loop bench took 39.9 min at tt in the CI run of e49071a):
+(about 50 minutes on one core; the loop bench took 48.6 min at tt in the CI run of 1cb2a24):
 
     make run
 
@@ -356,31 +361,35 @@ bring-up code sets the reference range from the reference count and the reg_clk 
 | pfd_pulse, cp_dc, phbuf_load, div16_range | `benches/` | block characterisation, run with `make bench` |
 | offset_loop | `benches/spur.sh` | the spur bench's closed loop with one seed's threshold mismatch, run by `make offset-loop` |
 
-CI prints each bench's time and the sum (`scripts/signoff-run.sh`). The clean-clone CI run of commit e49071a
-(2026-12-23, nothing else running on the machine) took 52.0 min on 8 cores from start to end, of which
-`signoff run` 50.7 min (rows 40.0 min, then the three faults one after another 10.7 min), and 193.5
-core-minutes, within the 60 minutes and 250 core-minutes it must keep, over the plan's aim of 45 minutes. A
-second clean-clone run, of commit 6ae2925 (2026-12-23, which differs from e49071a in documents and the
-pending list alone), gave the same figures in 44.6 min (`signoff run` 43.4 min: rows 34.4, faults 9.0) and
-170.0 core-minutes, its tt loop bench 34.4 min against 39.9; the table below is the first run's. The lock now lists the loop's rows first, so the tt loop starts at once and sets the rows' time; the
-faults' reruns follow the last row. The shares of that run, against those of the run of commit 49a3c0f
-(2026-12-22, 63.4 min and 246.1 core-minutes on a machine shared with other runs) and the plan:
+CI prints each bench's time and the sum (`scripts/signoff-run.sh`). The clean-clone CI run of commit 1cb2a24
+(2026-12-23, nothing else running on the machine) took 61.4 min on 8 cores from start to end, of which
+`signoff run` 59.9 min (rows 48.6 min, set by the tt loop bench, then the four faults 11.2 min), and 224.6
+core-minutes: within the 250 core-minutes but over the 60 minutes, so `ci-time` is on the pending list. The
+pulse-width window's kit flip-flop made the tt whole deck slower (35.5 min for 359.6 ns in the run of
+e49071a, 43.2 min in the run of 64301c1 with the window as it is now, 42.8 min for 327.6 ns in this run with
+the looser tail bound, on a machine busier at the start because every osc condition ran); note *pwin: the
+window's cost in the loop decks*. The faults run side by side, two corners of each at a time, so the model
+bench's fault (two rounds of about 6 min) sets their time. Shares of this run, of the run of e49071a (52.0
+min, 193.5 core-minutes) and the plan:
 
-| bench | tt | ss | ff | run of 49a3c0f | planned |
+| bench | tt | ss | ff | run of e49071a | planned |
 |---|---|---|---|---|---|
-| loop | 39.9 min (whole deck 35.5) | 11.4 min | 14.2 min | 47.7, 13.9, 16.5 | 45, 15, 15 |
-| model (with the noise benches) | 4.8 min | 4.6 min | 5.0 min | 5.6, 5.3, 6.4 | 5 |
-| osc, three conditions a corner | 9.0 min | 9.0 min | 10.3 min | 11.8, 12.3, 13.3 | 4 a condition |
-| phases, two conditions a corner | 8.3 min | 7.7 min | 8.8 min | 10.8, 10.4, 10.3 | 5 a condition |
-| offset | 2.0 min | 1.9 min | 2.1 min | | 2 |
-| spur | 0.9 min | 0.9 min | 1.0 min | 1.3, 1.1, 1.2 | 2 |
-| preset | 2.8 min | 2.5 min | 2.7 min | 5.3, 5.0, 5.7 | 3 |
-| ring_start | 3.2 min | 3.3 min | 3.6 min | 5.9, 5.8, 6.4 | 8 |
-| release | 2.6 min | 2.8 min | 2.8 min | 4.2, 4.2, 4.2 | 2 |
-| logic, reset | 0.6 min | | | 0.6 | 3, 1 |
-| fault: pump diode fins, `model` rerun | 5.8 min | 5.5 min | 5.2 min | 5.3, 5.2, 4.8 | 5 |
-| fault: preset steering, `preset` rerun | 2.8 min | 2.8 min | 2.6 min | 5.0, 4.9, 4.8 | 3 |
-| fault: lock window, `logic` rerun | 0.5 min | | | 0.6 | 3 |
+| loop | 48.6 min (whole deck 42.8) | 16.0 min | 20.4 min | 39.9, 11.4, 14.2 | 45, 15, 15 |
+| model (with the noise benches) | 6.1 min | 5.8 min | 6.5 min | 4.8, 4.6, 5.0 | 5 |
+| osc, three conditions a corner | 9.5 min | 9.0 min | 10.2 min | 9.0, 9.0, 10.3 | 4 a condition |
+| phases, two conditions a corner | 8.7 min | 7.9 min | 8.9 min | 8.3, 7.7, 8.8 | 5 a condition |
+| offset | 2.3 min | 2.0 min | 2.3 min | 2.0, 1.9, 2.1 | 2 |
+| spur | 2.2 min | 2.2 min | 2.3 min | 0.9, 0.9, 1.0 | 2 |
+| window (new) | 0.5 min | 0.4 min | 0.6 min | | 1 |
+| hold (new) | 0.1 min | 0.1 min | 0.2 min | | 1 |
+| preset | 2.4 min | 2.5 min | 2.9 min | 2.8, 2.5, 2.7 | 3 |
+| ring_start | 2.9 min | 2.7 min | 3.0 min | 3.2, 3.3, 3.6 | 8 |
+| release | 2.8 min | 2.7 min | 2.8 min | 2.6, 2.8, 2.8 | 2 |
+| logic, reset | 0.5 min | | | 0.6 | 3, 1 |
+| fault: pump diode fins, `model` rerun | 5.8 min | 5.6 min | 5.6 min | 5.8, 5.5, 5.2 | 5 |
+| fault: preset steering, `preset` rerun | 2.6 min | 2.5 min | 2.9 min | 2.8, 2.8, 2.6 | 3 |
+| fault: lock window, `logic` rerun | 0.6 min | | | 0.5 | 3 |
+| fault: window clocked undelayed, `window` rerun (new) | 0.2 min | 0.2 min | 0.3 min | | 1 |
 
 Preset, ring_start and release ran each transient twice before: in batch mode ngspice runs a deck's `.tran`
 again after a `.control` block that does not end in `quit` (note *Benches: batch ngspice ran each transient twice*).

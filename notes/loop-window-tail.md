@@ -56,4 +56,8 @@ loop decks*) the tt whole deck took 43.2 min for 359.6 ns in the clean-clone CI 
 min in all. The criterion is now a window mean within 4 ps of the end value: on that run's model start it
 moves the window from cycle 53 to cycle 45 (48 at 3 ps), 32 ns shorter. The static phase error then
 carries up to 4 ps of the zero's tail, of the loop error's own sign; the step comparison still runs the
-model from the same start, so it compares like with like.
+model from the same start, so it compares like with like. Result, in the clean-clone CI run of 1cb2a24: the
+deck simulated 327.6 ns in 42.8 min, on a machine busier in its first ten minutes than in the run of 64301c1
+(every osc condition ran there, where they had stopped at once before), and read 4.59 ps against 2.75 ps.
+The time saved by the shorter deck did not show against that load: CI took 61.4 min (`ci-time` stays
+listed).
