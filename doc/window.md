@@ -31,11 +31,12 @@ outputs and its enable (`pfd_en = en AND NOT cut`).
 
 A DN pulse that is still on one window after it started, with no reference edge, sets the cut: the
 detector is held reset (up and dn low, pump off) until the next rising ref_clk edge clears it, and that
-edge is lost to the detector. The path from anyd to the detector's reset takes about 115 ps at ff, 155 ps
-at tt and 215 ps at ss (the cut DN pulses of the window runs, 2026-12-23), so such a pulse ends about that
-long after the window. A pulse whose reference edge comes within a few ps of the window may set the cut
+edge is lost to the detector. On the first design (the kit's flip-flop for the cut) the path from anyd to
+the detector's reset took about 115 ps at ff, 155 ps at tt and 215 ps at ss (the cut DN pulses of the window
+runs, 2026-12-23), so such a pulse ended about that long after the window; that path was not measured again
+with the latch, which has fewer stages in it. A pulse whose reference edge comes within a few ps of the window may set the cut
 after that edge; the cut then holds until the next reference edge, and that cycle's edges are lost (seen
-at ss in a hand run of a 250 ps lead, 2026-12-23).
+at ss in a hand run of a 250 ps lead on the first design, 2026-12-23; not run again on the latch).
 
 ## What the bench runs
 
