@@ -570,15 +570,20 @@ void count_race(const nsk::Tables& tables, double ref_mhz, unsigned centre) {
   tally.end();
 }
 
-// Loss of lock and relock: the band is pushed out of reach while locked
-void loss_relock(const nsk::Tables& tables, bool auto_relock) {
-  tally.begin(std::string("loss_of_lock_") + (auto_relock ? "auto_relock" : "held"));
-  Run run(tables);
+// Cold start at 250 MHz with a 200 MHz register clock, auto-relock as asked, and the first lock checked
+void lock_first(Run& run, bool auto_relock) {
   const double ref_mhz = 250.0;
   run.start(ref_mhz, 200.0);
   run.enable(ref_mhz, auto_relock ? ctrl_auto_relock : 0);
   const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
   tally.check(locked, "locked first");
+}
+
+// Loss of lock and relock: the band is pushed out of reach while locked
+void loss_relock(const nsk::Tables& tables, bool auto_relock) {
+  tally.begin(std::string("loss_of_lock_") + (auto_relock ? "auto_relock" : "held"));
+  Run run(tables);
+  lock_first(run, auto_relock);
   const unsigned first_band = run.pll.band();
   run.pll.run_for_ns(1000);
   run.pll.set_osc_factor(1.15);
@@ -835,11 +840,7 @@ void ref_gap(const nsk::Tables& tables, double gap_us, double reg_mhz, bool auto
 void ref_gap_lost_band(const nsk::Tables& tables, bool auto_relock) {
   tally.begin(std::string("ref_gap_1us_band_lost_") + (auto_relock ? "auto_relock" : "held"));
   Run run(tables);
-  const double ref_mhz = 250.0;
-  run.start(ref_mhz, 200.0);
-  run.enable(ref_mhz, auto_relock ? ctrl_auto_relock : 0);
-  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
-  tally.check(locked, "locked first");
+  lock_first(run, auto_relock);
   run.pll.run_for_ns(2000);
   const unsigned band = run.pll.band();
   const long windows = watch.windows;
