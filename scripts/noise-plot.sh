@@ -1,15 +1,11 @@
 #!/usr/bin/env bash
 # Plots of the ring's impulse sensitivity and free-running phase noise by part
-# usage: bash scripts/noise-plot.sh RECORD_DIR OUT_DIR LOOP_CSV; RECORD_DIR holds isf_CORNER.csv and
-# noise_osc_CORNER.csv for tt, ss and ff (make noise-record copies them from model runs), LOOP_CSV is the
-# output of nskmodel noise on the recorded ss tables.
+# usage: bash scripts/noise-plot.sh RECORD_DIR OUT_DIR; RECORD_DIR holds isf_CORNER.csv and
+# noise_osc_CORNER.csv for tt, ss and ff (make plots-record copies them from a sign-off run); scripts/plots.sh
+# calls it.
 set -euo pipefail
 record=${1:?usage: noise-plot.sh RECORD_DIR OUT_DIR}
-out=${2:?usage: noise-plot.sh RECORD_DIR OUT_DIR LOOP_CSV}
-loop=${3:?usage: noise-plot.sh RECORD_DIR OUT_DIR LOOP_CSV}
-[ -s "$loop" ] || { echo "noise-plot: $loop is missing" >&2; exit 1; }
-loop_header=freq_hz,osc_thermal_rad2_per_hz,osc_flicker_rad2_per_hz,pump_rad2_per_hz,bias_rad2_per_hz,filter_rad2_per_hz,detector_rad2_per_hz,divider_rad2_per_hz,total_rad2_per_hz,total_dbc_per_hz
-[ "$(sed -n 2p "$loop")" = "$loop_header" ] || { echo "noise-plot: $loop's header is not $loop_header" >&2; exit 1; }
+out=${2:?usage: noise-plot.sh RECORD_DIR OUT_DIR}
 
 # Install gnuplot where it is missing
 if ! command -v gnuplot > /dev/null; then
@@ -57,25 +53,4 @@ plot for [k=1:3] "$record/noise_osc_".word("tt ss ff",k).".csv" skip 2 using 1:(
      for [k=1:3] "$record/noise_osc_".word("tt ss ff",k).".csv" skip 2 using 1:(10*log10(\$2/2)) with lines ls k dt 2 title word("tt ss ff",k)." thermal", \
      for [k=1:3] "$record/noise_osc_".word("tt ss ff",k).".csv" skip 2 using 1:(10*log10(\$3/2)) with lines ls k dt 3 title word("tt ss ff",k)." flicker"
 EOF2
-# Draw the closed loop's output phase noise at ss by source
-gnuplot <<EOF2
-set terminal pngcairo size 640,400 font ",10"
-set output "$out/loop_phase_noise.png"
-set datafile separator ","
-set title "Locked output phase noise at ss by source (model, from the noise tables)"
-set xlabel "offset frequency (Hz)"
-set ylabel "L(f) (dBc/Hz)"
-set logscale x
-set xrange [1e4:1.25e8]
-set format x "10^{%L}"
-set grid
-set key bottom left
-plot "$loop" skip 2 using 1:(10*log10(\$9/2)) with lines lw 2 lc rgb "black" title "total", \\
-     "$loop" skip 2 using 1:(10*log10((\$2+\$3)/2)) with lines lw 2 title "oscillator", \\
-     "$loop" skip 2 using 1:(10*log10(\$4/2)) with lines lw 2 title "pump", \\
-     "$loop" skip 2 using 1:(10*log10(\$6/2)) with lines lw 2 title "filter R1", \\
-     "$loop" skip 2 using 1:(10*log10(\$7/2)) with lines lw 2 title "detector", \\
-     "$loop" skip 2 using 1:(10*log10(\$8/2)) with lines lw 2 title "divider", \\
-     "$loop" skip 2 using 1:(10*log10(\$5/2)) with lines lw 2 title "bias"
-EOF2
-echo "noise-plot: wrote $out/ring_isf.png, $out/osc_phase_noise.png and $out/loop_phase_noise.png"
+echo "noise-plot: wrote $out/ring_isf.png and $out/osc_phase_noise.png"
