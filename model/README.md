@@ -158,6 +158,17 @@ The output phase noise by source at one lock point, 1 kHz to 1 GHz at 20 points 
 unless given; without `--band` the band and trim are those of a cold start at that reference. It prints the
 jitter figures of that point as `bench` does, with its `band` and `trim`.
 
+    nskmodel sweep --tables DIR --csv FILE [--from-mhz 212.5 --to-mhz 287.5 --step-mhz 0.5] [--reg-mhz 200]
+
+The reference sweep (design review R2): a cold start at each reference step, run as `bench` runs its cold starts
+(20 µs counted in reference cycles, CTRL written at 200 MHz), then the linear loop at its lock point with the
+band and trim the logic picked. One CSV line a step:
+`ref_mhz,result,cold_lock_us,rtl_locked,rtl_false_lock,band,trim,vctrl_v,end_error_ps,crossover_mhz,phase_margin_deg,kvco_ghz_per_v,icp_ua`,
+`result` being `ok`, `no_lock`, `rtl_disagrees` (the RTL not locked at the end, or locked at a cycle whose error
+was outside 25 ps) or `no_linear_loop`; a step that fails is written as it is and the sweep goes on. The last
+line, `# end: N steps, M failed`, says it ran to its end. It prints `steps` and `failed_steps` and exits 1 when a
+step failed. `make reference-sweep` (mk/sweep.mk) runs it at tt, ss and ff and writes doc/reference-sweep.md.
+
 `make model-bench MODEL_TABLES=DIR` prints the CPU time of one 10 µs cold start.
 
 ## Using the library
