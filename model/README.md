@@ -167,7 +167,8 @@ band and trim the logic picked. One CSV line a step:
 `result` being `ok`, `no_lock`, `rtl_disagrees` (the RTL not locked at the end, or locked at a cycle whose error
 was outside 25 ps) or `no_linear_loop`; a step that fails is written as it is and the sweep goes on. The last
 line, `# end: N steps, M failed`, says it ran to its end. It prints `steps` and `failed_steps` and exits 1 when a
-step failed. `make reference-sweep` (mk/sweep.mk) runs it at tt, ss and ff and writes doc/reference-sweep.md.
+step failed. `make reference-sweep` runs it at tt, ss and ff and writes the generated part of the page *Reference sweep
+through the model*.
 
 `make model-bench MODEL_TABLES=DIR` prints the CPU time of one 10 µs cold start.
 
