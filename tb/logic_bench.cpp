@@ -379,6 +379,81 @@ void timeout_step(const nsk::Tables& tables, const std::string& cases_dir, const
   tally.end();
 }
 
+// The target 0.3 % beyond the bands' reach (design review R3): the loop rails with a residual error under 1/256,
+// which a frequency-only detector would read as lock. The reference stays at the specified end (287.5 MHz above,
+// 212.5 MHz below), so the range code, the search's counts and the lock windows are those of a real start; the
+// ring is moved instead, every band by one factor (set_osc_factor), so that the fastest band's top falls 0.3 %
+// short of 16 times the reference, or the slowest band's bottom lies 0.3 % above it. One factor keeps each band's
+// shape and the steps between bands as the tables give them. A band's reach is its frequency at the ends of the
+// measured vctrl, the control window's ends: the model holds the end value beyond them. Pass: the logic ends
+// with search_failed or lock_timeout and not locked, lock_o is never high at any evaluation of the RTL, and the
+// model's own lock measure (as the cold starts take it: a last stretch of cycles inside 25 ps) finds none.
+void window_case(const nsk::Tables& tables, const std::string& shape, bool above) {
+  const double ref_mhz = above ? 287.5 : 212.5;
+  const double beyond = 0.003;
+  double top_ghz = 0, bottom_ghz = 1e9;
+  for (unsigned b = 0; b < 16; ++b) {
+    top_ghz = std::max(top_ghz, tables.osc.freq_ghz_at(b, tables.blocks.vdd_v));
+    bottom_ghz = std::min(bottom_ghz, tables.osc.freq_ghz_at(b, 0.0));
+  }
+  const double target_ghz = 16 * ref_mhz / 1000;
+  const double factor = above ? target_ghz / ((1 + beyond) * top_ghz) : target_ghz / ((1 - beyond) * bottom_ghz);
+  tally.begin(std::string("window_0.3pct_") + (above ? "above_" : "below_") + format("%.1f", ref_mhz) + "_" + shape);
+  Run run(tables);
+  run.pll.set_osc_factor(factor);
+  long high_evals = 0;
+  double vctrl_low = 1e9, vctrl_high = -1e9;
+  run.on_eval = [&] {
+    if (run.lock()) ++high_evals;
+  };
+  run.pll.on_ref_cycle([&](const nsk::ErrorSample&) {
+    if (!run.pfd_en()) return;
+    vctrl_low = std::min(vctrl_low, run.pll.vctrl_v());
+    vctrl_high = std::max(vctrl_high, run.pll.vctrl_v());
+  });
+  // Run::start, with the reference cycles counted from the release as the model's cold starts count them
+  run.ref_mhz = ref_mhz;
+  run.pll.set_ref_mhz(ref_mhz);
+  run.pll.set_reg_mhz(200.0);
+  run.pll.set_reset(true);
+  run.pll.run_for_ns(50);
+  run.pll.set_reset(false);
+  run.release_s = run.pll.time_s();
+  const long release_cycle = run.pll.ref_cycles();
+  run.pll.reg_idle(4);
+  run.enable(ref_mhz);
+
+  // The model bench's cold start length: 20 us counted in reference cycles
+  run.pll.run_ref_cycles(release_cycle + std::lround(20.0 * ref_mhz) - run.pll.ref_cycles());
+  run.on_eval = nullptr;
+  run.pll.on_ref_cycle(nullptr);
+  const unsigned status = run.status();
+
+  // The model's lock measure: the last stretch of cycles since release with the error inside the tolerance
+  const auto& errors = run.pll.errors();
+  long longest = 0, run_length = 0;
+  for (const nsk::ErrorSample& e : errors) {
+    if (e.ref_time_s < run.release_s) continue;
+    const bool inside = !std::isnan(e.error_s) && std::fabs(e.error_s) < phase_tolerance_ps * 1e-12;
+    run_length = inside ? run_length + 1 : 0;
+    longest = std::max(longest, run_length);
+  }
+  const long stretch = run_length;
+  const double reach_ghz = factor * (above ? top_ghz : bottom_ghz);
+  tally.note("factor " + format("%.5f", factor) + ", reach " + format("%.4f GHz", reach_ghz) + ", target " +
+             format("%.4f GHz", target_ghz) + "; vctrl from " + format("%.3f", vctrl_low) + " to " +
+             format("%.3f V", vctrl_high) + " with the detector on; status " + hex(status) + ", band " +
+             std::to_string(run.pll.band()) + ", vctrl " + format("%.3f V", run.pll.vctrl_v()) + " at the end" +
+             ", lock_o high at " + std::to_string(high_evals) +
+             " evaluations; cycles inside 25 ps: " + std::to_string(stretch) + " at the end, " +
+             std::to_string(longest) + " at most in a row");
+  tally.check(status & (status_search_failed | status_lock_timeout), "search_failed or lock_timeout in STATUS");
+  tally.check(!(status & (status_locked | status_busy)), "neither locked nor busy at the end");
+  tally.check(high_evals == 0, "lock_o never high");
+  tally.check(stretch == 0, "the model reports no lock (no last stretch inside 25 ps)");
+  tally.end();
+}
+
 // A slipping loop (design review R3): fdiv forced at a ratio of the reference, the band held by hand so that
 // the sequencer waits for lock for the whole run and the detector restarts at many phases
 void slip(const nsk::Tables& tables, double ratio, double jitter_ps, const std::string& suffix = "") {
@@ -945,6 +1020,13 @@ int main(int argc, char** argv) {
     no_band(typical, "below", std::floor(bottom_ghz * 1000 / 16 * 0.9));
 
     timeout_step(typical, cases_dir + "/logic_tt", scratch_dir);
+
+    // The target 0.3 % beyond the bands' reach on every shape, above the fastest and below the slowest (R3)
+    for (bool above : {true, false}) {
+      window_case(slow, "ss", above);
+      window_case(typical, "tt", above);
+      window_case(fast, "ff", above);
+    }
     for (double ratio : {0.997, 0.999, 1.001, 1.003, 1.004, 1.005}) slip(typical, ratio, 0.0);
     // The slow slips on the other shapes: the window's span over the reset pulse sets the narrow run (R24)
     for (double ratio : {0.997, 0.999, 1.001, 1.003}) {
