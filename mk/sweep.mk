@@ -2,7 +2,7 @@
 # 287.5 MHz at tt, ss and ff, each followed by the linear loop at its lock point with the trim the logic picked.
 # Run by hand, never by CI; its figures go into doc/reference-sweep.md's generated part.
 #
-# Each corner's tables come from the model bench at that corner (one core, about 6 min), the corners side by
+# Each corner's tables come from the model bench at that corner (one core, about 5 min), the corners side by
 # side; SWEEP_TABLES_TT=DIR (and SWEEP_TABLES_SS, SWEEP_TABLES_FF) reuse a corner's finished table folder.
 # The doc is written whatever the steps found; the target fails after writing it when a step failed to lock,
 # when the RTL's lock flag disagreed, when a figure lies outside the specification's limit, or when a corner
