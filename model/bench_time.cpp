@@ -17,7 +17,8 @@ int main(int argc, char** argv) {
     const std::clock_t start = std::clock();
     const nsk::ColdResult result = nsk::cold_start(tables, options);
     const double cpu_s = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
-    std::printf("cold_start_run_us = %.1f\n", options.run_us);
+    // The bring-up code runs two reference-monitor windows before the run goes on, so a short run lasts longer
+    std::printf("cold_start_run_us = %.1f\n", result.end_us);
     std::printf("cold_start_cpu_s = %.3f\n", cpu_s);
     std::fprintf(stderr, "locked %d, band %u, trim %u\n", result.locked ? 1 : 0, result.band, result.trim);
     return 0;

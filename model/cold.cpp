@@ -1,4 +1,4 @@
-// Cold start: reset, enable through the register port, count reference cycles
+// Cold start: reset, the C bring-up code through the register port, then a count of reference cycles
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -24,6 +24,23 @@ unsigned ref_range_code(double ref_mhz) {
   return 2;
 }
 
+namespace {
+
+unsigned port_read(void* ctx, unsigned addr) { return static_cast<Pll*>(ctx)->reg_read(addr); }
+void port_write(void* ctx, unsigned addr, unsigned data) { static_cast<Pll*>(ctx)->reg_write(addr, data); }
+void port_wait(void* ctx, unsigned long cycles) { static_cast<Pll*>(ctx)->reg_idle(static_cast<long>(cycles)); }
+
+}  // namespace
+
+nsk_io bringup_port(Pll& pll) {
+  nsk_io io;
+  io.read = port_read;
+  io.write = port_write;
+  io.wait = port_wait;
+  io.ctx = &pll;
+  return io;
+}
+
 ColdResult cold_start(const Tables& tables, const ColdOptions& options) {
   if (tables.blocks.pfd_window_s <= 0) {
     throw TableError("no pfd_window_ps in the tables: a cold start needs the pulse-width window");
@@ -31,8 +48,9 @@ ColdResult cold_start(const Tables& tables, const ColdOptions& options) {
   Pll pll(tables, LogicKind::rtl);
   pll.set_ref_mhz(options.ref_mhz);
   pll.set_reg_mhz(options.reg_mhz);
+  if (!options.reference) pll.stop_ref();
 
-  // Reset, then enable with the reference range
+  // Reset, then the bring-up code
   pll.set_reset(true);
   pll.run_until_s(options.reset_release_ns * 1e-9);
   pll.set_reset(false);
@@ -54,16 +72,25 @@ ColdResult cold_start(const Tables& tables, const ColdOptions& options) {
     });
   }
 
-  // Past the register domain's reset synchroniser
+  // Past the register domain's reset synchroniser, then the C code: enable, the first count while the search
+  // runs, the range, a whole window's count against the limits, lock, band and trim
+  ColdResult result;
   pll.reg_idle(reset_sync_cycles);
-  pll.reg_write(ctrl_addr, ctrl_enable | (ref_range_code(options.ref_mhz) << ref_range_shift));
+  nsk_config config;
+  nsk_default_config(&config, static_cast<unsigned long>(std::lround(options.reg_mhz * 1e3)));
+  const nsk_io io = bringup_port(pll);
+  result.bringup_status = nsk_bringup(&io, &config, &result.bringup);
+  result.bringup_us = (pll.time_s() - release_s) * 1e6;
 
-  // Stop by count of reference cycles
-  const long cycles = std::lround(options.run_us * options.ref_mhz);
-  pll.run_ref_cycles(release_cycle + cycles - pll.ref_cycles());
+  // On to the count of reference cycles, unless the code stopped at an error
+  if (result.bringup_status == NSK_OK) {
+    const long cycles = std::lround(options.run_us * options.ref_mhz);
+    const long remaining = release_cycle + cycles - pll.ref_cycles();
+    if (remaining > 0) pll.run_ref_cycles(remaining);
+  }
+  result.end_us = (pll.time_s() - release_s) * 1e6;
 
   // Lock: the last stretch of cycles with the error inside the tolerance
-  ColdResult result;
   const double tolerance_s = options.tolerance_ps * 1e-12;
   auto inside = [&](const ErrorSample& e) { return !std::isnan(e.error_s) && std::fabs(e.error_s) < tolerance_s; };
   const auto& errors = pll.errors();
@@ -72,7 +99,7 @@ ColdResult cold_start(const Tables& tables, const ColdOptions& options) {
   for (const ErrorSample& e : errors) {
     if (e.ref_time_s >= release_s && e.lock && !inside(e)) result.rtl_false_lock = true;
   }
-  result.locked = first_inside >= 0;
+  result.locked = result.bringup_status == NSK_OK && first_inside >= 0;
   if (result.locked) result.cold_lock_us = (errors[first_inside].ref_time_s - release_s) * 1e6;
   result.rtl_locked = pll.lock();
   result.band = pll.band();

@@ -75,6 +75,15 @@ std::vector<double> midway_references(const nsk::Tables& tables) {
   return refs;
 }
 
+// The bring-up code's result in a cold start, on stderr
+void print_bringup(const nsk::ColdResult& cold) {
+  const nsk_result& r = cold.bringup;
+  std::fprintf(stderr, "  bring-up: %s at %.3f us (first count %u, whole-window count %u, %lu kHz, range %u, "
+               "%u range writes, band %u, trim %u, status 0x%02X)\n", nsk_status_name(cold.bringup_status),
+               cold.bringup_us, r.first_count, r.ref_count, r.ref_khz, r.ref_range, r.range_writes, r.band, r.trim,
+               r.last_status);
+}
+
 int bench(const Arguments& arguments) {
   const nsk::Tables tables = nsk::read_tables(arguments.text("tables"));
   const std::string jitter_mode = arguments.text("jitter", "yes");
@@ -94,6 +103,8 @@ int bench(const Arguments& arguments) {
   double crossover_max_mhz = 0;
   double margin_min_deg = INFINITY;
   nsk::ColdResult nominal;
+  int bringup_cases = 0;
+  int bringup_wrong = 0;
   for (double ref_mhz : refs) {
     options.ref_mhz = ref_mhz;
     const nsk::ColdResult cold = nsk::cold_start(tables, options);
@@ -103,6 +114,9 @@ int bench(const Arguments& arguments) {
                  ref_mhz, cold.locked ? "locked" : "NOT LOCKED", cold.cold_lock_us, cold.band, cold.trim,
                  cold.vctrl_v, cold.end_error_ps, cold.rtl_locked ? "locked" : "NOT LOCKED",
                  cold.rtl_false_lock ? ", RTL READ LOCKED WITH THE ERROR OUTSIDE" : "");
+    print_bringup(cold);
+    ++bringup_cases;
+    if (cold.bringup_status != NSK_OK) ++bringup_wrong;
     if (!cold.locked || !agree) {
       failed = true;
       continue;
@@ -134,8 +148,48 @@ int bench(const Arguments& arguments) {
     jitter_refs.push_back(ref_mhz);
   }
 
+  // The bring-up code just outside the range, far above it and with no reference: each run stops at its error
+  struct Outside {
+    double ref_mhz;
+    bool reference;
+    nsk_status expected;
+  };
+  const Outside outside[] = {{212.0, true, NSK_REF_TOO_SLOW},
+                             {288.0, true, NSK_REF_TOO_FAST},
+                             {300.0, true, NSK_REF_TOO_FAST},
+                             {250.0, false, NSK_REF_ABSENT}};
+  for (const Outside& run : outside) {
+    options.ref_mhz = run.ref_mhz;
+    options.reference = run.reference;
+    const nsk::ColdResult cold = nsk::cold_start(tables, options);
+    const bool right = cold.bringup_status == run.expected;
+    char where[64];
+    if (run.reference) {
+      std::snprintf(where, sizeof where, "at %.3f MHz", run.ref_mhz);
+    } else {
+      std::snprintf(where, sizeof where, "with no reference");
+    }
+    std::fprintf(stderr, "bring-up %s: %s (%s%s), returned at %.3f us, whole-window count %u\n", where,
+                 nsk_status_name(cold.bringup_status), right ? "expected" : "WRONG, expected ",
+                 right ? "" : nsk_status_name(run.expected), cold.bringup_us, cold.bringup.ref_count);
+    ++bringup_cases;
+    if (!right) ++bringup_wrong;
+  }
+  options.reference = true;
+
+  // Every run of the bring-up code above, and those whose result was not the expected one; no row reads these
+  // two figures: a wrong result fails the bench (exit 1)
+  std::printf("bringup_cases = %d\n", bringup_cases);
+  std::printf("bringup_wrong = %d\n", bringup_wrong);
+  if (bringup_wrong > 0) {
+    std::fprintf(stderr, "nskmodel bench: the bring-up code returned a wrong result in %d of %d runs\n", bringup_wrong,
+                 bringup_cases);
+    failed = true;
+  }
+
   if (failed) {
-    std::fprintf(stderr, "nskmodel bench: a cold start failed to lock, or the RTL's lock flag disagreed\n");
+    std::fprintf(stderr, "nskmodel bench: a cold start failed to lock, the RTL's lock flag disagreed, or the "
+                 "bring-up code returned a wrong result\n");
     return 1;
   }
   figure("cold_lock_us", worst_lock_us);
@@ -320,6 +374,7 @@ int cold(const Arguments& arguments) {
   options.run_us = arguments.number("run-us", 20.0);
   options.trace_csv = arguments.text("trace", "");
   const nsk::ColdResult result = nsk::cold_start(tables, options);
+  print_bringup(result);
   if (result.locked) figure("cold_lock_us", result.cold_lock_us);
   std::printf("band = %u\n", result.band);
   std::printf("trim = %u\n", result.trim);

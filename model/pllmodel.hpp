@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "nsk_bringup.h"
 #include "tables.hpp"
 
 class Vnsk_logic;
@@ -113,8 +114,13 @@ class Pll {
   std::unique_ptr<LoopState> state_;
 };
 
-// Cold start: reset, enable through the register port, run a count of reference cycles
+// Cold start: reset, the C bring-up code (sw/nsk_bringup.c) through the register port, then on to a count of
+// reference cycles
 struct ColdResult {
+  nsk_status bringup_status = NSK_OK;  // what the bring-up code returned; on an error the run stops there
+  nsk_result bringup{};                // its result: counts, range, band and trim read back
+  double bringup_us = 0;        // reset release to the bring-up code's return
+  double end_us = 0;            // reset release to the end of the run
   bool locked = false;          // phase error under the tolerance from lock_time to the end
   double cold_lock_us = 0;      // reset release to the start of that stretch
   bool rtl_locked = false;      // lock_o at the end of the run
@@ -131,10 +137,14 @@ struct ColdOptions {
   double run_us = 20.0;          // turned into a count of reference cycles
   double tolerance_ps = 25.0;
   double reset_release_ns = 20.0;
+  bool reference = true;         // false: no reference at all, for the bring-up's absent case
   std::string trace_csv;         // when set, one line a reference cycle: the lock transient
 };
 
 unsigned ref_range_code(double ref_mhz);  // CTRL.ref_range for a reference frequency
+
+// The Pll's register port for the bring-up code: read, write, and a wait of reg_clk cycles
+nsk_io bringup_port(Pll& pll);
 ColdResult cold_start(const Tables& tables, const ColdOptions& options);
 
 // Linear loop at a lock point

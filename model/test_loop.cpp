@@ -127,12 +127,35 @@ test::Register cold("loop: cold start with the RTL locks at 250 MHz within 10 us
   const nsk::Tables tables = nsk::read_tables(test::Synthetic().write("cold"));
   nsk::ColdOptions options;
   const nsk::ColdResult result = nsk::cold_start(tables, options);
+  check(result.bringup_status == NSK_OK, std::string("bring-up: ") + nsk_status_name(result.bringup_status));
+  check(result.bringup.band == result.band && result.bringup.trim == result.trim, "band and trim read back");
+  check(result.bringup.ref_range == nsk::ref_range_code(250.0), "reference range from the count");
+  check(result.end_us >= 20.0 - 0.01, "run on to 20 us after the bring-up");
   check(result.locked, "phase error inside 25 ps at the end");
   check(result.rtl_locked, "the RTL reads locked");
   check(!result.rtl_false_lock, "never locked with the error outside");
   check(result.cold_lock_us < 10.0, "lock in " + std::to_string(result.cold_lock_us) + " us");
   const double vctrl_v = nsk::lock_vctrl_v(tables, result.band, 250.0);
   check_near(result.vctrl_v, vctrl_v, 5e-3, "vctrl at the band's lock voltage");
+});
+
+test::Register cold_refused("loop: the bring-up code refuses 212.0 and 288.0 MHz and no reference", [] {
+  const nsk::Tables tables = nsk::read_tables(test::Synthetic().write("refused"));
+  struct Case {
+    double ref_mhz;
+    bool reference;
+    nsk_status expected;
+  };
+  for (const Case& c : {Case{212.0, true, NSK_REF_TOO_SLOW}, Case{288.0, true, NSK_REF_TOO_FAST},
+                        Case{250.0, false, NSK_REF_ABSENT}}) {
+    nsk::ColdOptions options;
+    options.ref_mhz = c.ref_mhz;
+    options.reference = c.reference;
+    const nsk::ColdResult result = nsk::cold_start(tables, options);
+    check(result.bringup_status == c.expected, std::string("bring-up: ") + nsk_status_name(result.bringup_status));
+    check(!result.locked, "no lock claimed after a refusal");
+    check(result.end_us < 11.0, "stopped at the error, " + std::to_string(result.end_us) + " us");
+  }
 });
 
 test::Register stop_start("loop: the reference stops low and starts half a period later", [] {
