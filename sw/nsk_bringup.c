@@ -137,7 +137,7 @@ static nsk_status finish(port *p, nsk_result *result, nsk_status status, unsigne
 nsk_status nsk_bringup(const nsk_io *io, const nsk_config *config, nsk_result *result) {
   port p;
   unsigned ctrl, range, count, status;
-  unsigned long waited;
+  unsigned long waited, poll;
   unsigned long long estimate_khz;
 
   result->status = NSK_OK;
@@ -153,6 +153,7 @@ nsk_status nsk_bringup(const nsk_io *io, const nsk_config *config, nsk_result *r
   result->cycles = 0u;
   p.io = io;
   p.cycles = 0u;
+  poll = config->poll_cycles != 0u ? config->poll_cycles : 1u;
 
   if (config->reg_clk_khz < REG_CLK_MIN_KHZ || config->reg_clk_khz > REG_CLK_MAX_KHZ) {
     result->status = NSK_REG_CLK_RANGE;
@@ -179,8 +180,8 @@ nsk_status nsk_bringup(const nsk_io *io, const nsk_config *config, nsk_result *r
     count = read_count(&p);
     if (count != 0u) break;
     if (waited >= config->count_timeout) return finish(&p, result, NSK_REF_ABSENT, ctrl);
-    port_wait(&p, config->poll_cycles);
-    waited += config->poll_cycles;
+    port_wait(&p, poll);
+    waited += poll;
   }
   result->first_count = count;
 
@@ -228,8 +229,8 @@ nsk_status nsk_bringup(const nsk_io *io, const nsk_config *config, nsk_result *r
     if (status & NSK_STATUS_SEARCH_FAILED) return finish(&p, result, NSK_SEARCH_FAILED, ctrl);
     if (status & NSK_STATUS_REF_ABSENT) return finish(&p, result, NSK_REF_ABSENT, ctrl);
     if (waited >= config->lock_timeout) return finish(&p, result, NSK_LOCK_TIMEOUT, ctrl);
-    port_wait(&p, config->poll_cycles);
-    waited += config->poll_cycles;
+    port_wait(&p, poll);
+    waited += poll;
   }
 
   /* Start the checks after bring-up with both sticky flags clear */

@@ -19,7 +19,7 @@ typedef struct nsk_config {
   int auto_relock;             /* CTRL.auto_relock: the logic searches again by itself after a loss */
   unsigned long count_timeout; /* reg_clk cycles to wait for the reference monitor's first count */
   unsigned long lock_timeout;  /* reg_clk cycles to wait for lock once the range is set */
-  unsigned long poll_cycles;   /* reg_clk cycles between two polls */
+  unsigned long poll_cycles;   /* reg_clk cycles between two polls (0 is taken as 1) */
 } nsk_config;
 
 typedef enum nsk_status {
@@ -56,7 +56,8 @@ void nsk_default_config(nsk_config *config, unsigned long reg_clk_khz);
 /* Enable, run the search, set the reference range and poll lock; band and trim go into result */
 nsk_status nsk_bringup(const nsk_io *io, const nsk_config *config, nsk_result *result);
 
-/* After bring-up: reference gap or lost lock since the last call (both sticky flags are cleared) */
+/* After bring-up: a dead reference, a reference gap, or lock lost or low since the last call; the sticky
+   flags seen are cleared */
 nsk_status nsk_check(const nsk_io *io);
 
 /* Judge a whole window's count: NSK_OK, NSK_REF_ABSENT (0), NSK_REF_TOO_SLOW or NSK_REF_TOO_FAST */

@@ -470,6 +470,28 @@ static void test_lock_timeout(void) {
   }
 }
 
+/* A poll interval of 0 is taken as 1 and still ends */
+static void test_zero_poll(void) {
+  device d;
+  nsk_result r;
+  nsk_io io;
+  nsk_config config;
+  nsk_status s;
+  device_init(&d, 200000ul, 250000ul);
+  io.read = device_read;
+  io.write = device_write;
+  io.wait = device_wait;
+  io.ctx = &d;
+  nsk_default_config(&config, d.reg_khz);
+  config.poll_cycles = 0u;
+  s = nsk_bringup(&io, &config, &r);
+  CHECK(s == NSK_OK, "%s", nsk_status_name(s));
+  device_init(&d, 200000ul, 0ul);
+  d.flags_absent = 0;
+  s = nsk_bringup(&io, &config, &r);
+  CHECK(s == NSK_REF_ABSENT, "no count with a poll of 0: %s", nsk_status_name(s));
+}
+
 /* A bring-up long after reset: the first count seen is a whole window and the first estimate reads high, so
    the range is written twice and ends right */
 static void test_range_settled_by_whole_window(void) {
@@ -543,6 +565,7 @@ int main(void) {
   test_search_failed();
   test_lock_timeout();
   test_range_settled_by_whole_window();
+  test_zero_poll();
   test_check();
   test_names();
   printf("test_bringup: %d checks, %d failures\n", checks, failures);
