@@ -185,9 +185,12 @@ nsk_status nsk_bringup(const nsk_io *io, const nsk_config *config, nsk_result *r
   }
   result->first_count = count;
 
-  /* A range from the first count. The first window runs from reset: the reference counter starts two
-     reference edges after reset release and the sample reaches the monitor through a two-flop synchroniser,
-     so it spans 1022 to 1023 reg_clk cycles of reference, less two edges: f ~ (N + 2) g / 1022.5. A count
+  /* A range from the first count. The first window runs from reset release: its count is the reference
+     counter as it stood at the 1023rd reg_clk edge after release (the register domain's reset synchroniser,
+     then the Gray synchroniser's three flops), 1022 to 1023 reg_clk periods of reference, less the two edges
+     of the reference domain's own reset synchroniser: f ~ (N + 2) g / 1022.5. In the model bench at tt
+     (`signoff sim signoff/namskewring.toml model --corner tt`, 2026-12-23), reg_clk 200 MHz, it read
+     1085, 1276 and 1468 at 212.5, 250 and 287.5 MHz, where a whole window reads 1088, 1280 and 1472. A count
      taken long after reset is a whole window and reads 0.15 % high here; the whole window below settles it. */
   estimate_khz = ((unsigned long long)count + 2u) * config->reg_clk_khz * 2u / 2045u;
   if (nsk_range_code((unsigned long)estimate_khz) != range) {

@@ -120,15 +120,23 @@ Build with `make model` (into `build/model`); `make model-test` runs the unit te
 
 Cold starts at 212.5, 250 and 287.5 MHz and at each reference that puts 16 times the reference midway between
 two adjacent bands' frequencies at vmid, then the linear loop at each lock point with the band and trim the logic
-picked. Each cold start resets the RTL, writes CTRL (enable, and ref_range from the reference frequency)
-through the register port at 200 MHz, and runs 20 µs counted in reference cycles. `cold_lock_us` is the time
-from reset release to the start of the last stretch of cycles whose phase error stays under 25 ps. It prints
+picked. Each cold start resets the RTL and runs the C bring-up code (`sw/nsk_bringup.c`, linked into the
+library) through the register port at 200 MHz: the code enables the loop with the reset's reference range, reads
+the reference monitor's first count while the search runs and writes the range from it, judges a whole
+window's count against the 212.5 to 287.5 MHz limits, writes the range again if that count gives another,
+polls lock and reads back band and trim (it returns 10.4 µs after reset release at 200 MHz, two monitor
+windows). The run then goes on to 20 µs counted in reference cycles. `cold_lock_us` is the time from reset
+release to the start of the last stretch of cycles whose phase error stays under 25 ps, so a range write that
+moved the error would show in it. The bench also runs the code at 212.0 and 288.0 MHz, at 300 MHz and with no
+reference, each run stopping at the code's error; it prints a line for each on stderr, and `bringup_cases`
+(every run of the code) and `bringup_wrong` (those whose result was not the expected one: OK in a cold start,
+too slow, too fast, too fast and absent outside) on stdout. It prints
 `cold_lock_us` (worst), `crossover_min_mhz`, `crossover_max_mhz`, `phase_margin_deg` (least), and `lock_band`,
 `lock_trim` and `lock_vctrl_v` of the 250 MHz start; a line per point goes to stderr. It then prints the jitter
 from 10 kHz to 125 MHz at the worst of the same lock points: `jitter_ps` (rms, all sources) and `jitter_osc_ps`,
 `jitter_pump_ps`, `jitter_bias_ps`, `jitter_filter_ps`, `jitter_detector_ps`, `jitter_divider_ps` there, with a stderr line saying
-that it is an estimate. It exits 1 when a cold start does not lock, when the RTL does not read locked at the
-end, when it reads locked at a cycle whose error is outside 25 ps, or when a noise table is missing (after
+that it is an estimate. It exits 1 when the bring-up code returns a result other than the expected one, when a
+cold start does not lock, when the RTL does not read locked at the end, when it reads locked at a cycle whose error is outside 25 ps, or when a noise table is missing (after
 printing the other figures). With `--jitter no` (the loop bench, which has no jitter row and measures no
 noise) it prints no jitter and needs no noise table.
 
@@ -147,7 +155,7 @@ transistor loop bench's own start (E = −500, fdiv 500 ps late) and the zero's 
 
     nskmodel cold --tables DIR --ref-mhz F [--reg-mhz 200] [--run-us 20] [--trace CSV]
 
-One cold start: `cold_lock_us`, `band`, `trim`, `rtl_locked`. With `--trace` it also writes the lock transient,
+One cold start, the bring-up code's result on stderr: `cold_lock_us`, `band`, `trim`, `rtl_locked`. With `--trace` it also writes the lock transient,
 one line a reference cycle: `time_us,vctrl_v,error_ps,band,trim,lock`, time from reset release.
 
     nskmodel noise --tables DIR [--ref-mhz F --band B --trim T|auto] --csv FILE
@@ -158,7 +166,8 @@ The output phase noise by source at one lock point, 1 kHz to 1 GHz at 20 points 
 unless given; without `--band` the band and trim are those of a cold start at that reference. It prints the
 jitter figures of that point as `bench` does, with its `band` and `trim`.
 
-`make model-bench MODEL_TABLES=DIR` prints the CPU time of one 10 µs cold start.
+`make model-bench MODEL_TABLES=DIR` prints the CPU time of one cold start asked for 10 µs; the bring-up code's
+two monitor windows make it run 10.4 µs, the figure it prints as `cold_start_run_us`.
 
 ## Using the library
 
@@ -168,7 +177,8 @@ port (`reg_write`, `reg_read`, `reg_idle`), the reference (`set_ref_mhz`, `step_
 `start_ref`, `set_ref_jitter_ps`), the oscillator (`set_osc_factor`, `set_ring_dead_until_pulse`, `stop_fdiv`,
 `force_fdiv_ratio`), and run by time or by reference cycles; you read vctrl, band, trim, lock, the phase error
 of every cycle and the Verilated top itself. A register write on the first `reg_clk` edge after reset release
-is lost in the RTL's reset synchroniser; leave a few idle cycles first.
+is lost in the RTL's reset synchroniser; leave a few idle cycles first. `bringup_port(pll)` gives the register port as the C
+bring-up code's `nsk_io` (a read, a write and a wait counted in reg_clk cycles).
 
 ## Files
 
@@ -183,7 +193,7 @@ is lost in the RTL's reset synchroniser; leave a few idle cycles first.
 | `loop.cpp` | the event loop and the `Pll` interface |
 | `linear.cpp` | the linear loop |
 | `noise.hpp`, `noise.cpp` | the noise transfers, phase noise by source and the jitter integral |
-| `cold.cpp` | the cold start |
+| `cold.cpp` | the cold start, and the register port that the bring-up code (`../sw/`) drives |
 | `nskmodel.cpp`, `bench_time.cpp` | the command line and the timing benchmark |
 | `test_*.cpp` | unit tests |
 | `tests/` | synthetic noise tables for the unit tests, and their generator |
