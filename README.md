@@ -157,6 +157,30 @@ split loop run uses at ss and ff; no twin is part of the product netlist.
 
 The datasheet gives every bit, the reset values and the access rules.
 
+## Bring-up
+
+`sw/nsk_bringup.c` (C99, no dynamic memory, no floating point) brings the PLL up through the register port
+alone. Give it the port as `nsk_io` (a register read, a register write, a wait counted in reg_clk cycles and a
+context pointer) and a configuration from `nsk_default_config(&config, reg_clk_khz)`, then call
+`nsk_bringup(&io, &config, &result)` from the third reg_clk edge after reset release. It enables the loop at
+once, reads the reference count while the band search runs, sets the reference range from the count and the
+reg_clk frequency, judges a whole window's count against 212.5 to 287.5 MHz, polls lock with a time-out, and
+reads back band and trim. Call `nsk_check(&io)` from time to time afterwards. On an error after the enable it
+clears CTRL.enable. At reg_clk 200 MHz it returns about 10.4 µs after reset release, because it waits for a
+whole monitor window, while the loop itself is locked after about 3.3 µs. The model bench's cold starts are
+this code's runs, and `make sw-test` runs its unit tests.
+
+| status | returned when |
+|---|---|
+| `NSK_OK` | locked; band, trim and the reference count are in the result |
+| `NSK_NO_DEVICE` | ID is not 0x4E, or CTRL does not read back |
+| `NSK_REG_CLK_RANGE` | the reg_clk frequency given is outside 10 to 200 MHz; no register is touched |
+| `NSK_REF_ABSENT` | STATUS shows the reference absent, or no count arrives |
+| `NSK_REF_TOO_SLOW`, `NSK_REF_TOO_FAST` | the whole window's count lies below 212.5 MHz or above 287.5 MHz (212.0 and 288.0 MHz are refused at every reg_clk) |
+| `NSK_SEARCH_FAILED` | the band search ended with no band that locks |
+| `NSK_LOCK_TIMEOUT` | no lock within the time-out |
+| `NSK_LOCK_LOST`, `NSK_REF_GAP` | from `nsk_check`: lock was lost, or a reference gap was taken |
+
 ## Benches
 
 | bench | file | what it measures |

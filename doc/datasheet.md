@@ -62,8 +62,9 @@ rises, because each clock domain has its own reset synchroniser.
 | 0x8 | EVENTS | read, write 1 to clear bit 0 | 0 ref_gap: a reference gap was taken while locked (sticky; a new gap wins over the clear) |
 | 0xF | ID | read | 0x4E |
 
-The trim in use is `TRIM_TABLE[reference range][band]` (`rtl/nsk_pkg.sv`) unless manual trim is set. Your
-bring-up code sets the reference range from the reference count and the reg_clk frequency it knows.
+The trim in use is `TRIM_TABLE[reference range][band]` (`rtl/nsk_pkg.sv`) unless manual trim is set. The
+bring-up code (`sw/`, described in the README) sets the reference range from the reference count and the
+reg_clk frequency it is given.
 
 
 ## Performance

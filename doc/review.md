@@ -9,8 +9,8 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R1 search against preset | `preset` bench, row `preset_hold` (every corner), planted fault `tests/faults/preset_no_steer.patch`; logic bench cases `search_windows_gated` and `search_counts_at_vmid` | 0.10 mV at tt (`signoff sim`), 1.66 mV and 0.036 mV at ss and ff (CI), against 5 mV; the fault gave 15.8 mV at tt in a scratch copy; div_rst low, the detector held and preset high in all 120 count windows, and every count within one edge of f(band, vmid) |
 | R2 per-side reach | `osc` bench row `osc_reach` (both temperature ends); model cold starts at the references midway between bands; logic bench case `lock_timeout_step_243.68`; `make reference-sweep` | least margin over the rule 0.80 % (ss −40 °C), every band, every condition; every cold start locks; the time-out steps one band and locks; `make reference-sweep` (page *Reference sweep through the model*) locked 151 of 151 references from 212.5 to 287.5 MHz in 0.5 MHz steps at tt, ss and ff, worst cold lock 3.418 µs (ss, 212.5 MHz), crossover 8.05 to 11.82 MHz, least margin 52.91° (run of 2026-12-23 on the sweep's branch, before the bring-up code) |
 | R3 slipping loop read as locked | logic bench cases `slip_0.997` to `slip_1.005` on the typical tables and 0.997, 0.999, 1.001, 1.003 on the slow and fast ones, each with its literal case `slip_R_never_locked`, `no_slip_jitter_1.000`, `fdiv_drops_one_cycle_in_200`, `window_case_*`; the fault `tests/faults/logic_lock_window_2.patch` | fixed with R24: no slipping loop reads lock at any time, at every ratio and table shape, so the literal cases pass and are off the listed misses; the fault (slip count ±2) is caught by the divider that drops one cycle in 200, which only the slip count sees (note *logic: the lock-window fault was no longer caught*). The logic bench's six `window_case` runs put the target 0.3 % beyond the bands' reach (every band scaled so that the fastest band's top is 0.3 % short of 16 × 287.5 MHz, or the slowest band's bottom 0.3 % above 16 × 212.5 MHz) on each table shape: each ends with search failed and lock time-out, `lock` never high and no lock in the model (`signoff sim ... logic`, 2026-12-23, 83 cases, 0 failures) |
-| R4 dead reference | logic bench cases `ref_stopped_20us`, `ref_never_started`, `fdiv_stopped` | lock falls 0.01 µs after the stop at reg_clk 100 MHz (the gap detector of R23; 4.98 µs before it, by the watchdog), flags set, count 0, detector held, relock 3.98 µs after the restart. The bring-up code's error path is not built (listed) |
-| R5 torn reference count | logic bench cases `count_race_0x900`, `count_race_0xC00` | 100 low-then-high reads across updates, all within ±1 |
+| R4 dead reference | logic bench cases `ref_stopped_20us`, `ref_never_started`, `fdiv_stopped`; the C bring-up code in the model bench | lock falls 0.01 µs after the stop at reg_clk 100 MHz (the gap detector of R23; 4.98 µs before it, by the watchdog), flags set, count 0, detector held, relock 3.98 µs after the restart. The C bring-up code (`sw/`) returns reference absent with no reference, 2.62 µs after reset release at reg_clk 200 MHz, in the model bench at tt, ss and ff (`signoff sim ... model`, 2026-12-23) |
+| R5 torn reference count | logic bench cases `count_race_0x900`, `count_race_0xC00`; the C bring-up code in the model bench; `make sw-test` | 100 low-then-high reads across updates, all within ±1; the C bring-up code against the model at 212.0, 212.5, 287.5, 288.0 and 300 MHz returns too slow, OK, OK, too fast and too fast at tt, ss and ff (model bench, `signoff sim ... model`, 2026-12-23), and its unit tests judge every count within ±1 right at every reg_clk from 10 to 200 MHz in 1 kHz steps |
 | R6 loop run time | each bench prints its wall time; CI prints every run's time and the sum | see R17 |
 | R7 phase-spacing statistics | `phases` bench row `phase_spacing` (30 seeds, every corner and doubled wire loads); `make phases-200` (200 seeds at ss); page *Phase spacing and ring power* | the limit holds: worst 1.90, 2.12, 2.11 ps at tt, ss, ff (2.16 ps at ss with doubled wire loads) and 2.38 ps over 200 seeds at ss, against 4 ps; systematic 0.01 ps. The budget's split does not: sigma 0.81 ps rms a spacing at ss (200 seeds) against 0.55 ps; the spacing is met because the systematic part is 0.01 ps, not 1.0 ps |
 | R8 chord gain | model unit test against held-out transistor points of the committed tables | worst interpolation error 0.15 %, 0.38 % and 0.43 % on the ss, tt and ff tables against 0.5 % (tables of the model bench, `make logic-tables`) |
