@@ -7,11 +7,14 @@ gap_fdiv)`: "multiple asynchronous loads unsupported". The flop has both an asyn
 and an asynchronous set (the gap), and slang's synthesis takes one asynchronous load a flop. Yosys's own
 read_verilog, the flow's other front end, stops earlier, at the package's unpacked trim table.
 
-Cause: the RTL, not the flow; the kit has a flop with set and clear (DFFASRHQNx1), but the front end can't
-infer it from two asynchronous loads in one process.
+Cause: slang's synthesis infers one asynchronous load a flop, and this process asks for two. The kit has
+a flop with set and clear (DFFASRHQNx1, which the flow maps every register to), so the cell is there; the
+front end can't reach it from this way of writing it.
 
 Fix (proposed for rtl/, which the flow leaves alone): one asynchronous load, the set, driven by the gap or
 the reset (`gap_hold_set = gap_fdiv || !rst_ref_n`), so the hold is up through reset, when the sequencer
-holds pfd_en low anyway, and falls at the first falling reference edge after both are gone. With that
-change in a copy, read_slang elaborated the design, Verilator's lint was clean, the reset test gave 0
-unknown outputs (`bash tb/reset.sh`, 2026-12-23), and the flow ran to its figures.
+holds pfd_en low anyway, and falls at the first falling reference edge after both are gone. With that change
+in a copy, read_slang elaborated the design, Verilator's lint was clean, the reset test gave 0 unknown
+outputs and the logic bench 77 cases with 0 failures (`signoff sim signoff/namskewring.toml reset --corner
+tt` and `... logic --corner tt`, 2026-12-23), and the flow bench met its three rows. Until rtl/ takes the
+change, the flow bench fails at synthesis.
