@@ -39,10 +39,12 @@ period before the next rising edge.
 
 ## Results
 
-From `signoff sim signoff/namskewring.toml flow`, 2026-12-23, on two cores, run on rtl/ with one change
-to nsk_logic that the flow needs and that is not in rtl/ yet: the detector hold after a gap written with one
-asynchronous load (note *flow: the RTL did not pass the flow's SystemVerilog front end*). On rtl/ as it
-stands, synthesis stops and the bench fails.
+From `signoff sim signoff/namskewring.toml flow`, 2026-12-23, on two cores, run on rtl/ with one change to
+nsk_logic that the flow needs and that is not in rtl/ yet: the detector hold after a gap written with one
+asynchronous load (note *flow: the RTL did not pass the flow's SystemVerilog front end*). A second run of
+the same scripts with that change, in a fresh copy, gave the same figures in 6.20 min. On rtl/ as it stands
+the bench exits 1 at synthesis ("Design elaboration failed") and each row reads not measured (`signoff sim`,
+2026-12-23).
 
 | figure | slow (SS) | fast (FF) | bench figure | row |
 |---|---|---|---|---|
