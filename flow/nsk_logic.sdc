@@ -23,8 +23,17 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
 }
 
 # The three domains cross only by two-flop synchronisers, Gray counts and toggle handshakes, and their
-# sources are unrelated (reference pin, ring, host), so no phase between them is ever fixed.
-set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks reg_clk] -group [get_clocks fdiv]
+# sources are unrelated (reference pin, ring, host), so no phase between them is fixed and hold across them
+# means nothing. A Gray count still needs its bits to arrive within one period of the clock that moves it,
+# so each crossing is bounded by its launching clock's period, clock latency aside.
+set clock_periods [dict create ref_clk $ref_period reg_clk $reg_period fdiv $fdiv_period]
+foreach from {ref_clk reg_clk fdiv} {
+  foreach to {ref_clk reg_clk fdiv} {
+    if { $from eq $to } { continue }
+    set_max_delay -ignore_clock_latency [dict get $clock_periods $from] -from [get_clocks $from] -to [get_clocks $to]
+    set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
+  }
+}
 
 # 5 % on-chip variation, early and late, on cells and nets
 set_timing_derate -early 0.95

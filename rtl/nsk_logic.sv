@@ -304,12 +304,14 @@ module nsk_logic
   // the reference's first edges after the gap meet a divider anywhere in its period, and the sequencer takes
   // the gap only three edges later. The re-arm's div_rst clears the gap, so the hold ends on a falling edge
   // within the re-arm, and the sequencer's own pfd_en, released with div_rst, is what lets the detector go.
-  logic gap_hold_q;
+  // The flop takes one asynchronous load, as synthesis needs: reset sets it as a gap does, while the sequencer
+  // holds pfd_en low anyway.
+  logic gap_hold_q, gap_hold_set;
 
-  always_ff @(negedge ref_clk_i or negedge rst_ref_n or posedge gap_fdiv) begin
-    if (!rst_ref_n) begin
-      gap_hold_q <= 1'b0;
-    end else if (gap_fdiv) begin
+  assign gap_hold_set = gap_fdiv || !rst_ref_n;
+
+  always_ff @(negedge ref_clk_i or posedge gap_hold_set) begin
+    if (gap_hold_set) begin
       gap_hold_q <= 1'b1;
     end else begin
       gap_hold_q <= 1'b0;
