@@ -11,10 +11,8 @@ Cause: slang's synthesis infers one asynchronous load a flop, and this process a
 a flop with set and clear (DFFASRHQNx1, which the flow maps every register to), so the cell is there; the
 front end can't reach it from this way of writing it.
 
-Fix (proposed for rtl/, which the flow leaves alone): one asynchronous load, the set, driven by the gap or
-the reset (`gap_hold_set = gap_fdiv || !rst_ref_n`), so the hold is up through reset, when the sequencer
-holds pfd_en low anyway, and falls at the first falling reference edge after both are gone. With that change
-in a copy, read_slang elaborated the design, Verilator's lint was clean, the reset test gave 0 unknown
-outputs and the logic bench 77 cases with 0 failures (`signoff sim signoff/namskewring.toml reset --corner
-tt` and `... logic --corner tt`, 2026-12-23), and the flow bench met its three rows. Until rtl/ takes the
-change, the flow bench fails at synthesis.
+Fix: in rtl/nsk_logic.sv the flop takes one asynchronous load, the set, driven by the gap or the reset
+(`gap_hold_set = gap_fdiv || !rst_ref_n`), so the hold is up through reset, when the sequencer holds pfd_en
+low anyway, and falls at the first falling reference edge after both are gone. With it read_slang
+elaborates the design, the reset test gives 0 unknown outputs and the logic bench passes its 83 cases
+(`signoff sim ... reset` and `... logic`, 2026-12-23), and the flow runs to its figures.
