@@ -234,7 +234,8 @@ vfb fb_src 0 pwl(0 0 0.5n 0 0.525n {vdd} 1.5n {vdd} 1.525n 0 3n 0 3.025n {vdd} 3
 vdivclk divclk 0 pulse(0 {vdd} 0.1n 15p 15p 110p 250p)
 vdiv_rst div_rst 0 pwl(0 0 0.1n {vdd} 0.3n {vdd} 0.32n 0)
 .control
-tran 1p 5.5n 0 ${char_max_step_ps}p uic
+* the last edge measured is fdiv's first fall, about 4.15 ns
+tran 1p 4.7n 0 ${char_max_step_ps}p uic
 meas tran refbuf_delay trig v(ref_src) val=$char_half rise=1 targ v(ref_clk) val=$char_half rise=1
 meas tran up_rise when v(up)=$char_half rise=1 td=0.4n
 meas tran dn_rise when v(dn)=$char_half rise=1 td=0.4n
@@ -296,101 +297,7 @@ char_range pfd_window_ps "$pfd_window_ps" 20 1000
 echo "pfd_window_ps = $pfd_window_ps"
 char_say "window $win_lead_ps ps leading, $win_lag_ps ps lagging, in $(( $(date +%s) - char_window_started )) s"
 
-# Ring, phase buffers with sampler loads and the divider in one transient: band code and vctrl step
-# from span to span, and each span gives the first whole n0 period after settling.
-# Schedule lines are 'band vctrl_v length_ns'. The run starts from 0 V (uic) with the supply ramped
-# in 0.1 ns and ring_start high until 0.3 ns: the latched ring has no reliable operating point.
-char_ring_deck() {  # name, schedule
-  local name=$1 schedule=$2 stop
-  ring_spans "$name" "$schedule" 0.7 "$char_vdd"
-  stop=$(cat "$name.stop")
-  {
-    echo "* characterise: ring frequency against band and vctrl ($name)"
-    echo ".include \"$char_dir/common.inc\""
-    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
-    echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
-    echo "xdiv divclk 0 fdiv vdd 0 div16"
-    for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
-    echo "vsup vdd 0 pwl(0 0 0.1n {vdd})"
-    echo "vstart ring_start 0 pwl(0 0 0.1n {vdd} 0.3n {vdd} 0.32n 0)"
-    cat "$name.pwl"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "tran 0.5p $stop 0 ${char_max_step_ps}p uic"
-    echo "wrdata $name.txt v(n0)"
-    echo "quit"
-    echo ".endc"
-    echo ".end"
-  } > "$name.sp"
-  char_say "ring run $name: $(wc -l < "$schedule") spans to $stop s"
-  char_spice "$name.sp"
-  char_ended "$name.txt" "$stop"
-  "$char_meas" spans --wave "$name.txt" --col 'v(n0)' --level "$char_half" --spans "$name.spans" \
-    --settle "${char_settle_ns}e-9" > "$name.freq" || char_fail "no frequency for a span of $name"
-  [ "$(awk 'NR > 1' "$name.freq" | wc -l)" -eq "$(wc -l < "$schedule")" ] || char_fail "$name.freq is short"
-  paste -d ' ' "$schedule" <(awk -F, 'NR > 1 { print $2 }' "$name.freq") > "$name.points"
-}
-
-# Span length from a period in ns and a margin: settling, then a wait of up to a period for an edge
-# and the period measured
-char_span() {
-  awk -v period="$1" -v margin="$2" -v settle="$char_settle_ns" \
-    'BEGIN { printf "%.4f", settle + 0.02 + 2 * (1 + margin) * period }'
-}
-
-# Find the period at the slowest point of the fastest and the slowest band
-printf '15 %s 2.0\n0 %s 1.2\n' "$char_window_v" "$char_window_v" > ring_probe.schedule
-char_ring_deck ring_probe ring_probe.schedule
-char_period15=$(awk 'NR == 1 { print 1 / $4 }' ring_probe.points)
-char_period0=$(awk 'NR == 2 { print 1 / $4 }' ring_probe.points)
-char_say "periods at $char_window_v V: band 0 $char_period0 ns, band 15 $char_period15 ns"
-
-# Measure every band at the window ends and vmid, going up and down vctrl in turn so that a band
-# changes at a constant vctrl. The period grows about linearly with the code (unit loads), within
-# 1 % at tt, and the spans keep 5 % in hand.
-: > ring_bands.schedule
-for band in $(seq 0 15); do
-  char_estimate=$(awk -v b="$band" -v p0="$char_period0" -v p15="$char_period15" 'BEGIN { print p0 + (p15 - p0) * b / 15 }')
-  if [ $((band % 2)) -eq 0 ]; then char_points="$char_window_v $vmid $char_top"; else char_points="$char_top $vmid $char_window_v"; fi
-  for vc in $char_points; do echo "$band $vc $(char_span "$char_estimate" 0.05)" >> ring_bands.schedule; done
-done
-char_ring_deck ring_bands ring_bands.schedule
-
-# Measure six more points on each band whose window reaches into 3.4 to 4.6 GHz, the targets of
-# 212.5 to 287.5 MHz, four steps on each side of vmid, again up and down vctrl in turn
-char_fine=$(sort -k1,1n -k2,2g ring_bands.points | awk -v lo="$char_target_low_ghz" -v hi="$char_target_high_ghz" '
-  { f[$1] = f[$1] " " $4 }
-  END { for (b = 0; b < 16; b++) { split(f[b], p, " "); if (p[3] >= lo && p[1] <= hi) printf "%d ", b } }')
-[ -n "$char_fine" ] || char_fail "no band reaches into $char_target_low_ghz to $char_target_high_ghz GHz"
-char_say "bands for the loop: $char_fine"
-: > ring_fine.schedule
-char_order=sort
-for band in $char_fine; do
-  char_period=$(awk -v b="$band" -v v="$char_window_v" '$1 == b && $2 == v { print 1 / $4 }' ring_bands.points)
-  awk -v lo="$char_window_v" -v mid="$vmid" -v hi="$char_top" 'BEGIN {
-    for (k = 1; k <= 3; k++) printf "%.6f\n", lo + (mid - lo) * k / 4
-    for (k = 1; k <= 3; k++) printf "%.6f\n", mid + (hi - mid) * k / 4 }' | $char_order -g |
-    while read -r vc; do echo "$band $vc $(char_span "$char_period" 0.02)"; done >> ring_fine.schedule
-  if [ "$char_order" = sort ]; then char_order="sort -r"; else char_order=sort; fi
-done
-char_ring_deck ring_fine ring_fine.schedule
-
-# Write the oscillator table
-{
-  echo "# ring frequency at $SIGNOFF_CORNER with phase buffers, sampler loads and divider (written by benches/characterise.sh)"
-  echo "band,vctrl_v,freq_ghz"
-  cat ring_bands.points ring_fine.points | sort -k1,1n -k2,2g | awk '{ printf "%d,%.6f,%.6f\n", $1, $2, $4 }'
-} > tables/osc.csv
-awk -F, '
-  /^#/ || $1 == "band" { next }
-  $1 == band && !($2 > last) { print "band " $1 " not increasing at " $2; exit 1 }
-  { band = $1; last = $2; count[$1]++ }
-  END { for (b = 0; b < 16; b++) if (count[b] < 3) { print "band " b " has " count[b] + 0 " points"; exit 1 } }' tables/osc.csv > osc.check ||
-  char_fail "$(cat osc.check)"
-echo "fine_bands = $(echo $char_fine | wc -w)"
-
-# Write the blocks table
+# Write the blocks table (the ring runs below ask the model which bands to measure finely)
 {
   echo "# block values at $SIGNOFF_CORNER (written by benches/characterise.sh)"
   echo "name,value"
@@ -410,6 +317,188 @@ echo "fine_bands = $(echo $char_fine | wc -w)"
   echo "cdff_f,$cdff"
   echo "ref_mhz_nominal,250"
 } > tables/blocks.csv
+
+# Ring, phase buffers with sampler loads and the divider in one transient: band code and vctrl step
+# from span to span, and each span gives the first whole period after settling of the ring node that
+# rises first. The ten nodes rise a tenth of a period apart, so a span waits at most that long for an
+# edge instead of up to a whole period at n0; every node of the ring has the same period.
+# Schedule lines are 'band vctrl_v length_ns'. The run starts from 0 V (uic) with the supply ramped
+# in 0.1 ns and ring_start high until 0.3 ns: the latched ring has no reliable operating point.
+char_ring_deck() {  # name, schedule
+  local name=$1 schedule=$2 stop node
+  ring_spans "$name" "$schedule" 0.7 "$char_vdd"
+  stop=$(cat "$name.stop")
+  {
+    echo "* characterise: ring frequency against band and vctrl ($name)"
+    echo ".include \"$char_dir/common.inc\""
+    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
+    echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
+    echo "xdiv divclk 0 fdiv vdd 0 div16"
+    for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
+    echo "vsup vdd 0 pwl(0 0 0.1n {vdd})"
+    echo "vstart ring_start 0 pwl(0 0 0.1n {vdd} 0.3n {vdd} 0.32n 0)"
+    cat "$name.pwl"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "tran 0.5p $stop 0 ${char_max_step_ps}p uic"
+    echo "wrdata $name.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9)"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  char_say "ring run $name: $(wc -l < "$schedule") spans to $stop s"
+  char_spice "$name.sp"
+  char_ended "$name.txt" "$stop"
+  # Each span's measuring window opens after the band's settling where the band changes (and in the
+  # first span), after the vctrl settling elsewhere; nskmeas adds the vctrl settling to every window
+  paste -d ' ' "$schedule" "$name.spans" | {
+    local before="" band vc length start end
+    while read -r band vc length start end; do
+      printf '%.6e %s\n' "$(awk -v s="$start" -v a="$(char_settle_at "$before" "$band")" -v b="$char_settle_ns" \
+        'BEGIN { print s + (a - b) * 1e-9 }')" "$end"
+      before=$band
+    done
+  } > "$name.windows"
+  # Pick each span's node: the first to rise through the middle after the window's settling
+  awk -v level="$char_half" -v band=0.02 -v settle="${char_settle_ns}e-9" '
+    NR == FNR { start[++n] = $1; stop[n] = $2; next }
+    FNR == 1 { next }
+    {
+      t = $1
+      if (s == 0) s = 1
+      while (s <= n && t > stop[s]) s++
+      for (k = 0; k < 10; k++) {
+        v = $(k + 2)
+        if (v < level - band / 2) low[k] = 1
+        else if (low[k] && v >= level && FNR > 2) {
+          low[k] = 0
+          rise = pt + (t - pt) * (level - last[k]) / (v - last[k])
+          for (j = (s > 1 ? s - 1 : 1); j <= s && j <= n; j++)
+            if (rise >= start[j] + settle && rise <= stop[j] && !((j, k) in first)) first[j, k] = rise
+        }
+        last[k] = v
+      }
+      pt = t
+    }
+    END {
+      for (j = 1; j <= n; j++) {
+        best = -1
+        for (k = 0; k < 10; k++) if ((j, k) in first && (best < 0 || first[j, k] < first[j, best])) best = k
+        if (best < 0) { print "span " j - 1 " has no rising edge after settling" > "/dev/stderr"; exit 1 }
+        print j - 1, best
+      }
+    }' "$name.windows" "$name.txt" > "$name.nodes" || char_fail "no node to measure in a span of $name"
+  # Measure each node's spans and put the frequencies back in the spans' order
+  : > "$name.freq.parts"
+  for node in $(awk '{ print $2 }' "$name.nodes" | sort -nu); do
+    awk -v node="$node" 'NR == FNR { if ($2 == node) take[$1] = 1; next } (FNR - 1) in take' \
+      "$name.nodes" "$name.windows" > "$name.windows$node"
+    "$char_meas" spans --wave "$name.txt" --col "v(n$node)" --level "$char_half" --spans "$name.windows$node" \
+      --settle "${char_settle_ns}e-9" > "$name.freq$node" || char_fail "no frequency for a span of $name at n$node"
+    awk -F, -v node="$node" 'NR == FNR { if ($2 == node) span[count++] = $1; next }
+      FNR > 1 { print span[$1], $2 }' <(tr ' ' , < "$name.nodes") "$name.freq$node" >> "$name.freq.parts"
+  done
+  { echo "span,freq_ghz"; sort -n "$name.freq.parts" | tr ' ' ,; } > "$name.freq"
+  [ "$(awk 'NR > 1' "$name.freq" | wc -l)" -eq "$(wc -l < "$schedule")" ] || char_fail "$name.freq is short"
+  awk -F, 'NR > 1 && $1 != NR - 2 { exit 1 }' "$name.freq" || char_fail "$name.freq misses a span"
+  paste -d ' ' "$schedule" <(awk -F, 'NR > 1 { print $2 }' "$name.freq") > "$name.points"
+}
+
+# Span length from a period in ns, a margin and the settling time: settling, then up to 0.15 of a period
+# for the first edge of any node and the whole period measured
+char_span() {  # period in ns, margin, settling in ns
+  awk -v period="$1" -v margin="$2" -v settle="$3" \
+    'BEGIN { printf "%.4f", settle + 0.02 + 1.15 * (1 + margin) * period }'
+}
+# Settling of a span in ns from the band before it (none for the first span) and its own band: a step of
+# vctrl within a band settles within 1e-4 in 0.1 ns; after a band change the period takes up to 0.2 ns,
+# and 0.45 ns where bit 3 turns on (note char-band-change-settling)
+char_settle_at() {  # band before, band
+  if [ "$1" = "$2" ]; then echo "$char_settle_ns"
+  elif [ -n "$1" ] && [ $(($1 & 8)) -eq 0 ] && [ $(($2 & 8)) -ne 0 ]; then echo 0.45
+  else echo 0.22; fi
+}
+
+# Write the oscillator table from the ring runs' points
+char_write_osc() {
+  {
+    echo "# ring frequency at $SIGNOFF_CORNER with phase buffers, sampler loads and divider (written by benches/characterise.sh)"
+    echo "band,vctrl_v,freq_ghz"
+    cat "$@" | sort -k1,1n -k2,2g | awk '{ printf "%d,%.6f,%.6f\n", $1, $2, $4 }'
+  } > tables/osc.csv
+  awk -F, '
+    /^#/ || $1 == "band" { next }
+    $1 == band && !($2 > last) { print "band " $1 " not increasing at " $2; exit 1 }
+    { band = $1; last = $2; count[$1]++ }
+    END { for (b = 0; b < 16; b++) if (count[b] < 3) { print "band " b " has " count[b] + 0 " points"; exit 1 } }' tables/osc.csv > osc.check ||
+    char_fail "$(cat osc.check)"
+}
+
+# Find the period at the slowest point of the fastest and the slowest band (spans for at most 0.66 and
+# 0.31 ns; ss reads 0.53 and 0.23 ns)
+printf '15 %s 1.0\n0 %s 0.6\n' "$char_window_v" "$char_window_v" > ring_probe.schedule
+char_ring_deck ring_probe ring_probe.schedule
+char_period15=$(awk 'NR == 1 { print 1 / $4 }' ring_probe.points)
+char_period0=$(awk 'NR == 2 { print 1 / $4 }' ring_probe.points)
+char_say "periods at $char_window_v V: band 0 $char_period0 ns, band 15 $char_period15 ns"
+
+# Measure every band at the window ends and vmid, going up and down vctrl in turn so that a band
+# changes at a constant vctrl. The period grows about linearly with the code (unit loads), within
+# 1 % at tt, and the spans keep 5 % in hand.
+: > ring_bands.schedule
+for band in $(seq 0 15); do
+  char_estimate=$(awk -v b="$band" -v p0="$char_period0" -v p15="$char_period15" 'BEGIN { print p0 + (p15 - p0) * b / 15 }')
+  if [ $((band % 2)) -eq 0 ]; then char_points="$char_window_v $vmid $char_top"; else char_points="$char_top $vmid $char_window_v"; fi
+  for vc in $char_points; do
+    echo "$band $vc $(char_span "$char_estimate" 0.05 "$(char_settle_at "${char_before:-}" "$band")")" >> ring_bands.schedule
+    char_before=$band
+  done
+done
+unset char_before
+char_ring_deck ring_bands ring_bands.schedule
+char_write_osc ring_bands.points
+
+# Measure six more points on each band that the model's lock points use, four steps on each side of vmid,
+# again up and down vctrl in turn. The logic chooses the band at vmid, where these three points already
+# hold the measured frequency, so the model on them picks the bands: the model bench's eight references
+# (212.5, 250 and 287.5 MHz and the mid-band ones) and the loop runs' 250 MHz. The lock points lie
+# within a quarter of the window of vmid, and the linear loop reads the tuning slope there: with the
+# two points next to the window's ends left out, the crossovers move by up to 1.7 % (the model on the
+# tables of the clean-clone CI run of 1cb2a24, 2026-12-23), so all six stay.
+if [ "${mode:-model}" = loop ]; then
+  "$char_model" cold --tables tables --ref-mhz 250 > model_cold_coarse.out 2> model_cold_coarse.log &&
+    char_fine=$(awk '$1 == "band" && $2 == "=" { print $3 }' model_cold_coarse.out)
+else
+  "$char_model" bench --tables tables --jitter no > model_coarse.out 2> model_coarse.log &&
+    char_fine=$(awk '$1 == "ref" { for (i = 1; i < NF; i++) if ($i == "band") print $(i + 1) + 0 }' model_coarse.log | sort -nu | tr '\n' ' ')
+fi
+if [ -z "${char_fine:-}" ]; then
+  # The model failed on the three points a band: measure every band whose window reaches into 3.4 to
+  # 4.6 GHz, the targets of 212.5 to 287.5 MHz
+  char_say "the model chose no band on three points a band; every band reaching the targets is measured"
+  char_fine=$(sort -k1,1n -k2,2g ring_bands.points | awk -v lo="$char_target_low_ghz" -v hi="$char_target_high_ghz" '
+    { f[$1] = f[$1] " " $4 }
+    END { for (b = 0; b < 16; b++) { split(f[b], p, " "); if (p[3] >= lo && p[1] <= hi) printf "%d ", b } }')
+fi
+[ -n "$char_fine" ] || char_fail "no band reaches into $char_target_low_ghz to $char_target_high_ghz GHz"
+char_say "bands for the loop: $char_fine"
+: > ring_fine.schedule
+char_order=sort
+for band in $char_fine; do
+  char_period=$(awk -v b="$band" -v v="$char_window_v" '$1 == b && $2 == v { print 1 / $4 }' ring_bands.points)
+  while read -r vc; do
+    echo "$band $vc $(char_span "$char_period" 0.02 "$(char_settle_at "${char_before:-}" "$band")")"
+    char_before=$band
+  done < <(awk -v lo="$char_window_v" -v mid="$vmid" -v hi="$char_top" 'BEGIN {
+    for (k = 1; k <= 3; k++) printf "%.6f\n", lo + (mid - lo) * k / 4
+    for (k = 1; k <= 3; k++) printf "%.6f\n", mid + (hi - mid) * k / 4 }' | $char_order -g) >> ring_fine.schedule
+  if [ "$char_order" = sort ]; then char_order="sort -r"; else char_order=sort; fi
+done
+unset char_before
+char_ring_deck ring_fine ring_fine.schedule
+char_write_osc ring_bands.points ring_fine.points
+echo "fine_bands = $(echo $char_fine | wc -w)"
 char_say "tables written in $char_dir/tables"
 
 # Ask the model for the band of the 250 MHz cold start and its lock voltage with the reset trim
@@ -421,6 +510,17 @@ lock_band=$(char_value band model_cold.out)
   char_fail "nskmodel loopgain failed for band $lock_band"
 lock_vctrl=$(char_value lock_vctrl_v model_loopgain.out)
 char_range lock_vctrl "$lock_vctrl" 0 "$char_vdd"
+
+# Check that the model on the whole table still locks in the bands measured finely
+char_used=$lock_band
+if [ "${mode:-model}" != loop ]; then
+  "$char_model" bench --tables tables --jitter no > model_check.out 2> model_check.log ||
+    char_fail "nskmodel bench failed on the whole table; see $char_dir/model_check.log"
+  char_used=$(awk '$1 == "ref" { for (i = 1; i < NF; i++) if ($i == "band") print $(i + 1) + 0 }' model_check.log | sort -nu | tr '\n' ' ')
+fi
+for band in $char_used; do
+  case " $char_fine " in *" $band "*) ;; *) char_fail "the model locks in band $band, which was not measured finely" ;; esac
+done
 
 # Write the loop runs' values
 cat > char.env <<EOF

@@ -21,20 +21,20 @@ if [ "$mode" = model ]; then
   source "$pll_root/benches/noise_loop.sh"
 fi
 
-# Run the model's cold starts and lock points
-echo "# pll: model bench on the tables of $SIGNOFF_CORNER" >&2
-cd "$SIGNOFF_DIR"
-# The loop bench has no jitter row and measures no noise, so it asks the model for no jitter
-pll_jitter=yes
-[ "$mode" = loop ] && pll_jitter=no
-if ! "$pll_model" bench --tables tables --jitter "$pll_jitter" > model_bench.out 2> model_bench.log; then
+# Run the model's cold starts and lock points. The loop bench has no row of the model's and takes its
+# band and lock voltage from the characterisation, so it runs no cold starts at the other references
+if [ "$mode" = model ]; then
+  echo "# pll: model bench on the tables of $SIGNOFF_CORNER" >&2
+  cd "$SIGNOFF_DIR"
+  if ! "$pll_model" bench --tables tables --jitter yes > model_bench.out 2> model_bench.log; then
+    cat model_bench.log >&2
+    cat model_bench.out
+    echo "pll: nskmodel bench failed; see $SIGNOFF_DIR/model_bench.log" >&2
+    exit 1
+  fi
   cat model_bench.log >&2
   cat model_bench.out
-  echo "pll: nskmodel bench failed; see $SIGNOFF_DIR/model_bench.log" >&2
-  exit 1
 fi
-cat model_bench.log >&2
-cat model_bench.out
 
 # Run the transistor loop
 if [ "$mode" = loop ]; then
