@@ -165,6 +165,10 @@ Every wire load doubled against the specification's, at the range's two ends.
 
 ![Logic layout](plots/logic_layout.png)
 
+The routed logic (3588 cells, 473.44 µm² of cells, die 34.7 µm square), metals M1 to M7, drawn by `make
+flow-plot` from the final GDS of the flow bench's run of 2026-12-23 (`signoff sim ... flow`; the page *The
+logic's flow* has its constraints and figures).
+
 ## How the figures are made
 
 ### The whole transistor loop at ss and ff
