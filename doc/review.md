@@ -24,7 +24,7 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R16 the specified stage | `ring_start` row (latched state and supply ramp, codes 0 and 15, every corner); note *Ring: speed of the skewed stage* | fixed: start_ok 1 at tt, ss, ff (`signoff sim`, and CI), and at ss −40 °C and ff 125 °C in single runs outside CI; fully skewed stage 47 to 48 % faster than conventional at ss |
 | R17 CI's cost | split loop run at ss and ff; `make loop-full`; CI's time log | fixed again: the clean-clone CI run of commit e49071a (2026-12-23, nothing else running) took 52.0 min on 8 cores and 193.5 core-minutes, within 60 and 250 (see R27); the run of commit 49a3c0f (2026-12-22) had taken 63.4 min and 246.1 core-minutes |
 | R18 the split run's step | `loop` bench at ss and ff | fixed: the ten-cycle transistor runs from +150 ps count right and shrink 150 → −25 ps (ss) and 150 → −27 ps (ff); settling runs lock with step agreement 1.05 and 0.93 % |
-| R19 CI's shares | CI's time log | CI prints each bench's time and the sum; the shares of the run of commit e49071a are in the README (Benches): release (2.6 to 2.8 min a corner against 2) is over its share, the model (4.6 to 5.0 min against 5) and the phases conditions (3.4 to 5.0 min against 5) reach theirs, and the others are within theirs; the whole is within 60 min and 250 core-minutes (see R27) |
+| R19 CI's shares | CI's time log | CI prints each bench's time and the sum; the shares of the latest run are in the datasheet (Sign-off run and bench times): release (2.6 to 2.8 min a corner against 2) is over its share, the model (4.6 to 5.0 min against 5) and the phases conditions (3.4 to 5.0 min against 5) reach theirs, and the others are within theirs; the whole is within 60 min and 250 core-minutes (see R27) |
 | R20 the release row | `release` bench over eight ring phases | fixed: worst 114.4, 161.4, 145.8 ps and mean 5.0, 52.0, 36.4 ps at tt, ss, ff |
 | R21 trim from the band alone | `osc` bench crossover at both temperature ends with the trim table; logic bench case `trim_table` | fixed at 212.5, 250 and 287.5 MHz: 7.86 to 13.00 MHz at every corner and temperature end. Between those references the bias current's rise with temperature (ibias 14 µA at ss −40 °C to 34 µA at ff 125 °C) lets the crossover reach 6.8 and 14.2 MHz (note *bias: ibias outside 30 % at the temperature ends*); no row judges those points |
 | R22 restarting a dead ring | logic bench cases `ring_dead_until_second_pulse_reg_10mhz`, `_reg_200mhz`, `fdiv_stopped` | fixed: lock at 5.95 µs (10 MHz) and 5.32 µs (200 MHz) after the second pulse |
@@ -33,4 +33,4 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R24 a slow slip read as lock | `analog/pwin.sp` (window flip-flop clocked by up or dn delayed one window, through a tap that loads both alike); `window` bench rows `window_margin`, `window_slip`, `window_cut` (every corner; page *Pulse-width window: the lock's narrow pulses and the cut on a lone DN pulse*); the lock rule's run of 160 narrow pulses and 16 wide pulses for loss (`rtl/nsk_lock_detect.sv`); the model's sampler with the characterised window (`pfd_window_ps`); logic bench slip cases and `ref_step_±100ps_in_lock`; planted fault `tests/faults/window_undelayed_clock.patch` | fixed: window 230.5 to 234.2 ps at tt, 265.1 to 268.6 ps at ss, 223.2 to 226.3 ps at ff, 64.9, 87.8 and 63.9 ps above the widest pulse in lock (reset pulse + 20 + 100 ps), a 0.1 % slip crossing it in 47.2, 52.8 and 46.8 cycles against 64 (`window`, `signoff sim`, 2026-12-23); the run is 160 pulses because a slip sweeps the error through the whole window, lagging then leading (note *logic: a run of 64 narrow pulses let a 0.1 % slip read lock*); slips of 0.997 to 1.005 never read lock; the ±100 ps step in lock is not cut and lock holds; cold lock on `lock` 4.19 to 5.65 µs over 212.5, 250 and 287.5 MHz and all three shapes; the fault gives slip_cycles 1000 at tt |
 | R25 static phase error with mismatch | `offset` bench, row `offset_error` (worst of 30 seeds at the lock point and the trim the logic picks, every corner); `make offset-groups` (each device group's share) and `make offset-loop` (three seeds in the spur bench's closed loop); page *Detector offset: static phase error with mismatch*; note *cp: static phase error under threshold mismatch, by device group* | fixed at the cause: the replica (74 % of the variance at ss), sources and sinks went to 320 nm at four times the fins and the replica to 40 µA; the reset pulse's spread fell from 2.21:1 to 1.58:1 (ss 65.5 ps, ff 41.4 ps). Worst seed 18.22, 16.95, 14.30 ps before and 6.79, 7.03, 6.32 ps after at tt, ss, ff (`signoff sim`, 2026-12-23); three ss seeds agree with the closed loop within 0.62 ps |
 | R26 the noise table at the reset trim | `model` bench: `benches/noise_loop.sh` takes pump, bias and detector at the trim that the logic picks for the lock band at 250 MHz (`nskmodel loopgain --trim auto`), and the model scales the pump's and bias's spectra by the square of the current ratio at other lock points; the divider's edge noise is a source of its own | fixed: the tables hold trim 10 (tt), 01 (ss, 81.0 µA) and 11 (ff, 105.5 µA); ss jitter 2.819 → 2.809 ps with its pump part 0.519 → 0.393 ps, and the divider's part 0.136, 0.246, 0.100 ps at tt, ss, ff (`signoff sim ... model`, 2026-12-22); the square law is within ±18 % of each trim's own spectrum (hand run at tt) |
-| R27 CI's cost against the order of the rows | the lock's order (loop rows first, copied); the project's own rows longest bench first; each bench's `minutes` from timed runs; CI's log of each bench's time and the sum (`scripts/signoff-run.sh`) | fixed within the limits; the 45 min aim met by one of two runs: the clean-clone CI run of commit e49071a (2026-12-23, nothing else running) took 52.0 min on 8 cores (rows 40.0, faults 10.7 min) and 193.5 core-minutes against 60 and 250, aiming at 45, and a second run of commit 6ae2925 (documents and the pending list changed alone) 44.6 min and 170.0 core-minutes with the same figures; the tt loop bench took 39.9 min (whole deck 359.6 ns, 35.5 min, against 399.6 ns before); preset, ring_start and release no longer run each transient twice (2.5 to 3.6 min a corner against 4.2 to 6.4 before), and the offset bench added 6.0 core-minutes; since the pulse-width window (R23, R24), over the 60 minutes again and listed as `ci-time`: the clean-clone CI runs of 64301c1 and 1cb2a24 (2026-12-23) took 61.0 and 61.4 min and 202.7 and 224.6 core-minutes, the tt whole deck 43.2 and 42.8 min against 35.5 (the window's kit flip-flop), the four faults 11.6 and 11.2 min |
+| R27 CI's cost against the order of the rows | the lock's order (loop rows first, copied); the project's own rows longest bench first; each bench's `minutes` from timed runs; CI's log of each bench's time and the sum (`scripts/signoff-run.sh`) | fixed within the limits; the 45 min aim met by one of two runs: the clean-clone CI run of commit e49071a (2026-12-23, nothing else running) took 52.0 min on 8 cores (rows 40.0, faults 10.7 min) and 193.5 core-minutes against 60 and 250, aiming at 45, and a second run of commit 6ae2925 (documents and the pending list changed alone) 44.6 min and 170.0 core-minutes with the same figures; the tt loop bench took 39.9 min (whole deck 359.6 ns, 35.5 min, against 399.6 ns before); preset, ring_start and release no longer run each transient twice (2.5 to 3.6 min a corner against 4.2 to 6.4 before), and the offset bench added 6.0 core-minutes; since the pulse-width window (R23, R24), over the 60 minutes again and listed as `ci-time`: the clean-clone CI runs of 64301c1 and 1cb2a24 (2026-12-23) took 61.0 and 61.4 min and 202.7 and 224.6 core-minutes, the tt whole deck 43.2 and 42.8 min against 35.5 (the window's kit flip-flop), the four faults 11.6 and 11.2 min. Since the flow and its fault (issue 15): the release run of commit 23853cd (`signoff run --release` on a clean clone, nothing else running, 2026-12-23) took 47.4 min after a 0.9 min build, rows 36.9 and five faults 10.5 min, 194.7 core-minutes of run wall time; the model bench 4.0, 3.7, 4.2 min and the loop bench's start 2 min after the characterisation's ring runs were cut (note *Model bench and loop bench start: the ring runs cut for CI's time*); `ci-time` is off the pending list |
