@@ -268,8 +268,8 @@ L is single-sideband, half the phase PSD; the 12 bias points and the kick size l
 capacitance times vdd. The flicker part is set by the stage PMOS (two thirds at tt), then the always-on
 footer and the latch NMOS. This is not the jitter: the loop suppresses the oscillator's noise inside its
 bandwidth (below).
-`make noise-plot` draws `doc/plots/ring_isf.png` and `doc/plots/osc_phase_noise.png` from the tables
-recorded in `doc/plots/data/` (`make noise-record`), and `make noise-check` reruns the noise part in a copy
+`make plots` draws `doc/plots/ring_isf.png` and `doc/plots/osc_phase_noise.png` from the tables
+recorded in `doc/plots/data/` (`make plots-record`), and `make noise-check` reruns the noise part in a copy
 of a model run's folder for the checks of that note.
 
 ### Jitter
@@ -304,8 +304,8 @@ The oscillator sets the jitter at every corner, most of it near the loop's cross
 architecture's oscillator share of 1.5 ps, inside the row's 5 ps and the stretch row's 4 ps. The pump's
 flicker is averaged like its white noise, by the on-time fraction d (1.0 to 2.1 %), where d² would be exact,
 so its low-frequency part is overstated.
-`doc/plots/loop_phase_noise.png` shows the locked output's phase noise by source at ss (the 250 MHz lock
-point, 2.685 ps, with the divider), from the recorded tables in `doc/plots/data/tables_ss/` (`make noise-plot`).
+`doc/plots/loop_phase_noise.png` shows the locked output's phase noise by source at the 250 MHz lock point
+at tt and at the corner with the highest jitter, from the recorded tables in `doc/plots/data/` (`make plots`).
 
 ### Range crossings
 
