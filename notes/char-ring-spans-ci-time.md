@@ -96,3 +96,8 @@ rows, which the split run does not print and which the sign-off reads at tt alon
 The planted pump fault (tests/faults/circuit_pump_diode_fins.patch on a copy, `make meas model` there,
 `signoff sim signoff/namskewring.toml model --corner ss`, 2026-12-23) is still caught: crossover_max_mhz
 16.666 at ss against 16.655 in the CI run's fault run, over the 14 MHz limit, in 3.3 min.
+
+The whole loop bench at tt (`signoff sim signoff/namskewring.toml loop --corner tt`, 2026-12-23, beside
+zero to two other runs) then took 39.2 min, the characterisation 2.0 and the whole deck 36.5, and read
+locked 1, static phase error 4.595 ps, power 0.562 mW (the CI run's figures to the digits printed) and step
+agreement 1.49273 %, as the hand rerun above gave.
