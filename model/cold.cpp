@@ -72,6 +72,15 @@ ColdResult cold_start(const Tables& tables, const ColdOptions& options) {
     });
   }
 
+  // The lock flag's last rise: the RTL's outputs change only where the logic is clocked
+  bool lock_before = pll.lock();
+  double lock_rise_s = -1;
+  pll.on_logic_eval([&](double time_s) {
+    const bool lock_now = pll.lock();
+    if (lock_now && !lock_before) lock_rise_s = time_s;
+    lock_before = lock_now;
+  });
+
   // Past the register domain's reset synchroniser, then the C code: enable, the first count while the search
   // runs, the range, a whole window's count against the limits, lock, band and trim
   ColdResult result;
@@ -101,12 +110,14 @@ ColdResult cold_start(const Tables& tables, const ColdOptions& options) {
   }
   result.locked = result.bringup_status == NSK_OK && first_inside >= 0;
   if (result.locked) result.cold_lock_us = (errors[first_inside].ref_time_s - release_s) * 1e6;
-  result.rtl_locked = pll.lock();
+  result.rtl_locked = pll.lock() && lock_rise_s >= release_s;
+  if (result.rtl_locked) result.lock_flag_us = (lock_rise_s - release_s) * 1e6;
   result.band = pll.band();
   result.trim = pll.trim();
   result.vctrl_v = pll.vctrl_v();
   result.end_error_ps = pll.phase_error_ps();
   pll.on_ref_cycle(nullptr);
+  pll.on_logic_eval(nullptr);
   if (trace.is_open() && !trace) throw std::runtime_error("short write to " + options.trace_csv);
   return result;
 }

@@ -123,7 +123,8 @@ struct ColdResult {
   double end_us = 0;            // reset release to the end of the run
   bool locked = false;          // phase error under the tolerance from lock_time to the end
   double cold_lock_us = 0;      // reset release to the start of that stretch
-  bool rtl_locked = false;      // lock_o at the end of the run
+  bool rtl_locked = false;      // lock_o at the end of the run, having risen after reset release
+  double lock_flag_us = 0;      // reset release to lock_o's last rise, when rtl_locked (design review, R30)
   bool rtl_false_lock = false;  // lock_o high at a cycle whose error was outside the tolerance
   unsigned band = 0;
   unsigned trim = 0;

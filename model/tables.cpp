@@ -1,6 +1,7 @@
 // Characterisation tables
 #include "tables.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -15,6 +16,7 @@ namespace {
 
 constexpr unsigned band_count = 16;
 constexpr unsigned trim_count = 4;
+constexpr double pi = 3.14159265358979323846;
 
 struct Csv {
   std::string path;
@@ -197,6 +199,56 @@ LoopNoiseTable read_loop_noise(const std::string& path) {
   return table;
 }
 
+SupplyTable read_supply(const std::string& path) {
+  const Csv csv = read_csv(path);
+  const std::size_t freq_col = column(csv, "freq_hz");
+  const std::size_t re_col = column(csv, "re");
+  const std::size_t im_col = column(csv, "im");
+  if (csv.rows.size() < 2) throw TableError(path + ": fewer than 2 rows");
+
+  SupplyTable table;
+  for (std::size_t row = 0; row < csv.rows.size(); ++row) {
+    const double f = number(csv, row, freq_col);
+    if (!(f > 0) || (!table.freq_hz.empty() && !(f > table.freq_hz.back()))) {
+      throw TableError(where(csv, row) + ": frequency not positive and strictly increasing");
+    }
+    const std::complex<double> transfer(number(csv, row, re_col), number(csv, row, im_col));
+    const double magnitude = std::abs(transfer);
+    if (!(magnitude > 0) || !std::isfinite(magnitude)) {
+      throw TableError(where(csv, row) + ": a transfer of zero or beyond range has no log magnitude");
+    }
+    // Unwrap: take the step from the row before within half a turn
+    double phase_rad = std::arg(transfer);
+    if (!table.phase_rad.empty()) phase_rad += 2 * pi * std::round((table.phase_rad.back() - phase_rad) / (2 * pi));
+    table.freq_hz.push_back(f);
+    table.log_magnitude.push_back(std::log(magnitude));
+    table.phase_rad.push_back(phase_rad);
+  }
+  return table;
+}
+
+std::vector<PushPoint> read_push_points(const std::string& path) {
+  const Csv csv = read_csv(path);
+  const std::size_t ref_col = column(csv, "ref_mhz");
+  const std::size_t band_col = column(csv, "band");
+  const std::size_t trim_col = column(csv, "trim");
+  const std::size_t vctrl_col = column(csv, "vctrl_v");
+  const std::size_t push_col = column(csv, "push_ghz_per_v");
+
+  std::vector<PushPoint> points;
+  for (std::size_t row = 0; row < csv.rows.size(); ++row) {
+    PushPoint point;
+    point.ref_mhz = number(csv, row, ref_col);
+    if (!(point.ref_mhz > 0)) throw TableError(where(csv, row) + ": reference not positive");
+    point.band = index(csv, row, band_col, band_count);
+    point.trim = index(csv, row, trim_col, trim_count);
+    point.vctrl_v = number(csv, row, vctrl_col);
+    point.push_ghz_per_v = number(csv, row, push_col);
+    points.push_back(point);
+  }
+  return points;
+}
+
 OscTable read_osc(const std::string& path) {
   const Csv csv = read_csv(path);
   const std::size_t band_col = column(csv, "band");
@@ -307,6 +359,7 @@ Tables read_tables(const std::string& folder) {
   if (std::filesystem::exists(folder + "/noise_loop.csv")) {
     tables.loop_noise = read_loop_noise(folder + "/noise_loop.csv");
   }
+  if (std::filesystem::exists(folder + "/supply.csv")) tables.supply = read_supply(folder + "/supply.csv");
   return tables;
 }
 
@@ -322,6 +375,27 @@ double OscTable::slope_ghz_per_v(unsigned band, double vctrl_v) const {
   const MonotoneCurve& curve = freq_ghz[band];
   if (vctrl_v < curve.x_front() || vctrl_v > curve.x_back()) return 0.0;
   return curve.slope(vctrl_v);
+}
+
+std::complex<double> SupplyTable::transfer_at(double f_hz) const {
+  if (freq_hz.size() < 2) throw std::logic_error("supply table with fewer than 2 rows");
+  // Take a frequency a rounding away from an end as the end
+  const double slack = 1e-9;
+  if (!(f_hz >= freq_hz.front() * (1 - slack) && f_hz <= freq_hz.back() * (1 + slack))) {
+    std::ostringstream message;
+    message << "supply table: " << f_hz << " Hz outside its rows, " << freq_hz.front() << " to " << freq_hz.back()
+            << " Hz";
+    throw std::out_of_range(message.str());
+  }
+  const double f = std::fmin(std::fmax(f_hz, freq_hz.front()), freq_hz.back());
+
+  // The row at or below f, and f's place from it to the next in log f
+  const std::size_t above = std::upper_bound(freq_hz.begin(), freq_hz.end(), f) - freq_hz.begin();
+  const std::size_t row = std::min(std::max<std::size_t>(above, 1), freq_hz.size() - 1) - 1;
+  const double place = std::log(f / freq_hz[row]) / std::log(freq_hz[row + 1] / freq_hz[row]);
+  const double log_magnitude_at = log_magnitude[row] + place * (log_magnitude[row + 1] - log_magnitude[row]);
+  const double phase_at_rad = phase_rad[row] + place * (phase_rad[row + 1] - phase_rad[row]);
+  return std::polar(std::exp(log_magnitude_at), phase_at_rad);
 }
 
 double PumpTable::iup_a(unsigned trim, double vctrl_v) const {

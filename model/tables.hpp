@@ -1,6 +1,7 @@
 // Characterisation tables
 #pragma once
 
+#include <complex>
 #include <map>
 #include <optional>
 #include <stdexcept>
@@ -74,21 +75,44 @@ constexpr double noise_table_low_hz = 1e3;
 constexpr double noise_table_high_hz = 1e9;
 constexpr std::size_t noise_table_rows = 61;
 
+// supply.csv: the small-signal transfer H(f) = vring/vdd of the ring's rail, from an .ac run. Between rows
+// the magnitude goes linearly in log, and the phase, unwrapped, linearly, both against log f; outside the rows
+// it throws: no transfer is made up beyond the table.
+struct SupplyTable {
+  std::vector<double> freq_hz;        // positive, strictly increasing
+  std::vector<double> log_magnitude;  // ln |H|, so |H| above zero in every row
+  std::vector<double> phase_rad;      // arg H, unwrapped from the first row
+  std::complex<double> transfer_at(double freq_hz) const;
+};
+
 struct Tables {
   OscTable osc;
   PumpTable pump;
   Blocks blocks;
   std::optional<OscNoiseTable> osc_noise;    // only when noise_osc.csv is in the folder
   std::optional<LoopNoiseTable> loop_noise;  // only when noise_loop.csv is in the folder
+  std::optional<SupplyTable> supply;         // only when supply.csv is in the folder
 };
 
-// Read osc.csv, pump.csv and blocks.csv from a folder, and noise_osc.csv and noise_loop.csv where they are;
-// throws TableError on anything missing or garbled
+// A lock point with the ring's supply pushing measured there, one row of a push file
+struct PushPoint {
+  double ref_mhz = 0;
+  unsigned band = 0;
+  unsigned trim = 0;
+  double vctrl_v = 0;         // where the pushing was measured
+  double push_ghz_per_v = 0;  // d f_ring / d vring at that band and vctrl
+};
+
+// Read osc.csv, pump.csv and blocks.csv from a folder, and noise_osc.csv, noise_loop.csv and supply.csv where
+// they are; throws TableError on anything missing or garbled
 Tables read_tables(const std::string& folder);
 OscTable read_osc(const std::string& path);
 PumpTable read_pump(const std::string& path);
 Blocks read_blocks(const std::string& path);
 OscNoiseTable read_osc_noise(const std::string& path);
 LoopNoiseTable read_loop_noise(const std::string& path);
+SupplyTable read_supply(const std::string& path);
+// ref_mhz,band,trim,vctrl_v,push_ghz_per_v; one row or more
+std::vector<PushPoint> read_push_points(const std::string& path);
 
 }  // namespace nsk

@@ -2,8 +2,11 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <sstream>
+#include <string>
+#include <vector>
 
 #include "test.hpp"
 
@@ -139,6 +142,56 @@ test::Register cold("loop: cold start with the RTL locks at 250 MHz within 10 us
   check_near(result.vctrl_v, vctrl_v, 5e-3, "vctrl at the band's lock voltage");
 });
 
+test::Register lock_flag("loop: the lock flag's last rise in a short cold start, between two traced cycles", [] {
+  const std::string folder = test::Synthetic().write("lock_flag");
+  const nsk::Tables tables = nsk::read_tables(folder);
+  nsk::ColdOptions options;
+  options.run_us = 12.0;
+  options.trace_csv = folder + "/trace.csv";
+  const nsk::ColdResult result = nsk::cold_start(tables, options);
+  check(result.locked && result.rtl_locked && !result.rtl_false_lock, "locked, and the RTL agrees");
+
+  // The trace's lock column is the flag at each reference edge: low at the last low row, high from the next on
+  std::ifstream trace(options.trace_csv);
+  std::string line;
+  double last_low_us = -1, first_high_us = -1;
+  int rows = 0;
+  while (std::getline(trace, line)) {
+    if (line.empty() || line[0] == '#' || line[0] == 't') continue;
+    std::vector<double> fields;
+    std::istringstream row(line);
+    std::string field;
+    while (std::getline(row, field, ',')) fields.push_back(std::atof(field.c_str()));
+    check(fields.size() == 6, "a trace row: " + line);
+    ++rows;
+    if (fields[5] == 0) {
+      last_low_us = fields[0];
+      first_high_us = -1;
+    } else if (first_high_us < 0) {
+      first_high_us = fields[0];
+    }
+  }
+  check(rows > 2000, "a trace row a reference cycle");
+  check(last_low_us > 0 && first_high_us > last_low_us, "the flag low, then high to the end");
+  check(result.lock_flag_us >= last_low_us - 1e-4 && result.lock_flag_us <= first_high_us + 1e-4,
+        "flag at " + std::to_string(result.lock_flag_us) + " us, traced low at " + std::to_string(last_low_us) +
+            " and high at " + std::to_string(first_high_us));
+  // With no false lock the error is inside from the flag's rise on, so its stretch starts no later
+  check(result.cold_lock_us <= result.lock_flag_us + 0.004, "the error settles before the flag rises");
+  check(result.lock_flag_us < result.end_us, "the flag rises inside the run");
+
+  // The cold command prints it
+  check(!test::cli_path().empty(), "nskmodel path given to the runner");
+  const std::string command = test::cli_path() + " cold --tables " + folder + " --ref-mhz 250 --run-us 12 > " +
+                              folder + "/cold.out 2> /dev/null";
+  check(std::system(command.c_str()) == 0, "cold command");
+  std::ifstream out(folder + "/cold.out");
+  std::string text((std::istreambuf_iterator<char>(out)), std::istreambuf_iterator<char>());
+  const auto at = text.find("\ncold_lock_flag_us = ");
+  check(at != std::string::npos, "cold prints cold_lock_flag_us");
+  check_near(std::atof(text.c_str() + at + 21), result.lock_flag_us, 1e-3, "the command's figure");
+});
+
 test::Register cold_refused("loop: the bring-up code refuses 212.0 and 288.0 MHz and no reference", [] {
   const nsk::Tables tables = nsk::read_tables(test::Synthetic().write("refused"));
   struct Case {
@@ -154,6 +207,7 @@ test::Register cold_refused("loop: the bring-up code refuses 212.0 and 288.0 MHz
     const nsk::ColdResult result = nsk::cold_start(tables, options);
     check(result.bringup_status == c.expected, std::string("bring-up: ") + nsk_status_name(result.bringup_status));
     check(!result.locked, "no lock claimed after a refusal");
+    check(result.rtl_locked || result.lock_flag_us == 0, "no lock flag time without the flag");
     check(result.end_us < 11.0, "stopped at the error, " + std::to_string(result.end_us) + " us");
   }
 });

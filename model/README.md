@@ -88,13 +88,30 @@ at the reset trim*); the pump's jitter moves by half that. The result is an esti
 simulated impulse sensitivity and device noise, not from a transient: ngspice's devices are silent in a
 transient, and it has no periodic noise analysis.
 
+The **supply transfer** goes through the same linear loop, at the same lock points. The ring runs from a
+regulated local rail, vring. A tone on vdd of 1 mV peak at f gives the locked output a peak time deviation
+
+    t(f) = |K_push · H(f) · E(f)| · 1 mV / (2π · f · f0),   E(f) = 1 / (1 + G(j·2πf)),   f0 = N · fref
+
+with H = vring/vdd the rail's small-signal transfer from `supply.csv`, K_push = d f_ring / d vring the ring's
+pushing at the lock point, and G the open-loop gain above (Kvco and Icp at the lock vctrl, as for the crossover).
+The tone moves the ring's frequency by K_push·H·1 mV, which integrates to a phase of that over f, and the phase is
+time at the output over 2π·f0; the loop takes the ring's phase through the oscillator's own transfer E. Far below
+the crossover E falls as f², so t rises as f·|H|; far above it E is 1 and t falls as |H|/f; with H flat the worst
+lies near the crossover, where |E| peaks above 1. Between the table's rows |H| is interpolated in log and the
+phase, unwrapped, linearly, both against log f; a frequency outside the rows stops the command. The figure is the
+worst t over 100 kHz to 1 GHz (100 points a decade) and over every lock point, in ps per mV; the same worst with
+H ≡ 1 is the ring on vdd with the same pushing and loop, the figure before the rail. With E ≡ 1 (no loop) t is the
+free-running ring's transfer, which a transistor run with a supply tone is compared with.
+
 ## Tables
 
-A table folder holds three CSV files, and two noise tables where the noise benches have written them; lines
-starting with `#` are comments, and the first other line is the header. A missing file, column or value, a field
-that is not a number, or a band with vctrl not strictly increasing stops every command with an error. The noise
-tables are required by `bench` and `noise` and optional for the other commands, but a noise table that is there
-and garbled stops every command.
+A table folder holds three CSV files, two noise tables where the noise benches have written them and the supply
+table where the rail's `.ac` run has written it; lines starting with `#` are comments, and the first other line
+is the header. A missing file, column or value, a field that is not a number, or a band with vctrl not strictly
+increasing stops every command with an error. The noise
+tables are required by `bench` and `noise` and optional for the other commands, and the supply table by `supply`
+and `supply-tone`; but a noise or supply table that is there and garbled stops every command.
 
 | file | columns | content |
 |---|---|---|
@@ -103,6 +120,7 @@ and garbled stops every command.
 | `blocks.csv` | `name,value` | `vdd_v`, `vmid_v`, `r1_ohm`, `c1_f`, `c2_f`, `preset_ohm`, `pfd_reset_ps`, `pfd_window_ps`, `refbuf_delay_ps`, `div_delay_ps`, `bias_settle_ns`, `ref_mhz_nominal`; optional `pfd_up_delay_ps`, `pfd_dn_delay_ps` |
 | `noise_osc.csv` | `freq_hz,thermal_rad2_per_hz,flicker_rad2_per_hz` | one-sided PSD of the free-running oscillator's excess phase at its output, at the lock band and vctrl, from the devices' thermal and flicker noise; a comment line gives `f0_hz=` once |
 | `noise_loop.csv` | `freq_hz,pump_a2_per_hz,bias_a2_per_hz,filter_v2_per_hz,detector_s2_per_hz,divider_s2_per_hz` | one-sided PSDs in lock: current into vctrl from the pump's devices and from the bias's (through the pump's mirrors), averaged over the reference period; R1's voltage as a source in series with it; the detector's active-edge timing referred to the reference input; the timing of fdiv's rising edge from ring node n0 (the divclk tap and div16); a comment line gives `pump_trim=` (0 to 3) and `pump_icp_ua=` (positive) once each |
+| `supply.csv` | `freq_hz,re,im` | the complex small-signal transfer H = vring/vdd of the ring's rail at the corner, from an ngspice `.ac` run, log-spaced; two rows or more, frequency strictly increasing, \|H\| above zero; it must span the frequencies asked of it, 100 kHz to 1 GHz for `supply` |
 
 A noise table runs from 1 kHz or below to 1 GHz or above with frequency strictly increasing, in 61 rows or more
 (ten a decade), every value finite and not negative.
@@ -116,7 +134,7 @@ their generator, `model/tests/make_noise_tables.sh`.
 
 Build with `make model` (into `build/model`); `make model-test` runs the unit tests.
 
-    nskmodel bench --tables DIR [--jitter yes|no]
+    nskmodel bench --tables DIR [--jitter yes|no] [--lockpoints-out CSV]
 
 Cold starts at 212.5, 250 and 287.5 MHz and at each reference that puts 16 times the reference midway between
 two adjacent bands' frequencies at vmid, then the linear loop at each lock point with the band and trim the logic
@@ -127,18 +145,23 @@ window's count against the 212.5 to 287.5 MHz limits, writes the range again if 
 polls lock and reads back band and trim (it returns 10.4 µs after reset release at 200 MHz, two monitor
 windows). The run then goes on to 20 µs counted in reference cycles. `cold_lock_us` is the time from reset
 release to the start of the last stretch of cycles whose phase error stays under 25 ps, so a range write that
-moved the error would show in it. The bench also runs the code at 212.0 and 288.0 MHz, at 300 MHz and with no
+moved the error would show in it; `cold_lock_flag_us` is the time from reset release to the RTL's `lock` output
+rising for the last time (it stays high to the end of the run; design review, R30), and a run whose `lock` never
+rises is not locked. The bench also runs the code at 212.0 and 288.0 MHz, at 300 MHz and with no
 reference, each run stopping at the code's error; it prints a line for each on stderr, and `bringup_cases`
 (every run of the code) and `bringup_wrong` (those whose result was not the expected one: OK in a cold start,
 too slow, too fast, too fast and absent outside) on stdout. It prints
-`cold_lock_us` (worst), `crossover_min_mhz`, `crossover_max_mhz`, `phase_margin_deg` (least), and `lock_band`,
-`lock_trim` and `lock_vctrl_v` of the 250 MHz start; a line per point goes to stderr. It then prints the jitter
+`cold_lock_us` and `cold_lock_flag_us` (each the worst), `crossover_min_mhz`, `crossover_max_mhz`,
+`phase_margin_deg` (least), and `lock_band`, `lock_trim` and `lock_vctrl_v` of the 250 MHz start; a line per point goes to stderr. It then prints the jitter
 from 10 kHz to 125 MHz at the worst of the same lock points: `jitter_ps` (rms, all sources) and `jitter_osc_ps`,
 `jitter_pump_ps`, `jitter_bias_ps`, `jitter_filter_ps`, `jitter_detector_ps`, `jitter_divider_ps` there, with a stderr line saying
 that it is an estimate. It exits 1 when the bring-up code returns a result other than the expected one, when a
 cold start does not lock, when the RTL does not read locked at the end, when it reads locked at a cycle whose error is outside 25 ps, or when a noise table is missing (after
 printing the other figures). With `--jitter no` (the loop bench, which has no jitter row and measures no
-noise) it prints no jitter and needs no noise table.
+noise) it prints no jitter and needs no noise table. With `--lockpoints-out CSV` it writes the lock points at
+which the ring's pushing is measured, when every cold start locked: one line a cold start,
+`ref_mhz,band,trim,vctrl_v` after a `#` comment line, vctrl being the linear loop's lock vctrl at the band (the
+point of `loopgain`); when the bench fails it leaves no such file.
 
     nskmodel loopgain --tables DIR --ref-mhz F --band B --trim T|auto
 
@@ -155,7 +178,8 @@ transistor loop bench's own start (E = −500, fdiv 500 ps late) and the zero's 
 
     nskmodel cold --tables DIR --ref-mhz F [--reg-mhz 200] [--run-us 20] [--trace CSV]
 
-One cold start, the bring-up code's result on stderr: `cold_lock_us`, `band`, `trim`, `rtl_locked`. With `--trace` it also writes the lock transient,
+One cold start, the bring-up code's result on stderr: `cold_lock_us`, `cold_lock_flag_us` (when `lock` rose),
+`band`, `trim`, `rtl_locked`. With `--trace` it also writes the lock transient,
 one line a reference cycle: `time_us,vctrl_v,error_ps,band,trim,lock`, time from reset release.
 
     nskmodel noise --tables DIR [--ref-mhz F --band B --trim T|auto] --csv FILE
@@ -177,6 +201,22 @@ was outside 25 ps) or `no_linear_loop`; a step that fails is written as it is an
 line, `# end: N steps, M failed`, says it ran to its end. It prints `steps` and `failed_steps` and exits 1 when a
 step failed. `make reference-sweep` runs it at tt, ss and ff and writes the generated part of the page *Reference sweep
 through the model*.
+
+    nskmodel supply --tables DIR --push FILE [--curve-out CSV]
+
+The supply transfer at each lock point of FILE, `ref_mhz,band,trim,vctrl_v,push_ghz_per_v` (the bench's lock points
+with the ring's pushing measured at each from two settled points): `supply_ps_per_mv` (the worst t over the grid
+and the lock points), `supply_worst_mhz` and `supply_worst_ref_mhz` (the tone's frequency and the reference there),
+and `supply_vdd_ps_per_mv` (the worst with H ≡ 1, over the same grid and lock points); a line per lock point goes
+to stderr. `--curve-out` writes `freq_hz,vring_ps_per_mv,vdd_ps_per_mv` at the worst lock point over the grid. It
+stops on a missing or garbled table, a push file with no lock point, a band that can't reach 16 times the
+reference, a vctrl more than 2 mV from the linear loop's lock vctrl (the pushing taken at another point), or a
+figure that is not finite.
+
+    nskmodel supply-tone --tables DIR --push-ghz-per-v K --freq-hz F --f0-ghz F0
+
+`open_ps_per_mv` = K·|H(F)|·1 mV / (2π·F·F0) in ps: the free-running ring's transfer from a supply tone, with no
+loop.
 
 `make model-bench MODEL_TABLES=DIR` prints the CPU time of one cold start asked for 10 µs; the bring-up code's
 two monitor windows make it run 10.4 µs, the figure it prints as `cold_start_run_us`.
@@ -205,6 +245,7 @@ bring-up code's `nsk_io` (a read, a write and a wait counted in reg_clk cycles).
 | `loop.cpp` | the event loop and the `Pll` interface |
 | `linear.cpp` | the linear loop |
 | `noise.hpp`, `noise.cpp` | the noise transfers, phase noise by source and the jitter integral |
+| `supply.hpp`, `supply.cpp` | the supply transfer through the rail and the loop |
 | `cold.cpp` | the cold start, and the register port that the bring-up code (`../sw/`) drives |
 | `nskmodel.cpp`, `bench_time.cpp` | the command line and the timing benchmark |
 | `test_*.cpp` | unit tests |
