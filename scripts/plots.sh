@@ -43,6 +43,8 @@ step_cycle=$(awk -F, '$4 == "step" { print $1; exit }' "$data/loop_tt_edges.csv"
 [ -n "$step_cycle" ] || fail "no step edge in $data/loop_tt_edges.csv"
 cold_lock=$(awk '$1 == "cold_lock_us" { print $3 }' "$scratch/cold_tt.out")
 [ -n "$cold_lock" ] || fail "nskmodel cold printed no cold_lock_us"
+cold_flag=$(awk '$1 == "cold_lock_flag_us" { print $3 }' "$scratch/cold_tt.out")
+[ -n "$cold_flag" ] || fail "nskmodel cold printed no cold_lock_flag_us"
 
 # Tuning curves of the 16 bands at tt and at the range's extremes
 gnuplot <<EOF2
@@ -100,7 +102,7 @@ set key top right
 plot "$data/loop_tt_edges.csv" skip 1 using 1:3 with points pt 7 ps 0.6 lc rgb "black" title "whole transistor loop", \
      "$data/loop_tt_model_start.csv" skip 2 using (\$1 >= 0 ? \$1 : NaN):2 with lines lw 1.5 lc rgb "#1f77b4" title "model, start", \
      "$data/loop_tt_model_step.csv" skip 2 using (\$1 >= 0 ? \$1 + $step_cycle : NaN):2 with lines lw 1.5 lc rgb "#d62728" title "model, step"
-set title "model's cold start through the register port: lock at $cold_lock µs"
+set title "model's cold start through the register port: phase within 25 ps at $cold_lock µs, lock flag at $cold_flag µs"
 set xrange [*:*]
 set yrange [0:0.45]
 set xlabel "time after reset release (µs)"

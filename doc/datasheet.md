@@ -169,6 +169,53 @@ The routed logic (3588 cells, 473.44 µm² of cells, die 34.7 µm square), metal
 flow-plot` from the final GDS of the flow bench's run of 2026-12-23 (`signoff sim ... flow`; the page *The
 logic's flow* has its constraints and figures).
 
+## Bring-up code
+
+`sw/nsk_bringup.c` (C99, no dynamic memory, no floating point) brings the PLL up through the register port
+alone. Give it the port as `nsk_io` (a register read, a register write, a wait counted in reg_clk cycles and a
+context pointer) and a configuration from `nsk_default_config(&config, reg_clk_khz)`, then call
+`nsk_bringup(&io, &config, &result)` from the third reg_clk edge after reset release. It enables the loop at
+once, reads the reference count while the band search runs, sets the reference range from the count and the
+reg_clk frequency, judges a whole window's count against 212.5 to 287.5 MHz, polls lock with a time-out, and
+reads back band and trim. Call `nsk_check(&io)` from time to time afterwards. On an error after the enable it
+clears CTRL.enable. At reg_clk 200 MHz it returns about 10.4 µs after reset release, because it waits for a
+whole monitor window, while the loop itself is locked after about 3.3 µs. The model bench's cold starts are
+this code's runs, and `make sw-test` runs its unit tests.
+
+| status | returned when |
+|---|---|
+| `NSK_OK` | locked; band, trim and the reference count are in the result |
+| `NSK_NO_DEVICE` | ID is not 0x4E, or CTRL does not read back |
+| `NSK_REG_CLK_RANGE` | the reg_clk frequency given is outside 10 to 200 MHz; no register is touched |
+| `NSK_REF_ABSENT` | STATUS shows the reference absent, or no count arrives |
+| `NSK_REF_TOO_SLOW`, `NSK_REF_TOO_FAST` | the whole window's count lies below 212.5 MHz or above 287.5 MHz (212.0 and 288.0 MHz are refused at every reg_clk) |
+| `NSK_SEARCH_FAILED` | the band search ended with no band that locks |
+| `NSK_LOCK_TIMEOUT` | no lock within the time-out |
+| `NSK_LOCK_LOST`, `NSK_REF_GAP` | from `nsk_check`: lock was lost, or a reference gap was taken |
+
+## Benches
+
+| bench | file | what it measures |
+|---|---|---|
+| loop | `benches/pll.sh loop` | the whole transistor loop at tt from a preset band and 500 ps through lock and a 100 ps step; the split run at ss and ff |
+| model | `benches/pll.sh model` | the corner's block characterisation, the ring's and the loop's noise, and the model's cold starts through the bring-up code |
+| osc | `benches/osc.sh` | every band at the window ends and vmid, per-side reach, local gain and the linear loop, at both temperature ends |
+| phases | `benches/phases.sh` | phase spacing over 30 seeds of threshold mismatch and the ring's power, at 4.0 GHz with sampler loads |
+| spur | `benches/spur.sh` | vctrl's ripple in lock and the reference spur |
+| offset | `benches/offset.sh` | static phase error over 30 seeds of threshold mismatch |
+| window | `benches/window.sh` | the pulse-width window's margin and slip time, and its cut on a lone DN pulse |
+| hold | `benches/hold.sh` | vctrl's droop in holdover |
+| preset | `benches/preset.sh` | vctrl against vmid in the search's count windows |
+| ring_start | `benches/ring_start.sh` | ring start after ring_start |
+| release | `benches/release.sh` | first phase error after the falling-edge release |
+| logic | `tb/logic.sh` | self-checking Verilator bench of the RTL around the model |
+| reset | `tb/reset.sh` | unknown outputs of the RTL after reset, in Icarus |
+| flow | `flow/run.sh` | the logic through the stock OpenROAD flow: route violations, setup and hold slack at the slow and fast corners |
+
+The measurement tool `nskmeas` (`meas/`) reads ngspice waveforms and prints the benches' figures, and the loop
+model `nskmodel` (`model/`) runs cold starts, lock points, step responses and the supply transfer on a
+corner's tables.
+
 ## How the figures are made
 
 ### The whole transistor loop at ss and ff
