@@ -40,14 +40,14 @@ Cw_bias_p bias_p vss {cwire*cscale}
 Np_tail tail bias_p vdd vdd pmos_lvt l=320n nfin=32 $ 32 fins: 25 uA, four times the bias diode
 Np_in_ref load ref tail vdd pmos_slvt l=80n nfin=16 $ 16 fins, 80 nm: weak inversion at 0.3 V inputs, gm for the loop gain
 Np_in_fb amp fb tail vdd pmos_slvt l=80n nfin=16 $ 16 fins: equal to its pair
-Nload load load vss vss nmos_lvt l=160n nfin=8 $ 8 fins, 160 nm: long mirror for gain
-Nmirror amp load vss vss nmos_lvt l=160n nfin=8 $ 8 fins: equal to its diode
+Nload load load vss vss nmos_lvt l=160n nfin=24 $ 24 fins, 160 nm: long mirror for gain, and the drive stage a full copy
+Nmirror amp load vss vss nmos_lvt l=160n nfin=24 $ 24 fins: equal to its diode
 Cw_tail tail vss {cwire*cscale}
 Cw_load load vss {cwire*cscale}
 Cw_amp amp vss {cwire*cscale}
 
 * drive stage: the pass gate hangs from a diode to vdd, so it follows vdd and the pass current does not
-Ndrive gate amp vss vss nmos_lvt l=160n nfin=8 $ 8 fins: copies the mirror, 15 uA at tt
+Ndrive gate amp vss vss nmos_lvt l=160n nfin=24 $ 24 fins: copies the mirror; pulls the pass to 1 mA at ss while ring_start holds the ring
 Np_diode gate gate vdd vdd pmos_rvt l=40n nfin=80 $ 80 fins: a twentieth of the pass device, same length and threshold
 Cw_gate gate vss {cwire*cscale}
 
