@@ -14,9 +14,8 @@ xcp up upb dn dnb vctrl ibias trim0 trim1 preset vmid vdd vss cp
 xlpf vctrl vss lpf
 xbias bias_en ibias vmid vdd vss bias
 
-* ring on its regulated rail; phase buffers and divider on vdd
-xvreg ring_start vring vdd vss vreg
-xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring vss ring
+* oscillator, phase buffers and divider
+xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd vss ring
 xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd vss phbuf
 xdiv16 divclk div_rst fdiv vdd vss div16
 .ends pll

@@ -33,80 +33,80 @@ Cw_bandb3 bandb3 vss {cwire*cscale}
 Cw_bandt3 bandt3 vss {cwire*cscale}
 
 * stage into n0 (a0)
-Nstagen0 n0 n4 foot0 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep0 n0 n3 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen0 n0 n4 foot0 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep0 n0 n3 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv0 foot0 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw0 foot0 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota0 foot0 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot0 foot0 vss {cwire*cscale}
 
 * stage into n1 (b1)
-Nstagen1 n1 n5 foot1 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep1 n1 n4 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen1 n1 n5 foot1 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep1 n1 n4 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv1 foot1 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw1 foot1 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota1 foot1 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot1 foot1 vss {cwire*cscale}
 
 * stage into n2 (a2)
-Nstagen2 n2 n6 foot2 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep2 n2 n5 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen2 n2 n6 foot2 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep2 n2 n5 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv2 foot2 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw2 foot2 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota2 foot2 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot2 foot2 vss {cwire*cscale}
 
 * stage into n3 (b3)
-Nstagen3 n3 n7 foot3 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep3 n3 n6 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen3 n3 n7 foot3 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep3 n3 n6 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv3 foot3 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw3 foot3 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota3 foot3 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot3 foot3 vss {cwire*cscale}
 
 * stage into n4 (a4)
-Nstagen4 n4 n8 foot4 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep4 n4 n7 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen4 n4 n8 foot4 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep4 n4 n7 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv4 foot4 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw4 foot4 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota4 foot4 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot4 foot4 vss {cwire*cscale}
 
 * stage into n5 (b0)
-Nstagen5 n5 n9 foot5 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep5 n5 n8 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen5 n5 n9 foot5 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep5 n5 n8 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv5 foot5 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw5 foot5 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota5 foot5 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot5 foot5 vss {cwire*cscale}
 
 * stage into n6 (a1)
-Nstagen6 n6 n0 foot6 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep6 n6 n9 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen6 n6 n0 foot6 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep6 n6 n9 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv6 foot6 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw6 foot6 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota6 foot6 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot6 foot6 vss {cwire*cscale}
 
 * stage into n7 (b2)
-Nstagen7 n7 n1 foot7 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep7 n7 n0 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen7 n7 n1 foot7 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep7 n7 n0 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv7 foot7 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw7 foot7 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota7 foot7 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot7 foot7 vss {cwire*cscale}
 
 * stage into n8 (a3)
-Nstagen8 n8 n2 foot8 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep8 n8 n1 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen8 n8 n2 foot8 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep8 n8 n1 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv8 foot8 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw8 foot8 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota8 foot8 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V
 Cw_foot8 foot8 vss {cwire*cscale}
 
 * stage into n9 (b4)
-Nstagen9 n9 n3 foot9 vss nmos_rvt l=30n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=30n: band 0 past 4.6 GHz at ss on vring, 90 mV under vdd
-Nstagep9 n9 n2 vdd vdd pmos_rvt l=30n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges; l=30n as the NMOS
+Nstagen9 n9 n3 foot9 vss nmos_rvt l=40n nfin=12 $ 12 fins: pull-down that sets band 0 at ss, 2x minimum for spacing; l=40n for flicker
+Nstagep9 n9 n2 vdd vdd pmos_rvt l=40n nfin=12 $ 12 fins: the whole pull-up skewed, gate one phase early (design review R16); as the NMOS for even edges
 Nfootv9 foot9 vctrl vss vss nmos_slvt l=40n nfin=3 $ 3 fins: slvt tuning share, turns on low in the window; l=40n for flicker
 Nfootw9 foot9 vctrl vss vss nmos_lvt l=40n nfin=2 $ 2 fins: lvt tuning share, turns on late: local Kvco under 4.5 GHz/V and reach at the window top
 Nfoota9 foot9 vdd vss vss nmos_rvt l=40n nfin=4 $ 4 fins: always on: sets the band floor (light starving), keeps the pull-down at vctrl = 0 V

@@ -1,7 +1,7 @@
 * Ring supply regulator
 
 .subckt vreg ring_start vring vdd vss
-.param k_ref=0.4325 alpha=0.5 r_ref=200k r_feedback=100k r_filter=2meg c_filter=4p c_feedback=0.2p r_bias=40k
+.param k_ref=0.4325 alpha=0.5 r_ref=200k r_feedback=100k r_filter=2meg c_filter=4p c_feedback=10p r_bias=40k
 * vring settles at k_ref / alpha of vdd (0.865): 90 mV under vdd at ss, enough for a saturated pass device.
 * The reference follows vdd only through Rfilter and Cfilter, 20 kHz at tt and under 30 kHz at ff, so the
 * loop of the PLL takes out what it passes; ring_start shorts Rfilter, so the filter is charged within the
@@ -26,7 +26,7 @@ Cw_start_n ring_start_n vss {cwire*cscale}
 Rfb_top vring fb {(1-alpha)*r_feedback*rscale} $ 100 kohm string: 6 uA of the ring's rail
 Rfb_bottom fb vss {alpha*r_feedback*rscale} $ lower part of the same string
 Cfb_top vring fb {c_feedback*alpha/(1-alpha)*cscale} $ sets the same ratio as the resistors
-Cfb_bottom fb vss {c_feedback*cscale} $ 0.2 pF: swamps the pair's gate charge
+Cfb_bottom fb vss {c_feedback*cscale} $ 10 pF: with 25 kohm, the resistors' noise on vring falls away above 320 kHz
 Cw_fb fb vss {cwire*cscale}
 
 * bias: a diode fed through a resistor, 6 uA at tt
@@ -40,13 +40,14 @@ Cw_bias_p bias_p vss {cwire*cscale}
 Np_tail tail bias_p vdd vdd pmos_lvt l=320n nfin=32 $ 32 fins: 25 uA, four times the bias diode
 Np_in_ref load ref tail vdd pmos_slvt l=80n nfin=16 $ 16 fins, 80 nm: weak inversion at 0.3 V inputs, gm for the loop gain
 Np_in_fb amp fb tail vdd pmos_slvt l=80n nfin=16 $ 16 fins: equal to its pair
-Nload load load vss vss nmos_lvt l=160n nfin=24 $ 24 fins, 160 nm: long mirror for gain, and the drive stage a full copy
+Nload load load vss vss nmos_lvt l=160n nfin=24 $ 24 fins, 160 nm: long mirror for gain; the drive stage is a full copy
 Nmirror amp load vss vss nmos_lvt l=160n nfin=24 $ 24 fins: equal to its diode
 Cw_tail tail vss {cwire*cscale}
 Cw_load load vss {cwire*cscale}
 Cw_amp amp vss {cwire*cscale}
 
 * drive stage: the pass gate hangs from a diode to vdd, so it follows vdd and the pass current does not
+* At balance the drive copies half the tail, 12.5 uA, which the 1:20 mirror turns into the ring's 0.25 mA.
 Ndrive gate amp vss vss nmos_lvt l=160n nfin=24 $ 24 fins: copies the mirror; pulls the pass to 1 mA at ss while ring_start holds the ring
 Np_diode gate gate vdd vdd pmos_rvt l=40n nfin=80 $ 80 fins: a twentieth of the pass device, same length and threshold
 Cw_gate gate vss {cwire*cscale}

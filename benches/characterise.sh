@@ -7,7 +7,6 @@ char_vdd=$SIGNOFF_VDD
 char_meas=$char_root/build/meas/nskmeas
 char_model=$char_root/build/model/nskmodel
 source "$char_root/benches/ring_spans.sh"
-source "$char_root/benches/vreg_start.sh"
 char_window_v=0.20
 char_target_low_ghz=3.4
 char_target_high_ghz=4.6
@@ -60,7 +59,6 @@ cat > common.inc <<EOF
 .include "$SIGNOFF_NETLIST"
 .option method=trap rshunt=1e10
 EOF
-vreg_start_ic xvreg vring vreg_start.ic || char_fail "no regulator operating point"
 
 # Measure vmid, the preset resistance and the filter with preset high
 cat > preset.sp <<EOF
@@ -333,9 +331,7 @@ char_ring_deck() {  # name, schedule
   {
     echo "* characterise: ring frequency against band and vctrl ($name)"
     echo ".include \"$char_dir/common.inc\""
-    echo "xvreg ring_start vring vdd 0 vreg"
-    echo ".include \"$char_dir/vreg_start.ic\""
-    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring"
+    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
     echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
     echo "xdiv divclk 0 fdiv vdd 0 div16"
     for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done

@@ -33,8 +33,6 @@ fail() { printf '%s: %s\n' "$bench" "$*" >&2; exit 1; }
 [ -x "$meas" ] || fail "$meas is missing; run make meas first"
 cd "$dir"
 started=$(date +%s)
-source "$root/benches/vreg_start.sh"
-vreg_start_ic xvreg vring vreg_start.ic || fail "no regulator operating point"
 
 # Run one deck; check that it ran to its end
 spice() {  # deck, end time in ns
@@ -100,9 +98,7 @@ ring_run() {  # name, schedule
   {
     echo "* $bench: ring frequency against band and vctrl ($name)"
     echo ".include \"$dir/common.inc\""
-    echo "xvreg ring_start vring vdd 0 vreg"
-    echo ".include \"$dir/vreg_start.ic\""
-    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring"
+    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
     echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
     echo "xdiv divclk 0 fdiv vdd 0 div16"
     for k in 0 1 2 3 4 5 6 7 8 9; do echo "csampler$k ph$k 0 $sampler_cin"; done

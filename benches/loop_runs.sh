@@ -35,8 +35,6 @@ for tool in "$meas" "$model"; do [ -x "$tool" ] || fail "$tool is missing; run m
 [ -f "$dir/char.env" ] || fail "no char.env in $dir; benches/pll.sh writes it first"
 [ "$mode" = full ] || [ "$mode" = split ] || fail "LOOP_MODE must be full or split, not $mode"
 cd "$dir"
-source "$root/benches/vreg_start.sh"
-vreg_start_ic xpll.xvreg xpll.vring vreg_pll.ic || { echo "loop: no regulator operating point" >&2; exit 1; }
 started=$(date +%s)
 
 # Read the characterisation
@@ -208,8 +206,6 @@ whole_deck() {  # name, start ic, stop ns, first reference edge ns (empty: none)
     # jumps by vdd at the first step.
     sed -n 's/^\.ic v(\(xbias\.\|xcp\.\|xlpf\.\|vmid)\|ibias)\)/.ic v(xpll.\1/p
       /^\.ic v(\(vdd\|en\|t0\|t1\|vctrl\))/p' "$ic"
-    # the ring's regulator at its operating point
-    echo ".include \"$dir/vreg_pll.ic\""
     # trtol 30: the mean step over the tt deck's first 20 ns is 2.25 ps (1.98 ps at trtol 20, 1.3 ps on
     # the ring's edges at the default 7); those 20 ns run 1.28 times faster than at trtol 20, and the
     # edges move by under 0.5 ps, a drift the loop takes out. trtol 40 stops at the ring's release

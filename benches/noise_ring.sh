@@ -51,9 +51,7 @@ done
 cat > noise_isf.sp <<EOF
 * noise_ring: ring at the lock point, charge kicks into n$noise_node
 .include "$char_dir/common.inc"
-xvreg ring_start vring vdd 0 vreg
-.include "$char_dir/vreg_start.ic"
-xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring
+xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring
 xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf
 xdiv divclk 0 fdiv vdd 0 div16
 $(for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done)
@@ -108,8 +106,7 @@ noise_devices=$(awk '/^\.subckt ring /, /^\.ends/' "$SIGNOFF_NETLIST" |
 {
   echo "* noise_ring: noise current into n0 at the cycle's bias points"
   echo ".include \"$char_dir/common.inc\""
-  echo "xvreg ring_start vring vdd 0 vreg"
-  echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring"
+  echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
   echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
   for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
   echo "vsup vdd 0 {vdd}"

@@ -20,8 +20,6 @@ for tool in "$meas" "$model"; do
 done
 cd "$dir"
 started=$(date +%s)
-source "$root/benches/vreg_start.sh"
-vreg_start_ic xvreg vring vreg_start.ic || { echo "osc: no regulator operating point" >&2; exit 1; }
 
 # Run one deck and check it finished
 spice() {
@@ -272,9 +270,7 @@ bit_source() {  # bit; PWL of one band bit, 20 ps edges
 {
   echo "* osc: ring frequency over every band and the control window, from a supply ramp"
   echo ".include \"$dir/common.inc\""
-  echo "xvreg ring_start vring vdd 0 vreg"
-  echo ".include \"$dir/vreg_start.ic\""
-  echo "xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring"
+  echo "xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
   echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
   echo "xdivclk_load divclk vdd 0 phbuf_divload"
   for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done

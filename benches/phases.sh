@@ -3,8 +3,8 @@
 #
 # Deck: ring, phbuf, the divider tap feeding a div16, and each of ph0..ph9 driving the clock pin of a kit
 # DFFHQNx1_ASAP7_75t_R whose D is tied to its own QN, so every sampler toggles each cycle and its clock pin
-# sees both states. The regulator vreg, with the ring on its output, and phbuf run from one supply (vblock),
-# div16 and the samplers from another (vload), so ring_power_mw is the regulator and the ring with its band drivers, the ten phase buffers with the sampler pin
+# sees both states. ring and phbuf run from one supply (vring), div16 and the samplers from another
+# (vload), so ring_power_mw is the ring with its band drivers, the ten phase buffers with the sampler pin
 # charge they deliver, the divider tap with the div16 input charge, and the nine dummy taps with their
 # loads; the div16's own stages and the samplers' insides are not in it.
 #
@@ -30,7 +30,6 @@ dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 meas=$root/build/meas/nskmeas
 source "$root/benches/ring_spans.sh"
-source "$root/benches/vreg_start.sh"
 target_ghz=4.0
 seeds=${PHASES_SEEDS:-30}
 first_seed=${PHASES_FIRST_SEED:-1}
@@ -50,7 +49,6 @@ say() { printf '%s\n' "# phases: $*" >&2; }
 fail() { printf '%s\n' "phases: $*" >&2; exit 1; }
 [ -x "$meas" ] || { echo "phases: $meas is missing; run make meas first" >&2; exit 2; }
 cd "$dir"
-vreg_start_ic xvreg vring vreg_start.ic || fail "no regulator operating point"
 started=$(date +%s)
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 vmid=$(awk -v v="$vdd" -v r="$vmid_ratio" 'BEGIN { printf "%.5f", v * r }')
@@ -58,15 +56,13 @@ bottom=$window_v
 top=$(awk -v v="$vdd" -v w="$window_v" 'BEGIN { printf "%.5f", v - w }')
 period_ns=$(awk -v f="$target_ghz" 'BEGIN { print 1 / f }')
 
-# Blocks and loads of every deck; the regulator (the ring on its output) and phbuf on vblock, div16 and the
-# samplers on vload
+# Blocks and loads of every deck; ring and phbuf on vring, div16 and the samplers on vload
 {
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
   echo ".option method=trap rshunt=1e10 klu"
-  echo "xvreg ring_start vring vblock 0 vreg"
   echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring"
-  echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vblock 0 phbuf"
+  echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vring 0 phbuf"
   echo "xdiv divclk div_rst fdiv vload 0 div16"
   for k in 0 1 2 3 4 5 6 7 8 9; do
     echo "xsample$k 0 vload ph$k q$k q$k DFFHQNx1_ASAP7_75t_R"
@@ -78,8 +74,7 @@ period_ns=$(awk -v f="$target_ghz" 'BEGIN { print 1 / f }')
 # Start from 0 V: supplies ramp in 0.1 ns; ring_start and div_rst hold until the release
 release_end=$(awk -v t="$release_ns" 'BEGIN { print t + 0.02 }')
 {
-  echo "vblock vblock 0 pwl(0 0 0.1n {vdd})"
-  echo ".include \"$dir/vreg_start.ic\""
+  echo "vring vring 0 pwl(0 0 0.1n {vdd})"
   echo "vload vload 0 pwl(0 0 0.1n {vdd})"
   echo "vstart ring_start 0 pwl(0 0 0.1n {vdd} ${release_ns}n {vdd} ${release_end}n 0)"
   echo "vdivrst div_rst 0 pwl(0 0 0.1n {vdd} ${release_ns}n {vdd} ${release_end}n 0)"
@@ -96,8 +91,6 @@ for k in 0 1 2 3 4 5 6 7 8 9; do
 done
 for k in 1 2 3 4 5 6 7 8 9; do state_nodes="$state_nodes v(xphbuf.dummy$k)"; done
 for k in 0 1 2 3; do state_nodes="$state_nodes v(xring.bandb$k) v(xring.bandt$k)"; done
-state_nodes="$state_nodes v(vring)"
-for node in ref_fast ref ring_start_n fb bias_p tail load amp gate; do state_nodes="$state_nodes v(xvreg.$node)"; done
 
 # Run one deck and check that it reached its end
 spice() {  # deck, wave file, stop in s
@@ -176,7 +169,7 @@ nominal_run() {  # band, vctrl
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "tran 0.5p $stop 0 ${max_step_ps}p uic"
-    echo "wrdata nominal.txt $ring_nodes $phase_nodes i(vblock)"
+    echo "wrdata nominal.txt $ring_nodes $phase_nodes i(vring)"
     echo "wrdata nominal_state.txt $state_nodes"
     echo "quit"
     echo ".endc"
@@ -194,7 +187,7 @@ seeds_run() {
     echo "* phases: ring, buffers and sampler loads with the mismatch of seeds $first_seed to $last_seed, from the running state"
     echo ".include \"$dir/common.inc\""
     echo ".include \"$dir/state.inc\""
-    echo "vblock vblock 0 {vdd}"
+    echo "vring vring 0 {vdd}"
     echo "vload vload 0 {vdd}"
     echo "vstart ring_start 0 0"
     echo "vdivrst div_rst 0 pwl(0 {vdd} 0.02n {vdd} 0.03n 0)"
@@ -270,7 +263,7 @@ echo "band = $band"
 echo "vctrl_v = $vctrl"
 echo "kvco_ghz_per_v = $kvco"
 echo "freq_ghz = $freq"
-"$meas" power --wave nominal.txt --supply 'i(vblock)' --vdd "$vdd" --from "$(value first_edge_s nominal.n)" \
+"$meas" power --wave nominal.txt --supply 'i(vring)' --vdd "$vdd" --from "$(value first_edge_s nominal.n)" \
   --to "$(value last_edge_s nominal.n)" > nominal.power
 echo "ring_power_mw = $(value power_mw nominal.power)"
 for k in 0 1 2 3 4 5 6 7 8 9; do

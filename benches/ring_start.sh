@@ -14,12 +14,7 @@ set -u
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 meas=${NSKMEAS:-$(pwd)/build/meas/nskmeas}
 [ -x "$meas" ] || { echo "ring_start: $meas is not built (make meas)" >&2; exit 1; }
-root=$(pwd)
 cd "$SIGNOFF_DIR" || exit 1
-
-# Start the regulator settled: the sequencer holds ring_start through the bias wait, long after vring settles
-. "$root/benches/vreg_start.sh"
-vreg_start_ic xvreg vring vreg_start.ic || exit 1
 vmid_ratio=${RING_START_VMID_RATIO:-0.475}
 step=${RING_START_STEP:-2p}
 
@@ -62,9 +57,7 @@ vband2 band2 0 pwl(0 0 ${t_supply}n {vdd*$bit2})
 vband3 band3 0 pwl(0 0 ${t_supply}n {vdd*$bit3})
 
 * ring and its loads
-xvreg ring_start vring vdd 0 vreg
-.include "$SIGNOFF_DIR/vreg_start.ic"
-xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring
+xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring
 xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf
 cph0 ph0 0 {dff_clk_cin*cscale}
 cph1 ph1 0 {dff_clk_cin*cscale}

@@ -1,4 +1,4 @@
-# Settled start of the ring's regulator, sourced by the benches whose ring decks start from 0 V (uic)
+# Settled start of the ring's regulator, sourced by the decks that start vreg and the ring from 0 V (uic)
 #
 # vreg_start_ic INSTANCE RAIL OUT writes OUT, .ic lines that start INSTANCE (a vreg whose output is the node
 # RAIL) at its operating point, found by a DC run of vreg alone into a 2 kohm load. Started from 0 V, the

@@ -27,6 +27,7 @@ Band 0 at ss 125 °C and the window top reaches 4.6 GHz (the `range_high` limit)
 under vdd, and 4.75 GHz at 0.624 V, 41 mV under. A regulator's loop gain is bounded by its pass device's
 gm/gds: at 40 to 50 mV across it, a pass device carrying the ring's 0.2 to 0.7 mA is at the edge of triode
 (gm/gds of 1 to 3 for slvt and lvt devices at 125 °C, scratch device runs dev_tt, dev_ss, dev_ff), so no
-amplifier within the 0.3 mW budget gives it the 30 to 37 dB of loop gain near 5 MHz that the row needs. The
-ring was made faster instead, so that the rail can sit 90 mV under vdd at ss, where a weak-inversion pass
-device is saturated: note *Ring stages at 30 nm for the regulated rail*.
+amplifier within the 0.3 mW budget gives it the 30 to 37 dB of loop gain near 5 MHz that the row needs
+(note *Regulator: four designs against the supply row*). A rail 90 mV under vdd at ss, where a weak-inversion
+pass device is saturated, needs a ring whose band 0 reaches about 20 % farther: note *Ring stages at 30 nm
+for the regulated rail*.
