@@ -102,7 +102,7 @@ set key top right
 plot "$data/loop_tt_edges.csv" skip 1 using 1:3 with points pt 7 ps 0.6 lc rgb "black" title "whole transistor loop", \
      "$data/loop_tt_model_start.csv" skip 2 using (\$1 >= 0 ? \$1 : NaN):2 with lines lw 1.5 lc rgb "#1f77b4" title "model, start", \
      "$data/loop_tt_model_step.csv" skip 2 using (\$1 >= 0 ? \$1 + $step_cycle : NaN):2 with lines lw 1.5 lc rgb "#d62728" title "model, step"
-set title "model's cold start through the register port: phase within 25 ps at $cold_lock µs, lock flag at $cold_flag µs"
+set title "model's cold start through the register port\\nphase within 25 ps at $cold_lock µs, lock flag at $cold_flag µs"
 set xrange [*:*]
 set yrange [0:0.45]
 set xlabel "time after reset release (µs)"

@@ -34,3 +34,8 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R25 static phase error with mismatch | `offset` bench, row `offset_error` (worst of 30 seeds at the lock point and the trim the logic picks, every corner); `make offset-groups` (each device group's share) and `make offset-loop` (three seeds in the spur bench's closed loop); page *Detector offset: static phase error with mismatch*; note *cp: static phase error under threshold mismatch, by device group* | fixed at the cause: the replica (74 % of the variance at ss), sources and sinks went to 320 nm at four times the fins and the replica to 40 µA; the reset pulse's spread fell from 2.21:1 to 1.58:1 (ss 65.5 ps, ff 41.4 ps). Worst seed 18.22, 16.95, 14.30 ps before and 6.79, 7.03, 6.32 ps after at tt, ss, ff (`signoff sim`, 2026-12-23); three ss seeds agree with the closed loop within 0.62 ps |
 | R26 the noise table at the reset trim | `model` bench: `benches/noise_loop.sh` takes pump, bias and detector at the trim that the logic picks for the lock band at 250 MHz (`nskmodel loopgain --trim auto`), and the model scales the pump's and bias's spectra by the square of the current ratio at other lock points; the divider's edge noise is a source of its own | fixed: the tables hold trim 10 (tt), 01 (ss, 81.0 µA) and 11 (ff, 105.5 µA); ss jitter 2.819 → 2.809 ps with its pump part 0.519 → 0.393 ps, and the divider's part 0.136, 0.246, 0.100 ps at tt, ss, ff (`signoff sim ... model`, 2026-12-22); the square law is within ±18 % of each trim's own spectrum (hand run at tt) |
 | R27 CI's cost against the order of the rows | the lock's order (loop rows first, copied); the project's own rows longest bench first; each bench's `minutes` from timed runs; CI's log of each bench's time and the sum (`scripts/signoff-run.sh`) | fixed within the limits; the 45 min aim met by one of two runs: the clean-clone CI run of commit e49071a (2026-12-23, nothing else running) took 52.0 min on 8 cores (rows 40.0, faults 10.7 min) and 193.5 core-minutes against 60 and 250, aiming at 45, and a second run of commit 6ae2925 (documents and the pending list changed alone) 44.6 min and 170.0 core-minutes with the same figures; the tt loop bench took 39.9 min (whole deck 359.6 ns, 35.5 min, against 399.6 ns before); preset, ring_start and release no longer run each transient twice (2.5 to 3.6 min a corner against 4.2 to 6.4 before), and the offset bench added 6.0 core-minutes; since the pulse-width window (R23, R24), over the 60 minutes again and listed as `ci-time`: the clean-clone CI runs of 64301c1 and 1cb2a24 (2026-12-23) took 61.0 and 61.4 min and 202.7 and 224.6 core-minutes, the tt whole deck 43.2 and 42.8 min against 35.5 (the window's kit flip-flop), the four faults 11.6 and 11.2 min. Since the flow and its fault (issue 15): the release run of commit 23853cd (`signoff run --release` on a clean clone, nothing else running, 2026-12-23) took 47.4 min after a 0.9 min build, rows 36.9 and five faults 10.5 min, 194.7 core-minutes of run wall time; the model bench 4.0, 3.7, 4.2 min and the loop bench's start 2 min after the characterisation's ring runs were cut (note *Model bench and loop bench start: the ring runs cut for CI's time*); `ci-time` is off the pending list |
+| R28 the ring's supply pushing | note *The ring's supply pushing and the headroom it leaves* (scratch runs push_tt, push_ss, push_ff); `analog/vreg.sp` and `make vreg-char`; rows `supply_sensitivity` and `supply_agreement` (on `signoff/pending`) | open. Pushing measured at the 4.0 GHz lock points: 5.8, 7.7 and 3.8 GHz/V at tt, ss and ff, 15.3, 11.0 and 18.1 GHz/V at band 0's top. The regulator (rail 0.865·vdd) passes −33.6, −22.9 and −39.7 dB of vdd at 5 MHz with the ring on it (`make vreg-char`, 2026-12-23), about 0.7 ps/mV at tt and 2 to 3 ps/mV at ss by hand, against 1 ps/mV. The ring is not on vring in the loop yet: the 30 nm stages it needs leave the crossover window, and the regulator's noise would break the jitter row (notes *Ring stages at 30 nm for the regulated rail*, *Regulator: four designs against the supply row*) |
+| R29 bench time-outs with little in hand | each bench's `minutes` in `signoff/namskewring.toml`; CI's log of each bench's time | fixed: every `minutes` set to at least twice the bench's time in the clean-clone CI runs on record (ring_start 6.5, model 10, preset 5, release 5, loop 95 min among them); the runs stay bounded by counts |
+| R30 cold lock names the phase, not the flag | the model bench prints `cold_lock_flag_us` beside `cold_lock_us`; the datasheet's section on lock times; the lock-transient plot's title names both | fixed: phase within 25 ps after 3.33, 3.43 and 3.30 µs, `lock` high after 5.65 µs at tt, ss and ff, the worst of the bench's references (`signoff sim ... model`, 2026-12-23) |
+| R31 a 200 kHz reference filter fails the supply row | `analog/vreg.sp`: vring's reference is 0.4325·vdd through 2 MΩ and 4 pF, shorted by ring_start | fixed in the design: 20 kHz at tt, 27 kHz at ff with the passives 15 % low; the short charges it within the bias wait (0.2 µs time constant). The supply row that judges it is open (R28) |
+| R35 the new benches against CI's time | the regulator's transfer by `.ac` and its step within 10 ns (`benches/vreg_char.sh`, by hand, about 2 min a corner); CI's log of each bench's time | the by-hand bench runs 1.6 to 2.0 min a corner; no new bench runs in CI yet, so CI's time is unchanged |
