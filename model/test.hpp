@@ -40,6 +40,21 @@ void check_throws(Body&& body, const std::string& what) {
   throw Failure(what + ": no exception");
 }
 
+// A reader's failure must be its own error, not a crash elsewhere
+template <typename Body>
+void check_table_error(Body&& body, const std::string& what) {
+  try {
+    body();
+  } catch (const nsk::TableError&) {
+    return;
+  } catch (const std::exception& error) {
+    throw Failure(what + ": not a TableError: " + error.what());
+  }
+  throw Failure(what + ": no exception");
+}
+
+std::string read_text(const std::string& path);
+
 std::string& cli_path();
 std::string scratch_folder(const std::string& name);
 void write_file(const std::string& path, const std::string& text);

@@ -48,6 +48,14 @@ void write_file(const std::string& path, const std::string& text) {
   file << text;
 }
 
+std::string read_text(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw Failure("cannot read " + path);
+  std::stringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
 double Synthetic::freq_ghz(unsigned band, double vctrl_v) const {
   return centre_ghz * std::pow(band_step, band) * (1.0 + gain_per_v * (vctrl_v - vmid_v));
 }

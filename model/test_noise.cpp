@@ -14,29 +14,10 @@ namespace {
 using test::check;
 using test::check_near;
 using test::check_throws;
+using test::check_table_error;
+using test::read_text;
 
 constexpr double pi = 3.14159265358979323846;
-
-// A reader's failure must be its own error, not a crash elsewhere
-template <typename Body>
-void check_table_error(Body&& body, const std::string& what) {
-  try {
-    body();
-  } catch (const nsk::TableError&) {
-    return;
-  } catch (const std::exception& error) {
-    throw test::Failure(what + ": not a TableError: " + error.what());
-  }
-  throw test::Failure(what + ": no exception");
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream file(path);
-  if (!file) throw test::Failure("cannot read " + path);
-  std::stringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
 
 void replace(const std::string& path, const std::string& from, const std::string& to) {
   std::string text = read_text(path);

@@ -18,29 +18,10 @@ namespace {
 using test::check;
 using test::check_near;
 using test::check_throws;
+using test::check_table_error;
+using test::read_text;
 
 constexpr double pi = 3.14159265358979323846;
-
-// A reader's failure must be its own error, not a crash elsewhere
-template <typename Body>
-void check_table_error(Body&& body, const std::string& what) {
-  try {
-    body();
-  } catch (const nsk::TableError&) {
-    return;
-  } catch (const std::exception& error) {
-    throw test::Failure(what + ": not a TableError: " + error.what());
-  }
-  throw test::Failure(what + ": no exception");
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream file(path);
-  if (!file) throw test::Failure("cannot read " + path);
-  std::stringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
 
 // supply.csv from a transfer, ten rows a decade from low_hz to high_hz
 void write_supply(const std::string& folder, const std::function<std::complex<double>(double)>& transfer,
