@@ -175,6 +175,23 @@ The routed logic (3588 cells, 473.44 µm² of cells, die 34.7 µm square), metal
 flow-plot` from the final GDS of the flow bench's run of 2026-12-23 (`signoff sim ... flow`; the page *The
 logic's flow* has its constraints and figures).
 
+## Ring supply regulator (not in the loop yet)
+
+`analog/vreg.sp` makes a local rail for the ring at 0.865·vdd. Its reference is a divider of vdd that is
+low-passed at 20 kHz and shorted while `ring_start` is high, so the rail is settled when the band search
+starts. A PMOS-input amplifier on halved inputs drives, through an NMOS stage and a 1:20 PMOS mirror from vdd,
+a 1600-fin rvt pass device whose gate follows vdd. The rail is decoupled by 27 pF (tt) of MOS capacitance.
+The ring still runs from vdd in this release. On the regulated rail its band 0 would fall short of 4.6 GHz at
+ss, and the faster ring that fixes this needs the loop filter and trim table sized again. The regulator's
+noise would also break the jitter row at ss (`signoff/pending`). `make vreg-char` runs it carrying the ring
+as built (`signoff sim ... vreg_char`, 2026-12-23):
+
+| corner | vring | dip at ring start | vdd to vring at 5 MHz | noise at 10 MHz |
+|---|---|---|---|---|
+| tt | 0.604 V | 15.9 mV | −33.6 dB | 29 nV/√Hz |
+| ss | 0.575 V | 18.7 mV | −22.9 dB | 44 nV/√Hz |
+| ff | 0.635 V | 14.6 mV | −39.7 dB | 20 nV/√Hz |
+
 ## Bring-up code
 
 `sw/nsk_bringup.c` (C99, no dynamic memory, no floating point) brings the PLL up through the register port
