@@ -43,6 +43,25 @@ std::vector<double> span_frequencies_hz(const std::vector<double>& rises_s,
   return frequencies;
 }
 
+std::vector<double> span_mean_frequencies_hz(const std::vector<double>& rises_s,
+                                               const std::vector<Span>& windows, double settle_s) {
+  if (!(settle_s >= 0.0)) throw Error("settle time must not be negative");
+  std::vector<double> frequencies;
+  for (std::size_t k = 0; k < windows.size(); ++k) {
+    const Span& window = windows[k];
+
+    // Take every whole period from the first edge after the settling time to the window's end
+    const auto first = std::lower_bound(rises_s.begin(), rises_s.end(), window.start_s + settle_s);
+    const auto end = std::upper_bound(rises_s.begin(), rises_s.end(), window.end_s);
+    if (first == rises_s.end() || end - first < 2)
+      throw Error("window " + std::to_string(k) + " (" + std::to_string(window.start_s) + " to " +
+                  std::to_string(window.end_s) + " s) holds no whole period after settling");
+    const auto periods = static_cast<double>(end - first - 1);
+    frequencies.push_back(periods / (*(end - 1) - *first));
+  }
+  return frequencies;
+}
+
 double settle_time_s(const std::vector<double>& time_s, const std::vector<double>& value,
                      double from_s, double tolerance) {
   if (time_s.size() != value.size()) throw Error("time and value differ in length");

@@ -19,6 +19,11 @@ std::vector<Span> read_spans(const std::string& path);
 std::vector<double> span_frequencies_hz(const std::vector<double>& rises_s,
                                           const std::vector<Span>& windows, double settle_s);
 
+// Mean frequency a window over every whole period from the first rising edge after start + settle to the
+// last edge inside the window
+std::vector<double> span_mean_frequencies_hz(const std::vector<double>& rises_s,
+                                               const std::vector<Span>& windows, double settle_s);
+
 // Time from from_s until the signal stays within tolerance (a fraction) of its last value
 double settle_time_s(const std::vector<double>& time_s, const std::vector<double>& value,
                      double from_s, double tolerance);

@@ -32,6 +32,7 @@
 #include "ripple.hpp"
 #include "spacing.hpp"
 #include "step.hpp"
+#include "tone.hpp"
 #include "waveform.hpp"
 
 namespace {
@@ -59,7 +60,8 @@ const char* usage =
     "  nskmeas loop-range --table CSV\n"
     "  nskmeas ringorder --wave FILE --cols COL,COL,.. --level V --from S [--tol 0.3] [--hold 8]\n"
     "               [--band V]\n"
-    "  nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--band V]\n"
+    "  nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--periods first|all]\n"
+    "               [--band V]\n"
     "  nskmeas settle --wave FILE --col COL --from S --tol FRACTION\n"
     "  nskmeas slope --wave FILE --col COL --level V --span V --edge rise|fall --from S\n"
     "  nskmeas noise-loop --pump-on FILE --pump-off FILE --filter FILE --r1 OHM --c-zero F\n"
@@ -79,6 +81,7 @@ const char* usage =
     "  nskmeas mismatch --netlist FILE --instances INST:SUBCKT,.. --seed N --sigma-mv MV\n"
     "               [--count-only 1]\n"
     "  nskmeas snapshot --wave FILE --at S\n"
+    "  nskmeas tone --wave FILE --col COL --level V --freq-hz F --from S --periods N [--band V]\n"
     "  nskmeas offset --wave FILE --ref COL --fb COL --current COL --level V --from S --cycles N\n"
     "               --pattern K [--band V]\n"
     "  nskmeas offset-stats --table CSV [--whole CSV]\n";
@@ -499,11 +502,35 @@ int run_spans(const Options& options) {
   const auto rises = meas::crossing_times_s(wave.time_s(), wave.column(options.text("col")),
                                             options.number("level"), meas::Edge::rise,
                                             options.number("band", default_band_v));
-  const auto frequencies = meas::span_frequencies_hz(
-      rises, meas::read_spans(options.text("spans")), options.number("settle", 0.0));
+  const std::string periods = options.has("periods") ? options.text("periods") : "first";
+  if (periods != "first" && periods != "all") throw Error("--periods must be first or all, not '" + periods + "'");
+  const auto spans = meas::read_spans(options.text("spans"));
+  const double settle_s = options.number("settle", 0.0);
+  const auto frequencies = periods == "all" ? meas::span_mean_frequencies_hz(rises, spans, settle_s)
+                                            : meas::span_frequencies_hz(rises, spans, settle_s);
   std::printf("span,freq_ghz\n");
   for (std::size_t k = 0; k < frequencies.size(); ++k)
     std::printf("%zu,%.9g\n", k, frequencies[k] * 1e-9);
+  return 0;
+}
+
+int run_tone(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const auto rises = meas::crossing_times_s(wave.time_s(), wave.column(options.text("col")),
+                                            options.number("level"), meas::Edge::rise,
+                                            options.number("band", default_band_v));
+  const std::size_t periods = options.count("periods", 0);
+  const double freq_hz = options.number("freq-hz");
+  const double from_s = options.number("from");
+  if (from_s < wave.time_s().front() || from_s + static_cast<double>(periods) / freq_hz > wave.time_s().back())
+    throw Error("the tone's periods lie outside the waveform");
+  const meas::ToneFit tone = meas::fit_tone(rises, freq_hz, from_s, periods);
+  print_figure("tone_peak_ps", tone.peak_s * ps_per_s);
+  print_figure("tone_phase_deg", tone.phase_rad * 180.0 / pi);
+  print_figure("tone_freq_ghz", 1.0 / (tone.period_s * ns_per_s));
+  print_figure("tone_fit_rms_ps", tone.rms_s * ps_per_s);
+  print_figure("tone_edges", static_cast<double>(tone.edges));
+  print_figure("tone_periods", static_cast<double>(periods));
   return 0;
 }
 
@@ -1043,7 +1070,9 @@ int main(int argc, char** argv) {
       return run_ringorder(Options(arguments, {"wave", "cols", "level", "from"},
                                    {"tol", "hold", "band"}));
     if (command == "spans")
-      return run_spans(Options(arguments, {"wave", "col", "level", "spans"}, {"settle", "band"}));
+      return run_spans(Options(arguments, {"wave", "col", "level", "spans"}, {"settle", "periods", "band"}));
+    if (command == "tone")
+      return run_tone(Options(arguments, {"wave", "col", "level", "freq-hz", "from", "periods"}, {"band"}));
     if (command == "settle")
       return run_settle(Options(arguments, {"wave", "col", "from", "tol"}, {}));
     if (command == "slope")

@@ -56,6 +56,23 @@ const test::Register span_periods("characterise: one period a span after settlin
   check_near(early[0] * ns, 1.0 / 0.3, 1e-9, "stretched period without settling");
 });
 
+const test::Register span_mean("characterise: mean frequency over every whole period of a span", [] {
+  // 250 ps, then 200 ps from a step at 1 ns whose first period is stretched to 300 ps
+  std::vector<double> rises{0.1 * ns, 0.35 * ns, 0.6 * ns, 0.85 * ns};
+  double t = 1.15 * ns;
+  rises.push_back(t);
+  for (int n = 0; n < 6; ++n) rises.push_back(t += 200 * ps);
+  const auto mean = meas::span_mean_frequencies_hz(rises, {{0, 1 * ns}, {1 * ns, 2.5 * ns}}, 0.2 * ns);
+  check(mean.size() == 2, "two frequencies");
+  check_near(mean[0] * ns, 4.0, 1e-9, "4 GHz over three periods before the step");
+  check_near(mean[1] * ns, 5.0, 1e-9, "5 GHz over five periods once settled");
+  // Without settling the stretched period joins the mean: 0.3 + 6 x 0.2 ns over seven periods
+  const auto early = meas::span_mean_frequencies_hz(rises, {{0.8 * ns, 2.5 * ns}}, 0.0);
+  check_near(early[0] * ns, 7.0 / 1.5, 1e-9, "stretched period without settling");
+  check_throws([&] { meas::span_mean_frequencies_hz(rises, {{2.3 * ns, 2.5 * ns}}, 0.0); }, "one edge left");
+  check_throws([&] { meas::span_mean_frequencies_hz(rises, {{0, 1 * ns}}, -1 * ps); }, "negative settling");
+});
+
 const test::Register span_short("characterise: a span without a whole period fails", [] {
   const std::vector<double> rises{0.1 * ns, 0.35 * ns, 0.6 * ns};
   check_throws([&] { meas::span_frequencies_hz(rises, {{0, 0.5 * ns}}, 0.2 * ns); },

@@ -45,6 +45,8 @@ fail.
 | `nskmeas spacing-stats --table CSV [--nodes CSV]` | `seeds`, `spacing_error_ps`, `worst_seed`, `worst_pair`, `sigma{k}_ps`, `sigma_max_ps`, `sigma_rms_ps`; with `--nodes` also `node_sigma{k}_ps`, `buffer_sigma{k}_ps`, `node_spacing_error_ps`, `node_sigma_rms_ps`, `buffer_share_rms_ps`, `buffer_sigma_rms_ps`, `buffer_sigma_max_ps` |
 | `nskmeas mismatch --netlist FILE --instances INST:SUBCKT,.. --seed N --sigma-mv MV [--count-only 1]` | one `alter @n.PATH[delvtrand]=V` line a FinFET, or `finfets` |
 | `nskmeas snapshot --wave FILE --at S` | one `.ic v(NODE)=V` line a column, each column's value at that time |
+| `nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--periods first\|all] [--band V]` | `span,freq_ghz`, a line a span |
+| `nskmeas tone --wave FILE --col COL --level V --freq-hz F --from S --periods N [--band V]` | `tone_peak_ps`, `tone_phase_deg`, `tone_freq_ghz`, `tone_fit_rms_ps`, `tone_edges`, `tone_periods` |
 
 Figures are printed as `name = number`. Times on the command line are in seconds and voltages in volts.
 A missing file, a missing column, a field that is not a number, fewer than two rows, time that does not
@@ -108,6 +110,22 @@ a slow drift (a loop still settling) down by about the square of the cycle count
 window (`--window rect`). `ripple_pp_mv` is the largest minus the smallest sample in the cycles. With
 `--kvco-ghz-per-v`, `ref_spur_dbc` is the narrowband FM sideband, 20·log10(Kvco·A / (2·f)). Fewer than
 eight samples a cycle or cycles outside the wave fail; a ripple of exactly zero prints no spur.
+
+`spans` reads a list of windows, `start_s end_s` a line, and gives each window's frequency from the column's
+rising edges after `--settle`: with `--periods first` (the default) the first whole period, with `--periods
+all` the mean over every whole period from the first edge after settling to the last edge in the window. A
+window with no whole period after settling fails.
+
+`tone` measures a clock's phase modulation by a tone of known frequency, such as a supply tone. The rising
+edges inside `--periods` whole tone periods from `--from` are fitted by least squares as edge k at
+t_k = a + k·T + c·cos(ω(t_k − from)) + d·sin(ω(t_k − from)), ω = 2π·`--freq-hz`: a line (the clock's offset
+and mean period T) and a sinusoid at the tone. `tone_peak_ps` is √(c² + d²), the edges' peak time
+deviation at the tone; `tone_phase_deg` is φ in peak·cos(ω(t − from) − φ); `tone_freq_ghz` is 1/T and
+`tone_fit_rms_ps` what the fit leaves. The line takes a constant frequency offset but not a drift: a clock
+whose frequency still settles leaves a quadratic in the residual and reads in the rms. Periods outside the
+wave, fewer than four edges a tone period, edges that do not reach within a clock period of the periods'
+ends (a stopped clock, a run that ended early), or an edge more than a tenth of a clock period off the fit
+(a lost edge) fail.
 
 `lock-point` reads a ring run's points, one a line as `band vctrl_v length_ns freq_ghz`, two for each
 band. A band's lock voltage is where the chord through its two points meets `--target-ghz`, and
