@@ -542,17 +542,18 @@ int supply(const Arguments& arguments) {
   return 0;
 }
 
-// The free-running ring's transfer from a supply tone, no loop: the figure a transistor run with a tone checks
+// The free-running ring's transfer from a supply tone, no loop: the figure a transistor run with a tone checks.
+// It reads the supply table alone, so a bench that measures the rail and the ring needs no loop tables.
 int supply_tone(const Arguments& arguments) {
   const std::string tables_dir = arguments.text("tables");
-  const nsk::Tables tables = nsk::read_tables(tables_dir);
-  if (!tables.supply) throw nsk::TableError("no supply.csv in " + tables_dir);
+  if (!std::filesystem::exists(tables_dir + "/supply.csv")) throw nsk::TableError("no supply.csv in " + tables_dir);
+  const nsk::SupplyTable supply = nsk::read_supply(tables_dir + "/supply.csv");
   const double push_ghz_per_v = arguments.number("push-ghz-per-v");
   const double freq_hz = arguments.number("freq-hz");
   const double f0_ghz = arguments.number("f0-ghz");
   if (!(freq_hz > 0) || !(f0_ghz > 0)) throw std::invalid_argument("--freq-hz and --f0-ghz must be positive");
   const double open_ps_per_mv =
-      nsk::open_supply_ps_per_mv(push_ghz_per_v * 1e9, tables.supply->transfer_at(freq_hz), freq_hz, f0_ghz * 1e9);
+      nsk::open_supply_ps_per_mv(push_ghz_per_v * 1e9, supply.transfer_at(freq_hz), freq_hz, f0_ghz * 1e9);
   if (!std::isfinite(open_ps_per_mv)) throw std::runtime_error("a figure that is not finite");
   figure("open_ps_per_mv", open_ps_per_mv, 6);
   return 0;

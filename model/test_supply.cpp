@@ -3,6 +3,7 @@
 #include <complex>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <map>
@@ -147,6 +148,19 @@ test::Register known("supply: H = 0.5 flat through a loop worked by hand, within
                                 folder + "/tone.out", ok);
   check(ok, "supply-tone command");
   check_near(figure(tone, "open_ps_per_mv") / 29.8415518, 1.0, 1e-5, "tone command at 1 MHz");
+
+  // The tone command reads the supply table alone: a folder with no loop tables gives the same figure
+  const std::string alone = folder + "_alone";
+  std::filesystem::create_directories(alone);
+  std::filesystem::copy_file(folder + "/supply.csv", alone + "/supply.csv",
+                             std::filesystem::copy_options::overwrite_existing);
+  const auto tone_alone = run_figures("supply-tone --tables " + alone + " --push-ghz-per-v 1.5 --freq-hz 1e6 --f0-ghz 4",
+                                      alone + "/tone.out", ok);
+  check(ok, "supply-tone command on the supply table alone");
+  check_near(figure(tone_alone, "open_ps_per_mv") / figure(tone, "open_ps_per_mv"), 1.0, 1e-9, "same figure");
+  std::filesystem::remove(alone + "/supply.csv");
+  run_figures("supply-tone --tables " + alone + " --push-ghz-per-v 1.5 --freq-hz 1e6 --f0-ghz 4", alone + "/tone.out", ok);
+  check(!ok, "supply-tone with no supply table fails");
 });
 
 test::Register order("supply: the worst lock point is picked in either order", [] {

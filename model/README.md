@@ -111,7 +111,8 @@ table where the rail's `.ac` run has written it; lines starting with `#` are com
 is the header. A missing file, column or value, a field that is not a number, or a band with vctrl not strictly
 increasing stops every command with an error. The noise
 tables are required by `bench` and `noise` and optional for the other commands, and the supply table by `supply`
-and `supply-tone`; but a noise or supply table that is there and garbled stops every command.
+and `supply-tone` (which reads it alone); but a noise or supply table that is there and garbled stops every
+command that reads the folder.
 
 | file | columns | content |
 |---|---|---|
@@ -126,7 +127,7 @@ A noise table runs from 1 kHz or below to 1 GHz or above with frequency strictly
 (ten a decade), every value finite and not negative.
 
 The characterisation (`benches/characterise.sh`) writes the first three at each corner, the noise benches
-the noise tables. `model/tests/noise_synthetic/` holds synthetic noise tables of plausible shape (1/f² and 1/f³
+the noise tables, and the model bench's rail `.ac` runs (`benches/supply_lib.sh`) the supply table. `model/tests/noise_synthetic/` holds synthetic noise tables of plausible shape (1/f² and 1/f³
 for the oscillator), made up for the unit tests and not simulated; `make model-noise-tables` rewrites them with
 their generator, `model/tests/make_noise_tables.sh`.
 
@@ -216,7 +217,7 @@ figure that is not finite.
     nskmodel supply-tone --tables DIR --push-ghz-per-v K --freq-hz F --f0-ghz F0
 
 `open_ps_per_mv` = K·|H(F)|·1 mV / (2π·F·F0) in ps: the free-running ring's transfer from a supply tone, with no
-loop.
+loop. It reads `supply.csv` alone from DIR, so a bench that measures only the rail and the ring can ask it.
 
 `make model-bench MODEL_TABLES=DIR` prints the CPU time of one cold start asked for 10 µs; the bring-up code's
 two monitor windows make it run 10.4 µs, the figure it prints as `cold_start_run_us`.
