@@ -21,3 +21,7 @@ ring node, move the ring's edges by as much again in the opposite phase. The mod
 takes the ring's supply to be vring alone. At tt the two nearly cancel at 200 MHz and the supply bench reads
 0.027 ps/mV against the model's 0.064 (59 %); where the rail passes more of vdd (ss, |H| = 0.047 at 200 MHz)
 the rail path dominates and the two agree within a few percent.
+
+On the ring as built with 40 nm stages, where the bench's 4.0 GHz point moves to band 4 (tt), 0 (ss) and 9
+(ff) on the regulated rail, the bench reads 61.7 %, 27.4 % and 29.7 % (`signoff sim ... supply` at each
+corner, 2026-12-23). The row stays open until the model carries the phase buffers' path as well.
