@@ -228,6 +228,8 @@ this code's runs, and `make sw-test` runs its unit tests.
 | offset | `benches/offset.sh` | static phase error over 30 seeds of threshold mismatch |
 | window | `benches/window.sh` | the pulse-width window's margin and slip time, and its cut on a lone DN pulse |
 | hold | `benches/hold.sh` | vctrl's droop in holdover |
+| supply_tone | `benches/supply.sh`, by hand (`make supply-tone`) | ring, vreg and phbuf free-running with a 200 MHz tone on vdd, against the model's open-loop transfer from the ring's pushing and vreg's transfer at the same point |
+| vreg_char | `benches/vreg_char.sh` | by hand (`make vreg-char`): vreg carrying the ring, its transfer and noise |
 | preset | `benches/preset.sh` | vctrl against vmid in the search's count windows |
 | ring_start | `benches/ring_start.sh` | ring start after ring_start |
 | release | `benches/release.sh` | first phase error after the falling-edge release |
