@@ -128,28 +128,9 @@ char_bias_settle=$(printf '%s\n%s\n' "$char_settle_vmid" "$char_settle_vctrl" | 
 char_say "vmid settled in $char_settle_vmid ns, vctrl under preset in $char_settle_vctrl ns"
 echo "bias_settle_ns = $char_bias_settle"
 
-# Measure the sampler clock pin
-cat > dff.sp <<EOF
-* characterise: DFF clock pin input charge
-.include "$char_dir/common.inc"
-xdff 0 vdd clk 0 qn DFFHQNx1_ASAP7_75t_R
-vsup vdd 0 pwl(0 0 100p {vdd})
-vclk clk 0 pulse(0 {vdd} 300p 25p 25p 200p 450p)
-.control
-* the kit flip-flop has no DC operating point here, so start from 0 V
-tran 0.2p 1000p uic
-meas tran qrise integ i(vclk) from=740p to=900p
-let cin = -qrise / $char_vdd
-print cin
-quit
-.endc
-.end
-EOF
-char_spice dff.sp
-cdff=$(awk '/^cin *=/ { print $3 }' dff.log)
-[ -n "$cdff" ] || char_fail "no clock pin charge in dff.log"
-char_range cdff "$cdff" 0.05e-15 5e-15
-echo "cdff_ff = $(awk -v c="$cdff" 'BEGIN { printf "%.4f", c * 1e15 }')"
+# The load on each phase: the heavier of a sampler's clock pin and the rotator's mux inputs
+source "$char_root/benches/phase_load.sh"
+phase_load "$char_dir" "$char_vdd"
 
 # Measure the pump's currents against vctrl for each trim, up and dn driven alone
 char_step=$(awk -v lo="$char_window_v" -v hi="$char_top" 'BEGIN { printf "%.6f", (hi - lo) / 8 }')
@@ -314,11 +295,11 @@ char_say "window $win_lead_ps ps leading, $win_lag_ps ps lagging, in $(( $(date 
   echo "refbuf_delay_ps,$refbuf_delay_ps"
   echo "div_delay_ps,$div_delay_ps"
   echo "bias_settle_ns,$char_bias_settle"
-  echo "cdff_f,$cdff"
+  echo "phase_cin_f,$phase_cin"
   echo "ref_mhz_nominal,250"
 } > tables/blocks.csv
 
-# Ring, phase buffers with sampler loads and the divider in one transient: band code and vctrl step
+# Ring, phase buffers with the phase load (phase_load.sh) and the divider in one transient: band code and vctrl step
 # from span to span, and each span gives the first whole period after settling of the ring node that
 # rises first. The ten nodes rise a tenth of a period apart, so a span waits at most that long for an
 # edge instead of up to a whole period at n0; every node of the ring has the same period.
@@ -334,7 +315,7 @@ char_ring_deck() {  # name, schedule
     echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
     echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
     echo "xdiv divclk 0 fdiv vdd 0 div16"
-    for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
+    for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $phase_cin"; done
     echo "vsup vdd 0 pwl(0 0 0.1n {vdd})"
     echo "vstart ring_start 0 pwl(0 0 0.1n {vdd} 0.3n {vdd} 0.32n 0)"
     cat "$name.pwl"
@@ -527,7 +508,7 @@ cat > char.env <<EOF
 # shell values at $SIGNOFF_CORNER (written by benches/characterise.sh)
 vdd=$char_vdd
 vmid=$vmid
-cdff=$cdff
+phase_cin=$phase_cin
 lock_band=$lock_band
 lock_vctrl=$lock_vctrl
 reset_trim=$reset_trim

@@ -2,11 +2,12 @@
 #
 # The sourcing bench sets `bench` (its name in messages and deck titles) and, if it wants another, the
 # gain pair's step `gain_step_v`, then sources this from the project's root. This writes common.inc in
-# $SIGNOFF_DIR, measures a sampler flip-flop's clock pin charge, finds with the ring on transistors the
-# band that reaches 4.0 GHz nearest the window's middle, its lock vctrl and local gain, and the trim the
-# logic picks for that band at 250 MHz. It prints sampler_cin_ff, band, kvco_ghz_per_v, lock_vctrl_v and
-# trim, leaves them in sampler_cin, band, kvco, lock_vctrl and trim, and leaves the working directory at
-# $SIGNOFF_DIR with the helpers say, fail, spice, value, evaluate and minutes_since defined.
+# $SIGNOFF_DIR, measures the load on each phase (benches/phase_load.sh), finds with the ring on
+# transistors the band that reaches 4.0 GHz nearest the window's middle, its lock vctrl and local gain,
+# and the trim the logic picks for that band at 250 MHz. It prints sampler_cin_ff, rot_cin_ff,
+# phase_cin_ff, band, kvco_ghz_per_v, lock_vctrl_v and trim, leaves them in phase_cin, band, kvco,
+# lock_vctrl and trim, and leaves the working directory at $SIGNOFF_DIR with the helpers say, fail, spice,
+# value, evaluate and minutes_since defined.
 source "$PWD/benches/ring_spans.sh"
 
 root=$PWD
@@ -62,35 +63,15 @@ cat > common.inc <<EOF
 .option method=trap rshunt=1e10
 EOF
 
-# Measure the sampler clock pin's charge over a rising edge
-cat > sampler.sp <<EOF
-* $bench: sampler flip-flop clock pin charge
-.include "$dir/common.inc"
-xsampler 0 vdd clk 0 qn DFFHQNx1_ASAP7_75t_R
-vsup vdd 0 pwl(0 0 100p {vdd})
-vclk clk 0 pulse(0 {vdd} 300p 25p 25p 200p 450p)
-.control
-* the kit flip-flop has no DC operating point here, so start from 0 V
-tran 0.5p 1000p 0 0.5p uic
-let end_time = time[length(time)-1]
-echo "end_time = \$&end_time"
-meas tran charge integ i(vclk) from=740p to=900p
-let sampler_cin = -charge / $vdd
-print sampler_cin
-quit
-.endc
-.end
-EOF
-spice sampler.sp 1
-sampler_cin=$(value sampler_cin sampler.log)
-awk -v c="$sampler_cin" 'BEGIN { exit !(c > 0.05e-15 && c < 5e-15) }' || fail "sampler clock pin $sampler_cin F is out of range"
-echo "sampler_cin_ff = $(evaluate "$sampler_cin * 1e15")"
+# The load on each phase: the heavier of a sampler's clock pin and the rotator's mux inputs
+source "$root/benches/phase_load.sh"
+phase_load "$dir" "$vdd"
 
 # Run the ring: band code and vctrl step from span to span, each span's first whole n0 period after
 # 0.1 ns of settling gives its frequency. Schedule lines are 'band vctrl_v length_ns'. The run starts
 # from 0 V with the supply ramped in 0.1 ns and ring_start high until 0.3 ns: the latched ring has no
-# reliable operating point. Each phase buffer drives a capacitor of a sampler clock pin's charge: ten
-# kit flip-flops there took the gain pair's run from 5 s to 16 s (tt, 2026-12-22).
+# reliable operating point. Each phase buffer drives a capacitor of the phase load's charge: ten kit
+# flip-flops there took the gain pair's run from 5 s to 16 s (tt, 2026-12-22).
 ring_run() {  # name, schedule
   local name=$1 schedule=$2 stop
   ring_spans "$name" "$schedule" 0.7 "$vdd"
@@ -101,7 +82,7 @@ ring_run() {  # name, schedule
     echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
     echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
     echo "xdiv divclk 0 fdiv vdd 0 div16"
-    for k in 0 1 2 3 4 5 6 7 8 9; do echo "csampler$k ph$k 0 $sampler_cin"; done
+    for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $phase_cin"; done
     echo "vsup vdd 0 pwl(0 0 0.1n {vdd})"
     echo "vstart ring_start 0 pwl(0 0 0.1n {vdd} 0.3n {vdd} 0.32n 0)"
     cat "$name.pwl"

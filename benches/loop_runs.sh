@@ -40,7 +40,7 @@ started=$(date +%s)
 # Read the characterisation
 # shellcheck disable=SC1091
 . ./char.env
-for name in vdd vmid cdff lock_band lock_vctrl reset_trim refbuf_delay_ps; do
+for name in vdd vmid phase_cin lock_band lock_vctrl reset_trim refbuf_delay_ps; do
   [ -n "${!name:-}" ] || fail "char.env has no $name"
 done
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
@@ -170,7 +170,7 @@ reference() {  # first edge ns, stop ns, step time ns (empty: none)
   echo "rsource ref_src ref_in 1k"
 }
 
-# Whole transistor deck: the pll with every leaf, phases loaded by the sampler clock pin's charge
+# Whole transistor deck: the pll with every leaf, phases loaded by the phase load (benches/phase_load.sh)
 whole_deck() {  # name, start ic, stop ns, first reference edge ns (empty: none), step ns, columns
   local name=$1 ic=$2 stop=$3 first=$4 step=$5 columns=$6
   {
@@ -181,7 +181,7 @@ whole_deck() {  # name, start ic, stop ns, first reference edge ns (empty: none)
     echo "xpll ref_in en preset pfd_en hold_en div_rst ring_start t0 t1 b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 fdiv wide vctrl vdd 0 pll"
     echo "vhold_en hold_en 0 0"
     echo "cw_wide wide 0 {cwire*cscale}"
-    for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
+    for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $phase_cin"; done
     echo "vsup vdd 0 {vdd}"
     echo "ven en 0 {vdd}"
     echo "vpreset preset 0 0"

@@ -17,7 +17,7 @@ noise_fit_from_ns=0.7
 noise_first_kick_ns=1.25
 
 noise_fail() { printf '%s\n' "noise_ring: $*" >&2; exit 1; }
-[ -n "${lock_band:-}" ] && [ -n "${lock_vctrl:-}" ] && [ -n "${cdff:-}" ] ||
+[ -n "${lock_band:-}" ] && [ -n "${lock_vctrl:-}" ] && [ -n "${phase_cin:-}" ] ||
   noise_fail "no lock point: source benches/characterise.sh first"
 case "$noise_node" in [0-9]) ;; *) noise_fail "NOISE_NODE must be a node number 0 to 9" ;; esac
 case "$noise_points" in [1-9][0-9]) ;; *) noise_fail "NOISE_POINTS must be 10 to 99" ;; esac
@@ -54,7 +54,7 @@ cat > noise_isf.sp <<EOF
 xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring
 xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf
 xdiv divclk 0 fdiv vdd 0 div16
-$(for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done)
+$(for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $phase_cin"; done)
 vsup vdd 0 pwl(0 0 0.1n {vdd})
 vstart ring_start 0 pwl(0 0 0.1n {vdd} 0.3n {vdd} 0.32n 0)
 vctrl vctrl 0 $lock_vctrl
@@ -108,7 +108,7 @@ noise_devices=$(awk '/^\.subckt ring /, /^\.ends/' "$SIGNOFF_NETLIST" |
   echo ".include \"$char_dir/common.inc\""
   echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
   echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
-  for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
+  for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $phase_cin"; done
   echo "vsup vdd 0 {vdd}"
   echo "vstart ring_start 0 0"
   echo "vctrl vctrl 0 $lock_vctrl"

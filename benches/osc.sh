@@ -47,29 +47,9 @@ EOF
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 mkdir -p tables
 
-# Measure the sampler clock pin
-cat > dff.sp <<EOF
-* osc: DFF clock pin input charge
-.include "$dir/common.inc"
-.option method=trap
-xdff 0 vdd clk 0 qn DFFHQNx1_ASAP7_75t_R
-vsup vdd 0 pwl(0 0 100p {vdd})
-vclk clk 0 pulse(0 {vdd} 300p 25p 25p 200p 450p)
-.control
-* the kit flip-flop has no DC operating point here, so start from 0 V
-tran 0.5p 1000p 0 0.5p uic
-meas tran qrise integ i(vclk) from=740p to=900p
-let cin = -qrise / $vdd
-print cin
-quit
-.endc
-.end
-EOF
-spice dff.sp
-cdff=$(awk '/^cin *=/ { print $3 }' dff.log)
-awk -v c="${cdff:-0}" 'BEGIN { exit !(c > 0.05e-15 && c < 5e-15) }' ||
-  { echo "osc: clock pin capacitance '$cdff' F is missing or out of range" >&2; exit 1; }
-echo "dff_clock_cin_ff = $(awk -v c="$cdff" 'BEGIN { printf "%.4f", c * 1e15 }')"
+# The load on each phase: the heavier of a sampler's clock pin and the rotator's mux inputs
+source "$root/benches/phase_load.sh"
+phase_load "$dir" "$vdd"
 
 # Measure vmid as the search sees it, the preset path and the filter as scaled here
 cat > preset.sp <<EOF
@@ -273,7 +253,7 @@ bit_source() {  # bit; PWL of one band bit, 20 ps edges
   echo "xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
   echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
   echo "xdivclk_load divclk vdd 0 phbuf_divload"
-  for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $cdff"; done
+  for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $phase_cin"; done
   echo "vsup vdd 0 pwl(0 0 1n {vdd})"
   echo "vctrl vctrl 0 pwl($(cat vctrl.txt))"
   echo "vstart ring_start 0 pwl(0 0 ${start_rise}n 0 $(awk -v t="$start_rise" 'BEGIN { print t + 0.02 }')n {vdd} ${start_fall}n {vdd} $(awk -v t="$start_fall" 'BEGIN { print t + 0.02 }')n 0)"

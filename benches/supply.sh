@@ -38,11 +38,11 @@ vmid=$(awk -v v="$vdd" -v r="$vmid_ratio" 'BEGIN { printf "%.5f", v * r }')
 bottom=$window_v
 top=$(awk -v v="$vdd" -v w="$window_v" 'BEGIN { printf "%.5f", v - w }')
 
-# Measure the sampler load and set up the decks
+# Measure the load on each phase and set up the decks
 supply_setup "$dir"
-cdff=$(supply_sampler_charge)
-supply_loads "$cdff"
-echo "cdff_ff = $(awk -v c="$cdff" 'BEGIN { printf "%.4f", c * 1e15 }')"
+source "$root/benches/phase_load.sh"
+phase_load "$dir" "$vdd"
+supply_loads "$phase_cin"
 say "rail forced at $supply_rail V for the search and the pushing"
 
 # Schedule line of a span on the forced rail: settling, then two periods of a frequency guess and a tenth;

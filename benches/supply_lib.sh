@@ -17,7 +17,6 @@
 #                                                  writes NAME.state, every node of ring, phbuf and vreg
 #   supply_step NAME BAND VCTRL STATE              a 10 mV vdd step on the running ring and vreg; prints
 #                                                  vdd_step_peak_mv and vdd_step_settled_mv
-#   supply_sampler_charge                          prints the kit flip-flop's clock pin charge over vdd, F
 #                                                  (after supply_setup, before supply_loads)
 # Each deck's run is checked: an ngspice error, an aborted run or a run that ends early stops the bench.
 
@@ -65,9 +64,9 @@ supply_setup() {  # folder
 
 # Write phbuf on vdd with a sampler clock pin's charge on each phase, the load of every deck; the load stands
 # for a kit flip-flop's clock pin, a gate's measured charge, so the passives' spread (cscale) is not on it
-supply_loads() {  # sampler clock pin charge over vdd, F
+supply_loads() {  # the load on each phase over vdd, F (benches/phase_load.sh)
   awk -v c="$1" 'BEGIN { exit !(c == c + 0 && c > 0 && c < 1e-13) }' ||
-    supply_fail "sampler load '$1' is not a capacitance"
+    supply_fail "phase load '$1' is not a capacitance"
   {
     echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
     for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $1"; done
@@ -427,28 +426,4 @@ supply_step() {  # name, band, vctrl, state file
   echo "vdd_step_peak_mv = $(supply_value step_peak_mv "$name.log")"
   echo "vdd_step_settled_mv = $(supply_value step_settled_mv "$name.log")"
   echo "vdd_step_rail_v = $(supply_value step_rail_v "$name.log")"
-}
-
-# The kit flip-flop's clock pin charge over vdd, the sampler load on each phase
-supply_sampler_charge() {
-  cat > "$supply_dir/supply_dff.sp" <<EOF
-* supply: DFF clock pin input charge
-.include "$supply_dir/supply_common.inc"
-xdff 0 vdd clk 0 qn DFFHQNx1_ASAP7_75t_R
-* bench inputs: the supply and the clock
-vsup vdd 0 pwl(0 0 100p {vdd})
-vclk clk 0 pulse(0 {vdd} 300p 25p 25p 200p 450p)
-.control
-* the kit flip-flop has no DC operating point here, so start from 0 V
-tran 0.2p 1000p uic
-meas tran qrise integ i(vclk) from=740p to=900p
-let cin = -qrise / $SIGNOFF_VDD
-print cin
-quit
-.endc
-.end
-EOF
-  supply_spice supply_dff.sp
-  awk '$1 == "cin" && $2 == "=" { c = $3 } END { if (!(c == c + 0 && c > 0.05e-15 && c < 5e-15)) exit 1; print c }' \
-    "$supply_dir/supply_dff.log" || supply_fail "no clock pin charge in supply_dff.log"
 }

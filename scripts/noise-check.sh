@@ -24,7 +24,7 @@ char_dir=$SIGNOFF_DIR
 char_meas=$PWD/build/meas/nskmeas
 char_max_step_ps=2.5
 vdd=$(awk -F= '$1 == "vdd" { print $2 }' "$out/char.env")
-cdff=$(awk -F= '$1 == "cdff" { print $2 }' "$out/char.env")
+phase_cin=$(awk -F= '$1 == "phase_cin" { print $2 }' "$out/char.env")
 lock_band=$(awk -F= '$1 == "lock_band" { print $2 }' "$out/char.env")
 lock_vctrl=$(awk -F= '$1 == "lock_vctrl" { print $2 }' "$out/char.env")
 char_vdd=$vdd
