@@ -300,4 +300,160 @@ say "$seeds seeds done after $(($(date +%s) - started)) s"
 
 # Judge the spacings over the seeds, and the buffers' share of the sigma
 "$meas" spacing-stats --table seeds_ph.csv --nodes seeds_n.csv
+
+# The rotator's use (architecture, "The phase rotator"): the rotator on ph0..ph9 as phbuf's load and the
+# samplers on pr0..pr9, judged by rot_spacing over the same seeds at codes 0, 8, 16 and 24. The rotator
+# sits on its own supply (vrot) beside the samplers. Each code has its own no-mismatch run from 0 V at the
+# band and vctrl found above, whose node voltages (the rotator's inner nodes among them) start that code's
+# seeds; every seed draws the same mismatch at every code (the generator is seeded by the seed number), the
+# rotator's FinFETs included. The word and selects of each code are the logic's own (build/tb/rot_seq,
+# the verilated rtl/nsk_rot.sv). This session takes about 30 minutes a corner on one core, which CI has no
+# room for: it runs with PHASES_ROT=1 (make rot-spacing), and CI's phases run prints no rot_spacing.
+if [ "${PHASES_ROT:-0}" = 1 ]; then
+  rot_seq=$root/build/tb/rot_seq
+  [ -x "$rot_seq" ] || fail "$rot_seq is missing; run make rot-seq first"
+  rot_codes='0 8 16 24'
+  pr_nodes='v(pr0) v(pr1) v(pr2) v(pr3) v(pr4) v(pr5) v(pr6) v(pr7) v(pr8) v(pr9)'
+  pr_cols='v(pr0),v(pr1),v(pr2),v(pr3),v(pr4),v(pr5),v(pr6),v(pr7),v(pr8),v(pr9)'
+  rot_state="$state_nodes $pr_nodes"
+  for k in $(seq 0 15); do rot_state="$rot_state v(xrot.w_n$k)"; done
+  for k in 0 1 2 3 4; do rot_state="$rot_state v(xrot.sa_n$k) v(xrot.sb_n$k)"; done
+  for j in 0 1 2 3 4 5 6 7 8 9; do
+    for node in ma mb da db mix; do rot_state="$rot_state v(xrot.xcell$j.$node)"; done
+  done
+  {
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".option method=trap rshunt=1e10 klu"
+    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring"
+    echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vring 0 phbuf"
+    echo "xdiv divclk div_rst fdiv vload 0 div16"
+    printf 'xrot'
+    for k in $(seq 0 9); do printf ' ph%s' "$k"; done
+    for k in $(seq 0 15); do printf ' w%s' "$k"; done
+    for k in 0 1 2 3 4; do printf ' sa%s' "$k"; done
+    for k in 0 1 2 3 4; do printf ' sb%s' "$k"; done
+    for k in $(seq 0 9); do printf ' pr%s' "$k"; done
+    printf ' vrot 0 rot\n'
+    for k in 0 1 2 3 4 5 6 7 8 9; do
+      echo "xsample$k 0 vload pr$k q$k q$k DFFHQNx1_ASAP7_75t_R"
+      echo "cw_q$k q$k 0 {cwire*cscale}"
+    done
+    echo "cw_fdiv fdiv 0 {cwire*cscale}"
+  } > rot_common.inc
+
+  code_sources() {  # code: the word and selects after the logic's walk to it, as sources on the lines
+    local row
+    row=$("$rot_seq" --code "$1" --steps h | tail -n 1) || fail "rot_seq gave no state for code $1"
+    awk -F, -v code="$1" -v row="$row" 'BEGIN {
+      n = split(row, f, ",")
+      if (n != 6 || f[3] != code || length(f[4]) != 16 || length(f[5]) != 5 || length(f[6]) != 5) exit 1
+      for (k = 0; k < 16; k++) printf "vw%d w%d 0 {%s*vdd}\n", k, k, substr(f[4], 16 - k, 1)
+      for (k = 0; k < 5; k++) printf "vsa%d sa%d 0 {%s*vdd}\n", k, k, substr(f[5], 5 - k, 1)
+      for (k = 0; k < 5; k++) printf "vsb%d sb%d 0 {%s*vdd}\n", k, k, substr(f[6], 5 - k, 1)
+    }' || fail "rot_seq's state for code $1 is not a row of code, word and selects: $row"
+  }
+
+  rot_nominal_run() {  # code
+    local code=$1 stop from
+    stop=$(awk -v r="$release_ns" -v s="$settle_ns" -v c="$cycles" -v p="$period_ns" 'BEGIN { printf "%.4e", (r + s + (c + 1.5) * p) * 1e-9 }')
+    from=$(awk -v r="$release_ns" -v s="$settle_ns" 'BEGIN { printf "%.4e", (r + s) * 1e-9 }')
+    {
+      echo "* phases: ring, buffers, the rotator at code $code and the samplers on its outputs, no mismatch, from 0 V"
+      echo ".include \"$dir/rot_common.inc\""
+      echo ".include \"$dir/start.inc\""
+      echo "vrot vrot 0 pwl(0 0 0.1n {vdd})"
+      echo "vctrl vctrl 0 $vctrl"
+      band_sources "$band"
+      code_sources "$code"
+      echo ".control"
+      echo "set wr_singlescale"
+      echo "set wr_vecnames"
+      echo "tran 0.5p $stop 0 ${max_step_ps}p uic"
+      echo "wrdata rot${code}_nominal.txt $ring_nodes $phase_nodes $pr_nodes"
+      echo "wrdata rot${code}_state.txt $rot_state"
+      echo "quit"
+      echo ".endc"
+      echo ".end"
+    } > "rot${code}_nominal.sp"
+    spice "rot${code}_nominal.sp" "rot${code}_nominal.txt" "$stop"
+    "$meas" spacing --wave "rot${code}_nominal.txt" --cols "$pr_cols" --level "$half" --from "$from" --cycles "$cycles" \
+      > "rot${code}_nominal.pr" || fail "no spacing at pr0..pr9 in rot${code}_nominal"
+    "$meas" spacing --wave "rot${code}_nominal.txt" --cols "$ring_cols" --level "$half" --from "$from" --cycles "$cycles" \
+      > "rot${code}_nominal.n" || fail "no spacing at n0..n9 in rot${code}_nominal"
+    snap=$(awk -v t="$(value last_edge_s "rot${code}_nominal.n")" -v p="$(value period_ps "rot${code}_nominal.n")" \
+      -v l="$snapshot_lead" 'BEGIN { printf "%.6e", t - l * p * 1e-12 }')
+    "$meas" snapshot --wave "rot${code}_state.txt" --at "$snap" > "rot${code}_state.inc" ||
+      fail "no node voltages at $snap s for code $code"
+    echo "rot_nominal_spacing_error_code${code}_ps = $(value spacing_error_ps "rot${code}_nominal.pr")"
+  }
+
+  rot_seeds_run() {  # code
+    local code=$1 stop seed
+    stop=$(awk -v l="$snapshot_lead" -v c="$cycles" -v p="$period_ns" 'BEGIN { printf "%.4e", (l + c + 0.45) * p * 1e-9 }')
+    {
+      echo "* phases: the rotator's use at code $code with the mismatch of seeds $first_seed to $last_seed, from the running state"
+      echo ".include \"$dir/rot_common.inc\""
+      echo ".include \"$dir/rot${code}_state.inc\""
+      echo "vring vring 0 {vdd}"
+      echo "vload vload 0 {vdd}"
+      echo "vrot vrot 0 {vdd}"
+      echo "vstart ring_start 0 0"
+      echo "vdivrst div_rst 0 pwl(0 {vdd} 0.02n {vdd} 0.03n 0)"
+      echo "vctrl vctrl 0 $vctrl"
+      band_sources "$band"
+      code_sources "$code"
+      echo ".control"
+      echo "set wr_singlescale"
+      echo "set wr_vecnames"
+      for seed in $(seq "$first_seed" "$last_seed"); do
+        "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed "$seed" --sigma-mv "$sigma_mv" --instances "$rot_instances" ||
+          fail "no mismatch draw for seed $seed"
+        echo "tran 0.5p $stop 0 ${max_step_ps}p uic"
+        echo "wrdata rot${code}_seed$seed.txt $phase_nodes $pr_nodes"
+        echo "destroy all"
+      done
+      echo "quit"
+      echo ".endc"
+      echo ".end"
+    } > "rot${code}_seeds.sp"
+    spice "rot${code}_seeds.sp" "rot${code}_seed$last_seed.txt" "$stop"
+    header="seed,period_ps$(for k in 0 1 2 3 4 5 6 7 8 9; do printf ',spacing%s_ps' $k; done)"
+    echo "$header" > "rot${code}_seeds_pr.csv"
+    echo "$header" > "rot${code}_seeds_ph.csv"
+    for seed in $(seq "$first_seed" "$last_seed"); do
+      awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= stop * 0.999) }' "rot${code}_seed$seed.txt" ||
+        fail "rot${code}_seed$seed.txt ends before $stop s"
+      "$meas" spacing --wave "rot${code}_seed$seed.txt" --cols "$pr_cols" --level "$half" --from "${seed_from_ns}e-9" \
+        --cycles "$cycles" > "rot${code}_seed$seed.pr" || fail "no spacing at pr0..pr9 in seed $seed, code $code"
+      "$meas" spacing --wave "rot${code}_seed$seed.txt" --cols "$phase_cols" --level "$half" --from "${seed_from_ns}e-9" \
+        --cycles "$cycles" > "rot${code}_seed$seed.ph" || fail "no spacing at ph0..ph9 in seed $seed, code $code"
+      for side in pr ph; do
+        row="$seed,$(value period_ps "rot${code}_seed$seed.$side")"
+        for k in 0 1 2 3 4 5 6 7 8 9; do row="$row,$(value spacing${k}_ps "rot${code}_seed$seed.$side")"; done
+        echo "$row" >> "rot${code}_seeds_$side.csv"
+      done
+      rm -f "rot${code}_seed$seed.txt"
+    done
+    # the rotator's share: pr against ph of the same runs
+    "$meas" spacing-stats --table "rot${code}_seeds_pr.csv" --nodes "rot${code}_seeds_ph.csv" > "rot${code}_stats.txt" ||
+      fail "no spacing statistics at code $code"
+    echo "rot_spacing_error_code${code}_ps = $(value spacing_error_ps "rot${code}_stats.txt")"
+    echo "rot_sigma_rms_code${code}_ps = $(value sigma_rms_ps "rot${code}_stats.txt")"
+    echo "rot_added_sigma_rms_code${code}_ps = $(value buffer_sigma_rms_ps "rot${code}_stats.txt")"
+  }
+
+  rot_instances='xring:ring,xphbuf:phbuf,xdiv:div16,xrot:rot'
+  for k in 0 1 2 3 4 5 6 7 8 9; do rot_instances="$rot_instances,xsample$k:DFFHQNx1_ASAP7_75t_R"; done
+  "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed 0 --sigma-mv "$sigma_mv" --instances "$rot_instances" \
+    --count-only 1 > rot_finfets.out || fail "nskmeas mismatch can't read the netlist with the rotator"
+  echo "rot_mismatch_finfets = $(value finfets rot_finfets.out)"
+  for code in $rot_codes; do
+    rot_nominal_run "$code"
+    rot_seeds_run "$code"
+    say "rotator code $code: $seeds seeds done after $(($(date +%s) - started)) s"
+  done
+  worst=$(for code in $rot_codes; do value spacing_error_ps "rot${code}_stats.txt"; done | sort -g | tail -n 1)
+  echo "rot_spacing_error_ps = $worst"
+fi
 echo "phases_minutes = $(awk -v s="$(( $(date +%s) - started ))" 'BEGIN { printf "%.2f", s / 60 }')"
