@@ -21,7 +21,11 @@ module nsk_logic
   output logic       ring_start_o,
   output logic [3:0] band_o,
   output logic [1:0] trim_o,
-  output logic       lock_o
+  output logic       lock_o,
+  input  logic [1:0] rot_step_i,   // fdiv domain, from the receiver's tracking loop: hold, up (01), down (10)
+  output logic [RotLegs-1:0]    rot_w_o,   // to the rotator: 1 puts that leg on side B
+  output logic [RotSelects-1:0] rot_sa_o,  // to the rotator: side A's phase, one-hot
+  output logic [RotSelects-1:0] rot_sb_o   // to the rotator: side B's phase, one-hot
 );
 
   localparam int unsigned CfgWidth = 12;
@@ -52,6 +56,23 @@ module nsk_logic
     .rise_gray_o (rise_gray),
     .fall_gray_o (fall_gray),
     .toggle_o    (fdiv_toggle)
+  );
+
+  // Phase rotator, in the fdiv domain; the register's manual walk is not in yet
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [RotCodeWidth-1:0] rot_code;  // read by the register ROT_CODE, to come
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  nsk_rot u_rot (
+    .fdiv_i   (fdiv_i),
+    .rst_ni   (rst_ni),
+    .step_i   (rot_step_i),
+    .manual_i (1'b0),
+    .target_i ('0),
+    .code_o   (rot_code),
+    .w_o      (rot_w_o),
+    .sa_o     (rot_sa_o),
+    .sb_o     (rot_sb_o)
   );
 
   // Reference cycle counter

@@ -56,6 +56,19 @@ package nsk_pkg;
   localparam int unsigned EdgeCountWidth = 12;
   localparam int unsigned RefCountWidth  = 17;
 
+  // Phase rotator (architecture, "The phase rotator"): 160 codes of 1.5625 ps, one fdiv period's ten phases of
+  // 16 steps; 16 legs a side on a thermometer word, and one-hot selects of five phases a side
+  localparam int unsigned RotCodes     = 160;
+  localparam int unsigned RotCodeWidth = 8;
+  localparam int unsigned RotLegs      = 16;
+  localparam int unsigned RotSelects   = 5;
+  // The manual walk goes the shorter way round; at half a turn, up
+  localparam int unsigned RotHalfTurn  = RotCodes / 2;
+
+  // rot_step: 2'b00 and 2'b11 hold
+  localparam logic [1:0] RotStepUp   = 2'b01;
+  localparam logic [1:0] RotStepDown = 2'b10;
+
   // Reset pump trim
   localparam logic [1:0] TrimReset = 2'b10;
 

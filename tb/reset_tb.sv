@@ -16,6 +16,9 @@ module reset_tb;
   logic       bias_en, preset, pfd_en, hold_en, div_rst, ring_start, lock;
   logic [3:0] band;
   logic [1:0] trim;
+  logic [1:0] rot_step = 2'b01;
+  logic [15:0] rot_w;
+  logic [4:0]  rot_sa, rot_sb;
 
   nsk_logic dut (
     .rst_ni       (rst_n),
@@ -36,7 +39,11 @@ module reset_tb;
     .ring_start_o (ring_start),
     .band_o       (band),
     .trim_o       (trim),
-    .lock_o       (lock)
+    .lock_o       (lock),
+    .rot_step_i   (rot_step),
+    .rot_w_o      (rot_w),
+    .rot_sa_o     (rot_sa),
+    .rot_sb_o     (rot_sb)
   );
 
   // Clocks: 250 MHz reference, divided clock slightly off, 100 MHz register clock
@@ -49,15 +56,17 @@ module reset_tb;
     #200 pfd_wide <= ($time / 4000) % 4 == 0;
   end
 
-  logic [20:0] outputs;
-  logic [20:0] unknown = '0;
+  // The tracking loop's step: up throughout, so the rotator moves through reset and release
+  localparam int Outputs = 47;
+  logic [Outputs-1:0] outputs;
+  logic [Outputs-1:0] unknown = '0;
   int          checks = 0;
 
-  assign outputs = {reg_rdata, bias_en, preset, pfd_en, hold_en, div_rst, ring_start, band, trim, lock};
+  assign outputs = {rot_w, rot_sa, rot_sb, reg_rdata, bias_en, preset, pfd_en, hold_en, div_rst, ring_start, band, trim, lock};
 
   // Mark every output bit that is x or z
   task automatic check(input string when);
-    for (int i = 0; i < 21; i++) begin
+    for (int i = 0; i < Outputs; i++) begin
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
         if (!unknown[i]) $display("unknown output bit %0d %s", i, when);
         unknown[i] = 1'b1;
