@@ -3,7 +3,7 @@
 .PHONY: rot-seq rot-seq-test
 
 ROT_SEQ := $(BUILD)/tb/rot_seq
-ROT_SEQ_RTL := rtl/nsk_pkg.sv rtl/nsk_reset_sync.sv rtl/nsk_rot.sv
+ROT_SEQ_RTL := rtl/nsk_pkg.sv rtl/nsk_rot.sv
 
 UNIT_TESTS += rot-seq-test
 

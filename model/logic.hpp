@@ -24,6 +24,7 @@ class Logic {
   virtual void reg_clk(bool level) = 0;
   virtual void reg_inputs(const RegInputs& inputs) = 0;
   virtual void pfd_wide(bool level) = 0;  // the pulse-width window's reading
+  virtual void rot_step(unsigned step) = 0;  // the receiver's step to the rotator, sampled on fdiv's rise
   virtual Controls outputs() const = 0;
   virtual unsigned rdata() const = 0;
   virtual bool clocked() const = 0;  // needs the clock edges at all
@@ -39,6 +40,7 @@ class FixedLogic : public Logic {
   void reg_clk(bool) override {}
   void reg_inputs(const RegInputs&) override {}
   void pfd_wide(bool) override {}
+  void rot_step(unsigned) override {}
   Controls outputs() const override { return controls; }
   unsigned rdata() const override { return 0; }
   bool clocked() const override { return false; }

@@ -20,6 +20,7 @@ class RtlLogic : public Logic {
     top_->reg_addr_i = 0;
     top_->reg_wdata_i = 0;
     top_->pfd_wide_i = 0;
+    top_->rot_step_i = 0;
     top_->eval();
   }
   ~RtlLogic() override { top_->final(); }
@@ -29,6 +30,7 @@ class RtlLogic : public Logic {
   void fdiv(bool level) override { step(top_->fdiv_i, level); }
   void reg_clk(bool level) override { step(top_->reg_clk_i, level); }
   void pfd_wide(bool level) override { step(top_->pfd_wide_i, level); }
+  void rot_step(unsigned step_bits) override { step(top_->rot_step_i, step_bits & 3u); }
   void reg_inputs(const RegInputs& inputs) override {
     top_->reg_en_i = inputs.en;
     top_->reg_we_i = inputs.we;

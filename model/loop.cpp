@@ -451,6 +451,9 @@ void Pll::reg_idle(long cycles) {
 
 long Pll::reg_cycles() const { return state_->reg_rises; }
 
+// rot_step_i moves no control of the loop's blocks, so nothing is applied: safe inside an evaluation's callback
+void Pll::set_rot_step(unsigned step) { state_->logic->rot_step(step); }
+
 namespace {
 
 unsigned register_cycle(LoopState& s, const RegInputs& inputs) {

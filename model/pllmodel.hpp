@@ -79,6 +79,10 @@ class Pll {
   void reg_idle(long cycles);                    // this many reg_clk rising edges with reg_en low
   long reg_cycles() const;                       // reg_clk rising edges so far
 
+  // The receiver's tracking loop: rot_step_i (0 hold, 1 up, 2 down), taken by the RTL at fdiv's next rise.
+  // May be called from an on_logic_eval callback.
+  void set_rot_step(unsigned step);
+
   // Fixed logic: hold the controls, and start the loop in lock
   void force_controls(const Controls& controls);
   void start_in_lock(double vctrl_v);        // both capacitors at vctrl_v, divider aligned to ref_clk

@@ -58,22 +58,58 @@ module nsk_logic
     .toggle_o    (fdiv_toggle)
   );
 
-  // Phase rotator, in the fdiv domain; the register's manual walk is not in yet
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [RotCodeWidth-1:0] rot_code;  // read by the register ROT_CODE, to come
-  /* verilator lint_on UNUSEDSIGNAL */
+  // Phase rotator, in the fdiv domain, with its own reset synchroniser
+  logic                    rst_fdiv_n;
+  logic                    rot_manual_reg, rot_manual_fdiv;
+  logic [RotCodeWidth-1:0] rot_target_reg, rot_target_fdiv;
+  logic [RotCodeWidth-1:0] rot_gray_fdiv, rot_index_reg, rot_code_reg;
+
+  nsk_reset_sync u_fdiv_reset (
+    .clk_i  (fdiv_i),
+    .rst_ni (rst_ni),
+    .rst_no (rst_fdiv_n)
+  );
+
+  // ROT_CTRL.manual and ROT_CODE's target, written rarely, cross whole once two samples agree
+  nsk_bus_sync #(
+    .Width (RotCodeWidth + 1)
+  ) u_rot_target_sync (
+    .clk_i  (fdiv_i),
+    .rst_ni (rst_fdiv_n),
+    .d_i    ({rot_manual_reg, rot_target_reg}),
+    .q_o    ({rot_manual_fdiv, rot_target_fdiv})
+  );
 
   nsk_rot u_rot (
-    .fdiv_i   (fdiv_i),
-    .rst_ni   (rst_ni),
-    .step_i   (rot_step_i),
-    .manual_i (1'b0),
-    .target_i ('0),
-    .code_o   (rot_code),
-    .w_o      (rot_w_o),
-    .sa_o     (rot_sa_o),
-    .sb_o     (rot_sb_o)
+    .fdiv_i      (fdiv_i),
+    .rst_ni      (rst_fdiv_n),
+    .step_i      (rot_step_i),
+    .manual_i    (rot_manual_fdiv),
+    .target_i    (rot_target_fdiv),
+    // The code itself crosses in its Gray code; code_o serves the sequence tool
+    /* verilator lint_off PINCONNECTEMPTY */
+    .code_o      (),
+    /* verilator lint_on PINCONNECTEMPTY */
+    .code_gray_o (rot_gray_fdiv),
+    .w_o         (rot_w_o),
+    .sa_o        (rot_sa_o),
+    .sb_o        (rot_sb_o)
   );
+
+  // The code, which may move every fdiv cycle, crosses to the register domain in its cyclic Gray code
+
+  nsk_gray_sync #(
+    .Width (RotCodeWidth)
+  ) u_rot_code_sync (
+    .clk_i   (reg_clk_i),
+    .rst_ni  (rst_reg_n),
+    .gray_i  (rot_gray_fdiv),
+    .count_o (rot_index_reg)
+  );
+
+  // Index back to code: the indices from 176 on are codes 80 to 159
+  assign rot_code_reg = (rot_index_reg < RotCodeWidth'(RotHalfTurn)) ? rot_index_reg
+                                                                     : rot_index_reg - RotCodeWidth'(RotGraySkip);
 
   // Reference cycle counter
   logic [RefCountWidth-1:0] ref_gray;
@@ -316,6 +352,9 @@ module nsk_logic
     .gap_event_i        (gap_event_reg),
     .fdiv_absent_i      (fdiv_absent_reg),
     .ref_count_i        (ref_cycles),
+    .rot_code_i         (rot_code_reg),
+    .rot_manual_o       (rot_manual_reg),
+    .rot_target_o       (rot_target_reg),
     .lock_o             (lock_reg)
   );
 

@@ -12,6 +12,8 @@ package nsk_pkg;
   localparam logic [3:0] AddrSearchCount = 4'h6;
   localparam logic [3:0] AddrRestarts    = 4'h7;
   localparam logic [3:0] AddrEvents      = 4'h8;
+  localparam logic [3:0] AddrRotCtrl     = 4'h9;
+  localparam logic [3:0] AddrRotCode     = 4'hA;
   localparam logic [3:0] AddrId          = 4'hF;
 
   localparam logic [7:0] IdValue   = 8'h4E;
@@ -64,6 +66,8 @@ package nsk_pkg;
   localparam int unsigned RotSelects   = 5;
   // The manual walk goes the shorter way round; at half a turn, up
   localparam int unsigned RotHalfTurn  = RotCodes / 2;
+  // The code's cyclic Gray code leaves out the middle 96 of the 256 reflected codes
+  localparam int unsigned RotGraySkip  = 256 - RotCodes;
 
   // rot_step: 2'b00 and 2'b11 hold
   localparam logic [1:0] RotStepUp   = 2'b01;

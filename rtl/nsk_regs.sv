@@ -37,6 +37,11 @@ module nsk_regs
   input  logic        gap_event_i,      // toggles at each gap taken while locked, synchronised
   input  logic        fdiv_absent_i,
   input  logic [15:0] ref_count_i,
+
+  // Phase rotator: its code (synchronised), the manual walk's switch and target
+  input  logic [RotCodeWidth-1:0] rot_code_i,
+  output logic                    rot_manual_o,
+  output logic [RotCodeWidth-1:0] rot_target_o,
   output logic        lock_o
 );
 
@@ -51,10 +56,8 @@ module nsk_regs
   logic [7:0] rdata_q;
   logic       write, read;
   logic [7:0] status;
-
-  // Bits 7:6 of every register are unused
-  logic [1:0] unused_wdata;
-  assign unused_wdata = reg_wdata_i[7:6];
+  logic       rot_manual_q;
+  logic [RotCodeWidth-1:0] rot_target_q;
 
   assign write = reg_en_i && reg_we_i;
   assign read  = reg_en_i && !reg_we_i;
@@ -76,6 +79,8 @@ module nsk_regs
       ref_gap_q     <= 1'b0;
       count_high_q  <= '0;
       rdata_q       <= '0;
+      rot_manual_q  <= 1'b0;
+      rot_target_q  <= '0;
     end else begin
       lock_q <= lock_d;
 
@@ -85,6 +90,13 @@ module nsk_regs
           AddrCtrl: ctrl_q        <= reg_wdata_i[5:0];
           AddrBand: band_manual_q <= reg_wdata_i[3:0];
           AddrTrim: trim_manual_q <= reg_wdata_i[1:0];
+          AddrRotCtrl: rot_manual_q <= reg_wdata_i[0];
+          // A target beyond the last code is not taken
+          AddrRotCode: begin
+            if (reg_wdata_i <= 8'(RotCodes - 1)) begin
+              rot_target_q <= reg_wdata_i;
+            end
+          end
           default: ;
         endcase
       end
@@ -116,6 +128,8 @@ module nsk_regs
           AddrSearchCount:  rdata_q <= search_count_i;
           AddrRestarts:     rdata_q <= restarts_i;
           AddrEvents:       rdata_q <= {7'h00, ref_gap_q};
+          AddrRotCtrl:      rdata_q <= {7'h00, rot_manual_q};
+          AddrRotCode:      rdata_q <= rot_code_i;
           AddrId:           rdata_q <= IdValue;
           default:          rdata_q <= 8'h00;
         endcase
@@ -135,5 +149,7 @@ module nsk_regs
   assign band_manual_o = band_manual_q;
   assign trim_manual_o = trim_manual_q;
   assign lock_o        = lock_q;
+  assign rot_manual_o  = rot_manual_q;
+  assign rot_target_o  = rot_target_q;
 
 endmodule

@@ -13,26 +13,18 @@ module nsk_rot
   import nsk_pkg::*;
 (
   input  logic                    fdiv_i,
-  input  logic                    rst_ni,     // asynchronous; released on fdiv's own edges
+  input  logic                    rst_ni,     // the fdiv domain's reset, released on a rising fdiv edge
   input  logic [1:0]              step_i,     // fdiv domain: hold, up (01), down (10), hold (11)
   input  logic                    manual_i,   // fdiv domain: walk to target_i, step_i ignored
   input  logic [RotCodeWidth-1:0] target_i,   // fdiv domain: a target above 159 holds the code
   output logic [RotCodeWidth-1:0] code_o,
+  output logic [RotCodeWidth-1:0] code_gray_o, // the code in a cyclic Gray code of 160, one bit a step
   output logic [RotLegs-1:0]      w_o,        // 1: that leg on side B
   output logic [RotSelects-1:0]   sa_o,       // one-hot: side A takes phase j + 2m
   output logic [RotSelects-1:0]   sb_o        // one-hot: side B takes phase j + 2n + 1
 );
 
   localparam logic [RotCodeWidth-1:0] LastCode = RotCodeWidth'(RotCodes - 1);
-
-  // fdiv domain reset
-  logic rst_fdiv_n;
-
-  nsk_reset_sync u_reset_sync (
-    .clk_i  (fdiv_i),
-    .rst_ni (rst_ni),
-    .rst_no (rst_fdiv_n)
-  );
 
   // Word for a code c: with p = c[7:4] and s = c[3:0], legs on B count up with s at p even, down at p odd
   function automatic logic [RotLegs-1:0] word_of(logic p_odd, logic [3:0] s);
@@ -52,6 +44,15 @@ module nsk_rot
 
   function automatic logic [RotSelects-1:0] sb_of(logic [3:0] p);
     return RotSelects'(1) << (p >> 1);
+  endfunction
+
+  // The code in a Gray code that is cyclic over 160: the reflected code of the first 80 of 256 indices and the
+  // last 80 (a code c maps to index c, or c + 96 from 80 on). The reflected code's two halves mirror each other
+  // in all but the top bit, so every step up or down, 159 to 0 and 0 to 159 included, changes one bit.
+  function automatic logic [RotCodeWidth-1:0] gray_of(logic [RotCodeWidth-1:0] code);
+    logic [RotCodeWidth-1:0] index;
+    index = (code < RotCodeWidth'(RotHalfTurn)) ? code : code + RotCodeWidth'(RotGraySkip);
+    return index ^ (index >> 1);
   endfunction
 
   // Next code: one step a cycle, around the turn in either direction
@@ -78,6 +79,7 @@ module nsk_rot
   assign code_d = up ? code_up : down ? code_down : code_q;
 
   // Rising edge: the code, and the select of each side that has no leg on in the present word
+  logic [RotCodeWidth-1:0] gray_q;
   logic [RotLegs-1:0]    w_q;
   logic [RotSelects-1:0] sa_q, sb_q;
   logic                  a_idle, b_idle;
@@ -85,13 +87,15 @@ module nsk_rot
   assign a_idle = &w_q;   // every leg on B
   assign b_idle = ~|w_q;  // every leg on A
 
-  always_ff @(posedge fdiv_i or negedge rst_fdiv_n) begin
-    if (!rst_fdiv_n) begin
+  always_ff @(posedge fdiv_i or negedge rst_ni) begin
+    if (!rst_ni) begin
       code_q <= '0;
+      gray_q <= '0;
       sa_q   <= RotSelects'(1);
       sb_q   <= RotSelects'(1);
     end else begin
       code_q <= code_d;
+      gray_q <= gray_of(code_d);
       if (a_idle) begin
         sa_q <= sa_of(code_d[7:4]);
       end
@@ -102,15 +106,16 @@ module nsk_rot
   end
 
   // Falling edge: the word for the code
-  always_ff @(negedge fdiv_i or negedge rst_fdiv_n) begin
-    if (!rst_fdiv_n) begin
+  always_ff @(negedge fdiv_i or negedge rst_ni) begin
+    if (!rst_ni) begin
       w_q <= '0;
     end else begin
       w_q <= word_of(code_q[4], code_q[3:0]);
     end
   end
 
-  assign code_o = code_q;
+  assign code_o      = code_q;
+  assign code_gray_o = gray_q;
   assign w_o    = w_q;
   assign sa_o   = sa_q;
   assign sb_o   = sb_q;

@@ -14,6 +14,7 @@
 #include "Vnsk_logic.h"
 #include "Vnsk_logic___024root.h"
 #include "pllmodel.hpp"
+#include "rot_def.hpp"
 
 namespace {
 
@@ -159,6 +160,113 @@ std::vector<unsigned> trim_table;
 
 unsigned table_trim(unsigned ref_range, unsigned band) { return trim_table[16 * std::min(ref_range, 2u) + band]; }
 
+// The phase rotator's state in the RTL, checked at every evaluation against the definition (tb/rot_def.hpp):
+// at each fdiv edge, a select changes only on a side with no leg on, one leg changes at most, the word after a
+// falling edge is the code's and the decoded output position is the code's, and the state equals the reference
+// model's update of the state before; between edges nothing moves; the fdiv domain's reset gives code 0.
+struct RotWatch {
+  rotdef::State last;
+  rotdef::State ref;
+  bool last_fdiv = false;
+  bool last_reset = true;   // the fdiv domain's reset, as seen at the last evaluation
+  bool powered = false;     // an fdiv edge or a fall of the fdiv domain's reset seen
+  bool last_manual = false; // the fdiv domain's manual switch and target, as the next rising edge takes them
+  int last_target = 0;
+  long evaluations = 0;
+  long rises = 0;
+  long falls = 0;
+  long ups = 0;
+  long downs = 0;
+  long sa_changes = 0;
+  long sb_changes = 0;
+  long violations = 0;
+  std::string first_violation;
+  // Called after each falling edge with the state and the time; returns the next rot_step (0 hold, 1 up, 2 down)
+  std::function<unsigned(const rotdef::State&, double)> at_fall;
+
+  static rotdef::State read(const Vnsk_logic* top) {
+    return rotdef::State{static_cast<int>(top->rootp->nsk_logic__DOT__u_rot__DOT__code_q),
+                         static_cast<std::uint16_t>(top->rot_w_o), static_cast<unsigned>(top->rot_sa_o),
+                         static_cast<unsigned>(top->rot_sb_o)};
+  }
+
+  void violation(const std::string& what, double t_s) {
+    ++violations;
+    if (first_violation.empty()) first_violation = what + " at " + format("%.3f us", t_s * 1e6);
+  }
+
+  void eval(nsk::Pll& pll) {
+    const Vnsk_logic* top = pll.rtl();
+    const rotdef::State now = read(top);
+    const bool fdiv = top->fdiv_i;
+    const bool reset = !top->rootp->nsk_logic__DOT__u_fdiv_reset__DOT__sync_q;
+    const unsigned taken = top->rootp->nsk_logic__DOT__u_rot_target_sync__DOT__stable_q;
+    const double t_s = pll.time_s();
+    ++evaluations;
+    // Verilator starts every flop at zero, and a reset that is low from time zero acts at the domain's first
+    // edge: the state is judged from then on, and from any later fall of the reset
+    if (!powered && (fdiv != last_fdiv || (reset && !last_reset))) powered = true;
+    if (!powered) {
+      ref = now;
+    } else if (reset || last_reset) {
+      // In reset, and at the edge that releases it, the state is reset's
+      if (now != rotdef::reset_state()) violation("the state is not reset's while the fdiv domain is reset", t_s);
+      ref = now;
+    } else if (fdiv != last_fdiv) {
+      rotdef::Step step = rotdef::Step::hold;
+      if (fdiv) {
+        ++rises;
+        const unsigned bits = top->rot_step_i;
+        step = last_manual ? rotdef::manual_step(ref.code, last_target)
+             : bits == 1 ? rotdef::Step::up : bits == 2 ? rotdef::Step::down : rotdef::Step::hold;
+      } else {
+        ++falls;
+      }
+      const rotdef::State expect = fdiv ? rotdef::rise(ref, step) : rotdef::fall(ref);
+      const std::string broken = rotdef::check_edge(last, now, fdiv);
+      if (!broken.empty()) violation(broken, t_s);
+      if (now != expect) violation("the state differs from the reference model's", t_s);
+      if (!fdiv && std::fabs(decoded_phases(now) - rotdef::position_phases(now.code)) > 1e-9)
+        violation("the outputs' position differs from the code's", t_s);
+      const int moved = ((now.code - last.code) % rotdef::codes + rotdef::codes) % rotdef::codes;
+      if (moved == 1) ++ups;
+      if (moved == rotdef::codes - 1) ++downs;
+      if (now.sa != last.sa) ++sa_changes;
+      if (now.sb != last.sb) ++sb_changes;
+      ref = now;
+      if (!fdiv && at_fall) pll.set_rot_step(at_fall(now, t_s));
+    } else if (now != last) {
+      violation("the rotator moved with no fdiv edge", t_s);
+      ref = now;
+    }
+    last = now;
+    last_fdiv = fdiv;
+    last_reset = reset;
+    last_manual = (taken >> 8) & 1u;
+    last_target = static_cast<int>(taken & 0xFFu);
+  }
+
+  // Position of cell 0's output in phases after ph0 (0 to 10), from the word and the selects as the rotator
+  // mixes them: A = ph(2 sa), B = ph(2 sb + 1), weight on B the legs on B over 16; -1 for a mix of phases
+  // that are not neighbours
+  static double decoded_phases(const rotdef::State& s) {
+    int sa = -1, sb = -1;
+    for (int k = 0; k < rotdef::selects; ++k) {
+      if (s.sa == (1u << k)) sa = k;
+      if (s.sb == (1u << k)) sb = k;
+    }
+    if (sa < 0 || sb < 0) return -1;
+    const int a = 2 * sa, b = 2 * sb + 1;
+    const int on_b = rotdef::popcount(s.w);
+    if (on_b == 0) return a;
+    if (on_b == rotdef::legs) return b;
+    const int d = ((b - a) % 10 + 10) % 10;
+    if (d == 1) return a + on_b / 16.0;
+    if (d == 9) return std::fmod(a - on_b / 16.0 + 10.0, 10.0);
+    return -1;
+  }
+};
+
 // A model with the window watch attached
 struct Run {
   explicit Run(const nsk::Tables& tables) : pll(tables), tables_(tables) {
@@ -186,6 +294,7 @@ struct Run {
         }
       }
       watch.counting = counting;
+      if (rot) rot->eval(pll);
       if (on_eval) on_eval();
     });
   }
@@ -246,6 +355,7 @@ struct Run {
   double ref_mhz = 0;
   bool compare_counts = false;
   std::function<void()> on_eval;  // after every evaluation of the RTL
+  RotWatch* rot = nullptr;        // the rotator's checks, at every evaluation
 
  private:
   nsk::Tables tables_;
@@ -756,7 +866,14 @@ void registers(const nsk::Tables& tables) {
   tally.check(run.pll.reg_read(addr_id) == 0x4E, "ID reads 0x4E");
   run.pll.reg_write(addr_events, 0xFF);
   tally.check(run.pll.reg_read(addr_events) == 0, "EVENTS reads 0 after writing ones with no event");
-  for (unsigned addr = 9; addr < 15; ++addr) {
+  // The rotator's registers: ROT_CTRL keeps bit 0; ROT_CODE takes no target beyond 159 and reads the code
+  run.pll.reg_write(0x9, 0xFF);
+  tally.check(run.pll.reg_read(0x9) == 0x01, "ROT_CTRL keeps bit 0");
+  run.pll.reg_write(0x9, 0x00);
+  tally.check(run.pll.reg_read(0x9) == 0x00, "ROT_CTRL reads back");
+  run.pll.reg_write(0xA, 0xFF);
+  tally.check(run.pll.reg_read(0xA) == 0x00, "ROT_CODE reads code 0, manual mode off");
+  for (unsigned addr = 0xB; addr < 15; ++addr) {
     run.pll.reg_write(addr, 0xFF);
     tally.check(run.pll.reg_read(addr) == 0, "unused " + hex(addr) + " reads 0");
   }
@@ -978,6 +1095,292 @@ void ref_step_in_lock(const nsk::Tables& tables, double step_ps) {
   tally.end();
 }
 
+// The phase rotator (architecture, "The phase rotator"). Each case locks first, then drives rot_step_i at every
+// fdiv falling edge, with the RotWatch checking every edge.
+constexpr unsigned rot_hold = 0, rot_up = 1, rot_down = 2;
+constexpr unsigned addr_rot_ctrl = 0x9;
+constexpr unsigned addr_rot_code = 0xA;
+constexpr unsigned rot_ctrl_manual = 0x01;
+
+// Lock at 250 MHz with the rotator watched
+bool rot_lock(Run& run, RotWatch& rot) {
+  run.rot = &rot;
+  const double ref_mhz = 250.0;
+  run.start(ref_mhz, 200.0);
+  run.enable(ref_mhz);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.check(locked, "locked first");
+  return locked;
+}
+
+// Steps from a string, one character a cycle (u, d, h), each set at a falling edge; then hold
+void rot_program(Run& run, RotWatch& rot, const std::string& program) {
+  std::size_t next = 0;
+  rot.at_fall = [&](const rotdef::State&, double) {
+    if (next >= program.size()) return rot_hold;
+    const char c = program[next++];
+    return c == 'u' ? rot_up : c == 'd' ? rot_down : rot_hold;
+  };
+  run.pll.set_rot_step(rot_hold);
+  const bool done = run.run_until([&] { return next >= program.size(); }, program.size() * 0.004 + 1.0, 4.0);
+  run.pll.run_for_ns(12);  // the last step's rising and falling edges
+  rot.at_fall = nullptr;
+  tally.check(done, "every step of the program applied");
+}
+
+// The checks every rotator case ends with
+void rot_checks(const RotWatch& rot) {
+  tally.note(std::to_string(rot.rises) + " fdiv rises watched, " + std::to_string(rot.ups) + " steps up, " +
+             std::to_string(rot.downs) + " down, side A's select changed " + std::to_string(rot.sa_changes) +
+             " times, B's " + std::to_string(rot.sb_changes) + ", violations " + std::to_string(rot.violations) +
+             (rot.first_violation.empty() ? "" : " (first: " + rot.first_violation + ")"));
+  tally.check(rot.violations == 0, "every edge as the definition has it");
+}
+
+std::string repeat(char c, int n) { return std::string(static_cast<std::size_t>(n), c); }
+
+// Ramps up across both select changes (A's at code 16, B's at 32) and back down across them
+void rot_ramps(const nsk::Tables& tables) {
+  tally.begin("rot_ramps_across_select_changes");
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  rot_program(run, rot, repeat('u', 40) + repeat('h', 3) + repeat('d', 40));
+  tally.check(rot.ups == 40 && rot.downs == 40, "40 steps up and 40 down");
+  tally.check(rot.last.code == 0 && rot.last == rotdef::settled(0), "back at code 0, settled");
+  tally.check(rot.sa_changes >= 2 && rot.sb_changes >= 2, "both selects changed on the way up and down");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
+// Past 159 and below 0: five down from 0, a whole turn and ten more up, then twenty down
+void rot_wrap(const nsk::Tables& tables) {
+  tally.begin("rot_wrap_past_159_and_below_0");
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  rot_program(run, rot, repeat('d', 5));
+  const int below = rot.last.code;
+  rot_program(run, rot, repeat('u', 170));
+  const int past = rot.last.code;
+  rot_program(run, rot, repeat('d', 20));
+  tally.note("codes " + std::to_string(below) + ", " + std::to_string(past) + ", " + std::to_string(rot.last.code));
+  tally.check(below == 155 && past == 5 && rot.last.code == 145, "codes 155, 5 and 145");
+  tally.check(rot.ups == 170 && rot.downs == 25, "170 steps up and 25 down");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
+// ROT_CODE's manual walk: to 100 (down, the shorter way from 0), then with rot_step at up, to be ignored, to
+// 20 (80 up: half a turn goes up), a target of 200 not taken, rot_step at down ignored, then rot_step again
+void rot_manual(const nsk::Tables& tables) {
+  tally.begin("rot_manual_target");
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  run.pll.reg_write(addr_rot_code, 100);
+  tally.check(rot.last.code == 0, "a target written out of manual mode moves nothing");
+  run.pll.reg_write(addr_rot_ctrl, rot_ctrl_manual);
+  // The target reached: 60 steps down, one a cycle, plus the crossings
+  const bool at_100 = run.run_until([&] { return run.pll.reg_read(addr_rot_code) == 100; }, 2.0, 20.0);
+  tally.check(at_100, "ROT_CODE reads 100");
+  tally.check(rot.downs == 60 && rot.ups == 0, "60 steps down, none up (" + std::to_string(rot.downs) + " down, " +
+                                                   std::to_string(rot.ups) + " up)");
+  tally.check(run.pll.reg_read(addr_rot_ctrl) == rot_ctrl_manual, "ROT_CTRL reads manual");
+  const long downs = rot.downs;
+  run.pll.set_rot_step(rot_up);
+  run.pll.reg_write(addr_rot_code, 20);
+  const bool at_20 = run.run_until([&] { return run.pll.reg_read(addr_rot_code) == 20; }, 2.0, 20.0);
+  tally.check(at_20, "ROT_CODE reads 20");
+  tally.check(rot.ups == 80 && rot.downs == downs, "80 steps up, half a turn");
+  run.pll.reg_write(addr_rot_code, 200);
+  run.pll.run_for_ns(400);
+  tally.check(run.pll.reg_read(addr_rot_code) == 20 && rot.last.code == 20, "a target of 200 is not taken");
+  run.pll.set_rot_step(rot_down);
+  run.pll.run_for_ns(400);
+  tally.check(rot.last.code == 20, "rot_step ignored in manual mode");
+  const long rises = rot.rises;
+  run.pll.reg_write(addr_rot_ctrl, 0);
+  run.pll.run_for_ns(400);
+  run.pll.set_rot_step(rot_hold);
+  run.pll.run_for_ns(40);
+  const int moved = ((20 - rot.last.code) % rotdef::codes + rotdef::codes) % rotdef::codes;
+  tally.note("after manual mode ended, " + std::to_string(moved) + " steps down in " +
+             std::to_string(rot.rises - rises) + " fdiv cycles");
+  tally.check(moved >= 90 && moved <= 100, "rot_step down followed again once manual mode ends");
+  tally.check(run.pll.reg_read(addr_rot_code) == static_cast<unsigned>(rot.last.code), "ROT_CODE reads the code");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
+// A reference gap while rotating up every cycle: fdiv runs through the gap (the ring holds its frequency) until
+// the re-arm's div_rst stops it; the code moves one step at each fdiv rise and none while fdiv is stopped
+void rot_ref_gap(const nsk::Tables& tables) {
+  tally.begin("rot_ref_gap_1us_while_rotating");
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  rot.at_fall = [](const rotdef::State&, double) { return rot_up; };
+  run.pll.set_rot_step(rot_up);
+  run.pll.run_for_ns(200);
+  const long rises = rot.rises, ups = rot.ups;
+  const int code = rot.last.code;
+  // The longest stretch with no fdiv rise, and the code's moves in it
+  double last_rise_s = run.pll.time_s(), longest_s = 0;
+  long last_rises = rot.rises;
+  run.on_eval = [&] {
+    if (rot.rises != last_rises) {
+      longest_s = std::max(longest_s, run.pll.time_s() - last_rise_s);
+      last_rise_s = run.pll.time_s();
+      last_rises = rot.rises;
+    }
+  };
+  run.pll.stop_ref();
+  run.pll.run_for_ns(1000);
+  run.pll.start_ref();
+  const bool relocked = run.run_until([&] { return run.lock(); }, 20.0);
+  run.on_eval = nullptr;
+  const long n = rot.rises - rises, moved = rot.ups - ups;
+  const int end = rot.last.code;
+  const int expect = static_cast<int>((code + n) % rotdef::codes);
+  rot.at_fall = nullptr;
+  run.pll.set_rot_step(rot_hold);
+  run.pll.run_for_ns(12);
+  tally.note("fdiv stopped for up to " + format("%.1f ns", longest_s * 1e9) + "; " + std::to_string(n) +
+             " fdiv rises, " + std::to_string(moved) + " steps up, code " + std::to_string(code) + " to " +
+             std::to_string(end));
+  tally.check(relocked, "lock again after the gap");
+  tally.check(longest_s > 8e-9, "fdiv stopped within the run (the re-arm)");
+  tally.check(moved == n && end == expect, "one step a rise, none while fdiv was stopped");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
+// The ring stopped while rotating: no fdiv edge, the code held, then on again from where it was
+void rot_fdiv_stop(const nsk::Tables& tables) {
+  tally.begin("rot_fdiv_stopped_while_rotating");
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  rot.at_fall = [](const rotdef::State&, double) { return rot_down; };
+  run.pll.set_rot_step(rot_down);
+  run.pll.run_for_ns(100);
+  run.pll.stop_fdiv();
+  run.pll.run_for_ns(8);
+  const rotdef::State held = rot.last;
+  const long rises = rot.rises;
+  run.pll.run_for_ns(2000);
+  tally.check(rot.rises == rises && rot.last == held, "no edge and the state held for 2 us");
+  tally.check(run.pll.reg_read(addr_rot_code) == static_cast<unsigned>(held.code), "ROT_CODE reads the held code");
+  run.pll.start_fdiv();
+  run.pll.run_for_ns(100);
+  rot.at_fall = nullptr;
+  run.pll.set_rot_step(rot_hold);
+  tally.note("held at code " + std::to_string(held.code) + ", then " + std::to_string(rot.rises - rises) +
+             " rises to code " + std::to_string(rot.last.code));
+  tally.check(rot.rises > rises, "fdiv again after the ring starts");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
+// Reset while rotated and while rotating: code 0, every leg on A, both selects on bit 0, at once and with
+// fdiv stopped by the reset; ROT_CODE and ROT_CTRL read 0 after it
+void rot_reset(const nsk::Tables& tables) {
+  tally.begin("rot_reset");
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  rot_program(run, rot, repeat('u', 37));
+  run.pll.reg_write(addr_rot_ctrl, rot_ctrl_manual);
+  run.pll.reg_write(addr_rot_code, 37);
+  tally.check(rot.last.code == 37, "at code 37 before the reset");
+  run.pll.set_rot_step(rot_up);
+  run.pll.reg_write(addr_rot_ctrl, 0);
+  run.pll.run_for_ns(60);
+  run.pll.set_reset(true);
+  run.pll.run_for_ns(0.001);
+  const rotdef::State at_once = RotWatch::read(run.pll.rtl());
+  run.pll.run_for_ns(500);
+  const rotdef::State held = RotWatch::read(run.pll.rtl());
+  tally.check(at_once == rotdef::reset_state() && held == rotdef::reset_state(),
+              "code 0, word 0, selects on bit 0 at once and through the reset");
+  run.pll.set_rot_step(rot_hold);
+  run.pll.set_reset(false);
+  run.pll.reg_idle(8);
+  tally.check(run.pll.reg_read(addr_rot_code) == 0 && run.pll.reg_read(addr_rot_ctrl) == 0,
+              "ROT_CODE and ROT_CTRL read 0 after the reset");
+  run.enable(250.0);
+  const bool locked = run.run_until([&] { return run.lock(); }, cold_lock_limit_us);
+  tally.check(locked && rot.last == rotdef::reset_state(), "locked again with the rotator still at code 0");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
+// A bang-bang tracking loop around the model: the data's bit period is 125 ps over (1 + ppm), and at each
+// fdiv falling edge the loop takes the sign of the sampling error (cell 0's output position after that edge,
+// against the nearest bit centre) and steps the other way at the next rise. Latency one cycle: after
+// acquisition the error stays within one step plus the drift a cycle plus the fdiv edge's own change from one
+// cycle to the next, |e| <= 1.5625 + 1.2 + w ps at 300 ppm; the bound held is two steps, 3.125 ps, which leaves
+// w 0.36 ps, and w is checked against that. Acquisition from 60 ps off takes at most 60 / (1.5625 - 1.2) = 166
+// cycles; 250 are allowed, then 1750 are held to the bound.
+void rot_tracking(const nsk::Tables& tables, double ppm) {
+  tally.begin("rot_tracking_" + format("%+.0f", ppm) + "ppm");
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  run.pll.run_for_ns(1000);
+  const double ring_period_s = 1.0 / (16 * 250e6);
+  const double bit_s = ring_period_s / 2 / (1 + ppm * 1e-6);
+  const double step_s = ring_period_s / rotdef::codes;
+  const double drift_s = std::fabs(1 / (1 + ppm * 1e-6) - 1) * 32 * ring_period_s / 2;
+  const double bound_s = 2 * step_s;
+  const long acquire = 250, hold = 1750;
+  double centre_s = -1;  // a bit centre, set 60 ps before the first sample
+  long n = 0;
+  double worst_s = 0, first_fall_s = 0, last_edge_error_s = 0, wander_s = 0;
+  long acquired_at = -1;
+  rot.at_fall = [&](const rotdef::State& state, double t_s) {
+    const double sample_s = t_s + RotWatch::decoded_phases(state) * ring_period_s / 10;
+    if (centre_s < 0) {
+      centre_s = sample_s - 60e-12;
+      first_fall_s = t_s;
+    }
+    // The fdiv edge against an ideal 4 ns grid: its change from cycle to cycle is the loop's own wander
+    const double edge_error_s = t_s - first_fall_s - n * 16 * ring_period_s;
+    if (n > 0) wander_s = std::max(wander_s, std::fabs(edge_error_s - last_edge_error_s));
+    last_edge_error_s = edge_error_s;
+    double e = std::fmod(sample_s - centre_s, bit_s);
+    if (e >= bit_s / 2) e -= bit_s;
+    if (e < -bit_s / 2) e += bit_s;
+    if (acquired_at < 0 && std::fabs(e) <= step_s) acquired_at = n;
+    if (n >= acquire) worst_s = std::max(worst_s, std::fabs(e));
+    ++n;
+    return e > 0 ? rot_down : e < 0 ? rot_up : rot_hold;
+  };
+  run.run_until([&] { return n >= acquire + hold; }, (acquire + hold) * 0.004 + 1.0, 40.0);
+  rot.at_fall = nullptr;
+  run.pll.set_rot_step(rot_hold);
+  run.pll.run_for_ns(12);
+  tally.note("drift " + format("%.3f ps", drift_s * 1e12) + " a cycle; first within a step after " +
+             std::to_string(acquired_at) + " cycles; worst |error| over the last " + std::to_string(hold) +
+             " cycles " + format("%.3f ps", worst_s * 1e12) + " (bound " + format("%.3f ps", bound_s * 1e12) +
+             "); fdiv edge wander " + format("%.3f ps", wander_s * 1e12) + " a cycle; " +
+             std::to_string(rot.ups) + " up, " + std::to_string(rot.downs) + " down");
+  tally.check(n >= acquire + hold, "every cycle of the run tracked");
+  tally.check(acquired_at >= 0 && acquired_at <= acquire, "acquired within 250 cycles");
+  tally.check(wander_s <= bound_s - step_s - drift_s, "the loop's own wander within what the bound leaves");
+  tally.check(worst_s <= bound_s, "sampling error within two steps after acquisition");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1062,6 +1465,16 @@ int main(int argc, char** argv) {
     ref_gap_lost_band(typical, false);
     ref_step_in_lock(typical, 100.0);
     ref_step_in_lock(typical, -100.0);
+
+    // The phase rotator
+    rot_ramps(typical);
+    rot_wrap(typical);
+    rot_manual(typical);
+    rot_ref_gap(typical);
+    rot_fdiv_stop(typical);
+    rot_reset(typical);
+    rot_tracking(typical, 300.0);
+    rot_tracking(typical, -300.0);
 
     // Search count windows of every run above
     tally.begin("search_windows_gated");

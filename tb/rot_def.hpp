@@ -37,6 +37,12 @@ inline int sb_index(int code) { return (p_of(code) / 2) % selects; }
 inline unsigned sa_of(int code) { return 1u << sa_index(code); }
 inline unsigned sb_of(int code) { return 1u << sb_index(code); }
 
+// The code's cyclic Gray code over 160: the reflected code of index c, or c + 96 from 80 on
+inline unsigned gray_of(int code) {
+  const unsigned index = static_cast<unsigned>(code < codes / 2 ? code : code + 256 - codes);
+  return index ^ (index >> 1);
+}
+
 // Output position in phases: (j + p) + s/16 for cell j, so code / 16 phases after ph(j)
 inline double position_phases(int code) { return code / 16.0; }
 

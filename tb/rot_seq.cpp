@@ -117,7 +117,8 @@ int main(int argc, char** argv) {
           level ? rotdef::rise(ref, rotdef::manual_step(ref.code, start)) : rotdef::fall(ref);
       rtl.edge(level);
       const rotdef::State after = rtl.state();
-      const std::string broken = rotdef::check_edge(before, after, level);
+      std::string broken = rotdef::check_edge(before, after, level);
+      if (broken.empty() && top.code_gray_o != rotdef::gray_of(after.code)) broken = "the Gray code is not the code's";
       if (!broken.empty() || after != expect) {
         std::cerr << "rot_seq: on the walk to " << start << ": "
                   << (broken.empty() ? "the RTL differs from the reference model" : broken) << "\n";
@@ -145,7 +146,8 @@ int main(int argc, char** argv) {
       const rotdef::State expect = level ? rotdef::rise(ref, step) : rotdef::fall(ref);
       rtl.edge(level);
       const rotdef::State after = rtl.state();
-      const std::string broken = rotdef::check_edge(before, after, level);
+      std::string broken = rotdef::check_edge(before, after, level);
+      if (broken.empty() && top.code_gray_o != rotdef::gray_of(after.code)) broken = "the Gray code is not the code's";
       if (!broken.empty() || after != expect) {
         std::fflush(stdout);
         std::cerr << "rot_seq: update " << update << " (" << (level ? "rise" : "fall") << "): "
