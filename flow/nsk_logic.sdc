@@ -65,3 +65,18 @@ set analog_outputs [get_ports {bias_en_o preset_o pfd_en_o hold_en_o div_rst_o r
   lock_o}]
 set_output_delay -clock ref_clk -max [expr {0.25 * $ref_period}] $analog_outputs
 set_output_delay -clock ref_clk -min 0 $analog_outputs
+
+# The phase rotator (architecture, "The phase rotator"), in the fdiv domain. rot_step_i comes from the receiver's
+# tracking loop, launched on fdiv's rising edge, with 40 % of the period outside the block as for the register
+# port. The selects, launched on the rising edge, must have settled a quarter of fdiv's period before the
+# falling edge at which the word may put a leg on their side; the word, launched on the falling edge, a quarter
+# period before the next rising edge, as the controls to the other analog blocks settle against ref_clk.
+set rot_inputs [get_ports {rot_step_i[*]}]
+set_input_delay -clock fdiv -max [expr {0.4 * $fdiv_period}] $rot_inputs
+set_input_delay -clock fdiv -min 0 $rot_inputs
+set rot_selects [get_ports {rot_sa_o[*] rot_sb_o[*]}]
+set_output_delay -clock fdiv -clock_fall -max [expr {0.25 * $fdiv_period}] $rot_selects
+set_output_delay -clock fdiv -clock_fall -min 0 $rot_selects
+set rot_word [get_ports {rot_w_o[*]}]
+set_output_delay -clock fdiv -max [expr {0.25 * $fdiv_period}] $rot_word
+set_output_delay -clock fdiv -min 0 $rot_word

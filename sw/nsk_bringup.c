@@ -86,6 +86,8 @@ const char *nsk_status_name(nsk_status status) {
     case NSK_LOCK_TIMEOUT: return "lock time-out";
     case NSK_LOCK_LOST: return "lock lost";
     case NSK_REF_GAP: return "reference gap";
+    case NSK_ROT_CODE_RANGE: return "rotator code out of range";
+    case NSK_ROT_TIMEOUT: return "rotator time-out";
     case NSK_STATUS_COUNT: break;
   }
   return "unknown status";
@@ -259,4 +261,58 @@ nsk_status nsk_check(const nsk_io *io) {
   if (events & NSK_EVENTS_REF_GAP) return NSK_REF_GAP;
   if ((status & NSK_STATUS_LOST_LOCK) || !(status & NSK_STATUS_LOCKED)) return NSK_LOCK_LOST;
   return NSK_OK;
+}
+
+/*
+ * The rotator's manual walk
+ *
+ * The walk is at most half a turn, 80 steps, one an fdiv cycle; fdiv is the reference in lock, 212.5 MHz at
+ * the slowest, so 80 steps take at most 376.5 ns. ROT_CTRL's write reaches the fdiv domain three fdiv edges
+ * later and the code comes back through three reg_clk edges: 8 more fdiv cycles and 8 reg_clk cycles cover
+ * both. The time-out is twice that, so that only a stopped fdiv ends there. At 200 MHz: 2 * (83 + 8) = 182.
+ */
+#define ROT_WALK_FDIV_CYCLES 88ul
+#define ROT_CROSSING_REG_CYCLES 8ul
+
+unsigned long nsk_rot_timeout(unsigned long reg_clk_khz) {
+  return 2u * ((ROT_WALK_FDIV_CYCLES * reg_clk_khz + SLOWEST_REF_KHZ - 1u) / SLOWEST_REF_KHZ + ROT_CROSSING_REG_CYCLES);
+}
+
+nsk_status nsk_rot_move(const nsk_io *io, const nsk_config *config, unsigned code, unsigned *code_read) {
+  port p;
+  unsigned long waited, poll, timeout;
+  unsigned read;
+
+  if (code_read != NULL) *code_read = 0u;
+  if (code >= NSK_ROT_CODES) return NSK_ROT_CODE_RANGE;
+  if (config->reg_clk_khz < REG_CLK_MIN_KHZ || config->reg_clk_khz > REG_CLK_MAX_KHZ) return NSK_REG_CLK_RANGE;
+  p.io = io;
+  p.cycles = 0u;
+  poll = config->poll_cycles != 0u ? config->poll_cycles : 1u;
+  timeout = nsk_rot_timeout(config->reg_clk_khz);
+
+  /* The target first, then manual mode, so that the walk never heads for an old target */
+  port_write(&p, NSK_ADDR_ROT_CODE, code);
+  port_write(&p, NSK_ADDR_ROT_CTRL, NSK_ROT_CTRL_MANUAL);
+  if ((port_read(&p, NSK_ADDR_ROT_CTRL) & NSK_ROT_CTRL_MANUAL) == 0u) return NSK_NO_DEVICE;
+
+  /* Wait out the crossings, so that a code read is one taken in manual mode: the code may still be moving by
+     rot_step until manual mode reaches the fdiv domain, and pass the target on its way */
+  port_wait(&p, ROT_CROSSING_REG_CYCLES);
+  waited = ROT_CROSSING_REG_CYCLES;
+  for (;;) {
+    read = port_read(&p, NSK_ADDR_ROT_CODE);
+    if (code_read != NULL) *code_read = read;
+    if (read == code) return NSK_OK;
+    if (waited >= timeout) return NSK_ROT_TIMEOUT;
+    port_wait(&p, poll);
+    waited += poll;
+  }
+}
+
+void nsk_rot_release(const nsk_io *io) {
+  port p;
+  p.io = io;
+  p.cycles = 0u;
+  port_write(&p, NSK_ADDR_ROT_CTRL, 0u);
 }

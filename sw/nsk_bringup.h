@@ -33,6 +33,8 @@ typedef enum nsk_status {
   NSK_LOCK_TIMEOUT,  /* no lock within the time-out */
   NSK_LOCK_LOST,     /* after bring-up: lock was lost, or is low now */
   NSK_REF_GAP,       /* after bring-up: the reference stopped for a while */
+  NSK_ROT_CODE_RANGE, /* a rotator code above 159 */
+  NSK_ROT_TIMEOUT,   /* the rotator did not read its code within the time-out (fdiv stopped?) */
   NSK_STATUS_COUNT
 } nsk_status;
 
@@ -59,6 +61,18 @@ nsk_status nsk_bringup(const nsk_io *io, const nsk_config *config, nsk_result *r
 /* After bring-up: a dead reference, a reference gap, or lock lost or low since the last call; the sticky
    flags seen are cleared */
 nsk_status nsk_check(const nsk_io *io);
+
+/* Move the phase rotator to a code (0 to 159) in manual mode and read it back: writes ROT_CODE's target, sets
+   ROT_CTRL.manual, and polls ROT_CODE until it reads the code. The rotator walks one step an fdiv cycle, the
+   shorter way round, and stays there with rot_step ignored until nsk_rot_release. code_read (may be NULL)
+   gets the last code read. Needs fdiv running; a code above 159 makes no access. */
+nsk_status nsk_rot_move(const nsk_io *io, const nsk_config *config, unsigned code, unsigned *code_read);
+
+/* Hand the rotator back to the receiver's rot_step: ROT_CTRL.manual cleared */
+void nsk_rot_release(const nsk_io *io);
+
+/* reg_clk cycles nsk_rot_move polls for at most, at a reg_clk frequency */
+unsigned long nsk_rot_timeout(unsigned long reg_clk_khz);
 
 /* Judge a whole window's count: NSK_OK, NSK_REF_ABSENT (0), NSK_REF_TOO_SLOW or NSK_REF_TOO_FAST */
 nsk_status nsk_judge_count(unsigned count, unsigned long reg_clk_khz);

@@ -11,6 +11,8 @@
 #define NSK_ADDR_SEARCH_COUNT 0x6u
 #define NSK_ADDR_RESTARTS 0x7u
 #define NSK_ADDR_EVENTS 0x8u
+#define NSK_ADDR_ROT_CTRL 0x9u
+#define NSK_ADDR_ROT_CODE 0xAu  /* reads the rotator's code; writes the manual walk's target */
 #define NSK_ADDR_ID 0xFu
 
 #define NSK_ID_VALUE 0x4Eu
@@ -36,6 +38,12 @@
 
 /* EVENTS */
 #define NSK_EVENTS_REF_GAP 0x01u /* sticky, write 1 to clear */
+
+/* ROT_CTRL */
+#define NSK_ROT_CTRL_MANUAL 0x01u /* the rotator walks to ROT_CODE's target, one step an fdiv cycle; rot_step ignored */
+
+/* The rotator's codes: 0 to 159, each 1.5625 ps, 160 to one output period */
+#define NSK_ROT_CODES 160u
 
 /* Reference monitor: reference cycles counted over this many reg_clk cycles */
 #define NSK_MONITOR_CYCLES 1024u

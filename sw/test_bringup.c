@@ -31,6 +31,8 @@ static const unsigned trim_table[3][16] = {
 #define DEAD_CYCLES 513L       /* a dead reference is flagged this long after its last toggle */
 #define GAP_HOLD_CYCLES 100L   /* lock stays low this long after a gap, then comes back */
 #define MAX_WRITES 16
+#define ROT_CROSSING 3L /* reg_clk cycles for ROT_CTRL and ROT_CODE's target to reach the fdiv domain, and for
+                           the code to come back */
 
 /*
  * The device. Time is counted in reg_clk cycles from reset release; each access takes one. Reference edges
@@ -53,6 +55,9 @@ typedef struct device {
   long gap_at;            /* a reference gap taken while locked at this cycle */
   unsigned band;
   int ctrl_stuck;         /* CTRL reads 0 whatever is written */
+  int rot_stopped;        /* fdiv stopped: the rotator never moves */
+  int rot_tracking;       /* rot_step out of manual mode: +1 up every fdiv cycle, -1 down, 0 hold */
+  int rot_ctrl_stuck;     /* ROT_CTRL reads 0 whatever is written */
 
   /* State */
   long now;
@@ -63,6 +68,16 @@ typedef struct device {
   int lost_lock;          /* sticky */
   int ref_gap;            /* sticky */
   unsigned count_high;
+  unsigned rot_code;      /* the rotator's code in the fdiv domain */
+  unsigned rot_seen[ROT_CROSSING + 1]; /* the code over the last cycles, as ROT_CODE reads it late */
+  unsigned rot_manual;    /* ROT_CTRL and the target as written, and as the fdiv domain has them */
+  unsigned rot_target;
+  unsigned rot_manual_fdiv;
+  unsigned rot_target_fdiv;
+  long rot_written_at;
+  unsigned long rot_phase; /* fdiv cycles: reference kHz accumulated over reg_clk cycles */
+  long rot_ups;
+  long rot_downs;
 
   /* Record */
   unsigned ctrl_writes;
@@ -70,6 +85,8 @@ typedef struct device {
   long ctrl_written_at[MAX_WRITES];
   long last_locked_read_at;  /* the last STATUS read that found lock: the bring-up's judgement */
   unsigned accesses;
+  long rot_target_written_at;
+  long rot_ctrl_written_at;
   int status_cleared;
   int events_cleared;
 } device;
@@ -90,6 +107,27 @@ static void device_init(device *d, unsigned long reg_khz, unsigned long ref_khz)
   d->enable_at = NEVER;
   d->gap_until = NEVER;
   d->last_locked_read_at = NEVER;
+  d->rot_written_at = NEVER;
+  d->rot_target_written_at = NEVER;
+  d->rot_ctrl_written_at = NEVER;
+}
+
+/* One fdiv cycle of the rotator: the manual walk the shorter way round, up at half a turn, or rot_step */
+static void rot_fdiv_cycle(device *d) {
+  int step = 0;
+  if (d->rot_manual_fdiv) {
+    unsigned up = (d->rot_target_fdiv + NSK_ROT_CODES - d->rot_code) % NSK_ROT_CODES;
+    step = up == 0u ? 0 : up <= NSK_ROT_CODES / 2u ? 1 : -1;
+  } else {
+    step = d->rot_tracking;
+  }
+  if (step > 0) {
+    d->rot_code = (d->rot_code + 1u) % NSK_ROT_CODES;
+    d->rot_ups += 1;
+  } else if (step < 0) {
+    d->rot_code = (d->rot_code + NSK_ROT_CODES - 1u) % NSK_ROT_CODES;
+    d->rot_downs += 1;
+  }
 }
 
 static int ref_running(const device *d, long t) {
@@ -136,7 +174,22 @@ static int locked(const device *d) {
 
 /* One reg_clk cycle: the events of the scenario */
 static void tick(device *d) {
+  unsigned i;
   d->now += 1;
+  /* The rotator: what was written reaches the fdiv domain after the crossing; fdiv runs at the reference */
+  if (d->rot_written_at != NEVER && d->now >= d->rot_written_at + ROT_CROSSING) {
+    d->rot_manual_fdiv = d->rot_manual;
+    d->rot_target_fdiv = d->rot_target;
+  }
+  if (!d->rot_stopped && d->ref_khz != 0u) {
+    d->rot_phase += d->ref_khz;
+    while (d->rot_phase >= d->reg_khz) {
+      d->rot_phase -= d->reg_khz;
+      rot_fdiv_cycle(d);
+    }
+  }
+  for (i = ROT_CROSSING; i > 0u; --i) d->rot_seen[i] = d->rot_seen[i - 1u];
+  d->rot_seen[0] = d->rot_code;
   if (d->now == d->lose_at) {
     if (locked(d)) d->lost_lock = 1;
     d->lost_for_good = 1;
@@ -182,6 +235,8 @@ static unsigned device_read(void *ctx, unsigned addr) {
     case NSK_ADDR_REFCOUNT_HIGH: value = d->count_high; break;
     case NSK_ADDR_SEARCH_COUNT: value = 64u; break;
     case NSK_ADDR_EVENTS: value = d->ref_gap ? NSK_EVENTS_REF_GAP : 0u; break;
+    case NSK_ADDR_ROT_CTRL: value = d->rot_ctrl_stuck ? 0u : d->rot_manual; break;
+    case NSK_ADDR_ROT_CODE: value = d->rot_seen[ROT_CROSSING]; break;
     case NSK_ADDR_ID: value = d->id; break;
     default: value = 0u; break;
   }
@@ -210,6 +265,14 @@ static void device_write(void *ctx, unsigned addr, unsigned data) {
   } else if (addr == NSK_ADDR_EVENTS && (data & NSK_EVENTS_REF_GAP)) {
     d->ref_gap = 0;
     d->events_cleared = 1;
+  } else if (addr == NSK_ADDR_ROT_CTRL) {
+    d->rot_manual = data & NSK_ROT_CTRL_MANUAL;
+    d->rot_written_at = d->now;
+    d->rot_ctrl_written_at = d->now;
+  } else if (addr == NSK_ADDR_ROT_CODE && data < NSK_ROT_CODES) {
+    d->rot_target = data;
+    d->rot_written_at = d->now;
+    d->rot_target_written_at = d->now;
   }
   tick(d);
 }
@@ -543,6 +606,101 @@ static void test_check(void) {
   CHECK(s == NSK_REF_ABSENT, "dead reference: %s", nsk_status_name(s));
 }
 
+static nsk_status rot_move(device *d, unsigned code, unsigned *read) {
+  nsk_io io;
+  nsk_config config;
+  io.read = device_read;
+  io.write = device_write;
+  io.wait = device_wait;
+  io.ctx = d;
+  nsk_default_config(&config, d->reg_khz);
+  return nsk_rot_move(&io, &config, code, read);
+}
+
+/* The rotator to a code and back: the target before manual mode, the shorter way round, the code read back */
+static void test_rot_move(void) {
+  static const unsigned codes[] = {100u, 20u, 159u, 0u, 80u};
+  static const long ups[] = {0, 80, 0, 1, 80};
+  static const long downs[] = {60, 0, 21, 0, 0};
+  unsigned i, j, read;
+  nsk_status s;
+  for (i = 0; i < 3; ++i) {
+    device d;
+    device_init(&d, reg_khz_cases[i], 212500ul);
+    for (j = 0; j < 5; ++j) {
+      long up0 = d.rot_ups, down0 = d.rot_downs;
+      s = rot_move(&d, codes[j], &read);
+      CHECK(s == NSK_OK, "reg_clk %lu kHz, code %u: %s", d.reg_khz, codes[j], nsk_status_name(s));
+      CHECK(read == codes[j] && d.rot_code == codes[j], "code %u: read %u, at %u", codes[j], read, d.rot_code);
+      CHECK(d.rot_ups - up0 == ups[j] && d.rot_downs - down0 == downs[j], "code %u: %ld up, %ld down", codes[j],
+            d.rot_ups - up0, d.rot_downs - down0);
+      CHECK(d.rot_target_written_at < d.rot_ctrl_written_at, "the target written before manual mode");
+      CHECK(d.rot_manual == NSK_ROT_CTRL_MANUAL, "left in manual mode");
+    }
+  }
+}
+
+/* A code read while rot_step still moves the rotator, before manual mode reaches the fdiv domain, is not taken
+   for arrival */
+static void test_rot_move_while_tracking(void) {
+  device d;
+  unsigned read, target;
+  nsk_status s;
+  device_init(&d, 200000ul, 250000ul);
+  d.rot_tracking = 1;
+  device_wait(&d, 40ul);
+  /* The code at the call: the first reads would find it while rot_step still moves the code on */
+  target = d.rot_code;
+  s = rot_move(&d, target, &read);
+  CHECK(s == NSK_OK && read == target && d.rot_code == target && d.rot_manual_fdiv, "%s, read %u, at %u",
+        nsk_status_name(s), read, d.rot_code);
+  device_wait(&d, 40ul);
+  CHECK(d.rot_code == read, "held at %u in manual mode, at %u", read, d.rot_code);
+  {
+    nsk_io io;
+    io.read = device_read;
+    io.write = device_write;
+    io.wait = device_wait;
+    io.ctx = &d;
+    nsk_rot_release(&io);
+  }
+  device_wait(&d, 40ul);
+  CHECK(d.rot_manual == 0u && d.rot_code != read, "released: manual %u, code %u moved on", d.rot_manual, d.rot_code);
+}
+
+/* A code above 159 makes no access; a stopped fdiv times out; ROT_CTRL not read back is no device */
+static void test_rot_move_errors(void) {
+  device d;
+  unsigned read = 7u, i;
+  nsk_status s;
+  device_init(&d, 200000ul, 250000ul);
+  s = rot_move(&d, 160u, &read);
+  CHECK(s == NSK_ROT_CODE_RANGE && d.accesses == 0u && read == 0u, "code 160: %s, %u accesses", nsk_status_name(s),
+        d.accesses);
+  CHECK(rot_move(&d, 255u, NULL) == NSK_ROT_CODE_RANGE, "code 255");
+  for (i = 0; i < 3; ++i) {
+    device_init(&d, reg_khz_cases[i], 250000ul);
+    d.rot_stopped = 1;
+    s = rot_move(&d, 50u, &read);
+    CHECK(s == NSK_ROT_TIMEOUT && read == 0u, "reg_clk %lu kHz, fdiv stopped: %s, read %u", d.reg_khz,
+          nsk_status_name(s), read);
+    CHECK(d.now >= (long)nsk_rot_timeout(d.reg_khz) && d.now < (long)nsk_rot_timeout(d.reg_khz) + 40,
+          "gave up at cycle %ld, time-out %lu", d.now, nsk_rot_timeout(d.reg_khz));
+  }
+  device_init(&d, 200000ul, 250000ul);
+  d.rot_ctrl_stuck = 1;
+  s = rot_move(&d, 50u, &read);
+  CHECK(s == NSK_NO_DEVICE, "ROT_CTRL not read back: %s", nsk_status_name(s));
+  /* The time-out of the comment, and the slowest walk inside it at every reg_clk */
+  CHECK(nsk_rot_timeout(200000ul) == 182ul, "time-out at 200 MHz %lu", nsk_rot_timeout(200000ul));
+  for (i = 0; i < 3; ++i) {
+    device_init(&d, reg_khz_cases[i], 212500ul);
+    s = rot_move(&d, 80u, &read);
+    CHECK(s == NSK_OK && d.now < (long)nsk_rot_timeout(d.reg_khz) / 2 + 16, "half a turn at reg_clk %lu kHz: %s "
+          "in %ld cycles", d.reg_khz, nsk_status_name(s), d.now);
+  }
+}
+
 static void test_names(void) {
   int i, j;
   for (i = 0; i < NSK_STATUS_COUNT; ++i) {
@@ -567,6 +725,9 @@ int main(void) {
   test_range_settled_by_whole_window();
   test_zero_poll();
   test_check();
+  test_rot_move();
+  test_rot_move_while_tracking();
+  test_rot_move_errors();
   test_names();
   printf("test_bringup: %d checks, %d failures\n", checks, failures);
   return failures == 0 ? 0 : 1;

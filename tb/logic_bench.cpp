@@ -1322,6 +1322,35 @@ void rot_reset(const nsk::Tables& tables) {
   tally.end();
 }
 
+// The bring-up code's call (sw/nsk_bringup.c, nsk_rot_move) on the RTL while rot_step moves the rotator: the
+// code it returns is the code the rotator holds, and nsk_rot_release gives the rotator back to rot_step
+void rot_move_call(const nsk::Tables& tables) {
+  tally.begin("rot_move_call");
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  run.pll.set_rot_step(rot_up);
+  run.pll.run_for_ns(100);
+  nsk_io io = nsk::bringup_port(run.pll);
+  nsk_config config;
+  nsk_default_config(&config, 200000ul);
+  config.poll_cycles = 1;
+  for (unsigned code : {static_cast<unsigned>(rot.last.code), 123u, 2u, 159u}) {
+    unsigned read = 0;
+    const nsk_status status = nsk_rot_move(&io, &config, code, &read);
+    tally.check(status == NSK_OK && read == code && rot.last.code == static_cast<int>(code),
+                "nsk_rot_move to " + std::to_string(code) + ": " + nsk_status_name(status) + ", read " +
+                    std::to_string(read) + ", at " + std::to_string(rot.last.code));
+  }
+  tally.check(nsk_rot_move(&io, &config, 160, nullptr) == NSK_ROT_CODE_RANGE, "code 160 refused");
+  nsk_rot_release(&io);
+  run.pll.run_for_ns(200);
+  tally.check(rot.last.code != 159, "rot_step followed again after nsk_rot_release");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
 // A bang-bang tracking loop around the model: the data's bit period is 125 ps over (1 + ppm), and at each
 // fdiv falling edge the loop takes the sign of the sampling error (cell 0's output position after that edge,
 // against the nearest bit centre) and steps the other way at the next rise. Latency one cycle: after
@@ -1473,6 +1502,7 @@ int main(int argc, char** argv) {
     rot_ref_gap(typical);
     rot_fdiv_stop(typical);
     rot_reset(typical);
+    rot_move_call(typical);
     rot_tracking(typical, 300.0);
     rot_tracking(typical, -300.0);
 
