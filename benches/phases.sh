@@ -386,11 +386,15 @@ if [ "${PHASES_ROT:-0}" = 1 ]; then
     "$meas" snapshot --wave "rot${code}_state.txt" --at "$snap" > "rot${code}_state.inc" ||
       fail "no node voltages at $snap s for code $code"
     echo "rot_nominal_spacing_error_code${code}_ps = $(value spacing_error_ps "rot${code}_nominal.pr")"
+    # pr0's lag behind n0 within the period: a seed run lasts that much longer than the ring's own
+    rot_lag_s=$(awk -v pr="$(value first_edge_s "rot${code}_nominal.pr")" -v n="$(value first_edge_s "rot${code}_nominal.n")" \
+      -v p="$(value period_ps "rot${code}_nominal.n")" 'BEGIN { t = p * 1e-12; d = pr - n; while (d < 0) d += t; while (d >= t) d -= t; printf "%.4e", d }')
+    echo "rot_lag_code${code}_ps = $(awk -v d="$rot_lag_s" 'BEGIN { printf "%.2f", d * 1e12 }')"
   }
 
   rot_seeds_run() {  # code
     local code=$1 stop seed
-    stop=$(awk -v l="$snapshot_lead" -v c="$cycles" -v p="$period_ns" 'BEGIN { printf "%.4e", (l + c + 0.45) * p * 1e-9 }')
+    stop=$(awk -v l="$snapshot_lead" -v c="$cycles" -v p="$period_ns" -v d="$rot_lag_s" 'BEGIN { printf "%.4e", (l + c + 0.2) * p * 1e-9 + d + 10e-12 }')
     {
       echo "* phases: the rotator's use at code $code with the mismatch of seeds $first_seed to $last_seed, from the running state"
       echo ".include \"$dir/rot_common.inc\""

@@ -45,3 +45,24 @@ phases-plot: $(PHASES_LONG)/summary.txt
 	command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox > /dev/null; }
 	gnuplot -e "outputs='$(PHASES_LONG)/seeds_ph.csv'; nodes='$(PHASES_LONG)/seeds_n.csv'; png='doc/phases-spacing.png'" \
 	  scripts/phases_plot.gp
+
+# The rotator's spacing (row rot_spacing): the phases bench with its rotator session, 30 seeds at codes 0, 8,
+# 16 and 24 with the rotator as phbuf's load, at tt, ss and ff (about 30 minutes a corner on one core; make
+# -j3 runs the corners at once). CI's phases run leaves this session out for CI's time. Each corner's
+# figures go to $(BUILD)/rot-spacing/CORNER.txt; record them, failures too, in the datasheet and the note
+# with the run's date.
+ROT_SPACING := $(BUILD)/rot-spacing
+ROT_SPACING_CORNERS := tt ss ff
+.PHONY: rot-spacing
+rot-spacing: $(foreach corner,$(ROT_SPACING_CORNERS),$(ROT_SPACING)/$(corner).txt)
+	@grep -H -E '^(spacing_error_ps|rot_[a-z_0-9]+) =' $^
+
+$(ROT_SPACING)/%.txt: | meas rot-seq
+	rm -rf $(ROT_SPACING)/$*
+	PHASES_ROT=1 signoff sim $(CONFIG) phases --corner $* --at cwire=0.15e-15 -j 1 --out $(ROT_SPACING)/$* \
+	  > $(ROT_SPACING)/$*.log 2>&1 || { tail -n 20 $(ROT_SPACING)/$*.log >&2; exit 1; }
+	log=$$(find $(ROT_SPACING)/$* -name command.log | head -n 1); \
+	  test -n "$$log" || { echo "rot-spacing: the $* run left no command.log" >&2; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ = ' $$log > $@.part
+	grep -q '^rot_spacing_error_ps = ' $@.part || { echo "rot-spacing: no rot_spacing_error_ps at $*" >&2; exit 1; }
+	mv $@.part $@
