@@ -9,11 +9,16 @@ echo "== open items (signoff/pending)"
 cat signoff/pending
 echo
 
-# Run the whole sign-off
-echo "== signoff run $config"
+# Run the whole sign-off on at most six of the machine's cores: the tt loop bench (about 45 min) sets the
+# run's length whatever the width, and with every core busy each run took about 1.3 times as long as beside
+# two to four others (the model bench in the clean-clone CI run of 1cb2a24, 2026-12-23), which costs
+# core-minutes and gains no time
+jobs=$(nproc)
+[ "$jobs" -le 6 ] || jobs=6
+echo "== signoff run $config on $jobs of $(nproc) cores"
 started=$(date +%s)
 set +e
-signoff run "$config" 2>&1 | tee build/signoff-run.log
+signoff run -j "$jobs" "$config" 2>&1 | tee build/signoff-run.log
 status=${PIPESTATUS[0]}
 set -e
 elapsed=$(( $(date +%s) - started ))
