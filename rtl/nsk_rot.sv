@@ -62,7 +62,8 @@ module nsk_rot
   assign code_up   = (code_q == LastCode) ? '0 : code_q + 1'b1;
   assign code_down = (code_q == '0) ? LastCode : code_q - 1'b1;
 
-  // The manual walk's distance upward to the target, modulo 160; the shorter way round, up at half a turn
+  // The manual walk's distance upward to the target, modulo 160 (the 8-bit sum may wrap past 255 on the way,
+  // and the difference, 1 to 159, is still right); the shorter way round, up at half a turn
   assign to_target = (target_i >= code_q) ? target_i - code_q
                                           : target_i + RotCodeWidth'(RotCodes) - code_q;
 
@@ -80,9 +81,9 @@ module nsk_rot
 
   // Rising edge: the code, and the select of each side that has no leg on in the present word
   logic [RotCodeWidth-1:0] gray_q;
-  logic [RotLegs-1:0]    w_q;
-  logic [RotSelects-1:0] sa_q, sb_q;
-  logic                  a_idle, b_idle;
+  logic [RotLegs-1:0]      w_q;
+  logic [RotSelects-1:0]   sa_q, sb_q;
+  logic                    a_idle, b_idle;
 
   assign a_idle = &w_q;   // every leg on B
   assign b_idle = ~|w_q;  // every leg on A
@@ -116,8 +117,8 @@ module nsk_rot
 
   assign code_o      = code_q;
   assign code_gray_o = gray_q;
-  assign w_o    = w_q;
-  assign sa_o   = sa_q;
-  assign sb_o   = sb_q;
+  assign w_o         = w_q;
+  assign sa_o        = sa_q;
+  assign sb_o        = sb_q;
 
 endmodule

@@ -104,7 +104,9 @@ targets whose results are recorded: `make loop-full CORNER=ss` (the whole transi
 `doc/reference-sweep.md`), `make crossings` (each block's shortest bench at the crossings of the
 specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`), `make offset-groups` and
 `make offset-loop` (`doc/offset.md`), `make hold-hot` (`doc/hold.md`) and `make logic-tables` (the logic
-bench's oscillator tables). `make plots-record RUN_NAME=...` copies a finished sign-off run's data into
+bench's oscillator tables). `make rot-seq` builds `build/tb/rot_seq`, which prints the phase rotator's word
+and selects at every fdiv edge from the verilated RTL (`rot_seq --code C0 --steps STRING`, one character a
+cycle: u, d or h), each edge checked against the rotator's definition. `make plots-record RUN_NAME=...` copies a finished sign-off run's data into
 `doc/plots/data`, `make plots` and `make flow-plot` draw the datasheet's plots, and `make datasheet` rewrites
 the results tables of the datasheet and of this page from that data.
 
@@ -122,7 +124,7 @@ the results tables of the datasheet and of this page from that data.
 | phbuf | `analog/phbuf.sp` | ten identical 4+4-fin phase buffers, divider tap on n0 and dummy taps on n1..n9 |
 | div16 | `analog/div16.sp` | TSPC divide-by-16 with reset and a retimed output |
 | vreg | `analog/vreg.sp` | the ring's regulated rail at 0.865·vdd, reference filtered at 20 kHz and precharged by ring_start; designed, but the ring is not on it yet (`signoff/pending`) |
-| logic | `rtl/*.sv` | sequencer, band search, lock detect (slip count and a run of narrow pulses), pump trim, registers, watchdogs, reference monitor, and the fdiv-domain gap detector with the re-arm in holdover |
+| logic | `rtl/*.sv` | sequencer, band search, lock detect (slip count and a run of narrow pulses), pump trim, registers, watchdogs, reference monitor, the fdiv-domain gap detector with the re-arm in holdover, and the phase rotator's code, word and selects (`rtl/nsk_rot.sv`) |
 
 `analog/pll.sp` wires the analog leaves. `beh/` holds a behavioural twin of each analog block with the same
 ports, used to close the loop quickly while designing, and the phase-domain twin of ring and divider that the
@@ -139,17 +141,18 @@ split loop run uses at ss and ff; no twin is part of the product netlist.
 | ph0..ph9 | out | ten phases in time order, each driving a sampler clock pin |
 | fdiv | out | reference-rate feedback clock |
 | lock | out | lock, while both clocks are alive |
+| rot_step[1:0] | in | the receiver's step to the phase rotator, sampled on fdiv: hold, up (01), down (10) |
 | vctrl | out | control voltage, for test |
 | vdd, vss | supply | 0.7 V ±5 % |
 
 ## Registers
 
 Sixteen 8-bit registers on the register port (control, band, trim, status, reference count, search count,
-restarts, events, ID); the datasheet's section *Registers* gives every bit, the reset values and the access rules.
+restarts, events, the rotator's control and code, ID); the datasheet's section *Registers* gives every bit, the reset values and the access rules.
 
 ## Bring-up
 
-`sw/nsk_bringup.c` (C99) brings the PLL up through the register port alone: it enables the loop, sets the reference range from the reference count, judges the reference against 212.5 to 287.5 MHz, polls lock and reads back band and trim. The datasheet's section *Bring-up code* gives its calls and return codes; `make sw-test` runs its unit tests, and the model bench's cold starts are its runs at each corner.
+`sw/nsk_bringup.c` (C99) brings the PLL up through the register port alone: it enables the loop, sets the reference range from the reference count, judges the reference against 212.5 to 287.5 MHz, polls lock and reads back band and trim; `nsk_rot_move` moves the phase rotator to a code in manual mode and reads it back. The datasheet's section *Bring-up code* gives its calls and return codes; `make sw-test` runs its unit tests, and the model bench's cold starts are its runs at each corner.
 
 ## Benches
 

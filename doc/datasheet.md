@@ -35,11 +35,13 @@ judged at both temperature ends of each process corner. The reference is driven 
 | ph0..ph9 | out | ten phases in time order, each driving a sampler clock pin |
 | fdiv | out | reference-rate feedback clock |
 | lock | out | the lock detector's verdict while both clocks are alive; falls within four reference periods of a reference gap |
+| rot_step[1:0] | in | the receiver's tracking loop to the phase rotator, synchronous to fdiv and sampled on its rising edge: 00 and 11 hold, 01 one step later, 10 one step earlier |
 | vctrl | out | control voltage, for test |
 | vdd, vss | supply | 0.7 V ±5 % |
 
 Between the logic and the analog blocks run `bias_en`, `preset`, `pfd_en`, `hold_en`, `div_rst`,
-`ring_start`, `band[3:0]` and `trim[1:0]`, and back from the window `wide`. Band code 0 is the fastest band. Trim codes 00 to 11 give 60, 70, 85 and 100 µA;
+`ring_start`, `band[3:0]` and `trim[1:0]`, and back from the window `wide`; to the phase rotator run its word
+`rot_w[15:0]` and its selects `rot_sa[4:0]` and `rot_sb[4:0]`. Band code 0 is the fastest band. Trim codes 00 to 11 give 60, 70, 85 and 100 µA;
 10 is the reset code.
 
 
@@ -60,7 +62,22 @@ rises, because each clock domain has its own reset synchroniser.
 | 0x6 | SEARCH_COUNT | read | fdiv edges in the last search window, saturating at 255 |
 | 0x7 | RESTARTS | read | ring_start pulses after a stopped ring, saturating at 255 |
 | 0x8 | EVENTS | read, write 1 to clear bit 0 | 0 ref_gap: a reference gap was taken while locked (sticky; a new gap wins over the clear) |
+| 0x9 | ROT_CTRL | read/write, reset 0x00 | bit 0 manual: the rotator walks to ROT_CODE's target and rot_step is ignored |
+| 0xA | ROT_CODE | read/write, reset 0x00 | read: the rotator's code, 0 to 159; write: the manual walk's target, 0 to 159 (a value above 159 is not taken) |
 | 0xF | ID | read | 0x4E |
+
+The phase rotator's code c (0 to 159) sets each rotated output c × 1.5625 ps after its phase; 160 codes are
+one output period. It lives in the fdiv domain (`rtl/nsk_rot.sv`) and moves at most one step an fdiv cycle:
+by rot_step, or in manual mode one step a cycle toward ROT_CODE's target, the shorter way round (at half a
+turn, 80 codes, it goes up). On each rising fdiv edge the code takes its next value and each side of the
+rotator with no leg on takes the select of the new code; on the falling edge after it the word takes the new
+code's legs, so a select changes only on a side with no leg on and one leg changes an update. Reset gives
+code 0, every leg on side A and both selects on their first phase; a stopped fdiv holds the code, the word and
+the selects. In a reference gap fdiv runs on with the ring until the re-arm's divider reset stops it, so
+rot_step is followed through the gap and the code held while fdiv is stopped. ROT_CODE reads the code through
+a Gray code that is cyclic over the 160 codes, so a read taken while the code moves is a code it had a few
+reg_clk cycles before; ROT_CTRL and the target reach the fdiv domain three fdiv edges after their write. Write
+the target before setting ROT_CTRL.manual, or the walk heads for the last target first.
 
 The trim in use is `TRIM_TABLE[reference range][band]` (`rtl/nsk_pkg.sv`) unless manual trim is set. The
 bring-up code (`sw/`, described in the README) sets the reference range from the reference count and the
@@ -171,9 +188,11 @@ Every wire load doubled against the specification's, at the range's two ends.
 
 ![Logic layout](plots/logic_layout.png)
 
-The routed logic (3588 cells, 473.44 µm² of cells, die 34.7 µm square), metals M1 to M7, drawn by `make
-flow-plot` from the final GDS of the flow bench's run of 2026-12-23 (`signoff sim ... flow`; the page *The
-logic's flow* has its constraints and figures).
+The routed logic with the phase rotator's logic inside (4238 cells, 561.65 µm² of cells, die 37.3 µm square),
+metals M1 to M7, drawn by `make flow-plot` from the final GDS of the flow bench's run of 2026-12-24
+(`signoff sim ... flow --corner tt`: setup slack 42.1 ps, hold slack 18.4 ps, no route violations; the page
+*The logic's flow* has its constraints and figures). The performance table above is from the release run
+of 23853cd, before the rotator.
 
 ## Ring supply regulator (not in the loop yet)
 
@@ -215,6 +234,18 @@ this code's runs, and `make sw-test` runs its unit tests.
 | `NSK_SEARCH_FAILED` | the band search ended with no band that locks |
 | `NSK_LOCK_TIMEOUT` | no lock within the time-out |
 | `NSK_LOCK_LOST`, `NSK_REF_GAP` | from `nsk_check`: lock was lost, or a reference gap was taken |
+| `NSK_ROT_CODE_RANGE` | from `nsk_rot_move`: a code above 159; no register is touched |
+| `NSK_ROT_TIMEOUT` | from `nsk_rot_move`: ROT_CODE did not read the code within the time-out (fdiv stopped) |
+
+`nsk_rot_move(&io, &config, code, &code_read)` moves the phase rotator to a code in manual mode and reads it
+back: it writes ROT_CODE's target, sets ROT_CTRL.manual and checks that it reads back (`NSK_NO_DEVICE` if
+not), waits 8 reg_clk cycles for the crossings, so that no code read before manual mode reached the fdiv
+domain is taken for arrival, and polls ROT_CODE until it reads the code. The walk takes at most 80 fdiv
+cycles; the time-out, `nsk_rot_timeout(reg_clk_khz)`, is twice the walk at 212.5 MHz plus the crossings (182
+reg_clk cycles at 200 MHz), so only a stopped fdiv reaches it. The rotator stays at the code, rot_step
+ignored, until `nsk_rot_release(&io)` clears ROT_CTRL.manual. Its unit tests (`make sw-test`) walk a model of
+the registers to five codes at three reg_clk frequencies, each the shorter way round, call it while rot_step
+moves the code, and check the errors; the logic bench's case `rot_move_call` runs it on the RTL.
 
 ## Benches
 

@@ -37,32 +37,45 @@ launching clock's period with the clock latency left out, so that a Gray count's
 its periods. rst_ni (released through each domain's reset synchroniser) and pfd_wide_i (synchronised
 in the lock detector) are false paths from their ports. The register port's inputs and rdata have 40 % of
 reg_clk's period outside the block; the controls to the analog blocks must settle a quarter of ref_clk's
-period before the next rising edge.
+period before the next rising edge. The phase rotator's `rot_step_i` comes from the receiver's tracking loop on
+fdiv's rising edge, with 40 % of fdiv's period outside the block; its selects `rot_sa_o` and `rot_sb_o`,
+launched on the rising edge, must settle a quarter of fdiv's period before the falling edge at which the word
+may put a leg on their side, and its word `rot_w_o`, launched on the falling edge, a quarter period before the
+next rising edge.
 
 ## Results
 
-From `signoff sim signoff/namskewring.toml flow`, 2026-12-23, on two cores, with the crossings bounded as
-above (a first run with the three domains as asynchronous clock groups read a setup slack of 401.5 ps, hold
-23.4 ps, 3591 cells; the same figures again in a fresh copy in 6.20 min):
+From `signoff sim signoff/namskewring.toml flow --corner tt`, 2026-12-24, on two cores, with the phase
+rotator's logic inside (`rtl/nsk_rot.sv`, its crossings and registers) and the crossings bounded as above; the
+machine ran one logic bench beside it for part of the run:
 
 | figure | slow (SS) | fast (FF) | bench figure | row |
 |---|---|---|---|---|
 | route violations | | | 0 | ≤ 0, met |
-| worst setup slack | 285.8 ps | 435.0 ps | 285.8 ps | ≥ 0, met |
-| worst hold slack | 53.0 ps | 22.9 ps | 22.9 ps | ≥ 0, met |
-| cells (fill, tap, decap left out) | | | 3588 | |
-| cell area | | | 473.44 µm² | |
-| run time | | | 6.53 min | |
+| worst setup slack | 42.1 ps | 204.2 ps | 42.1 ps | ≥ 0, met |
+| worst hold slack | 49.4 ps | 18.4 ps | 18.4 ps | ≥ 0, met |
+| cells (fill, tap, decap left out) | | | 4238 | |
+| cell area | | | 561.65 µm² | |
+| run time | | | 8.02 min | |
 
-The worst setup path is a bounded crossing: the gap flag in the fdiv domain reaching `lock_o`, which must
-settle a quarter of ref_clk's period before its next rising edge (1430 ps bound, 870 ps of output budget).
-Without the bounds the worst was fdiv's half-cycle path from the gap detector's falling-edge sample, 411 ps
-in this run. The worst hold paths are flop-to-flop stages of the synchronisers and of the Gray counters, held
-by the tree's skew. Synthesis gave about 2820 cells, 585 of them flip-flops; the tree, the hold buffers after
-it and the repairs bring the routed block to 3588, on a die of 34.7 µm × 34.7 µm. The detailed router takes
-3.5 to 4.3 min of the run (note *flow: the detailed router sets the bench's time*). The gap hold in
-nsk_logic is written with one asynchronous load, which the flow's front end needs (note *flow: the RTL did
-not pass the flow's SystemVerilog front end*).
+The worst setup paths are the rotator's word to its outputs: launched on fdiv's falling edge, each bit must
+settle a quarter of fdiv's period before the next rising edge, 357.5 ps at 700 MHz, and the tree's latency at
+the launching flop (149.6 ps at the slow corner) is spent inside it, so `rot_w_o[10]` arrives 42.1 ps before
+its time. The selects, launched on the rising edge against the falling edge, have the same budget; the three
+worst paths the session reports in fdiv's group are all word bits (42.1 to 46.2 ps), so every select has more. The next worst is the gap flag in the fdiv domain reaching `lock_o` (303.9 ps), the bounded
+crossing that was the worst before the rotator. The worst hold paths are flop-to-flop stages of the Gray
+counters and the synchronisers, held by the tree's skew, as before. Synthesis gave 3273 cells, 687 of them
+flip-flops; the tree, the hold buffers and the repairs bring the routed block to 4238, on a die of 37.3 µm ×
+37.3 µm. The detailed router took 4.2 min of the run. Synthesis merged the rotator's fdiv-domain reset
+synchroniser with the gap detector's, which is the same circuit on the same clock and reset.
+
+Before the rotator (`signoff sim signoff/namskewring.toml flow`, 2026-12-23, on two cores): setup slack 285.8
+ps at the slow corner (435.0 ps fast), the gap flag to `lock_o` the worst; hold 22.9 ps (53.0 ps slow); 3588
+cells, 473.44 µm², 6.53 min, on a die of 34.7 µm × 34.7 µm (a first run with the three domains as
+asynchronous clock groups read a setup slack of 401.5 ps, hold 23.4 ps, 3591 cells; the same figures again in
+a fresh copy in 6.20 min). Without the bounds the worst was fdiv's half-cycle path from the gap detector's
+falling-edge sample, 411 ps in that run. The gap hold in nsk_logic is written with one asynchronous load,
+which the flow's front end needs (note *flow: the RTL did not pass the flow's SystemVerilog front end*).
 
 The flow's own sessions, which load both corners, warn (STA-1111) that some XOR, XNOR and half-adder arcs
 of the fast library have no match in the slow one; the bench's sessions load one corner each.
