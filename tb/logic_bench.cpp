@@ -1296,8 +1296,8 @@ void rot_reset(const nsk::Tables& tables) {
   RotWatch rot;
   rot_lock(run, rot);
   rot_program(run, rot, repeat('u', 37));
-  run.pll.reg_write(addr_rot_ctrl, rot_ctrl_manual);
   run.pll.reg_write(addr_rot_code, 37);
+  run.pll.reg_write(addr_rot_ctrl, rot_ctrl_manual);
   tally.check(rot.last.code == 37, "at code 37 before the reset");
   run.pll.set_rot_step(rot_up);
   run.pll.reg_write(addr_rot_ctrl, 0);

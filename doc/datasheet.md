@@ -442,6 +442,29 @@ pump current falls only about 5 % (trim 11: 99.9 µA against 105 µA at the ff c
 rises to 12.8 MHz and the margin falls to 50.5°.
 
 
+### The phase rotator's logic
+
+The logic bench (`signoff sim signoff/namskewring.toml logic --corner tt`, 2026-12-24: 92 cases, 0 failures)
+runs nine rotator cases on the loop model at tt with the RTL inside, after a cold start to lock. At every
+evaluation of the RTL a watch checks the rotator against its definition: at each fdiv edge a select changes
+only on a side with no leg on, at most one leg changes, the state is the reference model's update of the state
+before (`tb/rot_def.hpp`), and after each falling edge the word is the code's and the position decoded from
+the word and the selects is code/16 phases; between edges nothing moves; in reset the state is reset's. The
+cases: ramps of 40 codes up and down across both select changes; 5 down from 0, a whole turn and 10 more up,
+then 20 down (codes 155, 5, 145); the manual walk to 100 (60 steps down), to 20 (80 up), a target of 200 not
+taken and rot_step ignored; a 1 µs reference gap while stepping up every cycle (fdiv stopped for up to 19.5 ns
+in the re-arm, 777 rises and 777 steps); the ring stopped for 2 µs (state and ROT_CODE held); reset while
+rotated; `nsk_rot_move` on the RTL; and a bang-bang tracking loop at +300 and −300 ppm. The tracking loop
+takes, at each falling edge, the sign of the sampling error (cell 0's output position against the nearest
+centre of a 125 ps/(1 ± 300 ppm) bit) and steps the other way at the next rising edge. With one cycle of
+latency the error stays within a step plus the drift a cycle plus the fdiv edge's own change between cycles,
+1.5625 + 1.2 ps + w; the bench holds it to two steps, 3.125 ps, and checks w against the 0.36 ps that leaves.
+From a 60 ps start it came within a step after 162 cycles at +300 ppm and 22 at −300 ppm (at most 166 cycles
+allowed by 60 ps over the net 0.3625 ps a cycle; the case allows 250), and over the next 1750 cycles the
+worst error was 2.759 and 2.762 ps; the model's fdiv edge, with an ideal reference and no noise, moved by
+less than 0.001 ps from cycle to cycle, so this bound holds the logic, not the loop's jitter. Reference jitter
+is not in these cases.
+
 ### Sign-off run and bench times
 
 The figures of this datasheet come from the release run of commit 23853cd: `signoff run

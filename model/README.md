@@ -228,7 +228,8 @@ two monitor windows make it run 10.4 µs, the figure it prints as `cold_start_ru
 with reset asserted, the reference at `ref_mhz_nominal` and `reg_clk` at 200 MHz. You drive reset, the register
 port (`reg_write`, `reg_read`, `reg_idle`), the reference (`set_ref_mhz`, `step_ref_phase_ps`, `stop_ref`,
 `start_ref`, `set_ref_jitter_ps`), the oscillator (`set_osc_factor`, `set_ring_dead_until_pulse`, `stop_fdiv`,
-`force_fdiv_ratio`), and run by time or by reference cycles; you read vctrl, band, trim, lock, the phase error
+`force_fdiv_ratio`), the phase rotator's `rot_step_i` (`set_rot_step`, which may be called from an
+`on_logic_eval` callback), and run by time or by reference cycles; you read vctrl, band, trim, lock, the phase error
 of every cycle and the Verilated top itself. A register write on the first `reg_clk` edge after reset release
 is lost in the RTL's reset synchroniser; leave a few idle cycles first. `bringup_port(pll)` gives the register port as the C
 bring-up code's `nsk_io` (a read, a write and a wait counted in reg_clk cycles).
