@@ -37,12 +37,12 @@ module nsk_regs
   input  logic        gap_event_i,      // toggles at each gap taken while locked, synchronised
   input  logic        fdiv_absent_i,
   input  logic [15:0] ref_count_i,
+  output logic        lock_o,
 
   // Phase rotator: its code (synchronised), the manual walk's switch and target
-  input  logic [RotCodeWidth-1:0] rot_code_i,
-  output logic                    rot_manual_o,
-  output logic [RotCodeWidth-1:0] rot_target_o,
-  output logic        lock_o
+  input  logic [7:0]  rot_code_i,
+  output logic        rot_manual_o,
+  output logic [7:0]  rot_target_o
 );
 
   logic [5:0] ctrl_q;
@@ -57,7 +57,7 @@ module nsk_regs
   logic       write, read;
   logic [7:0] status;
   logic       rot_manual_q;
-  logic [RotCodeWidth-1:0] rot_target_q;
+  logic [7:0] rot_target_q;
 
   assign write = reg_en_i && reg_we_i;
   assign read  = reg_en_i && !reg_we_i;
