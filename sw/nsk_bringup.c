@@ -267,9 +267,9 @@ nsk_status nsk_check(const nsk_io *io) {
  * The rotator's manual walk
  *
  * The walk is at most half a turn, 80 steps, one an fdiv cycle; fdiv is the reference in lock, 212.5 MHz at
- * the slowest, so 80 steps take at most 376.5 ns. ROT_CTRL's write reaches the fdiv domain three fdiv edges
- * later and the code comes back through three reg_clk edges: 8 more fdiv cycles and 8 reg_clk cycles cover
- * both. The time-out is twice that, so that only a stopped fdiv ends there. At 200 MHz: 2 * (83 + 8) = 182.
+ * the slowest, so 80 steps take at most 376.5 ns. ROT_CTRL's write reaches the fdiv domain on the third fdiv
+ * edge after it, the rotator acts from the fourth, and the code comes back through three reg_clk edges: 8 more
+ * fdiv cycles and 8 reg_clk cycles cover both. The time-out is twice that, so that only a stopped fdiv ends there. At 200 MHz: 2 * (83 + 8) = 182.
  */
 #define ROT_WALK_FDIV_CYCLES 88ul
 #define ROT_CROSSING_REG_CYCLES 8ul

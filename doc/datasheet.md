@@ -76,8 +76,9 @@ code 0, every leg on side A and both selects on their first phase; a stopped fdi
 the selects. In a reference gap fdiv runs on with the ring until the re-arm's divider reset stops it, so
 rot_step is followed through the gap and the code held while fdiv is stopped. ROT_CODE reads the code through
 a Gray code that is cyclic over the 160 codes, so a read taken while the code moves is a code it had a few
-reg_clk cycles before; ROT_CTRL and the target reach the fdiv domain three fdiv edges after their write. Write
-the target before setting ROT_CTRL.manual, or the walk heads for the last target first.
+reg_clk cycles before; ROT_CTRL and the target reach the fdiv domain on the third fdiv edge after their write,
+and the rotator acts on them from the fourth. Write the target before setting ROT_CTRL.manual, or the walk
+heads for the last target first.
 
 The trim in use is `TRIM_TABLE[reference range][band]` (`rtl/nsk_pkg.sv`) unless manual trim is set. The
 bring-up code (`sw/`, described in the README) sets the reference range from the reference count and the
