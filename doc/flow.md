@@ -58,6 +58,9 @@ machine ran one logic bench beside it for part of the run:
 | cell area | | | 561.65 µm² | |
 | run time | | | 8.02 min | |
 
+Two more runs of the same bench (2026-12-24, the second after the register block's ports were reordered)
+gave the same figures in 7.87 and 8.33 min.
+
 The worst setup paths are the rotator's word to its outputs: launched on fdiv's falling edge, each bit must
 settle a quarter of fdiv's period before the next rising edge, 357.5 ps at 700 MHz, and the tree's latency at
 the launching flop (149.6 ps at the slow corner) is spent inside it, so `rot_w_o[10]` arrives 42.1 ps before
@@ -97,6 +100,10 @@ clock groups, `bash flow/run.sh` (2026-12-23) gave `setup_slack_ps = -736.1` (sl
 ps, no route violations, in 7.15 min: the `flow_setup_slack` row fails. The bench through signoff in that
 copy (`signoff sim signoff/namskewring.toml flow`, 2026-12-23) read the same: "row flow_setup_slack, missed:
 -736.1 ps", the other two rows met, in 6.98 min.
+
+With the phase rotator's logic inside, the same patch in a copy (`signoff sim signoff/namskewring.toml flow
+--corner tt`, 2026-12-24) read "row flow_setup_slack, missed: -1089.4 ps" and, this time, hold -0.5 ps, with
+no route violations, in 8.58 min.
 
 A first fault, the flow given the slow corner alone, was not caught (note *flow: a flow given the slow
 corner alone was not caught*).
