@@ -4,8 +4,8 @@
 .subckt phbuf_phase in out vdd vss
 Nin_p mid in vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: threshold mismatch on the ring's own edges within the spacing budget (design review R14)
 Nin_n mid in vss vss nmos_rvt l=20n nfin=4 $ 4 fins: as the PMOS
-Nout_p out mid vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: sharp rising edge into the sampler clock pin, twice minimum for matching
-Nout_n out mid vss vss nmos_rvt l=20n nfin=4 $ 4 fins: same as the PMOS for a symmetric clock
+Nout_p out mid vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: the rotator's mux inputs (1.3 fF a phase) and a sampler pin; a select change that joins a mux to this phase moves it half as far as with 4 fins
+Nout_n out mid vss vss nmos_rvt l=20n nfin=8 $ 8 fins: same as the PMOS for a symmetric clock
 Cw_mid mid vss {cwire*cscale}
 Cw_out out vss {cwire*cscale}
 .ends phbuf_phase

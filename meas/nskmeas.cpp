@@ -30,6 +30,7 @@
 #include "release.hpp"
 #include "ringorder.hpp"
 #include "ripple.hpp"
+#include "rotator.hpp"
 #include "spacing.hpp"
 #include "step.hpp"
 #include "tone.hpp"
@@ -55,6 +56,12 @@ const char* usage =
     "  nskmeas period --wave FILE --col COL --level V [--last N] [--band V]\n"
     "  nskmeas edges --wave FILE --col COL --level V --edge rise|fall [--band V]\n"
     "  nskmeas power --wave FILE --supply COL --vdd V --from S --to S\n"
+    "  nskmeas rotator --wave FILE --ring-cols COL,.. --out-cols COL,.. --level V --updates CSV\n"
+    "               --sweep-codes FIRST:LAST --settle S --glitch-tol S --least-pulse RATIO\n"
+    "               [--band V] [--positions-out CSV]\n"
+    "  nskmeas edge-charge --wave FILE --current-cols COL,.. --edge-cols COL,.. --level V --vdd V\n"
+    "               --at S,S,.. --half-window S [--band V]\n"
+    "  nskmeas edge-jitter --stages FILE --rate-hz F --from-hz F --to-hz F\n"
     "  nskmeas osc --wave FILE --schedule CSV --level V --vmid V --refs-mhz F,F,.. --ratio N\n"
     "              [--count-error 0.008] [--band V] [--table-out CSV] [--candidates-out CSV]\n"
     "  nskmeas loop-range --table CSV\n"
@@ -1031,6 +1038,159 @@ int run_osc_noise(const Options& options) {
   return 0;
 }
 
+
+// Updates table 'update,word_s,code' with that header
+std::vector<meas::RotatorUpdate> read_updates(const std::string& path) {
+  std::ifstream input(path);
+  if (!input) throw Error(path + ": cannot open");
+  std::string line;
+  if (!std::getline(input, line) || line != "update,word_s,code")
+    throw Error(path + ": the header must be 'update,word_s,code'");
+  std::vector<meas::RotatorUpdate> updates;
+  for (std::size_t row = 2; std::getline(input, line); ++row) {
+    const auto fields = split_items(line);
+    if (fields.size() != 3) throw Error(path + ":" + std::to_string(row) + ": three fields expected");
+    char* end = nullptr;
+    meas::RotatorUpdate update;
+    update.word_s = std::strtod(fields[1].c_str(), &end);
+    if (*end != '\0' || !std::isfinite(update.word_s)) throw Error(path + ":" + std::to_string(row) + ": bad time");
+    update.code = std::strtol(fields[2].c_str(), &end, 10);
+    if (*end != '\0' || update.code < 0 || update.code > 159)
+      throw Error(path + ":" + std::to_string(row) + ": bad code");
+    updates.push_back(update);
+  }
+  if (updates.size() < 3) throw Error(path + ": fewer than three updates");
+  return updates;
+}
+
+int run_rotator(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const double level_v = options.number("level");
+  const double band_v = options.number("band", default_band_v);
+  const auto ring_cols = split_items(options.text("ring-cols"));
+  const auto out_cols = split_items(options.text("out-cols"));
+  if (ring_cols.size() != out_cols.size()) throw Error("as many ring columns as output columns");
+  std::vector<std::vector<double>> ring, rises, falls;
+  for (const auto& name : ring_cols)
+    ring.push_back(meas::crossing_times_s(wave.time_s(), wave.column(name), level_v, meas::Edge::rise, band_v));
+  for (const auto& name : out_cols) {
+    rises.push_back(meas::crossing_times_s(wave.time_s(), wave.column(name), level_v, meas::Edge::rise, band_v));
+    falls.push_back(meas::crossing_times_s(wave.time_s(), wave.column(name), level_v, meas::Edge::fall, band_v));
+  }
+  const auto updates = read_updates(options.text("updates"));
+  const std::string codes = options.text("sweep-codes");
+  const auto colon = codes.find(':');
+  if (colon == std::string::npos) throw Error("--sweep-codes must be FIRST:LAST");
+  const long first_code = std::stol(codes.substr(0, colon));
+  const long last_code = std::stol(codes.substr(colon + 1));
+
+  // The ring's period over the updates, and where each word change falls on the ring
+  std::vector<double> window;
+  for (double t : ring.front())
+    if (t >= updates.front().word_s && t <= updates.back().word_s) window.push_back(t);
+  if (window.size() < 3) throw Error("under three ring edges between the first and last update");
+  const double period = (window.back() - window.front()) / static_cast<double>(window.size() - 1);
+  double phase_min = INFINITY, phase_max = -INFINITY;
+  for (const auto& update : updates) {
+    const auto it = std::upper_bound(ring.front().begin(), ring.front().end(), update.word_s);
+    if (it == ring.front().begin()) throw Error("a word change before the ring's first edge");
+    phase_min = std::min(phase_min, update.word_s - *(it - 1));
+    phase_max = std::max(phase_max, update.word_s - *(it - 1));
+  }
+  const auto sweep = meas::measure_rotator_sweep(ring, rises, updates, first_code, last_code,
+                                                 options.number("settle"), period);
+  const auto glitch = meas::measure_rotator_glitch(rises, falls, updates.front().word_s,
+                                                   updates.back().word_s + period, period);
+  const double tolerance = options.number("glitch-tol");
+  const double least = options.number("least-pulse");
+  print_figure("period_ps", period * ps_per_s);
+  print_figure("update_phase_min_ps", phase_min * ps_per_s);
+  print_figure("update_phase_max_ps", phase_max * ps_per_s);
+  print_figure("clean_outputs", static_cast<double>(sweep.clean.size()));
+  print_figure("dnl_ps", sweep.dnl_s * ps_per_s);
+  print_figure("inl_ps", sweep.inl_s * ps_per_s);
+  print_figure("dnl_output", static_cast<double>(sweep.worst_output));
+  print_figure("dnl_code", static_cast<double>(sweep.worst_code));
+  print_figure("glitch_period_error_ps", glitch.worst_period_error_s * ps_per_s);
+  print_figure("glitch_fall_period_error_ps", glitch.worst_fall_period_error_s * ps_per_s);
+  print_figure("glitch_output", static_cast<double>(glitch.worst_output));
+  print_figure("glitch_at_ns", glitch.worst_at_s * ns_per_s);
+  print_figure("glitch_least_pulse_ratio", glitch.least_pulse_s / period);
+  print_figure("glitch_ok", (glitch.worst_period_error_s <= tolerance && glitch.least_pulse_s >= least * period) ? 1 : 0);
+  if (options.has("positions-out")) {
+    std::ofstream table(options.text("positions-out"));
+    table << "code,position_ps\n";
+    for (std::size_t k = 0; k < sweep.positions_s.size(); ++k)
+      table << (first_code + static_cast<long>(k)) % 160 << ',' << sweep.positions_s[k] * ps_per_s << '\n';
+    if (!table) throw Error(options.text("positions-out") + ": write failed");
+  }
+  return 0;
+}
+
+int run_edge_charge(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const auto currents = split_items(options.text("current-cols"));
+  const auto edges = split_items(options.text("edge-cols"));
+  if (currents.size() != edges.size()) throw Error("as many current columns as edge columns");
+  const double level_v = options.number("level");
+  const double vdd_v = options.number("vdd");
+  if (!(vdd_v > 0.0)) throw Error("--vdd must be positive");
+  double worst = -INFINITY, least = INFINITY;
+  std::size_t worst_col = 0;
+  for (const auto& at : split_items(options.text("at"))) {
+    const double at_s = std::stod(at);
+    for (std::size_t k = 0; k < currents.size(); ++k) {
+      const auto rises = meas::crossing_times_s(wave.time_s(), wave.column(edges[k]), level_v, meas::Edge::rise,
+                                                options.number("band", default_band_v));
+      const double charge = meas::edge_charge_c(wave.time_s(), wave.column(currents[k]), rises, at_s,
+                                                options.number("half-window"));
+      if (charge > worst) { worst = charge; worst_col = k; }
+      least = std::min(least, charge);
+    }
+  }
+  print_figure("cin_max_ff", worst / vdd_v * 1e15);
+  print_figure("cin_min_ff", least / vdd_v * 1e15);
+  print_figure("cin_worst_col", static_cast<double>(worst_col));
+  return 0;
+}
+
+// Rms timing noise that a chain of stages adds to a clock's edges, each stage's noise sampled once a
+// clock period, integrated over a band of the folded spectrum (power-law segments on a log grid)
+int run_edge_jitter(const Options& options) {
+  const double rate_hz = options.number("rate-hz");
+  const double from_hz = options.number("from-hz");
+  const double to_hz = options.number("to-hz");
+  if (!(from_hz > 0.0 && to_hz > from_hz && to_hz <= rate_hz / 2))
+    throw Error("the band must lie inside 0 to half the rate");
+  std::vector<double> grid;
+  const std::size_t points = 400;
+  for (std::size_t k = 0; k <= points; ++k)
+    grid.push_back(from_hz * std::pow(to_hz / from_hz, static_cast<double>(k) / points));
+  auto band = [&](const std::vector<double>& psd) {
+    double sum = 0.0;
+    for (std::size_t k = 1; k < grid.size(); ++k) {
+      const double a = psd[k - 1], b = psd[k], fa = grid[k - 1], fb = grid[k];
+      if (a > 0.0 && b > 0.0 && std::fabs(a - b) > 1e-12 * a) {
+        const double n = std::log(b / a) / std::log(fb / fa);
+        sum += std::fabs(n + 1.0) < 1e-9 ? a * fa * std::log(fb / fa)
+                                         : a * fa / (n + 1.0) * (std::pow(fb / fa, n + 1.0) - 1.0);
+      } else {
+        sum += 0.5 * (a + b) * (fb - fa);
+      }
+    }
+    return sum;
+  };
+  double total = 0.0;
+  for (const auto& stage : meas::read_timing_stages(options.text("stages"))) {
+    const EdgeNoise one = edge_noise({stage}, rate_hz, grid);
+    const double variance = band(one.folded_s2_per_hz);
+    print_figure("jitter_" + stage.name + "_ps", std::sqrt(variance) * ps_per_s);
+    total += variance;
+  }
+  print_figure("jitter_ps", std::sqrt(total) * ps_per_s);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1106,6 +1266,15 @@ int main(int argc, char** argv) {
     if (command == "offset")
       return run_offset(Options(arguments, {"wave", "ref", "fb", "current", "level", "from", "cycles", "pattern"},
                                 {"band"}));
+    if (command == "rotator")
+      return run_rotator(Options(arguments, {"wave", "ring-cols", "out-cols", "level", "updates", "sweep-codes",
+                                             "settle", "glitch-tol", "least-pulse"},
+                                 {"band", "positions-out"}));
+    if (command == "edge-charge")
+      return run_edge_charge(Options(arguments, {"wave", "current-cols", "edge-cols", "level", "vdd", "at",
+                                                 "half-window"}, {"band"}));
+    if (command == "edge-jitter")
+      return run_edge_jitter(Options(arguments, {"stages", "rate-hz", "from-hz", "to-hz"}, {}));
     if (command == "offset-stats") return run_offset_stats(Options(arguments, {"table"}, {"whole"}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;

@@ -47,6 +47,9 @@ fail.
 | `nskmeas snapshot --wave FILE --at S` | one `.ic v(NODE)=V` line a column, each column's value at that time |
 | `nskmeas spans --wave FILE --col COL --level V --spans FILE [--settle S] [--periods first\|all] [--band V]` | `span,freq_ghz`, a line a span |
 | `nskmeas tone --wave FILE --col COL --level V --freq-hz F --from S --periods N [--band V]` | `tone_peak_ps`, `tone_phase_deg`, `tone_freq_ghz`, `tone_fit_rms_ps`, `tone_edges`, `tone_periods` |
+| `nskmeas rotator --wave FILE --ring-cols COL,.. --out-cols COL,.. --level V --updates CSV --sweep-codes FIRST:LAST --settle S --glitch-tol S --least-pulse RATIO [--band V] [--positions-out CSV]` | `period_ps`, `update_phase_min_ps`, `update_phase_max_ps`, `clean_outputs`, `dnl_ps`, `inl_ps`, `dnl_output`, `dnl_code`, `glitch_period_error_ps`, `glitch_fall_period_error_ps`, `glitch_output`, `glitch_at_ns`, `glitch_least_pulse_ratio`, `glitch_ok` |
+| `nskmeas edge-charge --wave FILE --current-cols COL,.. --edge-cols COL,.. --level V --vdd V --at S,S,.. --half-window S [--band V]` | `cin_max_ff`, `cin_min_ff`, `cin_worst_col` |
+| `nskmeas edge-jitter --stages FILE --rate-hz F --from-hz F --to-hz F` | `jitter_NAME_ps` a stage, `jitter_ps` |
 
 Figures are printed as `name = number`. Times on the command line are in seconds and voltages in volts.
 A missing file, a missing column, a field that is not a number, fewer than two rows, time that does not
@@ -260,3 +263,31 @@ unknown subcircuit, a device with no fin count, a continuation line or a netlist
 
 `snapshot` interpolates each column linearly at the given time; every column but time must be a node
 voltage `v(...)`, and the time must lie inside the waveform.
+
+## Phase rotator
+
+`rotator` reads a rotator run: the ring's nodes and the rotated outputs (one each, in the same order), and the
+updates table `update,word_s,code` (with that header), the time each update's word changes and the code after
+it. The ring's period is the mean period of the first ring column's rising edges between the first and last
+update; `update_phase_min_ps` and `update_phase_max_ps` are where the word changes fall after the first ring
+node's latest rising edge. The sweep is the first run of updates whose codes go FIRST, FIRST + 1, .. LAST
+(mod 160). At each of its codes, an output's position is its first rising edge at or after the word change
+plus `--settle` and before the next word change, less the latest rising edge of its own ring node at or
+before that edge, unwrapped by whole periods from code to code; an output that has such an edge at every
+code is clean (`clean_outputs`), and at least one must be. `dnl_ps` is the worst |step - period / 160| over
+the clean outputs, and `inl_ps` the worst distance of a position from the line of slope period / 160
+through the positions' mean. `--positions-out` writes the worst output's positions.
+Through the whole run (first update to a period after the last), every output's edges must alternate;
+`glitch_period_error_ps` is the largest |period - T| between rising edges (the samplers' edges),
+`glitch_fall_period_error_ps` the same between falling edges, printed for information, and
+`glitch_least_pulse_ratio` the shortest high or low time over T. `glitch_ok` is 1 when the first is within
+`--glitch-tol` and the last at least `--least-pulse`.
+
+`edge-charge` integrates each current column over the window of `--half-window` either side of its edge
+column's first rising edge at or after each time in `--at`, and prints the charge over `--vdd` in fF, the
+largest and least over columns and times. A window that leaves the wave or a time with no edge after it fails.
+
+`edge-jitter` reads a stage file as `noise-loop` does (switching points and held nodes), takes each stage's
+edge timing PSD, folds it as sampled once a period at `--rate-hz`, and integrates the folded PSD over
+`--from-hz` to `--to-hz` on a log grid of 400 points (power-law segments): `jitter_NAME_ps` for each stage and
+`jitter_ps` their root sum of squares. The band must lie inside half the rate.
