@@ -21,7 +21,8 @@
 # rot.sp), as lock_band.sh loads the phases: ten kit flip-flops cost about 13 s of run a nanosecond here,
 # more than the rotator's 1032 FinFETs. Each ph line reaches the rotator through a 0 V source, whose
 # current gives the rotator's input charge per phase. The run's maximum step is 3.5 ps (the ring decks use
-# 2.5 ps); a static check put the grid's scatter on an output's delay under 0.15 ps.
+# 2.5 ps, and so does this one at ff); a static check put the grid's scatter on an output's delay under
+# 0.15 ps.
 #
 # Figures: from the ramp up through codes 0..32, each output's position against its own ring node n(j) in
 # the same cycle, on the outputs whose rising edge comes at least settle_ps after every word change
@@ -36,7 +37,10 @@ bench=rot
 source "$PWD/benches/lock_band.sh"
 seq_tool=$root/build/tb/rot_seq
 [ -x "$seq_tool" ] || fail "$seq_tool is missing: the logic's sequence tool (make rtl-tools on the logic's branch)"
-sweep_step_ps=${ROT_STEP_PS:-3.5}
+# 3.5 ps stopped with "timestep too small" at the ring's start at ff (2026-12-24), so ff runs at the ring
+# decks' 2.5 ps
+sweep_step_ps=3.5
+[ "$corner" = ff ] && sweep_step_ps=2.5
 settle_ps=90
 start_ns=0.8
 rise_fdiv_ns=0.3

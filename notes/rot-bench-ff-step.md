@@ -1,0 +1,8 @@
+# Rotator bench: a 3.5 ps maximum step stopped the ring's start at ff
+
+The sweep run ran at a 3.5 ps maximum step at tt and ss (the ring decks use 2.5 ps). At ff it stopped at
+0.45 ns, at the ring's start, with "timestep too small" on the band line driver's node (signoff sim rot
+--corner ff, 2026-12-24), as the whole loop deck did at 4 to 5 ps.
+
+Fix: the sweep runs at 2.5 ps at ff. A start from a running ring's node voltages would let ff keep 3.5 ps,
+but the rotator's own nodes would then start from 0 V at speed.
