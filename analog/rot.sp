@@ -27,11 +27,12 @@
 * (10 kHz to 125 MHz), <= 2 mW at 4.0 GHz at tt with the samplers, spacing error <= 4 ps over 30 seeds of
 * threshold mismatch together with the ring and phbuf (whose part is 2.12 ps worst at ss).
 * Spacing by hand, 12 mV on one fin over sqrt(nfin): a cell's delay moves with its driver's current (8 to 10
-* fins, about 1.3 % a sigma of the 25 ps to mid-ramp, 0.35 ps) and with the first output inverter's threshold
-* (8 fins, about 3 mV over the mixing node's 7 mV/ps, 0.4 ps); the pre-inverter (2 fins, 0.2 ps on a 15 ps
-* edge) adds a little. About 0.6 ps a cell, 0.85 ps a spacing; with the ring's and phbuf's 0.7 ps, about
-* 1.1 ps a spacing, so the worst of 300 spacings would come near 3.3 ps against the 4 ps row. An estimate:
-* the seed session has not been run with the rotator.
+* fins, about 1.3 % a sigma of the 28 ps to mid-ramp, 0.36 ps) and with the first output inverter's threshold
+* (8 fins, about 3 mV over the mixing node's 6.3 mV/ps, 0.48 ps); the pre-inverter (2 fins, about 6 mV of
+* threshold on the mux node's edge, which the 30 kohm input resistor slows) adds perhaps 0.3 ps. About
+* 0.67 ps a cell, 0.95 ps a spacing; with the ring's and phbuf's 0.7 ps, about 1.2 ps a spacing, so the worst
+* of 300 spacings would come near 3.5 ps against the 4 ps row. Slopes from the rot bench's noise decks at tt;
+* an estimate: the seed session has not been run with the rotator.
 *
 * Device count: 96 FinFETs a cell and 72 in the word and select lines, 1032 in all, with 420 resistors and
 * 20 capacitors; the resistors are ideal parts, as the kit has no resistor.
@@ -148,7 +149,7 @@ Xleg15 da db mix w_p15 w_n15 vdd vss rot_leg
 Cw_mix mix vss {cwire*cscale}
 
 * two output inverters into the sampler
-Nout1_n mix_n mix vss vss nmos_rvt l=20n nfin=8 $ 8 fins: reads the mixing node's slope; threshold sigma about 3 mV, 0.4 ps
+Nout1_n mix_n mix vss vss nmos_rvt l=20n nfin=8 $ 8 fins: reads the mixing node's 6.3 mV/ps; threshold sigma about 3 mV, 0.5 ps
 Nout1_p mix_n mix vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: as the NMOS
 Cw_mix_n mix_n vss {cwire*cscale}
 Nout_n pr mix_n vss vss nmos_rvt l=20n nfin=4 $ 4 fins: a 6 ps edge into the sampler pin

@@ -20,10 +20,11 @@ charge (bench header). No mismatch in these runs.
 | worst step at code | 0 -> 1 | 0 -> 1 | 0 -> 1 | |
 | bench minutes | 3.28 | 2.88 | 4.12 | 2.5 planned |
 
-The worst step at every corner is the first one after the B select moves (0 -> 1): the side that has just
-joined a new phase still carries a little of its old one through its switches' capacitance, so the
-positions jump by about half a step at the select changes (about 0.4 ps at 16 -> 17 in the single-cell
-deck). The rising periods' worst is at the select changes too. The jitter is mostly the mux and
+The worst step at every corner is the first one after the B select moves (0 -> 1), and the single-cell
+deck's steps at 0 -> 1 and 16 -> 17 are 0.3 ps long too (1.87 and 1.84 ps, ideal phases at tt). The likely
+cause is that the empty side still reaches the mixing node a little through its sixteen open switches, so
+the output moves when that side changes phase; this was not isolated by a run. The rising periods' worst is
+at the select changes too. The jitter is mostly the mux and
 pre-inverter stage (0.22, 0.28, 0.14 ps at tt, ss, ff), taken at its switching point, an upper bound; the
 driver's ramp as a held node adds 0.02 to 0.03 ps.
 
