@@ -14,4 +14,7 @@ on slowly) did not change it: the overlap was not the cause.
 Fixes, in turn, with the same scratch bench:
 - a 2-fin pre-inverter after each mux, so the mux's node carries a small gate: 2.7 ps beyond the step;
 - a 10 kohm resistor in front of each mux switch and phbuf's output stage at 8 fins (was 4), so the charge
-  comes through more resistance from a stiffer line: see the rotator's figures note.
+  comes through more resistance from a stiffer line: 1.3 ps beyond the step (a period of 252.9 ps);
+- the resistor at 30 kohm: 1.2 ps beyond the step on a falling edge, 0.9 ps on a rising one. The bench now
+  judges the periods between rising edges, the samplers' edges, and prints the falling edges' apart: 2.44,
+  2.27 and 2.45 ps of period error at tt, ss and ff against 2.6 (note on the rotator's figures).
