@@ -1,15 +1,16 @@
 * phbuf: behavioural phase buffers and divider tap
 
 * Same ports as analog/phbuf.sp. Each output is a threshold at vdd/2, an ideal delay line and a one-pole edge.
-* Fitted at tt to benches/phbuf_load.sp (transistor phbuf with 4+4-fin inputs, 4.0 GHz, sampler loads;
-* run of 2026-12-22): 9.08 ps phase delay, 8.63 ps tap delay, 4.7 ps rise and 3.9 ps fall (10-90 %),
-* 0.869 fF input charge a node, 89.1 uA from vdd; edge_tau gives about 4.4 ps 10-90 %.
+* Fitted at tt to benches/phbuf_load.sp (transistor phbuf with 4+4-fin inputs and 8+8-fin phase outputs,
+* 4.0 GHz, sampler loads; signoff sim phbuf_load --corner tt, 2026-12-24): 9.73 ps phase delay, 8.63 ps tap
+* delay, 3.5 ps rise and 3.2 ps fall (10-90 %), 0.869 fF input charge a node, 104.9 uA from vdd (0.0734 mW);
+* edge_tau gives about 3.4 ps 10-90 %.
 
-.param phase_delay_fit=9.08p
+.param phase_delay_fit=9.73p
 .param tap_delay_fit=8.63p
-.param edge_tau=2.0p
+.param edge_tau=1.55p
 .param node_cin_fit=0.869f
-.param supply_current_fit=89.1u
+.param supply_current_fit=104.9u
 
 * one buffer: threshold, delay line, edge
 * The delay line is matched at both ends, so the threshold source swings 2 vdd to give vdd at the far end.
