@@ -4,7 +4,7 @@
 # gain pair's step `gain_step_v`, then sources this from the project's root. This writes common.inc in
 # $SIGNOFF_DIR, measures the load on each phase (benches/phase_load.sh), finds with the ring on
 # transistors the band that reaches 4.0 GHz nearest the window's middle, its lock vctrl and local gain,
-# and the trim the logic picks for that band at 250 MHz. It prints sampler_cin_ff, rot_cin_ff,
+# and the trim the logic picks for that band at 250 MHz. It prints sampler_cin_ff, rot_ph0_cin_ff,
 # phase_cin_ff, band, kvco_ghz_per_v, lock_vctrl_v and trim, leaves them in phase_cin, band, kvco,
 # lock_vctrl and trim, and leaves the working directory at $SIGNOFF_DIR with the helpers say, fail, spice,
 # value, evaluate and minutes_since defined.

@@ -11,7 +11,7 @@
 #                  rising). Every phase drives the same ten mux inputs, one selected as side A, one as side
 #                  B and eight not selected at every code, so ph0 at one code stands for all.
 #     phase_cin    the larger of the two
-#   and prints sampler_cin_ff, rot_cin_ff and phase_cin_ff. It needs the cells DFFHQNx1_ASAP7_75t_R and
+#   and prints sampler_cin_ff, rot_ph0_cin_ff and phase_cin_ff. It needs the cells DFFHQNx1_ASAP7_75t_R and
 #   rot in the bench's cell list; $SIGNOFF_HEADER and $SIGNOFF_NETLIST give the corner and the cells.
 phase_load_fail() { printf 'phase_load: %s\n' "$*" >&2; exit 1; }
 
@@ -93,6 +93,6 @@ EOF
   rot_cin=$(phase_load_read rot_cin "$dir/phase_load_rot.log") || exit 1
   phase_cin=$(awk -v a="$sampler_cin" -v b="$rot_cin" 'BEGIN { printf "%.6e", (a + 0 > b + 0) ? a : b }')
   echo "sampler_cin_ff = $(awk -v c="$sampler_cin" 'BEGIN { printf "%.4f", c * 1e15 }')"
-  echo "rot_cin_ff = $(awk -v c="$rot_cin" 'BEGIN { printf "%.4f", c * 1e15 }')"
+  echo "rot_ph0_cin_ff = $(awk -v c="$rot_cin" 'BEGIN { printf "%.4f", c * 1e15 }')"
   echo "phase_cin_ff = $(awk -v c="$phase_cin" 'BEGIN { printf "%.4f", c * 1e15 }')"
 }

@@ -18,3 +18,15 @@ plots: model
 .PHONY: datasheet
 datasheet:
 	python3 scripts/datasheet-tables.py $(PLOTS_DATA) doc/datasheet.md README.md
+
+# The phase rotator's plot: make rot-record ROT_RUN=DIR RUN_NAME="..." copies the rot bench's positions at tt,
+# ss and ff from a run's spec folder (a sign-off run, or signoff sim ... rot --out X, whose spec folder is
+# X/spec); make rot-plot draws doc/plots/rot_steps.png from them
+ROT_RUN ?= $(BUILD)/signoff/namskewring/spec
+.PHONY: rot-record rot-plot
+rot-record:
+	@test -n "$(RUN_NAME)" || { echo "rot-record: give RUN_NAME, the run that made $(ROT_RUN)" >&2; exit 1; }
+	bash scripts/rot-plot.sh record $(ROT_RUN) $(PLOTS_DATA) "$(RUN_NAME)"
+
+rot-plot:
+	bash scripts/rot-plot.sh draw $(PLOTS_DATA) doc/plots

@@ -16,11 +16,7 @@ run=$(sed -n 's/^run = //p' "$data/SOURCE")
 [ -n "$run" ] || fail "$data/SOURCE names no run"
 
 # Install gnuplot where it is missing
-if ! command -v gnuplot > /dev/null; then
-  say "installing gnuplot-nox"
-  DEBIAN_FRONTEND=noninteractive apt-get update -qq
-  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox > /dev/null
-fi
+source "$(dirname "$0")/need-gnuplot.sh"
 mkdir -p "$out" "$scratch"
 
 # Pick the corner with the highest jitter in the recorded run

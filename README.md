@@ -5,7 +5,8 @@ integer-N charge-pump PLL that multiplies a 250 MHz reference by 16 to 4.0 GHz a
 phases 25 ps apart. Its oscillator is a pseudo-differential five-stage skewed-delay ring: two five-inverter
 rails held in antiphase by weak latches, every stage's PMOS taking its gate from the node one phase earlier
 than its NMOS. Control logic brings it up by itself: it starts the ring, searches the band, picks the pump
-current, detects lock and watches both clocks. The supply is 0.7 V ±5 % over −40 to 125 °C. This release is a
+current, detects lock and watches both clocks. A phase rotator moves all ten phases together in 1.5625 ps
+steps, without end, for the receiver's tracking loop. The supply is 0.7 V ±5 % over −40 to 125 °C. This release is a
 pre-layout design on the predictive ASAP7 FinFET models, simulated in ngspice 45, with the logic in
 SystemVerilog and an event-driven loop model in C++.
 
@@ -13,13 +14,14 @@ SystemVerilog and an event-driven loop model in C++.
  ref_in ─1k─▶ refbuf ─ref_clk─┬──▶ pfd ─up,dn─┬──▶ cp ──vctrl──┬──▶ ring (footers on vctrl, 4-bit load bank)
                               │     ▲   ▲      │     ▲ ibias    lpf       │ n0..n9        ▲ ring_start
                               │     │   │      ▼     │ preset, vmid       ▼
-                              │     │   └─── pwin (window, cut)         phbuf ──▶ ph0..ph9 ─▶ samplers
+                              │     │   └─── pwin (window, cut)         phbuf ──▶ ph0..ph9 ─▶ rot ─▶ pr0..pr9 ─▶ samplers
                               │     │ pfd_en  ▲    │ wide                 │ divclk
                               │   fdiv ◀──────┼────┼────── div16 ◀───────┘
                               │     │         │    │         ▲ div_rst      bias ─ ibias, vmid
                               ▼     ▼         │    ▼         │
  reg port, rst_n ──────▶ logic (sequencer, band search, lock detect, gap detect, pump trim, registers, watchdogs)
                           ─▶ bias_en preset pfd_en hold_en div_rst ring_start band[3:0] trim[1:0] lock
+                          ─▶ rot: w[15:0] sa[4:0] sb[4:0] (fdiv domain)     ◀─ rot_step[1:0]
 ```
 
 ## Results
@@ -82,6 +84,11 @@ Rows that are not met yet, and parts not built yet, are listed with their reason
 which CI prints. The sign-off command's last line is its verdict: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every failure is on that list.
 
+The phase rotator's rows are newer than that run. Its bench (`signoff sim ... rot`, 2026-12-24) read at tt,
+ss and ff: step error 0.54, 0.52, 0.48 ps (limit 0.78), deviation from the line 0.80, 0.81, 0.93 ps (3.1),
+every period within T ± 2.6 ps, added jitter 0.23, 0.32, 0.14 ps (0.5), and 0.70 mW at tt (2). Its spacing
+over 30 seeds (`make rot-spacing`) runs outside CI; the datasheet's section *The phase rotator* has it.
+
 ## Getting started
 
 You need the machine's sign-off command `signoff` (the project's sign-off tool), ngspice 45, the ASAP7 kit
@@ -98,17 +105,10 @@ sign-off over every corner with its planted faults; CI's time is in the datashee
 
     make test
 
-Any bench runs alone at one corner, for example `make bench B=ring_start CORNER=ss`. Longer runs are make
-targets whose results are recorded: `make loop-full CORNER=ss` (the whole transistor loop at ss or ff),
-`make reference-sweep` (the model over 212.5 to 287.5 MHz in 0.5 MHz steps at every corner,
-`doc/reference-sweep.md`), `make crossings` (each block's shortest bench at the crossings of the
-specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`), `make offset-groups` and
-`make offset-loop` (`doc/offset.md`), `make hold-hot` (`doc/hold.md`) and `make logic-tables` (the logic
-bench's oscillator tables). `make rot-seq` builds `build/tb/rot_seq`, which prints the phase rotator's word
-and selects at every fdiv edge from the verilated RTL (`rot_seq --code C0 --steps STRING`, one character a
-cycle: u, d or h), each edge checked against the rotator's definition. `make plots-record RUN_NAME=...` copies a finished sign-off run's data into
-`doc/plots/data`, `make plots` and `make flow-plot` draw the datasheet's plots, and `make datasheet` rewrites
-the results tables of the datasheet and of this page from that data.
+Any bench runs alone at one corner, for example `make bench B=ring_start CORNER=ss`. The longer runs are make
+targets whose results are recorded (`make loop-full`, `make reference-sweep`, `make crossings`,
+`make phases-200`, `make rot-spacing` and others); the datasheet's section *Benches* lists them, with the plot
+and datasheet targets.
 
 ## Blocks
 
@@ -121,7 +121,8 @@ the results tables of the datasheet and of this page from that data.
 | lpf | `analog/lpf.sp` | 3.6 kΩ and 18 pF in series, 1.125 pF across |
 | bias | `analog/bias.sp` | beta multiplier with start-up, 20 µA to the pump, buffered vmid at 0.48·vdd |
 | ring | `analog/ring.sp` | fully skewed ten-phase ring, NMOS footers on vctrl, 4-bit switched gate-load bank, ring_start switches |
-| phbuf | `analog/phbuf.sp` | ten identical 4+4-fin phase buffers, divider tap on n0 and dummy taps on n1..n9 |
+| phbuf | `analog/phbuf.sp` | ten phase buffers (4-fin input, 8-fin output for the rotator), divider tap on n0, dummy taps on n1..n9 |
+| rot | `analog/rot.sp` | phase rotator: ten cells of two one-hot 5:1 muxes, ramp drivers and sixteen resistor legs on one thermometer word; code c moves every output c·1.5625 ps |
 | div16 | `analog/div16.sp` | TSPC divide-by-16 with reset and a retimed output |
 | vreg | `analog/vreg.sp` | the ring's regulated rail at 0.865·vdd, reference filtered at 20 kHz and precharged by ring_start; designed, but the ring is not on it yet (`signoff/pending`) |
 | logic | `rtl/*.sv` | sequencer, band search, lock detect (slip count and a run of narrow pulses), pump trim, registers, watchdogs, reference monitor, the fdiv-domain gap detector with the re-arm in holdover, and the phase rotator's code, word and selects (`rtl/nsk_rot.sv`) |
@@ -138,7 +139,8 @@ split loop run uses at ss and ff; no twin is part of the product netlist.
 | rst_n | in | asynchronous reset of the logic, active low |
 | reg_clk, reg_en, reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register port on its own clock, 10 to 200 MHz |
 | reg_rdata[7:0] | out | register read data |
-| ph0..ph9 | out | ten phases in time order, each driving a sampler clock pin |
+| ph0..ph9 | out | ten phases in time order, into the rotator (or the samplers, in blind oversampling) |
+| pr0..pr9 | out | the ten phases rotated together by the code, each into a sampler clock pin |
 | fdiv | out | reference-rate feedback clock |
 | lock | out | lock, while both clocks are alive |
 | rot_step[1:0] | in | the receiver's step to the phase rotator, sampled on fdiv: hold, up (01), down (10) |
@@ -152,16 +154,14 @@ restarts, events, the rotator's control and code, ID); the datasheet's section *
 
 ## Bring-up
 
-`sw/nsk_bringup.c` (C99) brings the PLL up through the register port alone: it enables the loop, sets the reference range from the reference count, judges the reference against 212.5 to 287.5 MHz, polls lock and reads back band and trim; `nsk_rot_move` moves the phase rotator to a code in manual mode and reads it back. The datasheet's section *Bring-up code* gives its calls and return codes; `make sw-test` runs its unit tests, and the model bench's cold starts are its runs at each corner.
+`sw/nsk_bringup.c` (C99) brings the PLL up through the register port alone and moves the phase rotator to a code (`nsk_rot_move`); the datasheet's section *Bring-up code* gives its calls and return codes, and `make sw-test` runs its unit tests.
 
 ## Benches
 
-Each row of `signoff/namskewring.toml` names the bench that prints its figure; the datasheet's section *Benches* says what each one runs. CI prints each bench's time and the sum (`scripts/signoff-run.sh`). The measurement tool `nskmeas` (`meas/`) and the loop model `nskmodel` (`model/`) have their own unit tests.
+Each row of `signoff/namskewring.toml` names the bench that prints its figure; the datasheet's section *Benches* says what each runs. CI prints each bench's time and the sum. `nskmeas` (`meas/`) and `nskmodel` (`model/`) have their own unit tests.
 
 ## Documents
 
 `doc/datasheet.md` is the datasheet. Design notes, each a failure met on the way with its cause and fix, are
-in `notes/`. The design review and its status are in `doc/design_review.rst` and `doc/review.md`. The other
-pages under `doc/` cover phase spacing, the detector offset, the pulse-width window, holdover, doubled wire
-loads, the range crossings and the reference sweep. The loop model is described in `model/README.md`, the
-measurements in `meas/README.md`.
+in `notes/`. The design review's status is in `doc/review.md`; the other pages under `doc/` cover single
+topics. The loop model is described in `model/README.md`, the measurements in `meas/README.md`.

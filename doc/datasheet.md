@@ -255,7 +255,8 @@ moves the code, and check the errors; the logic bench's case `rot_move_call` run
 | loop | `benches/pll.sh loop` | the whole transistor loop at tt from a preset band and 500 ps through lock and a 100 ps step; the split run at ss and ff |
 | model | `benches/pll.sh model` | the corner's block characterisation, the ring's and the loop's noise, and the model's cold starts through the bring-up code |
 | osc | `benches/osc.sh` | every band at the window ends and vmid, per-side reach, local gain and the linear loop, at both temperature ends |
-| phases | `benches/phases.sh` | phase spacing over 30 seeds of threshold mismatch and the ring's power, at 4.0 GHz with sampler loads |
+| phases | `benches/phases.sh` | phase spacing over 30 seeds of threshold mismatch and the ring's power, at 4.0 GHz with sampler loads; with `PHASES_ROT=1` (`make rot-spacing`, outside CI) the rotator's use over the same seeds at codes 0, 8, 16 and 24 |
+| rot | `benches/rot.sh` | the phase rotator driven by ring and phbuf at 4.0 GHz through the logic's own ramp (build/tb/rot_seq): step error and deviation over codes 0..32, periods and pulses through the ramp up and down, power, input charge a phase, added jitter from .noise |
 | spur | `benches/spur.sh` | vctrl's ripple in lock and the reference spur |
 | offset | `benches/offset.sh` | static phase error over 30 seeds of threshold mismatch |
 | window | `benches/window.sh` | the pulse-width window's margin and slip time, and its cut on a lone DN pulse |
@@ -268,6 +269,26 @@ moves the code, and check the errors; the logic bench's case `rot_move_call` run
 | logic | `tb/logic.sh` | self-checking Verilator bench of the RTL around the model |
 | reset | `tb/reset.sh` | unknown outputs of the RTL after reset, in Icarus |
 | flow | `flow/run.sh` | the logic through the stock OpenROAD flow: route violations, setup and hold slack at the slow and fast corners |
+
+Longer runs are make targets whose results are recorded: `make loop-full CORNER=ss` (the whole transistor
+loop at ss or ff), `make reference-sweep` (the model over 212.5 to 287.5 MHz in 0.5 MHz steps at every corner,
+`doc/reference-sweep.md`), `make crossings` (each block's shortest bench at the crossings of the
+specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`), `make rot-spacing` (the
+rotator's 30 seeds at tt, ss and ff, about 35 minutes a corner), `make offset-groups` and `make offset-loop`
+(`doc/offset.md`), `make hold-hot` (`doc/hold.md`), `make vreg-char`, `make supply-tone` and
+`make logic-tables` (the logic bench's oscillator tables). `make rot-seq` builds `build/tb/rot_seq`, which
+prints the phase rotator's word and selects at every fdiv edge from the verilated RTL (`rot_seq --code C0
+--steps STRING`, one character a cycle: u, d or h), each edge checked against the rotator's definition.
+`make plots-record RUN_NAME=...` copies a finished sign-off run's data into `doc/plots/data`, `make plots` and
+`make flow-plot` draw the datasheet's plots, and `make datasheet` rewrites the results tables of the datasheet
+and of the README from that data.
+
+Every bench that stands a capacitor on ph0..ph9 for the phases' load (the characterisation, osc, the lock-band
+search of spur, offset and rot, the loop decks and the ring's noise) takes the heavier of the two uses,
+measured at its own corner by `benches/phase_load.sh`: a sampler's clock pin (0.47 fF at tt) or the charge
+that one phase gives the rotator's mux inputs over a rising edge (about 2 fF). With the heavier load the
+ring's frequency moved by under 0.01 % (band 0's top at tt −40 °C, 8.5917 against 8.5914 GHz, osc bench with a
+first rotator of the same input structure, 2026-12-24): phbuf's input stage, the ring's load, is unchanged.
 
 The measurement tool `nskmeas` (`meas/`) reads ngspice waveforms and prints the benches' figures, and the loop
 model `nskmodel` (`model/`) runs cold starts, lock points, step responses and the supply transfer on a
