@@ -54,6 +54,7 @@ set grid
 set key top left
 set ylabel "deviation from the line (ps)"
 set title "rotated output less 1.5625 ps a code, from code 0"
+set yrange [-0.5:2.5]
 plot for [c in "tt ss ff"] "$scratch/".c.".csv" using 1:2 with linespoints title c
 set ylabel "step (ps)"
 set title "step from the code before (limits 1.5625 ± 0.78 ps dashed)"
