@@ -212,6 +212,54 @@ as built (`signoff sim ... vreg_char`, 2026-12-23):
 | ss | 0.575 V | 18.7 mV | −22.9 dB | 44 nV/√Hz |
 | ff | 0.635 V | 14.6 mV | −39.7 dB | 20 nV/√Hz |
 
+## The phase rotator
+
+`analog/rot.sp` moves all ten phases together for the receiver's tracking loop: code c (0 to 159) sets each
+output pr(j) c × 1.5625 ps after ph(j) plus the rotator's own delay (about 110 ps at tt), and 160 codes are one
+period, so the code wraps without end in either direction. Each of its ten identical cells mixes a phase of
+its own parity (side A) and one of the other (side B), chosen by one-hot selects that all cells share; each
+side's mux feeds a pre-inverter and a ramp driver (about 60 ps ramps, so that A's and B's overlap across the
+25 ps between them), and sixteen unit legs, one for each bit of the thermometer word, join one driver or the
+other to the mixing node through equal resistors, so the node's time constant and slope are the same at every
+code. Two inverters drive the sampler's clock pin. The logic (`rtl/nsk_rot.sv`, section *The phase rotator's
+logic*) changes a select only on a side with no leg on and one leg an update, the selects on fdiv's rising
+edge and the word on its falling edge. The code holds wherever fdiv stops (the divider reset of a gap's
+re-arm, a dead ring, standby); through a reference gap's holdover fdiv runs on, and so does the rotator under
+rot_step.
+
+Two uses stand. In the product the samplers sit on pr0..pr9 and the rotator alone loads ph0..ph9; in the blind
+oversampling use the samplers sit on ph0..ph9. phbuf's output stage is 8 fins (was 4) for the rotator's mux
+inputs, its input stage and so the ring's load unchanged; every bench that loads the phases with a capacitor
+takes the heavier of the two uses (section *Benches*).
+
+The rot bench (`benches/rot.sh`) drives the rotator from the ring and phbuf at 4.0 GHz with real edges, its
+word and selects from the logic's own sequence (`build/tb/rot_seq`), one update a ring cycle at the ring phase
+where fdiv's edges fall: a ramp from code 159 up through 0..32 and back down to 15, which covers a rise and a
+fall of the word and both select changes in each direction. Samplers on pr0..pr9 are capacitors of the kit
+flip-flop's clock pin charge. Figures of the integration run (`signoff sim signoff/namskewring.toml rot`, tt,
+ss and ff, 2026-12-24, no mismatch):
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| `rot_dnl`, worst \|step − 1.5625 ps\| over codes 0..32 | 0.544 ps | 0.521 ps | 0.484 ps | ≤ 0.78 ps |
+| `rot_inl`, worst deviation from the straight line | 0.797 ps | 0.812 ps | 0.927 ps | ≤ 3.1 ps (stretch 1.56) |
+| `rot_glitch`: every period within T ± 2.6 ps, no pulse under 0.4·T | 1 (2.44 ps, 0.47·T) | 1 (2.26 ps, 0.44·T) | 1 (2.45 ps, 0.44·T) | = 1 |
+| `rot_jitter`, added, from .noise at its crossings, 10 kHz to 125 MHz | 0.233 ps | 0.317 ps | 0.145 ps | ≤ 0.5 ps |
+| `rot_power`, the rotator's own supply with the samplers | 0.705 mW | 0.649 mW | 0.719 mW | ≤ 2 mW at tt |
+| input charge a phase over a rising edge (`rot_cin_ff`) | 2.35 fF | 2.33 fF | 2.34 fF | none |
+
+The worst step is the first after the B select moves (0 → 1) at every corner; the jitter is mostly the mux and
+pre-inverter stage, taken at its switching point (an upper bound). `doc/plots/rot_steps.png` draws each
+corner's deviation and steps (`make rot-record`, `make rot-plot`). The planted fault
+`tests/faults/rot_leg_wrong_bit.patch` (leg 5 of every cell on word bit 6) read a step error of 1.79 ps and
+glitch_ok 0 at tt by hand (2026-12-24); the sign-off run's faults check runs it at every corner.
+
+`rot_spacing` (30 seeds of threshold mismatch at codes 0, 8, 16 and 24, the rotator as phbuf's load and the
+samplers on pr0..pr9) runs in the phases bench's rotator session, about 35 minutes a corner on one core, which
+CI has no room for: `make rot-spacing` runs it and its figures are below; the row stays on `signoff/pending`.
+
+ROT_SPACING_RESULTS
+
 ## Bring-up code
 
 `sw/nsk_bringup.c` (C99, no dynamic memory, no floating point) brings the PLL up through the register port
@@ -524,6 +572,13 @@ ran 34.0 min for its 327.6 ns (42.8 min in the CI run of 1cb2a24, on a busier ma
 | fault: lock window, `logic` rerun | 0.4 min | | | 0.6 | 3 |
 | fault: window clocked undelayed, `window` rerun | 0.2 min | 0.4 min | 0.4 min | 0.2, 0.2, 0.3 | 1 |
 | fault: fdiv period in ns, `flow` rerun (two threads) | 6.3 min | | | | 10 |
+
+Since that run the phase rotator adds the rot bench at three corners (4.0, 3.35 and 4.92 min in the
+integration run of 2026-12-24, with six other simulations on the machine) and its planted fault's rerun of
+it, and every bench that loads the phases measures the phase load (about 7 s a run, 21 runs); the phases
+bench's rotator session (about 35 min a corner) runs outside CI (`make rot-spacing`). CI's sign-off run now
+uses at most six cores (`scripts/signoff-run.sh`): the tt loop bench sets the rows' length at any width, and
+with every core busy each run took about 1.3 times as long. The landing's CI run reports its own times.
 
 A run's time counts from its folder's creation, which can come before a core is free for it. Preset, ring_start and
 release once ran each transient twice (note *Benches: batch ngspice ran each transient twice*).
