@@ -84,9 +84,9 @@ Rows that are not met yet, and parts not built yet, are listed with their reason
 which CI prints. The sign-off command's last line is its verdict: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every failure is on that list.
 
-The phase rotator's rows are newer than that run. Its bench (`signoff sim ... rot`, 2026-12-24) read at tt,
+The phase rotator's rows are newer. Its bench (`signoff sim ... rot`, 2026-12-24) read at tt,
 ss and ff: step error 0.54, 0.52, 0.48 ps (limit 0.78), deviation from the line 0.80, 0.81, 0.93 ps (3.1),
-every period within T ± 2.6 ps, added jitter 0.23, 0.32, 0.14 ps (0.5), and 0.70 mW at tt (2). Its spacing
+every period (rising edges) within T ± 2.6 ps, added jitter 0.23, 0.32, 0.14 ps (0.5), and 0.70 mW at tt (2). Its spacing
 over 30 seeds (`make rot-spacing`) runs outside CI; the datasheet's section *The phase rotator* has it.
 
 ## Getting started

@@ -248,7 +248,9 @@ ss and ff, 2026-12-24, no mismatch):
 | `rot_power`, the rotator's own supply with the samplers | 0.705 mW | 0.649 mW | 0.719 mW | ≤ 2 mW at tt |
 | input charge a phase over a rising edge (`rot_cin_ff`) | 2.35 fF | 2.33 fF | 2.34 fF | none |
 
-The worst step is the first after the B select moves (0 → 1) at every corner; the jitter is mostly the mux and
+`rot_glitch` judges the periods between rising edges, the edges that clock the samplers; the periods between
+falling edges are printed apart and reach 2.64, 2.46 and 2.59 ps at tt, ss and ff, over the 2.6 ps that the
+rising edges keep. The worst step is the first after the B select moves (0 → 1) at every corner; the jitter is mostly the mux and
 pre-inverter stage, taken at its switching point (an upper bound). `doc/plots/rot_steps.png` draws each
 corner's deviation and steps (`make rot-record`, `make rot-plot`). The planted fault
 `tests/faults/rot_leg_wrong_bit.patch` (leg 5 of every cell on word bit 6) read a step error of 1.79 ps and
