@@ -32,7 +32,8 @@
 * threshold on the mux node's edge, which the 30 kohm input resistor slows) adds perhaps 0.3 ps. About
 * 0.67 ps a cell, 0.95 ps a spacing; with the ring's and phbuf's 0.7 ps, about 1.2 ps a spacing, so the worst
 * of 300 spacings would come near 3.5 ps against the 4 ps row. Slopes from the rot bench's noise decks at tt;
-* an estimate: the seed session has not been run with the rotator.
+* an estimate, which two seeds of the phases bench's rotator session at ss (2026-12-24) did not bear out:
+* 5.44 ps worst, the rotator adding 2.35 ps rms a spacing (signoff/pending, row rot_spacing).
 *
 * Device count: 96 FinFETs a cell and 72 in the word and select lines, 1032 in all, with 420 resistors and
 * 20 capacitors; the resistors are ideal parts, as the kit has no resistor.

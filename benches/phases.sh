@@ -307,7 +307,7 @@ say "$seeds seeds done after $(($(date +%s) - started)) s"
 # band and vctrl found above, whose node voltages (the rotator's inner nodes among them) start that code's
 # seeds; every seed draws the same mismatch at every code (the generator is seeded by the seed number), the
 # rotator's FinFETs included. The word and selects of each code are the logic's own (build/tb/rot_seq,
-# the verilated rtl/nsk_rot.sv). This session takes about 30 minutes a corner on one core, which CI has no
+# the verilated rtl/nsk_rot.sv). This session would take about 1.5 hours a corner on one core (two seeds at ss took 45 s a code each), which CI has no
 # room for: it runs with PHASES_ROT=1 (make rot-spacing), and CI's phases run prints no rot_spacing.
 if [ "${PHASES_ROT:-0}" = 1 ]; then
   rot_seq=$root/build/tb/rot_seq
@@ -315,12 +315,6 @@ if [ "${PHASES_ROT:-0}" = 1 ]; then
   rot_codes='0 8 16 24'
   pr_nodes='v(pr0) v(pr1) v(pr2) v(pr3) v(pr4) v(pr5) v(pr6) v(pr7) v(pr8) v(pr9)'
   pr_cols='v(pr0),v(pr1),v(pr2),v(pr3),v(pr4),v(pr5),v(pr6),v(pr7),v(pr8),v(pr9)'
-  rot_state="$state_nodes $pr_nodes"
-  for k in $(seq 0 15); do rot_state="$rot_state v(xrot.w_n$k)"; done
-  for k in 0 1 2 3 4; do rot_state="$rot_state v(xrot.sa_n$k) v(xrot.sb_n$k)"; done
-  for j in 0 1 2 3 4 5 6 7 8 9; do
-    for node in ma mb da db mix; do rot_state="$rot_state v(xrot.xcell$j.$node)"; done
-  done
   {
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
@@ -355,9 +349,15 @@ if [ "${PHASES_ROT:-0}" = 1 ]; then
   }
 
   rot_nominal_run() {  # code
-    local code=$1 stop from
-    stop=$(awk -v r="$release_ns" -v s="$settle_ns" -v c="$cycles" -v p="$period_ns" 'BEGIN { printf "%.4e", (r + s + (c + 1.5) * p) * 1e-9 }')
-    from=$(awk -v r="$release_ns" -v s="$settle_ns" 'BEGIN { printf "%.4e", (r + s) * 1e-9 }')
+    local code=$1 stop from first per
+    # The run ends half a period before an n0 edge, where the seeds start: the ring's edges fall as in the
+    # no-mismatch run above (phbuf's input, the ring's load, is the same), so that run's n0 edges place it.
+    # Every node's voltage there (wrnodev) starts the seeds, the rotator's inner nodes among them.
+    first=$(value first_edge_s nominal.n)
+    per=$(value period_ps nominal.n)
+    stop=$(awk -v r="$release_ns" -v s="$settle_ns" -v c="$cycles" -v p="$period_ns" -v f="$first" -v t="$per" '
+      BEGIN { want = (r + s + (c + 2.5) * p) * 1e-9; t *= 1e-12; k = int((want - f) / t) + 1; printf "%.6e", f + (k - 0.5) * t }')
+    from=$(awk -v r="$release_ns" -v s="$settle_ns" -v p="$period_ns" 'BEGIN { printf "%.4e", (r + s + p) * 1e-9 }')
     {
       echo "* phases: ring, buffers, the rotator at code $code and the samplers on its outputs, no mismatch, from 0 V"
       echo ".include \"$dir/rot_common.inc\""
@@ -371,7 +371,7 @@ if [ "${PHASES_ROT:-0}" = 1 ]; then
       echo "set wr_vecnames"
       echo "tran 0.5p $stop 0 ${max_step_ps}p uic"
       echo "wrdata rot${code}_nominal.txt $ring_nodes $phase_nodes $pr_nodes"
-      echo "wrdata rot${code}_state.txt $rot_state"
+      echo "wrnodev rot${code}_state.ic"
       echo "quit"
       echo ".endc"
       echo ".end"
@@ -381,10 +381,12 @@ if [ "${PHASES_ROT:-0}" = 1 ]; then
       > "rot${code}_nominal.pr" || fail "no spacing at pr0..pr9 in rot${code}_nominal"
     "$meas" spacing --wave "rot${code}_nominal.txt" --cols "$ring_cols" --level "$half" --from "$from" --cycles "$cycles" \
       > "rot${code}_nominal.n" || fail "no spacing at n0..n9 in rot${code}_nominal"
-    snap=$(awk -v t="$(value last_edge_s "rot${code}_nominal.n")" -v p="$(value period_ps "rot${code}_nominal.n")" \
-      -v l="$snapshot_lead" 'BEGIN { printf "%.6e", t - l * p * 1e-12 }')
-    "$meas" snapshot --wave "rot${code}_state.txt" --at "$snap" > "rot${code}_state.inc" ||
-      fail "no node voltages at $snap s for code $code"
+    grep '^\.ic v(' "rot${code}_state.ic" | grep -v '#' > "rot${code}_state.inc" || true
+    [ "$(wc -l < "rot${code}_state.inc")" -gt 100 ] || fail "rot${code}_state.ic holds no node voltages"
+    # the ring's n0 edge against the no-mismatch run's, which placed the end of this run
+    awk -v a="$(value first_edge_s "rot${code}_nominal.n")" -v b="$first" -v t="$per" '
+      BEGIN { t *= 1e-12; d = (a - b) / t; d = (d - int(d + 0.5)) * t; if (d < 0) d = -d; exit !(d < 5e-12) }' ||
+      fail "the ring's edges at code $code fall away from the no-mismatch run's, so the seeds' start is off"
     echo "rot_nominal_spacing_error_code${code}_ps = $(value spacing_error_ps "rot${code}_nominal.pr")"
     # pr0's lag behind n0 within the period: a seed run lasts that much longer than the ring's own
     rot_lag_s=$(awk -v pr="$(value first_edge_s "rot${code}_nominal.pr")" -v n="$(value first_edge_s "rot${code}_nominal.n")" \
@@ -394,7 +396,12 @@ if [ "${PHASES_ROT:-0}" = 1 ]; then
 
   rot_seeds_run() {  # code
     local code=$1 stop seed
-    stop=$(awk -v l="$snapshot_lead" -v c="$cycles" -v p="$period_ns" -v d="$rot_lag_s" 'BEGIN { printf "%.4e", (l + c + 0.2) * p * 1e-9 + d + 10e-12 }')
+    # pr0's edges are read from the cycle after the one that the first n0 edge after the start makes, the lag
+    # after it: the rotator is still carrying the edge before at the start when its lag passes half a period,
+    # and its slow resistor nodes move on through the first cycle after the seed's mismatch comes on (a pr
+    # period 3 to 4 ps short of the ring's at ss, two seeds, 2026-12-24)
+    stop=$(awk -v l="$snapshot_lead" -v c="$cycles" -v p="$period_ns" -v d="$rot_lag_s" 'BEGIN { printf "%.4e", (l + c + 1.2) * p * 1e-9 + d + 10e-12 }')
+    pr_from=$(awk -v l="$snapshot_lead" -v p="$period_ns" -v d="$rot_lag_s" 'BEGIN { printf "%.4e", (l + 0.75) * p * 1e-9 + d }')
     {
       echo "* phases: the rotator's use at code $code with the mismatch of seeds $first_seed to $last_seed, from the running state"
       echo ".include \"$dir/rot_common.inc\""
@@ -428,7 +435,7 @@ if [ "${PHASES_ROT:-0}" = 1 ]; then
     for seed in $(seq "$first_seed" "$last_seed"); do
       awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= stop * 0.999) }' "rot${code}_seed$seed.txt" ||
         fail "rot${code}_seed$seed.txt ends before $stop s"
-      "$meas" spacing --wave "rot${code}_seed$seed.txt" --cols "$pr_cols" --level "$half" --from "${seed_from_ns}e-9" \
+      "$meas" spacing --wave "rot${code}_seed$seed.txt" --cols "$pr_cols" --level "$half" --from "$pr_from" \
         --cycles "$cycles" > "rot${code}_seed$seed.pr" || fail "no spacing at pr0..pr9 in seed $seed, code $code"
       "$meas" spacing --wave "rot${code}_seed$seed.txt" --cols "$phase_cols" --level "$half" --from "${seed_from_ns}e-9" \
         --cycles "$cycles" > "rot${code}_seed$seed.ph" || fail "no spacing at ph0..ph9 in seed $seed, code $code"

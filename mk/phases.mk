@@ -47,7 +47,7 @@ phases-plot: $(PHASES_LONG)/summary.txt
 	  scripts/phases_plot.gp
 
 # The rotator's spacing (row rot_spacing): the phases bench with its rotator session, 30 seeds at codes 0, 8,
-# 16 and 24 with the rotator as phbuf's load, at tt, ss and ff (about 30 minutes a corner on one core; make
+# 16 and 24 with the rotator as phbuf's load, at tt, ss and ff (about 1.5 hours a corner on one core, estimated from two seeds at ss; make
 # -j3 runs the corners at once), through a configuration that includes the project's with patience 8, since
 # the phases bench's time-out is set for CI's run. CI's phases run leaves this session out for CI's time. Each corner's
 # figures go to $(BUILD)/rot-spacing/CORNER.txt, a row over its limit too (signoff sim's verdict is in

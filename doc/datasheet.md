@@ -257,10 +257,14 @@ corner's deviation and steps (`make rot-record`, `make rot-plot`). The planted f
 glitch_ok 0 at tt by hand (2026-12-24); the sign-off run's faults check runs it at every corner.
 
 `rot_spacing` (30 seeds of threshold mismatch at codes 0, 8, 16 and 24, the rotator as phbuf's load and the
-samplers on pr0..pr9) runs in the phases bench's rotator session, about 35 minutes a corner on one core, which
-CI has no room for: `make rot-spacing` runs it and its figures are below; the row stays on `signoff/pending`.
-
-ROT_SPACING_RESULTS
+samplers on pr0..pr9) runs in the phases bench's rotator session, about 1.5 hours a corner on one core by an estimate from a two-seed run at ss, which
+CI has no room for: `make rot-spacing` runs it at tt, ss and ff, and the row stays on `signoff/pending`. The
+whole 30-seed run has not been made yet. Two seeds at ss (a scratch run of the session, 2026-12-24) read a
+worst spacing of 5.44 ps at code 0 against the 4 ps limit, the rotator adding 2.35 ps rms to a spacing (pr against
+ph in the same runs); the rotator's header estimated 0.95 ps by hand. The likely cause is the 2-fin
+pre-inverter's threshold on the mux node's edge, which the mux's 30 kΩ slows; the cell is not resized yet.
+The session's start was mended twice on the way (note *Phases bench's rotator session: seeds that started
+inside the rotator's own transient*).
 
 ## Bring-up code
 
@@ -324,7 +328,7 @@ Longer runs are make targets whose results are recorded: `make loop-full CORNER=
 loop at ss or ff), `make reference-sweep` (the model over 212.5 to 287.5 MHz in 0.5 MHz steps at every corner,
 `doc/reference-sweep.md`), `make crossings` (each block's shortest bench at the crossings of the
 specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`), `make rot-spacing` (the
-rotator's 30 seeds at tt, ss and ff, about 35 minutes a corner), `make offset-groups` and `make offset-loop`
+rotator's 30 seeds at tt, ss and ff, about 1.5 hours a corner by an estimate), `make offset-groups` and `make offset-loop`
 (`doc/offset.md`), `make hold-hot` (`doc/hold.md`), `make vreg-char`, `make supply-tone` and
 `make logic-tables` (the logic bench's oscillator tables). `make rot-seq` builds `build/tb/rot_seq`, which
 prints the phase rotator's word and selects at every fdiv edge from the verilated RTL (`rot_seq --code C0
@@ -578,7 +582,7 @@ ran 34.0 min for its 327.6 ns (42.8 min in the CI run of 1cb2a24, on a busier ma
 Since that run the phase rotator adds the rot bench at three corners (4.0, 3.35 and 4.92 min in the
 integration run of 2026-12-24, with six other simulations on the machine) and its planted fault's rerun of
 it, and every bench that loads the phases measures the phase load (about 7 s a run, 21 runs); the phases
-bench's rotator session (about 35 min a corner) runs outside CI (`make rot-spacing`). CI's sign-off run now
+bench's rotator session (about 1.5 hours a corner, estimated) runs outside CI (`make rot-spacing`). CI's sign-off run now
 uses at most six cores (`scripts/signoff-run.sh`): the tt loop bench sets the rows' length at any width, and
 with every core busy each run took about 1.3 times as long. The landing's CI run reports its own times.
 
