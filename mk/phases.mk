@@ -48,7 +48,7 @@ phases-plot: $(PHASES_LONG)/summary.txt
 
 # The rotator's spacing (row rot_spacing): the phases bench with its rotator session, 30 seeds at codes 0, 8,
 # 16 and 24 with the rotator as phbuf's load, at tt, ss and ff (about 1.5 hours a corner on one core, estimated from two seeds at ss; make
-# -j3 runs the corners at once), through a configuration that includes the project's with patience 8, since
+# -j3 runs the corners at once), through a configuration that includes the project's with patience 15, since
 # the phases bench's time-out is set for CI's run. CI's phases run leaves this session out for CI's time. Each corner's
 # figures go to $(BUILD)/rot-spacing/CORNER.txt, a row over its limit too (signoff sim's verdict is in
 # CORNER.log); a run that printed no rot_spacing_error_ps fails. Record them, failures too, in the datasheet
@@ -62,7 +62,7 @@ rot-spacing: $(foreach corner,$(ROT_SPACING_CORNERS),$(ROT_SPACING)/$(corner).tx
 $(ROT_SPACING)/%.txt: | meas rot-seq
 	rm -rf $(ROT_SPACING)/$*
 	mkdir -p $(ROT_SPACING)
-	printf 'include = "$(CONFIG)"\npatience = 8\n' > $(ROT_SPACING)/patience.toml
+	printf 'include = "$(CONFIG)"\npatience = 15\n' > $(ROT_SPACING)/patience.toml
 	PHASES_ROT=1 signoff sim $(ROT_SPACING)/patience.toml phases --corner $* --at cwire=0.15e-15 -j 1 --out $(ROT_SPACING)/$* \
 	  > $(ROT_SPACING)/$*.log 2>&1; echo "signoff sim exit $$?" >> $(ROT_SPACING)/$*.log
 	log=$$(find $(ROT_SPACING)/$* -name command.log | head -n 1); \
