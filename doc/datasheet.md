@@ -584,7 +584,12 @@ integration run of 2026-12-24, with six other simulations on the machine) and it
 it, and every bench that loads the phases measures the phase load (about 7 s a run, 21 runs); the phases
 bench's rotator session (about 1.5 hours a corner, estimated) runs outside CI (`make rot-spacing`). CI's sign-off run now
 uses at most six cores (`scripts/signoff-run.sh`): the tt loop bench sets the rows' length at any width, and
-with every core busy each run took about 1.3 times as long. The landing's CI run reports its own times.
+with every core busy each run took about 1.3 times as long, which the clean-clone CI run of 86c478f
+(2026-12-24, nothing else running) did not bear out: its rows' runs came to 213.5 core-minutes, the rot bench
+13.0 of them (4.1, 3.5 and 5.4 min), and the whole run took 57.9 min (rows 42.8 min, the tt loop bench 42.8).
+With the faults it came to 263.4 core-minutes counted from each run's start, over the 250 (`signoff/pending`,
+`ci-time`); `scripts/signoff-run.sh` counted 287.3 from the run folders' creation, which took in 24.0 min of
+a fault's corners queued behind each other, and now counts from each run's start.
 
 A run's time counts from its folder's creation, which can come before a core is free for it. Preset, ring_start and
 release once ran each transient twice (note *Benches: batch ngspice ran each transient twice*).
