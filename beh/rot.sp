@@ -5,16 +5,16 @@
 * of B with k the number of word lines above vdd/2, and a threshold at vdd/2, an ideal delay line and a
 * one-pole edge make its output. The selects and the word weigh by their voltage, so a line in mid-swing
 * gives a weight in between, as a switch in mid-swing does.
-* Fitted at tt to the rot bench on the transistor rotator (signoff sim rot --corner tt, 2026-12-24): 112.5 ps
-* from ph(j) to pr(j) at code 0, 2.35 fF input charge a phase over a rising edge, 0.70 mW; the slowing pole's
-* 30 ps is about the drivers' ramps. Checked once on ideal phases with 12 ps edges at 4.0 GHz, code 4 (a hand
-* run at tt, 2026-12-24): 121.1 ps from ph0 to pr0, against 112.5 + 4 * 1.5625 = 118.8 ps on transistors.
+* Fitted at tt to the rot bench on the transistor rotator with its tri-state muxes and slvt stages (signoff
+* sim rot --corner tt, 2026-12-24): 56.6 ps from ph0's rising edge to pr0's at code 0 in the sweep run,
+* 4.17 fF input charge a phase over a rising edge, 1.50 mW; the slowing pole's 30 ps is about the drivers'
+* ramps. Not checked against the transistor rotator on ideal phases since this fit.
 
 .param rot_ramp_tau=30p
-.param rot_delay_fit={112.5p-0.69*rot_ramp_tau}
+.param rot_delay_fit={56.6p-0.69*rot_ramp_tau}
 .param rot_edge_tau=2.0p
-.param rot_cin_fit=2.35f
-.param rot_supply_fit={0.70m/0.7}
+.param rot_cin_fit=4.17f
+.param rot_supply_fit={1.50m/0.7}
 
 * one output: threshold, delay line, edge, as in beh/phbuf.sp
 .subckt rot_beh_buffer in out vdd vss params: delay=10p

@@ -19,7 +19,7 @@
 # Sweep run: ring, phbuf, rotator and the sampler loads from 0 V, the rotator on its own supply. The
 # samplers on pr0..pr9 are capacitors of the kit flip-flop's measured clock pin charge (the wire is in
 # rot.sp), as lock_band.sh loads the phases: ten kit flip-flops cost about 13 s of run a nanosecond here,
-# more than the rotator's 1032 FinFETs. Each ph line reaches the rotator through a 0 V source, whose
+# more than the rotator's 1212 FinFETs. Each ph line reaches the rotator through a 0 V source, whose
 # current gives the rotator's input charge per phase. The run's maximum step is 3.5 ps (the ring decks use
 # 2.5 ps, and so does this one at ff); a static check put the grid's scatter on an output's delay under
 # 0.15 ps.
@@ -202,8 +202,9 @@ echo "rot_cin_ff = $(value cin_max_ff rot_cin.out)"
 echo "rot_cin_min_ff = $(value cin_min_ff rot_cin.out)"
 
 # Added jitter: one cell at code 0 (all legs on side A, A = a0), each stage on the rising output edge's path
-# (benches/noise_loop.sh's noise_stage method): the mux and pre-inverter, the legs and the two output
-# inverters at their switching points, .noise with the stage's own devices over that node's slope; the
+# (benches/noise_loop.sh's noise_stage method): the selected tri-state inverter, the inverter after it, the
+# legs and the output inverter at their switching points, .noise with the stage's own devices over that
+# node's slope; the
 # driver, whose input has switched long before its slow ramp crosses mid-rail, as a held node: the noise
 # current into it held at mid-rail with its input at its final level, over the current that charges it.
 # Each edge samples the noise once a period. The slopes come from a transient of the same cell driven by a
@@ -229,7 +230,7 @@ cell_lines() {  # a0 source node
   echo "tran 0.1p 400p 0 0.5p"
   echo "let end_time = time[length(time)-1]"
   echo "echo \"end_time = \$&end_time\""
-  echo "wrdata rot_cell_edge.txt v(a0) v(xc.ma_n) v(xc.da) v(xc.mix) v(xc.mix_n) v(pr)"
+  echo "wrdata rot_cell_edge.txt v(a0) v(xc.ma_n) v(xc.ma) v(xc.da) v(xc.mix) v(pr)"
   echo "quit"
   echo ".endc"
   echo ".end"
@@ -278,11 +279,11 @@ noise_stage() {
   echo "$name rot_noise_$name.txt $(edge_slope "$node" "$edge") $selectors" >> rot_stages.txt
 }
 : > rot_stages.txt
-noise_stage pre xc.ma_n fall a0 xc.xma0,xc.npa_
-noise_stage legs xc.mix rise xc.da xc.xleg
-noise_stage out1 xc.mix_n fall xc.mix xc.nout1_
-noise_stage out2 pr rise xc.mix_n xc.nout_
-# The driver held at mid-rail, its input at its final level (a0 high, ma_n low)
+noise_stage mux xc.ma_n fall a0 xc.xma0
+noise_stage inv xc.ma rise xc.ma_n xc.npa_
+noise_stage legs xc.mix fall xc.da xc.xleg
+noise_stage out pr rise xc.mix xc.nout_
+# The driver held at mid-rail, its input at its final level (a0 high, ma high)
 {
   echo "* rot: driver A held at mid-rail with its input low"
   echo ".include \"$dir/common.inc\""
@@ -309,7 +310,7 @@ noise_stage out2 pr rise xc.mix_n xc.nout_
 spice rot_noise_driver.sp 1
 held_ua=$(value held_current_ua rot_noise_driver.log)
 awk -v i="$held_ua" 'BEGIN { exit !(i > 1 || i < -1) }' || fail "the held driver carries $held_ua uA, not a charging current"
-echo "driver rot_noise_driver.txt $(edge_slope xc.da rise) xc.nda_ $(awk -v i="$held_ua" 'BEGIN { printf "%.6e", (i < 0 ? -i : i) * 1e-6 }') $half" >> rot_stages.txt
+echo "driver rot_noise_driver.txt $(edge_slope xc.da fall) xc.nda_ $(awk -v i="$held_ua" 'BEGIN { printf "%.6e", (i < 0 ? -i : i) * 1e-6 }') $half" >> rot_stages.txt
 "$meas" edge-jitter --stages rot_stages.txt --rate-hz "$(evaluate "1 / $period_s")" --from-hz 1e4 --to-hz 125e6 \
   > rot_jitter.out || fail "nskmeas edge-jitter failed"
 cat rot_jitter.out

@@ -47,26 +47,41 @@ phases-plot: $(PHASES_LONG)/summary.txt
 	  scripts/phases_plot.gp
 
 # The rotator's spacing (row rot_spacing): the phases bench with its rotator session, 30 seeds at codes 0, 8,
-# 16 and 24 with the rotator as phbuf's load, at tt, ss and ff (about 1.5 hours a corner on one core, estimated from two seeds at ss; make
-# -j3 runs the corners at once), through a configuration that includes the project's with patience 15, since
-# the phases bench's time-out is set for CI's run. CI's phases run leaves this session out for CI's time. Each corner's
-# figures go to $(BUILD)/rot-spacing/CORNER.txt, a row over its limit too (signoff sim's verdict is in
-# CORNER.log); a run that printed no rot_spacing_error_ps fails. Record them, failures too, in the datasheet
-# and the note with the run's date.
+# 16 and 24 with the rotator as phbuf's load, at tt, ss and ff. Each corner runs as two batches of 15 seeds
+# (seeds 1-15 and 16-30), each a signoff sim run on one core; make -j6 runs all six at once, about 50 minutes
+# (each seed takes about 45 s a code at ss). The runs go through a configuration that includes the
+# project's with patience 15, since the phases bench's time-out is set for CI's run; CI's phases run leaves
+# this session out for CI's time. scripts/rot-spacing-join.sh joins a corner's batches' seed tables and
+# judges the 30 seeds together, as the bench does within one run. Each corner's figures go to
+# $(BUILD)/rot-spacing/CORNER.txt, a row over its limit too (each batch's signoff sim verdict is in its
+# log); a batch that left no seed tables fails. Record them, failures too, in the datasheet and the note
+# with the run's date.
 ROT_SPACING := $(BUILD)/rot-spacing
 ROT_SPACING_CORNERS := tt ss ff
+ROT_SPACING_BATCH_SEEDS := 15
+ROT_SPACING_BATCHES := 1 16
 .PHONY: rot-spacing
 rot-spacing: $(foreach corner,$(ROT_SPACING_CORNERS),$(ROT_SPACING)/$(corner).txt)
 	@grep -H -E '^(spacing_error_ps|rot_[a-z_0-9]+) =' $^
 
-$(ROT_SPACING)/%.txt: | meas rot-seq
+# One batch: $* is CORNER-FIRST
+$(ROT_SPACING)/%/done: | meas rot-seq
 	rm -rf $(ROT_SPACING)/$*
-	mkdir -p $(ROT_SPACING)
-	printf 'include = "$(CONFIG)"\npatience = 15\n' > $(ROT_SPACING)/patience.toml
-	PHASES_ROT=1 signoff sim $(ROT_SPACING)/patience.toml phases --corner $* --at cwire=0.15e-15 -j 1 --out $(ROT_SPACING)/$* \
-	  > $(ROT_SPACING)/$*.log 2>&1; echo "signoff sim exit $$?" >> $(ROT_SPACING)/$*.log
-	log=$$(find $(ROT_SPACING)/$* -name command.log | head -n 1); \
-	  test -n "$$log" || { echo "rot-spacing: the $* run left no command.log" >&2; exit 1; }; \
-	  grep -E '^[a-z_0-9]+ = ' $$log > $@.part
-	grep -q '^rot_spacing_error_ps = ' $@.part || { echo "rot-spacing: no rot_spacing_error_ps at $*" >&2; exit 1; }
+	mkdir -p $(ROT_SPACING)/$*
+	printf 'include = "$(CONFIG)"\npatience = 15\n' > $(ROT_SPACING)/$*/patience.toml
+	PHASES_ROT=1 PHASES_SEEDS=$(ROT_SPACING_BATCH_SEEDS) PHASES_FIRST_SEED=$(word 2,$(subst -, ,$*)) \
+	  signoff sim $(ROT_SPACING)/$*/patience.toml phases --corner $(word 1,$(subst -, ,$*)) --at cwire=0.15e-15 \
+	  -j 1 --out $(ROT_SPACING)/$*/run > $(ROT_SPACING)/$*/sim.log 2>&1; echo "signoff sim exit $$?" >> $(ROT_SPACING)/$*/sim.log
+	log=$$(find $(ROT_SPACING)/$*/run -name command.log | head -n 1); \
+	  test -n "$$log" || { echo "rot-spacing: batch $* left no command.log" >&2; exit 1; }; \
+	  cp $$log $(ROT_SPACING)/$*/command.log; \
+	  for table in seeds_ph seeds_n rot0_seeds_pr rot0_seeds_ph rot8_seeds_pr rot8_seeds_ph rot16_seeds_pr \
+	    rot16_seeds_ph rot24_seeds_pr rot24_seeds_ph; do \
+	    test -s $$(dirname $$log)/$$table.csv || { echo "rot-spacing: batch $* left no $$table.csv" >&2; exit 1; }; \
+	    cp $$(dirname $$log)/$$table.csv $(ROT_SPACING)/$*/; \
+	  done
+	touch $@
+
+$(ROT_SPACING)/%.txt: $(foreach first,$(ROT_SPACING_BATCHES),$(ROT_SPACING)/%-$(first)/done)
+	bash scripts/rot-spacing-join.sh $(BUILD)/meas/nskmeas $(foreach first,$(ROT_SPACING_BATCHES),$(ROT_SPACING)/$*-$(first)) > $@.part
 	mv $@.part $@
