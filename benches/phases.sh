@@ -307,7 +307,7 @@ say "$seeds seeds done after $(($(date +%s) - started)) s"
 # band and vctrl found above, whose node voltages (the rotator's inner nodes among them) start that code's
 # seeds; every seed draws the same mismatch at every code (the generator is seeded by the seed number), the
 # rotator's FinFETs included. The word and selects of each code are the logic's own (build/tb/rot_seq,
-# the verilated rtl/nsk_rot.sv). This session would take about 1.5 hours a corner on one core (two seeds at ss took 45 s a code each), which CI has no
+# the verilated rtl/nsk_rot.sv). This session takes about 75 minutes a corner on one core (make rot-spacing on f27a419, 2026-12-24: 36.6 to 39.4 min a batch of 15 seeds), which CI has no
 # room for: it runs with PHASES_ROT=1 (make rot-spacing), and CI's phases run prints no rot_spacing.
 if [ "${PHASES_ROT:-0}" = 1 ]; then
   rot_seq=$root/build/tb/rot_seq

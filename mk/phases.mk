@@ -48,8 +48,8 @@ phases-plot: $(PHASES_LONG)/summary.txt
 
 # The rotator's spacing (row rot_spacing): the phases bench with its rotator session, 30 seeds at codes 0, 8,
 # 16 and 24 with the rotator as phbuf's load, at tt, ss and ff. Each corner runs as two batches of 15 seeds
-# (seeds 1-15 and 16-30), each a signoff sim run on one core; make -j6 runs all six at once, about 50 minutes
-# (each seed takes about 45 s a code at ss). The runs go through a configuration that includes the
+# (seeds 1-15 and 16-30), each a signoff sim run on one core; make -j6 runs all six at once (36.6 to 39.4 min a
+# batch on f27a419, 2026-12-24). The runs go through a configuration that includes the
 # project's with patience 15, since the phases bench's time-out is set for CI's run; CI's phases run leaves
 # this session out for CI's time. scripts/rot-spacing-join.sh joins a corner's batches' seed tables and
 # judges the 30 seeds together, as the bench does within one run. Each corner's figures go to
@@ -82,6 +82,7 @@ $(ROT_SPACING)/%/done: | meas rot-seq
 	  done
 	touch $@
 
+.PRECIOUS: $(ROT_SPACING)/%/done
 $(ROT_SPACING)/%.txt: $(foreach first,$(ROT_SPACING_BATCHES),$(ROT_SPACING)/%-$(first)/done)
 	bash scripts/rot-spacing-join.sh $(BUILD)/meas/nskmeas $(foreach first,$(ROT_SPACING_BATCHES),$(ROT_SPACING)/$*-$(first)) > $@.part
 	mv $@.part $@

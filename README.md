@@ -84,10 +84,10 @@ Rows that are not met yet, and parts not built yet, are listed with their reason
 which CI prints. The sign-off command's last line is its verdict: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every failure is on that list.
 
-The phase rotator's rows are newer. Its bench (`signoff sim ... rot`, 2026-12-24) read at tt,
-ss and ff: step error 0.54, 0.52, 0.48 ps (limit 0.78), deviation from the line 0.80, 0.81, 0.93 ps (3.1),
-every period (rising edges) within T ± 2.6 ps, added jitter 0.23, 0.32, 0.14 ps (0.5), and 0.70 mW at tt (2). Its spacing
-over 30 seeds (`make rot-spacing`) runs outside CI; the datasheet's section *The phase rotator* has it.
+The phase rotator's rows are newer. Its bench (`signoff sim ... rot` on f27a419, 2026-12-24) read at tt,
+ss and ff: step error 0.41, 0.28, 0.44 ps (limit 0.78), deviation from the line 0.89, 0.78, 1.30 ps (3.1),
+every period (rising edges) within T ± 2.6 ps, added jitter 0.05, 0.08, 0.03 ps (0.5), and 1.50 mW at tt (2). Its
+30-seed spacing (`make rot-spacing`, outside CI) read 2.53, 3.11, 2.48 ps (4).
 
 ## Getting started
 
@@ -122,7 +122,7 @@ and datasheet targets.
 | bias | `analog/bias.sp` | beta multiplier with start-up, 20 µA to the pump, buffered vmid at 0.48·vdd |
 | ring | `analog/ring.sp` | fully skewed ten-phase ring, NMOS footers on vctrl, 4-bit switched gate-load bank, ring_start switches |
 | phbuf | `analog/phbuf.sp` | ten phase buffers (4-fin input, 8-fin output for the rotator), divider tap on n0, dummy taps on n1..n9 |
-| rot | `analog/rot.sp` | phase rotator: ten cells of two one-hot 5:1 muxes, ramp drivers and sixteen resistor legs on one thermometer word; code c moves every output c·1.5625 ps |
+| rot | `analog/rot.sp` | phase rotator: ten cells of two one-hot 5:1 tri-state muxes, ramp drivers and sixteen resistor legs on one thermometer word; code c moves every output c·1.5625 ps |
 | div16 | `analog/div16.sp` | TSPC divide-by-16 with reset and a retimed output |
 | vreg | `analog/vreg.sp` | the ring's regulated rail at 0.865·vdd, reference filtered at 20 kHz and precharged by ring_start; designed, but the ring is not on it yet (`signoff/pending`) |
 | logic | `rtl/*.sv` | sequencer, band search, lock detect (slip count and a run of narrow pulses), pump trim, registers, watchdogs, reference monitor, the fdiv-domain gap detector with the re-arm in holdover, and the phase rotator's code, word and selects (`rtl/nsk_rot.sv`) |

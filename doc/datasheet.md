@@ -215,20 +215,22 @@ as built (`signoff sim ... vreg_char`, 2026-12-23):
 ## The phase rotator
 
 `analog/rot.sp` moves all ten phases together for the receiver's tracking loop: code c (0 to 159) sets each
-output pr(j) c × 1.5625 ps after ph(j) plus the rotator's own delay (about 110 ps at tt), and 160 codes are one
-period, so the code wraps without end in either direction. Each of its ten identical cells mixes a phase of
-its own parity (side A) and one of the other (side B), chosen by one-hot selects that all cells share; each
-side's mux feeds a pre-inverter and a ramp driver (about 60 ps ramps, so that A's and B's overlap across the
-25 ps between them), and sixteen unit legs, one for each bit of the thermometer word, join one driver or the
-other to the mixing node through equal resistors, so the node's time constant and slope are the same at every
-code. Two inverters drive the sampler's clock pin. The logic (`rtl/nsk_rot.sv`, section *The phase rotator's
-logic*) changes a select only on a side with no leg on and one leg an update, the selects on fdiv's rising
-edge and the word on its falling edge. The code holds wherever fdiv stops (the divider reset of a gap's
-re-arm, a dead ring, standby); through a reference gap's holdover fdiv runs on, and so does the rotator under
-rot_step.
+output pr(j) c × 1.5625 ps after ph(j) plus the rotator's own delay (56.6 ps at tt in the rot bench), and 160
+codes are one period, so the code wraps without end in either direction. Each of its ten identical cells
+mixes a phase of its own parity (side A) and one of the other (side B), chosen by one-hot selects that all
+cells share. Each side's mux is five tri-state inverters onto one node, so a phase line carries only gates
+whatever the selects; an inverter after it drives a ramp driver (24 fF, ramps long enough that A's and B's
+overlap across the 25 ps between them), and sixteen unit legs, one for each bit of the thermometer word, join
+one driver or the other to the mixing node through equal resistors, so the node's time constant and slope are
+the same at every code. One 16-fin inverter reads the mixing node and drives the sampler's clock pin. The
+stages on the rising output edge's path (the samplers' edge) are slvt, for mismatch (below). The logic
+(`rtl/nsk_rot.sv`, section *The phase rotator's logic*) changes a select only on a side with no leg on and
+one leg an update, the selects on fdiv's rising edge and the word on its falling edge. The code holds wherever
+fdiv stops (the divider reset of a gap's re-arm, a dead ring, standby); through a reference gap's holdover
+fdiv runs on, and so does the rotator under rot_step.
 
 Two uses stand. In the product the samplers sit on pr0..pr9 and the rotator alone loads ph0..ph9; in the blind
-oversampling use the samplers sit on ph0..ph9. phbuf's output stage is 8 fins (was 4) for the rotator's mux
+oversampling use the samplers sit on ph0..ph9. phbuf's output stage is 8 fins (was 4) for the rotator's
 inputs, its input stage and so the ring's load unchanged; every bench that loads the phases with a capacitor
 takes the heavier of the two uses (section *Benches*).
 
@@ -237,34 +239,49 @@ word and selects from the logic's own sequence (`build/tb/rot_seq`), one update 
 where fdiv's edges fall: a ramp from code 159 up through 0..32 and back down to 15, which covers a rise and a
 fall of the word and both select changes in each direction. Samplers on pr0..pr9 are capacitors of the kit
 flip-flop's clock pin charge. Figures of the integration run (`signoff sim signoff/namskewring.toml rot`, tt,
-ss and ff, 2026-12-24, no mismatch):
+ss and ff, on f27a419, 2026-12-24, no mismatch):
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
-| `rot_dnl`, worst \|step − 1.5625 ps\| over codes 0..32 | 0.544 ps | 0.521 ps | 0.484 ps | ≤ 0.78 ps |
-| `rot_inl`, worst deviation from the straight line | 0.797 ps | 0.812 ps | 0.927 ps | ≤ 3.1 ps (stretch 1.56) |
-| `rot_glitch`: every period within T ± 2.6 ps, no pulse under 0.4·T | 1 (2.44 ps, 0.47·T) | 1 (2.26 ps, 0.44·T) | 1 (2.45 ps, 0.44·T) | = 1 |
-| `rot_jitter`, added, from .noise at its crossings, 10 kHz to 125 MHz | 0.233 ps | 0.317 ps | 0.145 ps | ≤ 0.5 ps |
-| `rot_power`, the rotator's own supply with the samplers | 0.705 mW | 0.649 mW | 0.719 mW | ≤ 2 mW at tt |
-| input charge a phase over a rising edge (`rot_cin_ff`) | 2.35 fF | 2.33 fF | 2.34 fF | none |
+| `rot_dnl`, worst \|step − 1.5625 ps\| over codes 0..32 | 0.405 ps | 0.282 ps | 0.439 ps | ≤ 0.78 ps |
+| `rot_inl`, worst deviation from the straight line | 0.892 ps | 0.776 ps | 1.30 ps | ≤ 3.1 ps (stretch 1.56) |
+| `rot_glitch`: every period within T ± 2.6 ps, no pulse under 0.4·T | 1 (2.05 ps, 0.44·T) | 1 (1.90 ps, 0.43·T) | 1 (2.22 ps, 0.44·T) | = 1 |
+| `rot_jitter`, added, from .noise at its crossings, 10 kHz to 125 MHz | 0.049 ps | 0.078 ps | 0.033 ps | ≤ 0.5 ps |
+| `rot_power`, the rotator's own supply with the samplers | 1.50 mW | 1.49 mW | 1.55 mW | ≤ 2 mW at tt |
+| input charge a phase over a rising edge (`rot_cin_ff`) | 4.17 fF | 3.70 fF | 4.98 fF | none |
 
 `rot_glitch` judges the periods between rising edges, the edges that clock the samplers; the periods between
-falling edges are printed apart and reach 2.64, 2.46 and 2.59 ps at tt, ss and ff, over the 2.6 ps that the
-rising edges keep. The worst step is the first after the B select moves (0 → 1) at every corner; the jitter is mostly the mux and
-pre-inverter stage, taken at its switching point (an upper bound). `doc/plots/rot_steps.png` draws each
-corner's deviation and steps (`make rot-record`, `make rot-plot`). The planted fault
-`tests/faults/rot_leg_wrong_bit.patch` (leg 5 of every cell on word bit 6) read a step error of 1.79 ps and
-glitch_ok 0 at tt by hand (2026-12-24); the sign-off run's faults check runs it at every corner.
+falling edges are printed apart (1.99, 1.88 and 2.01 ps at tt, ss and ff). `doc/plots/rot_steps.png` draws
+each corner's deviation and steps (`make rot-record`, `make rot-plot`). The planted fault
+`tests/faults/rot_leg_wrong_bit.patch` (leg 5 of every cell on word bit 6) read a step error of 1.78 ps and
+glitch_ok 0 at tt by hand on a patched copy of f27a419 (2026-12-24); the sign-off run's faults check runs it at every
+corner.
 
 `rot_spacing` (30 seeds of threshold mismatch at codes 0, 8, 16 and 24, the rotator as phbuf's load and the
-samplers on pr0..pr9) runs in the phases bench's rotator session, about 1.5 hours a corner on one core by an estimate from a two-seed run at ss, which
-CI has no room for: `make rot-spacing` runs it at tt, ss and ff, and the row stays on `signoff/pending`. The
-whole 30-seed run has not been made yet. Two seeds at ss (a scratch run of the session, 2026-12-24) read a
-worst spacing of 5.44 ps at code 0 against the 4 ps limit, the rotator adding 2.35 ps rms to a spacing (pr against
-ph in the same runs); the rotator's header estimated 0.95 ps by hand. The likely cause is the 2-fin
-pre-inverter's threshold on the mux node's edge, which the mux's 30 kΩ slows; the cell is not resized yet.
-The session's start was mended twice on the way (note *Phases bench's rotator session: seeds that started
-inside the rotator's own transient*).
+samplers on pr0..pr9) runs in the phases bench's rotator session, which CI has no room for: `make rot-spacing`
+runs it at tt, ss and ff, each corner as two batches of 15 seeds joined by `scripts/rot-spacing-join.sh`, and
+the row stays on `signoff/pending`. The 30-seed run of f27a419 (`make rot-spacing`, 2026-12-24, six batches
+at once, 36.6 to 39.4 min each) met the 4 ps at every corner:
+
+| corner | worst \|spacing − 25 ps\| at code 0, 8, 16, 24 | `rot_spacing` | the same seeds on ph0..ph9 with samplers (`phase_spacing`) | rotator's share at code 0, rms |
+|---|---|---|---|---|
+| tt | 2.31, 1.96, 2.53, 1.98 ps | 2.53 ps | 1.94 ps | 0.44 ps |
+| ss | 3.00, 2.50, 3.11, 2.61 ps | 3.11 ps | 2.16 ps | 0.72 ps |
+| ff | 2.15, 1.78, 2.48, 1.88 ps | 2.48 ps | 2.12 ps | 0.31 ps |
+
+The rotator's share is the rms of pr's spacing less ph's in the same runs, which the session prints at every
+code as `rot_added_sigma_rms_codeC_ps`; only at code 0 does pr(j) follow ph(j) alone, so at codes 8, 16 and
+24 that figure compares spacings of different phase pairs and is not the rotator's share.
+
+The first cell missed it: two seeds at ss (a scratch run of the session, 2026-12-24) read a worst spacing of
+5.44 ps at code 0, the rotator adding 2.35 ps rms to a spacing. The rot_sens bench (`make bench B=rot_sens
+CORNER=ss`, by hand) moves each FinFET's threshold by one sigma in turn in one cell and sums the moves of the
+rising output edge: 1.76 ps a sigma on the first cell at ss (a scratch version of the bench), most of it a
+2-fin pre-inverter that read the slow node behind the mux's 30 kΩ. The cell as built reads 0.41 ps at ss at
+code 0, 0.35 ps at code 8, 0.26 ps at tt and 0.19 ps at ff (rot_sens, on f27a419's cell, 2026-12-24; note
+*Rotator: threshold mismatch moved the first cell's rising edge by 1.76 ps a sigma*). The session's start
+was mended twice on the way (note *Phases bench's rotator session: seeds that started inside the rotator's
+own transient*).
 
 ## Bring-up code
 
@@ -311,6 +328,7 @@ moves the code, and check the errors; the logic bench's case `rot_move_call` run
 | osc | `benches/osc.sh` | every band at the window ends and vmid, per-side reach, local gain and the linear loop, at both temperature ends |
 | phases | `benches/phases.sh` | phase spacing over 30 seeds of threshold mismatch and the ring's power, at 4.0 GHz with sampler loads; with `PHASES_ROT=1` (`make rot-spacing`, outside CI) the rotator's use over the same seeds at codes 0, 8, 16 and 24 |
 | rot | `benches/rot.sh` | the phase rotator driven by ring and phbuf at 4.0 GHz through the logic's own ramp (build/tb/rot_seq): step error and deviation over codes 0..32, periods and pulses through the ramp up and down, power, input charge a phase, added jitter from .noise |
+| rot_sens | `benches/rot_sens.py`, by hand (`make bench B=rot_sens CORNER=ss`) | one rotator cell at one code on ideal phases, each FinFET's threshold moved by one sigma in turn: the rising and falling output edges' sigma and each device group's share |
 | spur | `benches/spur.sh` | vctrl's ripple in lock and the reference spur |
 | offset | `benches/offset.sh` | static phase error over 30 seeds of threshold mismatch |
 | window | `benches/window.sh` | the pulse-width window's margin and slip time, and its cut on a lone DN pulse |
@@ -328,7 +346,7 @@ Longer runs are make targets whose results are recorded: `make loop-full CORNER=
 loop at ss or ff), `make reference-sweep` (the model over 212.5 to 287.5 MHz in 0.5 MHz steps at every corner,
 `doc/reference-sweep.md`), `make crossings` (each block's shortest bench at the crossings of the
 specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`), `make rot-spacing` (the
-rotator's 30 seeds at tt, ss and ff, about 1.5 hours a corner by an estimate), `make offset-groups` and `make offset-loop`
+rotator's 30 seeds at tt, ss and ff in six batches of 15 seeds, about 40 minutes with make -j6), `make offset-groups` and `make offset-loop`
 (`doc/offset.md`), `make hold-hot` (`doc/hold.md`), `make vreg-char`, `make supply-tone` and
 `make logic-tables` (the logic bench's oscillator tables). `make rot-seq` builds `build/tb/rot_seq`, which
 prints the phase rotator's word and selects at every fdiv edge from the verilated RTL (`rot_seq --code C0
@@ -340,9 +358,10 @@ and of the README from that data.
 Every bench that stands a capacitor on ph0..ph9 for the phases' load (the characterisation, osc, the lock-band
 search of spur, offset and rot, the loop decks and the ring's noise) takes the heavier of the two uses,
 measured at its own corner by `benches/phase_load.sh`: a sampler's clock pin (0.47 fF at tt) or the charge
-that one phase gives the rotator's mux inputs over a rising edge (about 2 fF). With the heavier load the
-ring's frequency moved by under 0.01 % (band 0's top at tt −40 °C, 8.5917 against 8.5914 GHz, osc bench with a
-first rotator of the same input structure, 2026-12-24): phbuf's input stage, the ring's load, is unchanged.
+that one phase gives the rotator's tri-state mux inputs over a rising edge (4.18 fF at tt, 3.69 at ss and
+4.99 at ff in the rot bench of f27a419). With the first rotator's load (about 2.5 fF) in place of the
+sampler's, the ring's frequency moved by under 0.01 % (band 0's top at tt −40 °C, 8.5917 against 8.5914 GHz,
+osc bench, 2026-12-24): phbuf's input stage, the ring's load, is unchanged.
 
 The measurement tool `nskmeas` (`meas/`) reads ngspice waveforms and prints the benches' figures, and the loop
 model `nskmodel` (`model/`) runs cold starts, lock points, step responses and the supply transfer on a

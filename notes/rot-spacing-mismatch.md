@@ -37,5 +37,7 @@ sweep on ideal phases (2026-12-24), then in the rot bench at tt, ss and ff:
 
 The rvt cell's shortest pulse at ss came to 0.400 of the period against the 0.4 that `rot_glitch` asks; the
 slvt cell's was 0.427. The built cell's whole rot bench figures are in the datasheet, section *The phase
-rotator*. `rot_spacing` itself is the phases bench's rotator session over 30 seeds (`make rot-spacing`); its
-figures are in the datasheet too.
+rotator*. `rot_spacing` itself, the phases bench's rotator session over 30 seeds at codes 0, 8, 16 and 24
+(`make rot-spacing` on f27a419, 2026-12-24), read 2.53, 3.11 and 2.48 ps at tt, ss and ff against 4 ps, the
+worst at code 16 at every corner; at code 0 the rotator added 0.44, 0.72 and 0.31 ps rms to a spacing (pr
+against ph in the same runs), against the first cell's 2.35 ps at ss.
