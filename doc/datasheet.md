@@ -601,14 +601,22 @@ ran 34.0 min for its 327.6 ns (42.8 min in the CI run of 1cb2a24, on a busier ma
 Since that run the phase rotator adds the rot bench at three corners (4.0, 3.35 and 4.92 min in the
 integration run of 2026-12-24, with six other simulations on the machine) and its planted fault's rerun of
 it, and every bench that loads the phases measures the phase load (about 7 s a run, 21 runs); the phases
-bench's rotator session (about 1.5 hours a corner, estimated) runs outside CI (`make rot-spacing`). CI's sign-off run now
+bench's rotator session (about 75 minutes a corner on one core) runs outside CI (`make rot-spacing`). CI's sign-off run now
 uses at most six cores (`scripts/signoff-run.sh`): the tt loop bench sets the rows' length at any width, and
 with every core busy each run took about 1.3 times as long, which the clean-clone CI run of 86c478f
 (2026-12-24, nothing else running) did not bear out: its rows' runs came to 213.5 core-minutes, the rot bench
 13.0 of them (4.1, 3.5 and 5.4 min), and the whole run took 57.9 min (rows 42.8 min, the tt loop bench 42.8).
 With the faults it came to 263.4 core-minutes counted from each run's start, over the 250 (`signoff/pending`,
 `ci-time`); `scripts/signoff-run.sh` counted 287.3 from the run folders' creation, which took in 24.0 min of
-a fault's corners queued behind each other, and now counts from each run's start.
+a fault's corners queued behind each other, and now counts from each run's start. A second clean-clone run,
+of 69415c7 (the same day), took 59.0 min and 272.9 core-minutes.
+
+The clean-clone CI run of ed60f81 (2026-12-24, nothing else running, the second rotator cell) took 50.6 min
+and 219.2 core-minutes, with 21.0 min of fault corners queued on top. The sign-off run took 49.3 min: rows
+176.0 core-minutes (the tt loop bench 35.6 min, the rot bench 4.2, 3.9 and 5.6 min), faults 43.2 (the rot
+fault's rerun 13.5, the pump fault's 12.4). It met the 60 min and the 250 core-minutes. The nearly equal
+benches of the two runs before it took 20 to 25 % longer each, so the machine's speed from run to run is as
+large as the margin, and `ci-time` stays on `signoff/pending` until runs agree.
 
 A run's time counts from its folder's creation, which can come before a core is free for it. Preset, ring_start and
 release once ran each transient twice (note *Benches: batch ngspice ran each transient twice*).
