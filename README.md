@@ -87,7 +87,7 @@ which CI prints. The sign-off command's last line is its verdict: only `SIGNOFF 
 The phase rotator's rows are newer. Its bench (`signoff sim ... rot` on f27a419, 2026-12-24) read at tt,
 ss and ff: step error 0.41, 0.28, 0.44 ps (limit 0.78), deviation from the line 0.89, 0.78, 1.30 ps (3.1),
 every period (rising edges) within T ± 2.6 ps, added jitter 0.05, 0.08, 0.03 ps (0.5), and 1.50 mW at tt (2). Its
-30-seed spacing (`make rot-spacing`, outside CI) read 2.53, 3.11, 2.48 ps (4).
+30-seed spacing (`make rot-spacing` on f27a419, outside CI) read 2.53, 3.11, 2.48 ps (4).
 
 ## Getting started
 
