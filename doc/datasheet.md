@@ -614,9 +614,10 @@ of 69415c7 (the same day), took 59.0 min and 272.9 core-minutes.
 The clean-clone CI run of ed60f81 (2026-12-24, nothing else running, the second rotator cell) took 50.6 min
 and 219.2 core-minutes, with 21.0 min of fault corners queued on top. The sign-off run took 49.3 min: rows
 176.0 core-minutes (the tt loop bench 35.6 min, the rot bench 4.2, 3.9 and 5.6 min), faults 43.2 (the rot
-fault's rerun 13.5, the pump fault's 12.4). It met the 60 min and the 250 core-minutes. The nearly equal
-benches of the two runs before it took 20 to 25 % longer each, so the machine's speed from run to run is as
-large as the margin, and `ci-time` stays on `signoff/pending` until runs agree.
+fault's rerun 13.5, the pump fault's 12.4). It met the 60 min and the 250 core-minutes. The clean-clone CI run of df0a482 an hour later (documents
+changed only, nothing else running) took 62.4 min and 285.0 core-minutes (rows 237.5, faults 47.4, the tt loop
+bench 46.0 min), over both, as were the two runs before ed60f81: the machine's speed moves each bench by 20
+to 30 % from run to run, more than the margin, and `ci-time` stays on `signoff/pending`.
 
 A run's time counts from its folder's creation, which can come before a core is free for it. Preset, ring_start and
 release once ran each transient twice (note *Benches: batch ngspice ran each transient twice*).

@@ -38,4 +38,4 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R29 bench time-outs with little in hand | each bench's `minutes` in `signoff/namskewring.toml`; CI's log of each bench's time | fixed: every `minutes` set to at least twice the bench's time in the clean-clone CI runs on record (ring_start 6.5, model 10, preset 5, release 5, loop 95 min among them); the runs stay bounded by counts |
 | R30 cold lock names the phase, not the flag | the model bench prints `cold_lock_flag_us` beside `cold_lock_us`; the datasheet's section on lock times; the lock-transient plot's title names both | fixed: phase within 25 ps after 3.33, 3.43 and 3.30 µs, `lock` high after 5.65 µs at tt, ss and ff, the worst of the bench's references (`signoff sim ... model`, 2026-12-23) |
 | R31 a 200 kHz reference filter fails the supply row | `analog/vreg.sp`: vring's reference is 0.4325·vdd through 2 MΩ and 4 pF, shorted by ring_start | fixed in the design: 20 kHz at tt, 27 kHz at ff with the passives 15 % low; the short charges it within the bias wait (0.2 µs time constant). The supply row that judges it is open (R28) |
-| R35 the new benches against CI's time | the transfer by `.ac` at the ring's held bias points, the pushing from two settled points and a vdd step within 10 ns (`benches/supply_lib.sh`); the 200 MHz tone run (`benches/supply.sh`); `make vreg-char`; CI's log of each bench's time; the rot bench, one run a corner (`benches/rot.sh`); the phases bench's rotator session, `make rot-spacing`; CI's sign-off run on at most six cores (`scripts/signoff-run.sh`) | the supply bench took 4.5 to 4.7 min a corner, and with it the clean-clone CI run of 2026-12-23 took 59.6 min and 254.9 core-minutes, over the 250; it runs by hand (`make supply-tone`) until room is made, so its row is open. The faults' reruns were not shortened yet. The rotator's sweep and ramp are one run a corner: 4.0, 3.35 and 4.92 min at tt, ss and ff with six other runs on the machine (2026-12-24), over the 2.5 min planned; its 30 seeds at four codes take about 75 minutes a corner on one core (`make rot-spacing` on f27a419, 2026-12-24: six batches of 15 seeds at once, 36.6 to 39.4 min each; `rot_spacing` 2.53, 3.11 and 2.48 ps at tt, ss and ff against 4), which CI has no room for, so `rot_spacing` stays on `signoff/pending`. The second cell's rot bench took 3.95, 4.67 and 5.97 min at tt, ss and ff (f27a419, 2026-12-24, beside the six batches of that run). With a full machine each run took about 1.3 times as long, so CI's sign-off run uses at most six cores; the clean-clone CI run of 86c478f (2026-12-24) took 57.9 min and 263.4 core-minutes counted from each run's start (287.3 from folder creation), over the 250: open as `ci-time`. The clean-clone CI run of ed60f81 (2026-12-24, nothing else running) took 50.6 min and 219.2 core-minutes, within both, with each bench 20 to 25 % shorter than in the two runs before; `ci-time` stays open until runs agree |
+| R35 the new benches against CI's time | the transfer by `.ac` at the ring's held bias points, the pushing from two settled points and a vdd step within 10 ns (`benches/supply_lib.sh`); the 200 MHz tone run (`benches/supply.sh`); `make vreg-char`; CI's log of each bench's time; the rot bench, one run a corner (`benches/rot.sh`); the phases bench's rotator session, `make rot-spacing`; CI's sign-off run on at most six cores (`scripts/signoff-run.sh`) | the supply bench took 4.5 to 4.7 min a corner, and with it the clean-clone CI run of 2026-12-23 took 59.6 min and 254.9 core-minutes, over the 250; it runs by hand (`make supply-tone`) until room is made, so its row is open. The faults' reruns were not shortened yet. The rotator's sweep and ramp are one run a corner: 4.0, 3.35 and 4.92 min at tt, ss and ff with six other runs on the machine (2026-12-24), over the 2.5 min planned; its 30 seeds at four codes take about 75 minutes a corner on one core (`make rot-spacing` on f27a419, 2026-12-24: six batches of 15 seeds at once, 36.6 to 39.4 min each; `rot_spacing` 2.53, 3.11 and 2.48 ps at tt, ss and ff against 4), which CI has no room for, so `rot_spacing` stays on `signoff/pending`. The second cell's rot bench took 3.95, 4.67 and 5.97 min at tt, ss and ff (f27a419, 2026-12-24, beside the six batches of that run). With a full machine each run took about 1.3 times as long, so CI's sign-off run uses at most six cores; the clean-clone CI run of 86c478f (2026-12-24) took 57.9 min and 263.4 core-minutes counted from each run's start (287.3 from folder creation), over the 250: open as `ci-time`. The clean-clone CI run of ed60f81 (2026-12-24, nothing else running) took 50.6 min and 219.2 core-minutes, within both, and that of df0a482 (documents only) an hour later 62.4 min and 285.0 core-minutes, over both: each bench moves by 20 to 30 % from run to run, and `ci-time` stays open |
