@@ -282,24 +282,36 @@ std::vector<double> folded_psd(const std::vector<double>& freq_hz, const std::ve
 std::vector<TimingStage> parse_timing_stages(std::istream& input, const std::string& source) {
   std::vector<TimingStage> stages;
   for (const Record& record : parse_records(input, source)) {
-    record.expect({4, 6}, "name noise_file slope_v_per_s selector,... [current_a half_swing_v]");
+    // An optional last field weight=W
+    double weight = 1.0;
+    Record fields = record;
+    if (!fields.fields.empty() && fields.fields.back().rfind("weight=", 0) == 0) {
+      const std::string text = fields.fields.back().substr(7);
+      char* end = nullptr;
+      weight = std::strtod(text.c_str(), &end);
+      if (text.empty() || *end != '\0' || !(weight > 0.0) || !std::isfinite(weight))
+        throw Error(record.where + ": weight '" + text + "' is not a positive number");
+      fields.fields.pop_back();
+    }
+    fields.expect({4, 6}, "name noise_file slope_v_per_s selector,... [current_a half_swing_v] [weight=W]");
     auto positive = [&](std::size_t k, const std::string& what) {
-      const double value = record.number(k);
-      if (!(value > 0.0)) throw Error(record.where + ": " + what + " '" + record.fields[k] + "' is not positive");
+      const double value = fields.number(k);
+      if (!(value > 0.0)) throw Error(fields.where + ": " + what + " '" + fields.fields[k] + "' is not positive");
       return value;
     };
     TimingStage stage;
-    stage.name = record.fields[0];
-    stage.noise_path = record.fields[1];
+    stage.name = fields.fields[0];
+    stage.noise_path = fields.fields[1];
     stage.slope_v_per_s = positive(2, "slope");
-    std::stringstream list(record.fields[3]);
+    std::stringstream list(fields.fields[3]);
     for (std::string item; std::getline(list, item, ',');)
       if (!item.empty()) stage.selectors.push_back(item);
-    if (stage.selectors.empty()) throw Error(record.where + ": no selector");
-    if (record.fields.size() == 6) {
+    if (stage.selectors.empty()) throw Error(fields.where + ": no selector");
+    if (fields.fields.size() == 6) {
       stage.held_current_a = positive(4, "held current");
       stage.half_swing_v = positive(5, "half swing");
     }
+    stage.weight = weight;
     stages.push_back(stage);
   }
   if (stages.empty()) throw Error(source + ": no stages");
@@ -317,13 +329,14 @@ std::vector<double> edge_timing_psd(const TimingStage& stage, const std::vector<
   std::vector<double> timing;
   if (!stage.held()) {
     const double slope2 = stage.slope_v_per_s * stage.slope_v_per_s;
-    for (double value : selected) timing.push_back(value / slope2);
+    for (double value : selected) timing.push_back(value * stage.weight * stage.weight / slope2);
     return timing;
   }
   if (!(stage.half_swing_v > 0.0)) throw Error("stage " + stage.name + ": half swing must be positive");
   const double pi = std::acos(-1.0);
   const double window_s = stage.half_swing_v / stage.slope_v_per_s;
-  const double scale = window_s * window_s / (stage.held_current_a * stage.held_current_a);
+  const double scale =
+      window_s * window_s * stage.weight * stage.weight / (stage.held_current_a * stage.held_current_a);
   for (std::size_t k = 0; k < freq_hz.size(); ++k) {
     const double x = pi * freq_hz[k] * window_s;
     timing.push_back(selected[k] * scale / (1.0 + x * x));

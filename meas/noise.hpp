@@ -58,16 +58,18 @@ struct TimingStage {
   std::vector<std::string> selectors;
   double held_current_a = 0.0;  // 0 at a switching point
   double half_swing_v = 0.0;
+  double weight = 1.0;          // share of this stage's edge timing that reaches the edge measured
   bool held() const { return held_current_a > 0.0; }
 };
 
 // Stage file: one stage a line, 'name noise_file slope_v_per_s selector,...' at a switching point or
-// 'name noise_file slope_v_per_s selector,... current_a half_swing_v' at a held node; '#' comments
+// 'name noise_file slope_v_per_s selector,... current_a half_swing_v' at a held node, either with an optional
+// last field 'weight=W' (the edge measured moves W s for each s this stage's edge moves); '#' comments
 std::vector<TimingStage> parse_timing_stages(std::istream& input, const std::string& source);
 std::vector<TimingStage> read_timing_stages(const std::string& path);
 
 // PSD of one edge's timing in s^2/Hz at the sweep's frequencies, before the edge samples it. At a
-// switching point S_v / slope^2. At a held node the edge's error is the noise charge over the discharge,
+// switching point S_v / slope^2, times the weight squared. At a held node the edge's error is the noise charge over the discharge,
 // divided by the current: S_i tau^2 / I^2 through the window's 1 / (1 + (pi f tau)^2), with tau the
 // discharge's span, half_swing / slope (the window has the low-frequency value and the noise bandwidth,
 // 1 / (2 tau), of the window's sinc^2).

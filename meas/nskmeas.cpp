@@ -57,7 +57,7 @@ const char* usage =
     "  nskmeas edges --wave FILE --col COL --level V --edge rise|fall [--band V]\n"
     "  nskmeas power --wave FILE --supply COL --vdd V --from S --to S\n"
     "  nskmeas rotator --wave FILE --ring-cols COL,.. --out-cols COL,.. --level V --updates CSV\n"
-    "               --sweep-codes FIRST:LAST --settle S --glitch-tol S --least-pulse RATIO\n"
+    "               --glitch-tol S --least-pulse RATIO\n"
     "               [--band V] [--positions-out CSV]\n"
     "  nskmeas edge-charge --wave FILE --current-cols COL,.. --edge-cols COL,.. --level V --vdd V\n"
     "               --at S,S,.. --half-window S [--band V]\n"
@@ -742,12 +742,13 @@ EdgeNoise edge_noise(const std::vector<meas::TimingStage>& stages, double ref_hz
     const double stage_s2 = meas::integrated_psd(sweep.freq_hz, timing);
     edge.jitter_s2 += stage_s2;
     if (stage.held())
-      std::fprintf(stderr, "nskmeas: stage %s: held at %.4g uA, %.4g V/ps, %.4g fs rms\n", stage.name.c_str(),
-                   stage.held_current_a * 1e6, stage.slope_v_per_s / ps_per_s, std::sqrt(stage_s2) * 1e15);
-    else
-      std::fprintf(stderr, "nskmeas: stage %s: %.4g V rms at %.4g V/ps, %.4g fs rms\n", stage.name.c_str(),
-                   std::sqrt(stage_s2) * stage.slope_v_per_s, stage.slope_v_per_s / ps_per_s,
+      std::fprintf(stderr, "nskmeas: stage %s: held at %.4g uA, %.4g V/ps, weight %.4g, %.4g fs rms\n",
+                   stage.name.c_str(), stage.held_current_a * 1e6, stage.slope_v_per_s / ps_per_s, stage.weight,
                    std::sqrt(stage_s2) * 1e15);
+    else
+      std::fprintf(stderr, "nskmeas: stage %s: %.4g V rms at %.4g V/ps, weight %.4g, %.4g fs rms\n",
+                   stage.name.c_str(), std::sqrt(stage_s2) * stage.slope_v_per_s / stage.weight,
+                   stage.slope_v_per_s / ps_per_s, stage.weight, std::sqrt(stage_s2) * 1e15);
   }
   return edge;
 }
@@ -1039,24 +1040,26 @@ int run_osc_noise(const Options& options) {
 }
 
 
-// Updates table 'update,word_s,code' with that header
+// Updates table 'update,word_s,code,next_s' with that header
 std::vector<meas::RotatorUpdate> read_updates(const std::string& path) {
   std::ifstream input(path);
   if (!input) throw Error(path + ": cannot open");
   std::string line;
-  if (!std::getline(input, line) || line != "update,word_s,code")
-    throw Error(path + ": the header must be 'update,word_s,code'");
+  if (!std::getline(input, line) || line != "update,word_s,code,next_s")
+    throw Error(path + ": the header must be 'update,word_s,code,next_s'");
   std::vector<meas::RotatorUpdate> updates;
   for (std::size_t row = 2; std::getline(input, line); ++row) {
     const auto fields = split_items(line);
-    if (fields.size() != 3) throw Error(path + ":" + std::to_string(row) + ": three fields expected");
+    const std::string where = path + ":" + std::to_string(row);
+    if (fields.size() != 4) throw Error(where + ": four fields expected");
     char* end = nullptr;
     meas::RotatorUpdate update;
     update.word_s = std::strtod(fields[1].c_str(), &end);
-    if (*end != '\0' || !std::isfinite(update.word_s)) throw Error(path + ":" + std::to_string(row) + ": bad time");
+    if (*end != '\0' || !std::isfinite(update.word_s)) throw Error(where + ": bad time");
     update.code = std::strtol(fields[2].c_str(), &end, 10);
-    if (*end != '\0' || update.code < 0 || update.code > 159)
-      throw Error(path + ":" + std::to_string(row) + ": bad code");
+    if (*end != '\0' || update.code < 0 || update.code > 159) throw Error(where + ": bad code");
+    update.next_s = std::strtod(fields[3].c_str(), &end);
+    if (*end != '\0' || !std::isfinite(update.next_s)) throw Error(where + ": bad next change");
     updates.push_back(update);
   }
   if (updates.size() < 3) throw Error(path + ": fewer than three updates");
@@ -1078,13 +1081,8 @@ int run_rotator(const Options& options) {
     falls.push_back(meas::crossing_times_s(wave.time_s(), wave.column(name), level_v, meas::Edge::fall, band_v));
   }
   const auto updates = read_updates(options.text("updates"));
-  const std::string codes = options.text("sweep-codes");
-  const auto colon = codes.find(':');
-  if (colon == std::string::npos) throw Error("--sweep-codes must be FIRST:LAST");
-  const long first_code = std::stol(codes.substr(0, colon));
-  const long last_code = std::stol(codes.substr(colon + 1));
 
-  // The ring's period over the updates, and where each word change falls on the ring
+  // The ring's period over the walk, and where each word change falls on the ring
   std::vector<double> window;
   for (double t : ring.front())
     if (t >= updates.front().word_s && t <= updates.back().word_s) window.push_back(t);
@@ -1097,8 +1095,7 @@ int run_rotator(const Options& options) {
     phase_min = std::min(phase_min, update.word_s - *(it - 1));
     phase_max = std::max(phase_max, update.word_s - *(it - 1));
   }
-  const auto sweep = meas::measure_rotator_sweep(ring, rises, updates, first_code, last_code,
-                                                 options.number("settle"), period);
+  const auto walk = meas::measure_rotator_walk(ring, rises, updates, period);
   const auto glitch = meas::measure_rotator_glitch(rises, falls, updates.front().word_s,
                                                    updates.back().word_s + period, period);
   const double tolerance = options.number("glitch-tol");
@@ -1106,11 +1103,21 @@ int run_rotator(const Options& options) {
   print_figure("period_ps", period * ps_per_s);
   print_figure("update_phase_min_ps", phase_min * ps_per_s);
   print_figure("update_phase_max_ps", phase_max * ps_per_s);
-  print_figure("clean_outputs", static_cast<double>(sweep.clean.size()));
-  print_figure("dnl_ps", sweep.dnl_s * ps_per_s);
-  print_figure("inl_ps", sweep.inl_s * ps_per_s);
-  print_figure("dnl_output", static_cast<double>(sweep.worst_output));
-  print_figure("dnl_code", static_cast<double>(sweep.worst_code));
+  print_figure("updates", static_cast<double>(updates.size()));
+  print_figure("moving_updates", static_cast<double>(walk.moving_updates));
+  print_figure("holds", static_cast<double>(walk.holds));
+  print_figure("outputs_read", static_cast<double>(walk.outputs_read));
+  print_figure("dnl_ps", walk.dnl_s * ps_per_s);
+  print_figure("dnl_output", static_cast<double>(walk.dnl_output));
+  print_figure("dnl_from_code", static_cast<double>(updates[walk.dnl_update - 1].code));
+  print_figure("dnl_to_code", static_cast<double>(updates[walk.dnl_update].code));
+  print_figure("inl_ps", walk.inl_s * ps_per_s);
+  print_figure("inl_output", static_cast<double>(walk.inl_output));
+  print_figure("inl_code", static_cast<double>(updates[walk.inl_update].code));
+  print_figure("path_spread_ps", walk.spread_s * ps_per_s);
+  print_figure("path_spread_output", static_cast<double>(walk.spread_output));
+  print_figure("path_spread_code", static_cast<double>(walk.spread_code));
+  print_figure("path_spread_visits", static_cast<double>(walk.spread_visits));
   print_figure("glitch_period_error_ps", glitch.worst_period_error_s * ps_per_s);
   print_figure("glitch_fall_period_error_ps", glitch.worst_fall_period_error_s * ps_per_s);
   print_figure("glitch_output", static_cast<double>(glitch.worst_output));
@@ -1119,9 +1126,15 @@ int run_rotator(const Options& options) {
   print_figure("glitch_ok", (glitch.worst_period_error_s <= tolerance && glitch.least_pulse_s >= least * period) ? 1 : 0);
   if (options.has("positions-out")) {
     std::ofstream table(options.text("positions-out"));
-    table << "code,position_ps\n";
-    for (std::size_t k = 0; k < sweep.positions_s.size(); ++k)
-      table << (first_code + static_cast<long>(k)) % 160 << ',' << sweep.positions_s[k] * ps_per_s << '\n';
+    table << "update,code,move";
+    for (std::size_t j = 0; j < walk.positions_s.size(); ++j) table << ",out" << j << "_ps";
+    table << '\n';
+    for (std::size_t u = 0; u < updates.size(); ++u) {
+      table << u << ',' << updates[u].code << ','
+            << (u == 0 ? 0 : walk.walk_code[u] - walk.walk_code[u - 1]);
+      for (const auto& position : walk.positions_s) table << ',' << position[u] * ps_per_s;
+      table << '\n';
+    }
     if (!table) throw Error(options.text("positions-out") + ": write failed");
   }
   return 0;
@@ -1267,8 +1280,8 @@ int main(int argc, char** argv) {
       return run_offset(Options(arguments, {"wave", "ref", "fb", "current", "level", "from", "cycles", "pattern"},
                                 {"band"}));
     if (command == "rotator")
-      return run_rotator(Options(arguments, {"wave", "ring-cols", "out-cols", "level", "updates", "sweep-codes",
-                                             "settle", "glitch-tol", "least-pulse"},
+      return run_rotator(Options(arguments, {"wave", "ring-cols", "out-cols", "level", "updates",
+                                             "glitch-tol", "least-pulse"},
                                  {"band", "positions-out"}));
     if (command == "edge-charge")
       return run_edge_charge(Options(arguments, {"wave", "current-cols", "edge-cols", "level", "vdd", "at",

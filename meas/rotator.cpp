@@ -13,6 +13,10 @@ namespace meas {
 namespace {
 
 constexpr long codes_a_period = 160;
+// An update's read edge comes from 7/8 of a period after its word change: the run's ring period may differ from
+// the period the line timing was laid out with by a few hundredths of a ps a cycle, so an edge a whole period
+// after the change may come a hair before it, and its next one a hair after the next line change
+constexpr double read_after = 0.875;
 
 // Latest edge at or before t, or NaN
 double latest_at_or_before(const std::vector<double>& edges, double t) {
@@ -28,73 +32,98 @@ double first_in(const std::vector<double>& edges, double t, double until) {
 
 }  // namespace
 
-RotatorSweep measure_rotator_sweep(const std::vector<std::vector<double>>& ring_rises_s,
-                                   const std::vector<std::vector<double>>& out_rises_s,
-                                   const std::vector<RotatorUpdate>& updates, long first_code,
-                                   long last_code, double settle_s, double period_s) {
+RotatorWalk measure_rotator_walk(const std::vector<std::vector<double>>& ring_rises_s,
+                                 const std::vector<std::vector<double>>& out_rises_s,
+                                 const std::vector<RotatorUpdate>& updates, double period_s) {
   if (ring_rises_s.size() != out_rises_s.size() || out_rises_s.empty())
     throw Error("as many ring nodes as outputs, and at least one");
   if (!(period_s > 0.0)) throw Error("period must be positive");
-  const long count = ((last_code - first_code) % codes_a_period + codes_a_period) % codes_a_period + 1;
-  if (count < 3) throw Error("a sweep of at least three codes");
-
-  // Find the updates that run through the sweep's codes, one up each
-  std::size_t first = updates.size();
-  for (std::size_t u = 0; u + count <= updates.size() && first == updates.size(); ++u) {
-    bool run = true;
-    for (long k = 0; k < count && run; ++k)
-      run = updates[u + k].code == (first_code + k) % codes_a_period;
-    if (run) first = u;
+  if (updates.size() < 3) throw Error("a walk of at least three updates");
+  for (std::size_t u = 0; u < updates.size(); ++u) {
+    if (u > 0 && !(updates[u].word_s > updates[u - 1].word_s)) throw Error("update times do not increase");
+    // two periods, less a thousandth of one for the times' rounding
+    if (!(updates[u].next_s >= updates[u].word_s + 1.999 * period_s))
+      throw Error("update " + std::to_string(u) + " is held under two periods before the next line change");
   }
-  if (first == updates.size())
-    throw Error("no run of updates through codes " + std::to_string(first_code) + " to " +
-                std::to_string(last_code));
-  for (std::size_t u = 1; u < updates.size(); ++u)
-    if (!(updates[u].word_s > updates[u - 1].word_s)) throw Error("update times do not increase");
 
-  RotatorSweep sweep;
-  sweep.first_update = first;
+  RotatorWalk walk;
+  walk.walk_code.push_back(updates.front().code);
+  for (std::size_t u = 1; u < updates.size(); ++u) {
+    const long move = ((updates[u].code - updates[u - 1].code) % codes_a_period + codes_a_period) % codes_a_period;
+    if (move != 0 && move != 1 && move != codes_a_period - 1)
+      throw Error("update " + std::to_string(u) + " moves the code by more than one step");
+    const long signed_move = move == 1 ? 1 : move == 0 ? 0 : -1;
+    walk.walk_code.push_back(walk.walk_code.back() + signed_move);
+    if (signed_move != 0) ++walk.moving_updates; else ++walk.holds;
+  }
+  if (walk.moving_updates < 2) throw Error("a walk with fewer than two moving updates");
+
   const double step = period_s / codes_a_period;
-  bool any = false;
+  bool first_output = true;
   for (std::size_t j = 0; j < out_rises_s.size(); ++j) {
     std::vector<double> position;
-    for (long k = 0; k < count; ++k) {
-      const std::size_t u = first + static_cast<std::size_t>(k);
-      const double until = u + 1 < updates.size() ? updates[u + 1].word_s : INFINITY;
-      const double edge = first_in(out_rises_s[j], updates[u].word_s + settle_s, until);
-      const double ring = std::isnan(edge) ? NAN : latest_at_or_before(ring_rises_s[j], edge);
-      if (std::isnan(ring)) break;
+    for (std::size_t u = 0; u < updates.size(); ++u) {
+      const double edge = first_in(out_rises_s[j], updates[u].word_s + read_after * period_s, updates[u].next_s);
+      if (std::isnan(edge))
+        throw Error("output " + std::to_string(j) + " has no rising edge at update " + std::to_string(u) +
+                    " (code " + std::to_string(updates[u].code) +
+                    ") between 7/8 of a period after its word change and the next line change");
+      const double ring = latest_at_or_before(ring_rises_s[j], edge);
+      if (std::isnan(ring)) throw Error("output " + std::to_string(j) + " has no ring edge before its edge");
       double p = edge - ring;
-      if (!position.empty()) p += period_s * std::round((position.back() - p) / period_s);
+      if (u > 0) {
+        const double expected = position.back() + static_cast<double>(walk.walk_code[u] - walk.walk_code[u - 1]) * step;
+        p += period_s * std::round((expected - p) / period_s);
+      }
       position.push_back(p);
     }
-    if (static_cast<long>(position.size()) != count) continue;
-    sweep.clean.push_back(j);
 
-    // Steps against a share of the period, and the line of that slope through the positions' mean
+    // Step error over the moving updates, in the walk's direction
     double offset = 0.0;
-    for (long k = 0; k < count; ++k) offset += position[k] - k * step;
-    offset /= static_cast<double>(count);
-    double dnl = 0.0, inl = 0.0;
-    long dnl_code = first_code;
-    for (long k = 0; k < count; ++k) {
-      inl = std::max(inl, std::fabs(position[k] - k * step - offset));
-      if (k > 0 && std::fabs(position[k] - position[k - 1] - step) > dnl) {
-        dnl = std::fabs(position[k] - position[k - 1] - step);
-        dnl_code = (first_code + k) % codes_a_period;
+    for (std::size_t u = 1; u < updates.size(); ++u) {
+      const long move = walk.walk_code[u] - walk.walk_code[u - 1];
+      if (move == 0) continue;
+      offset += position[u] - static_cast<double>(walk.walk_code[u]) * step;
+      const double error = std::fabs((position[u] - position[u - 1]) * static_cast<double>(move) - step);
+      if (first_output || error > walk.dnl_s) {
+        walk.dnl_s = error;
+        walk.dnl_output = j;
+        walk.dnl_update = u;
+      }
+      first_output = false;
+    }
+    offset /= static_cast<double>(walk.moving_updates);
+    for (std::size_t u = 1; u < updates.size(); ++u) {
+      if (walk.walk_code[u] == walk.walk_code[u - 1]) continue;
+      const double deviation = std::fabs(position[u] - static_cast<double>(walk.walk_code[u]) * step - offset);
+      if (deviation > walk.inl_s) {
+        walk.inl_s = deviation;
+        walk.inl_output = j;
+        walk.inl_update = u;
       }
     }
-    if (!any || dnl > sweep.dnl_s) {
-      sweep.dnl_s = dnl;
-      sweep.worst_output = j;
-      sweep.worst_code = dnl_code;
-      sweep.positions_s = position;
+
+    // Spread of the positions at each code over its visits
+    for (std::size_t u = 0; u < updates.size(); ++u) {
+      double low = position[u], high = position[u];
+      std::size_t visits = 0;
+      for (std::size_t v = 0; v < updates.size(); ++v) {
+        if (walk.walk_code[v] != walk.walk_code[u]) continue;
+        low = std::min(low, position[v]);
+        high = std::max(high, position[v]);
+        ++visits;
+      }
+      if (high - low > walk.spread_s) {
+        walk.spread_s = high - low;
+        walk.spread_output = j;
+        walk.spread_code = updates[u].code;
+        walk.spread_visits = visits;
+      }
     }
-    sweep.inl_s = std::max(sweep.inl_s, inl);
-    any = true;
+    walk.positions_s.push_back(position);
   }
-  if (!any) throw Error("no output has an edge clear of the word changes at every code of the sweep");
-  return sweep;
+  walk.outputs_read = walk.positions_s.size();
+  return walk;
 }
 
 RotatorGlitch measure_rotator_glitch(const std::vector<std::vector<double>>& out_rises_s,

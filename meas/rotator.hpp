@@ -1,4 +1,4 @@
-// Phase rotator: positions of the rotated outputs through a code sweep, their periods and pulses through
+// Phase rotator: positions of the rotated outputs through a walk of codes, their periods and pulses through
 // a ramp, and the charge a clock line delivers over its rising edges
 #pragma once
 
@@ -7,32 +7,44 @@
 
 namespace meas {
 
-// One update of the rotator's word: the time the word changes and the code after it
+// One update of the rotator's lines: the time its word changes, the code after it, and the time of the next
+// change of any line after it (the next update's select or word change, or the run's end)
 struct RotatorUpdate {
   double word_s = 0.0;
   long code = 0;
+  double next_s = 0.0;
 };
 
-struct RotatorSweep {
-  std::size_t first_update = 0;          // index of the update that sets the sweep's first code
-  std::vector<std::size_t> clean;        // outputs with an edge clear of every word change at each code
-  double dnl_s = 0.0;                    // worst |step - period / 160| over the clean outputs
-  double inl_s = 0.0;                    // worst |position - (code * period / 160 + offset)|
-  std::size_t worst_output = 0;          // output and code (the step's upper code) of the worst step
-  long worst_code = 0;
-  std::vector<double> positions_s;       // the worst output's positions, one a code
+struct RotatorWalk {
+  std::size_t outputs_read = 0;          // outputs read at every update (all of them, or the walk throws)
+  std::size_t moving_updates = 0;        // updates whose code moved one step from the update before
+  std::size_t holds = 0;                 // updates whose code stayed
+  std::vector<long> walk_code;           // each update's code, unwrapped along the walk (moves of +-1)
+  std::vector<std::vector<double>> positions_s;  // [output][update]: the read edge less its ring node's edge
+  double dnl_s = 0.0;                    // worst |step - period / 160| over every moving update and output
+  std::size_t dnl_output = 0;
+  std::size_t dnl_update = 0;
+  double inl_s = 0.0;                    // worst deviation from each output's line over the moving updates
+  std::size_t inl_output = 0;
+  std::size_t inl_update = 0;
+  double spread_s = 0.0;                 // worst spread of one output's positions at one code over its visits
+  std::size_t spread_output = 0;
+  long spread_code = 0;
+  std::size_t spread_visits = 0;
 };
 
-// Each output j's position at code c is its first rising edge at or after the word change that sets c
-// plus settle_s, and before the next word change, less the latest rising edge of its ring node j at or
-// before that edge; positions are unwrapped by whole periods from code to code. The sweep is the updates
-// whose codes run first_code, first_code + 1, .. last_code (mod 160), the first such run in the list.
-// An output is clean when it has such an edge at every code of the sweep; the figures are over the clean
-// outputs, and there must be one.
-RotatorSweep measure_rotator_sweep(const std::vector<std::vector<double>>& ring_rises_s,
-                                   const std::vector<std::vector<double>>& out_rises_s,
-                                   const std::vector<RotatorUpdate>& updates, long first_code,
-                                   long last_code, double settle_s, double period_s);
+// Positions of every output through a walk of updates, each code held at least two ring periods and read on
+// the second: output j's position at update u is its first rising edge at or after word_s + 7/8 period_s
+// (the second cycle, with room for a run whose ring period differs a little from period_s), which must come
+// before next_s, less the latest rising edge of its ring node j at or before that edge. Positions
+// are unwrapped by whole periods to the position before plus the code's move. Every code must move by one
+// step or none from the update before; every output must be read at every update, or this throws. The step
+// error is taken over every moving update (the position's move against one step of period / 160, in the
+// walk's direction), the deviation from the line of slope period / 160 through each output's mean over the
+// moving updates, and the spread over every visit of a code, holds included.
+RotatorWalk measure_rotator_walk(const std::vector<std::vector<double>>& ring_rises_s,
+                                 const std::vector<std::vector<double>>& out_rises_s,
+                                 const std::vector<RotatorUpdate>& updates, double period_s);
 
 struct RotatorGlitch {
   double worst_period_error_s = 0.0;     // largest |period - T| between rising edges, the samplers' edges

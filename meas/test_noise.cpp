@@ -210,6 +210,23 @@ const test::Register stage_reader("noise: stage file of switching points and hel
     check_throws([&] { meas::parse_timing_stages(bad, "stages"); }, std::string("refused: ") + text);
   }
   check_throws([] { meas::read_timing_stages(test::scratch_file("no_such_stages.txt")); }, "missing file");
+
+  // A weight as the last field, after a switching point or a held node
+  std::istringstream weighted(
+      "a a.noise 5e10 xdrv. weight=0.5\n"
+      "q q.noise 8e10 xq. 3e-05 0.35 weight=0.25\n"
+      "b b.noise 5e10 xdrv.\n");
+  const auto w = meas::parse_timing_stages(weighted, "stages");
+  check(w.size() == 3 && !w[0].held() && w[1].held(), "weighted stages of both kinds");
+  check_near(w[0].weight, 0.5, 1e-15, "a switching point's weight");
+  check_near(w[1].weight, 0.25, 1e-15, "a held node's weight");
+  check_near(w[2].weight, 1.0, 1e-15, "weight 1 when none is given");
+  for (const char* text : {"a a.noise 5e10 xdrv. weight=\n", "a a.noise 5e10 xdrv. weight=-1\n",
+                           "a a.noise 5e10 xdrv. weight=half\n", "a a.noise 5e10 xdrv. weight=0\n",
+                           "a a.noise 5e10 xdrv. 3e-5 weight=0.5\n", "a a.noise 5e10 weight=0.5\n"}) {
+    std::istringstream bad(text);
+    check_throws([&] { meas::parse_timing_stages(bad, "stages"); }, std::string("refused: ") + text);
+  }
 });
 
 const test::Register held_timing("noise: a held node's timing is its noise charge over the discharge", [] {
@@ -234,6 +251,16 @@ const test::Register held_timing("noise: a held node's timing is its noise charg
   stage.held_current_a = 0.0;
   const auto voltage = meas::edge_timing_psd(stage, sweep, std::vector<double>(sweep.size(), s));
   check_near(voltage[5] / (s / (slope * slope)), 1.0, 1e-12, "switching point");
+
+  // A weight scales the timing's PSD by its square, at a switching point and at a held node
+  stage.weight = 0.5;
+  const auto halved = meas::edge_timing_psd(stage, sweep, std::vector<double>(sweep.size(), s));
+  check_near(halved[5] / voltage[5], 0.25, 1e-12, "a switching point at weight 0.5");
+  stage.held_current_a = current;
+  const auto held_halved = meas::edge_timing_psd(stage, sweep, std::vector<double>(sweep.size(), s));
+  check_near(held_halved.front() / timing.front(), 0.25, 1e-12, "a held node at weight 0.5");
+  stage.held_current_a = 0.0;
+  stage.weight = 1.0;
   check_throws([&] { meas::edge_timing_psd(stage, sweep, {s}); }, "lengths differ");
 });
 

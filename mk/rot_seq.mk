@@ -1,11 +1,11 @@
 # The rotator's update sequence tool (tb/rot_seq.cpp around the verilated rtl/nsk_rot.sv), which the rot
-# bench reads, and its test
-.PHONY: rot-seq rot-seq-test
+# bench reads, and its test; the proof of the rotator's recovery from any state
+.PHONY: rot-seq rot-seq-test rot-recovery-test
 
 ROT_SEQ := $(BUILD)/tb/rot_seq
 ROT_SEQ_RTL := rtl/nsk_pkg.sv rtl/nsk_rot.sv
 
-UNIT_TESTS += rot-seq-test
+UNIT_TESTS += rot-seq-test rot-recovery-test
 
 rot-seq: setup $(ROT_SEQ)
 
@@ -20,3 +20,18 @@ $(ROT_SEQ): $(ROT_SEQ_RTL) tb/rot_seq.cpp tb/rot_def.hpp mk/rot_seq.mk
 # bad arguments must fail
 rot-seq-test: $(ROT_SEQ)
 	bash tb/rot_seq_test.sh $(ROT_SEQ)
+
+# The rotator's recovery from any state (design review R44), proved by SymbiYosys on the RTL: task proof must
+# pass and task broken, the harness's deliberately wrong check, must fail (sby exits non-zero otherwise); an
+# undecided proof, an error or a status file that does not say so fails the test
+ROT_RECOVERY := $(BUILD)/tb/rot_recovery
+
+rot-recovery-test: $(ROT_SEQ_RTL) tb/rot_recovery.sv tb/rot_recovery.sby
+	@mkdir -p $(BUILD)/tb
+	sby -f --prefix $(ROT_RECOVERY) tb/rot_recovery.sby > $(ROT_RECOVERY).log 2>&1 || \
+	  { tail -n 30 $(ROT_RECOVERY).log; echo "rot-recovery-test: sby failed" >&2; exit 1; }
+	grep -q '^PASS' $(ROT_RECOVERY)_proof/status || \
+	  { echo "rot-recovery-test: the proof did not pass" >&2; exit 1; }
+	grep -q '^FAIL' $(ROT_RECOVERY)_broken/status || \
+	  { echo "rot-recovery-test: the broken check did not fail" >&2; exit 1; }
+	@echo "rot-recovery-test: passed" >&2

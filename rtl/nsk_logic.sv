@@ -22,7 +22,7 @@ module nsk_logic
   output logic [3:0] band_o,
   output logic [1:0] trim_o,
   output logic       lock_o,
-  input  logic [1:0] rot_step_i,   // fdiv domain, from the receiver's tracking loop: hold, up (01), down (10)
+  input  logic [1:0] rot_step_i,   // from the receiver's tracking loop: hold, up (01), down (10); synchronised
   output logic [RotLegs-1:0]    rot_w_o,   // to the rotator: 1 puts that leg on side B
   output logic [RotSelects-1:0] rot_sa_o,  // to the rotator: side A's phase, one-hot
   output logic [RotSelects-1:0] rot_sb_o   // to the rotator: side B's phase, one-hot
@@ -80,10 +80,27 @@ module nsk_logic
     .q_o    ({rot_manual_fdiv, rot_target_fdiv})
   );
 
+  // rot_step crosses into the fdiv domain through two flops (design review R44): the receiver's decisions are
+  // clocked by a pr-derived clock whose phase against fdiv slides through a whole period every 160 codes, so
+  // rot_step_i may change in fdiv's setup window. A change from hold to up or down moves one bit, and one from
+  // up to down passes 00 or 11, both hold, so a bit taken a cycle late gives a hold for that cycle, never the
+  // wrong step. Latency: a change of rot_step_i moves the code on the third rising fdiv edge after it, two edges
+  // later than with no synchroniser.
+  logic [1:0] rot_step_fdiv;
+
+  nsk_sync #(
+    .Width (2)
+  ) u_rot_step_sync (
+    .clk_i  (fdiv_i),
+    .rst_ni (rst_fdiv_n),
+    .d_i    (rot_step_i),
+    .q_o    (rot_step_fdiv)
+  );
+
   nsk_rot u_rot (
     .fdiv_i      (fdiv_i),
     .rst_ni      (rst_fdiv_n),
-    .step_i      (rot_step_i),
+    .step_i      (rot_step_fdiv),
     .manual_i    (rot_manual_fdiv),
     .target_i    (rot_target_fdiv),
     // The code itself crosses in its Gray code; code_o serves the sequence tool

@@ -15,7 +15,7 @@ if [ "${#missing[@]}" -gt 0 ] || [ "${CI:-}" = true ]; then
 fi
 
 # Check the machine's own tools and kit
-for tool in ngspice signoff verilator iverilog; do
+for tool in ngspice signoff verilator iverilog yosys sby yices-smt2; do
   command -v "$tool" > /dev/null || { echo "setup: $tool is not installed on this machine" >&2; exit 1; }
 done
 [ -f "${PDK_ROOT:?setup: PDK_ROOT is not set}/asap7/models/osdi/bsimcmg.osdi" ] ||

@@ -1,11 +1,13 @@
 // Logic bench around the loop model
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <random>
 #include <regex>
 #include <sstream>
 #include <string>
@@ -161,17 +163,26 @@ std::vector<unsigned> trim_table;
 unsigned table_trim(unsigned ref_range, unsigned band) { return trim_table[16 * std::min(ref_range, 2u) + band]; }
 
 // The phase rotator's state in the RTL, checked at every evaluation against the definition (tb/rot_def.hpp):
-// at each fdiv edge, a select changes only on a side with no leg on, one leg changes at most, the word after a
-// falling edge is the code's and the decoded output position is the code's, and the state equals the reference
-// model's update of the state before; between edges nothing moves; the fdiv domain's reset gives code 0.
+// at each fdiv edge, a select changes only on a side with no leg on and never on a hold, one leg changes at
+// most, the selects are the code's own (an idle side's one of its two allowed), the word after a falling edge is
+// the code's and the decoded output position is the code's, and the state equals the reference model's update of
+// the state before, with the step that rising edge takes: rot_step as the synchroniser hands it to the rotator,
+// or the manual walk's; between edges nothing moves; the fdiv domain's reset gives code 0.
+//
+// An upset is armed by a case (arm_upset): right after the first rising edge that moves the code from `from` to
+// `to` as the reference model gives it, the watch writes `taken` into the code register through rootp, and that
+// state, the selects as the edge gave them, becomes the reference. The falling edge after it (the word follows the upset code) and
+// the next rising edge (the selects' repair) are the upset's own: they are held to the reference model but not
+// to the rules of normal operation. Every other edge is checked in full.
 struct RotWatch {
   rotdef::State last;
   rotdef::State ref;
   bool last_fdiv = false;
   bool last_reset = true;   // the fdiv domain's reset, as seen at the last evaluation
   bool powered = false;     // an fdiv edge or a fall of the fdiv domain's reset seen
-  bool last_manual = false; // the fdiv domain's manual switch and target, as the next rising edge takes them
-  int last_target = 0;
+  bool last_manual = false; // the fdiv domain's manual switch, target and synchronised rot_step, as the next
+  int last_target = 0;      // rising edge takes them
+  unsigned last_step = 0;
   long evaluations = 0;
   long rises = 0;
   long falls = 0;
@@ -181,6 +192,15 @@ struct RotWatch {
   long sb_changes = 0;
   long violations = 0;
   std::string first_violation;
+  // An armed upset: the update it lands on and the code it writes, the state the write left, the edges left that
+  // are the upset's own, and the rising edges from the upset until the selects were the code's own (-1 until then)
+  bool upset_armed = false;
+  int upset_from = 0, upset_to = 0, upset_taken = 0;
+  rotdef::State upset_state;
+  int upset_edges_left = 0;
+  long upsets = 0;
+  long upset_rise = -1;
+  long rises_to_own = -1;
   // Called after each falling edge with the state and the time; returns the next rot_step (0 hold, 1 up, 2 down)
   std::function<unsigned(const rotdef::State&, double)> at_fall;
 
@@ -190,6 +210,14 @@ struct RotWatch {
                          static_cast<unsigned>(top->rot_sb_o)};
   }
 
+  // The first rising edge from `from` to `to` after this call leaves `taken` in the code register
+  void arm_upset(int from, int to, int taken) {
+    upset_armed = true;
+    upset_from = from;
+    upset_to = to;
+    upset_taken = taken;
+  }
+
   void violation(const std::string& what, double t_s) {
     ++violations;
     if (first_violation.empty()) first_violation = what + " at " + format("%.3f us", t_s * 1e6);
@@ -197,7 +225,7 @@ struct RotWatch {
 
   void eval(nsk::Pll& pll) {
     const Vnsk_logic* top = pll.rtl();
-    const rotdef::State now = read(top);
+    rotdef::State now = read(top);
     const bool fdiv = top->fdiv_i;
     const bool reset = !top->rootp->nsk_logic__DOT__u_fdiv_reset__DOT__sync_q;
     const unsigned taken = top->rootp->nsk_logic__DOT__u_rot_target_sync__DOT__stable_q;
@@ -216,18 +244,38 @@ struct RotWatch {
       rotdef::Step step = rotdef::Step::hold;
       if (fdiv) {
         ++rises;
-        const unsigned bits = top->rot_step_i;
         step = last_manual ? rotdef::manual_step(ref.code, last_target)
-             : bits == 1 ? rotdef::Step::up : bits == 2 ? rotdef::Step::down : rotdef::Step::hold;
+             : last_step == 1 ? rotdef::Step::up : last_step == 2 ? rotdef::Step::down : rotdef::Step::hold;
       } else {
         ++falls;
       }
       const rotdef::State expect = fdiv ? rotdef::rise(ref, step) : rotdef::fall(ref);
-      const std::string broken = rotdef::check_edge(last, now, fdiv);
-      if (!broken.empty()) violation(broken, t_s);
-      if (now != expect) violation("the state differs from the reference model's", t_s);
-      if (!fdiv && std::fabs(decoded_phases(now) - rotdef::position_phases(now.code)) > 1e-9)
-        violation("the outputs' position differs from the code's", t_s);
+      const bool upset_edge = fdiv && upset_armed && ref.code == upset_from && expect.code == upset_to;
+      const bool upset_own = !upset_edge && upset_edges_left > 0;
+      if (upset_edge) {
+        // The edge itself is normal operation, checked in full; then the code register is overwritten, and
+        // the state read back is the upset's
+        const std::string broken = rotdef::check_edge(last, now, fdiv);
+        if (!broken.empty()) violation(broken, t_s);
+        if (now != expect) violation("the state differs from the reference model's", t_s);
+        top->rootp->nsk_logic__DOT__u_rot__DOT__code_q = static_cast<CData>(upset_taken);
+        upset_state = rotdef::State{upset_taken, now.w, now.sa, now.sb};
+        now = read(top);
+        if (now != upset_state) violation("the code register did not take the upset written into it", t_s);
+        upset_armed = false;
+        upset_edges_left = 2;
+        upset_rise = rises;
+        rises_to_own = -1;
+        ++upsets;
+      } else {
+        if (upset_own) --upset_edges_left;
+        const std::string broken = upset_own ? "" : rotdef::check_edge(last, now, fdiv);
+        if (!broken.empty()) violation(broken, t_s);
+        if (now != expect) violation("the state differs from the reference model's", t_s);
+        if (!upset_own && !fdiv && std::fabs(decoded_phases(now) - rotdef::position_phases(now.code)) > 1e-9)
+          violation("the outputs' position differs from the code's", t_s);
+      }
+      if (fdiv && upset_rise >= 0 && rises_to_own < 0 && rotdef::selects_own(now)) rises_to_own = rises - upset_rise;
       const int moved = ((now.code - last.code) % rotdef::codes + rotdef::codes) % rotdef::codes;
       if (moved == 1) ++ups;
       if (moved == rotdef::codes - 1) ++downs;
@@ -244,6 +292,7 @@ struct RotWatch {
     last_reset = reset;
     last_manual = (taken >> 8) & 1u;
     last_target = static_cast<int>(taken & 0xFFu);
+    last_step = top->rootp->nsk_logic__DOT__u_rot_step_sync__DOT__sync_q;
   }
 
   // Position of cell 0's output in phases after ph0 (0 to 10), from the word and the selects as the rotator
@@ -1123,7 +1172,7 @@ void rot_program(Run& run, RotWatch& rot, const std::string& program) {
   };
   run.pll.set_rot_step(rot_hold);
   const bool done = run.run_until([&] { return next >= program.size(); }, program.size() * 0.004 + 1.0, 4.0);
-  run.pll.run_for_ns(12);  // the last step's rising and falling edges
+  run.pll.run_for_ns(20);  // the last step's way through the synchroniser, and its rising and falling edges
   rot.at_fall = nullptr;
   tally.check(done, "every step of the program applied");
 }
@@ -1351,60 +1400,287 @@ void rot_move_call(const nsk::Tables& tables) {
   tally.end();
 }
 
-// A bang-bang tracking loop around the model: the data's bit period is 125 ps over (1 + ppm), and at each
-// fdiv falling edge the loop takes the sign of the sampling error (cell 0's output position after that edge,
-// against the nearest bit centre) and steps the other way at the next rise. Latency one cycle: after
-// acquisition the error stays within one step plus the drift a cycle plus the fdiv edge's own change from one
-// cycle to the next, |e| <= 1.5625 + 1.2 + w ps at 300 ppm; the bound held is two steps, 3.125 ps, which leaves
-// w 0.36 ps, and w is checked against that. Acquisition from 60 ps off takes at most 60 / (1.5625 - 1.2) = 166
-// cycles; 250 are allowed, then 1750 are held to the bound.
+// The receiver's bang-bang tracking loop around the model (design review R44). The data's bit period is 125 ps
+// over (1 + ppm). At each fdiv falling edge k the receiver reads the sampling error e_k (cell 0's output position
+// after that edge against the nearest bit centre, so within half a bit), adds its decision jitter n_k (Gaussian,
+// 5 ps rms, seeded) and takes the sign: a late sample steps the code down, an early one up. Latency L = 4 cycles
+// from the sample at fall k to the rising edge that moves the code, rise k + 4: 1 the receiver's own pipeline
+// (decision k goes out on rot_step at fall k + 1), 2 the two-flop synchroniser (rises k + 2 and k + 3), 1 the
+// rotator's own code register (rise k + 4, which took the step at once before the synchroniser); the word
+// follows at fall k + 4, so sample k + 4 is the first to see decision k:
+//   e_{k+1} = e_k + D_k - S d_{k-3},  d_k = sign(e_k + n_k) (+1 steps down),  S = 1.5625 ps,  |D_k - D| <= w,
+// D the drift a cycle (the bit grid slides by 32 ppm bits an fdiv cycle: 1.2 ps at 300 ppm, e growing at +ppm)
+// and w the fdiv edge's own change from cycle to cycle, budgeted at 0.1 ps and checked.
+//
+// Bound. n_max bounds |n_k| over the run's N decisions with N erfc(k / sqrt 2) = 1e-3, n_max = k sigma (k = 5.03
+// at N = 2000, 25.2 ps). While e_k > n_max every decision steps down, and while e_k < -n_max up. An excursion
+// above n_max whose first sample is m (e_{m-1} <= n_max) has e_m <= n_max + S + |D| + w; the three decisions
+// already in the pipe (d_{m-3} .. d_{m-1}) may each step the wrong way, so e_{m+3} <= n_max + L (S + |D| + w),
+// and from m + 4 every step is down, e falling by at least S - |D| - w a cycle until it is back within n_max;
+// below -n_max alike. So once within n_max,
+//   |e| <= B = n_max + L (S + |D| + w) = 36.6 ps at 300 ppm,
+// and since B + n_max stays under half a bit (62.5 ps), no decision is taken on the wrong bit. Acquisition starts
+// 30 ps off on the side the drift pushes to (so the drift works against the loop, and e_0 + (L - 1)(|D| + w) +
+// n_max stays under half a bit): the first L - 1 samples see the holds in the pipe and move by at most |D| + w
+// each, then |e| falls by at least S - |D| - w a cycle, so |e| <= n_max after at most
+//   A = L - 1 + (30 + (L - 1)(|D| + w) - n_max) / (S - |D| - w) cycles (36.3 at 300 ppm).
+// The worst |e| from then on is held to B.
+constexpr int rot_latency = 4;                 // cycles from the sample to the rising edge that moves the code
+constexpr double rot_jitter_rms_ps = 5.0;      // the receiver's decision jitter
+constexpr std::uint32_t rot_jitter_seed = 44;  // std::mt19937's seed for that jitter
+constexpr double rot_tail_probability = 1e-3;  // of any draw of the run beyond n_max
+constexpr double rot_wander_budget_ps = 0.1;   // the fdiv edge's change from one cycle to the next
+constexpr double rot_start_error_ps = 30.0;    // acquisition's start, on the side the drift pushes to
+constexpr double rot_half_bit_ps = 62.5;       // the sampling error is read against the nearest bit centre
+
+// The tracking bound's terms at a frequency offset, for a run of a number of decisions
+struct TrackingBound {
+  double step_ps = rotdef::step_ps;
+  double drift_ps = 0;     // D, signed: positive where the error grows
+  double n_max_ps = 0;     // the jitter's tail over the run
+  double tail_sigmas = 0;
+  double bound_ps = 0;     // B
+  double acquire_cycles = 0;  // A
+
+  TrackingBound(double ppm, long decisions) {
+    const double ring_period_ps = 1e12 / (16 * 250e6);
+    drift_ps = (1 - 1 / (1 + ppm * 1e-6)) * 32 * ring_period_ps / 2;
+    // Bisection on N erfc(k / sqrt 2) = p, which falls with k
+    double low = 0, high = 10;
+    for (int i = 0; i < 60; ++i) {
+      const double mid = (low + high) / 2;
+      if (decisions * std::erfc(mid / std::sqrt(2.0)) > rot_tail_probability) low = mid;
+      else high = mid;
+    }
+    tail_sigmas = high;
+    n_max_ps = tail_sigmas * rot_jitter_rms_ps;
+    const double push_ps = std::fabs(drift_ps) + rot_wander_budget_ps;
+    bound_ps = n_max_ps + rot_latency * (step_ps + push_ps);
+    acquire_cycles = (rot_latency - 1) + (rot_start_error_ps + (rot_latency - 1) * push_ps - n_max_ps) /
+                                             (step_ps - push_ps);
+  }
+};
+
+// The receiver: reads the sample at each falling edge, sends the decision of the sample before on rot_step
+struct Tracker {
+  explicit Tracker(double ppm)
+      : bit_s(ring_period_s / 2 / (1 + ppm * 1e-6)), start_sign(ppm >= 0 ? 1 : -1) {}
+
+  const double ring_period_s = 1.0 / (16 * 250e6);
+  const double bit_s;
+  const int start_sign;
+  std::mt19937 rng{rot_jitter_seed};
+  std::normal_distribution<double> jitter{0.0, rot_jitter_rms_ps * 1e-12};
+  double centre_s = -1;        // a bit centre, set so that the first sample is rot_start_error_ps off
+  double first_fall_s = 0;
+  double last_edge_error_s = 0;
+  double wander_s = 0;         // the fdiv edge's largest change from one cycle to the next
+  double largest_draw_s = 0;   // the largest |n_k| drawn
+  double last_folded_s = 0;
+  long undecodable = 0;        // samples whose selects mix phases that are not neighbours
+  unsigned pending = 0;        // the decision of the sample before, as rot_step bits
+  std::vector<double> error_s; // each sample's error, unwrapped from one sample to the next (a slip shows)
+  std::vector<int> code;       // the code after each falling edge
+  std::vector<int> step;       // each sample's decision: +1 up, -1 down
+
+  long samples() const { return static_cast<long>(error_s.size()); }
+
+  double fold(double x) const {
+    double e = std::fmod(x, bit_s);
+    if (e >= bit_s / 2) e -= bit_s;
+    if (e < -bit_s / 2) e += bit_s;
+    return e;
+  }
+
+  unsigned at_fall(const rotdef::State& state, double t_s) {
+    const double phases = RotWatch::decoded_phases(state);
+    if (phases < 0) ++undecodable;
+    const double sample_s = t_s + std::max(phases, 0.0) * ring_period_s / 10;
+    const long k = samples();
+    if (k == 0) {
+      centre_s = sample_s - start_sign * rot_start_error_ps * 1e-12;
+      first_fall_s = t_s;
+    }
+    // The fdiv edge against an ideal 4 ns grid: its change from cycle to cycle is the loop's own wander
+    const double edge_error_s = t_s - first_fall_s - k * 16 * ring_period_s;
+    if (k > 0) wander_s = std::max(wander_s, std::fabs(edge_error_s - last_edge_error_s));
+    last_edge_error_s = edge_error_s;
+    const double e = fold(sample_s - centre_s);
+    error_s.push_back(k == 0 ? e : error_s.back() + fold(e - last_folded_s));
+    last_folded_s = e;
+    const double n = jitter(rng);
+    largest_draw_s = std::max(largest_draw_s, std::fabs(n));
+    const int d = e + n > 0 ? -1 : e + n < 0 ? 1 : 0;
+    code.push_back(state.code);
+    step.push_back(d);
+    const unsigned out = pending;
+    pending = d > 0 ? rot_up : d < 0 ? rot_down : rot_hold;
+    return out;
+  }
+
+  // Decisions whose step is not the code's move from sample k + L - 1 to k + L, leaving out the one move that
+  // spans an upset (at sample `skip`, -1 for none)
+  long latency_misses(long skip = -1) const {
+    long misses = 0;
+    for (long k = 0; k + rot_latency < samples(); ++k) {
+      if (k + rot_latency == skip) continue;
+      int moved = ((code[k + rot_latency] - code[k + rot_latency - 1]) % rotdef::codes + rotdef::codes) %
+                  rotdef::codes;
+      if (moved == rotdef::codes - 1) moved = -1;
+      if (moved != step[k]) ++misses;
+    }
+    return misses;
+  }
+
+  // First sample from `from` on within a level, -1 for none
+  long first_within(double level_s, long from = 0) const {
+    for (long k = from; k < samples(); ++k) {
+      if (std::fabs(error_s[k]) <= level_s) return k;
+    }
+    return -1;
+  }
+
+  double worst_from(long from) const {
+    double worst = 0;
+    for (long k = std::max(from, 0L); k < samples(); ++k) worst = std::max(worst, std::fabs(error_s[k]));
+    return worst;
+  }
+};
+
 void rot_tracking(const nsk::Tables& tables, double ppm) {
   tally.begin("rot_tracking_" + format("%+.0f", ppm) + "ppm");
   Run run(tables);
   RotWatch rot;
   rot_lock(run, rot);
   run.pll.run_for_ns(1000);
-  const double ring_period_s = 1.0 / (16 * 250e6);
-  const double bit_s = ring_period_s / 2 / (1 + ppm * 1e-6);
-  const double step_s = ring_period_s / rotdef::codes;
-  const double drift_s = std::fabs(1 / (1 + ppm * 1e-6) - 1) * 32 * ring_period_s / 2;
-  const double bound_s = 2 * step_s;
-  const long acquire = 250, hold = 1750;
-  double centre_s = -1;  // a bit centre, set 60 ps before the first sample
-  long n = 0;
-  double worst_s = 0, first_fall_s = 0, last_edge_error_s = 0, wander_s = 0;
-  long acquired_at = -1;
-  rot.at_fall = [&](const rotdef::State& state, double t_s) {
-    const double sample_s = t_s + RotWatch::decoded_phases(state) * ring_period_s / 10;
-    if (centre_s < 0) {
-      centre_s = sample_s - 60e-12;
-      first_fall_s = t_s;
-    }
-    // The fdiv edge against an ideal 4 ns grid: its change from cycle to cycle is the loop's own wander
-    const double edge_error_s = t_s - first_fall_s - n * 16 * ring_period_s;
-    if (n > 0) wander_s = std::max(wander_s, std::fabs(edge_error_s - last_edge_error_s));
-    last_edge_error_s = edge_error_s;
-    double e = std::fmod(sample_s - centre_s, bit_s);
-    if (e >= bit_s / 2) e -= bit_s;
-    if (e < -bit_s / 2) e += bit_s;
-    if (acquired_at < 0 && std::fabs(e) <= step_s) acquired_at = n;
-    if (n >= acquire) worst_s = std::max(worst_s, std::fabs(e));
-    ++n;
-    return e > 0 ? rot_down : e < 0 ? rot_up : rot_hold;
-  };
-  run.run_until([&] { return n >= acquire + hold; }, (acquire + hold) * 0.004 + 1.0, 40.0);
+  const long cycles = 2000;
+  const TrackingBound bound(ppm, cycles);
+  Tracker tracker(ppm);
+  rot.at_fall = [&](const rotdef::State& state, double t_s) { return tracker.at_fall(state, t_s); };
+  run.run_until([&] { return tracker.samples() >= cycles; }, cycles * 0.004 + 1.0, 40.0);
   rot.at_fall = nullptr;
   run.pll.set_rot_step(rot_hold);
-  run.pll.run_for_ns(12);
-  tally.note("drift " + format("%.3f ps", drift_s * 1e12) + " a cycle; first within a step after " +
-             std::to_string(acquired_at) + " cycles; worst |error| over the last " + std::to_string(hold) +
-             " cycles " + format("%.3f ps", worst_s * 1e12) + " (bound " + format("%.3f ps", bound_s * 1e12) +
-             "); fdiv edge wander " + format("%.3f ps", wander_s * 1e12) + " a cycle; " +
-             std::to_string(rot.ups) + " up, " + std::to_string(rot.downs) + " down");
-  tally.check(n >= acquire + hold, "every cycle of the run tracked");
-  tally.check(acquired_at >= 0 && acquired_at <= acquire, "acquired within 250 cycles");
-  tally.check(wander_s <= bound_s - step_s - drift_s, "the loop's own wander within what the bound leaves");
-  tally.check(worst_s <= bound_s, "sampling error within two steps after acquisition");
+  run.pll.run_for_ns(20);
+  const long acquired = tracker.first_within(bound.n_max_ps * 1e-12);
+  const double worst_ps = tracker.worst_from(acquired < 0 ? tracker.samples() : acquired) * 1e12;
+  const long misses = tracker.latency_misses();
+  const long ups = std::count(tracker.step.begin(), tracker.step.end(), 1);
+  const long downs = std::count(tracker.step.begin(), tracker.step.end(), -1);
+  tally.note("drift " + format("%+.3f ps", bound.drift_ps) + " a cycle; latency " + std::to_string(rot_latency) +
+             " cycles, jitter " + format("%.1f ps rms", rot_jitter_rms_ps) + " (largest draw " +
+             format("%.2f ps", tracker.largest_draw_s * 1e12) + ", n_max " + format("%.2f ps", bound.n_max_ps) +
+             " at " + format("%.2f sigma", bound.tail_sigmas) + " over " + std::to_string(cycles) + " decisions)");
+  tally.note("acquired (within n_max from " + format("%.0f ps", rot_start_error_ps) + " off) after " +
+             std::to_string(acquired) + " cycles (bound " + format("%.1f", bound.acquire_cycles) +
+             "), first within a step after " + std::to_string(tracker.first_within(rotdef::step_ps * 1e-12)) +
+             "; worst |error| from then on " + format("%.3f ps", worst_ps) + " (bound " +
+             format("%.3f ps", bound.bound_ps) + "); fdiv edge wander " +
+             format("%.3f ps", tracker.wander_s * 1e12) + " a cycle; " + std::to_string(ups) + " up, " +
+             std::to_string(downs) + " down; " + std::to_string(misses) + " decisions not on the code " +
+             std::to_string(rot_latency) + " cycles later");
+  tally.check(tracker.samples() >= cycles, "every cycle of the run tracked");
+  tally.check(tracker.undecodable == 0, "every sample's selects mix neighbouring phases");
+  tally.check(misses == 0, "every decision moves the code on the rising edge " + std::to_string(rot_latency) +
+                               " cycles after its sample");
+  tally.check(tracker.wander_s * 1e12 <= rot_wander_budget_ps, "the fdiv edge's wander within its budget");
+  tally.check(tracker.largest_draw_s * 1e12 <= bound.n_max_ps, "every jitter draw within n_max");
+  tally.check(bound.bound_ps + bound.n_max_ps < rot_half_bit_ps, "B + n_max under half a bit");
+  tally.check(acquired >= 0 && acquired <= bound.acquire_cycles, "acquired within the bound");
+  tally.check(worst_ps <= bound.bound_ps, "sampling error within B after acquisition");
+  rot_checks(rot);
+  run.rot = nullptr;
+  tally.end();
+}
+
+// Code upsets while tracking at +300 ppm (design review R44), with the loop, latency, jitter and bound of
+// rot_tracking. At the rising edge `from` -> `to` the code register takes `taken`, a half-taken update, while the
+// selects take their values as that update gives them, those of `from`:
+// - 15 -> 16 takes 31: bit 4 set and bits 3..0 not yet cleared (the review's case). Code 31 has 15 legs on side
+//   A, whose select is still that of 15 (phase 0 where 31 needs phase 2), 47 ps off for those legs.
+// - 159 -> 0 takes 16: of the six bits that fall, bit 4 alone stays, one flop missing its edge. Code 16 has every
+//   leg on side B, whose select is still that of 159 (phase 9 where 16 needs phase 1), the other side's mirror
+//   of the first upset, with all 16 legs on the wrong phase.
+// RotWatch writes `taken` into the code register through rootp right after that rising edge has been checked as
+// normal operation (arm_upset); the Gray code register keeps the Gray code of `to`, itself a state off the
+// code's. From there the RTL computes every later edge, and the watch holds each to the reference model's
+// update of the upset state, so a verilated model that went on from a stale next state would fail the case.
+//
+// Bound. After the upset the code stands u = taken - to steps from the loop's (15 and 16), so the error jumps by
+// u S; the upset cycle's own sample reads the half-taken word with the old selects, and its decision is one more
+// that may step the wrong way. The excursion bound of rot_tracking then gives
+//   |e| <= B_u = B + u S + (S + |D| + w)  (62.9 and 64.5 ps),
+// and from L + 1 updates after the upset every decision steps down until |e| is back within B, so the error is
+// back within B after at most
+//   R = L + 1 + (u S + S + |D| + w) / (S - |D| - w) updates (105 and 111).
+// Both hold while no decision is taken on the wrong bit, which B_u + n_max, beyond half a bit, no longer excludes:
+// the error is unwrapped from one sample to the next, so a slip to the next bit would read beyond half a bit and
+// fail the case. The selects must be the code's own after one update, the upset's first rising edge.
+void rot_upset(const nsk::Tables& tables, int from, int to, int taken) {
+  const double ppm = 300.0;
+  tally.begin("rot_upset_" + std::to_string(from) + "_to_" + std::to_string(to) + "_takes_" + std::to_string(taken));
+  Run run(tables);
+  RotWatch rot;
+  rot_lock(run, rot);
+  run.pll.run_for_ns(1000);
+  const long settle = 250, after = 400, wait_max = 6000;
+  const TrackingBound bound(ppm, settle + wait_max + after);
+  Tracker tracker(ppm);
+  long upset_at = -1;        // the first sample after the upset's rising edge
+  bool armed = false, written = false;
+  rotdef::State before, last_state;
+  rot.at_fall = [&](const rotdef::State& state, double t_s) {
+    if (!written && rot.upsets == 1) {
+      // The first falling edge after the upset: its sample is the upset's first
+      written = true;
+      before = last_state;
+      upset_at = tracker.samples();
+    }
+    const unsigned out = tracker.at_fall(state, t_s);
+    last_state = state;
+    if (!armed && tracker.samples() > settle) {
+      rot.arm_upset(from, to, taken);
+      armed = true;
+    }
+    return out;
+  };
+  run.run_until([&] { return tracker.samples() >= (written ? upset_at + after : settle + wait_max); },
+                (settle + wait_max + after) * 0.004 + 1.0, 40.0);
+  rot.at_fall = nullptr;
+  run.pll.set_rot_step(rot_hold);
+  run.pll.run_for_ns(20);
+  tally.check(written, "the update " + std::to_string(from) + " -> " + std::to_string(to) + " seen within " +
+                           std::to_string(wait_max) + " cycles of tracking");
+  if (written) {
+    const double u_ps = (taken - to) * rotdef::step_ps;
+    const double push_ps = std::fabs(bound.drift_ps) + rot_wander_budget_ps;
+    const double bound_u_ps = bound.bound_ps + u_ps + bound.step_ps + push_ps;
+    const double recovery_max = rot_latency + 1 + (u_ps + bound.step_ps + push_ps) / (bound.step_ps - push_ps);
+    long last_out = -1;
+    for (long k = upset_at; k < tracker.samples(); ++k) {
+      if (std::fabs(tracker.error_s[k]) > bound.bound_ps * 1e-12) last_out = k;
+    }
+    const long recovery = last_out < 0 ? 0 : last_out - upset_at + 1;  // the upset's rising edge is update 0
+    const double worst_ps = tracker.worst_from(upset_at) * 1e12;
+    const double before_ps = tracker.error_s[upset_at - 1] * 1e12;
+    const long misses = tracker.latency_misses(upset_at);
+    tally.note("upset after " + std::to_string(upset_at) + " cycles of tracking: code " + std::to_string(taken) +
+               " with sa " + rotdef::select_string(before.sa) + " and sb " + rotdef::select_string(before.sb) +
+               ", the error before it " + format("%+.2f ps", before_ps) + " (B " + format("%.2f ps", bound.bound_ps) +
+               ", n_max " + format("%.2f ps", bound.n_max_ps) + ")");
+    tally.note("selects the code's own after " + std::to_string(rot.rises_to_own) + " update(s); worst |error| " +
+               "after the upset " + format("%.2f ps", worst_ps) + " (bound " + format("%.2f ps", bound_u_ps) +
+               "); back within B after " + std::to_string(recovery) + " updates (bound " +
+               format("%.1f", recovery_max) + "); " + std::to_string(misses) + " decisions not on the code " +
+               std::to_string(rot_latency) + " cycles later");
+    tally.check(rot.upsets == 1, "the rising edge took the upset");
+    tally.check(rot.rises_to_own >= 0 && rot.rises_to_own <= 1, "the selects the code's own within one update");
+    tally.check(tracker.undecodable == 0, "every sample's selects mix neighbouring phases");
+    tally.check(misses == 0, "every other decision moves the code " + std::to_string(rot_latency) + " cycles later");
+    tally.check(tracker.largest_draw_s * 1e12 <= bound.n_max_ps, "every jitter draw within n_max");
+    tally.check(worst_ps <= bound_u_ps, "sampling error within B_u after the upset, no slip to the next bit");
+    tally.check(recovery <= recovery_max, "the sampling error back within B within R updates");
+    tally.check(tracker.worst_from(upset_at + after / 2) * 1e12 <= bound.bound_ps, "within B at the end of the run");
+  }
   rot_checks(rot);
   run.rot = nullptr;
   tally.end();
@@ -1505,6 +1781,8 @@ int main(int argc, char** argv) {
     rot_move_call(typical);
     rot_tracking(typical, 300.0);
     rot_tracking(typical, -300.0);
+    rot_upset(typical, 15, 16, 31);
+    rot_upset(typical, 159, 0, 16);
 
     // Search count windows of every run above
     tally.begin("search_windows_gated");

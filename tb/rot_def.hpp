@@ -76,12 +76,26 @@ struct State {
 // Reset: code 0, every leg on A, both selects on bit 0
 inline State reset_state() { return State{}; }
 
-// Rising fdiv edge: the next code, and the select of each side with no leg on in the present word
+// A side with no leg on in a code's word: side A at 16 p with p odd (every leg on B), side B at 16 p with p even
+inline bool a_idle(int code) { return word_of(code) == all_on_b; }
+inline bool b_idle(int code) { return word_of(code) == 0; }
+
+// The two selects an idle side may hold at a code: those of its neighbours' codes, one of them its own
+inline bool sa_allowed(int code, unsigned sa) {
+  return sa == sa_of((code + codes - 1) % codes) || sa == sa_of((code + 1) % codes);
+}
+inline bool sb_allowed(int code, unsigned sb) {
+  return sb == sb_of((code + codes - 1) % codes) || sb == sb_of((code + 1) % codes);
+}
+
+// Rising fdiv edge (design review R42): the next code c' (a code above 159, which only an upset leaves, steps as
+// 0); a side with legs on in the word of c' takes its select for c'; an idle side keeps its select if it is one
+// of the two allowed at c', and otherwise takes the select for c'
 inline State rise(const State& s, Step step) {
   State n = s;
-  n.code = next_code(s.code, step);
-  if (s.w == all_on_b) n.sa = sa_of(n.code);
-  if (s.w == 0) n.sb = sb_of(n.code);
+  n.code = next_code(s.code >= 0 && s.code < codes ? s.code : 0, step);
+  n.sa = a_idle(n.code) && sa_allowed(n.code, s.sa) ? s.sa : sa_of(n.code);
+  n.sb = b_idle(n.code) && sb_allowed(n.code, s.sb) ? s.sb : sb_of(n.code);
   return n;
 }
 
@@ -92,10 +106,35 @@ inline State fall(const State& s) {
   return n;
 }
 
-// The state settled at a code, as after a hold cycle there
-inline State settled(int code) { return State{code, word_of(code), sa_of(code), sb_of(code)}; }
+// The state held at a code reached by one step from a neighbour that was itself held: an idle side keeps the
+// select of the code it came from (c - 1 reached upward, c + 1 downward), a side with legs on has the code's own
+inline State arrived(int code, Step from) {
+  const int before = from == Step::up ? (code + codes - 1) % codes : from == Step::down ? (code + 1) % codes : code;
+  State n{code, word_of(code), sa_of(code), sb_of(code)};
+  if (a_idle(code)) n.sa = sa_of(before);
+  if (b_idle(code)) n.sb = sb_of(before);
+  return n;
+}
 
-// The definition's rules for one edge, from state a to state b; returns an empty string or what broke
+// The state settled at a code after the manual walk from reset (the shorter way round, up at half a turn):
+// reset's at 0, reached upward at 1 to 80 and downward at 81 to 159. Reset's state is also the state at 0
+// reached downward from 1.
+inline State settled(int code) {
+  if (code == 0) return reset_state();
+  return arrived(code, code <= codes / 2 ? Step::up : Step::down);
+}
+
+// The selects a state's code has for its own: one-hot, the code's select on a side with legs on, one of the two
+// allowed on an idle side
+inline bool selects_own(const State& s) {
+  if (s.code < 0 || s.code >= codes || !one_hot(s.sa) || !one_hot(s.sb)) return false;
+  const bool sa_ok = a_idle(s.code) ? sa_allowed(s.code, s.sa) : s.sa == sa_of(s.code);
+  const bool sb_ok = b_idle(s.code) ? sb_allowed(s.code, s.sb) : s.sb == sb_of(s.code);
+  return sa_ok && sb_ok;
+}
+
+// The definition's rules for one edge in normal operation, from state a to state b; returns an empty string or
+// what broke
 inline std::string check_edge(const State& a, const State& b, bool rising) {
   if (!one_hot(b.sa) || !one_hot(b.sb)) return "a select is not one-hot";
   if (b.code < 0 || b.code >= codes) return "code out of range";
@@ -103,14 +142,14 @@ inline std::string check_edge(const State& a, const State& b, bool rising) {
   if (moved != 0 && moved != 1 && moved != codes - 1) return "code moved more than one step";
   if (b.sa != a.sa && a.w != all_on_b) return "side A's select changed with a leg on A";
   if (b.sb != a.sb && a.w != 0) return "side B's select changed with a leg on B";
+  if (moved == 0 && (b.sa != a.sa || b.sb != a.sb)) return "a select changed with the code held";
   if (popcount(static_cast<unsigned>(a.w ^ b.w)) > 1) return "more than one leg changed";
+  if (!selects_own(b)) return "a select is not one its code allows";
   if (rising) {
     if (b.w != a.w) return "the word changed on a rising edge";
   } else {
     if (b.code != a.code || b.sa != a.sa || b.sb != a.sb) return "the code or a select changed on a falling edge";
     if (b.w != word_of(b.code)) return "the word differs from the definition's for the code";
-    if (b.w != all_on_b && b.sa != sa_of(b.code)) return "side A has legs on and a select other than the code's";
-    if (b.w != 0 && b.sb != sb_of(b.code)) return "side B has legs on and a select other than the code's";
   }
   return "";
 }

@@ -3,10 +3,15 @@
 //   rot_seq --code C0 --steps STRING
 //
 // Walks from reset to code C0 by the RTL's own manual walk, holds there until the code, word and selects all
-// equal the definition's for C0, then applies STRING, one character a fdiv cycle (u up, d down, h hold), and
+// equal the settled state at C0, then applies STRING, one character a fdiv cycle (u up, d down, h hold), and
 // prints one CSV row an fdiv edge: update,edge,code,w,sa,sb (w from w15 to w0, sa and sb from bit 4 to bit 0,
 // code the logic's after that edge). Every edge is checked against the definition (tb/rot_def.hpp) and the
 // reference model of its update order; a bad argument or a broken rule exits non-zero.
+//
+// The settled state at C0 is the walk's (rotdef::settled): an idle side keeps the select of the code it was
+// reached from (design review R42), and the walk goes the shorter way round, up at half a turn, so C0 from 1 to
+// 80 is reached upward, from 81 to 159 downward, and 0 is reset's state, the same as 0 reached downward. At a
+// code where neither side is idle the settled state is the definition's for the code alone.
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>

@@ -84,16 +84,18 @@ Rows that are not met yet, and parts not built yet, are listed with their reason
 which CI prints. The sign-off command's last line is its verdict: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every failure is on that list.
 
-The phase rotator's rows are newer. Its bench (`signoff sim ... rot` on f27a419, 2026-12-24) read at tt,
-ss and ff: step error 0.41, 0.28, 0.44 ps (limit 0.78), deviation from the line 0.89, 0.78, 1.30 ps (3.1),
-every period (rising edges) within T ± 2.6 ps, added jitter 0.05, 0.08, 0.03 ps (0.5), and 1.50 mW at tt (2). Its
-30-seed spacing (`make rot-spacing` on f27a419, outside CI) read 2.53, 3.11, 2.48 ps (4).
+The phase rotator's rows are newer. Its bench (`signoff sim ... rot`, 2026-12-24) walks the logic's own
+sequence both ways through both select changes, with holds and reversals, and reads all ten outputs at every
+code; at tt, ss and ff it read: step error 0.41, 0.30, 0.46 ps (limit 0.78), deviation from the line 0.81, 0.69,
+1.16 ps (3.1), a position's spread over its visits 0.18, 0.10, 0.02 ps (0.39), every period (rising edges) within
+T ± 2.6 ps, added jitter to 2 GHz 0.19, 0.31, 0.13 ps (0.5), and 1.51 mW at tt (2). Its 30-seed spacing
+(`make rot-spacing` on f27a419, outside CI) read 2.53, 3.11, 2.48 ps (4).
 
 ## Getting started
 
 You need the machine's sign-off command `signoff` (the project's sign-off tool), ngspice 45, the ASAP7 kit
-under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, Verilator, Icarus Verilog, CMake and C and
-C++ compilers; `make setup` installs the build tools that are missing from Debian's packages.
+under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys with read_slang, SymbiYosys with Yices,
+Verilator, Icarus Verilog, CMake and C and C++ compilers; `make setup` installs the build tools that are missing from Debian's packages.
 
 Run the main job, the characterisation, the loop model and the whole transistor loop at the typical corner
 (about 50 minutes on one core):

@@ -225,7 +225,10 @@ one driver or the other to the mixing node through equal resistors, so the node'
 the same at every code. One 16-fin inverter reads the mixing node and drives the sampler's clock pin. The
 stages on the rising output edge's path (the samplers' edge) are slvt, for mismatch (below). The logic
 (`rtl/nsk_rot.sv`, section *The phase rotator's logic*) changes a select only on a side with no leg on and
-one leg an update, the selects on fdiv's rising edge and the word on its falling edge. The code holds wherever
+one leg an update, the selects on fdiv's rising edge and the word on its falling edge; an idle side's select
+changes only on an update that moves the code, and from any state (an upset) the selects are the code's own
+after one update. rot_step passes two flip-flops in the fdiv domain, so a step moves the code on the third
+rising fdiv edge after rot_step changes, 8 to 12 ns at 250 MHz, two cycles more than without them. The code holds wherever
 fdiv stops (the divider reset of a gap's re-arm, a dead ring, standby); through a reference gap's holdover
 fdiv runs on, and so does the rotator under rot_step.
 
@@ -235,27 +238,47 @@ inputs, its input stage and so the ring's load unchanged; every bench that loads
 takes the heavier of the two uses (section *Benches*).
 
 The rot bench (`benches/rot.sh`) drives the rotator from the ring and phbuf at 4.0 GHz with real edges, its
-word and selects from the logic's own sequence (`build/tb/rot_seq`), one update a ring cycle at the ring phase
-where fdiv's edges fall: a ramp from code 159 up through 0..32 and back down to 15, which covers a rise and a
-fall of the word and both select changes in each direction. Samplers on pr0..pr9 are capacitors of the kit
-flip-flop's clock pin charge. Figures of the integration run (`signoff sim signoff/namskewring.toml rot`, tt,
-ss and ff, on f27a419, 2026-12-24, no mismatch):
+word and selects from the logic's own sequence (`build/tb/rot_seq`). Each code is held two ring cycles, the
+word changing at the ring phase where fdiv's falling edge lands (and the selects, where they change, a cycle
+earlier at its rising edge's phase), and all ten outputs are read on their first rising edge from 7/8 of a
+cycle after the word change; a run that can't read one fails. The walk goes from code 152, a hold, up through
+both select changes (side B's at 0, side A's at 16) with holds and reversals around each (from one code
+below: up, hold, hold, up, down, hold, down, up, up) to 24, then 26 codes down to 158: 73 updates, 66 of
+them moving and 6 holds. Step error and deviation come from every moving update in the walk's direction, and
+the path spread is the worst spread of one output's position at one code over all its visits (design review
+R41, R42). Samplers on pr0..pr9 are capacitors of the kit flip-flop's clock pin charge. Figures of
+`signoff sim signoff/namskewring.toml rot --corner C` on this issue's tree (2026-12-24, two to four runs at a
+time, no mismatch):
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
-| `rot_dnl`, worst \|step − 1.5625 ps\| over codes 0..32 | 0.405 ps | 0.282 ps | 0.439 ps | ≤ 0.78 ps |
-| `rot_inl`, worst deviation from the straight line | 0.892 ps | 0.776 ps | 1.30 ps | ≤ 3.1 ps (stretch 1.56) |
-| `rot_glitch`: every period within T ± 2.6 ps, no pulse under 0.4·T | 1 (2.05 ps, 0.44·T) | 1 (1.90 ps, 0.43·T) | 1 (2.22 ps, 0.44·T) | = 1 |
-| `rot_jitter`, added, from .noise at its crossings, 10 kHz to 125 MHz | 0.049 ps | 0.078 ps | 0.033 ps | ≤ 0.5 ps |
-| `rot_power`, the rotator's own supply with the samplers | 1.50 mW | 1.49 mW | 1.55 mW | ≤ 2 mW at tt |
-| input charge a phase over a rising edge (`rot_cin_ff`) | 4.17 fF | 3.70 fF | 4.98 fF | none |
+| `rot_dnl`, worst \|step − 1.5625 ps\| over the walk, ten outputs | 0.411 ps | 0.301 ps | 0.457 ps | ≤ 0.78 ps |
+| `rot_inl`, worst deviation from each output's line | 0.814 ps | 0.693 ps | 1.160 ps | ≤ 3.1 ps (stretch 1.56) |
+| `rot_path_spread`, worst spread of a position over its visits | 0.183 ps (code 17) | 0.103 ps (code 1) | 0.015 ps (code 159) | ≤ 0.39 ps, a quarter step |
+| `rot_glitch`: every period within T ± 2.6 ps, no pulse under 0.4·T | 1 (2.03 ps, 0.44·T) | 1 (2.03 ps, 0.43·T) | 1 (2.07 ps, 0.44·T) | = 1 |
+| `rot_jitter`, added, from .noise at its crossings, 10 kHz to 2 GHz, worse of codes 0 and 8 | 0.192 ps (code 8: 0.187) | 0.309 ps (0.294) | 0.127 ps (0.126) | ≤ 0.5 ps |
+| `rot_power`, the rotator's own supply with the samplers | 1.51 mW | 1.49 mW | 1.55 mW | ≤ 2 mW at tt |
+| input charge a phase over a rising edge (`rot_cin_ff`) | 4.17 fF | 3.70 fF | 4.96 fF | none |
+| bench time | 7.3 min | 6.7 min | 9.0 min | |
 
-`rot_glitch` judges the periods between rising edges, the edges that clock the samplers; the periods between
-falling edges are printed apart (1.99, 1.88 and 2.01 ps at tt, ss and ff). `doc/plots/rot_steps.png` draws
-each corner's deviation and steps (`make rot-record`, `make rot-plot`). The planted fault
-`tests/faults/rot_leg_wrong_bit.patch` (leg 5 of every cell on word bit 6) read a step error of 1.78 ps and
-glitch_ok 0 at tt by hand on a patched copy of f27a419 (2026-12-24); the sign-off run's faults check runs it at every
-corner.
+The path spread stayed under a quarter step at every corner, so the idle side's leak into the mixing node was
+left as it is (design review R42 asked for it to be cut only past that). `rot_glitch` judges the periods
+between rising edges, the edges that clock the samplers; the periods between falling edges are printed apart
+(2.10, 1.91 and 2.04 ps at tt, ss and ff). The jitter is the rms the samplers see: they take every edge at
+4 GHz, so the edge noise folds into 0 to 2 GHz, and the receiver's tracking loop removes nothing above a few
+MHz (design review R43). At code 8 each side's stages count by that side's weight, the output's move for a
+move of its input in the same cell's transient: 0.37 and 0.64 at tt, 0.42 and 0.59 at ss, 0.30 and 0.71 at ff
+(side A, side B). The first bench (f27a419: upward only, on 4 or 5 of the ten outputs, jitter to 125 MHz at
+code 0) read step errors of 0.41, 0.28 and 0.44 ps and jitter of 0.049, 0.078 and 0.033 ps at tt, ss and ff.
+
+The rot_cell bench (`benches/rot_cell.sh`, about 0.8 min a corner) runs cell 0 alone, with the rotator's line
+drivers and a kit flip-flop's clock pin on its output, on ideal phase edges (25 ps ramps, 25 ps apart) through
+the logic's walk from 159 up to 17 and back, each code held two cycles and read on the second. Its row
+`rot_cell_dnl`, the cell's own step error held to `rot_dnl`'s 0.78 ps, read 0.271, 0.208 and 0.459 ps at tt,
+ss and ff (signoff sim, 2026-12-24). The planted fault `tests/faults/rot_leg_wrong_bit.patch` (leg 5 of every cell on word bit 6) is
+aimed at it: 1.73 ps and glitch_ok 0 at tt in a signoff sim run on a patched tree (2026-12-24), where the rot
+bench read 1.78 ps on the first cell; the sign-off run's faults check runs it at every corner, in a fifth of
+the rot bench's time.
 
 `rot_spacing` (30 seeds of threshold mismatch at codes 0, 8, 16 and 24, the rotator as phbuf's load and the
 samplers on pr0..pr9) runs in the phases bench's rotator session, which CI has no room for: `make rot-spacing`
@@ -539,26 +562,45 @@ rises to 12.8 MHz and the margin falls to 50.5°.
 
 ### The phase rotator's logic
 
-The logic bench (`signoff sim signoff/namskewring.toml logic --corner tt`, 2026-12-24: 92 cases, 0 failures)
-runs nine rotator cases on the loop model at tt with the RTL inside, after a cold start to lock. At every
-evaluation of the RTL a watch checks the rotator against its definition: at each fdiv edge a select changes
-only on a side with no leg on, at most one leg changes, the state is the reference model's update of the state
-before (`tb/rot_def.hpp`), and after each falling edge the word is the code's and the position decoded from
-the word and the selects is code/16 phases; between edges nothing moves; in reset the state is reset's. The
-cases: ramps of 40 codes up and down across both select changes; 5 down from 0, a whole turn and 10 more up,
-then 20 down (codes 155, 5, 145); the manual walk to 100 (60 steps down), to 20 (80 up), a target of 200 not
-taken and rot_step ignored; a 1 µs reference gap while stepping up every cycle (fdiv stopped for up to 19.5 ns
-in the re-arm, 777 rises and 777 steps); the ring stopped for 2 µs (state and ROT_CODE held); reset while
-rotated; `nsk_rot_move` on the RTL; and a bang-bang tracking loop at +300 and −300 ppm. The tracking loop
-takes, at each falling edge, the sign of the sampling error (cell 0's output position against the nearest
-centre of a 125 ps/(1 ± 300 ppm) bit) and steps the other way at the next rising edge. With one cycle of
-latency the error stays within a step plus the drift a cycle plus the fdiv edge's own change between cycles,
-1.5625 + 1.2 ps + w; the bench holds it to two steps, 3.125 ps, and checks w against the 0.36 ps that leaves.
-From a 60 ps start it came within a step after 162 cycles at +300 ppm and 22 at −300 ppm (at most 166 cycles
-allowed by 60 ps over the net 0.3625 ps a cycle; the case allows 250), and over the next 1750 cycles the
-worst error was 2.759 and 2.762 ps; the model's fdiv edge, with an ideal reference and no noise, moved by
-less than 0.001 ps from cycle to cycle, so this bound holds the logic, not the loop's jitter. Reference jitter
-is not in these cases.
+The logic bench (`signoff sim signoff/namskewring.toml logic`, 2026-12-24: 94 cases, 0 failures) runs eleven
+rotator cases on the loop model at tt with the RTL inside, after a cold start to lock. At every evaluation of
+the RTL a watch checks the rotator against its definition: at each fdiv edge a select changes only on a side
+with no leg on and never on a hold, at most one leg changes, the selects are the code's own (an idle side's one
+of the two its neighbouring codes give it), the state is the reference model's update of the state before
+(`tb/rot_def.hpp`) with the step as the synchroniser hands it on, and after each falling edge the word is the
+code's and the position decoded from the word and the selects is code/16 phases; between edges nothing moves;
+in reset the state is reset's. The cases: ramps of 40 codes up and down across both select changes; 5 down from
+0, a whole turn and 10 more up, then 20 down (codes 155, 5, 145); the manual walk to 100 (60 steps down), to 20
+(80 up), a target of 200 not taken and rot_step ignored; a 1 µs reference gap while stepping up every cycle
+(fdiv stopped for up to 19.5 ns in the re-arm); the ring stopped for 2 µs (state and ROT_CODE held); reset
+while rotated; `nsk_rot_move` on the RTL; the receiver's tracking loop at +300 and −300 ppm; and two code upsets
+while tracking.
+
+The tracking loop (design review R44) reads at each falling fdiv edge the sampling error, cell 0's output
+position against the nearest centre of a 125 ps/(1 ± 300 ppm) bit, adds 5 ps rms of seeded Gaussian decision
+jitter, and steps against its sign. Its latency is 4 cycles from the sample to the rising edge that moves the
+code: one of the receiver's own pipeline, two of the synchroniser and one of the code register. With the drift
+D = 1.2 ps a cycle, the step S = 1.5625 ps, the fdiv edge's own change w (budgeted at 0.1 ps and checked) and
+n_max the jitter's tail over the run (5.03 σ, 25.1 ps over 2000 decisions), the error stays within
+B = n_max + 4 (S + D + w) = 36.6 ps once it is within n_max, and B + n_max stays under half a bit, so no
+decision is taken on the wrong bit. From 30 ps off it came within n_max after 27 cycles at both offsets (36.4
+allowed), and the worst error from then on was 24.97 ps at +300 ppm and 24.91 ps at −300 ppm, against B; every
+decision moved the code exactly 4 cycles later.
+
+The upsets: at the rising edge 15 → 16 the code register takes 31 (bit 4 set, bits 3..0 not yet cleared: 15
+legs on side A, whose select is still that of 15, about 47 ps off), and at 159 → 0 it takes 16 (all 16 legs on
+side B with the select of 159). In both the selects were the code's own after one update, the worst sampling
+error after the upset was 34.85 and 35.08 ps (bounds of 64.0 and 65.6 ps, B plus the jump and one wrong
+decision), the error never left B, so the loop was back on its bound at once (0 updates out of B, against 105
+and 111 allowed), and every later decision moved the code 4 cycles after its sample. The upset is written into
+the code register through the bench's own Verilator configuration (`tb/logic_bench.vlt`; note *logic bench: a
+code upset written through rootp was followed by the state before it*).
+
+`make rot-recovery-test`, among the unit tests, proves with SymbiYosys on `rtl/nsk_rot.sv` that from any value of
+its registers (every code of 8 bits, every word, every select value) the first rising edge gives a code in range
+with its Gray code and the code's own selects, the next falling edge the code's word, and that after that a
+select changes only on an idle side and never on a hold. It is a bounded check, over 12 solver steps (several
+fdiv edges) with free inputs, not an unbounded proof; a deliberately wrong check in the same harness must fail.
 
 ### Sign-off run and bench times
 
