@@ -6,16 +6,11 @@
 # transistors the band that reaches 4.0 GHz nearest the window's middle, its lock vctrl and local gain,
 # and the trim the logic picks for that band at 250 MHz. It prints sampler_cin_ff, rot_ph0_cin_ff,
 # phase_cin_ff, band, kvco_ghz_per_v, lock_vctrl_v and trim, leaves them in phase_cin, band, kvco,
-# lock_vctrl and trim, and leaves the working directory at $SIGNOFF_DIR with the helpers say, fail, spice,
-# value, evaluate and minutes_since defined.
+# lock_vctrl and trim, and leaves the working directory at $SIGNOFF_DIR with the helpers of
+# benches/bench_lib.sh (say, fail, spice, value, evaluate and minutes_since) defined.
 source "$PWD/benches/ring_spans.sh"
+source "$PWD/benches/bench_lib.sh"
 
-root=$PWD
-dir=${SIGNOFF_DIR:?}
-vdd=${SIGNOFF_VDD:?}
-corner=${SIGNOFF_CORNER:?}
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-meas=$root/build/meas/nskmeas
 ref_mhz=250
 period_ns=4
 ratio=16
@@ -29,30 +24,6 @@ search_step_v=0.05
 gain_step_v=${gain_step_v:-0.02}
 ring_step_ps=2.5
 
-say() { printf '# %s: %s\n' "$bench" "$*" >&2; }
-fail() { printf '%s: %s\n' "$bench" "$*" >&2; exit 1; }
-[ -x "$meas" ] || fail "$meas is missing; run make meas first"
-cd "$dir"
-started=$(date +%s)
-
-# Run one deck; check that it ran to its end
-spice() {  # deck, end time in ns
-  local deck=$1 stop=$2 log=${1%.sp}.log
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
-    tail -n 20 "$log" >&2; fail "ngspice failed on $deck; see $dir/$log"
-  fi
-  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|no such vector|unknown parameter|no such device' "$log"; then
-    grep -iE 'error|aborted|too small|no such' "$log" | head -n 5 >&2; fail "$deck stopped early; see $dir/$log"
-  fi
-  awk -v stop="$stop" '$1 == "end_time" && $2 == "=" { found = 1; ok = $3 >= stop * 0.999e-9 }
-    END { exit !(found && ok) }' "$log" || fail "$deck did not reach $stop ns; see $dir/$log"
-}
-value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2" ||
-  fail "no $1 in $2"; }
-evaluate() { awk "BEGIN { printf \"%.6f\", $1 }"; }
-minutes_since() { awk -v s="$(( $(date +%s) - $1 ))" 'BEGIN { printf "%.2f", s / 60 }'; }
-
-half=$(evaluate "$vdd / 2")
 middle=$(evaluate "$vdd / 2")
 top=$(evaluate "$vdd - $window_v")
 

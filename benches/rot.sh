@@ -239,6 +239,18 @@ awk -v a="$weight_a" -v b="$weight_b" 'BEGIN { exit !(a > 0 && b > 0 && a + b > 
   fail "at code 8 the sides' weights are $weight_a and $weight_b: not two shares of one edge"
 say "code 8: the output moves $weight_a ps a ps of side A and $weight_b ps a ps of side B"
 
+# The end of a .noise deck's control block: the noise spectra written to rot_noise_NAME.txt
+noise_deck_end() {  # name
+  echo "setplot previous"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "wrdata rot_noise_$1.txt all"
+  echo "let end_time = 1e-9"
+  echo "echo \"end_time = \$&end_time\""
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+}
 # A stage at its switching point: stage file, name, wave, legs on B, node, direction of its edge, source node,
 # selectors, weight, and a node that follows the source (or none)
 noise_stage() {
@@ -263,15 +275,7 @@ noise_stage() {
     echo "let node_v = v($node)"
     echo "print node_v"
     echo "noise v($node) vsw dec 10 1k 100t 1"
-    echo "setplot previous"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "wrdata rot_noise_$name.txt all"
-    echo "let end_time = 1e-9"
-    echo "echo \"end_time = \$&end_time\""
-    echo "quit"
-    echo ".endc"
-    echo ".end"
+    noise_deck_end "$name"
   } > "rot_noise_$name.sp"
   spice "rot_noise_$name.sp" 1
   awk -v v="$(value node_v "rot_noise_$name.log")" -v h="$half" 'BEGIN { exit !(v > h - 0.02 && v < h + 0.02) }' ||
@@ -297,15 +301,7 @@ held_driver() {
     echo "let held_current_ua = i(vhold) * 1e6"
     echo "print held_current_ua"
     echo "noise v(isense) vhold dec 10 1k 1e15 1"
-    echo "setplot previous"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "wrdata rot_noise_$name.txt all"
-    echo "let end_time = 1e-9"
-    echo "echo \"end_time = \$&end_time\""
-    echo "quit"
-    echo ".endc"
-    echo ".end"
+    noise_deck_end "$name"
   } > "rot_noise_$name.sp"
   spice "rot_noise_$name.sp" 1
   held=$(value held_current_ua "rot_noise_$name.log")
