@@ -84,7 +84,7 @@ Rows that are not met yet, and parts not built yet, are listed with their reason
 which CI prints. The sign-off command's last line is its verdict: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every failure is on that list.
 
-The phase rotator's rows are newer. Its bench (`signoff sim ... rot`, 2026-12-24) walks the logic's own
+The phase rotator's rows are newer. Its bench (clean-clone CI run of 296e933, 2026-12-24) walks the logic's own
 sequence both ways through both select changes, with holds and reversals, and reads all ten outputs at every
 code; at tt, ss and ff it read: step error 0.41, 0.30, 0.46 ps (limit 0.78), deviation from the line 0.81, 0.69,
 1.16 ps (3.1), a position's spread over its visits 0.18, 0.10, 0.02 ps (0.39), every period (rising edges) within

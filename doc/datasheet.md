@@ -246,9 +246,9 @@ both select changes (side B's at 0, side A's at 16) with holds and reversals aro
 below: up, hold, hold, up, down, hold, down, up, up) to 24, then 26 codes down to 158: 73 updates, 66 of
 them moving and 6 holds. Step error and deviation come from every moving update in the walk's direction, and
 the path spread is the worst spread of one output's position at one code over all its visits (design review
-R41, R42). Samplers on pr0..pr9 are capacitors of the kit flip-flop's clock pin charge. Figures of
-`signoff sim signoff/namskewring.toml rot --corner C` on this issue's tree (2026-12-24, two to four runs at a
-time, no mismatch):
+R41, R42). Samplers on pr0..pr9 are capacitors of the kit flip-flop's clock pin charge. Figures of the
+clean-clone CI run of 296e933 (2026-12-24, no mismatch; the `signoff sim` runs of the same benches before it
+read the same figures to the last digit):
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -259,7 +259,7 @@ time, no mismatch):
 | `rot_jitter`, added, from .noise at its crossings, 10 kHz to 2 GHz, worse of codes 0 and 8 | 0.192 ps (code 8: 0.187) | 0.309 ps (0.294) | 0.127 ps (0.126) | ≤ 0.5 ps |
 | `rot_power`, the rotator's own supply with the samplers | 1.51 mW | 1.49 mW | 1.55 mW | ≤ 2 mW at tt |
 | input charge a phase over a rising edge (`rot_cin_ff`) | 4.17 fF | 3.70 fF | 4.96 fF | none |
-| bench time | 7.3 min | 6.7 min | 9.0 min | |
+| bench time in that CI run | 7.7 min | 6.9 min | 9.4 min | |
 
 The path spread stayed under a quarter step at every corner, so the idle side's leak into the mixing node was
 left as it is (design review R42 asked for it to be cut only past that). `rot_glitch` judges the periods
@@ -268,17 +268,18 @@ between rising edges, the edges that clock the samplers; the periods between fal
 4 GHz, so the edge noise folds into 0 to 2 GHz, and the receiver's tracking loop removes nothing above a few
 MHz (design review R43). At code 8 each side's stages count by that side's weight, the output's move for a
 move of its input in the same cell's transient: 0.37 and 0.64 at tt, 0.42 and 0.59 at ss, 0.30 and 0.71 at ff
-(side A, side B). The first bench (f27a419: upward only, on 4 or 5 of the ten outputs, jitter to 125 MHz at
+(side A, side B). `doc/plots/rot_steps.png` draws every output's deviation and every moving update's step
+along the walk at each corner, up and down apart (`make rot-record`, `make rot-plot`, from that CI run). The
+first bench (f27a419: upward only, on 4 or 5 of the ten outputs, jitter to 125 MHz at
 code 0) read step errors of 0.41, 0.28 and 0.44 ps and jitter of 0.049, 0.078 and 0.033 ps at tt, ss and ff.
 
-The rot_cell bench (`benches/rot_cell.sh`, about 0.8 min a corner) runs cell 0 alone, with the rotator's line
+The rot_cell bench (`benches/rot_cell.sh`, 0.6 to 0.7 min a corner in that CI run) runs cell 0 alone, with the rotator's line
 drivers and a kit flip-flop's clock pin on its output, on ideal phase edges (25 ps ramps, 25 ps apart) through
 the logic's walk from 159 up to 17 and back, each code held two cycles and read on the second. Its row
 `rot_cell_dnl`, the cell's own step error held to `rot_dnl`'s 0.78 ps, read 0.271, 0.208 and 0.459 ps at tt,
-ss and ff (signoff sim, 2026-12-24). The planted fault `tests/faults/rot_leg_wrong_bit.patch` (leg 5 of every cell on word bit 6) is
-aimed at it: 1.73 ps and glitch_ok 0 at tt in a signoff sim run on a patched tree (2026-12-24), where the rot
-bench read 1.78 ps on the first cell; the sign-off run's faults check runs it at every corner, in a fifth of
-the rot bench's time.
+ss and ff (that CI run). The planted fault `tests/faults/rot_leg_wrong_bit.patch` (leg 5 of every cell on word
+bit 6) is aimed at it: that CI run's faults check read 1.73, 1.72 and 1.92 ps with glitch_ok 0 at tt, ss and
+ff, 1.9 core-minutes for the three where its rerun of the rot bench took 13.5 in the run of ed60f81.
 
 `rot_spacing` (30 seeds of threshold mismatch at codes 0, 8, 16 and 24, the rotator as phbuf's load and the
 samplers on pr0..pr9) runs in the phases bench's rotator session, which CI has no room for: `make rot-spacing`
@@ -562,7 +563,8 @@ rises to 12.8 MHz and the margin falls to 50.5°.
 
 ### The phase rotator's logic
 
-The logic bench (`signoff sim signoff/namskewring.toml logic`, 2026-12-24: 94 cases, 0 failures) runs eleven
+The logic bench (`signoff sim signoff/namskewring.toml logic` and the clean-clone CI run of 296e933, 2026-12-24:
+94 cases, 0 failures, the same figures in both) runs eleven
 rotator cases on the loop model at tt with the RTL inside, after a cold start to lock. At every evaluation of
 the RTL a watch checks the rotator against its definition: at each fdiv edge a select changes only on a side
 with no leg on and never on a hold, at most one leg changes, the selects are the code's own (an idle side's one
@@ -660,6 +662,15 @@ fault's rerun 13.5, the pump fault's 12.4). It met the 60 min and the 250 core-m
 changed only, nothing else running) took 62.4 min and 285.0 core-minutes (rows 237.5, faults 47.4, the tt loop
 bench 46.0 min), over both, as were the two runs before ed60f81: the machine's speed moves each bench by 20
 to 30 % from run to run, more than the margin, and `ci-time` stays on `signoff/pending`.
+
+The clean-clone CI run of 296e933 (2026-12-24, nothing else running; the walk rot bench, the rot_cell bench and
+the rotator fault aimed at it) took 39.3 min and 191.6 core-minutes counted from each run's start, with 11.5 min
+of fault corners queued on top: rows 165.3 (the tt loop bench 28.9 min; the rot bench 7.7, 6.9 and 9.4 min at
+tt, ss and ff, 24.0 where the first bench took 13.7 in the run of ed60f81; rot_cell 0.6, 0.6 and 0.7 min), faults
+26.3 (the rot fault 1.9 on rot_cell, the pump fault 9.1, the flow fault 8.4). The sign-off run took 38.1 min.
+It met the 60 min and the 200 core-minutes of the sixth round, but without the phases bench's rotator
+session, which is still outside CI (design review R45); with that session still to come and the 20 to 30 % that
+each bench moves from run to run, `ci-time` stays on `signoff/pending`.
 
 A run's time counts from its folder's creation, which can come before a core is free for it. Preset, ring_start and
 release once ran each transient twice (note *Benches: batch ngspice ran each transient twice*).
