@@ -24,29 +24,7 @@
 set -euo pipefail
 
 bench=window
-root=$PWD
-dir=${SIGNOFF_DIR:?}
-vdd=${SIGNOFF_VDD:?}
-: "${SIGNOFF_CORNER:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-say() { printf '# %s: %s\n' "$bench" "$*" >&2; }
-fail() { printf '%s: %s\n' "$bench" "$*" >&2; exit 1; }
-cd "$dir"
-started=$(date +%s)
-evaluate() { awk "BEGIN { printf \"%.6f\", $1 }"; }
-minutes_since() { awk -v s="$(( $(date +%s) - $1 ))" 'BEGIN { printf "%.2f", s / 60 }'; }
-
-# Run one deck; check that it ran to its end
-spice() {  # deck, end time in ns
-  local deck=$1 stop=$2 log=${1%.sp}.log
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
-    tail -n 20 "$log" >&2; fail "ngspice failed on $deck; see $dir/$log"
-  fi
-  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|interrupted due to error|no such vector|unknown parameter|no such device' "$log"; then
-    grep -iE 'error|aborted|too small|no such' "$log" | head -n 5 >&2; fail "$deck stopped early; see $dir/$log"
-  fi
-  awk -v stop="$stop" '$1 == "end_time" && $2 == "=" { found = 1; ok = $3 >= stop * 0.999e-9 }
-    END { exit !(found && ok) }' "$log" || fail "$deck did not reach $stop ns; see $dir/$log"
-}
+source "$PWD/benches/bench_lib.sh"
 
 cat > common.inc <<EOF
 .include "$SIGNOFF_HEADER"
@@ -55,7 +33,6 @@ cat > common.inc <<EOF
 EOF
 win_include=$dir/common.inc
 source "$root/benches/window_deck.sh"
-half=$(evaluate "$vdd / 2")
 
 # limits of lock: the specification's static phase error limit and the reference step in lock
 phase_error_limit_ps=20
