@@ -668,7 +668,10 @@ the rotator fault aimed at it) took 39.3 min and 191.6 core-minutes counted from
 of fault corners queued on top: rows 165.3 (the tt loop bench 28.9 min; the rot bench 7.7, 6.9 and 9.4 min at
 tt, ss and ff, 24.0 where the first bench took 13.7 in the run of ed60f81; rot_cell 0.6, 0.6 and 0.7 min), faults
 26.3 (the rot fault 1.9 on rot_cell, the pump fault 9.1, the flow fault 8.4). The sign-off run took 38.1 min.
-It met the 60 min and the 200 core-minutes of the sixth round, but without the phases bench's rotator
+It met the 60 min and the 200 core-minutes of the sixth round. The clean-clone CI run of 9fd7ebd an hour later
+(documents and the window bench's helpers changed, nothing else running) took 42.1 min and 204.9 core-minutes
+(rows 179.5, faults 25.4; the tt loop bench 31.6 min, the rot bench 9.0, 8.5 and 11.1 min), over the 200. Both ran
+without the phases bench's rotator
 session, which is still outside CI (design review R45); with that session still to come and the 20 to 30 % that
 each bench moves from run to run, `ci-time` stays on `signoff/pending`.
 
