@@ -13,6 +13,18 @@
 #     phase_cin    the larger of the two
 #   and prints sampler_cin_ff, rot_ph0_cin_ff and phase_cin_ff. It needs the cells DFFHQNx1_ASAP7_75t_R and
 #   rot in the bench's cell list; $SIGNOFF_HEADER and $SIGNOFF_NETLIST give the corner and the cells.
+# The rotator's instance line as the benches wire it: ph0..ph9, w0..w15, sa0..sa4, sb0..sb4, pr0..pr9 and
+# the given supply node
+rot_instance() {  # supply node
+  printf 'xrot'
+  for k in $(seq 0 9); do printf ' ph%s' "$k"; done
+  for k in $(seq 0 15); do printf ' w%s' "$k"; done
+  for k in 0 1 2 3 4; do printf ' sa%s' "$k"; done
+  for k in 0 1 2 3 4; do printf ' sb%s' "$k"; done
+  for k in $(seq 0 9); do printf ' pr%s' "$k"; done
+  printf ' %s 0 rot\n' "$1"
+}
+
 phase_load_fail() { printf 'phase_load: %s\n' "$*" >&2; exit 1; }
 
 phase_load_spice() {  # deck
@@ -71,13 +83,7 @@ EOF
       echo "vsa$k sa$k 0 $([ "$k" -eq 0 ] && echo '{vdd}' || echo 0)"
       echo "vsb$k sb$k 0 $([ "$k" -eq 0 ] && echo '{vdd}' || echo 0)"
     done
-    printf 'xrot'
-    for k in $(seq 0 9); do printf ' ph%s' "$k"; done
-    for k in $(seq 0 15); do printf ' w%s' "$k"; done
-    for k in 0 1 2 3 4; do printf ' sa%s' "$k"; done
-    for k in 0 1 2 3 4; do printf ' sb%s' "$k"; done
-    for k in $(seq 0 9); do printf ' pr%s' "$k"; done
-    printf ' vdd 0 rot\n'
+    rot_instance vdd
     for k in $(seq 0 9); do echo "cw_pr$k pr$k 0 {cwire*cscale}"; done
     echo ".control"
     echo "tran 0.25p 130p 0 0.5p uic"

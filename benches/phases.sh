@@ -23,6 +23,9 @@
 # seeds one after another in one ngspice session; its spacings, at ph0..ph9 and at n0..n9, are those of the
 # first whole cycle, within 0.03 ps of the cycles after it (note *Phases: the first cycle of a seed run
 # started too close to the start*).
+#
+# After the seeds, the rotator's session (row rot_spacing, benches/rot_spacing.sh) reads the rotated outputs
+# pr0..pr9 over the same seeds at the session's seven codes, at the corners' own wire load.
 set -euo pipefail
 
 root=$PWD
@@ -56,14 +59,18 @@ bottom=$window_v
 top=$(awk -v v="$vdd" -v w="$window_v" 'BEGIN { printf "%.5f", v - w }')
 period_ns=$(awk -v f="$target_ghz" 'BEGIN { print 1 / f }')
 
-# Blocks and loads of every deck; ring and phbuf on vring, div16 and the samplers on vload
-{
+# The ring, phbuf and div16 of every deck (ring and phbuf on vring, div16 on vload); with the samplers on
+# ph0..ph9 they make common.inc
+ring_head() {
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
   echo ".option method=trap rshunt=1e10 klu"
   echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring"
   echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vring 0 phbuf"
   echo "xdiv divclk div_rst fdiv vload 0 div16"
+}
+{
+  ring_head
   for k in 0 1 2 3 4 5 6 7 8 9; do
     echo "xsample$k 0 vload ph$k q$k q$k DFFHQNx1_ASAP7_75t_R"
     echo "cw_q$k q$k 0 {cwire*cscale}"
@@ -179,6 +186,23 @@ nominal_run() {  # band, vctrl
   spacings nominal "$from"
 }
 
+# The control block of a seed session: each seed's mismatch draw, a run from the starting state and its wave
+seeds_control() {  # instances, wave file prefix, nodes to write, stop in s
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  for seed in $(seq "$first_seed" "$last_seed"); do
+    "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed "$seed" --sigma-mv "$sigma_mv" --instances "$1" ||
+      fail "no mismatch draw for seed $seed"
+    echo "tran 0.5p $4 0 ${max_step_ps}p uic"
+    echo "wrdata $2$seed.txt $3"
+    echo "destroy all"
+  done
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+}
+
 # Mismatch runs of every seed in one session, each from the no-mismatch run's node voltages
 seeds_run() {
   local stop
@@ -193,19 +217,7 @@ seeds_run() {
     echo "vdivrst div_rst 0 pwl(0 {vdd} 0.02n {vdd} 0.03n 0)"
     echo "vctrl vctrl 0 $vctrl"
     band_sources "$band"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    for seed in $(seq "$first_seed" "$last_seed"); do
-      "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed "$seed" --sigma-mv "$sigma_mv" --instances "$instances" ||
-        fail "no mismatch draw for seed $seed"
-      echo "tran 0.5p $stop 0 ${max_step_ps}p uic"
-      echo "wrdata seed$seed.txt $ring_nodes $phase_nodes"
-      echo "destroy all"
-    done
-    echo "quit"
-    echo ".endc"
-    echo ".end"
+    seeds_control "$instances" seed "$ring_nodes $phase_nodes" "$stop"
   } > seeds.sp
   spice seeds.sp "seed$last_seed.txt" "$stop"
   for seed in $(seq "$first_seed" "$last_seed"); do
@@ -301,170 +313,18 @@ say "$seeds seeds done after $(($(date +%s) - started)) s"
 # Judge the spacings over the seeds, and the buffers' share of the sigma
 "$meas" spacing-stats --table seeds_ph.csv --nodes seeds_n.csv
 
-# The rotator's use (architecture, "The phase rotator"): the rotator on ph0..ph9 as phbuf's load and the
-# samplers on pr0..pr9, judged by rot_spacing over the same seeds at codes 0, 8, 16 and 24. The rotator
-# sits on its own supply (vrot) beside the samplers. Each code has its own no-mismatch run from 0 V at the
-# band and vctrl found above, whose node voltages (the rotator's inner nodes among them) start that code's
-# seeds; every seed draws the same mismatch at every code (the generator is seeded by the seed number), the
-# rotator's FinFETs included. The word and selects of each code are the logic's own (build/tb/rot_seq,
-# the verilated rtl/nsk_rot.sv). This session takes about 75 minutes a corner on one core (make rot-spacing on f27a419, 2026-12-24: 36.6 to 39.4 min a batch of 15 seeds), which CI has no
-# room for: it runs with PHASES_ROT=1 (make rot-spacing), and CI's phases run prints no rot_spacing.
-if [ "${PHASES_ROT:-0}" = 1 ]; then
-  rot_seq=$root/build/tb/rot_seq
-  [ -x "$rot_seq" ] || fail "$rot_seq is missing; run make rot-seq first"
-  rot_codes='0 8 16 24'
-  pr_nodes='v(pr0) v(pr1) v(pr2) v(pr3) v(pr4) v(pr5) v(pr6) v(pr7) v(pr8) v(pr9)'
-  pr_cols='v(pr0),v(pr1),v(pr2),v(pr3),v(pr4),v(pr5),v(pr6),v(pr7),v(pr8),v(pr9)'
-  {
-    echo ".include \"$SIGNOFF_HEADER\""
-    echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".option method=trap rshunt=1e10 klu"
-    echo "xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring"
-    echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vring 0 phbuf"
-    echo "xdiv divclk div_rst fdiv vload 0 div16"
-    printf 'xrot'
-    for k in $(seq 0 9); do printf ' ph%s' "$k"; done
-    for k in $(seq 0 15); do printf ' w%s' "$k"; done
-    for k in 0 1 2 3 4; do printf ' sa%s' "$k"; done
-    for k in 0 1 2 3 4; do printf ' sb%s' "$k"; done
-    for k in $(seq 0 9); do printf ' pr%s' "$k"; done
-    printf ' vrot 0 rot\n'
-    for k in 0 1 2 3 4 5 6 7 8 9; do
-      echo "xsample$k 0 vload pr$k q$k q$k DFFHQNx1_ASAP7_75t_R"
-      echo "cw_q$k q$k 0 {cwire*cscale}"
-    done
-    echo "cw_fdiv fdiv 0 {cwire*cscale}"
-  } > rot_common.inc
-
-  code_sources() {  # code: the word and selects after the logic's walk to it, as sources on the lines
-    local row
-    row=$("$rot_seq" --code "$1" --steps h | tail -n 1) || fail "rot_seq gave no state for code $1"
-    awk -F, -v code="$1" -v row="$row" 'BEGIN {
-      n = split(row, f, ",")
-      if (n != 6 || f[3] != code || length(f[4]) != 16 || length(f[5]) != 5 || length(f[6]) != 5) exit 1
-      for (k = 0; k < 16; k++) printf "vw%d w%d 0 {%s*vdd}\n", k, k, substr(f[4], 16 - k, 1)
-      for (k = 0; k < 5; k++) printf "vsa%d sa%d 0 {%s*vdd}\n", k, k, substr(f[5], 5 - k, 1)
-      for (k = 0; k < 5; k++) printf "vsb%d sb%d 0 {%s*vdd}\n", k, k, substr(f[6], 5 - k, 1)
-    }' || fail "rot_seq's state for code $1 is not a row of code, word and selects: $row"
-  }
-
-  rot_nominal_run() {  # code
-    local code=$1 stop from first per
-    # The run ends half a period before an n0 edge, where the seeds start: the ring's edges fall as in the
-    # no-mismatch run above (phbuf's input, the ring's load, is the same), so that run's n0 edges place it.
-    # Every node's voltage there (wrnodev) starts the seeds, the rotator's inner nodes among them.
-    first=$(value first_edge_s nominal.n)
-    per=$(value period_ps nominal.n)
-    stop=$(awk -v r="$release_ns" -v s="$settle_ns" -v c="$cycles" -v p="$period_ns" -v f="$first" -v t="$per" '
-      BEGIN { want = (r + s + (c + 2.5) * p) * 1e-9; t *= 1e-12; k = int((want - f) / t) + 1; printf "%.6e", f + (k - 0.5) * t }')
-    from=$(awk -v r="$release_ns" -v s="$settle_ns" -v p="$period_ns" 'BEGIN { printf "%.4e", (r + s + p) * 1e-9 }')
-    {
-      echo "* phases: ring, buffers, the rotator at code $code and the samplers on its outputs, no mismatch, from 0 V"
-      echo ".include \"$dir/rot_common.inc\""
-      echo ".include \"$dir/start.inc\""
-      echo "vrot vrot 0 pwl(0 0 0.1n {vdd})"
-      echo "vctrl vctrl 0 $vctrl"
-      band_sources "$band"
-      code_sources "$code"
-      echo ".control"
-      echo "set wr_singlescale"
-      echo "set wr_vecnames"
-      echo "tran 0.5p $stop 0 ${max_step_ps}p uic"
-      echo "wrdata rot${code}_nominal.txt $ring_nodes $phase_nodes $pr_nodes"
-      echo "wrnodev rot${code}_state.ic"
-      echo "quit"
-      echo ".endc"
-      echo ".end"
-    } > "rot${code}_nominal.sp"
-    spice "rot${code}_nominal.sp" "rot${code}_nominal.txt" "$stop"
-    "$meas" spacing --wave "rot${code}_nominal.txt" --cols "$pr_cols" --level "$half" --from "$from" --cycles "$cycles" \
-      > "rot${code}_nominal.pr" || fail "no spacing at pr0..pr9 in rot${code}_nominal"
-    "$meas" spacing --wave "rot${code}_nominal.txt" --cols "$ring_cols" --level "$half" --from "$from" --cycles "$cycles" \
-      > "rot${code}_nominal.n" || fail "no spacing at n0..n9 in rot${code}_nominal"
-    grep '^\.ic v(' "rot${code}_state.ic" | grep -v '#' > "rot${code}_state.inc" || true
-    [ "$(wc -l < "rot${code}_state.inc")" -gt 100 ] || fail "rot${code}_state.ic holds no node voltages"
-    # the ring's n0 edge against the no-mismatch run's, which placed the end of this run
-    awk -v a="$(value first_edge_s "rot${code}_nominal.n")" -v b="$first" -v t="$per" '
-      BEGIN { t *= 1e-12; d = (a - b) / t; d = (d - int(d + 0.5)) * t; if (d < 0) d = -d; exit !(d < 5e-12) }' ||
-      fail "the ring's edges at code $code fall away from the no-mismatch run's, so the seeds' start is off"
-    echo "rot_nominal_spacing_error_code${code}_ps = $(value spacing_error_ps "rot${code}_nominal.pr")"
-    # pr0's lag behind n0 within the period: a seed run lasts that much longer than the ring's own
-    rot_lag_s=$(awk -v pr="$(value first_edge_s "rot${code}_nominal.pr")" -v n="$(value first_edge_s "rot${code}_nominal.n")" \
-      -v p="$(value period_ps "rot${code}_nominal.n")" 'BEGIN { t = p * 1e-12; d = pr - n; while (d < 0) d += t; while (d >= t) d -= t; printf "%.4e", d }')
-    echo "rot_lag_code${code}_ps = $(awk -v d="$rot_lag_s" 'BEGIN { printf "%.2f", d * 1e12 }')"
-  }
-
-  rot_seeds_run() {  # code
-    local code=$1 stop seed
-    # pr0's edges are read from the cycle after the one that the first n0 edge after the start makes, the lag
-    # after it: the rotator is still carrying the edge before at the start when its lag passes half a period,
-    # and its slow resistor nodes move on through the first cycle after the seed's mismatch comes on (a pr
-    # period 3 to 4 ps short of the ring's at ss, two seeds, 2026-12-24)
-    stop=$(awk -v l="$snapshot_lead" -v c="$cycles" -v p="$period_ns" -v d="$rot_lag_s" 'BEGIN { printf "%.4e", (l + c + 1.2) * p * 1e-9 + d + 10e-12 }')
-    pr_from=$(awk -v l="$snapshot_lead" -v p="$period_ns" -v d="$rot_lag_s" 'BEGIN { printf "%.4e", (l + 0.75) * p * 1e-9 + d }')
-    {
-      echo "* phases: the rotator's use at code $code with the mismatch of seeds $first_seed to $last_seed, from the running state"
-      echo ".include \"$dir/rot_common.inc\""
-      echo ".include \"$dir/rot${code}_state.inc\""
-      echo "vring vring 0 {vdd}"
-      echo "vload vload 0 {vdd}"
-      echo "vrot vrot 0 {vdd}"
-      echo "vstart ring_start 0 0"
-      echo "vdivrst div_rst 0 pwl(0 {vdd} 0.02n {vdd} 0.03n 0)"
-      echo "vctrl vctrl 0 $vctrl"
-      band_sources "$band"
-      code_sources "$code"
-      echo ".control"
-      echo "set wr_singlescale"
-      echo "set wr_vecnames"
-      for seed in $(seq "$first_seed" "$last_seed"); do
-        "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed "$seed" --sigma-mv "$sigma_mv" --instances "$rot_instances" ||
-          fail "no mismatch draw for seed $seed"
-        echo "tran 0.5p $stop 0 ${max_step_ps}p uic"
-        echo "wrdata rot${code}_seed$seed.txt $phase_nodes $pr_nodes"
-        echo "destroy all"
-      done
-      echo "quit"
-      echo ".endc"
-      echo ".end"
-    } > "rot${code}_seeds.sp"
-    spice "rot${code}_seeds.sp" "rot${code}_seed$last_seed.txt" "$stop"
-    header="seed,period_ps$(for k in 0 1 2 3 4 5 6 7 8 9; do printf ',spacing%s_ps' $k; done)"
-    echo "$header" > "rot${code}_seeds_pr.csv"
-    echo "$header" > "rot${code}_seeds_ph.csv"
-    for seed in $(seq "$first_seed" "$last_seed"); do
-      awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= stop * 0.999) }' "rot${code}_seed$seed.txt" ||
-        fail "rot${code}_seed$seed.txt ends before $stop s"
-      "$meas" spacing --wave "rot${code}_seed$seed.txt" --cols "$pr_cols" --level "$half" --from "$pr_from" \
-        --cycles "$cycles" > "rot${code}_seed$seed.pr" || fail "no spacing at pr0..pr9 in seed $seed, code $code"
-      "$meas" spacing --wave "rot${code}_seed$seed.txt" --cols "$phase_cols" --level "$half" --from "${seed_from_ns}e-9" \
-        --cycles "$cycles" > "rot${code}_seed$seed.ph" || fail "no spacing at ph0..ph9 in seed $seed, code $code"
-      for side in pr ph; do
-        row="$seed,$(value period_ps "rot${code}_seed$seed.$side")"
-        for k in 0 1 2 3 4 5 6 7 8 9; do row="$row,$(value spacing${k}_ps "rot${code}_seed$seed.$side")"; done
-        echo "$row" >> "rot${code}_seeds_$side.csv"
-      done
-      rm -f "rot${code}_seed$seed.txt"
-    done
-    # the rotator's share: pr against ph of the same runs
-    "$meas" spacing-stats --table "rot${code}_seeds_pr.csv" --nodes "rot${code}_seeds_ph.csv" > "rot${code}_stats.txt" ||
-      fail "no spacing statistics at code $code"
-    echo "rot_spacing_error_code${code}_ps = $(value spacing_error_ps "rot${code}_stats.txt")"
-    echo "rot_sigma_rms_code${code}_ps = $(value sigma_rms_ps "rot${code}_stats.txt")"
-    echo "rot_added_sigma_rms_code${code}_ps = $(value buffer_sigma_rms_ps "rot${code}_stats.txt")"
-  }
-
-  rot_instances='xring:ring,xphbuf:phbuf,xdiv:div16,xrot:rot'
-  for k in 0 1 2 3 4 5 6 7 8 9; do rot_instances="$rot_instances,xsample$k:DFFHQNx1_ASAP7_75t_R"; done
-  "$meas" mismatch --netlist "$SIGNOFF_NETLIST" --seed 0 --sigma-mv "$sigma_mv" --instances "$rot_instances" \
-    --count-only 1 > rot_finfets.out || fail "nskmeas mismatch can't read the netlist with the rotator"
-  echo "rot_mismatch_finfets = $(value finfets rot_finfets.out)"
-  for code in $rot_codes; do
-    rot_nominal_run "$code"
-    rot_seeds_run "$code"
-    say "rotator code $code: $seeds seeds done after $(($(date +%s) - started)) s"
-  done
-  worst=$(for code in $rot_codes; do value spacing_error_ps "rot${code}_stats.txt"; done | sort -g | tail -n 1)
-  echo "rot_spacing_error_ps = $worst"
+# The rotator's use (row rot_spacing): benches/rot_spacing.sh. rot_spacing is judged at the corners' own wire
+# load (0.15 fF, the limits' corners); the runs at doubled wire loads read no rotator row, so the session is
+# left out there. PHASES_ROT=full (make rot-spacing) adds the same seeds in full transient.
+source "$root/benches/rot_spacing.sh"
+cwire=$(awk -F= '$1 == ".param cwire" { print $2 }' "$SIGNOFF_HEADER")
+[ -n "$cwire" ] || fail "no cwire in $SIGNOFF_HEADER"
+if awk -v c="$cwire" 'BEGIN { exit !(c > 0.149e-15 && c < 0.151e-15) }'; then
+  rot_sens_session
+else
+  say "cwire $cwire: no rotator row is read at this wire load, so the rotator session is left out"
+fi
+if [ "${PHASES_ROT:-}" = full ]; then
+  rot_full_session
 fi
 echo "phases_minutes = $(awk -v s="$(( $(date +%s) - started ))" 'BEGIN { printf "%.2f", s / 60 }')"

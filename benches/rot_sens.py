@@ -2,8 +2,9 @@
 """Rotator cell mismatch sensitivity: one cell at one code, each FinFET's threshold moved by one sigma in turn.
 
 Run by hand (make bench B=rot_sens CORNER=ss); no row reads it. It says which devices move a rotated
-output's edges under threshold mismatch, which the phases bench's rotator session (rot_spacing) measures
-over seeds at a cost of hours a corner.
+output's edges under threshold mismatch at one code on ideal phases. The phases bench's rotator session
+(rot_spacing, benches/rot_spacing.sh) measures its own sensitivities at the corner on phase buffers and at
+the session's codes, and combines them with each seed's offsets.
 
 Deck: one rot_cell of analog/rot.sp with its A inputs a0..a4 and B inputs b0..b4 driven by ideal phases
 25 ps apart at 4.0 GHz (12 ps linear edges), A = a0 and B = b0 selected, the thermometer word at the code

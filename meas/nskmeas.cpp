@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <exception>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
 #include <map>
 #include <optional>
@@ -30,6 +31,8 @@
 #include "release.hpp"
 #include "ringorder.hpp"
 #include "ripple.hpp"
+#include "rot_spacing.hpp"
+#include "table.hpp"
 #include "rotator.hpp"
 #include "spacing.hpp"
 #include "step.hpp"
@@ -86,12 +89,16 @@ const char* usage =
     "  nskmeas spacing --wave FILE --cols COL,COL,.. --level V --from S --cycles N [--band V]\n"
     "  nskmeas spacing-stats --table CSV [--nodes CSV]\n"
     "  nskmeas mismatch --netlist FILE --instances INST:SUBCKT,.. --seed N --sigma-mv MV\n"
-    "               [--count-only 1]\n"
+    "               [--count-only 1] [--sigma-only 1]\n"
     "  nskmeas snapshot --wave FILE --at S\n"
     "  nskmeas tone --wave FILE --col COL --level V --freq-hz F --from S --periods N [--band V]\n"
     "  nskmeas offset --wave FILE --ref COL --fb COL --current COL --level V --from S --cycles N\n"
     "               --pattern K [--band V]\n"
-    "  nskmeas offset-stats --table CSV [--whole CSV]\n";
+    "  nskmeas offset-stats --table CSV [--whole CSV]\n"
+    "  nskmeas periodic-source --wave FILE --cols COL,.. --names NODE,.. --from S --period S\n"
+    "               --harmonics N [--delays PARAM,..]\n"
+    "  nskmeas rot-sens --log FILE --edges N --reads CLASS:EDGE,.. --netlist FILE --seeds-n CSV\n"
+    "               --states CSV --sigma-mv MV --max-move-ps PS --out-prefix PREFIX\n";
 
 class Options {
  public:
@@ -641,9 +648,12 @@ int run_mismatch(const Options& options) {
     print_figure("finfets", static_cast<double>(devices.size()));
     return 0;
   }
+  // --sigma-only 1: each device moved by one sigma, for a sensitivity deck
+  const bool one_sigma = options.has("sigma-only");
   for (const auto& device : devices)
     std::printf("alter @%s[delvtrand]=%.6e\n", device.path.c_str(),
-                meas::threshold_offset_v(seed, device, sigma_v));
+                one_sigma ? sigma_v / std::sqrt(static_cast<double>(device.nfin))
+                          : meas::threshold_offset_v(seed, device, sigma_v));
   return 0;
 }
 
@@ -1206,6 +1216,160 @@ int run_edge_jitter(const Options& options) {
 
 }  // namespace
 
+// One smooth source a column: the Fourier series of one period of the waveform, as a B source that repeats it
+int run_periodic_source(const Options& options) {
+  const meas::Waveform wave = meas::read_wrdata(options.text("wave"));
+  const auto cols = split_items(options.text("cols"));
+  const auto names = split_items(options.text("names"));
+  std::vector<std::string> delays(cols.size(), "0");
+  if (options.has("delays")) delays = split_items(options.text("delays"));
+  if (names.size() != cols.size() || delays.size() != cols.size())
+    throw Error("--cols, --names and --delays must name as many items");
+  const double from = options.number("from");
+  const double period = options.number("period");
+  const std::size_t harmonics = options.count("harmonics", 0);
+  for (std::size_t c = 0; c < cols.size(); ++c) {
+    const auto series = meas::fourier_series(wave.time_s(), wave.column(cols[c]), from, period, harmonics);
+    std::printf("b%s %s 0 v=%.9e", names[c].c_str(), names[c].c_str(), series.mean);
+    for (std::size_t h = 0; h < harmonics; ++h) {
+      const double omega = 6.283185307179586 * static_cast<double>(h + 1) / period;
+      std::printf("\n+ %+.9e*cos(%.12e*(time-%s)) %+.9e*sin(%.12e*(time-%s))", series.cos_terms[h], omega,
+                  delays[c].c_str(), series.sin_terms[h], omega, delays[c].c_str());
+    }
+    std::printf("\n");
+  }
+  return 0;
+}
+
+std::vector<meas::Finfet> finfets_of(const std::string& netlist_path, const std::string& instances_text) {
+  std::vector<std::pair<std::string, std::string>> instances;
+  for (const auto& item : split_items(instances_text)) {
+    const auto colon = item.find(':');
+    if (colon == std::string::npos || colon == 0 || colon + 1 == item.size())
+      throw Error("instance '" + item + "' is not INSTANCE:SUBCIRCUIT");
+    instances.emplace_back(item.substr(0, colon), item.substr(colon + 1));
+  }
+  std::ifstream netlist(netlist_path);
+  if (!netlist) throw Error("cannot open '" + netlist_path + "'");
+  return meas::expand_finfets(netlist, netlist_path, instances);
+}
+
+// Paths under one instance, with the instance's prefix taken off
+std::vector<std::string> relative_paths(const std::vector<meas::Finfet>& devices, const std::string& prefix) {
+  std::vector<std::string> paths;
+  for (const auto& device : devices)
+    if (device.path.compare(0, prefix.size(), prefix) == 0) paths.push_back(device.path.substr(prefix.size()));
+  if (paths.empty()) throw Error("no FinFET under " + prefix);
+  return paths;
+}
+
+// The rotator's spacing at each code of the session for every seed of the ring's own run, from the cell
+// deck's sensitivities (meas/rot_spacing.hpp)
+int run_rot_sens(const Options& options) {
+  const std::size_t edges = options.count("edges", 0);
+  std::ifstream log(options.text("log"));
+  if (!log) throw Error("cannot open '" + options.text("log") + "'");
+  const auto runs = meas::parse_sens_log(log, options.text("log"), edges);
+  std::map<std::string, std::size_t> reads;
+  for (const auto& item : split_items(options.text("reads"))) {
+    const auto colon = item.find(':');
+    if (colon == std::string::npos || colon == 0) throw Error("read '" + item + "' is not CLASS:EDGE");
+    const long edge = std::strtol(item.c_str() + colon + 1, nullptr, 10);
+    if (edge < 1) throw Error("read '" + item + "' names no edge");
+    reads[item.substr(0, colon)] = static_cast<std::size_t>(edge - 1);
+  }
+  for (const char* name : {"0", "mid", "16", "check"})
+    if (!reads.count(name)) throw Error(std::string("--reads has no class ") + name);
+  const auto classes = meas::cell_sensitivity(runs, reads, options.number("max-move-ps") * 1e-12);
+  const double sigma_v = options.number("sigma-mv") * 1e-3;
+  if (!(sigma_v > 0)) throw Error("--sigma-mv must be positive");
+  const std::string netlist = options.text("netlist");
+  const std::string dff = "DFFHQNx1_ASAP7_75t_R";
+  // the deck's devices and the product's, each with its fins
+  const auto deck = finfets_of(netlist, "xcell:rot_cell,xbufa:phbuf_phase,xsample:" + dff);
+  std::string product_instances = "xphbuf:phbuf,xrot:rot";
+  for (int k = 0; k < 10; ++k) product_instances += ",xsample" + std::to_string(k) + ":" + dff;
+  const auto product = finfets_of(netlist, product_instances);
+  std::map<std::string, int> fins;
+  for (const auto& device : product) fins[device.path] = device.nfin;
+  std::map<std::string, int> deck_fins;  // without ngspice's 'n.'
+  for (const auto& device : deck) deck_fins[device.path.substr(2)] = device.nfin;
+  for (const auto& device : finfets_of(netlist, "xbufb:phbuf_phase")) deck_fins[device.path.substr(2)] = device.nfin;
+  const auto cell_devices = relative_paths(deck, "n.xcell.");
+  const auto buffer_devices = relative_paths(deck, "n.xbufa.");
+  const auto sampler_devices = relative_paths(deck, "n.xsample.");
+  const auto sigma_of_deck = [&](const std::string& path) {
+    const auto found = deck_fins.find(path);
+    if (found == deck_fins.end()) throw Error("the deck moved " + path + ", which its cells do not hold");
+    return sigma_v / std::sqrt(static_cast<double>(found->second));
+  };
+  for (const auto& run : runs)
+    if (run.kind == "moved") sigma_of_deck(run.device);
+  for (const char* name : {"0", "mid", "16"}) {
+    print_figure(std::string("rot_sens_gain_a_") + name, classes.at(name).gain_a);
+    print_figure(std::string("rot_sens_gain_b_") + name, classes.at(name).gain_b);
+  }
+  print_figure("rot_sens_runs", static_cast<double>(runs.size()));
+  print_figure("rot_sens_symmetry_ps", meas::symmetry_error_s(classes.at("mid"), classes.at("check"), sigma_of_deck) * 1e12);
+  // the logic's states at the session's codes: rot_seq's rows (step, edge, code, word, sa, sb)
+  std::ifstream states_file(options.text("states"));
+  if (!states_file) throw Error("cannot open '" + options.text("states") + "'");
+  std::vector<meas::RotState> states;
+  for (std::string line; std::getline(states_file, line);) {
+    if (line.empty()) continue;
+    const auto fields = meas::split_fields(line);
+    if (fields.size() != 6 || fields[4].size() != 5 || fields[5].size() != 5)
+      throw Error(options.text("states") + ": '" + line + "' is not a row of rot_seq");
+    meas::RotState state;
+    state.code = static_cast<int>(meas::parse_number(fields[2], options.text("states")));
+    state.word = fields[3];
+    for (int m = 0; m < 5; ++m) {
+      if (fields[4][static_cast<std::size_t>(4 - m)] == '1') state.sa = m;
+      if (fields[5][static_cast<std::size_t>(4 - m)] == '1') state.sb = m;
+    }
+    if (std::count(fields[4].begin(), fields[4].end(), '1') != 1 || std::count(fields[5].begin(), fields[5].end(), '1') != 1)
+      throw Error(options.text("states") + ": selects of code " + fields[2] + " are not one-hot");
+    states.push_back(state);
+  }
+  if (states.empty()) throw Error(options.text("states") + ": no state");
+  const auto ring = meas::read_spacing_table(options.text("seeds-n"));
+  std::size_t left = 0;
+  for (const auto& state : states) {
+    const auto& sens = classes.at(meas::code_class(state));
+    std::size_t omitted = 0;
+    double square = 0.0;
+    for (const auto& term : meas::cell_terms(0, state, sens, cell_devices, buffer_devices, sampler_devices, &omitted)) {
+      const auto found = fins.find(term.path);
+      if (found == fins.end()) throw Error("the product holds no " + term.path);
+      const double move = term.s_per_v * sigma_v / std::sqrt(static_cast<double>(found->second));
+      square += move * move;
+    }
+    print_figure("rot_edge_sigma_code" + std::to_string(state.code) + "_ps", std::sqrt(square) * 1e12);
+    const std::string out = options.text("out-prefix") + std::to_string(state.code) + "_pr.csv";
+    std::ofstream table(out);
+    if (!table) throw Error("cannot write '" + out + "'");
+    table << "seed,period_ps";
+    for (int k = 0; k < 10; ++k) table << ",spacing" << k << "_ps";
+    table << "\n";
+    for (const auto& row : ring) {
+      const auto draw = [&](const std::string& path) {
+        const auto found = fins.find(path);
+        if (found == fins.end()) throw Error("the product holds no " + path);
+        return meas::threshold_offset_v(static_cast<std::uint64_t>(row.seed), meas::Finfet{path, found->second}, sigma_v);
+      };
+      const auto spacing = meas::rotated_spacing(row, state, sens, cell_devices, buffer_devices, sampler_devices, draw);
+      table << spacing.row.seed << "," << std::setprecision(12) << spacing.row.period_ps;
+      for (double value : spacing.row.spacing_ps) table << "," << value;
+      table << "\n";
+    }
+    if (!table) throw Error("cannot write '" + out + "'");
+    left = omitted;
+  }
+  // the sampler's devices that the deck did not move, left at zero in every seed (each under 0.005 ps a sigma)
+  print_figure("rot_sens_sampler_devices_left", static_cast<double>(left));
+  return 0;
+}
+
 int main(int argc, char** argv) {
   if (argc < 2) {
     std::fputs(usage, stderr);
@@ -1274,7 +1438,7 @@ int main(int argc, char** argv) {
     if (command == "spacing-stats")
       return run_spacing_stats(Options(arguments, {"table"}, {"nodes"}));
     if (command == "mismatch")
-      return run_mismatch(Options(arguments, {"netlist", "instances", "seed", "sigma-mv"}, {"count-only"}));
+      return run_mismatch(Options(arguments, {"netlist", "instances", "seed", "sigma-mv"}, {"count-only", "sigma-only"}));
     if (command == "snapshot") return run_snapshot(Options(arguments, {"wave", "at"}, {}));
     if (command == "offset")
       return run_offset(Options(arguments, {"wave", "ref", "fb", "current", "level", "from", "cycles", "pattern"},
@@ -1289,6 +1453,11 @@ int main(int argc, char** argv) {
     if (command == "edge-jitter")
       return run_edge_jitter(Options(arguments, {"stages", "rate-hz", "from-hz", "to-hz"}, {}));
     if (command == "offset-stats") return run_offset_stats(Options(arguments, {"table"}, {"whole"}));
+    if (command == "periodic-source")
+      return run_periodic_source(Options(arguments, {"wave", "cols", "names", "from", "period", "harmonics"}, {"delays"}));
+    if (command == "rot-sens")
+      return run_rot_sens(Options(arguments, {"log", "edges", "reads", "netlist", "seeds-n", "states", "sigma-mv",
+                                              "max-move-ps", "out-prefix"}, {}));
     std::fprintf(stderr, "nskmeas: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& failure) {
