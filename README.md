@@ -88,8 +88,9 @@ The phase rotator's rows are newer. Its bench (clean-clone CI run of 296e933, 20
 sequence both ways through both select changes, with holds and reversals, and reads all ten outputs at every
 code; at tt, ss and ff it read: step error 0.41, 0.30, 0.46 ps (limit 0.78), deviation from the line 0.81, 0.69,
 1.16 ps (3.1), a position's spread over its visits 0.18, 0.10, 0.02 ps (0.39), every period (rising edges) within
-T ± 2.6 ps, added jitter to 2 GHz 0.19, 0.31, 0.13 ps (0.5), and 1.51 mW at tt (2). Its 30-seed spacing
-(`make rot-spacing` on f27a419, outside CI) read 2.53, 3.11, 2.48 ps (4).
+T ± 2.6 ps, added jitter to 2 GHz 0.19, 0.31, 0.13 ps (0.5), and 1.51 mW at tt (2). Its spacing over 30 seeds
+of mismatch at codes 0, 16, 8, 40, 72, 104 and 136 (from per-device sensitivities in CI, clean-clone CI run of
+e384672) read 2.59, 3.10, 2.59 ps (4), within 0.12 ps of the full transient on seeds 1 to 10 (`make rot-spacing`).
 
 ## Getting started
 

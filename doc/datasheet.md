@@ -281,21 +281,54 @@ ss and ff (that CI run). The planted fault `tests/faults/rot_leg_wrong_bit.patch
 bit 6) is aimed at it: that CI run's faults check read 1.73, 1.72 and 1.92 ps with glitch_ok 0 at tt, ss and
 ff, 1.9 core-minutes for the three where its rerun of the rot bench took 13.5 in the run of ed60f81.
 
-`rot_spacing` (30 seeds of threshold mismatch at codes 0, 8, 16 and 24, the rotator as phbuf's load and the
-samplers on pr0..pr9) runs in the phases bench's rotator session, which CI has no room for: `make rot-spacing`
-runs it at tt, ss and ff, each corner as two batches of 15 seeds joined by `scripts/rot-spacing-join.sh`, and
-the row stays on `signoff/pending`. The 30-seed run of f27a419 (`make rot-spacing`, 2026-12-24, six batches
-at once, 36.6 to 39.4 min each) met the 4 ps at every corner:
+`rot_spacing` (the rotator as phbuf's load and the samplers on pr0..pr9, over the phases bench's 30 seeds of
+threshold mismatch, at codes 0 and 16 and the mid-mix codes 8, 40, 72, 104 and 136, which together select
+every mux input of every cell) is judged in CI at tt, ss and ff by **per-device sensitivities**, measured at
+the corner and combined with each seed's offsets (`benches/rot_spacing.sh`, `meas/rot_spacing.hpp`):
+- One cell deck a corner: cell 0 on two phase buffers, each fed by a smooth periodic source that repeats one
+  period of ring node n0 or n1 of the phases bench's no-mismatch run and loaded by ten mux inputs as on the
+  rotator, a kit flip-flop's clock pin on the output, and the word and selects stepped inside the run through
+  codes 0, 8, 16 and 40. One ngspice session runs it with no mismatch, with each side's ring node edge 1 ps
+  later, and with each of 44 FinFETs moved by one sigma in turn: both buffers, every device of the muxes'
+  input 0 (selected) and input 1 (idle), the inverters, drivers and output, legs 0 and 8, and the sampler's
+  clock-pin inverter. The deck's side reads one phase on all five inputs, so input 0 and input 1 stand for
+  every selected and every idle input, and legs 0 and 8 for legs 0–7 and 8–15, which share a state at every
+  code read. Code 40 checks that symmetry: 0.0019, 0.0084 and 0.0010 ps at one sigma at tt, ss and ff.
+- Each seed's rotated edge is t(k) = k·T/10 + G_A·dn(a) + G_B·dn(b) + Σ S·ΔVt, where dn are the ring node
+  edges of the phases bench's own run of that seed, G the measured gains, S the measured sensitivities and
+  ΔVt the seed's own draws for the buffers that drive cell k, every FinFET of cell k and its sampler's clock
+  inverter. The sampler's other 22 devices are left out: each moved the edge by under 0.005 ps a sigma in a
+  hand run of every device of the deck at tt.
+- The session takes about 2.1 to 2.4 minutes a corner on one core (47 runs of 1.2 ns).
 
-| corner | worst \|spacing − 25 ps\| at code 0, 8, 16, 24 | `rot_spacing` | the same seeds on ph0..ph9 with samplers (`phase_spacing`) | rotator's share at code 0, rms |
+It is checked against the full transient recorded by `make rot-spacing` (2026-12-24, seeds 1 to 10 a corner,
+the design of aa5396b): ring, phbuf, div16, the rotator and ten samplers, one run a seed from the no-mismatch
+state at code 0, the code stepped inside the run through 0, 16, 8, 40, 72, 104 and 136, each code read on a
+whole cycle after its first. CI's phases runs print the largest difference between their sensitivities and
+that record on the same seeds as `rot_spacing_check_ps`.
+
+| corner | worst \|spacing − T/10\|, seeds 1–10, full transient | the same from sensitivities | largest difference on one spacing (rms) | code 0: first cycle against second, largest |
 |---|---|---|---|---|
-| tt | 2.31, 1.96, 2.53, 1.98 ps | 2.53 ps | 1.94 ps | 0.44 ps |
-| ss | 3.00, 2.50, 3.11, 2.61 ps | 3.11 ps | 2.16 ps | 0.72 ps |
-| ff | 2.15, 1.78, 2.48, 1.88 ps | 2.48 ps | 2.12 ps | 0.31 ps |
+| tt | 2.528 ps (code 16) | 2.585 ps | 0.455 ps (0.117) | 0.014 ps |
+| ss | 3.114 ps (code 16) | 3.103 ps | 0.712 ps (0.162) | 0.009 ps |
+| ff | 2.474 ps (code 16) | 2.595 ps | 0.487 ps (0.150) | 0.021 ps |
 
-The rotator's share is the rms of pr's spacing less ph's in the same runs, which the session prints at every
-code as `rot_added_sigma_rms_codeC_ps`; only at code 0 does pr(j) follow ph(j) alone, so at codes 8, 16 and
-24 that figure compares spacings of different phase pairs and is not the rotator's share.
+The differences on one spacing follow the phase rather than the cell (the same pattern at code 16 one output
+earlier than at code 0), so they come from the ring and phase buffers' part; the sensitivities take its ring node
+edges from the phases bench's seeds, whose phases carry samplers rather than the rotator (the two parts were
+not measured apart). The worst over the seeds agrees within 0.12 ps. The first cycle after a seed's start is within 0.021 ps of the second
+(note *Rotator spacing: the first cycle after a seed's start against the second*).
+
+The clean-clone CI run of e384672 (2026-12-24, nothing else running) judged it over the 30 seeds:
+
+| corner | worst \|spacing − T/10\| at codes 0, 16, 8, 40, 72, 104, 136 | `rot_spacing` (limit 4 ps) | sigma of a spacing, rms, at codes 0, 16, 8 | `rot_spacing_check_ps` | the same seeds on ph0..ph9 with samplers (`phase_spacing`) | session |
+|---|---|---|---|---|---|---|
+| tt | 2.09, 2.59, 1.86, 1.67, 1.62, 1.42, 1.89 ps | 2.59 ps | 0.86, 0.92, 0.60 ps | 0.455 ps | 1.94 ps | 2.2 min |
+| ss | 2.55, 3.10, 2.30, 2.02, 2.19, 2.07, 2.56 ps | 3.10 ps | 1.08, 1.19, 0.77 ps | 0.712 ps | 2.16 ps | 2.3 min |
+| ff | 2.21, 2.59, 1.69, 1.56, 1.49, 1.30, 1.66 ps | 2.59 ps | 0.76, 0.83, 0.56 ps | 0.487 ps | 2.12 ps | 2.5 min |
+
+Code 16 is the worst at every corner, in the full transient too. At ss the margin is 0.90 ps; the largest difference of the
+method from the full transient on one spacing there is 0.71 ps, and on the worst over the seeds 0.01 ps.
 
 The first cell missed it: two seeds at ss (a scratch run of the session, 2026-12-24) read a worst spacing of
 5.44 ps at code 0, the rotator adding 2.35 ps rms to a spacing. The rot_sens bench (`make bench B=rot_sens
@@ -350,7 +383,7 @@ moves the code, and check the errors; the logic bench's case `rot_move_call` run
 | loop | `benches/pll.sh loop` | the whole transistor loop at tt from a preset band and 500 ps through lock and a 100 ps step; the split run at ss and ff |
 | model | `benches/pll.sh model` | the corner's block characterisation, the ring's and the loop's noise, and the model's cold starts through the bring-up code |
 | osc | `benches/osc.sh` | every band at the window ends and vmid, per-side reach, local gain and the linear loop, at both temperature ends |
-| phases | `benches/phases.sh` | phase spacing over 30 seeds of threshold mismatch and the ring's power, at 4.0 GHz with sampler loads; with `PHASES_ROT=1` (`make rot-spacing`, outside CI) the rotator's use over the same seeds at codes 0, 8, 16 and 24 |
+| phases | `benches/phases.sh`, `benches/rot_spacing.sh` | phase spacing over 30 seeds of threshold mismatch and the ring's power, at 4.0 GHz with sampler loads; at the corners' own wire load the rotator's spacing over the same seeds at codes 0, 16, 8, 40, 72, 104 and 136 from one cell deck's per-device sensitivities; with `PHASES_ROT=full` (`make rot-spacing`, by hand) the same seeds in full transient as well |
 | rot | `benches/rot.sh` | the phase rotator driven by ring and phbuf at 4.0 GHz through the logic's own ramp (build/tb/rot_seq): step error and deviation over codes 0..32, periods and pulses through the ramp up and down, power, input charge a phase, added jitter from .noise |
 | rot_sens | `benches/rot_sens.py`, by hand (`make bench B=rot_sens CORNER=ss`) | one rotator cell at one code on ideal phases, each FinFET's threshold moved by one sigma in turn: the rising and falling output edges' sigma and each device group's share |
 | spur | `benches/spur.sh` | vctrl's ripple in lock and the reference spur |
@@ -369,8 +402,10 @@ moves the code, and check the errors; the logic bench's case `rot_move_call` run
 Longer runs are make targets whose results are recorded: `make loop-full CORNER=ss` (the whole transistor
 loop at ss or ff), `make reference-sweep` (the model over 212.5 to 287.5 MHz in 0.5 MHz steps at every corner,
 `doc/reference-sweep.md`), `make crossings` (each block's shortest bench at the crossings of the
-specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`), `make rot-spacing` (the
-rotator's 30 seeds at tt, ss and ff in six batches of 15 seeds, about 40 minutes with make -j6), `make offset-groups` and `make offset-loop`
+specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`), `make rot-spacing` and
+`make rot-spacing-record` (the rotator's spacing in full transient on seeds 1 to 10 at tt, ss and ff, six
+batches of five seeds, about 30 minutes with make -j6, against the sensitivities on the same seeds; the record
+`doc/rot-spacing-check.csv` that CI's phases runs compare with), `make offset-groups` and `make offset-loop`
 (`doc/offset.md`), `make hold-hot` (`doc/hold.md`), `make vreg-char`, `make supply-tone` and
 `make logic-tables` (the logic bench's oscillator tables). `make rot-seq` builds `build/tb/rot_seq`, which
 prints the phase rotator's word and selects at every fdiv edge from the verilated RTL (`rot_seq --code C0
@@ -674,6 +709,14 @@ It met the 60 min and the 200 core-minutes of the sixth round. The clean-clone C
 without the phases bench's rotator
 session, which is still outside CI (design review R45); with that session still to come and the 20 to 30 % that
 each bench moves from run to run, `ci-time` stays on `signoff/pending`.
+
+The clean-clone CI run of e384672 (2026-12-24, nothing else running; the phases bench's rotator session in CI
+from per-device sensitivities) took 41.8 min, the sign-off run 40.6 min, and 203.4 core-minutes counted from
+each run's start, with 11.3 min of fault corners queued on top: rows 174.9 (the tt loop bench 29.8 min; the
+phases bench 5.9, 5.6 and 6.4 min at tt, ss and ff with the session, 2.2 to 2.5 min of it, and 3.5 to 3.9 min at
+the doubled wire loads without it; the rot bench 7.6, 7.1 and 9.3 min), faults 28.3 (the flow fault 9.4, the pump
+fault 10.6 on the model bench, the preset fault 5.4, the rot fault 1.8 on rot_cell). It met the 60 min and was
+3.4 core-minutes over the 200: `ci-time` stays on `signoff/pending` with that figure.
 
 A run's time counts from its folder's creation, which can come before a core is free for it. Preset, ring_start and
 release once ran each transient twice (note *Benches: batch ngspice ran each transient twice*).
