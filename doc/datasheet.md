@@ -718,5 +718,15 @@ the doubled wire loads without it; the rot bench 7.6, 7.1 and 9.3 min), faults 2
 fault 10.6 on the model bench, the preset fault 5.4, the rot fault 1.8 on rot_cell). It met the 60 min and was
 3.4 core-minutes over the 200: `ci-time` stays on `signoff/pending` with that figure.
 
+The clean-clone CI run of 278579a (2026-12-24, the same benches and a note added, nothing else running) took
+61.7 min, the sign-off run 60.0 min, and 300.5 core-minutes counted from each run's start, with 19.1 min of
+fault corners queued on top: rows 257.9 (the tt loop bench 44.0 min, 16.9 and 13.9 at ff and ss; the rot bench
+11.4, 10.9 and 15.9 min; the phases bench 7.8, 6.5 and 7.7 min with the rotator session, 5.6, 5.0 and 5.2 at the
+doubled wire loads; the osc bench 3.0 to 4.2 min a condition; the model bench 4.5, 4.4 and 5.5), faults 42.5 (the
+flow fault 12.2, the pump fault 15.8 on the model bench, the preset fault 9.2). Every bench took about 1.45 times
+as long as in the run of e384672, with the same figures (`rot_spacing` 2.59, 3.10 and 2.59 ps). It missed both the
+60 min and the 200 core-minutes. None of the benches shorter than the model bench catches the pump fault (note
+*Faults: no bench shorter than the model bench catches the pump fault*), so the pump fault stays where it is.
+
 A run's time counts from its folder's creation, which can come before a core is free for it. Preset, ring_start and
 release once ran each transient twice (note *Benches: batch ngspice ran each transient twice*).
