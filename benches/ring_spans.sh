@@ -27,3 +27,18 @@ ring_spans() {  # name, schedule, first span's start in ns, supply in V
       }
     }' "$2"
 }
+
+# The control block of a ring deck that runs from 0 V (the latched ring has no reliable operating point) to
+# STOP at a maximum step of STEP_PS, prints its end time and writes n0 to NAME.txt
+ring_control() {  # stop, step in ps, name
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "tran 0.5p $1 0 ${2}p uic"
+  echo "let end_time = time[length(time)-1]"
+  echo "echo \"end_time = \$&end_time\""
+  echo "wrdata $3.txt v(n0)"
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+}

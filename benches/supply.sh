@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Supply bench: the free-running ring on vreg with a tone on vdd, against the model's open-loop transfer
 #
-# The bench finds its own 4.0 GHz point with the ring's rail forced at 0.865 of vdd (as the phases bench
+# The bench finds its own 4.0 GHz point with the ring's rail forced at 0.85 of vdd (as the phases bench
 # searches: band 0 and 15 at vmid, a linear estimate in the period, the estimate and its neighbour at vmid
 # and the estimate 50 mV above it). At that point it measures the ring's pushing from spans at the rail
 # -/+ 10 mV, and the vdd-to-vring transfer by .ac with the ring held at the bias points of a cycle. Ring,

@@ -22,7 +22,7 @@
 
 supply_root=$PWD
 source "$supply_root/benches/ring_spans.sh"
-supply_rail_ratio=0.865
+supply_rail_ratio=0.85
 supply_push_step_v=0.010
 # A rail or vctrl step settles within a period (a 20 mV step: the first period after it 0.3 ps long, the
 # next within 0.005 ps; hand run at tt, band 7); a band change within 0.22 ns, 0.45 ns where bit 3 turns on

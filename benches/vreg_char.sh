@@ -49,7 +49,9 @@ cat > ring.sp <<EOF
 .option method=trap rshunt=1e10
 xvreg ring_start vring vdd 0 vreg
 .include "$dir/vreg_start.ic"
-xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vring 0 ring
+* the ring's own current through a 0 V source: the regulator's standing current is not the ring's load
+vring_meas vring ring_rail 0
+xring vctrl b0 b1 b2 b3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ring_rail 0 ring
 xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf
 xdivclk_load divclk vdd 0 phbuf_divload
 $(for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 {$cdff*cscale}"; done)
@@ -63,6 +65,7 @@ let end_time = time[length(time)-1]
 echo "end_time = \$&end_time"
 meas tran band0_vring_v avg v(vring) from=$((switch_ns - 5))n to=${switch_ns}n
 meas tran band0_current_a avg i(vsup) from=$((switch_ns - 5))n to=${switch_ns}n
+meas tran band0_ring_a avg i(vring_meas) from=$((switch_ns - 5))n to=${switch_ns}n
 meas tran band15_vring_v avg v(vring) from=$((stop_ns - 5))n to=${stop_ns}n
 meas tran release_min_v min v(vring) from=${release_ns}n to=$((switch_ns - 5))n
 quit
@@ -76,14 +79,16 @@ awk -v stop="$stop_ns" '$1 == "end_time" { ok = $3 >= stop * 1e-9 * 0.999 } END 
 band0=$(value band0_vring_v ring.log)
 band15=$(value band15_vring_v ring.log)
 current=$(awk -v i="$(value band0_current_a ring.log)" 'BEGIN { print -i }')
+ring_current=$(value band0_ring_a ring.log)
 dip=$(awk -v a="$band0" -v m="$(value release_min_v ring.log)" 'BEGIN { printf "%.2f", (a - m) * 1e3 }')
 echo "vring_band0_v = $band0"
 echo "vring_band15_v = $band15"
 echo "band0_supply_ma = $(awk -v i="$current" 'BEGIN { printf "%.4f", i * 1e3 }')"
+echo "band0_ring_ma = $(awk -v i="$ring_current" 'BEGIN { printf "%.4f", i * 1e3 }')"
 echo "release_dip_mv = $dip"
 
-# Transfer and noise into a resistor drawing the band-0 supply current at the settled rail
-load=$(awk -v v="$band0" -v i="$current" 'BEGIN { printf "%.1f", v / i }')
+# Transfer and noise into a resistor drawing the ring's own band-0 current at the settled rail
+load=$(awk -v v="$band0" -v i="$ring_current" 'BEGIN { printf "%.1f", v / i }')
 cat > small.sp <<EOF
 * $bench: vdd to vring transfer and vring's noise, vreg into ${load} ohm
 .include "$SIGNOFF_HEADER"

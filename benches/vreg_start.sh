@@ -6,7 +6,7 @@
 # ring's own load differs from the resistor by up to a factor of two, which the loop takes up within a few
 # nanoseconds. Needs SIGNOFF_HEADER and SIGNOFF_NETLIST, and runs in the current folder.
 vreg_start_ic() {  # instance, rail node, output file
-  local instance=$1 rail=$2 out=$3 nodes="ref_fast ref ring_start_n fb bias_p tail load amp gate"
+  local instance=$1 rail=$2 out=$3 nodes="ref_fast ref ring_start_n nbias tail load gate"
   cat > vreg_start.sp <<EOF
 * vreg operating point into a resistor, for the ring decks' initial conditions
 .include "$SIGNOFF_HEADER"
@@ -30,6 +30,6 @@ EOF
     $1 ~ /^v\(xvreg\./ && $2 == "=" { node = $1; sub(/^v\(xvreg\./, "", node); sub(/\)$/, "", node)
                                       printf ".ic v(%s.%s)=%s\n", inst, node, $3; count++ }
     $1 == "v(vring)" && $2 == "=" { printf ".ic v(%s)=%s\n", rail, $3; count++ }
-    END { exit count != 10 }' vreg_start.log > "$out" ||
+    END { exit count != 8 }' vreg_start.log > "$out" ||
     { echo "vreg_start: no operating point in $PWD/vreg_start.log" >&2; return 1; }
 }

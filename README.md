@@ -127,7 +127,7 @@ and datasheet targets.
 | phbuf | `analog/phbuf.sp` | ten phase buffers (4-fin input, 8-fin output for the rotator), divider tap on n0, dummy taps on n1..n9 |
 | rot | `analog/rot.sp` | phase rotator: ten cells of two one-hot 5:1 tri-state muxes, ramp drivers and sixteen resistor legs on one thermometer word; code c moves every output c·1.5625 ps |
 | div16 | `analog/div16.sp` | TSPC divide-by-16 with reset and a retimed output |
-| vreg | `analog/vreg.sp` | the ring's regulated rail at 0.865·vdd, reference filtered at 20 kHz and precharged by ring_start; designed, but the ring is not on it yet (`signoff/pending`) |
+| vreg | `analog/vreg.sp` | the ring's regulated rail at 0.85·vdd (design 5: NMOS pair at unity feedback, PMOS mirror on the pass gate), reference filtered at 20 kHz and precharged by ring_start; designed, but the ring is not on it yet (`signoff/pending`) |
 | logic | `rtl/*.sv` | sequencer, band search, lock detect (slip count and a run of narrow pulses), pump trim, registers, watchdogs, reference monitor, the fdiv-domain gap detector with the re-arm in holdover, and the phase rotator's code, word and selects (`rtl/nsk_rot.sv`) |
 
 `analog/pll.sp` wires the analog leaves. `beh/` holds a behavioural twin of each analog block with the same

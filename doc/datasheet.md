@@ -197,20 +197,25 @@ of 23853cd, before the rotator.
 
 ## Ring supply regulator (not in the loop yet)
 
-`analog/vreg.sp` makes a local rail for the ring at 0.865·vdd. Its reference is a divider of vdd that is
-low-passed at 20 kHz and shorted while `ring_start` is high, so the rail is settled when the band search
-starts. A PMOS-input amplifier on halved inputs drives, through an NMOS stage and a 1:20 PMOS mirror from vdd,
-a 1600-fin rvt pass device whose gate follows vdd. The rail is decoupled by 27 pF (tt) of MOS capacitance.
-The ring still runs from vdd in this release. On the regulated rail its band 0 would fall short of 4.6 GHz at
-ss, and the faster ring that fixes this needs the loop filter and trim table sized again. The regulator's
-noise would also break the jitter row at ss (`signoff/pending`). `make vreg-char` runs it carrying the ring
-as built (`signoff sim ... vreg_char`, 2026-12-23):
+`analog/vreg.sp` (design 5) makes a local rail for the ring at 0.85·vdd. Its reference is a divider of vdd that
+is low-passed at 20 kHz and shorted while `ring_start` is high, so the rail is settled when the band search
+starts. An NMOS pair compares vring itself with the reference (unity feedback, no divider to multiply its
+noise), and its PMOS mirror from vdd drives the gate of a 1200-fin rvt pass device, which therefore follows
+vdd. The rail is decoupled by 27 pF (tt) of MOS capacitance. It adds 0.54 mW at tt. The ring still runs from
+vdd in this release: the 30 nm stages that reach `range_high` on this rail (its floor at ss 125 °C is 0.537 V,
+`make ring-push`) need the loop filter and trim table sized again, and the phase buffers' input stages must
+move onto vring (`signoff/pending`). `make vreg-char` runs it carrying the ring as built, into a resistor that
+draws the ring's own current for the small-signal part (`signoff sim ... vreg_char`, 2026-12-25):
 
 | corner | vring | dip at ring start | vdd to vring at 5 MHz | noise at 10 MHz |
 |---|---|---|---|---|
-| tt | 0.604 V | 15.9 mV | −33.6 dB | 29 nV/√Hz |
-| ss | 0.575 V | 18.7 mV | −22.9 dB | 44 nV/√Hz |
-| ff | 0.635 V | 14.6 mV | −39.7 dB | 20 nV/√Hz |
+| tt | 0.597 V | 2.0 mV | −49.7 dB | 3.2 nV/√Hz |
+| ss | 0.571 V | 2.0 mV | −41.3 dB | 4.5 nV/√Hz |
+| ff | 0.626 V | 2.0 mV | −44.2 dB | 2.4 nV/√Hz |
+
+Into a load that draws the 30 nm ring's current with its dynamic resistance (scratch runs of 2026-12-25, note
+*Regulator: four designs against the supply row*) the same regulator passes −37.7, −36.3 and −33.5 dB at
+5 MHz, with a margin of 51, 65 and 49°.
 
 ## The phase rotator
 
@@ -392,6 +397,7 @@ moves the code, and check the errors; the logic bench's case `rot_move_call` run
 | hold | `benches/hold.sh` | vctrl's droop in holdover |
 | supply_tone | `benches/supply.sh`, by hand (`make supply-tone`) | ring, vreg and phbuf free-running with a 200 MHz tone on vdd, against the model's open-loop transfer from the ring's pushing and vreg's transfer at the same point |
 | vreg_char | `benches/vreg_char.sh` | by hand (`make vreg-char`): vreg carrying the ring, its transfer and noise |
+| ring_push | `benches/ring_push.sh`, by hand (`make ring-push CORNER=ss RING_STAGE_L=30n RING_RAIL_V=0.565`) | the ring on a forced rail: band 0's top against the rail (the rail's floor), and at the three lock points and band 0's top the pushing from the rail and from phbuf's own supply, and the local Kvco, by settled pairs |
 | preset | `benches/preset.sh` | vctrl against vmid in the search's count windows |
 | ring_start | `benches/ring_start.sh` | ring start after ring_start |
 | release | `benches/release.sh` | first phase error after the falling-edge release |
@@ -406,7 +412,7 @@ specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`)
 `make rot-spacing-record` (the rotator's spacing in full transient on seeds 1 to 10 at tt, ss and ff, six
 batches of five seeds, about 30 minutes with make -j6, against the sensitivities on the same seeds; the record
 `doc/rot-spacing-check.csv` that CI's phases runs compare with), `make offset-groups` and `make offset-loop`
-(`doc/offset.md`), `make hold-hot` (`doc/hold.md`), `make vreg-char`, `make supply-tone` and
+(`doc/offset.md`), `make hold-hot` (`doc/hold.md`), `make vreg-char`, `make ring-push`, `make supply-tone` and
 `make logic-tables` (the logic bench's oscillator tables). `make rot-seq` builds `build/tb/rot_seq`, which
 prints the phase rotator's word and selects at every fdiv edge from the verilated RTL (`rot_seq --code C0
 --steps STRING`, one character a cycle: u, d or h), each edge checked against the rotator's definition.
