@@ -36,12 +36,28 @@ value() {  # name, log
     { echo "osc: no $1 in $2" >&2; exit 1; }
 }
 
+# By hand only (make osc-rail), for sizing the loop before the ring moves onto its regulated rail (architecture,
+# "Supply rejection"): RING_STAGE_L gives the ring's stage devices that length in the bench's own copy of the
+# netlist (benches/ring_stage.sh), and RING_ON_VREG=1 runs the ring from vreg's output, vring, with vdd steady
+# and vreg started at its operating point (benches/vreg_start.sh). CI sets neither: its osc runs are the IP as
+# committed, the ring on vdd.
+stage_l=${RING_STAGE_L:-}
+on_vreg=${RING_ON_VREG:-0}
+[[ "$on_vreg" =~ ^[01]$ ]] || { echo "osc: RING_ON_VREG '$on_vreg' is not 0 or 1" >&2; exit 2; }
+netlist=$SIGNOFF_NETLIST
+if [ -n "$stage_l" ]; then
+  source "$root/benches/ring_stage.sh"
+  ring_stage_netlist "$stage_l" osc_netlist.spice || exit 1
+  netlist=$dir/osc_netlist.spice
+  say "stage devices at $stage_l (the bench's copy of the netlist)"
+fi
+
 # The shunt keeps nodes behind off devices from floating at -40 C. The bias and detector decks cut
 # chgtol so the step control sees the charge of stacked logic nodes, without which the bias enable edge
 # stops a run; the ring runs without it, at twice the step.
 cat > common.inc <<EOF
 .include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
+.include "$netlist"
 .option rshunt=1e10
 EOF
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
@@ -244,17 +260,28 @@ bit_source() {  # bit; PWL of one band bit, 20 ps edges
     END { print ")" }' switches.txt
 }
 
-# Tuning run from a supply ramp, ring_start pulsed as the sequencer does
+# The ring's rail: vdd, or vreg's output started at its operating point with vdd steady (a regulator started
+# from 0 V takes 10 to 25 ns to charge its decoupling)
+ring_rail=vdd supply="pwl(0 0 1n {vdd})" rail_column=""
+if [ "$on_vreg" = 1 ]; then
+  source "$root/benches/vreg_start.sh"
+  SIGNOFF_NETLIST=$netlist vreg_start_ic xvreg vring vreg.ic || exit 1
+  ring_rail=vring supply="{vdd}" rail_column="v(vring)"
+  say "the ring on vreg's output"
+fi
+
+# Tuning run from a supply ramp (the ring on vdd), ring_start pulsed as the sequencer does
 # divclk drives the copy of the divider's input that ends phbuf's dummy taps: the same load as div16,
 # without its four toggling stages, which take a fifth of the run time.
 {
   echo "* osc: ring frequency over every band and the control window, from a supply ramp"
   echo ".include \"$dir/common.inc\""
-  echo "xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vdd 0 ring"
+  echo "xring vctrl band0 band1 band2 band3 ring_start n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 $ring_rail 0 ring"
+  if [ "$on_vreg" = 1 ]; then echo "xvreg ring_start vring vdd 0 vreg"; cat vreg.ic; fi
   echo "xphbuf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 divclk vdd 0 phbuf"
   echo "xdivclk_load divclk vdd 0 phbuf_divload"
   for k in 0 1 2 3 4 5 6 7 8 9; do echo "cload$k ph$k 0 $phase_cin"; done
-  echo "vsup vdd 0 pwl(0 0 1n {vdd})"
+  echo "vsup vdd 0 $supply"
   echo "vctrl vctrl 0 pwl($(cat vctrl.txt))"
   echo "vstart ring_start 0 pwl(0 0 ${start_rise}n 0 $(awk -v t="$start_rise" 'BEGIN { print t + 0.02 }')n {vdd} ${start_fall}n {vdd} $(awk -v t="$start_fall" 'BEGIN { print t + 0.02 }')n 0)"
   for k in 0 1 2 3; do echo "vband$k band$k 0 $(bit_source $k)"; done
@@ -263,7 +290,7 @@ bit_source() {  # bit; PWL of one band bit, 20 ps edges
   echo "set wr_singlescale"
   echo "set wr_vecnames"
   echo "tran 1p ${stop_ns}n 0 ${max_step_ps}p uic"
-  echo "wrdata tuning.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(vctrl)"
+  echo "wrdata tuning.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(vctrl) $rail_column"
   echo "quit"
   echo ".endc"
   echo ".end"
@@ -273,6 +300,13 @@ spice tuning.sp
 awk -v stop="$stop_ns" 'NR > 1 { last = $1 } END { exit !(last >= stop * 1e-9 * 0.999) }' tuning.txt ||
   { echo "osc: tuning.txt ends before $stop_ns ns" >&2; exit 1; }
 say "tuning run done after $(($(date +%s) - started)) s"
+# The rail's level over the tuning windows, after the start window
+if [ "$on_vreg" = 1 ]; then
+  awk 'NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(vring)") c = k; next }
+    c && $1 >= 4e-9 { v = $c; if (n == 0 || v < lo) lo = v; if (n == 0 || v > hi) hi = v; s += v; n++ }
+    END { if (!n) exit 1; printf "vring_mean_v = %.5f\nvring_min_v = %.5f\nvring_max_v = %.5f\n", s / n, lo, hi }' tuning.txt ||
+    { echo "osc: no v(vring) in tuning.txt" >&2; exit 1; }
+fi
 
 # Measure range, overlap, reach and gain, and the bands the search can keep
 # Each side of a band must reach half the vmid step to its neighbour on that side, plus the count error

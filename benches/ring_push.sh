@@ -23,6 +23,7 @@ bench=ring_push
 source "$PWD/benches/bench_lib.sh"
 source "$root/benches/ring_spans.sh"
 source "$root/benches/phase_load.sh"
+source "$root/benches/ring_stage.sh"
 window_v=0.20
 high_ghz=4.6
 step_ps=2.5
@@ -40,10 +41,7 @@ top=$(evaluate "$vdd - $window_v")
 # The netlist: as built, or with the stage devices at RING_STAGE_L
 netlist=$SIGNOFF_NETLIST
 if [ -n "$stage_l" ]; then
-  [[ "$stage_l" =~ ^[0-9]+n$ ]] || fail "RING_STAGE_L '$stage_l' is not a length in nm such as 30n"
-  sed -E "/^Nstage[np][0-9] /s/ l=[0-9]+n / l=$stage_l /" "$SIGNOFF_NETLIST" > ring_push_netlist.spice
-  [ "$(grep -cE "^Nstage[np][0-9] .* l=$stage_l " ring_push_netlist.spice)" -eq 20 ] ||
-    fail "the netlist copy does not hold 20 stage devices at $stage_l"
+  ring_stage_netlist "$stage_l" ring_push_netlist.spice || fail "no netlist copy at $stage_l"
   netlist=$dir/ring_push_netlist.spice
   say "stage devices at $stage_l (the bench's copy of the netlist)"
 fi

@@ -387,7 +387,7 @@ moves the code, and check the errors; the logic bench's case `rot_move_call` run
 |---|---|---|
 | loop | `benches/pll.sh loop` | the whole transistor loop at tt from a preset band and 500 ps through lock and a 100 ps step; the split run at ss and ff |
 | model | `benches/pll.sh model` | the corner's block characterisation, the ring's and the loop's noise, and the model's cold starts through the bring-up code |
-| osc | `benches/osc.sh` | every band at the window ends and vmid, per-side reach, local gain and the linear loop, at both temperature ends |
+| osc | `benches/osc.sh` | every band at the window ends and vmid, per-side reach, local gain and the linear loop, at both temperature ends; by hand (`make osc-rail`) with the ring's stages at 30 nm on vreg's output |
 | phases | `benches/phases.sh`, `benches/rot_spacing.sh` | phase spacing over 30 seeds of threshold mismatch and the ring's power, at 4.0 GHz with sampler loads; at the corners' own wire load the rotator's spacing over the same seeds at codes 0, 16, 8, 40, 72, 104 and 136 from one cell deck's per-device sensitivities; with `PHASES_ROT=full` (`make rot-spacing`, by hand) the same seeds in full transient as well |
 | rot | `benches/rot.sh` | the phase rotator driven by ring and phbuf at 4.0 GHz through the logic's own ramp (build/tb/rot_seq): step error and deviation over codes 0..32, periods and pulses through the ramp up and down, power, input charge a phase, added jitter from .noise |
 | rot_sens | `benches/rot_sens.py`, by hand (`make bench B=rot_sens CORNER=ss`) | one rotator cell at one code on ideal phases, each FinFET's threshold moved by one sigma in turn: the rising and falling output edges' sigma and each device group's share |
@@ -412,7 +412,9 @@ specification's ranges, `doc/crossings.md`), `make phases-200` (`doc/phases.md`)
 `make rot-spacing-record` (the rotator's spacing in full transient on seeds 1 to 10 at tt, ss and ff, six
 batches of five seeds, about 30 minutes with make -j6, against the sensitivities on the same seeds; the record
 `doc/rot-spacing-check.csv` that CI's phases runs compare with), `make offset-groups` and `make offset-loop`
-(`doc/offset.md`), `make hold-hot` (`doc/hold.md`), `make vreg-char`, `make ring-push`, `make supply-tone` and
+(`doc/offset.md`), `make hold-hot` (`doc/hold.md`), `make vreg-char`, `make ring-push`, `make osc-rail` and `make loop-size` (the osc bench with 30 nm stages on
+vreg's output at every corner and temperature end, and the filter, trims and trim table searched on its tables;
+note *The loop for the regulated rail*), `make supply-tone` and
 `make logic-tables` (the logic bench's oscillator tables). `make rot-seq` builds `build/tb/rot_seq`, which
 prints the phase rotator's word and selects at every fdiv edge from the verilated RTL (`rot_seq --code C0
 --steps STRING`, one character a cycle: u, d or h), each edge checked against the rotator's definition.

@@ -48,6 +48,6 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R44 no synchroniser on rot_step, selects left inconsistent by an upset | `rtl/nsk_logic.sv` (two flip-flops on rot_step in the fdiv domain); `rtl/nsk_rot.sv` (selects worked out from the next code and the present selects at every rising edge); `make rot-recovery-test` (SymbiYosys, from any register state, bounded over 12 steps); logic bench cases `rot_tracking_±300ppm` (4 cycles of latency, 5 ps rms seeded decision jitter) and `rot_upset_15_to_16_takes_31`, `rot_upset_159_to_0_takes_16`; the flow bench's slack | fixed: the proof passes and its wrong check fails; tracking within 24.97 and 24.91 ps against the bound 36.6 ps; after either upset the selects were the code's own in one update and the error peaked at 34.85 and 35.08 ps, never leaving the bound (94 cases, 0 failures); flow setup slack 26.7 ps and hold 22.6 ps (clean-clone CI run of 296e933, 2026-12-24, for both) |
 | R45 the rotator's seeds read on one cycle after a warm start, at codes that use 3 of 10 mux inputs | `rot_spacing` in CI at tt, ss and ff over the phases bench's 30 seeds at codes 0, 16, 8, 40, 72, 104 and 136 (every mux input of every cell), from one cell deck's per-device sensitivities at the corner with the code stepped inside its run (`benches/rot_spacing.sh`, `meas/rot_spacing.hpp` and its unit tests); `make rot-spacing`: the same seeds 1 to 10 in full transient, all codes in one run a seed, each read after its first cycle, code 0 also on its first; `doc/rot-spacing-check.csv`, which CI's runs compare with (`rot_spacing_check_ps`) | met in CI: 2.59, 3.10 and 2.59 ps at tt, ss and ff against 4 (clean-clone CI runs of e384672 and 278579a, 2026-12-24, the same figures in both); on seeds 1 to 10 the full transient read 2.53, 3.11, 2.47 ps and the sensitivities 2.59, 3.10, 2.59, at most 0.71 ps apart on one spacing (rms 0.12 to 0.16); code 0's first cycle within 0.021 ps of its second (`make rot-spacing`, 2026-12-24; note *Rotator spacing: the first cycle after a seed's start against the second*) |
 | R46 the phase buffers' path alone may break the supply row | `make ring-push`: phbuf's supply stepped by settled pairs with the ring's rail fixed, at the three lock points and band 0's top | open: a frequency path of the opposite sign, −0.15 to −0.44 GHz/V at the lock points as built (tt band 7: −0.27, R46's −0.268 again) and −0.24 to −0.65 GHz/V on the 30 nm rail; on vdd that alone is 1.6 to 2.6 ps/mV through the loop, so phbuf's input stages and the divider's tap must move onto vring (not built) |
-| R47 0.80·vdd is not the headroom the 30 nm trial showed | `make ring-push` rail sweep of band 0 at the window's top, ss 0.665 V 125 °C | floor stated: 0.5374 V for 30 nm stages (128 mV under vdd), 0.6106 V as built; the rail is 0.85·vdd (0.565 V at ss, 28 mV above the floor); pushing on it 8.9 to 14.1 GHz/V at the lock points, 15.5 at band 0's top (2026-12-25). The range rows on vring are not run yet |
+| R47 0.80·vdd is not the headroom the 30 nm trial showed | `make ring-push` rail sweep of band 0 at the window's top, ss 0.665 V 125 °C | floor stated: 0.5374 V for 30 nm stages (128 mV under vdd), 0.6106 V as built; the rail is 0.85·vdd (0.565 V at ss, 28 mV above the floor); pushing on it 8.9 to 14.1 GHz/V at the lock points, 15.5 at band 0's top (2026-12-25). `make osc-rail` (2026-12-25): on vreg's output (0.566 to 0.571 V at ss) every range, overlap and reach row holds at every corner at −40 and 125 °C, doubled wires included; `range_high` 5.12 GHz at ss 125 °C, the least reach 1.6 % at ff 125 °C (note *The loop for the regulated rail*). The ring is not moved yet |
 | R48 an NMOS follower can't be biased from this supply | design 5 is the PMOS pass device at unity feedback | taken: no NMOS follower in the regulator; an NMOS pair at vring's level drives the pass gate through a PMOS mirror from vdd |
 | R49 the noise budget counts only the band above the crossover | the budget of 2 ps rms from the rail, about 7 nV/rtHz at 14 GHz/V (note *The regulated rail's sums: floor, pushing on it, the phase buffers' path, rejection and noise*) | open: by hand, design 5 adds about 1.3 ps at ss and 0.8 ps at tt; the model's full integral from 10 kHz to 125 MHz waits for the rail's noise in the model (R37) |
