@@ -736,5 +736,17 @@ as long as in the run of e384672, with the same figures (`rot_spacing` 2.59, 3.1
 60 min and the 200 core-minutes. None of the benches shorter than the model bench catches the pump fault (note
 *Faults: no bench shorter than the model bench catches the pump fault*), so the pump fault stays where it is.
 
+The clean-clone CI run of e9a80dd (2026-12-25, nothing else running; the same rows and faults, with the osc
+bench's hand knobs for the ring on the regulated rail, which no row's run uses) took 42.3 min, the sign-off run
+40.7 min, and 207.1 core-minutes counted from each run's start, with 12.0 min of fault corners queued on top:
+rows 179.1 (the tt loop bench 30.8 min, 12.8 and 10.7 at ff and ss; the rot bench 8.0, 7.3 and 10.1 min; the
+phases bench 5.7, 5.7 and 6.5 min with the rotator session, 3.8, 3.5 and 4.0 at the doubled wire loads; the osc
+bench 2.0 to 2.6 min a condition; the model bench 3.5, 3.4 and 3.5), faults 27.9 (the flow fault 9.4, the pump
+fault 9.8 on the model bench, the preset fault 5.5, the rot fault 2.0 on rot_cell), with `rot_spacing` 2.59,
+3.10 and 2.59 ps. It met the 60 min and was 7.1 core-minutes over the 200. This is the third recorded attempt:
+the best, that of e384672, was 3.4 core-minutes over, and `ci-time` stays on `signoff/pending` as unmet with that
+figure. The time-outs of the ring_start, flow and rot benches were raised to twice their times in the run of
+278579a (8, 25 and 32 min).
+
 A run's time counts from its folder's creation, which can come before a core is free for it. Preset, ring_start and
 release once ran each transient twice (note *Benches: batch ngspice ran each transient twice*).

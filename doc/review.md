@@ -41,12 +41,12 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R35 the new benches against CI's time | the transfer by `.ac` at the ring's held bias points, the pushing from two settled points and a vdd step within 10 ns (`benches/supply_lib.sh`); the 200 MHz tone run (`benches/supply.sh`); `make vreg-char`; CI's log of each bench's time; the rot bench, one run a corner (`benches/rot.sh`); the phases bench's rotator session, `make rot-spacing`; CI's sign-off run on at most six cores (`scripts/signoff-run.sh`) | the supply bench took 4.5 to 4.7 min a corner, and with it the clean-clone CI run of 2026-12-23 took 59.6 min and 254.9 core-minutes, over the 250; it runs by hand (`make supply-tone`) until room is made, so its row is open. The faults' reruns were not shortened yet. The rotator's sweep and ramp are one run a corner: 4.0, 3.35 and 4.92 min at tt, ss and ff with six other runs on the machine (2026-12-24), over the 2.5 min planned; its 30 seeds at four codes take about 75 minutes a corner on one core (`make rot-spacing` on f27a419, 2026-12-24: six batches of 15 seeds at once, 36.6 to 39.4 min each; `rot_spacing` 2.53, 3.11 and 2.48 ps at tt, ss and ff against 4), which CI has no room for, so `rot_spacing` stays on `signoff/pending`. The second cell's rot bench took 3.95, 4.67 and 5.97 min at tt, ss and ff (f27a419, 2026-12-24, beside the six batches of that run). With a full machine each run took about 1.3 times as long, so CI's sign-off run uses at most six cores; the clean-clone CI run of 86c478f (2026-12-24) took 57.9 min and 263.4 core-minutes counted from each run's start (287.3 from folder creation), over the 250: open as `ci-time`. The clean-clone CI run of ed60f81 (2026-12-24, nothing else running) took 50.6 min and 219.2 core-minutes, within both, and that of df0a482 (documents only) an hour later 62.4 min and 285.0 core-minutes, over both: each bench moves by 20 to 30 % from run to run, and `ci-time` stays open. `rot_spacing` is now judged in CI (R45), and CI's time is followed under R40 |
 | R36 the regulator's noise breaks the jitter row | `analog/vreg.sp` design 5 (unity feedback, no divider; the pair at 0.24 mA a side); note *Regulator: four designs against the supply row*, section on design 5 | open: design 5 puts 3.2, 4.4 and 2.4 nV/rtHz on vring at 10 MHz at tt, ss and ff (5.0 to 5.9 at 1 MHz), under the 7 nV/rtHz that 2 ps allows at 14 GHz/V, about 1.3 ps at ss by hand (scratch runs of 2026-12-25); the model's full integral waits for the rail's noise in the model (R37) and the ring on vring |
 | R38 at 90 mV of drop the regulator can't reject enough at ss | 30 nm stages measured by `make ring-push` (floor and pushing); design 5 at 0.85·vdd, 100 mV across the pass device at ss; notes *The regulated rail's sums: floor, pushing on it, the phase buffers' path, rejection and noise* and *Regulator: four designs against the supply row* | open: design 5 passes −37.7, −36.3 and −33.5 dB of vdd at 5 MHz at tt, ss and ff into the ring's modelled load, against the −34.4, −34.9 and −30.9 dB that the 30 nm pushing asks for (scratch runs and `make ring-push`, 2026-12-25); through the loop as built that is 0.68, 0.85 and 0.73 ps/mV from the rail path (`nskmodel supply` on the CI run's tables, an estimate); the ring is not on vring, nor the loop re-sized |
-| R40 CI can't land on a smaller machine | CI's log of each run's time and the core-minutes' sum (`scripts/signoff-run.sh`); room made by the rotator fault on the rot_cell bench, the rot bench's walk in one run a corner, and the phases bench's rotator session from per-device sensitivities (2.2 to 2.5 min a corner, against about 75 min in full transient) | not met yet: the clean-clone CI run of e384672 (2026-12-24, nothing else running, `rot_spacing` in CI) took 41.8 min and 203.4 core-minutes (rows 174.9, faults 28.3), 3.4 over the 200; that of 278579a (the same benches, nothing else running) 61.7 min and 300.5 core-minutes (rows 257.9, faults 42.5), every bench about 1.45 times as long; those of 296e933 and 9fd7ebd without the session 191.6 and 204.9. No bench shorter than the model bench catches the pump fault (hold, preset, offset and spur run with it at tt). `ci-time` stays on `signoff/pending` |
+| R40 CI can't land on a smaller machine | CI's log of each run's time and the core-minutes' sum (`scripts/signoff-run.sh`); room made by the rotator fault on the rot_cell bench, the rot bench's walk in one run a corner, and the phases bench's rotator session from per-device sensitivities (2.2 to 2.5 min a corner, against about 75 min in full transient) | not met yet: the clean-clone CI run of e384672 (2026-12-24, nothing else running, `rot_spacing` in CI) took 41.8 min and 203.4 core-minutes (rows 174.9, faults 28.3), 3.4 over the 200; that of 278579a (the same benches, nothing else running) 61.7 min and 300.5 core-minutes (rows 257.9, faults 42.5), every bench about 1.45 times as long; that of e9a80dd (2026-12-25, nothing else running) 42.3 min and 207.1 core-minutes (rows 179.1, faults 27.9); those of 296e933 and 9fd7ebd without the session 191.6 and 204.9. No bench shorter than the model bench catches the pump fault (hold, preset, offset and spur run with it at tt). After these three recorded attempts with the session, `ci-time` stays on `signoff/pending` as unmet, best figure 203.4 core-minutes |
 | R41 the rotator read on four or five outputs, upward only | the rot bench's walk (`benches/rot.sh`): every code held two ring cycles and read on the second, on all ten outputs (a run that reads fewer fails), from 152 up through both select changes with holds and reversals around 0 and 16 to 24, then 26 codes down; rows `rot_dnl`, `rot_inl` from every moving update; `nskmeas` unit tests of the walk (`meas/test_rotator.cpp`) | fixed: ten outputs read at all 73 updates at tt, ss and ff (clean-clone CI run of 296e933, 2026-12-24), step error 0.411, 0.301, 0.457 ps and deviation 0.814, 0.693, 1.160 ps against 0.78 and 3.1; the first ss run stopped on an edge that fell a whole cycle after a word change, mended (note *rot bench: an output edge a whole ring cycle after its word change, read at ss as missing*) |
 | R42 an idle side's select moves on a hold | `rtl/nsk_rot.sv` (an idle side keeps a select that one of its neighbouring codes gives it); the logic bench's watch (no select change on a hold, on every edge of every case); the rot bench's row `rot_path_spread` (a position's spread over its visits, held to a quarter step) | fixed in the logic; path spread 0.183, 0.103, 0.015 ps at tt, ss and ff against 0.39 (clean-clone CI run of 296e933, 2026-12-24), so the idle side's leak was not cut |
 | R43 the rotator's jitter over a sixteenth of the band | the rot bench's `jitter_ps` from 10 kHz to 2 GHz at codes 0 and 8 (each side's stages by its weight), the worse printed | fixed: 0.192, 0.309, 0.127 ps at tt, ss and ff against 0.5 (code 8: 0.187, 0.294, 0.126; clean-clone CI run of 296e933, 2026-12-24) |
 | R44 no synchroniser on rot_step, selects left inconsistent by an upset | `rtl/nsk_logic.sv` (two flip-flops on rot_step in the fdiv domain); `rtl/nsk_rot.sv` (selects worked out from the next code and the present selects at every rising edge); `make rot-recovery-test` (SymbiYosys, from any register state, bounded over 12 steps); logic bench cases `rot_tracking_±300ppm` (4 cycles of latency, 5 ps rms seeded decision jitter) and `rot_upset_15_to_16_takes_31`, `rot_upset_159_to_0_takes_16`; the flow bench's slack | fixed: the proof passes and its wrong check fails; tracking within 24.97 and 24.91 ps against the bound 36.6 ps; after either upset the selects were the code's own in one update and the error peaked at 34.85 and 35.08 ps, never leaving the bound (94 cases, 0 failures); flow setup slack 26.7 ps and hold 22.6 ps (clean-clone CI run of 296e933, 2026-12-24, for both) |
-| R45 the rotator's seeds read on one cycle after a warm start, at codes that use 3 of 10 mux inputs | `rot_spacing` in CI at tt, ss and ff over the phases bench's 30 seeds at codes 0, 16, 8, 40, 72, 104 and 136 (every mux input of every cell), from one cell deck's per-device sensitivities at the corner with the code stepped inside its run (`benches/rot_spacing.sh`, `meas/rot_spacing.hpp` and its unit tests); `make rot-spacing`: the same seeds 1 to 10 in full transient, all codes in one run a seed, each read after its first cycle, code 0 also on its first; `doc/rot-spacing-check.csv`, which CI's runs compare with (`rot_spacing_check_ps`) | met in CI: 2.59, 3.10 and 2.59 ps at tt, ss and ff against 4 (clean-clone CI runs of e384672 and 278579a, 2026-12-24, the same figures in both); on seeds 1 to 10 the full transient read 2.53, 3.11, 2.47 ps and the sensitivities 2.59, 3.10, 2.59, at most 0.71 ps apart on one spacing (rms 0.12 to 0.16); code 0's first cycle within 0.021 ps of its second (`make rot-spacing`, 2026-12-24; note *Rotator spacing: the first cycle after a seed's start against the second*) |
+| R45 the rotator's seeds read on one cycle after a warm start, at codes that use 3 of 10 mux inputs | `rot_spacing` in CI at tt, ss and ff over the phases bench's 30 seeds at codes 0, 16, 8, 40, 72, 104 and 136 (every mux input of every cell), from one cell deck's per-device sensitivities at the corner with the code stepped inside its run (`benches/rot_spacing.sh`, `meas/rot_spacing.hpp` and its unit tests); `make rot-spacing`: the same seeds 1 to 10 in full transient, all codes in one run a seed, each read after its first cycle, code 0 also on its first; `doc/rot-spacing-check.csv`, which CI's runs compare with (`rot_spacing_check_ps`) | met in CI: 2.59, 3.10 and 2.59 ps at tt, ss and ff against 4 (clean-clone CI runs of e384672 and 278579a, 2026-12-24, and of e9a80dd, 2026-12-25, the same figures in all three); on seeds 1 to 10 the full transient read 2.53, 3.11, 2.47 ps and the sensitivities 2.59, 3.10, 2.59, at most 0.71 ps apart on one spacing (rms 0.12 to 0.16); code 0's first cycle within 0.021 ps of its second (`make rot-spacing`, 2026-12-24; note *Rotator spacing: the first cycle after a seed's start against the second*) |
 | R46 the phase buffers' path alone may break the supply row | `make ring-push`: phbuf's supply stepped by settled pairs with the ring's rail fixed, at the three lock points and band 0's top | open: a frequency path of the opposite sign, −0.15 to −0.44 GHz/V at the lock points as built (tt band 7: −0.27, R46's −0.268 again) and −0.24 to −0.65 GHz/V on the 30 nm rail; on vdd that alone is 1.6 to 2.6 ps/mV through the loop, so phbuf's input stages and the divider's tap must move onto vring (not built) |
 | R47 0.80·vdd is not the headroom the 30 nm trial showed | `make ring-push` rail sweep of band 0 at the window's top, ss 0.665 V 125 °C | floor stated: 0.5374 V for 30 nm stages (128 mV under vdd), 0.6106 V as built; the rail is 0.85·vdd (0.565 V at ss, 28 mV above the floor); pushing on it 8.9 to 14.1 GHz/V at the lock points, 15.5 at band 0's top (2026-12-25). `make osc-rail` (2026-12-25): on vreg's output (0.566 to 0.571 V at ss) every range, overlap and reach row holds at every corner at −40 and 125 °C, doubled wires included; `range_high` 5.12 GHz at ss 125 °C, the least reach 1.6 % at ff 125 °C (note *The loop for the regulated rail*). The ring is not moved yet |
 | R48 an NMOS follower can't be biased from this supply | design 5 is the PMOS pass device at unity feedback | taken: no NMOS follower in the regulator; an NMOS pair at vring's level drives the pass gate through a PMOS mirror from vdd |
