@@ -144,7 +144,7 @@ split loop run uses at ss and ff; no twin is part of the product netlist.
 | reg_rdata[7:0] | out | register read data |
 | ph0..ph9 | out | ten phases in time order, into the rotator (or the samplers, in blind oversampling) |
 | pr0..pr9 | out | the ten phases rotated together by the code, each into a sampler clock pin |
-| fdiv | out | reference-rate feedback clock |
+| fdiv | out | reference-rate feedback clock; it also feeds the detector, and a load on it moves the static phase error (fdiv leading): the figures hold with the detector and its wire alone on fdiv, so drive every other load through a buffer, the logic's clock input included |
 | lock | out | lock, while both clocks are alive |
 | rot_step[1:0] | in | the receiver's step to the phase rotator, sampled on fdiv: hold, up (01), down (10) |
 | vctrl | out | control voltage, for test |

@@ -33,7 +33,7 @@ judged at both temperature ends of each process corner. The reference is driven 
 | reg_clk, reg_en, reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register port on its own clock, 10 to 200 MHz |
 | reg_rdata[7:0] | out | register read data, valid after the reg_clk edge that samples a read |
 | ph0..ph9 | out | ten phases in time order, each driving a sampler clock pin |
-| fdiv | out | reference-rate feedback clock |
+| fdiv | out | reference-rate feedback clock; it also feeds the detector, and a load on it moves the static phase error (fdiv leading): the figures hold with the detector and its wire alone on fdiv, so drive every other load through a buffer, the logic's clock input included |
 | lock | out | the lock detector's verdict while both clocks are alive; falls within four reference periods of a reference gap |
 | rot_step[1:0] | in | the receiver's tracking loop to the phase rotator, synchronous to fdiv and sampled on its rising edge: 00 and 11 hold, 01 one step later, 10 one step earlier |
 | vctrl | out | control voltage, for test |
@@ -148,7 +148,10 @@ within 25 ps after 3.33, 3.43 and 3.30 µs and `lock` is high after 5.65 µs at 
 the bench's references in each case (`signoff sim ... model`, 2026-12-23).
 
 The static phase error row is judged with matched devices at the reset trim (10), which the transistor loop
-runs keep; the project's offset row takes 30 seeds of threshold mismatch at the trim the logic picks for the
+runs keep. In every loop and offset bench fdiv carries the detector's input and its wire and nothing else; a
+further load slows fdiv's edge at the detector and the loop settles with fdiv leading, so the row's figures
+are for that load alone, and every other load on fdiv, the logic's clock input included, is driven through a
+buffer. The project's offset row takes 30 seeds of threshold mismatch at the trim the logic picks for the
 lock band at 250 MHz (tt 10, ss 01, ff 11), and so does the noise table behind the jitter row (design review
 R26). The offset bench agrees with the closed loop: its worst, median and best seeds at ss, each run in the
 spur bench's loop with the same mismatch, read −7.03, −1.84 and +0.03 ps on the bench and −7.10, −2.34 and

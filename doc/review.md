@@ -51,3 +51,4 @@ of 2026-12-22 unless a date is given; "CI" is the clean-clone run of `make test`
 | R47 0.80·vdd is not the headroom the 30 nm trial showed | `make ring-push` rail sweep of band 0 at the window's top, ss 0.665 V 125 °C | floor stated: 0.5374 V for 30 nm stages (128 mV under vdd), 0.6106 V as built; the rail is 0.85·vdd (0.565 V at ss, 28 mV above the floor); pushing on it 8.9 to 14.1 GHz/V at the lock points, 15.5 at band 0's top (2026-12-25). `make osc-rail` (2026-12-25): on vreg's output (0.566 to 0.571 V at ss) every range, overlap and reach row holds at every corner at −40 and 125 °C, doubled wires included; `range_high` 5.12 GHz at ss 125 °C, the least reach 1.6 % at ff 125 °C (note *The loop for the regulated rail*). The ring is not moved yet |
 | R48 an NMOS follower can't be biased from this supply | design 5 is the PMOS pass device at unity feedback | taken: no NMOS follower in the regulator; an NMOS pair at vring's level drives the pass gate through a PMOS mirror from vdd |
 | R49 the noise budget counts only the band above the crossover | the budget of 2 ps rms from the rail, about 7 nV/rtHz at 14 GHz/V (note *The regulated rail's sums: floor, pushing on it, the phase buffers' path, rejection and noise*) | open: by hand, design 5 adds about 1.3 ps at ss and 0.8 ps at tt; the model's full integral from 10 kHz to 125 MHz waits for the rail's noise in the model (R37) |
+| fdiv's load moves the static phase error | both port tables' fdiv rows; the datasheet's static phase error paragraph | stated: figures hold with the detector and its wire alone on fdiv; other loads go through a buffer |
